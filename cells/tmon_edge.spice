@@ -1,0 +1,168 @@
+* =============================================================================
+* tmon_edge.spice Monitor timing, delay line and discharge gate
+* =============================================================================
+
+.subckt tmon_edge ref fb zero bit preset idelay charge discharge strobe dvdd dvss avss
+
+* -----------------------------------------------------------------------------
+* Zero-reading mux
+* -----------------------------------------------------------------------------
+xzinv_p    zerob    zero     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xzinv_n    zerob    zero     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xtref_n    fsel     zero     ref      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ same as fb leg
+xtref_p    fsel     zerob    ref      dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ same as fb leg
+xtfb_n     fsel     zerob    fb       dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ same as ref leg
+xtfb_p     fsel     zero     fb       dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ same as ref leg
+xfbdum_p   fbdum    fb       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as rb1, balances input loads
+xfbdum_n   fbdum    fb       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as rb1, balances input loads
+xtdr_n     rdum     dvdd     ref      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as tfb, balances input loads
+xtdr_p     rdum     dvss     ref      dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as tfb, balances input loads
+xtdf_n     rdum     dvss     fb       dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as tref, balances input loads
+xtdf_p     rdum     dvdd     fb       dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as tref, balances input loads
+xrdum_p    rdumb    rdum     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as db1
+xrdum_n    rdumb    rdum     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db1
+
+* -----------------------------------------------------------------------------
+* Reference buffer
+* -----------------------------------------------------------------------------
+xrb1_p     rib      ref      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xrb1_n     rib      ref      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xrb2_p     ri       rib      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xrb2_n     ri       rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+
+* -----------------------------------------------------------------------------
+* Feedback delay, about 5 ns
+* -----------------------------------------------------------------------------
+xdb1_p     fsb      fsel     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdb1_n     fsb      fsel     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdb2_p     fsd      fsb      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdb2_n     fsd      fsb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdl_p      dx       fsd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ fast precharge
+xdl_sw     dx       fsd      dxs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ switch, well below starved device
+xdl_cs     dxs      idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1:1, 10 uA
+xdl_in     idelay   idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ own 10 uA diode, isolated from pump
+xdl1_p     dy       dx       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdl1_n     dy       dx       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdl2_p     dyb      dy       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdl2_n     dyb      dy       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdl3_p     fbd      dyb      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdl3_n     fbd      dyb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdl_c      dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 60 fF, ramp of about 5 ns at 10 uA
+
+* -----------------------------------------------------------------------------
+* Reference halved
+* -----------------------------------------------------------------------------
+xpinv_p    presetb  preset   dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xpinv_n    presetb  preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_ic_p   fh_cb    ri       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_ic_n   fh_cb    ri       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_icc_p  fh_c     fh_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_icc_n  fh_c     fh_cb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_t1_n   fh_m1    fh_cb    halfb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_t1_p   fh_m1    fh_c     halfb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_g1_pa  fh_g1_s  fh_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xfh_g1_pb  fh_m2    preset   fh_g1_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xfh_g1_na  fh_m2    fh_m1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_g1_nb  fh_m2    preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_i2_p   fh_m3    fh_m2    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xfh_i2_n   fh_m3    fh_m2    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfh_t2_n   fh_m1    fh_c     fh_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfh_t2_p   fh_m1    fh_cb    fh_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xfh_t3_n   fh_s1    fh_c     fh_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_t3_p   fh_s1    fh_cb    fh_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_g2_pa  half     fh_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_g2_pb  half     presetb  dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_g2_na  half     fh_s1    fh_g2_s  dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xfh_g2_nb  fh_g2_s  presetb  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xfh_i4_p   halfb    half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_i4_n   halfb    half     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_t4_n   fh_s1    fh_cb    halfb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfh_t4_p   fh_s1    fh_c     halfb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+
+* -----------------------------------------------------------------------------
+* Charge stop
+* -----------------------------------------------------------------------------
+xfs_ic_p   fs_cb    fbd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfs_ic_n   fs_cb    fbd      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfs_icc_p  fs_c     fs_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfs_icc_n  fs_c     fs_cb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfs_t1_n   fs_m1    fs_cb    half     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfs_t1_p   fs_m1    fs_c     half     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfs_g1_p   fs_m2    fs_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfs_g1_n   fs_m2    fs_m1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfs_i2_p   fs_m3    fs_m2    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xfs_i2_n   fs_m3    fs_m2    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfs_t2_n   fs_m1    fs_c     fs_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfs_t2_p   fs_m1    fs_cb    fs_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xfs_t3_n   fs_s1    fs_c     fs_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfs_t3_p   fs_s1    fs_cb    fs_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfs_g2_p   stop     fs_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfs_g2_n   stop     fs_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfs_i4_p   stopb    stop     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfs_i4_n   stopb    stop     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfs_t4_n   fs_s1    fs_cb    stopb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfs_t4_p   fs_s1    fs_c     stopb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+
+* -----------------------------------------------------------------------------
+* Discharge window
+* -----------------------------------------------------------------------------
+xfw_ic_p   fw_cb    rib      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfw_ic_n   fw_cb    rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_icc_p  fw_c     fw_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfw_icc_n  fw_c     fw_cb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_t1_n   fw_m1    fw_cb    half     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_t1_p   fw_m1    fw_c     half     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfw_g1_p   fw_m2    fw_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfw_g1_n   fw_m2    fw_m1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_i2_p   fw_m3    fw_m2    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xfw_i2_n   fw_m3    fw_m2    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfw_t2_n   fw_m1    fw_c     fw_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfw_t2_p   fw_m1    fw_cb    fw_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xfw_t3_n   fw_s1    fw_c     fw_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_t3_p   fw_s1    fw_cb    fw_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfw_g2_p   win      fw_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfw_g2_n   win      fw_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_i4_p   winb     win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfw_i4_n   winb     win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_t4_n   fw_s1    fw_cb    winb     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xfw_t4_p   fw_s1    fw_c     winb     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+
+* -----------------------------------------------------------------------------
+* Output gates
+* -----------------------------------------------------------------------------
+xgc_pa     chgb     half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xgc_pb     chgb     stopb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xgc_na     chgb     half     gc_s     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xgc_nb     gc_s     stopb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xoc_p      charge   chgb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ drives pump mux
+xoc_n      charge   chgb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ drives pump mux
+xgs_pa     strb     half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xgs_pb     strb     rib      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xgs_na     strb     half     gs_s     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xgs_nb     gs_s     rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xos_p      strobe   strb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ drives latch clock
+xos_n      strobe   strb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ drives latch clock
+xgd_pa     disb     bit      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xgd_pb     disb     ri       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xgd_pc     disb     win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xgd_na     disb     bit      gd_s1    dvss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1   ps=3.1   $ three in series
+xgd_nb     gd_s1    ri       gd_s2    dvss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1   ps=3.1   $ three in series
+xgd_nc     gd_s2    win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1   ps=3.1   $ three in series
+xod_p      discharge disb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ drives pump mux
+xod_n      discharge disb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ drives pump mux
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+cw_fsel    fsel     dvss     1f
+cw_rdum    rdum     dvss     1f   $ as cw_fsel
+cw_ri      ri       dvss     2f
+cw_rib     rib      dvss     2f
+cw_dx      dx       avss     1f
+cw_fbd     fbd      dvss     1f
+cw_half    half     dvss     2f
+cw_charge  charge   dvss     3f   $ to pump, about 20 um
+cw_disch   discharge dvss    3f   $ to pump, about 20 um
+cw_strobe  strobe   dvss     4f   $ to latch and logic
+
+.ends tmon_edge
