@@ -95,7 +95,8 @@ def deck(setup, band, ref_delay, vctrl_force, vctrl_start, stop, step, save, wrd
     # reference through two kit inverters
     period = 1 / REFERENCE_HZ
     lines += [
-        f"vsource source 0 pulse(0 {vdd} {ref_delay} 100p 100p {period / 2 - 100e-12} {period})",
+        f"vsource source_ideal 0 pulse(0 {vdd} {ref_delay} 100p 100p {period / 2 - 100e-12} {period})",
+        "rsource source_ideal source 50",
         "xrefa source 0 0 vbuf vbuf refb sky130_fd_sc_hd__inv_2",
         "xrefb refb 0 0 vbuf vbuf ref sky130_fd_sc_hd__inv_2",
     ]
@@ -111,9 +112,13 @@ def deck(setup, band, ref_delay, vctrl_force, vctrl_start, stop, step, save, wrd
     for k in range(7):
         codes[f"trim{k}"] = 0
     codes.update(en=1, hold=0, zero=0, swap=0)
+    # a source that drives only gates gets a series resistor, because its
+    # near-zero branch current can stall the time step at a breakpoint
     for name, value in codes.items():
-        lines.append(f"v{name} {name} 0 {vdd * value}")
-    lines.append(f"vpreset preset 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)")
+        lines.append(f"v{name} {name}_ideal 0 {vdd * value}")
+        lines.append(f"r{name} {name}_ideal {name} 1k")
+    lines.append(f"vpreset preset_ideal 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)")
+    lines.append("rpreset preset_ideal preset 1k")
 
     ports = ("ref n0 n1 n2 n3 n4 band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 "
              "trim0 trim1 trim2 trim3 trim4 trim5 trim6 en hold zero swap preset clk_out fb "

@@ -21,7 +21,8 @@ from model import tmon                                    # noqa: E402
 # -----------------------------------------------------------------------------
 REF_PERIOD    = 20e-9
 CYCLE         = 40e-9
-FIRST_OPEN    = 65e-9       # preset released at 32 ns, first cycle opens two edges later
+PRESET_END    = 72e-9
+FIRST_OPEN    = 85e-9       # the first reference edge after preset opens a cycle
 EDGE          = 100e-12
 GRID_PS       = (-400, -200, 0, 200, 400)
 ZERO_OFFSETS  = (-60, -30, 0, 30, 60, 0)
@@ -29,8 +30,8 @@ OFFSETS_MV    = (-50, 0, 50, 0)
 STREAM_PS     = 150
 STREAM_CYCLES = 256
 READINGS_PS   = tuple(range(-400, 401, 50)) + (-137, 37, 263)
-TRAN_OPTIONS  = "reltol=1e-4"
-MAX_STEP      = 100e-12
+TRAN_OPTIONS  = "reltol=3e-5"
+MAX_STEP      = 200e-12
 STDCELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -110,7 +111,7 @@ xr1 rs 0 0 cdd cdd r1  sky130_fd_sc_hd__inv_2
 xr2 r1 0 0 cdd cdd ref sky130_fd_sc_hd__inv_2
 xf1 fs 0 0 cdd cdd f1  sky130_fd_sc_hd__inv_2
 xf2 f1 0 0 cdd cdd fb  sky130_fd_sc_hd__inv_2
-vpre preset 0 pwl(0 {vdd} 32n {vdd} 32.1n 0)
+vpre preset 0 pwl(0 {vdd} {PRESET_END:.4e} {vdd} {PRESET_END + EDGE:.4e} 0)
 """
 
 
@@ -129,7 +130,7 @@ wrdata {data} {' '.join(vectors)}
 
 def fb_rises(intervals_ps):
     """Two feedback edges a reference period apart in each cycle, plus lead-in."""
-    rises = [5e-9 + REF_PERIOD * k + intervals_ps[0] * 1e-12 for k in range(3)]
+    rises = [5e-9 + REF_PERIOD * k + intervals_ps[0] * 1e-12 for k in range(4)]
     for cycle, interval in enumerate(intervals_ps):
         base = opening(cycle) + interval * 1e-12
         rises += [base, base + REF_PERIOD]
@@ -316,7 +317,8 @@ def run_stream(env, model, v_start):
     span = (time >= opens[0]) & (time <= opening(STREAM_CYCLES))
     current = -(table[:, 3] + table[:, 4]) + table[:, 5] + table[:, 6]
     power = vdd * np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
-    return measure.mismatches(list(bits), predicted), power
+    return (measure.mismatches(list(bits), predicted),
+            measure.count_divergence(list(bits), predicted), power)
 
 
 def run_readings(model, v_start):
@@ -340,12 +342,13 @@ def main():
     charge, zero, discharge, center, v_start, residual = measure_packets(env)
     model = measure.PacketModel(center, charge, zero, discharge, thresholds)
 
-    stream_mismatches, power = run_stream(env, model, v_start)
+    stream_mismatches, count_divergence, power = run_stream(env, model, v_start)
     readings, flagged, zero_density, densities = run_readings(model, v_start)
     error, _ = measure.worst_error(readings)
 
     print(f"error_ps = {error:.3f}")
     print(f"stream_mismatches = {stream_mismatches}")
+    print(f"stream_count_divergence = {count_divergence}")
     print(f"flagged_readings = {flagged}")
     print(f"gain_error_pct = {measure.gain_error_pct(readings):.4f}")
     print(f"zero_density = {zero_density:.4f}")

@@ -154,6 +154,13 @@ def mismatches(first, second):
     return int(sum(1 for a, b in zip(first, second) if a != b))
 
 
+def count_divergence(first, second):
+    """Largest difference of the running bit counts of two streams."""
+    mismatches(first, second)
+    running = np.cumsum(np.asarray(first, dtype=int) - np.asarray(second, dtype=int))
+    return int(np.max(np.abs(running)))
+
+
 def density(bits):
     if len(bits) == 0:
         raise MeasureError("empty bit stream")

@@ -26,6 +26,11 @@ xnb       m1      b       m2      dvss  sky130_fd_pr__nfet_01v8  w=1.9   l=0.15 
 xnc       m2      c       dvss    dvss  sky130_fd_pr__nfet_01v8  w=1.9   l=0.15 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ 3-stack
 .ends pfd_nand3
 
+.subckt pfd_drv a y dvdd dvss
+xp        y       a       dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=3.78  l=0.15 ad=1.096  as=1.096  pd=8.14   ps=8.14   $ 3x gate, drives pump switch
+xn        y       a       dvss    dvss  sky130_fd_pr__nfet_01v8  w=1.92  l=0.15 ad=0.557  as=0.557  pd=4.42   ps=4.42   $ 3x gate, drives pump switch
+.ends pfd_drv
+
 * Edge-triggered flop of six NAND gates with active-low clear
 .subckt pfd_dff clk d clrb q qb dvdd dvss
 x1 n4 n2 n1 dvdd dvss pfd_nand2
@@ -50,17 +55,19 @@ x3 y ye dvdd dvss pfd_inv
 * -----------------------------------------------------------------------------
 * Detector flops and reset
 * -----------------------------------------------------------------------------
-xup ref dvdd rstb up upb dvdd dvss pfd_dff
-xdn fb  dvdd rstb dn dnb dvdd dvss pfd_dff
-xrst up dn rst0 dvdd dvss pfd_nand2
-xrd0 rst0 rst1 dvdd dvss pfd_inv
-xrc0 rst1 dvss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ stretches reset
-xrd1 rst1 rst2 dvdd dvss pfd_inv
-xrc1 rst2 dvss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ stretches reset
-xrd2 rst2 rst3 dvdd dvss pfd_inv
-xrc2 rst3 dvss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ stretches reset
-xrd3 rst3 rstb dvdd dvss pfd_inv
-xrc3 rstb dvss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ stretches reset
+xup ref dvdd rstb upq upqb dvdd dvss pfd_dff
+xdn fb  dvdd rstb dnq dnqb dvdd dvss pfd_dff
+
+* Reset delay
+xrst  upq  dnq  rst0 dvdd dvss pfd_nand2
+xrd0  rst0 rst1 dvdd dvss pfd_inv
+xrd1  rst1 rstb dvdd dvss pfd_inv
+
+* Pump drivers
+xupd  upqb up   dvdd dvss pfd_drv
+xupbd upq  upb  dvdd dvss pfd_drv
+xdnd  dnqb dn   dvdd dvss pfd_drv
+xdnbd dnq  dnb  dvdd dvss pfd_drv
 
 * -----------------------------------------------------------------------------
 * Lock windows

@@ -1,5 +1,5 @@
 * =============================================================================
-* tmon_comp.spice Monitor comparator with bit latch
+* tmon_comp.spice   Monitor comparator with bit latch
 * =============================================================================
 
 .subckt tmon_comp vint vmid strobe swap bit ibias avdd avss

@@ -1,5 +1,5 @@
 * =============================================================================
-* tmon_edge.spice Monitor timing, delay line and discharge gate
+* tmon_edge.spice   Monitor timing, delay line and discharge gate
 * =============================================================================
 
 .subckt tmon_edge ref fb zero bit preset idelay charge discharge strobe dvdd dvss avss
@@ -7,6 +7,8 @@
 * -----------------------------------------------------------------------------
 * Zero-reading mux
 * -----------------------------------------------------------------------------
+* The ref input drives a dummy mux so that both inputs carry the same load
+* outside the zero mode, which the zero reading cannot remove.
 xzinv_p    zerob    zero     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xzinv_n    zerob    zero     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xtref_n    fsel     zero     ref      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ same as fb leg
@@ -47,11 +49,12 @@ xdl2_p     dyb      dy       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xdl2_n     dyb      dy       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xdl3_p     fbd      dyb      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xdl3_n     fbd      dyb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xdl_c      dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5  $ 60 fF, ramp of about 5 ns at 10 uA
+xdl_c      dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ 52 fF, ramp of about 4.5 ns at 10 uA
 
 * -----------------------------------------------------------------------------
 * Reference halved
 * -----------------------------------------------------------------------------
+* Preset resets this flop. The first reference edge after preset opens a cycle.
 xpinv_p    presetb  preset   dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xpinv_n    presetb  preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_ic_p   fh_cb    ri       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
@@ -60,20 +63,20 @@ xfh_icc_p  fh_c     fh_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xfh_icc_n  fh_c     fh_cb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_t1_n   fh_m1    fh_cb    halfb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_t1_p   fh_m1    fh_c     halfb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfh_g1_pa  fh_g1_s  fh_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
-xfh_g1_pb  fh_m2    preset   fh_g1_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
-xfh_g1_na  fh_m2    fh_m1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfh_g1_nb  fh_m2    preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_g1_pa  fh_m2    fh_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_g1_pb  fh_m2    presetb  dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_g1_na  fh_m2    fh_m1    fh_g1_s  dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xfh_g1_nb  fh_g1_s  presetb  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
 xfh_i2_p   fh_m3    fh_m2    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
 xfh_i2_n   fh_m3    fh_m2    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
 xfh_t2_n   fh_m1    fh_c     fh_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
 xfh_t2_p   fh_m1    fh_cb    fh_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
 xfh_t3_n   fh_s1    fh_c     fh_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_t3_p   fh_s1    fh_cb    fh_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfh_g2_pa  half     fh_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfh_g2_pb  half     presetb  dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfh_g2_na  half     fh_s1    fh_g2_s  dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
-xfh_g2_nb  fh_g2_s  presetb  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xfh_g2_pa  fh_g2_s  fh_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xfh_g2_pb  half     preset   fh_g2_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xfh_g2_na  half     fh_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_g2_nb  half     preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_i4_p   halfb    half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfh_i4_n   halfb    half     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_t4_n   fh_s1    fh_cb    halfb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
@@ -106,6 +109,8 @@ xfs_t4_p   fs_s1    fs_c     stopb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 * -----------------------------------------------------------------------------
 * Discharge window
 * -----------------------------------------------------------------------------
+* Sampled on the falling reference edge, so that both discharge edges come
+* from the reference and the pulse is exactly its high time.
 xfw_ic_p   fw_cb    rib      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfw_ic_n   fw_cb    rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfw_icc_p  fw_c     fw_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic

@@ -1,5 +1,5 @@
 * =============================================================================
-* tmon_pump.spice Monitor pump, steering and integrating capacitor
+* tmon_pump.spice   Monitor pump, steering and integrating capacitor
 * =============================================================================
 
 .subckt tmon_pump charge discharge swap preset vint vmid ibias idelay avdd avss
@@ -7,6 +7,7 @@
 * -----------------------------------------------------------------------------
 * Current mirrors, 20 uA
 * -----------------------------------------------------------------------------
+* The delay line gets its own mirror so that its steps never reach this bias.
 xm_in      ibias    ibias    avss     avss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 20 uA diode, long L for matching
 xm_dn      sdn      ibias    avss     avss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 1:1 sink
 xm_pr      pbias    ibias    avss     avss  sky130_fd_pr__nfet_01v8 w=4    l=2    ad=1.16 as=1.16 pd=8.58  ps=8.58  $ 1:1 feeds pfet diode
@@ -27,6 +28,8 @@ xd_dn      ddn      ddn      avdd     avdd  sky130_fd_pr__pfet_01v8_lvt w=4    l
 * -----------------------------------------------------------------------------
 * Swap mux
 * -----------------------------------------------------------------------------
+* Swap exchanges the roles of source and sink. The capacitor plates stay in
+* place, and the comparator inverts instead, so the integrator state carries over.
 xiswp_p    swapb    swap     avdd     avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xiswp_n    swapb    swap     avss     avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xmu1_pa    mu1      charge   avdd     avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
@@ -63,8 +66,8 @@ xmd4_n     dnonb    dnon     avss     avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * -----------------------------------------------------------------------------
 xipr_p     presetb  preset   avdd     avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xipr_n     presetb  preset   avss     avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xtpr_n     vint     preset   vmid     avss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ settles 2 pF within a cycle
-xtpr_p     vint     presetb  vmid     avdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ settles 2 pF within a cycle
+xtpr_n     vint     preset   vmid     avss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ settles 2 pF in a few ns
+xtpr_p     vint     presetb  vmid     avdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ settles 2 pF in a few ns
 xc_int     vint     avss     sky130_fd_pr__cap_mim_m3_1 w=31 l=32  $ 2 pF, 50 mV per 5 ns packet
 
 * -----------------------------------------------------------------------------

@@ -198,3 +198,12 @@ def test_gain_error_sign():
     assert measure.gain_error_pct(low) == pytest.approx(-50.0)
     with pytest.raises(measure.MeasureError):
         measure.gain_error_pct([(0.0, 1.0)])
+
+
+def test_count_divergence():
+    # one slipped bit keeps the counts within one, a lost bit does not
+    assert measure.count_divergence([1, 0, 1, 0], [0, 1, 1, 0]) == 1
+    assert measure.count_divergence([1, 1, 1, 0], [0, 0, 1, 0]) == 2
+    assert measure.count_divergence([0, 0, 1, 0], [1, 1, 1, 0]) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.count_divergence([1, 0], [1])
