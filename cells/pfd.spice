@@ -64,10 +64,15 @@ xrd0  rst0 rst1 dvdd dvss pfd_inv
 xrd1  rst1 rstb dvdd dvss pfd_inv
 
 * Pump drivers
-xupd  upqb up   dvdd dvss pfd_drv
-xupbd upq  upb  dvdd dvss pfd_drv
-xdnd  dnqb dn   dvdd dvss pfd_drv
-xdnbd dnq  dnb  dvdd dvss pfd_drv
+* Each switch turns on before its dummy turns off and off after it turns
+* back on. The flop's qb pulse is two gate delays inside its q pulse, so the
+* wide phase drives the switch and the narrow phase drives the dummy.
+xupbd upq   upb   dvdd dvss pfd_drv
+xupd  upqb  up    dvdd dvss pfd_drv
+xdni  dnq   dnqi  dvdd dvss pfd_inv
+xdnd  dnqi  dn    dvdd dvss pfd_drv
+xdnbi dnqb  dnqbi dvdd dvss pfd_inv
+xdnbd dnqbi dnb   dvdd dvss pfd_drv
 
 * -----------------------------------------------------------------------------
 * Lock windows
