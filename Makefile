@@ -7,7 +7,7 @@ TYPICAL  := tt_027C_1v80
 PYTHON   := python3
 export TMPDIR := /tmp
 
-.PHONY: all build test unit pending signoff loop monitor-reading crossings bringup plots clean
+.PHONY: all build test unit pending signoff loop monitor-reading monitor-zero monitor-measured bringup plots clean
 
 all: build
 
@@ -41,15 +41,21 @@ loop:
 bringup:
 	bash benches/bringup.sh
 
-monitor-reading:
-	signoff sim $(CONFIG) timemon_whole --corner $(TYPICAL)
+# Two 4096-cycle streams of about three CPU hours each: run with make -j2.
+monitor-reading: monitor-zero monitor-measured
+	$(PYTHON) benches/tmon_whole.py --combine \
+	    build/signoff/long.sim.tmon_whole_zero/spec/tmon_whole_zero/$(TYPICAL) \
+	    build/signoff/long.sim.tmon_whole_reading/spec/tmon_whole_reading/$(TYPICAL)
 
-crossings:
-	bash benches/crossings.sh
+monitor-zero:
+	signoff sim benches/long.toml tmon_whole_zero --corner $(TYPICAL)
+
+monitor-measured:
+	signoff sim benches/long.toml tmon_whole_reading --corner $(TYPICAL)
 
 plots:
 	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/plot_lock.py
+	$(PYTHON) benches/plot_lock.py build/signoff/olomark.sim.loop/spec/loop/$(TYPICAL)
 
 clean:
 	rm -rf build

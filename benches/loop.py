@@ -174,10 +174,10 @@ def ring_frequency(setup, band, vctrl):
 def measure_ring(setup, band, vctrl):
     name = f"tune_b{band:02d}_{int(round(vctrl * 1000))}"
     wave = setup["folder"] / f"{name}.txt"
-    text = deck(setup, band, 1e-3, vctrl, None, 40e-9, 10e-12, ["v(xchip.ring)"], wave.name)
+    text = deck(setup, band, 1e-3, vctrl, None, 30e-9, 20e-12, ["v(xchip.ring)"], wave.name)
     simulate(setup, name, text)
     table = read_table(wave, ["time", "v(xchip.ring)"])
-    edges = [t for t in rising_edges(table["time"], table["v(xchip.ring)"], setup["vdd"] / 2) if t > 15e-9]
+    edges = [t for t in rising_edges(table["time"], table["v(xchip.ring)"], setup["vdd"] / 2) if t > 12e-9]
     if len(edges) < 4:
         raise BenchError(f"ring gives {len(edges)} edges at band {band}, vctrl {vctrl:.3f} V")
     return (len(edges) - 1) / (edges[-1] - edges[0])

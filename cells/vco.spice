@@ -7,125 +7,140 @@
 * -----------------------------------------------------------------------------
 * Control inverters
 * -----------------------------------------------------------------------------
-xienp    enb    en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ min static logic
-xienn    enb    en     avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min static logic
-xib0p    bb0    band0  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ min static logic
-xib0n    bb0    band0  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min static logic
-xib1p    bb1    band1  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ min static logic
-xib1n    bb1    band1  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min static logic
-xib2p    bb2    band2  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ min static logic
-xib2n    bb2    band2  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min static logic
-xib3p    bb3    band3  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ min static logic
-xib3n    bb3    band3  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min static logic
-xib4p    bb4    band4  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ min static logic
-xib4n    bb4    band4  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min static logic
-xib5p    bb5    band5  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ min static logic
-xib5n    bb5    band5  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min static logic
+xienp    enb    en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ min static logic
+xienn    enb    en     avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min static logic
+xib0p    bb0    band0  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ min static logic
+xib0n    bb0    band0  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min static logic
+xib1p    bb1    band1  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ min static logic
+xib1n    bb1    band1  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min static logic
+xib2p    bb2    band2  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ min static logic
+xib2n    bb2    band2  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min static logic
+xib3p    bb3    band3  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ min static logic
+xib3n    bb3    band3  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min static logic
+xib4p    bb4    band4  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ min static logic
+xib4n    bb4    band4  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min static logic
+xib5p    bb5    band5  avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ min static logic
+xib5n    bb5    band5  avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min static logic
 
 * -----------------------------------------------------------------------------
 * Floor current from ibias
 * -----------------------------------------------------------------------------
-xmbd     ibias  ibias  avss   avss  sky130_fd_pr__nfet_01v8      w=2      l=1     ad=0.58    as=0.58    pd=4.58    ps=4.58    $ long L for matching
-xmbm     sum    ibias  avss   avss  sky130_fd_pr__nfet_01v8      w=5      l=1     ad=1.45    as=1.45    pd=10.58   ps=10.58   $ 2.5x ibias, floor
+xmbd     ibias  ibias  avss   avss  sky130_fd_pr__nfet_01v8      w=2      l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58    $ long L for matching
+xmbm     sum    ibias  avss   avss  sky130_fd_pr__nfet_01v8      w=5      l=1     ad=1.45   as=1.45   pd=10.58  ps=10.58   $ 2.5x ibias, floor
 
 * -----------------------------------------------------------------------------
 * V-to-I
 * -----------------------------------------------------------------------------
-xmv      sum    vctrl  nsv    avss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.5   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ lvt, conducts from 0.45 V
+xmv      sum    vctrl  nsv    avss  sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58    $ lvt, conducts from 0.45 V
 xrv      nsv    avss   avss  sky130_fd_pr__res_high_po_0p35 l=45    $ about 45 kOhm, sets Kvco/f
-xmen     pd     en     sum    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ wide, low drop
-xmpd     pd     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.5   ad=2.32    as=2.32    pd=16.58   ps=16.58   $ L 0.5 for matching
-xmpu     pd     en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min, pulls pd up
+xmen     pd     en     sum    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ wide, low drop
+xmpd     pd     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.5   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ L 0.5 for matching
+xmpu     pd     en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, pulls pd up
 
 * -----------------------------------------------------------------------------
 * Range legs
 * -----------------------------------------------------------------------------
-* Thermometer legs make each range about 1.5x faster than the last, which
+* Thermometer legs make each range about 1.45x faster than the last, which
 * two binary legs cannot. Leg 1 is on for band4 or band5, leg 2 for band5
 * and leg 3 for both.
-xml0     nd     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2.5    l=0.5   ad=0.725   as=0.725   pd=5.58    ps=5.58    $ range 0 current
-xml1     l1     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2.57   l=0.5   ad=0.7453  as=0.7453  pd=5.72    ps=5.72    $ range 1 step
-xs1a     nd     bb4    l1     avdd  sky130_fd_pr__pfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ wide, low drop
-xs1b     nd     bb5    l1     avdd  sky130_fd_pr__pfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ wide, low drop
-xml2     l2     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=6      l=0.5   ad=1.74    as=1.74    pd=12.58   ps=12.58   $ range 2 step
-xs2      nd     bb5    l2     avdd  sky130_fd_pr__pfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ wide, low drop
-xml3     l3     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=21     l=0.5   ad=6.09    as=6.09    pd=42.58   ps=42.58   $ range 3 step, ring compresses
-xs3a     l3m    bb4    l3     avdd  sky130_fd_pr__pfet_01v8      w=6      l=0.15  ad=1.74    as=1.74    pd=12.58   ps=12.58   $ wide, series pair
-xs3b     nd     bb5    l3m    avdd  sky130_fd_pr__pfet_01v8      w=6      l=0.15  ad=1.74    as=1.74    pd=12.58   ps=12.58   $ wide, series pair
+xml0     nd     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2.5    l=0.5   ad=0.725  as=0.725  pd=5.58   ps=5.58    $ range 0 current
+xml1     l1     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=1.5    l=0.5   ad=0.435  as=0.435  pd=3.58   ps=3.58    $ range 1 step
+xs1a     nd     bb4    l1     avdd  sky130_fd_pr__pfet_01v8      w=4      l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ wide, low drop
+xs1b     nd     bb5    l1     avdd  sky130_fd_pr__pfet_01v8      w=4      l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ wide, low drop
+xml2     l2     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=3.5    l=0.5   ad=1.015  as=1.015  pd=7.58   ps=7.58    $ range 2 step
+xs2      nd     bb5    l2     avdd  sky130_fd_pr__pfet_01v8      w=4      l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ wide, low drop
+xml3     l3     pd     avdd   avdd  sky130_fd_pr__pfet_01v8      w=9.4    l=0.5   ad=2.726  as=2.726  pd=19.38  ps=19.38   $ range 3 step, ring compresses
+xs3a     l3m    bb4    l3     avdd  sky130_fd_pr__pfet_01v8      w=6      l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ wide, series pair
+xs3b     nd     bb5    l3m    avdd  sky130_fd_pr__pfet_01v8      w=6      l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58   $ wide, series pair
 
 * -----------------------------------------------------------------------------
 * Starve bias
 * -----------------------------------------------------------------------------
-xmnd     nd     nd     avss   avss  sky130_fd_pr__nfet_01v8      w=2      l=0.3   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 1:8 to ring starve
-xmnz     nd     enb    avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min, pulls nd down
-xmnp     pb     nd     avss   avss  sky130_fd_pr__nfet_01v8      w=2      l=0.3   ad=0.58    as=0.58    pd=4.58    ps=4.58    $ matches xmnd
-xmpb     pb     pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=4      l=0.3   ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 1:8 to ring starve
+xmnd     nd     nd     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.3   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ 1:8 to ring starve
+xmnz     nd     enb    avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, pulls nd down
+xmnp     pb     nd     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.3   ad=0.29   as=0.29   pd=2.58   ps=2.58    $ matches xmnd
+xmpb     pb     pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2      l=0.3   ad=0.58   as=0.58   pd=4.58   ps=4.58    $ 1:8 to ring starve
 
 * -----------------------------------------------------------------------------
 * Ring
 * -----------------------------------------------------------------------------
-xps1     sp1    pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=32     l=0.3   ad=9.28    as=9.28    pd=64.58   ps=64.58   $ 2x min L for flicker
-xpi1     n1     n3     sp1    avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ min L for speed
-xni1     n1     n3     sn1    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ min L for speed
-xns1     sn1    nd     avss   avss  sky130_fd_pr__nfet_01v8      w=16     l=0.3   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ 2x min L for flicker
-xps2     sp2    pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=32     l=0.3   ad=9.28    as=9.28    pd=64.58   ps=64.58   $ 2x min L for flicker
-xpi2     n2     n1     sp2    avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ min L for speed
-xni2     n2     n1     sn2    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ min L for speed
-xns2     sn2    nd     avss   avss  sky130_fd_pr__nfet_01v8      w=16     l=0.3   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ 2x min L for flicker
-xps3     sp3    pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=32     l=0.3   ad=9.28    as=9.28    pd=64.58   ps=64.58   $ 2x min L for flicker
-xpi3     n3     n2     sp3    avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15  ad=2.32    as=2.32    pd=16.58   ps=16.58   $ min L for speed
-xni3     n3     n2     sn3    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16    as=1.16    pd=8.58    ps=8.58    $ min L for speed
-xns3     sn3    nd     avss   avss  sky130_fd_pr__nfet_01v8      w=16     l=0.3   ad=4.64    as=4.64    pd=32.58   ps=32.58   $ 2x min L for flicker
+* The starve devices are kept narrow. Wider drains store enough charge to
+* stall range 0 at ff_n40C_1v89 when the bank is open.
+xps1     sp1    pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=16     l=0.3   ad=4.64   as=4.64   pd=32.58  ps=32.58   $ 2x min L for flicker
+xpi1     n1     n3     sp1    avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ min L for speed
+xni1     n1     n3     sn1    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ min L for speed
+xns1     sn1    nd     avss   avss  sky130_fd_pr__nfet_01v8      w=8      l=0.3   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 2x min L for flicker
+xps2     sp2    pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=16     l=0.3   ad=4.64   as=4.64   pd=32.58  ps=32.58   $ 2x min L for flicker
+xpi2     n2     n1     sp2    avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ min L for speed
+xni2     n2     n1     sn2    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ min L for speed
+xns2     sn2    nd     avss   avss  sky130_fd_pr__nfet_01v8      w=8      l=0.3   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 2x min L for flicker
+xps3     sp3    pb     avdd   avdd  sky130_fd_pr__pfet_01v8      w=16     l=0.3   ad=4.64   as=4.64   pd=32.58  ps=32.58   $ 2x min L for flicker
+xpi3     n3     n2     sp3    avdd  sky130_fd_pr__pfet_01v8      w=8      l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58   $ min L for speed
+xni3     n3     n2     sn3    avss  sky130_fd_pr__nfet_01v8      w=4      l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58    $ min L for speed
+xns3     sn3    nd     avss   avss  sky130_fd_pr__nfet_01v8      w=8      l=0.3   ad=2.32   as=2.32   pd=16.58  ps=16.58   $ 2x min L for flicker
 
 * -----------------------------------------------------------------------------
 * Hold state when disabled
 * -----------------------------------------------------------------------------
 * With en low the starve bias is cut and n1, n2, n3 are held at 1, 0, 1, so
 * out is low and the ring restarts from exactly one unbalanced stage.
-xh1      n1     en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min, static hold
-xh2      n2     enb    avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min, static hold
-xh3      n3     en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ min, static hold
+xh1      n1     en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, static hold
+xh2      n2     enb    avss   avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, static hold
+xh3      n3     en     avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, static hold
 
 * -----------------------------------------------------------------------------
 * Band bank
 * -----------------------------------------------------------------------------
 * A switch closes when its band bit is low, so a larger code runs faster.
-* An open switch leaves its plate floating. At -40 C the plate drifts for
-* tens of nanoseconds after a band change, and the frequency with it.
-xc10     c10    n1     c10    avss  sky130_fd_pr__nfet_01v8      w=0.8    l=0.5   ad=0.232   as=0.232   pd=2.18    ps=2.18    $ 1x unit, MIM too coarse
-xw10     c10    bb0    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ lvt for low Ron
-xc11     c11    n1     c11    avss  sky130_fd_pr__nfet_01v8      w=1.6    l=0.5   ad=0.464   as=0.464   pd=3.78    ps=3.78    $ 2x unit, MIM too coarse
-xw11     c11    bb1    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ lvt for low Ron
-xc12     c12    n1     c12    avss  sky130_fd_pr__nfet_01v8      w=3.2    l=0.5   ad=0.928   as=0.928   pd=6.98    ps=6.98    $ 4x unit, MIM too coarse
-xw12     c12    bb2    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=1.68   l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ lvt for low Ron
-xc13     c13    n1     c13    avss  sky130_fd_pr__nfet_01v8      w=6.4    l=0.5   ad=1.856   as=1.856   pd=13.38   ps=13.38   $ 8x unit, MIM too coarse
-xw13     c13    bb3    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=3.36   l=0.15  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ lvt for low Ron
-xc20     c20    n2     c20    avss  sky130_fd_pr__nfet_01v8      w=0.8    l=0.5   ad=0.232   as=0.232   pd=2.18    ps=2.18    $ 1x unit, MIM too coarse
-xw20     c20    bb0    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ lvt for low Ron
-xc21     c21    n2     c21    avss  sky130_fd_pr__nfet_01v8      w=1.6    l=0.5   ad=0.464   as=0.464   pd=3.78    ps=3.78    $ 2x unit, MIM too coarse
-xw21     c21    bb1    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ lvt for low Ron
-xc22     c22    n2     c22    avss  sky130_fd_pr__nfet_01v8      w=3.2    l=0.5   ad=0.928   as=0.928   pd=6.98    ps=6.98    $ 4x unit, MIM too coarse
-xw22     c22    bb2    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=1.68   l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ lvt for low Ron
-xc23     c23    n2     c23    avss  sky130_fd_pr__nfet_01v8      w=6.4    l=0.5   ad=1.856   as=1.856   pd=13.38   ps=13.38   $ 8x unit, MIM too coarse
-xw23     c23    bb3    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=3.36   l=0.15  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ lvt for low Ron
-xc30     c30    n3     c30    avss  sky130_fd_pr__nfet_01v8      w=0.8    l=0.5   ad=0.232   as=0.232   pd=2.18    ps=2.18    $ 1x unit, MIM too coarse
-xw30     c30    bb0    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ lvt for low Ron
-xc31     c31    n3     c31    avss  sky130_fd_pr__nfet_01v8      w=1.6    l=0.5   ad=0.464   as=0.464   pd=3.78    ps=3.78    $ 2x unit, MIM too coarse
-xw31     c31    bb1    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.84   l=0.15  ad=0.2436  as=0.2436  pd=2.26    ps=2.26    $ lvt for low Ron
-xc32     c32    n3     c32    avss  sky130_fd_pr__nfet_01v8      w=3.2    l=0.5   ad=0.928   as=0.928   pd=6.98    ps=6.98    $ 4x unit, MIM too coarse
-xw32     c32    bb2    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=1.68   l=0.15  ad=0.4872  as=0.4872  pd=3.94    ps=3.94    $ lvt for low Ron
-xc33     c33    n3     c33    avss  sky130_fd_pr__nfet_01v8      w=6.4    l=0.5   ad=1.856   as=1.856   pd=13.38   ps=13.38   $ 8x unit, MIM too coarse
-xw33     c33    bb3    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=3.36   l=0.15  ad=0.9744  as=0.9744  pd=7.3     ps=7.3     $ lvt for low Ron
+* An open plate is parked at avdd, which keeps its capacitor depleted. A
+* floating plate settles only through junction leakage and drifts for tens
+* of nanoseconds at -40 C.
+xc10     c10    n1     c10    avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.46  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 1x unit, MIM too coarse
+xw10     c10    bb0    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ lvt for low Ron
+xq10     c10    bb0    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc11     c11    n1     c11    avss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.46  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ 2x unit, MIM too coarse
+xw11     c11    bb1    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ lvt for low Ron
+xq11     c11    bb1    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc12     c12    n1     c12    avss  sky130_fd_pr__nfet_01v8      w=1.68   l=0.46  ad=0.4872 as=0.4872 pd=3.94   ps=3.94    $ 4x unit, MIM too coarse
+xw12     c12    bb2    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=1.68   l=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94    $ lvt for low Ron
+xq12     c12    bb2    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc13     c13    n1     c13    avss  sky130_fd_pr__nfet_01v8      w=3.36   l=0.46  ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ 8x unit, MIM too coarse
+xw13     c13    bb3    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=3.36   l=0.15  ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ lvt for low Ron
+xq13     c13    bb3    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc20     c20    n2     c20    avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.46  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 1x unit, MIM too coarse
+xw20     c20    bb0    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ lvt for low Ron
+xq20     c20    bb0    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc21     c21    n2     c21    avss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.46  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ 2x unit, MIM too coarse
+xw21     c21    bb1    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ lvt for low Ron
+xq21     c21    bb1    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc22     c22    n2     c22    avss  sky130_fd_pr__nfet_01v8      w=1.68   l=0.46  ad=0.4872 as=0.4872 pd=3.94   ps=3.94    $ 4x unit, MIM too coarse
+xw22     c22    bb2    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=1.68   l=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94    $ lvt for low Ron
+xq22     c22    bb2    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc23     c23    n2     c23    avss  sky130_fd_pr__nfet_01v8      w=3.36   l=0.46  ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ 8x unit, MIM too coarse
+xw23     c23    bb3    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=3.36   l=0.15  ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ lvt for low Ron
+xq23     c23    bb3    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc30     c30    n3     c30    avss  sky130_fd_pr__nfet_01v8      w=0.42   l=0.46  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ 1x unit, MIM too coarse
+xw30     c30    bb0    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ lvt for low Ron
+xq30     c30    bb0    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc31     c31    n3     c31    avss  sky130_fd_pr__nfet_01v8      w=0.84   l=0.46  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ 2x unit, MIM too coarse
+xw31     c31    bb1    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=0.84   l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26    $ lvt for low Ron
+xq31     c31    bb1    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc32     c32    n3     c32    avss  sky130_fd_pr__nfet_01v8      w=1.68   l=0.46  ad=0.4872 as=0.4872 pd=3.94   ps=3.94    $ 4x unit, MIM too coarse
+xw32     c32    bb2    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=1.68   l=0.15  ad=0.4872 as=0.4872 pd=3.94   ps=3.94    $ lvt for low Ron
+xq32     c32    bb2    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
+xc33     c33    n3     c33    avss  sky130_fd_pr__nfet_01v8      w=3.36   l=0.46  ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ 8x unit, MIM too coarse
+xw33     c33    bb3    avss   avss  sky130_fd_pr__nfet_01v8_lvt  w=3.36   l=0.15  ad=0.9744 as=0.9744 pd=7.3    ps=7.3     $ lvt for low Ron
+xq33     c33    bb3    avdd   avdd  sky130_fd_pr__pfet_01v8      w=0.42   l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ min, parks open plate
 
 * -----------------------------------------------------------------------------
 * Taps
 * -----------------------------------------------------------------------------
-xt1p     t1     n1     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ restores full swing
-xt1n     t1     n1     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ restores full swing
-xt2p     t2     n2     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ restores full swing
-xt2n     t2     n2     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ restores full swing
-xt3p     out    n3     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15  ad=0.58    as=0.58    pd=4.58    ps=4.58    $ restores full swing
-xt3n     out    n3     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.15  ad=0.29    as=0.29    pd=2.58    ps=2.58    $ restores full swing
+xt1p     t1     n1     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ restores full swing
+xt1n     t1     n1     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ restores full swing
+xt2p     t2     n2     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ restores full swing
+xt2n     t2     n2     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ restores full swing
+xt3p     out    n3     avdd   avdd  sky130_fd_pr__pfet_01v8      w=2      l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58    $ restores full swing
+xt3n     out    n3     avss   avss  sky130_fd_pr__nfet_01v8      w=1      l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58    $ restores full swing
 
 * -----------------------------------------------------------------------------
 * Wire loads
