@@ -259,7 +259,7 @@ def closed_loop(setup, band, vlock, stop):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--stop", type=float, default=3e-6, help="length of the closed-loop run")
+    parser.add_argument("--stop", type=float, default=2e-6, help="length of the closed-loop run")
     args = parser.parse_args()
     stand_ins = [name for name in args.stand_in.split(",") if name]
     unknown = [name for name in stand_ins if name not in STAND_INS]

@@ -57,4 +57,37 @@ The steps below were run at tt_027C_1v80 on the schematic, with ``benches/loop.p
 3. Closed transistor loop
 =========================
 
-RESULT_LOOP
+With every block on transistors, the ``loop`` bench locked at tt_027C_1v80 and ss_125C_1v71 in the CI run named in the run-time note (3 us run, schematic). The table gives its figures. The lock error is the largest ``|t_fb - t_ref|`` over the last 20 reference cycles, and the power is taken over the last 400 ns from both supplies of the IP, the reference buffer excluded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Band, vctrl at 1200 MHz
+     - 41, 0.892 V
+     - 44, 0.873 V
+     - BAND_FF
+   * - Kvco at 1200 MHz
+     - 353 MHz/V
+     - 250 MHz/V
+     - KVCO_FF
+   * - Phase error of the first cycle
+     - 844 ps
+     - 810 ps
+     - START_FF
+   * - Lock error
+     - 12.5 ps
+     - 13.3 ps
+     - LOCK_FF
+   * - Power at 1200 MHz
+     - 3.15 mW
+     - 2.89 mW
+     - POWER_FF
+
+The bench's own measurement functions, applied to the same waveforms, give 6.2 ps (tt) and 26.6 ps (ss) over the 20 cycles that end at 2 us, the length the bench now runs to keep CI inside its time. At ss the error is then still moving from about -27 ps towards its final -14 ps, on the filter zero's time constant of about 0.34 us, so the 2 us figure reads high there. At tt the first 300 ns hold a cycle slip: the feedback edge falls behind by almost a whole reference period within four cycles and vctrl dips to about 0.3 V before the loop pulls in, and the error stays under 100 ps from about 1.4 us on (``doc/lock.png``). The start-up state of the detector's flops and the ring's start-up transient are the likely causes. Neither has been examined yet.
+
+The static error of about -13 ps at both corners agrees with the detector and pump run with both inputs in phase after the pump drive was mended (about -11 ps at tt). The ring swap of step 4 first showed a slow drift. It was traced to the charge on the wide starve devices' drains and to floating bank plates, and the ring was changed before this run (see the failure notes on the ring).

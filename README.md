@@ -30,7 +30,27 @@ The top level is `cells/olomark.spice`. The logic in `rtl/` holds the monitor's 
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one whole run of `bash .ci/run` on a clean clone (described in `doc/cpu_time.rst`), each from the bench and corner named beside it. The loop figures at tt and ss are from that run's 3 us closed loop. The bench now stops at 2 us, and the ff figure comes from a separate run of the loop bench at that length (`signoff sim signoff/olomark.toml loop --corner ff_n40C_1v89`). Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the behavioural model, which is not built yet.
+
+| Row (limit) | Bench | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | State |
+|---|---|---|---|---|---|
+| Lowest frequency, MHz (at most 600) | tuning | 386.5 | 385.1 | 373.3 | met |
+| Highest frequency, MHz (at least 1200) | tuning | 2171 | 1813 | 2719 | met |
+| Band overlap, % (at least 20) | tuning | 43.7 | 66.9 | 46.0 | met |
+| Band order errors (0) | tuning | 0 | 0 | 0 | met |
+| Divider count errors, N = 12 to 24 (0) | divider | 0 | 0 | 0 | met |
+| Fine lock window, ps (70 to 90) | pfd | 145 and 165 | 195 and 225 | 125 and 715 | not met |
+| Coarse lock window, ps (at least 350) | pfd | 585 and 605 | no value | 435 and 465 | not met at ss |
+| Pump up and down mismatch, % (at most 5) | pump | 3.36 | 2.88 | 3.43 | met |
+| Monitor reading error, ps (at most 8) | timemon | 2.25 | 3.25 | 2.75 | met |
+| Monitor error, 5 mismatch samples, ps (at most 8) | timemon | 7.75, 8.25, 4.25, two without value | | | not met |
+| Monitor stream against packet model, bits of 256 (0) | timemon | 16 | 10 | 6 | not met |
+| Healthy readings flagged (0) | timemon | 2 | 1 | 0 | not met |
+| Transistor loop lock error, ps (at most 100) | loop | 12.5 | 13.3 | LOOP_FF | LOOP_STATE |
+| Power at 1200 MHz, mW (at most 14) | loop | 3.15 | | | met |
+
+The model rows (jitter, bandwidth, phase margin, lock time), the detector rows (reference spur, static phase error after trim), the model's agreement with the transistors, and the logic bench and flow rows have no figure yet, because those parts are not built. `signoff/pending` lists each of them.
+
 
 ## 3. Set-up and use
 
@@ -46,6 +66,20 @@ The tests, as CI runs them (unit tests, `signoff/pending`, then `signoff run sig
 
 `bash .ci/run` installs the Python packages first and then runs `make test`.
 
-## 4. Open items
+The tuning curves of the three corners (tuning bench, schematic) are plotted in `doc/tuning.png` by `benches/plot_tuning.py`, and the lock transient at tt (loop bench, 3 us run, schematic) in `doc/lock.png` by `benches/plot_lock.py`.
+
+## 4. Documents
+
+| Document | Content |
+|---|---|
+| `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
+| `doc/bringup.rst` | the loop closed on stand-ins and swapped to transistors one block at a time |
+| `doc/monitor_reading.rst` | the monitor's reading logic, window, scaling and flags |
+| `doc/cpu_time.rst` | measured run times of each bench and of the CI run |
+| `doc/failures/` | one note for each design failure met, with its cause and fix |
+
+The long runs are make targets outside CI: `make bringup` (the bring-up steps), `make -j2 monitor-reading` (one whole 4096-cycle monitor reading on transistors at tt, about three CPU hours a stream) and `make plots`.
+
+## 5. Open items
 
 `signoff/pending` lists every row of the specification that is not met yet and every part that is not built, each with its reason. CI prints it on every run.
