@@ -20,7 +20,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - A band plan of 450 to 1650 MHz at tt misses the range at ss (top band near 1000 MHz) and at ff (bottom band near 700 MHz), from the ring's speed spread over corners.
      - Blocks the design
      - Six band bits (two of ring current range, four of capacitor), 350 to 2100 MHz at tt on the schematic with wire loads, adjacent bands overlapping by 40 % at tt.
-     - tuning bench, rows range_low, range_high and band_overlap at every corner. Crossing runs (``make crossings``) outside CI.
+     - tuning bench, rows range_low, range_high, band_overlap and band_monotonic at every corner. The crossing runs outside CI are pending (``crossing_runs``).
    * - R2
      - At N = 24, slow and cold, the binary search finds every band too slow and ends on the last code unmeasured, so vctrl runs to a rail with no flag.
      - Misses a row
