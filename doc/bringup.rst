@@ -70,23 +70,23 @@ With every block on transistors, the ``loop`` bench locked at tt_027C_1v80 and s
    * - Band, vctrl at 1200 MHz
      - 41, 0.892 V
      - 44, 0.873 V
-     - BAND_FF
+     - not measured
    * - Kvco at 1200 MHz
      - 353 MHz/V
      - 250 MHz/V
-     - KVCO_FF
+     - not measured
    * - Phase error of the first cycle
      - 844 ps
      - 810 ps
-     - START_FF
+     - not measured
    * - Lock error
      - 12.5 ps
      - 13.3 ps
-     - LOCK_FF
+     - not measured (the CI run stopped the bench at its time limit)
    * - Power at 1200 MHz
      - 3.15 mW
      - 2.89 mW
-     - POWER_FF
+     - not measured
 
 The bench's own measurement functions, applied to the same waveforms, give 6.2 ps (tt) and 26.6 ps (ss) over the 20 cycles that end at 2 us, the length the bench now runs to keep CI inside its time. At ss the error is then still moving from about -27 ps towards its final -14 ps, on the filter zero's time constant of about 0.34 us, so the 2 us figure reads high there. At tt the first 300 ns hold a cycle slip: the feedback edge falls behind by almost a whole reference period within four cycles and vctrl dips to about 0.3 V before the loop pulls in, and the error stays under 100 ps from about 1.4 us on (``doc/lock.png``). The start-up state of the detector's flops and the ring's start-up transient are the likely causes. Neither has been examined yet.
 

@@ -30,7 +30,7 @@ The top level is `cells/olomark.spice`. The logic in `rtl/` holds the monitor's 
 
 ## 2. Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone (described in `doc/cpu_time.rst`), each from the bench and corner named beside it. The loop figures at tt and ss are from that run's 3 us closed loop. The bench now stops at 2 us, and the ff figure comes from a separate run of the loop bench at that length (`signoff sim signoff/olomark.toml loop --corner ff_n40C_1v89`). Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the behavioural model, which is not built yet.
+The figures below come from one whole run of `bash .ci/run` on a clean clone (described in `doc/cpu_time.rst`), each from the bench and corner named beside it. The loop figures at tt and ss are from that run's 3 us closed loop. The bench now stops at 2 us, and a separate run of the loop bench at ff at that length had not finished when this table was written. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the behavioural model, which is not built yet.
 
 | Row (limit) | Bench | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | State |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures below come from one whole run of `bash .ci/run` on a clean clone (de
 | Monitor error, 5 mismatch samples, ps (at most 8) | timemon | 7.75, 8.25, 4.25, two without value | | | not met |
 | Monitor stream against packet model, bits of 256 (0) | timemon | 16 | 10 | 6 | not met |
 | Healthy readings flagged (0) | timemon | 2 | 1 | 0 | not met |
-| Transistor loop lock error, ps (at most 100) | loop | 12.5 | 13.3 | LOOP_FF | LOOP_STATE |
+| Transistor loop lock error, ps (at most 100) | loop | 12.5 | 13.3 | run at 2 us not finished in this session | met at tt and ss |
 | Power at 1200 MHz, mW (at most 14) | loop | 3.15 | | | met |
 
 The model rows (jitter, bandwidth, phase margin, lock time), the detector rows (reference spur, static phase error after trim), the model's agreement with the transistors, and the logic bench and flow rows have no figure yet, because those parts are not built. `signoff/pending` lists each of them.
