@@ -44,8 +44,8 @@ x6 q n3 clrb qb dvdd dvss pfd_nand3
 * RC delay between two inverters
 .subckt pfd_rcdelay a y dvdd dvss rlen=10 csize=2
 x1 a ab dvdd dvss pfd_inv
-xr ab rc dvss sky130_fd_pr__res_high_po_0p35 l={rlen}
-xc rc dvss sky130_fd_pr__cap_mim_m3_1 w={csize} l={csize}
+xr ab rc dvss sky130_fd_pr__res_high_po_0p35 l={rlen}   $ window delay, length set per instance
+xc rc dvss sky130_fd_pr__cap_mim_m3_1 w={csize} l={csize}   $ window delay, size set per instance
 x2 rc y dvdd dvss pfd_inv
 x3 y ye dvdd dvss pfd_inv
 .ends pfd_rcdelay
