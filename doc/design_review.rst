@@ -60,7 +60,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - One 4096-cycle reading on transistors takes about 33 minutes, so the monitor rows alone came to about 49 CPU hours.
      - Blocks CI
      - Packet method in CI, 256 whole-monitor cycles matched bit for bit, readings iterated through olomark_tmon, one whole transistor reading as a make target.
-     - timemon bench, and ``make monitor-reading`` with its result in the datasheet.
+     - timemon bench, and ``make monitor-reading``, whose result is not recorded yet (pending key ``monitor_whole_reading``).
    * - R10
      - Without the monitor in the detector bench, the bench chose its own trim code (9, +1 ps) where the chip settles on code 11 with -7 ps left.
      - Misses rows
