@@ -11,7 +11,7 @@ import sys
 import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from loopmeasure import MeasureError, lock_error, mean_power, phase_errors, read_table, rising_edges  # noqa: E402
+from measure import MeasureError, lock_error, mean_power, phase_errors, read_table, rising_edges  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -111,7 +111,7 @@ def deck(setup, band, ref_delay, vctrl_force, vctrl_start, stop, step, save, wrd
         codes[f"icp{k}"] = value
     for k in range(7):
         codes[f"trim{k}"] = 0
-    codes.update(en=1, hold=0, zero=0, swap=0)
+    codes.update(en=1, pfd_en=1, hold=0, hold_up=0, hold_down=0, zero=0, swap=0)
     # a source that drives only gates gets a series resistor, because its
     # near-zero branch current can stall the time step at a breakpoint
     for name, value in codes.items():
@@ -121,8 +121,8 @@ def deck(setup, band, ref_delay, vctrl_force, vctrl_start, stop, step, save, wrd
     lines.append("rpreset preset_ideal preset 1k")
 
     ports = ("ref n0 n1 n2 n3 n4 band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 "
-             "trim0 trim1 trim2 trim3 trim4 trim5 trim6 en hold zero swap preset clk_out fb "
-             "bit strobe fine_ok coarse_ok vctrl avdd 0 dvdd 0")
+             "trim0 trim1 trim2 trim3 trim4 trim5 trim6 en pfd_en hold hold_up hold_down zero swap "
+             "preset clk_out fb bit strobe fine_ok coarse_ok vctrl avdd 0 dvdd 0")
     lines.append(f"xchip {ports} olomark")
     lines.append("cclock clk_out 0 250f")
 

@@ -7,7 +7,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from loopmeasure import phase_errors, read_table, rising_edges  # noqa: E402
+from measure import phase_errors, read_table, rising_edges  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")

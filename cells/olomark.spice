@@ -3,7 +3,8 @@
 * =============================================================================
 .subckt olomark ref n0 n1 n2 n3 n4 band0 band1 band2 band3 band4 band5
 + icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 trim5 trim6
-+ en hold zero swap preset clk_out fb bit strobe fine_ok coarse_ok vctrl
++ en pfd_en hold hold_up hold_down zero swap preset clk_out fb bit strobe
++ fine_ok coarse_ok vctrl
 + avdd avss dvdd dvss
 
 * bias and references

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_loopmeasure.py      Tests of the loop bench arithmetic
+# test_measure.py      Tests of the shared waveform measurements
 # =============================================================================
 import pathlib
 import sys
@@ -7,8 +7,8 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
-from loopmeasure import (MeasureError, lock_error, mean_power, phase_errors,  # noqa: E402
-                         read_table, rising_edges)
+from measure import (MeasureError, falling_edges, lock_error, mean_power,  # noqa: E402
+                     phase_errors, read_table, rising_edges, value_at)
 
 PERIOD = 20e-9
 
@@ -35,7 +35,14 @@ def test_edges_of_known_square():
 
 def test_edges_interpolate_a_ramp():
     edges = rising_edges([0.0, 1e-9], [0.0, 1.8], 0.45)
-    assert edges == [pytest.approx(0.25e-9)]
+    assert list(edges) == [pytest.approx(0.25e-9)]
+
+
+def test_falling_edges_are_not_rising_edges():
+    times, values = square(1e-9, 0.25e-9, 10e-9)
+    falls = falling_edges(times, values, 0.9)
+    assert len(falls) == 10
+    assert abs(falls[0] - 0.75e-9) < 15e-12
 
 
 def test_edges_need_equal_columns():
@@ -45,15 +52,15 @@ def test_edges_need_equal_columns():
 
 # phase error sign and worst case
 def test_late_feedback_is_positive():
-    assert phase_errors([100e-9], [100.3e-9], PERIOD) == [pytest.approx(0.3e-9)]
+    assert list(phase_errors([100e-9], [100.3e-9], PERIOD)) == [pytest.approx(0.3e-9)]
 
 
 def test_early_feedback_is_negative():
-    assert phase_errors([100e-9], [99.7e-9], PERIOD) == [pytest.approx(-0.3e-9)]
+    assert list(phase_errors([100e-9], [99.7e-9], PERIOD)) == [pytest.approx(-0.3e-9)]
 
 
 def test_missing_feedback_edge_reads_large():
-    assert phase_errors([100e-9], [150e-9], PERIOD) == [pytest.approx(PERIOD / 2)]
+    assert list(phase_errors([100e-9], [150e-9], PERIOD)) == [pytest.approx(PERIOD / 2)]
 
 
 @pytest.mark.parametrize("errors", [[5e-12, -40e-12, 12e-12], [12e-12, 40e-12, -5e-12]])
@@ -97,7 +104,8 @@ def test_table_reads_columns(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n")
     table = read_table(path, ["time", "v(b)"])
-    assert table["v(b)"] == [2.0, 4.0, 6.0]
+    assert list(table["v(b)"]) == [2.0, 4.0, 6.0]
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
 
 
 def test_table_missing_file_fails(tmp_path):
@@ -124,3 +132,31 @@ def test_table_missing_column_fails(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9 5\n")
     with pytest.raises(MeasureError):
         read_table(path, ["time", "v(b)"])
+
+
+def test_table_run_cut_short_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-9 2\n 2e-9 5\n")
+    assert read_table(path, ["v(a)"], stop=2e-9)["v(a)"][-1] == 5.0
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(a)"], stop=4e-9)
+
+
+def test_table_without_single_scale_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) time v(b)\n 0 1 0 2\n 1e-9 2 1e-9 3\n 2e-9 5 2e-9 6\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(a)"])
+
+
+def test_table_time_going_back_fails(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 0 1\n 2e-9 2\n 1e-9 5\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["v(a)"])
+
+
+def test_value_at_interpolates_and_rejects_outside():
+    assert value_at([0.0, 2.0], [0.0, 4.0], [0.5])[0] == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        value_at([0.0, 2.0], [0.0, 4.0], [3.0])
