@@ -10,21 +10,26 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from measure import WRDATA_SETTINGS, MeasureError, read_table, rising_edges  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 REFERENCE_MHZ   = 50.0
 RATIOS          = range(12, 25)
 FAST_CASES      = ((23, 2400.0), (15, 2400.0))
 POWER_CASE      = (24, 1200.0)
-FMAX_UP_MHZ     = (2800.0, 3200.0, 3600.0, 4000.0)
-FMAX_DOWN_MHZ   = (2000.0, 1600.0, 1200.0)
 START_UP        = 2
 MEASURED        = 3
 SEED            = 20261220
 
-# Half the usual 50 steps a cycle. Only edge counts and supply charge are read,
-# and at N = 24 the power moved by under 0.1 % for 20 % less CPU time.
-STEPS_PER_CYCLE = 25
+# Only edge counts and supply charge are read, so the steps a cycle are below
+# the usual 50. At N x 50 MHz the chain has over half an input period of
+# slack and 12 steps count right. At 2400 MHz the end-of-cycle window closes
+# about 100 ps ahead of the next edge at ss_125C_1v71, where 8 steps a cycle
+# gave false counts of N + 1 and 12 did not, so the fast cases take 25.
+STEPS_PER_CYCLE      = 12
+FAST_STEPS_PER_CYCLE = 25
 
 # Nets that hold state, given random initial voltages in every case
 TSPC_NETS   = ("xa", "ya", "xm", "ym", "mb")
@@ -38,50 +43,9 @@ STATE_NETS  = ([f"xdiv.xcell1.{net}" for net in TSPC_NETS]
 WAVES = ("v(clkin)", "v(fb)", "i(vdd)")
 
 
-class MeasurementError(Exception):
-    pass
-
-
 # -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
-def read_waveforms(path, names=WAVES):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no waveform file")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasurementError(f"{path}: too few lines")
-    header = lines[0].split()
-    wanted = ["time", *names]
-    if header != wanted:
-        raise MeasurementError(f"{path}: columns {header}, expected {wanted}")
-    try:
-        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasurementError(f"{path}: unreadable number ({error})") from None
-    if data.ndim != 2 or data.shape[1] != len(wanted):
-        raise MeasurementError(f"{path}: ragged rows")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
-    return {name: data[:, i] for i, name in enumerate(wanted)}
-
-
-def rising_edges(time, voltage, threshold):
-    """Interpolated times at which the voltage rises through the threshold."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.shape != voltage.shape or time.size < 2:
-        raise MeasurementError("time and voltage differ in length or are empty")
-    below = voltage < threshold
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def edge_counts(time, clock_in, clock_out, threshold, start_time):
     """Input rising edges in each output period that starts after start_time.
 
@@ -106,7 +70,7 @@ def supply_power(time, current, vdd, clock_out, threshold, start_time):
     edges_out = rising_edges(time, clock_out, threshold)
     edges_out = edges_out[edges_out > start_time]
     if len(edges_out) < 2:
-        raise MeasurementError("fewer than two output edges for the power window")
+        raise MeasureError("fewer than two output edges for the power window")
     start, stop = edges_out[0], edges_out[-1]
     grid = np.linspace(start, stop, 20001)
     charge = np.trapezoid(np.interp(grid, time, current), grid)
@@ -122,6 +86,10 @@ def output_period(ratio, f_mhz):
 
 def stop_time(ratio, f_mhz):
     return (START_UP + MEASURED + 1.2) * output_period(ratio, f_mhz)
+
+
+def steps_per_cycle(f_mhz):
+    return FAST_STEPS_PER_CYCLE if f_mhz > REFERENCE_MHZ * max(RATIOS) else STEPS_PER_CYCLE
 
 
 def deck_text(cases, header, netlist, cell_library, vdd):
@@ -141,8 +109,10 @@ def deck_text(cases, header, netlist, cell_library, vdd):
         "vdd   dvdd 0 {vdd}",
         "vdrv  vdrv 0 {vdd}",
         "",
-        "* reference-style clock path, 100 ps source edges",
-        "vsrc  src 0 pulse(0 {vdd} 0.2n 100p 100p {per/2-100p} {per})",
+        "* Clock through two kit inverters. The sine source has no breakpoints, so",
+        "* the step is not cut at every source corner as with a pulse (1.8 times",
+        "* less CPU time at N = 24), and the inverters square it into real edges.",
+        "vsrc  src 0 sin({vdd/2} {vdd/2} {1/per} 0 0 -90)",
         "xin1  src  0 0 vdrv vdrv src1  sky130_fd_sc_hd__inv_2",
         "xin2  src1 0 0 vdrv vdrv clkin sky130_fd_sc_hd__inv_2",
         "",
@@ -162,8 +132,8 @@ def deck_text(cases, header, netlist, cell_library, vdd):
         "",
         ".control",
         "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
+        *WRDATA_SETTINGS,
+        "save " + " ".join(WAVES),
     ]
     for label, ratio, f_mhz in cases:
         per = 1e-6 / f_mhz
@@ -171,7 +141,7 @@ def deck_text(cases, header, netlist, cell_library, vdd):
         lines += [f"alterparam ic{i}={rng.uniform():.4f}" for i in range(len(STATE_NETS))]
         lines += [
             "reset",
-            f"tran {per / STEPS_PER_CYCLE:.4e} {stop_time(ratio, f_mhz):.4e} uic",
+            f"tran {per / steps_per_cycle(f_mhz):.4e} {stop_time(ratio, f_mhz):.4e} uic",
             f"wrdata {label}.txt {' '.join(WAVES)}",
             "destroy all",
         ]
@@ -193,14 +163,9 @@ def run_cases(cases, name, work, header, netlist, cell_library, vdd):
            if line.lower().startswith("error") or "aborted" in line.lower()
            or "timestep too small" in line.lower() or "non-existent" in line.lower()]
     if result.returncode != 0 or bad:
-        raise MeasurementError(f"{deck}: ngspice failed: {bad[:3]}")
-    waves = {}
-    for label, ratio, f_mhz in cases:
-        data = read_waveforms(work / f"{label}.txt")
-        if data["time"][-1] < 0.999 * stop_time(ratio, f_mhz):
-            raise MeasurementError(f"{label}: transient ended early")
-        waves[label] = data
-    return waves
+        raise MeasureError(f"{deck}: ngspice failed: {bad[:3]}")
+    return {label: read_table(work / f"{label}.txt", WAVES, stop=float(f"{stop_time(ratio, f_mhz):.4e}"))
+            for label, ratio, f_mhz in cases}
 
 
 def case_right(data, ratio, f_mhz, vdd):
@@ -221,9 +186,9 @@ def main():
         cell_library = (pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref"
                         / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice")
     except (KeyError, ValueError) as error:
-        raise MeasurementError(f"environment: {error}") from None
+        raise MeasureError(f"environment: {error}") from None
     if not cell_library.is_file():
-        raise MeasurementError(f"{cell_library}: missing")
+        raise MeasureError(f"{cell_library}: missing")
     setup = (work, header, netlist, cell_library, vdd)
 
     # every ratio at 50 MHz out, then the fast cases
@@ -242,29 +207,13 @@ def main():
     start = START_UP * output_period(ratio, f_mhz)
     power = supply_power(data["time"], data["i(vdd)"], vdd, data["v(fb)"], vdd / 2, start)
 
-    # coarse fmax for N = 23, one point a run so that the search can stop early
-    passed = {2400.0: case_right(waves["n23_f2400"], 23, 2400.0, vdd)[0]}
-    steps = FMAX_UP_MHZ if passed[2400.0] else FMAX_DOWN_MHZ
-    for f_mhz in steps:
-        label = f"fmax_{f_mhz:.0f}"
-        data = run_cases([(label, 23, f_mhz)], label, *setup)[label]
-        passed[f_mhz] = case_right(data, 23, f_mhz, vdd)[0]
-        if passed[f_mhz] != passed[2400.0]:
-            break
-    fmax = 0.0
-    for f_mhz in sorted(passed):
-        if not passed[f_mhz]:
-            break
-        fmax = f_mhz
-
     print(f"count_errors = {errors}")
-    print(f"fmax_n23_mhz = {fmax:.0f}")
     print(f"power_uw = {power * 1e6:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasurementError as error:
+    except MeasureError as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

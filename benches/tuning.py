@@ -11,31 +11,34 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tuning_measure import (MeasureError, band_overlaps, duty_cycle, frequency,
-                            kvco_over_f, least_overlap, monotonic_errors,
-                            nearest_band, read_columns, supply_power)
+from measure import WRDATA_SETTINGS, MeasureError, read_table, rising_edges
+from tuning_measure import (band_overlaps, duty_cycle, frequency, kvco_over_f,
+                            least_overlap, monotonic_errors, nearest_band,
+                            read_operating_point, run_plan, steady_nodes,
+                            supply_power, sweep_window)
 
-BANDS = 64
-MARGIN = 0.45
+BANDS      = 64
+MARGIN     = 0.45
 TARGET_MHZ = 1200.0
-KVCO_STEP = 0.1
+KVCO_STEP  = 0.1
 
 # A starved ring can fall into a fast small-swing mode, so every run must
 # swing at least this share of the supply.
 SWING = 0.8
 
-# Each run lasts START_NS plus PERIODS at SLOWEST of the expected frequency,
-# with STEPS_PER_PERIOD at FASTEST of it. The expected frequency is
-# interpolated between the two ends of the plan, and the low end of the
-# window is assumed GAIN_SPAN slower than the high end.
-SLOWEST = 0.8
-FASTEST = 1.5
-GAIN_SPAN = 1.4
-PERIODS = 10
+# Frequency over whole multiples of 3 periods, because the 2/3 cell load
+# divides by 3 and makes the period repeat every third cycle.
+SKIP             = 2
+SWEEP_PERIODS    = 3
+DETAIL_PERIODS   = 6
 STEPS_PER_PERIOD = 50
-START_NS = 1.0
-GUESS_LOW_MHZ = 150.0
-GUESS_HIGH_MHZ = 3000.0
+RETRIES          = 3
+
+SAVES = ("v(osc)", "v(clk)", "i(vring)", "i(vbuf)")
+
+# Nodes that move less than this between band 0 at the low end of the window
+# and band 63 at the high end get a .nodeset.
+STEADY_V = 0.05
 
 
 def environment():
@@ -47,21 +50,11 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
-def timing(low_hz, high_hz):
-    stop = START_NS * 1e-9 + PERIODS / (SLOWEST * low_hz)
-    step = 1.0 / (STEPS_PER_PERIOD * FASTEST * high_hz)
-    return stop, step
-
-
-def expected_hz(band, bottom_hz, top_hz):
-    return bottom_hz * (top_hz / bottom_hz) ** (band / (BANDS - 1))
-
-
 # -----------------------------------------------------------------------------
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck(header, netlist, vdd, points, saves):
+def deck(header, netlist, vdd, nodesets=None):
     lines = [
         "* tuning: ring oscillator band sweep",
         f".include {header}",
@@ -94,43 +87,169 @@ def deck(header, netlist, vdd, points, saves):
         "* Hold the ring off balance in the operating point so that it starts at",
         "* once with its bias already settled.",
         f".ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "save " + " ".join(saves),
     ]
-    for name, band, vctrl, stop, step in points:
-        lines += [f"alter vb{k} = {vdd if band >> k & 1 else 0}" for k in range(6)]
-        lines += [
-            f"alter vctl = {vctrl:.4f}",
-            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            f"wrdata {name} " + " ".join(saves),
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end", ""]
+    if nodesets:
+        lines += [""] + [f".nodeset v({name})={value:.6g}" for name, value in sorted(nodesets.items())]
+    lines += [".end", ""]
     return "\n".join(lines)
 
 
-def simulate(folder, name, text):
+def run_batch(folder, name, text):
     path = folder / f"{name}.spice"
     path.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT)
-    content = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"{path.name}: ngspice exit {result.returncode}")
-    for line in content.splitlines():
-        lowered = line.lower()
-        if "error" in lowered or "timestep too small" in lowered or "singular" in lowered:
+    for line in log.read_text(errors="replace").splitlines():
+        if any(word in line.lower() for word in Session.FAILURES):
             raise MeasureError(f"{path.name}: {line.strip()}")
+
+
+def operating_nodes(folder, circuit, vdd, low_v, high_v):
+    """Node voltages that hold over every band and control voltage.
+
+    From a cold start the initial solution of each transient takes about 1400
+    iterations of gmin stepping (0.7 s), which every run would repeat. These
+    nodes, given as .nodeset, bring it to about 50. Each state is taken 1 ps
+    after release from the .ic, the only point that the run keeps.
+    """
+    lines = [circuit.replace(".end\n", ""), ".control", "set num_threads=1",
+             "tran 1e-13 1e-12 0.999e-12 1e-13", "print all > op_bottom.txt", "destroy all"]
+    lines += [f"alter vb{k} = {vdd}" for k in range(6)]
+    lines += [f"alter vctl = {high_v:.4f}", "tran 1e-13 1e-12 0.999e-12 1e-13",
+              "print all > op_top.txt", "quit", ".endc", ".end", ""]
+    for name in ("op_bottom.txt", "op_top.txt"):
+        (folder / name).unlink(missing_ok=True)
+    run_batch(folder, "tuning_op", "\n".join(lines))
+    bottom = read_operating_point(folder / "op_bottom.txt")
+    top = read_operating_point(folder / "op_top.txt")
+    nodes = steady_nodes(bottom, top, STEADY_V)
+    if nodes.pop("time", None) is None:
+        raise MeasureError("op_bottom.txt holds no time")
+    return nodes
+
+
+# -----------------------------------------------------------------------------
+# ngspice session
+# -----------------------------------------------------------------------------
+# ngspice runs in pipe mode, so every point of the sweep shares one session
+# and each run is planned from the frequencies measured before it.
+
+class Session:
+    FAILURES = ("error", "timestep too small", "singular", "aborted")
+
+    def __init__(self, folder, deck_name):
+        self.folder = folder
+        self.log = open(folder / "tuning.log", "w")
+        self.commands = open(folder / "tuning_commands.txt", "w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck_name], cwd=folder, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def run(self, lines):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        text = "\n".join(lines) + "\n"
+        self.commands.write(text)
+        self.commands.flush()
+        self.process.stdin.write(text + f"echo {marker}\n")
+        self.process.stdin.flush()
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise MeasureError(f"ngspice ended early (exit {self.process.wait()})")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lowered = line.lower()
+            if any(word in lowered for word in self.FAILURES):
+                raise MeasureError(f"ngspice: {line.strip()}")
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        self.log.write(self.process.stdout.read())
+        self.log.close()
+        self.commands.close()
+        if self.process.wait() != 0:
+            raise MeasureError(f"ngspice exit {self.process.returncode}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+class Ring:
+    def __init__(self, session, folder, vdd):
+        self.session = session
+        self.folder = folder
+        self.vdd = vdd
+        self.transients = 0
+
+    def simulate(self, name, band, vctrl, f_low, f_high, periods, saves=("v(osc)",)):
+        """Run one point, replanning from the edges seen when the window was wrong."""
+        edges_needed = SKIP + periods + 1
+        for _ in range(RETRIES + 1):
+            step, stop = (float(f"{value:.4g}") for value in
+                          run_plan(f_low, f_high, edges_needed, STEPS_PER_PERIOD))
+            lines = [f"alter vb{k} = {self.vdd if band >> k & 1 else 0}" for k in range(6)]
+            lines += [
+                f"alter vctl = {vctrl:.4f}",
+                f"tran {step:g} {stop:g} 0 {step:g}",
+                f"wrdata {name} " + " ".join(saves),
+                "destroy all",
+            ]
+            (self.folder / name).unlink(missing_ok=True)
+            self.session.run(lines)
+            self.transients += 1
+            table = read_table(self.folder / name, list(saves), stop=stop)
+            edges = rising_edges(table["time"], table["v(osc)"], self.vdd / 2)
+            if len(edges) >= 3:
+                found = (len(edges) - 1) / (edges[-1] - edges[0])
+            else:
+                found = f_low / 2
+            if len(edges) >= edges_needed and found * step * STEPS_PER_PERIOD <= 1.25:
+                return table
+            f_low, f_high = found / 1.2, max(found * 1.1, f_low)
+        raise MeasureError(f"{name}: no settled run after {RETRIES} new plans")
+
+    def measure(self, name, band, vctrl, window, periods=SWEEP_PERIODS, saves=("v(osc)",)):
+        table = self.simulate(name, band, vctrl, *window, periods, saves)
+        value = frequency(table["time"], table["v(osc)"], self.vdd / 2, skip=SKIP,
+                          periods=periods, swing=SWING * self.vdd)
+        return value, table
 
 
 # -----------------------------------------------------------------------------
 # Sweep and figures
 # -----------------------------------------------------------------------------
+
+def sweep(ring, low_v, high_v, middle_v):
+    low = np.full(BANDS, np.nan)
+    high = np.full(BANDS, np.nan)
+    for band in range(BANDS):
+        window = sweep_window(band, False, low, high)
+        low[band], _ = ring.measure(f"sweep_{band}_low.txt", band, low_v, window)
+        window = sweep_window(band, True, low, high)
+        high[band], _ = ring.measure(f"sweep_{band}_high.txt", band, high_v, window)
+    centre = 0.5 * (low + high)
+
+    # Gain, duty cycle and power in the band nearest 1200 MHz
+    chosen = nearest_band(centre, TARGET_MHZ * 1e6)
+    slope = (high[chosen] - low[chosen]) / (high_v - low_v)
+    found = {}
+    for name, vctrl in (("minus", middle_v - KVCO_STEP), ("plus", middle_v + KVCO_STEP),
+                        ("mid", middle_v)):
+        guess = low[chosen] + slope * (vctrl - low_v)
+        found[name] = ring.measure(f"detail_{name}.txt", chosen, vctrl,
+                                   (guess / 1.1, guess * 1.1), DETAIL_PERIODS, SAVES)
+    return low, high, centre, chosen, found
+
 
 def main():
     header, netlist, folder, vdd = environment()
@@ -139,62 +258,29 @@ def main():
     middle_v = 0.5 * (low_v + high_v)
     half = vdd / 2
 
-    probe = [
-        ("probe_bottom.txt", 0, low_v, *timing(GUESS_LOW_MHZ * 1e6, GUESS_HIGH_MHZ * 0.4e6)),
-        ("probe_top.txt", BANDS - 1, high_v, *timing(GUESS_LOW_MHZ * 4e6, GUESS_HIGH_MHZ * 1e6)),
-    ]
-    simulate(folder, "tuning_probe", deck(header, netlist, vdd, probe, ["v(osc)"]))
-    ends = []
-    for name, _, _, stop, _ in probe:
-        data = read_columns(folder / name, 1, stop)
-        ends.append(frequency(data[:, 0], data[:, 1], half, swing=SWING * vdd))
+    nodesets = operating_nodes(folder, deck(header, netlist, vdd), vdd, low_v, high_v)
+    (folder / "tuning.spice").write_text(deck(header, netlist, vdd, nodesets))
+    session = Session(folder, "tuning.spice")
+    try:
+        session.run(["set num_threads=1", "set noaskquit", "set nomoremode",
+                     *WRDATA_SETTINGS, "save " + " ".join(SAVES)])
+        ring = Ring(session, folder, vdd)
+        low, high, centre, chosen, found = sweep(ring, low_v, high_v, middle_v)
+        session.close()
+    finally:
+        session.kill()
+    print(f"# {ring.transients} transients", file=sys.stderr)
 
-    points = []
-    for band in range(BANDS):
-        expected = expected_hz(band, *ends)
-        stop, step = timing(expected / GAIN_SPAN, expected / GAIN_SPAN)
-        points.append((f"sweep_{band}_low.txt", band, low_v, stop, step))
-        stop, step = timing(expected, expected)
-        points.append((f"sweep_{band}_high.txt", band, high_v, stop, step))
-    simulate(folder, "tuning_sweep", deck(header, netlist, vdd, points, ["v(osc)"]))
-
-    low = np.zeros(BANDS)
-    high = np.zeros(BANDS)
-    for name, band, vctrl, stop, _ in points:
-        data = read_columns(folder / name, 1, stop)
-        value = frequency(data[:, 0], data[:, 1], half, swing=SWING * vdd) / 1e6
-        if vctrl == low_v:
-            low[band] = value
-        else:
-            high[band] = value
-    centre = 0.5 * (low + high)
-    window = high_v - low_v
-
-    chosen = nearest_band(centre, TARGET_MHZ)
-    stop, step = timing(low[chosen] * 1e6, high[chosen] * 1e6)
-    detail = [
-        ("detail_minus.txt", chosen, middle_v - KVCO_STEP, stop, step),
-        ("detail_plus.txt", chosen, middle_v + KVCO_STEP, stop, step),
-        ("detail_mid.txt", chosen, middle_v, stop, step),
-    ]
-    saves = ["v(osc)", "v(clk)", "i(vring)", "i(vbuf)"]
-    simulate(folder, "tuning_detail", deck(header, netlist, vdd, detail, saves))
-
-    found = {}
-    for name, _, _, stop, _ in detail:
-        found[name] = read_columns(folder / name, len(saves), stop)
-    f_minus = frequency(*found["detail_minus.txt"][:, :2].T, half, swing=SWING * vdd)
-    f_plus = frequency(*found["detail_plus.txt"][:, :2].T, half, swing=SWING * vdd)
-    mid = found["detail_mid.txt"]
-    time = mid[:, 0]
-    f_mid = frequency(time, mid[:, 1], half, swing=SWING * vdd)
+    f_minus, _ = found["minus"]
+    f_plus, _ = found["plus"]
+    f_mid, mid = found["mid"]
     kvco = (f_plus - f_minus) / (2 * KVCO_STEP)
-
-    ratio = kvco_over_f(low, high, centre, window)
+    time = mid["time"]
+    ratio = kvco_over_f(low, high, centre, high_v - low_v)
     overlap, worst = least_overlap(low, high)
     figures = [
-        ("fmin_mhz", low[0]),
-        ("fmax_mhz", high[-1]),
+        ("fmin_mhz", low[0] / 1e6),
+        ("fmax_mhz", high[-1] / 1e6),
         ("overlap_pct", overlap),
         ("overlap_worst_band", worst),
         ("monotonic_errors", monotonic_errors(centre)),
@@ -203,15 +289,15 @@ def main():
         ("band_1200", chosen),
         ("f_1200_mhz", f_mid / 1e6),
         ("kvco_mhz_per_v_1200", kvco / 1e6),
-        ("duty_pct_1200", 100 * duty_cycle(time, mid[:, 2], half)),
-        ("power_ring_mw_1200", 1e3 * supply_power(time, mid[:, 1], -mid[:, 3], vdd, half)),
-        ("power_buffer_mw_1200", 1e3 * supply_power(time, mid[:, 1], -mid[:, 4], vdd, half)),
+        ("duty_pct_1200", 100 * duty_cycle(time, mid["v(clk)"], half)),
+        ("power_ring_mw_1200", 1e3 * supply_power(time, mid["v(osc)"], -mid["i(vring)"], vdd, half)),
+        ("power_buffer_mw_1200", 1e3 * supply_power(time, mid["v(osc)"], -mid["i(vbuf)"], vdd, half)),
     ]
     with open(folder / "tuning_bands.csv", "w") as table:
         table.write("band,low_mhz,high_mhz,overlap_pct\n")
         overlaps = list(band_overlaps(low, high)) + [float("nan")]
         for band in range(BANDS):
-            table.write(f"{band},{low[band]:.2f},{high[band]:.2f},{overlaps[band]:.2f}\n")
+            table.write(f"{band},{low[band] / 1e6:.2f},{high[band] / 1e6:.2f},{overlaps[band]:.2f}\n")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# tuning_measure.py      Ring frequency and band overlap arithmetic
+# tuning_measure.py      Ring frequency, band overlap and run planning
 # =============================================================================
 
 import math
@@ -7,65 +7,25 @@ from pathlib import Path
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+from measure import MeasureError, falling_edges, rising_edges
 
 
 # -----------------------------------------------------------------------------
-# Waveform input
+# Frequency, power and duty cycle
 # -----------------------------------------------------------------------------
-
-def read_columns(path, count, stop):
-    """One wrdata file with a single time column and `count` vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no waveform written")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != count + 1:
-            raise MeasureError(f"{path}:{number}: expected {count + 1} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number") from None
-    if len(rows) < 10:
-        raise MeasureError(f"{path}: only {len(rows)} samples")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite sample")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    if data[-1, 0] < 0.999 * stop:
-        raise MeasureError(f"{path}: run ended at {data[-1, 0]:.4g} s")
-    return data
-
-
-# -----------------------------------------------------------------------------
-# Frequency from rising crossings
-# -----------------------------------------------------------------------------
-
-def rising_crossings(time, value, threshold):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    below = value[:-1] < threshold
-    above = value[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
-
 
 def frequency(time, value, threshold, skip=2, periods=6, swing=None):
-    """Mean frequency over the rising crossings left after `skip` start-up edges."""
+    """Mean frequency over `periods` whole periods after `skip` start-up edges.
+
+    The count is exact, so a load that repeats every few periods (the 2/3
+    cell dividing by 3) cancels when periods is a multiple of its cycle.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    edges = rising_crossings(time, value, threshold)[skip:]
+    edges = rising_edges(time, value, threshold)[skip:]
     if len(edges) < periods + 1:
         raise MeasureError(f"{len(edges)} rising edges after start-up, need {periods + 1}")
+    edges = edges[:periods + 1]
     if swing is not None:
         inside = value[(time >= edges[0]) & (time <= edges[-1])]
         if inside.max() - inside.min() < swing:
@@ -73,14 +33,14 @@ def frequency(time, value, threshold, skip=2, periods=6, swing=None):
     spans = np.diff(edges)
     if spans.max() > 1.2 * spans.min():
         raise MeasureError("period not settled: spread over 20 %")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return periods / (edges[-1] - edges[0])
 
 
 def supply_power(time, clock, current, vdd, threshold, skip=2):
     """Mean supply power over whole clock periods, from the current drawn."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
-    edges = rising_crossings(time, clock, threshold)[skip:]
+    edges = rising_edges(time, clock, threshold)[skip:]
     if len(edges) < 2:
         raise MeasureError("too few cycles for power")
     grid = np.linspace(edges[0], edges[-1], 20 * len(time))
@@ -92,8 +52,8 @@ def duty_cycle(time, value, threshold, skip=2):
     """High time over period, from whole cycles after `skip` start-up edges."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    rises = rising_crossings(time, value, threshold)[skip:]
-    falls = rising_crossings(time, -value, -threshold)
+    rises = rising_edges(time, value, threshold)[skip:]
+    falls = falling_edges(time, value, threshold)
     if len(rises) < 3:
         raise MeasureError("too few cycles for duty cycle")
     highs = []
@@ -103,6 +63,84 @@ def duty_cycle(time, value, threshold, skip=2):
             raise MeasureError("not one falling edge per cycle")
         highs.append((inside[0] - start) / (stop - start))
     return float(np.mean(highs))
+
+
+# -----------------------------------------------------------------------------
+# Run length and step
+# -----------------------------------------------------------------------------
+# The ring is released from an unbalanced state at t = 0 and its first rising
+# output edge comes about 1.2 periods later, so a run holds FIRST_EDGE periods
+# ahead of the edges that it needs.
+FIRST_EDGE = 1.5
+
+
+def run_plan(f_low, f_high, edges, steps_per_period):
+    """(step, stop) that give `edges` rising edges at f_low or faster, and
+    steps_per_period steps a period at f_high or slower."""
+    if not (0 < f_low <= f_high) or not math.isfinite(f_high):
+        raise MeasureError(f"bad frequency window {f_low:.4g} to {f_high:.4g}")
+    return 1.0 / (steps_per_period * f_high), (edges - 1 + FIRST_EDGE) / f_low
+
+
+def sweep_window(band, at_high, low, high, spread=1.1, first=(150e6, 900e6), range_size=16):
+    """Frequency window expected for the next point of a sweep in band order.
+
+    The sweep runs band 0 low, band 0 high, band 1 low and so on. The high end
+    of a band is its low end times the last band's ratio, and the low end of a
+    band follows the last step within a range. At a range boundary the bank
+    resets, so the window spans the last band.
+    """
+    if at_high:
+        ratio = high[band - 1] / low[band - 1] if band > 0 else 1.45
+        guess = low[band] * ratio
+        widen = spread if band > 0 else spread ** 3
+        return guess / widen, guess * widen
+    if band == 0:
+        return first
+    if band % range_size < 2:
+        return 0.85 * low[band - 1], spread * high[band - 1]
+    guess = low[band - 1] ** 2 / low[band - 2]
+    return guess / spread, guess * spread
+
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+def read_operating_point(path):
+    """Node voltages from an ngspice 'print all' listing of an operating point."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no operating point {path}: {error}") from error
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3 or fields[1] != "=":
+            raise MeasureError(f"{path}:{number}: not 'name = value'")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: not finite")
+        values[fields[0]] = value
+    if not values:
+        raise MeasureError(f"{path} lists no node")
+    return values
+
+
+def steady_nodes(first, second, tolerance):
+    """Nodes of `first` that move less than tolerance in `second`.
+
+    Device-internal nodes and branch currents (names with #) are left out.
+    """
+    if set(first) != set(second):
+        raise MeasureError("the two operating points list different nodes")
+    return {name: value for name, value in first.items()
+            if "#" not in name and abs(value - second[name]) < tolerance}
 
 
 # -----------------------------------------------------------------------------

@@ -30,26 +30,9 @@ def pulse_train(ratio, periods=6, period_in=1e-9):
     return time, clock_in, clock_out
 
 
-def write_waves(path, columns, header=("time", *divider.WAVES)):
-    rows = "\n".join(" ".join(f"{x:.6e}" for x in row) for row in np.column_stack(columns))
-    path.write_text(" ".join(header) + "\n" + rows + "\n")
-
-
 # -----------------------------------------------------------------------------
 # Edges and counts
 # -----------------------------------------------------------------------------
-def test_rising_edges_interpolate():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    voltage = np.array([0.0, 1.8, 0.0, 0.9])
-    assert divider.rising_edges(time, voltage, 0.9) == pytest.approx([0.5, 3.0])
-
-
-def test_falling_edges_are_not_counted():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    voltage = np.array([1.8, 0.0, 0.0, 1.8])
-    assert divider.rising_edges(time, voltage, 0.9) == pytest.approx([2.5])
-
-
 @pytest.mark.parametrize("ratio", [12, 17, 24])
 def test_known_ratio(ratio):
     time, clock_in, clock_out = pulse_train(ratio)
@@ -118,58 +101,14 @@ def test_power_sign_follows_source_current():
 
 def test_power_without_output_edges_raises():
     time, _, _ = pulse_train(12)
-    with pytest.raises(divider.MeasurementError):
+    with pytest.raises(divider.MeasureError):
         divider.supply_power(time, np.zeros_like(time), VDD, np.zeros_like(time), VDD / 2, 0.0)
 
 
 # -----------------------------------------------------------------------------
-# Waveform files
+# Time step
 # -----------------------------------------------------------------------------
-def test_read_good_file(tmp_path):
-    time, clock_in, clock_out = pulse_train(12, periods=2)
-    path = tmp_path / "good.txt"
-    write_waves(path, [time, clock_in, clock_out, np.zeros_like(time)])
-    data = divider.read_waveforms(path)
-    assert data["v(fb)"] == pytest.approx(clock_out, abs=1e-5)
-
-
-def test_missing_file_raises(tmp_path):
-    with pytest.raises(divider.MeasurementError):
-        divider.read_waveforms(tmp_path / "absent.txt")
-
-
-def test_wrong_columns_raise(tmp_path):
-    time = np.arange(0.0, 1e-9, STEP)
-    path = tmp_path / "columns.txt"
-    write_waves(path, [time, time, time, time], header=("time", "v(fb)", "v(clkin)", "i(vdd)"))
-    with pytest.raises(divider.MeasurementError):
-        divider.read_waveforms(path)
-
-
-def test_garbled_number_raises(tmp_path):
-    time = np.arange(0.0, 1e-9, STEP)
-    path = tmp_path / "garbled.txt"
-    write_waves(path, [time, time, time, time])
-    lines = path.read_text().splitlines()
-    lines[5] = lines[5].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(divider.MeasurementError):
-        divider.read_waveforms(path)
-
-
-def test_truncated_row_raises(tmp_path):
-    time = np.arange(0.0, 1e-9, STEP)
-    path = tmp_path / "short.txt"
-    write_waves(path, [time, time, time, time])
-    path.write_text(path.read_text() + "1e-9 0.0\n")
-    with pytest.raises(divider.MeasurementError):
-        divider.read_waveforms(path)
-
-
-def test_time_going_back_raises(tmp_path):
-    time = np.arange(0.0, 1e-9, STEP)
-    time[10] = time[5]
-    path = tmp_path / "back.txt"
-    write_waves(path, [time, time, time, time])
-    with pytest.raises(divider.MeasurementError):
-        divider.read_waveforms(path)
+def test_fast_cases_get_the_fine_step():
+    assert divider.steps_per_cycle(24 * divider.REFERENCE_MHZ) == divider.STEPS_PER_CYCLE
+    assert divider.steps_per_cycle(2400.0) == divider.FAST_STEPS_PER_CYCLE
+    assert divider.FAST_STEPS_PER_CYCLE > divider.STEPS_PER_CYCLE

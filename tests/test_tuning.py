@@ -11,7 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from tuning_measure import (MeasureError, band_overlaps, duty_cycle, frequency,
                             kvco_over_f, least_overlap, monotonic_errors,
-                            nearest_band, read_columns, supply_power)
+                            nearest_band, read_operating_point, run_plan,
+                            steady_nodes, supply_power, sweep_window)
 
 
 def square(freq, duty=0.5, cycles=20, points=400, high=1.8, delay=0.0):
@@ -129,54 +130,100 @@ def test_kvco_over_f():
 
 
 # -----------------------------------------------------------------------------
-# ngspice output
+# Whole periods and run planning
 # -----------------------------------------------------------------------------
 
-def write_wave(path, rows):
-    path.write_text("".join(" ".join(f"{x:.6e}" for x in row) + "\n" for row in rows))
+def test_frequency_counts_whole_cycles_of_a_repeating_load():
+    spans = [1.02e-9, 0.98e-9, 1.00e-9] * 6
+    edges = np.concatenate(([0.3e-9], 0.3e-9 + np.cumsum(spans)))
+    time = np.linspace(0, edges[-1] + 0.5e-9, 40001)
+    value = np.zeros_like(time)
+    for rise in edges:
+        value[(time >= rise) & (time < rise + 0.5e-9)] = 1.8
+    assert frequency(time, value, 0.9, skip=2, periods=3) == pytest.approx(1e9, rel=2e-4)
+    assert frequency(time, value, 0.9, skip=2, periods=6) == pytest.approx(1e9, rel=2e-4)
+    assert frequency(time, value, 0.9, skip=2, periods=2) != pytest.approx(1e9, rel=2e-3)
 
 
-def test_read_columns(tmp_path):
-    rows = [(k * 1e-10, 0.1 * k, 1e-3) for k in range(20)]
-    write_wave(tmp_path / "ok.txt", rows)
-    data = read_columns(tmp_path / "ok.txt", 2, 1.9e-9)
-    assert data.shape == (20, 3)
+def test_run_plan_known():
+    step, stop = run_plan(1e9, 1.2e9, 6, 50)
+    assert step == pytest.approx(1 / 60e9)
+    assert stop == pytest.approx(6.5e-9)
 
 
-def test_missing_output_fails(tmp_path):
+def test_run_plan_rejects_swapped_window():
     with pytest.raises(MeasureError):
-        read_columns(tmp_path / "absent.txt", 1, 1e-9)
-
-
-def test_garbled_output_fails(tmp_path):
-    rows = [(k * 1e-10, 0.1 * k) for k in range(20)]
-    write_wave(tmp_path / "bad.txt", rows)
-    text = (tmp_path / "bad.txt").read_text().replace("5.000000e-01", "5.0e-01x", 1)
-    (tmp_path / "bad.txt").write_text(text)
+        run_plan(1.2e9, 1e9, 6, 50)
     with pytest.raises(MeasureError):
-        read_columns(tmp_path / "bad.txt", 1, 1.9e-9)
-    lines = (tmp_path / "bad.txt").read_text().splitlines()
-    lines[3] = lines[3].split()[0]
-    (tmp_path / "cut.txt").write_text("\n".join(lines) + "\n")
+        run_plan(0.0, 1e9, 6, 50)
+
+
+def test_sweep_window_follows_the_last_steps():
+    low = np.array([400e6, 440e6, np.nan, np.nan])
+    high = np.array([560e6, 610e6, np.nan, np.nan])
+    window = sweep_window(2, False, low, high, range_size=16)
+    assert window == pytest.approx((484e6 / 1.1, 484e6 * 1.1))
+    low[2] = 480e6
+    window = sweep_window(2, True, low, high, range_size=16)
+    assert window == pytest.approx((480e6 * 610 / 440 / 1.1, 480e6 * 610 / 440 * 1.1))
+
+
+def test_sweep_window_spans_the_last_band_at_a_range_boundary():
+    low = np.array([400e6, 440e6, np.nan])
+    high = np.array([560e6, 610e6, np.nan])
+    assert sweep_window(2, False, low, high, range_size=2) == pytest.approx((0.85 * 440e6, 1.1 * 610e6))
+
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+def test_operating_point_read(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("avdd = 1.8000000000e+00\nxbias.nup = 6.1200000000e-01\nvring#branch = -1.2e-03\n")
+    assert read_operating_point(path) == {"avdd": 1.8, "xbias.nup": 0.612, "vring#branch": -1.2e-3}
+
+
+def test_operating_point_garbled_or_missing_fails(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("avdd = 1.8\nxbias.nup = 0.6x\n")
     with pytest.raises(MeasureError):
-        read_columns(tmp_path / "cut.txt", 1, 1.9e-9)
-
-
-def test_wrong_columns_fail(tmp_path):
-    write_wave(tmp_path / "wide.txt", [(k * 1e-10, 0.1, 0.2) for k in range(20)])
+        read_operating_point(path)
+    path.write_text("avdd = 1.8\nxbias.nup 0.6\n")
     with pytest.raises(MeasureError):
-        read_columns(tmp_path / "wide.txt", 1, 1.9e-9)
-
-
-def test_short_run_fails(tmp_path):
-    write_wave(tmp_path / "short.txt", [(k * 1e-10, 0.1) for k in range(20)])
+        read_operating_point(path)
+    path.write_text("\n")
     with pytest.raises(MeasureError):
-        read_columns(tmp_path / "short.txt", 1, 5e-9)
-
-
-def test_time_must_increase(tmp_path):
-    rows = [(k * 1e-10, 0.1) for k in range(20)]
-    rows[5] = (rows[4][0], 0.1)
-    write_wave(tmp_path / "repeat.txt", rows)
+        read_operating_point(path)
     with pytest.raises(MeasureError):
-        read_columns(tmp_path / "repeat.txt", 1, 1.9e-9)
+        read_operating_point(tmp_path / "absent.txt")
+
+
+def test_steady_nodes_both_orders():
+    bottom = {"a": 0.60, "b": 0.20, "c": 1.00, "m.x#body": 0.1}
+    top = {"a": 0.62, "b": 1.50, "c": 1.00, "m.x#body": 0.1}
+    assert steady_nodes(bottom, top, 0.05) == {"a": 0.60, "c": 1.00}
+    assert steady_nodes(top, bottom, 0.05) == {"a": 0.62, "c": 1.00}
+
+
+def test_steady_nodes_need_the_same_nodes():
+    with pytest.raises(MeasureError):
+        steady_nodes({"a": 0.6}, {"b": 0.6}, 0.05)
+
+
+# -----------------------------------------------------------------------------
+# Plot script
+# -----------------------------------------------------------------------------
+
+def test_plot_names_a_missing_matplotlib(monkeypatch, tmp_path):
+    import plot_tuning
+    monkeypatch.setitem(sys.modules, "matplotlib", None)
+    with pytest.raises(SystemExit, match="matplotlib"):
+        plot_tuning.main([str(tmp_path / "out.png"), "tt", str(tmp_path)])
+
+
+def test_plot_rejects_a_missing_run(monkeypatch, tmp_path):
+    import plot_tuning
+    monkeypatch.setattr(plot_tuning, "pyplot", lambda: None)
+    with pytest.raises(SystemExit, match="not found"):
+        plot_tuning.main([str(tmp_path / "out.png"), "tt", str(tmp_path)])
