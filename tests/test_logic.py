@@ -1,0 +1,240 @@
+# =============================================================================
+# test_logic.py      Logic bench: input, output parsing, checks and loop model
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import logic  # noqa: E402
+
+CORNER = ROOT / "tests" / "cases" / "logic" / "tt_027C_1v80.toml"
+
+
+def result_line(name="lock_a", **values):
+    fields = {
+        "lock_us": 18.0, "relock_us": -1.0, "locked_over": 0, "locked_error_max_ps": 12.0,
+        "lock_cycles": 30000, "searches": 0, "band": 40, "band_first": 40, "icp": 7,
+        "trim": 3, "trim_action": 0, "n": 24, "status": 0x7, "state": 7, "gain": 22,
+        "step": 256, "reading": 0, "before_trim_ps": 11.0, "after_trim_ps": -0.5,
+        "kvco_over_f": 0.29, "end_us": 700.0, "action": 0, "points": "none",
+    }
+    fields.update(values)
+    return f"case {name} " + " ".join(f"{k}={v}" for k, v in fields.items())
+
+
+def parsed(name="lock_a", **values):
+    return logic.parse_output(result_line(name, **values), [name])[name]
+
+
+def case(kind, **values):
+    item = {"name": "a", "kind": kind, "corner": "tt_027C_1v80", "n": 24, "seed": 1}
+    item.update(values)
+    return item
+
+
+def outcome(checks):
+    return {name.split(".", 1)[1]: ok for name, ok, _ in checks}
+
+
+# -----------------------------------------------------------------------------
+# Harness output
+# -----------------------------------------------------------------------------
+def test_parse_output_reads_every_field():
+    result = parsed(lock_us=14.25, gain=17, points="-64:1600,-63:-4")
+    assert result["lock_us"] == 14.25
+    assert result["gain"] == 17
+    assert result["points"] == [(-64, 400.0), (-63, -1.0)]
+
+
+def test_parse_output_rejects_garbled_lines():
+    with pytest.raises(logic.BenchError):
+        logic.parse_output("lock_a lock_us=1", ["lock_a"])
+    with pytest.raises(logic.BenchError):
+        logic.parse_output(result_line().replace("gain=22", "gain=x"), ["lock_a"])
+    with pytest.raises(logic.BenchError):
+        logic.parse_output(result_line().replace(" gain=22", ""), ["lock_a"])
+    with pytest.raises(logic.BenchError):
+        logic.parse_output(result_line() + " extra=1", ["lock_a"])
+    with pytest.raises(logic.BenchError):
+        logic.parse_output(result_line().replace("points=none", "points=3;4"), ["lock_a"])
+
+
+def test_parse_output_needs_every_case_once():
+    with pytest.raises(logic.BenchError):
+        logic.parse_output(result_line("lock_a"), ["lock_a", "lock_b"])
+    with pytest.raises(logic.BenchError):
+        logic.parse_output(result_line() + "\n" + result_line(), ["lock_a"])
+    with pytest.raises(logic.BenchError):
+        logic.parse_output("", ["lock_a"])
+
+
+def test_parse_reset():
+    assert logic.parse_reset("samples = 3206\nreset_unknowns = 0\n") == 0
+    assert logic.parse_reset("samples = 10\nreset_unknowns = 5\n") == 5
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset("samples = 3206\n")
+    with pytest.raises(logic.BenchError):
+        logic.parse_reset("samples = 0\nreset_unknowns = 0\n")
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+def test_corner_file_loads():
+    corner = logic.load_corner(CORNER)
+    assert len(corner["low_mhz"]) == logic.BANDS
+    assert corner["vdd"] == pytest.approx(1.8)
+
+
+def test_corner_file_faults(tmp_path):
+    text = CORNER.read_text()
+    broken = {
+        "no_table": text.replace("[detector]", "[detectors]"),
+        "short_ring": text.replace("low_mhz = [", "low_mhz = [", 1).replace("high_mhz = [", "high_mhz = [1.0, ", 1),
+        "not_a_number": text.replace("mismatch_pct", "mismatch_pct = \"x\"\nunused", 1),
+    }
+    for name, content in broken.items():
+        path = tmp_path / f"{name}.toml"
+        path.write_text(content)
+        with pytest.raises(logic.BenchError):
+            logic.load_corner(path)
+    path = tmp_path / "missing.toml"
+    with pytest.raises(logic.BenchError):
+        logic.load_corner(path)
+
+
+def test_misses_format(tmp_path):
+    path = tmp_path / "misses.txt"
+    path.write_text("# header\n\nlock_a.trimmed  the reason\n")
+    assert logic.load_misses(path) == {"lock_a.trimmed": "the reason"}
+    path.write_text("lock_a trimmed\n")
+    with pytest.raises(logic.BenchError):
+        logic.load_misses(path)
+
+
+def test_cases_reject_unknown_keys(tmp_path):
+    path = tmp_path / "cases.toml"
+    path.write_text('[[case]]\nname = "a"\nkind = "lock"\ncorner = "tt_027C_1v80"\nn = 24\nseed = 1\nofset_ps = 3\n')
+    with pytest.raises(logic.BenchError):
+        logic.load_cases(path)
+    path.write_text('[[case]]\nname = "a"\nkind = "locks"\ncorner = "tt_027C_1v80"\nn = 24\nseed = 1\n')
+    with pytest.raises(logic.BenchError):
+        logic.load_cases(path)
+
+
+# -----------------------------------------------------------------------------
+# Checks
+# -----------------------------------------------------------------------------
+def test_lock_checks():
+    assert all(outcome(logic.judge(case("lock"), parsed(), {})).values())
+    failed = outcome(logic.judge(case("lock"), parsed(locked_over=2), {}))
+    assert not failed["lock_window"]
+    for after in (30.0, -30.0):
+        assert not outcome(logic.judge(case("lock"), parsed(after_trim_ps=after), {}))["trimmed"]
+    assert not outcome(logic.judge(case("lock"), parsed(lock_us=31.0), {}))["lock_time"]
+    assert not outcome(logic.judge(case("lock"), parsed(lock_us=-1.0), {}))["locks"]
+    assert not outcome(logic.judge(case("lock"), parsed(status=0xf), {}))["calibrated"]
+
+
+def test_gain_checks():
+    good = parsed(icp=10, kvco_over_f=0.21, gain=16)
+    assert all(outcome(logic.judge(case("gain"), good, {})).values())
+    doubled = parsed(icp=10, kvco_over_f=0.42, gain=32)
+    assert not outcome(logic.judge(case("gain"), doubled, {}))["icp_follows"]
+    halved = parsed(icp=5, kvco_over_f=0.21, gain=16)
+    assert not outcome(logic.judge(case("gain"), halved, {}))["icp_follows"]
+    assert not outcome(logic.judge(case("gain"), parsed(gain=9), {}))["count_span"]
+
+
+def test_sweep_fit_known_line_in_both_orders():
+    points = [(code, 20.0 - 4.0 * code + (1.5 if code == 5 else 0.0)) for code in range(-64, 64)]
+    slope, residual = logic.sweep_fit(points)
+    assert slope == pytest.approx(-4.0, abs=0.01)
+    assert residual == pytest.approx(1.5, abs=0.05)
+    slope_reversed, residual_reversed = logic.sweep_fit(list(reversed(points)))
+    assert slope_reversed == pytest.approx(slope)
+    assert residual_reversed == pytest.approx(residual)
+    with pytest.raises(logic.BenchError):
+        logic.sweep_fit([(3, 1.0), (3, 2.0)])
+
+
+def test_sweep_checks():
+    corner = {"trim_step_ps": 4.0}
+    text = ",".join(f"{code}:{int(4 * (20 - 4 * code))}" for code in range(-64, 64))
+    good = parsed(points=text, trim=3, trim_action=3)
+    assert all(outcome(logic.judge(case("sweep"), good, corner)).values())
+    steep = ",".join(f"{code}:{int(4 * (20 - 8 * code))}" for code in range(-64, 64))
+    assert not outcome(logic.judge(case("sweep"), parsed(points=steep, trim=3, trim_action=3), corner))["slope"]
+    rising = ",".join(f"{code}:{int(4 * (20 + 4 * code))}" for code in range(-64, 64))
+    assert not outcome(logic.judge(case("sweep"), parsed(points=rising, trim=3, trim_action=3), corner))["slope"]
+    short = ",".join(f"{code}:0" for code in range(-64, 60))
+    assert not outcome(logic.judge(case("sweep"), parsed(points=short), corner))["every_code"]
+
+
+def test_monitor_and_range_checks():
+    frozen = parsed(status=0x23, trim=0)
+    assert all(outcome(logic.judge(case("monitor"), frozen, {})).values())
+    moved = parsed(status=0x27, trim=5)
+    assert not outcome(logic.judge(case("monitor"), moved, {}))["frozen"]
+    flagged = parsed(status=0x10, lock_cycles=0, state=9)
+    assert all(outcome(logic.judge(case("out_of_range"), flagged, {})).values())
+    false_lock = parsed(status=0x3, lock_cycles=40, state=7)
+    assert not any(outcome(logic.judge(case("out_of_range"), false_lock, {})).values())
+
+
+# -----------------------------------------------------------------------------
+# Loop model through the harness
+# -----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def harness(tmp_path_factory):
+    built = os.environ.get("OLOMARK_LOGIC_HARNESS")
+    if built:
+        return Path(built)
+    return logic.build_harness(tmp_path_factory.mktemp("logic_harness"))
+
+
+def run_cases(harness, cases):
+    corner = logic.load_corner(CORNER)
+    corner["mismatch_pct"] = 0.0
+    text = logic.harness_input(cases, {"tt_027C_1v80": corner})
+    return logic.parse_output(logic.run_harness(harness, text), [c["name"] for c in cases])
+
+
+def test_static_error_follows_offset_and_trim(harness):
+    cases = [case("lock", name="plus", offset_ps=40.0), case("lock", name="minus", seed=2, offset_ps=-40.0)]
+    results = run_cases(harness, cases)
+    assert results["plus"]["before_trim_ps"] == pytest.approx(40.0, abs=1.0)
+    assert results["minus"]["before_trim_ps"] == pytest.approx(-40.0, abs=1.0)
+    assert results["plus"]["trim"] == pytest.approx(10, abs=1)
+    assert results["minus"]["trim"] == pytest.approx(-10, abs=1)
+    assert abs(results["plus"]["after_trim_ps"]) < 3.0
+
+
+def test_gain_count_known_answer(harness):
+    results = run_cases(harness, [case("gain", name="g", n=12, kvco_over_f=0.29)])
+    # 2 edges x 0.29 per volt x 0.2 V x 192 cycles
+    assert results["g"]["gain"] == pytest.approx(22.3, abs=2.0)
+    assert results["g"]["kvco_over_f"] == pytest.approx(0.29, rel=0.1)
+
+
+def test_harness_rejects_bad_input(harness):
+    for text in ("", "case a\nvdd 1.8\n", "case a\nband_low 1 2 3\nrun\n", "case a\nvdd x\nrun\n"):
+        with pytest.raises(logic.BenchError):
+            logic.run_harness(harness, text)
+    corner = logic.load_corner(CORNER)
+    good = logic.harness_input([case("gain", name="g")], {"tt_027C_1v80": corner})
+    with pytest.raises(logic.BenchError):
+        logic.run_harness(harness, good.replace("vdd ", "vddx "))
+
+
+def test_jittered_ring_keeps_its_edges(harness):
+    results = run_cases(harness, [case("lock", name="j", offset_ps=40.0, jitter_ps=3.0)])
+    assert results["j"]["locked_over"] == 0
+    assert results["j"]["locked_error_max_ps"] < 100.0
+    assert results["j"]["before_trim_ps"] == pytest.approx(40.0, abs=2.0)
