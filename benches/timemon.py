@@ -2,38 +2,69 @@
 # timemon.py     Monitor reading error by the packet method
 # =============================================================================
 
+import importlib.util
 import os
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np                                        # noqa: E402
 
-import timemon_measure as measure                         # noqa: E402
-from model import tmon                                    # noqa: E402
+import measure                                            # noqa: E402
+import timemon_measure as packets                         # noqa: E402
+
+
+def _load_reading_model():
+    # Loaded by path: benches/model.py shadows the model package for any
+    # script started from benches/.
+    spec = importlib.util.spec_from_file_location("olomark_model_tmon", ROOT / "model" / "tmon.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+tmon = _load_reading_model()
 
 # -----------------------------------------------------------------------------
 # Run settings
 # -----------------------------------------------------------------------------
-REF_PERIOD    = 20e-9
-CYCLE         = 40e-9
-PRESET_END    = 72e-9
-FIRST_OPEN    = 85e-9       # the first reference edge after preset opens a cycle
-EDGE          = 100e-12
-GRID_PS       = (-400, -200, 0, 200, 400)
-ZERO_OFFSETS  = (-60, -30, 0, 30, 60, 0)
-OFFSETS_MV    = (-50, 0, 50, 0)
-STREAM_PS     = 150
-STREAM_CYCLES = 256
-READINGS_PS   = tuple(range(-400, 401, 50)) + (-137, 37, 263)
-TRAN_OPTIONS  = "reltol=3e-5"
-MAX_STEP      = 200e-12
-STDCELLS      = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+REF_PERIOD     = 20e-9
+CYCLE          = 40e-9
+EDGE           = 100e-12
+FIRST_REF      = 5e-9        # first rising reference edge at the source
+PRESET_EDGE    = 65e-9       # the logic releases preset after this edge
+FIRST_OPEN     = 85e-9       # so the monitor's first cycle opens here
+LOGIC_DELAY    = 0.5e-9      # reading logic, reference edge to output
+
+GRID_PS        = (-400, 0, 400)
+OFFSETS_MV     = (-40, 0, 40)
+ZERO_OFFSETS   = (0, 40, 0, -40)
+STREAM_PS      = 150
+STREAM_CYCLES  = 40
+READINGS_PS    = tuple(range(-400, 401, 50)) + (-137, 37, 263)
+SETTLE_BITS    = 2           # dropped by the logic after each preset
+
+COARSE_MV      = tuple(-60 + 5.0 * k for k in range(25))
+FINE_SPAN_MV   = 2.5
+FINE_STEPS     = 21
+
+TRAN_OPTIONS   = "reltol=3e-5 klu bypass=1"
+MAX_STEP       = 200e-12
+STDCELLS       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Interface margins the reading logic needs, in ns
+STROBE_MARGIN  = 2.0
+PRESET_MARGIN  = 2.0
+SWAP_WINDOW    = (30.2, 39.0)
+
+Environment = namedtuple("Environment", "header netlist folder vdd")
+Packets = namedtuple("Packets", "model v_start residual")
+Reading = namedtuple("Reading", "reading_ps flags density zero_density")
 
 
 class BenchError(Exception):
@@ -41,6 +72,7 @@ class BenchError(Exception):
 
 
 def environment():
+    """Run environment from the variables that signoff sets."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -51,7 +83,12 @@ def environment():
     for path in (header, netlist, STDCELLS):
         if not Path(path).is_file():
             raise BenchError(f"missing file {path}")
-    return header, netlist, folder, vdd
+    return Environment(header, netlist, folder, vdd)
+
+
+def mismatch_sample():
+    """signoff sets SIGNOFF_SEED for a mismatch sample and leaves it empty otherwise."""
+    return os.environ.get("SIGNOFF_SEED", "").strip() != ""
 
 
 # -----------------------------------------------------------------------------
@@ -59,6 +96,11 @@ def environment():
 # -----------------------------------------------------------------------------
 def opening(cycle):
     return FIRST_OPEN + CYCLE * cycle
+
+
+def logic_change(cycle):
+    """When the logic changes an output after the strobe of cycle is sampled."""
+    return opening(cycle) + REF_PERIOD + LOGIC_DELAY
 
 
 def pwl_clock(rises, high, vdd):
@@ -77,7 +119,7 @@ def pwl_steps(changes, start, edge=EDGE):
     level = start
     for time, new in changes:
         if new != level:
-            points += [(time, level), (time + edge, new)]
+            points += [(time - edge / 2, level), (time + edge / 2, new)]
             level = new
     return pwl(points)
 
@@ -87,11 +129,29 @@ def pwl(points):
     return f"pwl({body})"
 
 
-def preamble(title, header, netlist, vdd):
+def fb_rises(intervals_ps):
+    """Two feedback edges a reference period apart in each cycle, plus lead-in."""
+    rises = [FIRST_REF + REF_PERIOD * k + intervals_ps[0] * 1e-12 for k in range(4)]
+    for cycle, interval in enumerate(intervals_ps):
+        base = opening(cycle) + interval * 1e-12
+        rises += [base, base + REF_PERIOD]
+    return rises
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+# Mismatch is drawn device by device in netlist order, so every deck of a run
+# holds the same instances in the same order up to the monitor, and adds its
+# own instances only after it. extra is a bench's own netlist placed before
+# the monitor in every deck, to match the order of its other decks.
+def preamble(title, env, reference, extra=""):
+    vdd = env.vdd
     return f"""{title}
-.include {header}
-.include {netlist}
+.include {env.header}
+.include {env.netlist}
 .include {STDCELLS}
+.include {ROOT / 'cells' / 'tmon.spice'}
 
 * supplies and bias
 vavdd avdd 0 {vdd}
@@ -105,133 +165,149 @@ vicmp icmp_b icmp 0
 xlcp  icp  icp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reference through the chip's buffer
-vref rs 0 pulse(0 {vdd} {5e-9 - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})
+* reference and feedback through the chip's buffers
+vref rs 0 {reference}
 xr1 rs 0 0 cdd cdd r1  sky130_fd_sc_hd__inv_2
 xr2 r1 0 0 cdd cdd ref sky130_fd_sc_hd__inv_2
 xf1 fs 0 0 cdd cdd f1  sky130_fd_sc_hd__inv_2
 xf2 f1 0 0 cdd cdd fb  sky130_fd_sc_hd__inv_2
-vpre preset 0 pwl(0 {vdd} {PRESET_END:.4e} {vdd} {PRESET_END + EDGE:.4e} 0)
+{extra}
 """
 
 
-def control(data, vectors, stop):
+def reference_clock(vdd):
+    return (f"pulse(0 {vdd} {FIRST_REF - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})")
+
+
+def preset_release(vdd):
+    release = PRESET_EDGE + LOGIC_DELAY
+    return pwl([(0.0, vdd), (release - EDGE / 2, vdd), (release + EDGE / 2, 0.0)])
+
+
+def control(data, vectors, stop, options=TRAN_OPTIONS, step=MAX_STEP):
     return f"""
 .control
 set num_threads=1
-option {TRAN_OPTIONS}
+set wr_singlescale
+set wr_vecnames
+option {options}
 save {' '.join(vectors)}
-tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
 wrdata {data} {' '.join(vectors)}
 .endc
 .end
 """
 
 
-def fb_rises(intervals_ps):
-    """Two feedback edges a reference period apart in each cycle, plus lead-in."""
-    rises = [5e-9 + REF_PERIOD * k + intervals_ps[0] * 1e-12 for k in range(4)]
-    for cycle, interval in enumerate(intervals_ps):
-        base = opening(cycle) + interval * 1e-12
-        rises += [base, base + REF_PERIOD]
-    return rises
+MONITOR = "xmon ref fb zero swap preset bit strobe vint imon icmp vmon avdd 0 dvdd 0 tmon\n"
 
 
-# -----------------------------------------------------------------------------
-# Decks
-# -----------------------------------------------------------------------------
 def packet_plan():
-    """Cycle list of (swap, zero, interval_ps, comparator offset in mV)."""
+    """Cycle list of (swap, zero, interval_ps, offset_mv).
+
+    The offsets run back and forth, so that the state moves by one offset step
+    at a time and about half of the cycles discharge.
+    """
     plan = []
     for swap in (0, 1):
         plan += [(swap, 1, 0, offset) for offset in ZERO_OFFSETS]
-        for interval in GRID_PS:
-            plan += [(swap, 0, interval, offset) for offset in OFFSETS_MV]
+        for number, interval in enumerate(GRID_PS):
+            offsets = OFFSETS_MV if number % 2 == 0 else OFFSETS_MV[::-1]
+            plan += [(swap, 0, interval, offset) for offset in offsets]
     return plan
 
 
-def packet_deck(env, plan, data):
-    header, netlist, _, vdd = env
+def swap_changes(plan, vdd):
+    """Swap raised the way the logic does, after the strobe before the first swapped cycle."""
+    changes = []
+    for cycle in range(1, len(plan)):
+        if plan[cycle][0] != plan[cycle - 1][0]:
+            changes.append((logic_change(cycle - 1), vdd * plan[cycle][0]))
+    return changes
+
+
+def packet_deck(env, plan, data, extra=""):
+    vdd = env.vdd
     boundaries = [opening(cycle) - 5e-9 for cycle in range(len(plan))]
-    swap = pwl_steps([(t, vdd * p[0]) for t, p in zip(boundaries, plan)], vdd * plan[0][0])
+    swap = pwl_steps(swap_changes(plan, vdd), vdd * plan[0][0])
     zero = pwl_steps([(t, vdd * p[1]) for t, p in zip(boundaries, plan)], vdd * plan[0][1])
-    offset = pwl_steps([(t, p[3] * 1e-3) for t, p in zip(boundaries, plan)], plan[0][3] * 1e-3, edge=1e-9)
+    offset = pwl_steps([(t, p[3] * 1e-3) for t, p in zip(boundaries, plan)], plan[0][3] * 1e-3,
+                       edge=1e-9)
     fb = pwl_clock(fb_rises([p[2] for p in plan]), REF_PERIOD / 2, vdd)
     stop = opening(len(plan))
-    return preamble("timemon packet run", header, netlist, vdd) + f"""
+    return preamble("timemon packet run", env, reference_clock(vdd), extra) + MONITOR + f"""
+vpre  preset 0 {preset_release(vdd)}
 vfb   fs   0 {fb}
 vswap swap 0 {swap}
 vzero zero 0 {zero}
 
-* comparator reference moved around vmid to spread the integrator states
-ecref cmid 0 vmid 0 1
-voff  cref cmid {offset}
-
-xedge ref fb zero bit preset idelay charge discharge strobe dvdd 0 0 tmon_edge
-xpump charge discharge swap preset vint vmid imon idelay avdd 0 tmon_pump
-xcomp vint cref strobe swap bit icmp avdd 0 tmon_comp
-cw_charge    charge    0 2f
-cw_discharge discharge 0 2f
-cw_idelay    idelay    0 2f
-""" + control(data, ["v(vint)", "v(bit)", "v(vmid)"], stop)
+* monitor mid-rail moved about vmid to spread the integrator states
+voff  vmon vmid {offset}
+""" + control(data, PACKET_VECTORS, stop)
 
 
-def stream_deck(env, data, cycles, interval_ps, swap_cycle):
-    header, netlist, _, vdd = env
-    swap = pwl_steps([(opening(swap_cycle) - 5e-9, vdd)], 0.0)
-    delay = 5e-9 + interval_ps * 1e-12 - EDGE / 2
+PACKET_VECTORS = ["v(vint)", "v(bit)", "v(vmid)", "v(ref)", "v(fb)"]
+STREAM_VECTORS = ["v(vint)", "v(bit)", "v(ref)", "v(fb)", "v(strobe)", "v(xmon.swapr)",
+                  "v(xmon.presetr)", "v(xmon.xedge.half)",
+                  "i(vavdd)", "i(vdvdd)", "i(vimon)", "i(vicmp)"]
+
+
+def stream_deck(env, data, cycles, interval_ps, swap_cycle, zero=False, extra=""):
+    vdd = env.vdd
+    swap = pwl_steps([(logic_change(swap_cycle - 1), vdd)], 0.0)
+    delay = FIRST_REF + interval_ps * 1e-12 - EDGE / 2
     stop = opening(cycles)
-    return preamble("timemon stream run", header, netlist, vdd) + f"""
-.include {ROOT / 'cells' / 'tmon.spice'}
+    return preamble("timemon stream run", env, reference_clock(vdd), extra) + MONITOR + f"""
+vpre  preset 0 {preset_release(vdd)}
 vfb   fs   0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})
 vswap swap 0 {swap}
+vzero zero 0 {vdd if zero else 0}
+voff  vmon vmid 0
+""" + control(data, STREAM_VECTORS, stop)
+
+
+# The staircase has no slow ramp to time, so it takes a longer step.
+STAIR_START = 2e-9
+STAIR_STEP  = 1e-9
+
+
+def threshold_deck(env, levels_mv, swaps, data, extra=""):
+    """Comparator on a staircase about vmid, one latch strobe a level, rest of the monitor idle."""
+    vdd = env.vdd
+    period = REF_PERIOD
+    changes = [(STAIR_START + period * k, mv * 1e-3) for k, mv in enumerate(levels_mv)]
+    swap_steps = [(STAIR_START + period * k, vdd * s) for k, s in enumerate(swaps)]
+    stop = STAIR_START + period * len(levels_mv)
+    return preamble("timemon threshold run", env, "0", extra) + f"""
+* the cells in the order of tmon.spice, with the comparator on the staircase
+xedge ref fb zero swap preset bit idelay charge discharge idle_latch idle_strobe idle_swapr
++ idle_presetr dvdd 0 0 tmon_edge
+xpump charge discharge idle_swapr idle_presetr vint vmid imon idelay avdd 0 tmon_pump
+xcomp vstair vmid latch swapc bit icmp avdd 0 tmon_comp
+vpre  preset 0 {vdd}
+vfb   fs   0 0
+vswap swap 0 0
 vzero zero 0 0
 
-xmon ref fb zero swap preset bit strobe vint imon icmp vmid avdd 0 dvdd 0 tmon
-""" + control(data, ["v(vint)", "v(bit)", "i(vavdd)", "i(vdvdd)", "i(vimon)", "i(vicmp)"], stop)
+* latch strobe through two kit inverters, 8 ns after each level
+vstr  ss 0 pulse(0 {vdd} {STAIR_START + 8e-9 - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
+xs1   ss 0 0 cdd cdd s1    sky130_fd_sc_hd__inv_2
+xs2   s1 0 0 cdd cdd latch sky130_fd_sc_hd__inv_2
+vswc  swapc 0 {pwl_steps(swap_steps, vdd * swaps[0])}
 
-
-def threshold_deck(env, offsets_mv, data):
-    """Comparator alone, vint on a staircase about vmid, each level strobed in both swap states."""
-    header, netlist, _, vdd = env
-    period = REF_PERIOD
-    changes = [(2e-9 + 2 * period * k, mv * 1e-3) for k, mv in enumerate(offsets_mv)]
-    swaps = [(2e-9 + period * k, vdd * (k % 2)) for k in range(2 * len(offsets_mv))]
-    stop = 2e-9 + 2 * period * len(offsets_mv)
-    return f"""timemon threshold run
-.include {header}
-.include {netlist}
-.include {STDCELLS}
-
-vavdd avdd 0 {vdd}
-vbdd  bdd  0 {vdd}
-vcdd  cdd  0 {vdd}
-ven   en   0 {vdd}
-xbias en icp ivco imon icmp vmid bdd 0 bias
-xlcp  icp  icp  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlmon imon imon 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* strobe through the chip's buffer
-vstr ss 0 pulse(0 {vdd} {10e-9 - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})
-xs1 ss 0 0 cdd cdd s1     sky130_fd_sc_hd__inv_2
-xs2 s1 0 0 cdd cdd strobe sky130_fd_sc_hd__inv_2
-vswap swap 0 {pwl_steps(swaps, 0.0)}
-
-* staircase behind the integrating capacitor's own impedance
+* staircase behind the integrating capacitor's own value
 evs   vmidc 0 vmid 0 1
-voff  vstair vmidc {pwl_steps(changes, offsets_mv[0] * 1e-3, edge=1e-9)}
-rst   vstair vint 1k
-cint  vint 0 2p
-
-xcomp vint vmid strobe swap bit icmp avdd 0 tmon_comp
-""" + control(data, ["v(vint)", "v(bit)", "v(vmid)"], stop)
+vlev  vlevel vmidc {pwl_steps(changes, levels_mv[0] * 1e-3, edge=1e-9)}
+rst   vlevel vstair 200
+cst   vstair 0 2p
+""" + control(data, ["v(vstair)", "v(bit)", "v(vmid)"], stop, TRAN_OPTIONS, STAIR_STEP)
 
 
 # -----------------------------------------------------------------------------
 # Runs
 # -----------------------------------------------------------------------------
-def simulate(folder, name, deck, columns):
+def simulate(folder, name, deck, vectors, stop):
     deck_path = folder / f"{name}.sp"
     data = folder / f"{name}.txt"
     log = folder / f"{name}.log"
@@ -247,117 +323,281 @@ def simulate(folder, name, deck, columns):
             raise BenchError(f"{name}: ngspice reported '{marker}', see {log}")
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    return measure.read_wrdata(data, columns)
+    return measure.read_table(data, vectors, stop=stop)
 
 
-def measure_thresholds(env):
-    """Coarse staircase of 1 mV steps, then 40 uV steps about each swap state's step."""
-    folder, vdd = env[2], env[3]
-    coarse = list(range(-15, 16))
-    table = simulate(folder, "threshold_coarse", threshold_deck(env, coarse, "@DATA@"), 3)
-    centers = [measure.threshold(coarse, strobe_bits(table, len(coarse), swap, vdd), swap)
-               for swap in (0, 1)]
+def stair_bits(table, count, vdd):
+    instants = [STAIR_START + REF_PERIOD * k + 15e-9 for k in range(count)]
+    return [packets.logic_level(v, vdd)
+            for v in measure.value_at(table["time"], table["v(bit)"], instants)]
 
-    count = 41
-    windows = [[round(center - 0.8 + 0.04 * k, 4) for k in range(count)] for center in centers]
-    table = simulate(folder, "threshold_fine", threshold_deck(env, windows[0] + windows[1], "@DATA@"), 3)
-    vmid = float(np.mean(table[:, 3]))
+
+def measure_thresholds(env, fine=True, extra=""):
+    """Comparator threshold in each swap state, volts, and vmid.
+
+    A coarse staircase of 5 mV over +-60 mV finds the step, and with fine set
+    a staircase of 250 uV about it refines each swap state. A threshold
+    outside the coarse staircase fails the run.
+    """
+    folder, vdd = env.folder, env.vdd
+    vectors = ["v(vstair)", "v(bit)", "v(vmid)"]
+    coarse = list(COARSE_MV)
+    deck = threshold_deck(env, coarse, [0] * len(coarse), "@DATA@", extra)
+    table = simulate(folder, "threshold_coarse", deck, vectors,
+                     STAIR_START + REF_PERIOD * len(coarse))
+    vmid = float(np.mean(table["v(vmid)"]))
+    center = packets.threshold(coarse, stair_bits(table, len(coarse), vdd), 0)
+    if not fine:
+        return {0: vmid + 1e-3 * center, 1: vmid + 1e-3 * center}, vmid
+
+    step = 2 * FINE_SPAN_MV / (FINE_STEPS - 1)
+    window = [round(center - FINE_SPAN_MV + step * k, 5) for k in range(FINE_STEPS)]
+    deck = threshold_deck(env, window + window, [0] * FINE_STEPS + [1] * FINE_STEPS, "@DATA@", extra)
+    table = simulate(folder, "threshold_fine", deck, vectors,
+                     STAIR_START + REF_PERIOD * 2 * FINE_STEPS)
+    vmid = float(np.mean(table["v(vmid)"]))
+    bits = stair_bits(table, 2 * FINE_STEPS, vdd)
     levels = {}
     for swap in (0, 1):
-        bits = strobe_bits(table, 2 * count, swap, vdd)[swap * count:(swap + 1) * count]
-        levels[swap] = vmid + 1e-3 * measure.threshold(windows[swap], bits, swap)
+        decided = bits[swap * FINE_STEPS:(swap + 1) * FINE_STEPS]
+        levels[swap] = vmid + 1e-3 * packets.threshold(window, decided, swap)
     return levels, vmid
 
 
-def strobe_bits(table, count, swap, vdd):
-    instants = [2e-9 + REF_PERIOD * (2 * k + swap) + 15e-9 for k in range(count)]
-    return [measure.logic_level(v, vdd) for v in measure.value_at(table[:, 0], table[:, 2], instants)]
+def measure_packets(env, fine=True, extra=""):
+    """Packet model of the monitor at the run's corner and sample.
 
-
-def measure_packets(env):
-    folder, vdd = env[2], env[3]
+    env is an Environment whose netlist holds tmon_edge, tmon_pump, tmon_comp
+    and bias. fine refines the comparator threshold, which only the bit-exact
+    stream comparison needs. Intervals of the model are taken at the pins.
+    """
+    thresholds, _ = measure_thresholds(env, fine, extra)
     plan = packet_plan()
-    table = simulate(folder, "packets", packet_deck(env, plan, "@DATA@"), 3)
-    opens = [opening(cycle) for cycle in range(len(plan))]
-    start, strobe, end, bits = measure.cycle_samples(table[:, 0], table[:, 1], table[:, 2], opens, vdd)
-    v_start = float(start[0])
-    center = float(np.mean(table[:, 3]))
+    table = simulate(env.folder, "packets", packet_deck(env, plan, "@DATA@", extra),
+                     PACKET_VECTORS, opening(len(plan)))
+    return fit_packets(table, plan, thresholds, env.vdd)
 
-    charge, zero, discharge, residuals = {}, {}, {}, []
+
+def fit_packets(table, plan, thresholds, vdd):
+    """Packet model from the packet run's waveforms."""
+    time = table["time"]
+    opens = [opening(cycle) for cycle in range(len(plan))]
+    start, strobe, end, bits = packets.cycle_samples(time, table["v(vint)"], table["v(bit)"],
+                                                     opens, vdd)
+    pins = 1e12 * packets.pin_intervals(time, table["v(ref)"], table["v(fb)"], opens, vdd / 2)
+    center = float(np.mean(table["v(vmid)"]))
+
+    # the kick runs across the end of the last unswapped cycle and the start
+    # of the first swapped one, so those samples are kept out of the fits
+    first_swapped = next(k for k, p in enumerate(plan) if p[0] == 1)
+    last_unswapped = first_swapped - 1
+
+    charge, zero, discharge, zero_discharge, residuals = {}, {}, {}, [], []
     for swap in (0, 1):
         rows = [k for k, p in enumerate(plan) if p[0] == swap]
-        normal = [k for k in rows if not plan[k][1]]
-        zeroed = [k for k in rows if plan[k][1]]
-        fired = [k for k in rows if bits[k]]
-        idle = [k for k in rows if not bits[k]]
+        normal = [k for k in rows if not plan[k][1] and k != first_swapped]
+        zeroed = [k for k in rows if plan[k][1] and k != first_swapped]
+        fired = [k for k in rows if bits[k] and k != last_unswapped]
+        idle = [k for k in rows if not bits[k] and k != last_unswapped]
 
-        charge[swap], rms = measure.fit_charge([plan[k][2] for k in normal], start[normal],
+        charge[swap], rms = packets.fit_charge(pins[normal], start[normal],
                                                strobe[normal] - start[normal], center)
         residuals.append(rms)
-        zero[swap], rms = measure.fit_level(start[zeroed], strobe[zeroed] - start[zeroed], center)
+        zero[swap], rms = packets.equivalent_interval(charge[swap], start[zeroed],
+                                                      strobe[zeroed] - start[zeroed], center)
         residuals.append(rms)
-        discharge[swap], rms = measure.fit_level(strobe[fired], end[fired] - strobe[fired], center)
+        discharge[swap], ratio, rms = packets.fit_discharge(
+            strobe[fired], end[fired] - strobe[fired], [plan[k][1] for k in fired], center)
         residuals.append(rms)
+        if ratio is not None:
+            zero_discharge.append(ratio)
         if idle:
             residuals.append(float(np.sqrt(np.mean((end[idle] - strobe[idle]) ** 2))))
-    return charge, zero, discharge, center, v_start, max(residuals)
+
+    if not zero_discharge:
+        raise BenchError("no zero cycle discharged, so the zero reading's discharge is unknown")
+    model = packets.PacketModel(center, charge, zero, discharge, thresholds,
+                                zero_discharge=float(np.mean(zero_discharge)))
+    after = strobe[last_unswapped]
+    if bits[last_unswapped]:
+        after = model.discharge(after, 0)
+    swapped_charge = model.charge_zero if plan[first_swapped][1] else model.charge
+    kick = 0.0
+    for _ in range(3):
+        kick += strobe[first_swapped] - swapped_charge(pins[first_swapped], after + kick, 1)
+    model.kick = kick
+    return Packets(model, float(start[0]), max(residuals))
 
 
-def run_stream(env, model, v_start):
-    folder, vdd = env[2], env[3]
+def reading_bits(model, interval_ps, v_start, zero=False):
+    """Bits that the logic counts in one reading, settling bits dropped."""
+    charge = model.charge_zero if zero else model.charge
+    discharge = model.discharge_zero if zero else model.discharge
+    bits = tmon.iterate(charge, discharge, model.decide, interval_ps,
+                        tmon.CYCLES + SETTLE_BITS, v_start, swap_cycle=tmon.HALF + SETTLE_BITS,
+                        swap_map=model.swap_map)
+    return bits[SETTLE_BITS:]
+
+
+def read(model, interval_ps, v_start, harness=None, zero_bits=None):
+    """Zero reading and reading of interval_ps through olomark_tmon.
+
+    zero_bits may hold the zero reading's bits from an earlier call with the
+    same model and start state.
+    """
+    if zero_bits is None:
+        zero_bits = reading_bits(model, 0.0, v_start, zero=True)
+    bits = reading_bits(model, interval_ps, v_start)
+    quarter_ps, flags = tmon.reading(zero_bits, bits, harness=harness)
+    return Reading(quarter_ps / 4.0, flags, tmon.density(bits), tmon.density(zero_bits))
+
+
+# -----------------------------------------------------------------------------
+# Whole-monitor stream
+# -----------------------------------------------------------------------------
+def edges_near(edges, instants, window, name):
+    found = []
+    for instant in instants:
+        near = edges[np.abs(edges - instant) < window]
+        if near.size != 1:
+            raise BenchError(f"{near.size} {name} edges near {instant * 1e9:.3f} ns")
+        found.append(near[0])
+    return np.array(found)
+
+
+def interface_timing(table, cycles, swap_cycle, vdd):
+    """Margins of strobe, swap and preset against the reference edges, in ns."""
+    time = table["time"]
+    level = vdd / 2
+    opens = np.array([opening(cycle) for cycle in range(cycles)])
+    ref_rises = measure.rising_edges(time, table["v(ref)"], level)
+
+    releases = measure.falling_edges(time, table["v(xmon.presetr)"], level)
+    if releases.size != 1:
+        raise BenchError(f"presetr fell {releases.size} times, expected once")
+    preset_margin = np.min(np.abs(ref_rises - releases[0]))
+
+    # a cycle that opens on the wrong reference edge is 20 ns off
+    half = measure.rising_edges(time, table["v(xmon.xedge.half)"], level)
+    if half.size == 0:
+        raise BenchError("the monitor never opened a cycle")
+    first_open_ns = 1e9 * (half[0] - opens[0])
+    if abs(first_open_ns) > 5.0:
+        return {"first_open_ns": first_open_ns, "strobe_margin_ns": float("nan"),
+                "swap_phase_ns": float("nan"), "preset_margin_ns": 1e9 * preset_margin}
+
+    # the logic samples strobe on the reference edge in the middle of a cycle
+    # and must find it low on the edges that open cycles
+    starts = edges_near(ref_rises, opens, 2e-9, "reference")
+    samples = edges_near(ref_rises, opens + REF_PERIOD, 2e-9, "reference")
+    rises = measure.rising_edges(time, table["v(strobe)"], level)
+    falls = measure.falling_edges(time, table["v(strobe)"], level)
+    strobe_margin = np.inf
+    for start, sample in zip(starts, samples):
+        rise = rises[(rises > start) & (rises < start + CYCLE)]
+        fall = falls[falls > start]
+        if rise.size != 1 or fall.size == 0 or fall[0] < rise[0]:
+            strobe_margin = np.nan
+            break
+        strobe_margin = min(strobe_margin, rise[0] - start, sample - rise[0],
+                            fall[0] - sample, start + CYCLE - fall[0])
+
+    swaps = measure.rising_edges(time, table["v(xmon.swapr)"], level)
+    if swaps.size != 1:
+        raise BenchError(f"swapr rose {swaps.size} times, expected once")
+    swap_phase = swaps[0] - opening(swap_cycle - 1)
+
+    return {
+        "first_open_ns": first_open_ns,
+        "strobe_margin_ns": 1e9 * strobe_margin,
+        "swap_phase_ns": 1e9 * swap_phase,
+        "preset_margin_ns": 1e9 * preset_margin,
+    }
+
+
+def interface_errors(timing):
+    """Count of interface checks missed; a check without a value counts as missed."""
+    errors = 0
+    errors += abs(timing["first_open_ns"]) > 5.0
+    errors += not timing["strobe_margin_ns"] >= STROBE_MARGIN
+    errors += not SWAP_WINDOW[0] <= timing["swap_phase_ns"] <= SWAP_WINDOW[1]
+    errors += timing["preset_margin_ns"] < PRESET_MARGIN
+    return int(errors)
+
+
+def run_stream(env, model, v_start, extra=""):
+    vdd = env.vdd
     swap_cycle = STREAM_CYCLES // 2
-    table = simulate(folder, "stream", stream_deck(env, "@DATA@", STREAM_CYCLES, STREAM_PS, swap_cycle), 6)
+    stop = opening(STREAM_CYCLES)
+    table = simulate(env.folder, "stream",
+                     stream_deck(env, "@DATA@", STREAM_CYCLES, STREAM_PS, swap_cycle, extra=extra),
+                     STREAM_VECTORS, stop)
+    time = table["time"]
     opens = [opening(cycle) for cycle in range(STREAM_CYCLES)]
-    _, _, _, bits = measure.cycle_samples(table[:, 0], table[:, 1], table[:, 2], opens, vdd)
-    predicted = tmon.iterate(model.charge, model.discharge, model.decide, STREAM_PS,
-                             STREAM_CYCLES, v_start, swap_cycle=swap_cycle)
+    _, _, _, bits = packets.cycle_samples(time, table["v(vint)"], table["v(bit)"], opens, vdd)
+    interval = float(np.mean(1e12 * packets.pin_intervals(time, table["v(ref)"], table["v(fb)"],
+                                                          opens, vdd / 2)))
+    predicted = tmon.iterate(model.charge, model.discharge, model.decide, interval,
+                             STREAM_CYCLES, v_start, swap_cycle=swap_cycle,
+                             swap_map=model.swap_map)
+    bits = [int(bit) for bit in bits]
 
     # monitor supply power over whole cycles, bias currents included
-    time = table[:, 0]
-    span = (time >= opens[0]) & (time <= opening(STREAM_CYCLES))
-    current = -(table[:, 3] + table[:, 4]) + table[:, 5] + table[:, 6]
-    power = vdd * np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
-    return (measure.mismatches(list(bits), predicted),
-            measure.count_divergence(list(bits), predicted), power)
+    current = -(table["i(vavdd)"] + table["i(vdvdd)"]) + table["i(vimon)"] + table["i(vicmp)"]
+    power = measure.mean_power(time, current, vdd, opens[0], opens[-1])
+
+    timing = interface_timing(table, STREAM_CYCLES, swap_cycle, vdd)
+    return {
+        "stream_mismatches": packets.mismatches(bits, predicted),
+        "stream_count_divergence": packets.count_divergence(bits, predicted),
+        "stream_longest_run": packets.longest_run(bits[SETTLE_BITS:]),
+        "stream_interval_ps": interval,
+        "power_uw": 1e6 * power,
+        "interface_errors": interface_errors(timing),
+        **timing,
+    }
 
 
+# -----------------------------------------------------------------------------
+# Readings
+# -----------------------------------------------------------------------------
 def run_readings(model, v_start):
-    swap_cycle = tmon.CYCLES // 2
-    zero_bits = tmon.iterate(model.charge_zero, model.discharge, model.decide, 0,
-                             tmon.CYCLES, v_start, swap_cycle=swap_cycle)
-    readings, flagged, densities = [], 0, []
+    results, flagged = [], 0
+    zero_bits = reading_bits(model, 0.0, v_start, zero=True)
     for interval in READINGS_PS:
-        bits = tmon.iterate(model.charge, model.discharge, model.decide, interval,
-                            tmon.CYCLES, v_start, swap_cycle=swap_cycle)
-        quarter_ps, flags = tmon.reading(zero_bits, bits)
-        flagged += any(flags.values())
-        readings.append((float(interval), quarter_ps / 4.0))
-        densities.append(measure.density(bits))
-    return readings, flagged, measure.density(zero_bits), densities
+        result = read(model, float(interval), v_start, zero_bits=zero_bits)
+        flagged += any(result.flags.values())
+        results.append(result)
+    readings = [(float(interval), result.reading_ps) for interval, result in zip(READINGS_PS, results)]
+    return readings, flagged, results[0].zero_density, [result.density for result in results]
 
 
 def main():
     env = environment()
-    thresholds, vmid = measure_thresholds(env)
-    charge, zero, discharge, center, v_start, residual = measure_packets(env)
-    model = measure.PacketModel(center, charge, zero, discharge, thresholds)
-
-    stream_mismatches, count_divergence, power = run_stream(env, model, v_start)
-    readings, flagged, zero_density, densities = run_readings(model, v_start)
-    error, _ = measure.worst_error(readings)
+    sample = mismatch_sample()
+    found = measure_packets(env, fine=not sample)
+    model = found.model
+    readings, flagged, zero_density, densities = run_readings(model, found.v_start)
+    error, _ = packets.worst_error(readings)
 
     print(f"error_ps = {error:.3f}")
-    print(f"stream_mismatches = {stream_mismatches}")
-    print(f"stream_count_divergence = {count_divergence}")
     print(f"flagged_readings = {flagged}")
-    print(f"gain_error_pct = {measure.gain_error_pct(readings):.4f}")
+    print(f"gain_error_pct = {packets.gain_error_pct(readings):.4f}")
     print(f"zero_density = {zero_density:.4f}")
     print(f"density_min = {min(densities):.4f}")
     print(f"density_max = {max(densities):.4f}")
-    print(f"threshold_mv = {1e3 * (thresholds[0] - vmid):.4f}")
-    print(f"threshold_swap_mv = {1e3 * (thresholds[1] - vmid):.4f}")
-    print(f"packet_residual_uv = {1e6 * residual:.3f}")
-    print(f"power_uw = {1e6 * power:.1f}")
+    print(f"zero_offset_ps = {0.5 * (model.zero_interval[0] + model.zero_interval[1]):.3f}")
+    print(f"zero_discharge_ppm = {1e6 * model.zero_discharge:.1f}")
+    print(f"kick_mv = {1e3 * model.kick:.3f}")
+    print(f"threshold_mv = {1e3 * (model.thresholds[0] - model.center):.4f}")
+    print(f"threshold_swap_mv = {1e3 * (model.thresholds[1] - model.center):.4f}")
+    print(f"packet_residual_uv = {1e6 * found.residual:.3f}")
+
+    # a mismatch sample's row needs only error_ps
+    if sample:
+        return
+    for name, value in run_stream(env, model, found.v_start).items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

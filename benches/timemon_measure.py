@@ -6,36 +6,7 @@ import math
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
-
-
-# -----------------------------------------------------------------------------
-# Waveform files
-# -----------------------------------------------------------------------------
-def read_wrdata(path, columns):
-    """Rows of (time, value 1 .. value N) from an ngspice wrdata file."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"can't read {path}: {error}") from error
-    if table.shape[0] < 2 or table.shape[1] != 2 * columns:
-        raise MeasureError(f"{path} has shape {table.shape}, expected {2 * columns} columns")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0) or any(np.any(table[:, 2 * k] != time) for k in range(columns)):
-        raise MeasureError(f"{path} has an unordered or inconsistent time column")
-    return np.column_stack([time] + [table[:, 2 * k + 1] for k in range(columns)])
-
-
-def value_at(time, values, instants):
-    instants = np.asarray(instants, dtype=float)
-    if np.any(instants < time[0]) or np.any(instants > time[-1]):
-        raise MeasureError("a sample time lies outside the simulated span")
-    return np.interp(instants, time, values)
+from measure import MeasureError, rising_edges, value_at
 
 
 def logic_level(voltage, vdd):
@@ -51,7 +22,7 @@ def logic_level(voltage, vdd):
 # Cycle samples
 # -----------------------------------------------------------------------------
 # Offsets from the reference edge that opens a cycle. vint is flat at each one:
-# the charge ends by 7 ns, the strobe rises at 10 ns and the discharge ends at
+# the charge ends by 7 ns, the latch fires at 10 ns and the discharge ends at
 # 30 ns. Bench stimulus changes at 35 ns, so the end sample comes before it.
 START_OFFSET  = -1e-9
 STROBE_OFFSET = 9e-9
@@ -67,6 +38,26 @@ def cycle_samples(time, vint, bit, opens, vdd):
     end = value_at(time, vint, opens + END_OFFSET)
     bits = [logic_level(level, vdd) for level in value_at(time, bit, opens + BIT_OFFSET)]
     return start, strobe, end, np.array(bits, dtype=int)
+
+
+def pin_intervals(time, ref, fb, opens, level, window=2e-9):
+    """t_fb - t_ref at the monitor's pins for the edges that open each cycle.
+
+    Each cycle needs exactly one rising edge of each pin within window of its
+    opening; a missing or doubled edge fails.
+    """
+    ref_edges = rising_edges(time, ref, level)
+    fb_edges = rising_edges(time, fb, level)
+    intervals = []
+    for opening in opens:
+        found = []
+        for edges, name in ((ref_edges, "ref"), (fb_edges, "fb")):
+            near = edges[np.abs(edges - opening) < window]
+            if near.size != 1:
+                raise MeasureError(f"{near.size} {name} edges near {opening * 1e9:.3f} ns")
+            found.append(near[0])
+        intervals.append(found[1] - found[0])
+    return np.array(intervals)
 
 
 # -----------------------------------------------------------------------------
@@ -90,10 +81,52 @@ def fit_charge(interval_ps, v_before, step, center):
     return least_squares([np.ones_like(x), t, x, t * x, x * x], np.asarray(step, dtype=float))
 
 
-def fit_level(v_before, step, center):
-    """step = c0 + c1 x + c2 x^2, for the zero reading and the discharge."""
+def fit_discharge(v_before, step, zero, center):
+    """step = (c0 + c1 x) for normal cycles, plus c2 for zero-reading cycles.
+
+    Returns [c0, c1], the zero reading's relative change c2 / c0 and the rms
+    residual. The zero term is fitted only when both kinds of cycle fired.
+    """
     x = np.asarray(v_before, dtype=float) - center
-    return least_squares([np.ones_like(x), x, x * x], np.asarray(step, dtype=float))
+    zero = np.asarray(zero, dtype=float)
+    step = np.asarray(step, dtype=float)
+    if zero.shape != x.shape or not set(zero.tolist()) <= {0.0, 1.0}:
+        raise MeasureError("zero flags must be 0 or 1, one a packet")
+    if zero.any() and not zero.all():
+        (c0, c1, c2), rms = least_squares([np.ones_like(x), x, zero], step)
+        return [c0, c1], c2 / c0, rms
+    if zero.all():
+        raise MeasureError("no normal cycle discharged")
+    (c0, c1), rms = least_squares([np.ones_like(x), x], step)
+    return [c0, c1], None, rms
+
+
+def charge_step(coefficients, interval_ps, v, center):
+    c0, c1, c2, c3, c4 = coefficients
+    t = np.asarray(interval_ps, dtype=float) * 1e-3
+    x = np.asarray(v, dtype=float) - center
+    return c0 + c1 * t + (c2 + c3 * t) * x + c4 * x * x
+
+
+def equivalent_interval(coefficients, v_before, step, center):
+    """Interval in ps whose normal charge packet equals the zero packets.
+
+    The zero packet runs through the same pump as the normal one, so only its
+    length differs. Returns the mean interval and the rms of the packets about
+    the charge surface at that interval, in volts.
+    """
+    c0, c1, c2, c3, c4 = coefficients
+    x = np.asarray(v_before, dtype=float) - center
+    step = np.asarray(step, dtype=float)
+    if x.size < 3:
+        raise MeasureError(f"{x.size} zero packets can't give an interval and its spread")
+    slope = c1 + c3 * x
+    if np.any(np.abs(slope) < 1e-6):
+        raise MeasureError("charge packet does not follow the interval")
+    t_ns = (step - c0 - c2 * x - c4 * x * x) / slope
+    interval_ps = float(np.mean(t_ns)) * 1e3
+    residual = step - charge_step(coefficients, interval_ps, v_before, center)
+    return interval_ps, float(np.sqrt(np.mean(residual ** 2)))
 
 
 def threshold(levels, bits, swap):
@@ -106,6 +139,9 @@ def threshold(levels, bits, swap):
         raise MeasureError("staircase bits must be 0 or 1")
 
     above = bits if swap == 0 else 1 - bits
+    if not above.any() or above.all():
+        raise MeasureError(f"comparator threshold lies outside the staircase "
+                           f"{levels[0]:g} to {levels[-1]:g} (swap {swap})")
     flips = np.flatnonzero(np.diff(above) != 0)
     if flips.size != 1 or above[0] != 0 or above[-1] != 1:
         raise MeasureError(f"comparator decisions are not one clean step (swap {swap})")
@@ -114,35 +150,45 @@ def threshold(levels, bits, swap):
 
 
 class PacketModel:
-    """Integrator steps on the transistor tables, in the form model/tmon.py iterates."""
+    """Integrator steps on the transistor tables, in the form model/tmon.py iterates.
 
-    def __init__(self, center, charge, zero, discharge, thresholds):
+    Intervals are in ps at the monitor's pins. zero_interval holds, for each
+    swap state, the interval whose normal packet equals the zero packet, and
+    zero_discharge the relative change of the discharge packet in the zero
+    reading. kick is the step that the swap adds to the state before the first
+    swapped cycle.
+    """
+
+    def __init__(self, center, charge, zero_interval, discharge, thresholds, kick=0.0,
+                 zero_discharge=0.0):
         self.center = center
         self.charge_coefficients = charge
-        self.zero_coefficients = zero
+        self.zero_interval = zero_interval
         self.discharge_coefficients = discharge
         self.thresholds = thresholds
+        self.kick = kick
+        self.zero_discharge = zero_discharge
 
     def charge(self, interval_ps, v, swap):
-        c0, c1, c2, c3, c4 = self.charge_coefficients[swap]
-        t = interval_ps * 1e-3
-        x = v - self.center
-        return v + c0 + c1 * t + (c2 + c3 * t) * x + c4 * x * x
+        return v + float(charge_step(self.charge_coefficients[swap], interval_ps, v, self.center))
 
     def charge_zero(self, interval_ps, v, swap):
-        c0, c1, c2 = self.zero_coefficients[swap]
-        x = v - self.center
-        return v + c0 + c1 * x + c2 * x * x
+        return self.charge(self.zero_interval[swap], v, swap)
 
     def discharge(self, v, swap):
-        c0, c1, c2 = self.discharge_coefficients[swap]
-        x = v - self.center
-        return v + c0 + c1 * x + c2 * x * x
+        c0, c1 = self.discharge_coefficients[swap]
+        return v + c0 + c1 * (v - self.center)
+
+    def discharge_zero(self, v, swap):
+        return v + (self.discharge(v, swap) - v) * (1.0 + self.zero_discharge)
 
     def decide(self, v, swap):
         if swap:
             return 1 if v < self.thresholds[1] else 0
         return 1 if v > self.thresholds[0] else 0
+
+    def swap_map(self, v):
+        return v + self.kick
 
 
 # -----------------------------------------------------------------------------
@@ -159,6 +205,17 @@ def count_divergence(first, second):
     mismatches(first, second)
     running = np.cumsum(np.asarray(first, dtype=int) - np.asarray(second, dtype=int))
     return int(np.max(np.abs(running)))
+
+
+def longest_run(bits):
+    """Length of the longest run of equal bits."""
+    if len(bits) == 0:
+        raise MeasureError("empty bit stream")
+    longest = run = 1
+    for previous, bit in zip(bits, bits[1:]):
+        run = run + 1 if bit == previous else 1
+        longest = max(longest, run)
+    return longest
 
 
 def density(bits):

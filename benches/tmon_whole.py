@@ -8,28 +8,28 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import measure                                            # noqa: E402
 import timemon                                            # noqa: E402
-import timemon_measure as measure                         # noqa: E402
-from model import tmon                                    # noqa: E402
+import timemon_measure as packets                         # noqa: E402
+
+tmon = timemon.tmon
 
 INTERVAL_PS = 200
 
 
 def stream(env, name, cycles, interval_ps, zero):
-    """Bits of one reading: preset, then cycles strobes with the swap at half."""
-    folder, vdd = env[2], env[3]
-    deck = timemon.stream_deck(env, "@DATA@", cycles, interval_ps, cycles // 2)
-    if zero:
-        if "vzero zero 0 0\n" not in deck:
-            raise timemon.BenchError("stream deck has no zero source to set")
-        deck = deck.replace("vzero zero 0 0\n", f"vzero zero 0 {vdd}\n")
-    table = timemon.simulate(folder, name, deck, 6)
-    opens = [timemon.opening(cycle) for cycle in range(cycles)]
-    _, _, _, bits = measure.cycle_samples(table[:, 0], table[:, 1], table[:, 2], opens, vdd)
-    return [int(bit) for bit in bits]
+    """Bits of one reading as the logic counts them: preset, settling bits, then cycles."""
+    total = cycles + timemon.SETTLE_BITS
+    deck = timemon.stream_deck(env, "@DATA@", total, interval_ps,
+                               cycles // 2 + timemon.SETTLE_BITS, zero=zero)
+    table = timemon.simulate(env.folder, name, deck, timemon.STREAM_VECTORS,
+                             timemon.opening(total))
+    opens = [timemon.opening(cycle) for cycle in range(total)]
+    _, _, _, bits = packets.cycle_samples(table["time"], table["v(vint)"], table["v(bit)"],
+                                          opens, env.vdd)
+    return [int(bit) for bit in bits[timemon.SETTLE_BITS:]]
 
 
 def combine(zero_folder, reading_folder):
@@ -57,14 +57,15 @@ def main():
     env = timemon.environment()
     zero = args.part == "zero"
     bits = stream(env, args.part, args.cycles, 0 if zero else INTERVAL_PS, zero)
-    (env[2] / f"{args.part}_bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
+    (env.folder / f"{args.part}_bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
     print(f"{args.part}_density = {sum(bits) / len(bits):.5f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (timemon.BenchError, tmon.MonitorError, OSError, ValueError) as error:
+    except (timemon.BenchError, measure.MeasureError, tmon.MonitorError, OSError,
+            ValueError) as error:
         print(f"whole reading failed: {error}", file=sys.stderr)
         sys.exit(1)
     except subprocess.SubprocessError as error:

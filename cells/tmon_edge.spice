@@ -2,27 +2,45 @@
 * tmon_edge.spice   Monitor timing, delay line and discharge gate
 * =============================================================================
 
-.subckt tmon_edge ref fb zero bit preset idelay charge discharge strobe dvdd dvss avss
+.subckt tmon_edge ref fb zero swap preset bit idelay charge discharge latch strobe swapr
++ presetr dvdd dvss avss
 
 * -----------------------------------------------------------------------------
 * Zero-reading mux
 * -----------------------------------------------------------------------------
-* The ref input drives a dummy mux so that both inputs carry the same load
-* outside the zero mode, which the zero reading cannot remove.
+* A dummy mux takes whichever input the zero mux leaves, so each input drives
+* one conducting leg into an equal node in both modes. A load that changed
+* with the mode would move the reference buffer's edges, and with them the
+* discharge window, only in the zero reading, which cannot remove it. zero is
+* buffered to zeroi for the same reason: a leg whose gate is held by a weaker
+* driver bootstraps further on, and the two legs must switch alike.
 xzinv_p    zerob    zero     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xzinv_n    zerob    zero     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xtref_n    fsel     zero     ref      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ same as fb leg
-xtref_p    fsel     zerob    ref      dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ same as fb leg
-xtfb_n     fsel     zerob    fb       dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ same as ref leg
-xtfb_p     fsel     zero     fb       dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ same as ref leg
+xzbuf_p    zeroi    zerob    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as zinv, so both leg gates see one drive
+xzbuf_n    zeroi    zerob    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as zinv, so both leg gates see one drive
+xtref_n    fsel     zeroi    ref      dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ 2x min, halves leg mismatch delay
+xtref_p    fsel     zerob    ref      dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ 2x min, halves leg mismatch delay
+xtfb_n     fsel     zerob    fb       dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ same as ref leg
+xtfb_p     fsel     zeroi    fb       dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ same as ref leg
 xfbdum_p   fbdum    fb       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as rb1, balances input loads
 xfbdum_n   fbdum    fb       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as rb1, balances input loads
-xtdr_n     rdum     dvdd     ref      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as tfb, balances input loads
-xtdr_p     rdum     dvss     ref      dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as tfb, balances input loads
-xtdf_n     rdum     dvss     fb       dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as tref, balances input loads
-xtdf_p     rdum     dvdd     fb       dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as tref, balances input loads
+xtdr_n     rdum     zerob    ref      dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as tfb, on when tref is off
+xtdr_p     rdum     zeroi    ref      dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as tfb, on when tref is off
+xtdf_n     rdum     zeroi    fb       dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as tref, on when tfb is off
+xtdf_p     rdum     zerob    fb       dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as tref, on when tfb is off
 xrdum_p    rdumb    rdum     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as db1
 xrdum_n    rdumb    rdum     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db1
+xrdum2_p   rdumc    rdumb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as db2, loads rdumb as fsb
+xrdum2_n   rdumc    rdumb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db2, loads rdumb as fsb
+
+* fbdum carries the gates that rib drives, so both inputs see the same
+* Miller load through their first inverter
+xfbla_p    fbla     fbdum    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as rb2
+xfbla_n    fbla     fbdum    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as rb2
+xfblb_p    fblb     fbdum    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as fw_ic
+xfblb_n    fblb     fbdum    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as fw_ic
+xfblc_p    fblc     fbdum    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as the gs gate pair
+xfblc_n    fblc     fbdum    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as the gs gate pair
 
 * -----------------------------------------------------------------------------
 * Reference buffer
@@ -52,11 +70,29 @@ xdl3_n     fbd      dyb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xdl_c      dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ 52 fF, ramp of about 4.5 ns at 10 uA
 
 * -----------------------------------------------------------------------------
-* Reference halved
+* Preset retiming
 * -----------------------------------------------------------------------------
-* Preset resets this flop. The first reference edge after preset opens a cycle.
+* The logic releases preset just after a rising reference edge, which races
+* the half flop. This latch is open while the reference is low, so presetr
+* falls on the next falling edge, 10 ns from any rising one. It rises at once.
 xpinv_p    presetb  preset   dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xpinv_n    presetb  preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xpl_tn     pl       fw_c     presetb  dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xpl_tp     pl       fw_cb    presetb  dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xpl_g_pa   presetr  pl       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xpl_g_pb   presetr  presetb  dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xpl_g_na   presetr  pl       pl_s     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xpl_g_nb   pl_s     presetb  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xpl_i_p    presetrb presetr  dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xpl_i_n    presetrb presetr  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xpl_kn     pl       fw_cb    presetrb dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xpl_kp     pl       fw_c     presetrb dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+
+* -----------------------------------------------------------------------------
+* Reference halved
+* -----------------------------------------------------------------------------
+* presetr resets this flop. The first rising reference edge after it falls
+* opens a cycle.
 xfh_ic_p   fh_cb    ri       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfh_ic_n   fh_cb    ri       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_icc_p  fh_c     fh_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
@@ -64,9 +100,9 @@ xfh_icc_n  fh_c     fh_cb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xfh_t1_n   fh_m1    fh_cb    halfb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_t1_p   fh_m1    fh_c     halfb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfh_g1_pa  fh_m2    fh_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfh_g1_pb  fh_m2    presetb  dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xfh_g1_pb  fh_m2    presetrb dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfh_g1_na  fh_m2    fh_m1    fh_g1_s  dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
-xfh_g1_nb  fh_g1_s  presetb  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xfh_g1_nb  fh_g1_s  presetrb dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
 xfh_i2_p   fh_m3    fh_m2    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
 xfh_i2_n   fh_m3    fh_m2    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
 xfh_t2_n   fh_m1    fh_c     fh_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
@@ -74,9 +110,9 @@ xfh_t2_p   fh_m1    fh_cb    fh_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xfh_t3_n   fh_s1    fh_c     fh_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_t3_p   fh_s1    fh_cb    fh_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfh_g2_pa  fh_g2_s  fh_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
-xfh_g2_pb  half     preset   fh_g2_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xfh_g2_pb  half     presetr  fh_g2_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
 xfh_g2_na  half     fh_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfh_g2_nb  half     preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfh_g2_nb  half     presetr  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_i4_p   halfb    half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfh_i4_n   halfb    half     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfh_t4_n   fh_s1    fh_cb    halfb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
@@ -133,6 +169,51 @@ xfw_t4_n   fw_s1    fw_cb    winb     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xfw_t4_p   fw_s1    fw_c     winb     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
 
 * -----------------------------------------------------------------------------
+* Swap retiming
+* -----------------------------------------------------------------------------
+* The pump and comparator may only change sense between the end of the
+* discharge and the next cycle (30 to 40 ns). This latch is open while both
+* half and win are low, so swapr follows swap just after win falls.
+xsw_en_pa  swen_s   half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xsw_en_pb  swen     win      swen_s   dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xsw_en_na  swen     half     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_en_nb  swen     win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_eb_p   swenb    swen     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xsw_eb_n   swenb    swen     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_in_p   swapib   swap     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xsw_in_n   swapib   swap     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_tn     sm       swen     swapib   dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_tp     sm       swenb    swapib   dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xsw_g_pa   sw_g_s   sm       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xsw_g_pb   swapr    presetr  sw_g_s   dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xsw_g_na   swapr    sm       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_g_nb   swapr    presetr  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_k_p    swk      swapr    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xsw_k_n    swk      swapr    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xsw_kn     sm       swenb    swk      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xsw_kp     sm       swen     swk      dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+
+* -----------------------------------------------------------------------------
+* Swap kick
+* -----------------------------------------------------------------------------
+* At the swap the integrator state lies one discharge packet below its new
+* range. kick fires the pump's new discharge side from swapr rising to the
+* next cycle opening (about 9.5 ns), which moves the state into that range.
+* km holds swapr as it was during the last half-high time.
+xkm_tn     km       half     swk      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xkm_tp     km       halfb    swk      dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xkm_i1_p   kmb      km       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xkm_i1_n   kmb      km       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xkm_i2_p   kmk      kmb      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xkm_i2_n   kmk      kmb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xkm_kn     km       halfb    kmk      dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xkm_kp     km       half     kmk      dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xkk_pa     kickb    swapr    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xkk_pb     kickb    km       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xkk_na     kickb    swapr    kk_s     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xkk_nb     kk_s     km       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+
+* -----------------------------------------------------------------------------
 * Output gates
 * -----------------------------------------------------------------------------
 xgc_pa     chgb     half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
@@ -145,22 +226,36 @@ xgs_pa     strb     half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xgs_pb     strb     rib      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xgs_na     strb     half     gs_s     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
 xgs_nb     gs_s     rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
-xos_p      strobe   strb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ drives latch clock
-xos_n      strobe   strb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ drives latch clock
+xos_p      latch    strb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ drives latch clock
+xos_n      latch    strb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ drives latch clock
 xgd_pa     disb     bit      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xgd_pb     disb     ri       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xgd_pc     disb     win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xgd_na     disb     bit      gd_s1    dvss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1   ps=3.1   $ three in series
 xgd_nb     gd_s1    ri       gd_s2    dvss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1   ps=3.1   $ three in series
 xgd_nc     gd_s2    win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1   ps=3.1   $ three in series
-xod_p      discharge disb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ drives pump mux
-xod_n      discharge disb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ drives pump mux
+xod_pa     discharge disb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ drives pump mux
+xod_pb     discharge kickb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ drives pump mux
+xod_na     discharge disb     od_s     dvss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xod_nb     od_s     kickb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+
+* The logic samples strobe on the rising reference edge in the middle of
+* win (10 to 30 ns), with 10 ns of margin either side.
+xost_p     strobe   winb     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ drives logic input and wire
+xost_n     strobe   winb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ drives logic input and wire
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
 cw_fsel    fsel     dvss     1f
+cw_zeroi   zeroi    dvss     1f   $ as zerob
+cw_zerob   zerob    dvss     1f
 cw_rdum    rdum     dvss     1f   $ as cw_fsel
+cw_rdumc   rdumc    dvss     0.5f
+cw_fbdum   fbdum    dvss     2f   $ as cw_rib
+cw_fbla    fbla     dvss     0.5f
+cw_fblb    fblb     dvss     0.5f
+cw_fblc    fblc     dvss     0.5f
 cw_ri      ri       dvss     2f
 cw_rib     rib      dvss     2f
 cw_dx      dx       avss     1f
@@ -168,6 +263,20 @@ cw_fbd     fbd      dvss     1f
 cw_half    half     dvss     2f
 cw_charge  charge   dvss     3f   $ to pump, about 20 um
 cw_disch   discharge dvss    3f   $ to pump, about 20 um
-cw_strobe  strobe   dvss     4f   $ to latch and logic
+cw_latch   latch    dvss     2f   $ to comparator cell edge
+cw_strobe  strobe   dvss     4f   $ to logic
+cw_pl      pl       dvss     0.5f
+cw_presetr presetr  dvss     1f
+cw_prb     presetrb dvss     1f
+cw_swen    swen     dvss     0.5f
+cw_swenb   swenb    dvss     0.5f
+cw_swapib  swapib   dvss     0.5f
+cw_sm      sm       dvss     0.5f
+cw_swapr   swapr    dvss     1f
+cw_swk     swk      dvss     1f
+cw_km      km       dvss     0.5f
+cw_kmb     kmb      dvss     0.5f
+cw_kmk     kmk      dvss     0.5f
+cw_kickb   kickb    dvss     0.5f
 
 .ends tmon_edge

@@ -29,7 +29,9 @@ xd_dn      ddn      ddn      avdd     avdd  sky130_fd_pr__pfet_01v8_lvt w=4    l
 * Swap mux
 * -----------------------------------------------------------------------------
 * Swap exchanges the roles of source and sink. The capacitor plates stay in
-* place, and the comparator inverts instead, so the integrator state carries over.
+* place and the comparator inverts instead, which leaves the state one
+* discharge packet below its new range. The edge cell's kick moves it back.
+* swap and preset arrive retimed by the edge cell.
 xiswp_p    swapb    swap     avdd     avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xiswp_n    swapb    swap     avss     avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xmu1_pa    mu1      charge   avdd     avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic

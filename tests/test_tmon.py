@@ -277,3 +277,26 @@ def test_harness_rejects_garbled_line(harness):
     for text in ("", "0101\n", ("0" * 4096) + " " + ("2" * 4096) + "\n"):
         result = subprocess.run([str(harness)], input=text, capture_output=True, text=True)
         assert result.returncode != 0
+
+
+# -----------------------------------------------------------------------------
+# Interface timing against the monitor cells
+# -----------------------------------------------------------------------------
+def test_swap_and_preset_follow_the_monitor_cycles(harness):
+    # The cells take swap between 30 and 40 ns of a cycle. The logic must
+    # therefore raise it on the edge that samples the strobe of the last
+    # unswapped cycle (counted bit 2047 after two settling cycles), which
+    # benches/timemon.py reproduces in its stream run.
+    trace = Path(harness).parent / "trace" / "olomark_tmon_trace"
+    result = subprocess.run([str(trace)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    events = [line.split() for line in result.stdout.splitlines()]
+    settle = 2
+    swaps = [int(event[2]) for event in events if event[0] == "swap_rise"]
+    assert swaps == [settle + tmon.HALF - 1] * 2
+    releases = [int(event[1]) for event in events if event[0] == "preset_fall"]
+    assert len(releases) == 2
+    ends = [int(event[2]) for event in events if event[0] == "preset_rise"]
+    assert ends == [settle + tmon.CYCLES - 1] * 2
+    valid = [event for event in events if event[0] == "valid"]
+    assert len(valid) == 1 and int(valid[0][3]) == 0
