@@ -25,10 +25,13 @@ SEED            = 20261220
 
 # Only edge counts and supply charge are read, so the steps a cycle are below
 # the usual 50. At N x 50 MHz the chain has over half an input period of
-# slack and 12 steps count right. At 2400 MHz the end-of-cycle window closes
-# about 100 ps ahead of the next edge at ss_125C_1v71, where 8 steps a cycle
-# gave false counts of N + 1 and 12 did not, so the fast cases take 25.
-STEPS_PER_CYCLE      = 12
+# slack. At ff_n40C_1v89 the edges are fast enough that 12 steps a cycle force
+# step cuts and about 15 Newton iterations a point, and 16 steps took less CPU
+# time there (41 against 53 s for N = 12 and 24) for 25 % more at tt. At
+# 2400 MHz the end-of-cycle window closes about 100 ps ahead of the next edge
+# at ss_125C_1v71, where 8 steps a cycle gave false counts of N + 1 and 12 did
+# not, so the fast cases take 25.
+STEPS_PER_CYCLE      = 16
 FAST_STEPS_PER_CYCLE = 25
 
 # Nets that hold state, given random initial voltages in every case

@@ -40,6 +40,13 @@ SAVES = ("v(osc)", "v(clk)", "i(vring)", "i(vbuf)")
 # and band 63 at the high end get a .nodeset.
 STEADY_V = 0.05
 
+# Band drift: the band is chosen at CHOICE and followed over every pair of
+# DRIFT_TEMPS and DRIFT_SUPPLIES, at the process corner of the run
+DRIFT_TEMPS    = (-40.0, 27.0, 125.0)
+DRIFT_SUPPLIES = (1.71, 1.80, 1.89)
+CHOICE         = (-40.0, 1.89)
+SUPPLY_SOURCES = ("vring", "vbuf", "vdig", "vana", "ven")
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
@@ -226,6 +233,70 @@ class Ring:
 
 
 # -----------------------------------------------------------------------------
+# Band drift over temperature and supply
+# -----------------------------------------------------------------------------
+
+def set_condition(ring, temp, vdd):
+    ring.session.run([f"option temp={temp:g}"] + [f"alter {name} = {vdd:.4f}" for name in SUPPLY_SOURCES])
+    ring.vdd = vdd
+
+
+def search_band(ring, vctrl, label):
+    """Binary search on the band code at vctrl, as the band search runs it,
+    then the nearer of the code found and the next one."""
+    code = 0
+    found = {}
+    window = (TARGET_MHZ * 0.4e6, TARGET_MHZ * 1.6e6)
+    for bit in reversed(range(6)):
+        trial = code | 1 << bit
+        found[trial], _ = ring.measure(f"drift_{label}_search_{trial}.txt", trial, vctrl, window)
+        window = (found[trial] / 1.8, found[trial] * 1.8)
+        if found[trial] < TARGET_MHZ * 1e6:
+            code = trial
+    for band in (code, code + 1):
+        if band not in found and band < BANDS:
+            found[band], _ = ring.measure(f"drift_{label}_search_{band}.txt", band, vctrl, window)
+    candidates = [band for band in (code, code + 1) if band in found]
+    chosen = min(candidates, key=lambda band: abs(found[band] - TARGET_MHZ * 1e6))
+    return chosen, found[chosen]
+
+
+def drift(ring):
+    set_condition(ring, *CHOICE)
+    chosen, reference = search_band(ring, CHOICE[1] / 2, "choice")
+    rows = []
+    for temp in DRIFT_TEMPS:
+        for vdd in DRIFT_SUPPLIES:
+            set_condition(ring, temp, vdd)
+            label = f"{temp:g}C_{vdd:.2f}V".replace("-", "n")
+            window = (0.45 * reference, 1.3 * reference)
+            ends = []
+            for name, vctrl in (("low", MARGIN), ("mid", vdd / 2), ("high", vdd - MARGIN)):
+                value, _ = ring.measure(f"drift_{label}_{name}.txt", chosen, vctrl, window)
+                ends.append(value)
+                window = (value / 1.05, value * 1.7)
+            rows.append((temp, vdd, *ends))
+    return chosen, rows
+
+
+def drift_figures(chosen, rows):
+    base = next(row for row in rows if (row[0], row[1]) == CHOICE)
+    shifts = [100 * (row[3] / base[3] - 1) for row in rows]
+    misses = sum(1 for row in rows if not row[2] <= TARGET_MHZ * 1e6 <= row[4])
+    worst = rows[int(np.argmax(np.abs(shifts)))]
+    return [
+        ("drift_band", chosen),
+        ("drift_mid_shift_min_pct", min(shifts)),
+        ("drift_mid_shift_max_pct", max(shifts)),
+        ("drift_worst_temp", worst[0]),
+        ("drift_worst_vdd", worst[1]),
+        ("drift_worst_low_mhz", worst[2] / 1e6),
+        ("drift_worst_high_mhz", worst[4] / 1e6),
+        ("drift_misses_1200", misses),
+    ]
+
+
+# -----------------------------------------------------------------------------
 # Sweep and figures
 # -----------------------------------------------------------------------------
 
@@ -251,7 +322,7 @@ def sweep(ring, low_v, high_v, middle_v):
     return low, high, centre, chosen, found
 
 
-def main():
+def main(arguments):
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
     low_v, high_v = MARGIN, vdd - MARGIN
@@ -265,11 +336,23 @@ def main():
         session.run(["set num_threads=1", "set noaskquit", "set nomoremode",
                      *WRDATA_SETTINGS, "save " + " ".join(SAVES)])
         ring = Ring(session, folder, vdd)
-        low, high, centre, chosen, found = sweep(ring, low_v, high_v, middle_v)
+        if arguments == ["--drift"]:
+            chosen, rows = drift(ring)
+        else:
+            low, high, centre, chosen, found = sweep(ring, low_v, high_v, middle_v)
         session.close()
     finally:
         session.kill()
     print(f"# {ring.transients} transients", file=sys.stderr)
+
+    if arguments == ["--drift"]:
+        with open(folder / "tuning_drift.csv", "w") as table:
+            table.write("temp_c,vdd_v,low_mhz,mid_mhz,high_mhz\n")
+            for temp, supply, low_f, mid_f, high_f in rows:
+                table.write(f"{temp:g},{supply:.2f},{low_f / 1e6:.2f},{mid_f / 1e6:.2f},{high_f / 1e6:.2f}\n")
+        for name, value in drift_figures(chosen, rows):
+            print(f"{name} = {value:.6g}")
+        return
 
     f_minus, _ = found["minus"]
     f_plus, _ = found["plus"]
@@ -304,7 +387,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasureError, OSError) as failure:
         print(f"tuning: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -82,25 +82,36 @@ def run_plan(f_low, f_high, edges, steps_per_period):
     return 1.0 / (steps_per_period * f_high), (edges - 1 + FIRST_EDGE) / f_low
 
 
-def sweep_window(band, at_high, low, high, spread=1.1, first=(150e6, 900e6), range_size=16):
+def sweep_window(band, at_high, low, high, spread=1.04, boundary_spread=1.1,
+                 first=(150e6, 900e6), range_size=16):
     """Frequency window expected for the next point of a sweep in band order.
 
-    The sweep runs band 0 low, band 0 high, band 1 low and so on. The high end
-    of a band is its low end times the last band's ratio, and the low end of a
-    band follows the last step within a range. At a range boundary the bank
-    resets, so the window spans the last band.
+    The sweep runs band 0 low, band 0 high, band 1 low and so on. Within a
+    range the low end follows the last capacitor step and the high end the
+    last band's ratio. Where the range bits change, the same step of the range
+    below is taken, and the window is widened. The first two bands of the
+    first range have no such history.
     """
+    position = band % range_size
     if at_high:
-        ratio = high[band - 1] / low[band - 1] if band > 0 else 1.45
-        guess = low[band] * ratio
-        widen = spread if band > 0 else spread ** 3
+        if band == 0:
+            guess, widen = low[0] * 1.45, boundary_spread ** 3
+        elif position == 0:
+            guess, widen = low[band] * high[band - range_size] / low[band - range_size], boundary_spread
+        else:
+            guess, widen = low[band] * high[band - 1] / low[band - 1], spread
         return guess / widen, guess * widen
     if band == 0:
         return first
-    if band % range_size < 2:
-        return 0.85 * low[band - 1], spread * high[band - 1]
-    guess = low[band - 1] ** 2 / low[band - 2]
-    return guess / spread, guess * spread
+    if band < 2 or band == range_size:
+        return 0.85 * low[band - 1], boundary_spread * high[band - 1]
+    if position == 0:
+        guess, widen = low[band - range_size] * low[band - 1] / low[band - range_size - 1], boundary_spread
+    elif position == 1:
+        guess, widen = low[band - 1] * low[band - range_size] / low[band - range_size - 1], spread
+    else:
+        guess, widen = low[band - 1] ** 2 / low[band - 2], spread
+    return guess / widen, guess * widen
 
 
 # -----------------------------------------------------------------------------

@@ -161,17 +161,33 @@ def test_run_plan_rejects_swapped_window():
 def test_sweep_window_follows_the_last_steps():
     low = np.array([400e6, 440e6, np.nan, np.nan])
     high = np.array([560e6, 610e6, np.nan, np.nan])
-    window = sweep_window(2, False, low, high, range_size=16)
-    assert window == pytest.approx((484e6 / 1.1, 484e6 * 1.1))
+    window = sweep_window(2, False, low, high, spread=1.04, range_size=16)
+    assert window == pytest.approx((484e6 / 1.04, 484e6 * 1.04))
     low[2] = 480e6
-    window = sweep_window(2, True, low, high, range_size=16)
-    assert window == pytest.approx((480e6 * 610 / 440 / 1.1, 480e6 * 610 / 440 * 1.1))
+    guess = 480e6 * 610 / 440
+    assert sweep_window(2, True, low, high, spread=1.04, range_size=16) == pytest.approx((guess / 1.04, guess * 1.04))
 
 
-def test_sweep_window_spans_the_last_band_at_a_range_boundary():
+def test_sweep_window_at_a_range_step_uses_the_range_below():
+    low = np.array([400e6, 440e6, 600e6, 660e6, np.nan, np.nan])
+    high = np.array([560e6, 610e6, 800e6, 870e6, np.nan, np.nan])
+    guess = 600e6 * 660 / 440
+    window = sweep_window(4, False, low, high, boundary_spread=1.1, range_size=2)
+    assert window == pytest.approx((guess / 1.1, guess * 1.1))
+    low[4] = 900e6
+    guess = 900e6 * 800 / 600
+    window = sweep_window(4, True, low, high, boundary_spread=1.1, range_size=2)
+    assert window == pytest.approx((guess / 1.1, guess * 1.1))
+    guess = 900e6 * 660 / 600
+    window = sweep_window(5, False, low, high, spread=1.04, range_size=2)
+    assert window == pytest.approx((guess / 1.04, guess * 1.04))
+
+
+def test_sweep_window_spans_the_last_band_at_the_first_range_step():
     low = np.array([400e6, 440e6, np.nan])
     high = np.array([560e6, 610e6, np.nan])
-    assert sweep_window(2, False, low, high, range_size=2) == pytest.approx((0.85 * 440e6, 1.1 * 610e6))
+    window = sweep_window(2, False, low, high, boundary_spread=1.1, range_size=2)
+    assert window == pytest.approx((0.85 * 440e6, 1.1 * 610e6))
 
 
 # -----------------------------------------------------------------------------
