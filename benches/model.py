@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py      Loop model bench: bandwidth, margin, lock time, jitter
+# =============================================================================
+import csv
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import loopmodel  # noqa: E402
+import noise  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+LOCK_RATIOS = (12, 24)
+JITTER_RATIO = 24
+NO_LOCK_US = 999.0           # printed where the run ends without a settled lock flag
+
+
+def write_rows(folder, rows):
+    keys = ["ratio", "band", "out_of_range", "gain_count", "icp_code", "icp_a", "vctrl_v",
+            "kvco_hz_per_v", "crossover_hz", "phase_margin_deg", "closed_loop_hz"]
+    with open(Path(folder) / "loop_by_ratio.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(keys)
+        for row in rows:
+            writer.writerow([row[key] for key in keys])
+
+
+def main():
+    env = fit.environment()
+    start = fit.child_cpu()
+    print(f"model: behavioural loop fitted to the schematic cells at {env['corner']}")
+
+    # fit and loop gain at every ratio
+    measured = fit.fit_all(env)
+    rows = loopmodel.loop_table(measured)
+    write_rows(env["folder"], rows)
+    narrow, wide, margin = loopmodel.binding_rows(rows)
+    print(f"bw_min_mhz = {narrow['crossover_hz'] / 1e6:.4g}")
+    print(f"bw_min_ratio = {narrow['ratio']}")
+    print(f"bw_max_mhz = {wide['closed_loop_hz'] / 1e6:.4g}")
+    print(f"bw_max_ratio = {wide['ratio']}")
+    print(f"pm_min_deg = {margin['phase_margin_deg']:.4g}")
+    print(f"pm_min_ratio = {margin['ratio']}")
+    print(f"out_of_range_ratios = {sum(row['out_of_range'] for row in rows)}")
+    print(f"fit_cpu_s = {measured['cpu_s']:.0f}")
+
+    # lock from reset through the logic
+    clock = fit.child_cpu()
+    times = []
+    for ratio in LOCK_RATIOS:
+        result = loopmodel.run_lock(env, measured, ratio)
+        value = result["lock_us"]
+        if value is None:
+            print(f"model: N = {ratio} has no settled lock flag in its run", file=sys.stderr)
+            value = NO_LOCK_US
+        times.append(value)
+        print(f"lock_us_{ratio} = {value:.4g}")
+        print(f"lock_band_{ratio} = {result['band']}")
+        print(f"lock_icp_code_{ratio} = {result['icp_code']}")
+    print(f"lock_us = {max(times):.4g}")
+    print(f"lock_cpu_s = {fit.child_cpu() - clock:.0f}")
+
+    # jitter estimate at 1200 MHz
+    clock = fit.child_cpu()
+    row = next(row for row in rows if row["ratio"] == JITTER_RATIO)
+    loop = {key: row[key] for key in ("ratio", "fref_hz", "icp_a", "r_ohm", "c1_f", "c2_f",
+                                      "kvco_hz_per_v", "band", "vctrl_v", "reset_s")}
+    jitter = noise.budget(dict(env), loop)
+    print(f"jitter estimate: {noise.NOTE}")
+    print(f"jitter_ps = {jitter['jitter_ps']:.4g}")
+    for name in noise.SOURCES:
+        print(f"jitter_{name}_ps = {jitter[f'jitter_{name}_ps']:.4g}")
+    print(f"noise_cpu_s = {fit.child_cpu() - clock:.0f}")
+    print(f"bench_cpu_s = {fit.child_cpu() - start:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fit.FitError, loopmodel.ModelError, noise.NoiseError, MeasureError, OSError,
+            ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,525 @@
+# =============================================================================
+# test_model.py      Tests of the loop model's fit and loop-gain arithmetic
+# =============================================================================
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import loopmodel  # noqa: E402
+
+FREF = 50e6
+
+
+def second_order(icp=50e-6, kvco=400e6, ratio=24, r=14e3, c1=24e-12):
+    """Loop with C2 = 0, whose readings have a closed form."""
+    return {"icp_a": icp, "kvco_hz_per_v": kvco, "ratio": ratio, "r_ohm": r, "c1_f": c1,
+            "c2_f": 0.0, "fref_hz": FREF}
+
+
+def closed_form(loop):
+    gain = loop["icp_a"] * loop["kvco_hz_per_v"] / (loop["ratio"] * loop["c1_f"])
+    tau = loop["r_ohm"] * loop["c1_f"]
+    w_c = math.sqrt((gain ** 2 * tau ** 2 + math.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2)
+    w_n = math.sqrt(gain)
+    zeta = tau * w_n / 2
+    a = 1 + 2 * zeta ** 2
+    w_3db = w_n * math.sqrt(a + math.sqrt(a * a + 1))
+    return w_c / (2 * math.pi), math.degrees(math.atan(w_c * tau)), w_3db / (2 * math.pi)
+
+
+# -----------------------------------------------------------------------------
+# Loop gain
+# -----------------------------------------------------------------------------
+def test_crossover_matches_closed_form():
+    loop = second_order()
+    f_c, _, _ = closed_form(loop)
+    assert loopmodel.crossover(loop) == pytest.approx(f_c, rel=1e-6)
+
+
+def test_crossover_moves_with_the_current():
+    low = loopmodel.crossover(second_order(icp=25e-6))
+    high = loopmodel.crossover(second_order(icp=100e-6))
+    f_low, _, _ = closed_form(second_order(icp=25e-6))
+    f_high, _, _ = closed_form(second_order(icp=100e-6))
+    assert low == pytest.approx(f_low, rel=1e-6)
+    assert high == pytest.approx(f_high, rel=1e-6)
+
+
+def test_phase_margin_subtracts_the_sampling_lag():
+    loop = second_order()
+    f_c, margin, _ = closed_form(loop)
+    expected = margin - 360 * f_c / (2 * FREF)
+    assert loopmodel.phase_margin(loop) == pytest.approx(expected, abs=1e-6)
+    assert loopmodel.phase_margin(loop) < margin - 5
+
+
+def test_closed_loop_bandwidth_matches_closed_form():
+    loop = second_order()
+    _, _, f_3db = closed_form(loop)
+    assert loopmodel.closed_loop_bandwidth(loop, lag=False) == pytest.approx(f_3db, rel=1e-4)
+
+
+def test_sampling_lag_widens_the_peaked_closed_loop():
+    loop = second_order()
+    assert loopmodel.closed_loop_bandwidth(loop) > loopmodel.closed_loop_bandwidth(loop, lag=False)
+
+
+def test_shunt_capacitor_costs_margin():
+    loop = second_order()
+    shunt = dict(loop, c2_f=loop["c1_f"] / 10)
+    assert loopmodel.phase_margin(shunt) < loopmodel.phase_margin(loop) - 5
+    gain = loopmodel.open_loop_gain(loopmodel.crossover(shunt), shunt)
+    assert abs(gain) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_loop_without_crossover_fails():
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.crossover(second_order(icp=1e-15))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_binding_rows_in_both_orders(order):
+    rows = [
+        {"ratio": 12, "crossover_hz": 1.9e6, "closed_loop_hz": 3.1e6, "phase_margin_deg": 58.0},
+        {"ratio": 18, "crossover_hz": 1.5e6, "closed_loop_hz": 3.9e6, "phase_margin_deg": 61.0},
+        {"ratio": 24, "crossover_hz": 2.1e6, "closed_loop_hz": 3.5e6, "phase_margin_deg": 55.0},
+    ][::order]
+    narrow, wide, margin = loopmodel.binding_rows(rows)
+    assert (narrow["ratio"], wide["ratio"], margin["ratio"]) == (18, 18, 24)
+
+
+# -----------------------------------------------------------------------------
+# Band search
+# -----------------------------------------------------------------------------
+def plan(steps):
+    """Band frequencies at vmid from a list of ratios between neighbours."""
+    frequencies = [400e6]
+    for step in steps:
+        frequencies.append(frequencies[-1] * step)
+    return frequencies
+
+
+def steps_with_gaps():
+    steps = [1.028] * 63
+    steps[15], steps[31], steps[47] = 1.09, 1.15, 1.12
+    return steps
+
+
+def expected_band(frequencies, ratio):
+    counts = [fit.search_count(f, ratio) for f in frequencies]
+    low = max((band for band, count in enumerate(counts) if count <= 32), default=0)
+    if low == len(frequencies) - 1:
+        return low
+    return low if abs(counts[low] - 32) <= abs(counts[low + 1] - 32) else low + 1
+
+
+@pytest.mark.parametrize("steps", [steps_with_gaps(), steps_with_gaps()[::-1]])
+def test_search_picks_the_band_nearest_the_target(steps):
+    frequencies = plan(steps)
+    searches = fit.pick_bands(lambda band: frequencies[band])
+    for search in searches:
+        assert search.band == expected_band(frequencies, search.ratio)
+        assert not search.out_of_range
+
+
+def around(band, low_count, high_count, ratio=24):
+    """Monotonic bands whose counts at band and band + 1 are the ones given."""
+    below = ratio * FREF * low_count / 32
+    above = ratio * FREF * high_count / 32
+    return [below * 0.97 ** (band - k) if k <= band else above * 1.03 ** (k - band - 1)
+            for k in range(64)]
+
+
+def test_search_keeps_the_lower_band_on_a_tie():
+    frequencies = around(30, 31, 33)
+    search = fit.pick_bands(lambda band: frequencies[band], ratios=(24,))[0]
+    assert search.band == 30
+
+
+@pytest.mark.parametrize("counts, band", [((31.2, 34.6), 20), ((29.6, 32.8), 21)])
+def test_search_takes_the_closer_of_two_neighbours(counts, band):
+    frequencies = around(20, *counts)
+    search = fit.pick_bands(lambda band: frequencies[band], ratios=(24,))[0]
+    assert search.band == band
+
+
+def test_search_flags_a_target_above_the_top_band():
+    frequencies = plan([1.01] * 63)
+    search = fit.pick_bands(lambda band: frequencies[band], ratios=(24,))[0]
+    assert search.band == 63
+    assert search.out_of_range
+
+
+def test_search_visits_six_trials_and_two_counts():
+    frequencies = plan(steps_with_gaps())
+    search = fit.pick_bands(lambda band: frequencies[band], ratios=(20,))[0]
+    assert [band for band, _ in search.path[:2]] == [32, search.path[1][0]]
+    assert len(search.path) == 8
+
+
+def test_finished_search_refuses_more():
+    search = fit.pick_bands(lambda band: 1e9, ratios=(20,))[0]
+    with pytest.raises(fit.FitError):
+        search.advance(1e9)
+
+
+# -----------------------------------------------------------------------------
+# Gain count and current code
+# -----------------------------------------------------------------------------
+def test_gain_count_counts_both_edges():
+    assert fit.gain_count(1230e6, 1170e6, 24) == round(384 * 60e6 / 1200e6)
+
+
+@pytest.mark.parametrize("count, code", [(22, 7), (44, 4), (11, 14), (6, 15), (4, 7)])
+def test_icp_code(count, code):
+    assert fit.icp_code(count) == code
+
+
+# -----------------------------------------------------------------------------
+# Tuning curve, pump and detector parameters
+# -----------------------------------------------------------------------------
+TAPS = {"low": 0.78, "mid": 0.87, "high": 0.97}
+KNOTS = (1100e6, 1200e6, 1290e6)
+
+
+def test_tuning_passes_through_the_knots():
+    for key, value in zip(("low", "mid", "high"), KNOTS):
+        assert loopmodel.tuning(KNOTS, TAPS, TAPS[key]) == pytest.approx(value, rel=1e-12)
+
+
+def test_tuning_continues_straight_and_smooth():
+    for edge in (TAPS["low"], TAPS["high"]):
+        inside = loopmodel.tuning_gain(KNOTS, TAPS, edge - 1e-3 if edge == TAPS["high"] else edge + 1e-3)
+        outside = loopmodel.tuning_gain(KNOTS, TAPS, edge + 1e-3 if edge == TAPS["high"] else edge - 1e-3)
+        assert outside == pytest.approx(inside, rel=2e-2)
+    far = [loopmodel.tuning_gain(KNOTS, TAPS, v) for v in (0.2, 0.4)]
+    assert far[0] == pytest.approx(far[1], rel=1e-6)
+
+
+def test_lock_voltage_inverts_the_tuning():
+    vctrl = loopmodel.lock_voltage(KNOTS, TAPS, 1250e6)
+    assert loopmodel.tuning(KNOTS, TAPS, vctrl) == pytest.approx(1250e6, rel=1e-9)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.lock_voltage(KNOTS, TAPS, 50e9)
+
+
+def test_pump_current_follows_the_code_bits():
+    window = np.linspace(0.45, 1.35, 9)
+    currents = {}
+    for side, scale in (("up", 1.0), ("dn", 0.96)):
+        for code in (1, 2, 4, 8, 7):
+            currents[(side, code)] = scale * 10e-6 * code * (1 + 0.02 * (window - 0.9))
+    parameters = loopmodel.pump_parameters({"pump": {"window": window, "currents": currents,
+                                                     "centre": 0.9, "trim_unit": 1e-9}})
+    assert loopmodel.pump_current(parameters, 7, 0.9) == pytest.approx(0.98 * 70e-6, rel=1e-9)
+    assert loopmodel.pump_current(parameters, 5, 1.0) == pytest.approx(0.98 * 50e-6 * 1.002, rel=1e-6)
+
+
+def test_detector_delays_rebuild_the_fitted_timing():
+    pfd = {"ref_to_up": 214e-12, "fb_to_dn": 252e-12, "up_width": 468e-12, "dn_width": 457e-12,
+           "fine_late": 84e-12, "fine_early": 85e-12, "coarse_late": 448e-12, "coarse_early": 450e-12}
+    edge = 30e-12
+    result = loopmodel.pfd_parameters({"pfd": pfd}, edge=edge)
+    up_on = 2e-12 + result["up_rise"] + edge / 2
+    up_off = 2e-12 + result["reset"] + 2e-12 + result["up_fall"] + edge / 2
+    dn_on = 2e-12 + result["dn_rise"] + edge / 2
+    dn_off = 2e-12 + result["reset"] + 2e-12 + result["dn_fall"] + edge / 2
+    assert up_on == pytest.approx(pfd["ref_to_up"], abs=1e-15)
+    assert up_off - up_on == pytest.approx(pfd["up_width"], abs=1e-15)
+    assert dn_on == pytest.approx(pfd["fb_to_dn"], abs=1e-15)
+    assert dn_off - dn_on == pytest.approx(pfd["dn_width"], abs=1e-15)
+
+
+def test_detector_timing_that_cannot_be_met_fails():
+    pfd = {"ref_to_up": 5e-12, "fb_to_dn": 250e-12, "up_width": 460e-12, "dn_width": 460e-12,
+           "fine_late": 84e-12, "fine_early": 84e-12, "coarse_late": 448e-12, "coarse_early": 448e-12}
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.pfd_parameters({"pfd": pfd})
+
+
+def test_hold_resistance_gives_the_measured_one():
+    r, thevenin = 14e3, 7e3
+    held = loopmodel.hold_resistance(thevenin, r)
+    assert held * (r + held) / (r + 2 * held) == pytest.approx(thevenin, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Filter elements from an admittance
+# -----------------------------------------------------------------------------
+def admittance(frequency, r, c1, c2, conductance=0.0):
+    s = 2j * np.pi * frequency
+    return conductance + s * c2 + s * c1 / (1 + s * r * c1)
+
+
+def test_filter_elements_are_recovered():
+    frequency = np.geomspace(1e3, 3e7, 20)
+    r, c1, c2, g = fit.filter_elements(frequency, admittance(frequency, 14e3, 24e-12, 1e-12, 7e-8))
+    assert (r, c1, c2, g) == pytest.approx((14e3, 24e-12, 1e-12, 7e-8), rel=1e-6)
+
+
+def test_filter_elements_tell_c1_from_c2():
+    frequency = np.geomspace(1e3, 3e7, 20)
+    r, c1, c2, _ = fit.filter_elements(frequency, admittance(frequency, 7e3, 12e-12, 2e-12))
+    assert (r, c1, c2) == pytest.approx((7e3, 12e-12, 2e-12), rel=1e-6)
+
+
+def test_filter_elements_reject_a_resistor():
+    frequency = np.geomspace(1e3, 3e7, 20)
+    with pytest.raises(fit.FitError):
+        fit.filter_elements(frequency, np.full(frequency.shape, 1e-4 + 0j))
+
+
+# -----------------------------------------------------------------------------
+# Knot table
+# -----------------------------------------------------------------------------
+def test_knot_table_keeps_measured_points_and_borrows_shapes():
+    taps = {"low": 0.77, "mid": 0.87, "high": 0.97}
+    points = {(20, 0.87): 900e6, (20, 0.77): 850e6, (20, 0.97): 945e6,
+              (40, 0.87): 1200e6, (40, 0.77): 1140e6, (40, 0.97): 1250e6, (30, 0.87): 1050e6}
+    table = fit.knot_table({"taps": taps, "points": points})
+    assert table[20] == pytest.approx((850e6, 900e6, 945e6))
+    assert table[30][1] == pytest.approx(1050e6)
+    assert table[30][0] / table[30][1] == pytest.approx(850 / 900)
+    assert table[35][1] == pytest.approx(math.sqrt(1050e6 * 1200e6), rel=1e-9)
+    assert table[63][1] > table[40][1]
+
+
+def test_knot_table_needs_a_whole_curve():
+    taps = {"low": 0.77, "mid": 0.87, "high": 0.97}
+    with pytest.raises(fit.FitError):
+        fit.knot_table({"taps": taps, "points": {(20, 0.87): 900e6}})
+
+
+# -----------------------------------------------------------------------------
+# Missing or garbled simulator output
+# -----------------------------------------------------------------------------
+def test_sweep_reader_reads_complex_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency i(vctl) i(vctl)\n 1e3 -1e-9 -2e-7\n 1e6 -3e-6 -4e-5\n")
+    table = fit.read_sweep(path, "frequency", ["i(vctl)"], complex_values=True)
+    assert table["i(vctl)"][1] == pytest.approx(-3e-6 - 4e-5j)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " v-sweep i(vctl)\n",
+    " time i(vctl)\n 0 1\n 1 2\n",
+    " v-sweep i(vctl)\n 0.5 1e-6\n 0.6 abc\n",
+    " v-sweep i(vctl)\n 0.5 1e-6\n 0.6\n",
+    " v-sweep i(vctl)\n 0.5 nan\n",
+])
+def test_sweep_reader_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(fit.FitError):
+        fit.read_sweep(path, "v-sweep", ["i(vctl)"])
+
+
+def test_sweep_reader_rejects_a_missing_file(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.read_sweep(tmp_path / "none.txt", "v-sweep", ["i(vctl)"])
+
+
+EVENTS = """
+**** Results Data ****
+
+Time or Step
+fb_d
+
+
+0.000000000000000e+00    0s
+1.933619877891505e-08    1s
+2.259912343643430e-08    0s
+3.900000000000000e-08    1s
+
+
+
+**** Messages ****
+
+Operating point load calls:                 113
+"""
+
+
+def test_event_listing_gives_the_rising_edges(tmp_path):
+    path = tmp_path / "fb_d.events"
+    path.write_text(EVENTS)
+    assert list(loopmodel.rises(loopmodel.read_events(path))) == pytest.approx([1.933619877891505e-08,
+                                                                              3.9e-08])
+
+
+@pytest.mark.parametrize("bad", [
+    EVENTS.replace("    1s\n2.25", "    1x\n2.25"),
+    EVENTS.replace("3.900000000000000e-08", "1.000000000000000e-08"),
+    EVENTS.replace("2.259912343643430e-08    0s", "2.259912343643430e-08"),
+    "**** Results Data ****\n\n**** Messages ****\n",
+])
+def test_event_listing_rejects_garbled_text(tmp_path, bad):
+    path = tmp_path / "fb_d.events"
+    path.write_text(bad)
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.read_events(path)
+
+
+def test_event_listing_rejects_a_missing_file(tmp_path):
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.read_events(tmp_path / "none.events")
+
+
+@pytest.mark.parametrize("text", ["Error: no such vector v(osc)", "doAnalyses: TRAN:  Timestep too small",
+                                  "Warning: singular matrix:  check node x"])
+def test_simulator_errors_fail(text):
+    with pytest.raises(fit.FitError):
+        fit.check_log("Circuit: x\n" + text + "\n", "run")
+
+
+def test_session_fails_on_a_bad_command(tmp_path):
+    session = fit.Session(tmp_path, "bad", "* bad deck\nr1 a 0 1k\nv1 a 0 1\n.end\n")
+    try:
+        with pytest.raises(fit.FitError):
+            session.command("let x = nowhere(3)")
+        with pytest.raises(fit.FitError):
+            session.command("print v(nowhere)")
+    finally:
+        session.close()
+
+
+def test_ports_are_read_from_the_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lpf vctrl vmid hold\n+ hold_up hold_down avdd avss\nr1 vctrl vmid 1k\n.ends\n")
+    assert fit.subckt_ports(path, "lpf") == ["vctrl", "vmid", "hold", "hold_up", "hold_down", "avdd",
+                                              "avss"]
+    with pytest.raises(fit.FitError):
+        fit.subckt_ports(path, "vco")
+    with pytest.raises(fit.FitError):
+        fit.instance("x1", path, "lpf", {"vctrl": "a"})
+
+
+# -----------------------------------------------------------------------------
+# Ring fit and loop table on a synthetic ring
+# -----------------------------------------------------------------------------
+class TableRing:
+    """Ring of known tuning: f = f_mid(band) (1 + gain (v - 0.87)), counted by call."""
+
+    def __init__(self, gain=0.3):
+        self.known = {}
+        self.runs = 0
+        self.gain = gain
+        self.frequencies = plan(steps_with_gaps())
+
+    def measure(self, points):
+        self.runs += 1
+        for band, vctrl in points:
+            self.known[(band, vctrl)] = self.frequencies[band] * (1 + self.gain * (vctrl - 0.87))
+        return [self.known[point] for point in points]
+
+    def close(self):
+        pass
+
+
+def test_ring_fit_follows_the_search_and_measures_far_lock_points():
+    ring = TableRing()
+    result = fit.fit_ring({}, {"low": 0.77, "mid": 0.87, "high": 0.97}, ring=ring)
+    frequencies = ring.frequencies
+    for ratio, search in result["searches"].items():
+        assert search["band"] == expected_band(frequencies, ratio)
+        band = search["band"]
+        assert (band, 0.77) in result["points"] and (band, 0.97) in result["points"]
+        offset = (ratio * FREF / frequencies[band] - 1) / ring.gain
+        assert (ratio in result["lock_points"]) == (abs(offset) > 0.1 + fit.LOCK_REACH)
+    assert ring.runs <= 9
+
+
+def synthetic_fit(gain=0.3):
+    ring = TableRing(gain)
+    taps = {"low": 0.77, "mid": 0.87, "high": 0.97}
+    window = np.linspace(0.45, 1.35, 9)
+    currents = {(side, code): 10e-6 * code * np.ones(9) for side in ("up", "dn")
+                for code in (1, 2, 4, 8, 7)}
+    return {"ring": fit.fit_ring({}, taps, ring=ring),
+            "pump": {"window": window, "currents": currents, "centre": 0.87, "trim_unit": 1e-9},
+            "filter": {"r": 14e3, "c1": 24e-12, "c2": 1e-12},
+            "pfd": {"reset": 460e-12}}
+
+
+def test_loop_table_takes_gain_and_code_of_each_ratio():
+    measured = synthetic_fit()
+    rows = loopmodel.loop_table(measured)
+    assert [row["ratio"] for row in rows] == list(fit.RATIOS)
+    for row in rows:
+        target = row["ratio"] * FREF
+        band_hz = measured["ring"]["points"][(row["band"], 0.87)]
+        assert row["kvco_hz_per_v"] == pytest.approx(0.3 * band_hz, rel=1e-6)
+        assert row["vctrl_v"] == pytest.approx(0.87 + (target / band_hz - 1) / 0.3, abs=1e-6)
+        count = fit.gain_count(band_hz * 1.03, band_hz * 0.97, row["ratio"])
+        assert row["icp_code"] == fit.icp_code(count)
+        assert row["icp_a"] == pytest.approx(10e-6 * row["icp_code"], rel=1e-9)
+        assert row["crossover_hz"] == pytest.approx(loopmodel.crossover(row), rel=1e-9)
+
+
+def test_fitted_blocks_have_the_ports_of_their_cells(tmp_path):
+    measured = synthetic_fit()
+    measured.update(vdd=1.8, corner="tt_027C_1v80", hold_ohm={"mid": 7e3},
+                    divider={"delay": 570e-12},
+                    pfd={"ref_to_up": 214e-12, "fb_to_dn": 252e-12, "up_width": 468e-12,
+                         "dn_width": 457e-12, "reset": 462e-12, "fine_late": 84e-12,
+                         "fine_early": 84e-12, "coarse_late": 448e-12, "coarse_early": 448e-12})
+    path = tmp_path / "fitted.spice"
+    path.write_text(loopmodel.fitted_netlist(measured))
+    for cell, fitted in (("vco", "vco_fitted"), ("divider", "divider_fitted"), ("lpf", "lpf_fitted"),
+                         ("cp", "cp_fitted"), ("pfd", "pfd_fitted")):
+        assert fit.subckt_ports(path, fitted) == fit.subckt_ports(ROOT / "cells" / f"{cell}.spice", cell)
+    text = path.read_text()
+    assert text.count("table {v(code, avss)}") == 3
+    assert "delay=5.7e-10" in text
+
+
+# -----------------------------------------------------------------------------
+# Model runs on a synthetic fit (needs make build)
+# -----------------------------------------------------------------------------
+def runnable_fit():
+    measured = synthetic_fit()
+    measured.update(vdd=1.8, corner="tt_027C_1v80", hold_ohm={"mid": 7e3},
+                    divider={"delay": 570e-12},
+                    pfd={"ref_to_up": 214e-12, "fb_to_dn": 214e-12, "up_width": 460e-12,
+                         "dn_width": 460e-12, "reset": 460e-12, "fine_late": 84e-12,
+                         "fine_early": 84e-12, "coarse_late": 448e-12, "coarse_early": 448e-12})
+    return measured
+
+
+def start_of(measured, ratio=24, late=1e-9, cycles=60, steps=()):
+    row = next(row for row in loopmodel.loop_table(measured) if row["ratio"] == ratio)
+    return {"ratio": ratio, "band": row["band"], "icp": row["icp_code"], "trim": 0,
+            "vctrl": row["vctrl_v"], "zero": row["vctrl_v"], "late": late, "cycles": cycles,
+            "steps": steps}
+
+
+@pytest.mark.parametrize("late", [1e-9, -1e-9])
+def test_model_loop_starts_from_the_stated_error_and_pulls_it_in(tmp_path, late):
+    measured = runnable_fit()
+    result = loopmodel.run_loop({"folder": tmp_path}, measured, start_of(measured, late=late))
+    errors = result["errors"]
+    assert errors[0] == pytest.approx(late, abs=2e-12)
+    assert abs(errors[1]) < abs(errors[0]) - 100e-12
+    assert np.sign(errors[1]) == np.sign(late)
+    assert np.max(np.abs(errors[-10:])) < 20e-12
+
+
+def test_model_loop_reference_step_moves_the_error(tmp_path):
+    measured = runnable_fit()
+    start = start_of(measured, late=0.0, cycles=40, steps=[(30, 200e-12)])
+    errors = loopmodel.run_loop({"folder": tmp_path}, measured, start)["errors"]
+    assert errors[30] - errors[29] == pytest.approx(-200e-12, abs=10e-12)
+
+
+def test_logic_locks_the_model_from_reset(tmp_path):
+    measured = runnable_fit()
+    result = loopmodel.run_lock({"folder": tmp_path}, measured, 24)
+    assert result["lock_us"] is not None and 5 < result["lock_us"] < 30
+    assert abs(result["band"] - measured["ring"]["searches"][24]["band"]) <= 1
+    assert np.max(np.abs(result["errors"][-20:])) < 100e-12
