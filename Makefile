@@ -16,6 +16,7 @@ all: build
 # -----------------------------------------------------------------------------
 build:
 	bash tb/tmon/build.sh build/tmon
+	bash model/build.sh build/model
 	bash tb/logic/build.sh build/logic
 
 # -----------------------------------------------------------------------------
