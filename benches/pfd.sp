@@ -14,87 +14,158 @@ xp1       y       a       vdd     vdd   sky130_fd_pr__pfet_01v8_hvt  w=1     l=0
 .ends bench_inv2
 
 * -----------------------------------------------------------------------------
-* Reference and feedback edges
+* Reference, feedback and enable
 * -----------------------------------------------------------------------------
-* The feedback period is 10 ps longer than the reference, so the phase error
-* steps by 10 ps a cycle, from -700 ps in cycle 0 to +700 ps in cycle 140.
-.param tref   = 20n
-.param tstep  = 10p
-.param error0 = -700p
+* A trial is four reference cycles, each with its own phase error e1 to e4,
+* so that the four window edges are searched side by side. The reference
+* starts high, en rises just after its falling edge at 1 ns, and cycle k
+* runs from the rising edge at 20k - 9 ns, where the feedback rises e_k
+* later, to the read 1.5 ns after the falling edge. The feedback stays high
+* for 12 ns, as the divider's output does at N = 12, so it is still high when
+* the detector clears its edge flops.
+.param tref = 20n
+.param e1 = 0
+.param e2 = 0
+.param e3 = 0
+.param e4 = 0
 vdvdd dvdd 0 {vdd}
 vbuf  vbuf 0 {vdd}
 
 * Every ideal source that drives only gates gets a series resistor. Without
 * it the branch current of the source is pure gate charge, and its Newton
 * test collapsed the time step near coincident edges.
-vref  refpulse 0 pulse(0 {vdd} 5n 100p 100p {tref/2-100p} {tref})
-vfb   fbpulse  0 pulse(0 {vdd} {5n+error0} 100p 100p {tref/2-100p} {tref+tstep})
+vref  refpulse 0 pulse({vdd} 0 1n 100p 100p {tref/2-100p} {tref})
+vfb   fbpulse  0 pwl(0 0
++ {11n+e1} 0 {11.1n+e1} {vdd} {23n+e1} {vdd} {23.1n+e1} 0
++ {31n+e2} 0 {31.1n+e2} {vdd} {43n+e2} {vdd} {43.1n+e2} 0
++ {51n+e3} 0 {51.1n+e3} {vdd} {63n+e3} {vdd} {63.1n+e3} 0
++ {71n+e4} 0 {71.1n+e4} {vdd} {83n+e4} {vdd} {83.1n+e4} 0)
+ven   enpulse  0 pwl(0 0 1.2n 0 1.3n {vdd})
 rref  refpulse refsrc 50
 rfb   fbpulse  fbsrc  50
+ren   enpulse  en     1k
 xr1   refsrc refb1 vbuf 0 bench_inv2
 xr2   refb1  ref   vbuf 0 bench_inv2
 xf1   fbsrc  fbb1  vbuf 0 bench_inv2
 xf2   fbb1   fb    vbuf 0 bench_inv2
 
 * -----------------------------------------------------------------------------
-* Detector with the pump and filter as load
+* Detector with the pump as load
 * -----------------------------------------------------------------------------
-xpfd  ref fb up upb dn dnb fine_ok coarse_ok dvdd 0 pfd
+* The pump's switches are the detector's load. Its bias current comes from a
+* bench source and vctrl is held at mid-rail, because the bias cell and the
+* filter only cost time here.
+xpfd  ref fb en up upb dn dnb fine_ok coarse_ok dvdd 0 pfd
 
 vavdd avdd   0 {vdd}
 vhigh high   0 {vdd}
 vlow  low    0 0
 rhigh high   tiehi 1k
 rlow  low    tielo 1k
-vvco  ibias_vco 0 0.85
-vmon  ibias_mon 0 0.85
-vcmp  ibias_cmp 0 0.85
-xbias tiehi ibias_cp ibias_vco ibias_mon ibias_cmp vmid avdd 0 bias
+ibias avdd   ibias_cp 10u
+vctl  vctrl  0 {vdd/2}
 xcp   up upb dn dnb tiehi tiehi tiehi tiehi tielo
 +     tielo tielo tielo tielo tielo tielo tielo vctrl ibias_cp avdd 0 cp
-xlpf  vctrl vmid tielo avdd 0 lpf
-.ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2}
+
+* The window edges move by up to 25 ps with the default truncation error,
+* so the time step is held tighter.
+.option trtol=1
 
 .control
 set num_threads=1
-tran 20p 2.85u 0 100p
+
+* -----------------------------------------------------------------------------
+* Zero error: windows, pulse widths and power over one cycle
+* -----------------------------------------------------------------------------
+tran 10p 31n 0 2n
+let supply = v(dvdd)[0]
+let half = supply / 2
+set halfv = "$&half"
+meas tran upw trig v(up) val=$halfv rise=1 td=10n targ v(up) val=$halfv fall=1 td=10n
+meas tran dnw trig v(dn) val=$halfv rise=1 td=10n targ v(dn) val=$halfv fall=1 td=10n
+meas tran idvdd avg i(vdvdd) from=11n to=31n
+meas tran fine0   find v(fine_ok)   at=22.5n
+meas tran coarse0 find v(coarse_ok) at=22.5n
+let min_pulse = 1e12 * min(upw, dnw)
+let power = -1e6 * idvdd * supply
+set min_pulse_v = "$&min_pulse"
+set power_v = "$&power"
+if fine0 lt half or coarse0 lt half
+  echo "pfd bench: a window flag is low at zero phase error"
+end
+destroy all
 
 * -----------------------------------------------------------------------------
 * Window edges
 * -----------------------------------------------------------------------------
-* fine_ok and coarse_ok take each cycle's result on the falling reference
-* edge 10 ns into the cycle, so a change seen in cycle k reports cycle k.
-* Cycle 70 is the zero-error cycle.
-let half = v(dvdd)[0] / 2
-set halfv = "$&half"
-meas tran tfine_on    when v(fine_ok)=$halfv   rise=1
-meas tran tfine_off   when v(fine_ok)=$halfv   fall=1 td=1.41u
-meas tran tcoarse_on  when v(coarse_ok)=$halfv rise=1
-meas tran tcoarse_off when v(coarse_ok)=$halfv fall=1 td=1.41u
+* Each edge is found by bisection between zero error, which lies inside, and
+* the end of its range. A window wider than the range reads as the range.
+* Cycle 1 and 2 hold the fine window with the feedback late and early,
+* cycle 3 and 4 the coarse window.
+set lo1 = 0
+set lo2 = 0
+set lo3 = 0
+set lo4 = 0
+set hi1 = 160e-12
+set hi2 = 160e-12
+set hi3 = 1280e-12
+set hi4 = 1280e-12
+repeat 6
+  let mid1 = ($lo1 + $hi1) / 2
+  let mid2 = ($lo2 + $hi2) / 2
+  let mid3 = ($lo3 + $hi3) / 2
+  let mid4 = ($lo4 + $hi4) / 2
+  let early2 = -mid2
+  let early4 = -mid4
+  set mid1_v = "$&mid1"
+  set mid2_v = "$&mid2"
+  set mid3_v = "$&mid3"
+  set mid4_v = "$&mid4"
+  set early2_v = "$&early2"
+  set early4_v = "$&early4"
+  alterparam e1 = $mid1_v
+  alterparam e2 = $early2_v
+  alterparam e3 = $mid3_v
+  alterparam e4 = $early4_v
+  reset
+  tran 10p 83n 0 2n
+  meas tran in1 find v(fine_ok)   at=22.5n
+  meas tran in2 find v(fine_ok)   at=42.5n
+  meas tran in3 find v(coarse_ok) at=62.5n
+  meas tran in4 find v(coarse_ok) at=82.5n
+  if in1 gt $halfv
+    set lo1 = $mid1_v
+  else
+    set hi1 = $mid1_v
+  end
+  if in2 gt $halfv
+    set lo2 = $mid2_v
+  else
+    set hi2 = $mid2_v
+  end
+  if in3 gt $halfv
+    set lo3 = $mid3_v
+  else
+    set hi3 = $mid3_v
+  end
+  if in4 gt $halfv
+    set lo4 = $mid4_v
+  else
+    set hi4 = $mid4_v
+  end
+  destroy all
+end
+let fine_late    = 1e12 * ($lo1 + $hi1) / 2
+let fine_early   = 1e12 * ($lo2 + $hi2) / 2
+let coarse_late  = 1e12 * ($lo3 + $hi3) / 2
+let coarse_early = 1e12 * ($lo4 + $hi4) / 2
 
-* Pulse widths at zero error
-meas tran upw trig v(up) val=$halfv rise=1 td=1.403u targ v(up) val=$halfv fall=1 td=1.403u
-meas tran dnw trig v(dn) val=$halfv rise=1 td=1.403u targ v(dn) val=$halfv fall=1 td=1.403u
-
-let kfon  = floor((tfine_on    - 15n) / 20n)
-let kfoff = floor((tfine_off   - 15n) / 20n)
-let kcon  = floor((tcoarse_on  - 15n) / 20n)
-let kcoff = floor((tcoarse_off - 15n) / 20n)
-let fine_lo   = 1e12 * abs(-700e-12 + 10e-12 * (kfon  - 0.5))
-let fine_hi   = 1e12 * abs(-700e-12 + 10e-12 * (kfoff - 0.5))
-let coarse_lo = 1e12 * abs(-700e-12 + 10e-12 * (kcon  - 0.5))
-let coarse_hi = 1e12 * abs(-700e-12 + 10e-12 * (kcoff - 0.5))
-let min_pulse = 1e12 * min(upw, dnw)
-
-* Detector power over ten cycles around zero error
-meas tran idvdd avg i(vdvdd) from=1.305u to=1.505u
-let power = -1e6 * idvdd * v(dvdd)[0]
-echo "fine_window_ps = $&fine_lo"
-echo "fine_window_ps = $&fine_hi"
-echo "coarse_window_ps = $&coarse_lo"
-echo "coarse_window_ps = $&coarse_hi"
-echo "min_pulse_ps = $&min_pulse"
-echo "power_uw = $&power"
+echo "fine_window_ps = $&fine_early"
+echo "fine_window_ps = $&fine_late"
+echo "coarse_window_ps = $&coarse_early"
+echo "coarse_window_ps = $&coarse_late"
+echo "min_pulse_ps = $min_pulse_v"
+echo "power_uw = $power_v"
 .endc
 
 .end

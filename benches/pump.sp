@@ -31,10 +31,22 @@ vt5   t5   0 0
 vt6   t6   0 0
 xcp   up upb dn dnb en icp0 icp1 icp2 icp3 t0 t1 t2 t3 t4 t5 t6 vctrl ibias_cp avdd 0 cp
 
-* Filter as load, held off
-vhold hold 0 0
-xlpf  vctrl vmid hold avdd 0 lpf
-vctl  vctrl 0 0.9
+* -----------------------------------------------------------------------------
+* Filter as load
+* -----------------------------------------------------------------------------
+* Released for the current sweeps. The hold run afterwards selects vmid from
+* 10 ns, the upper tap from 1 us and the lower tap from 2 us, with the forcing
+* source cut off by its series resistor.
+vhold  holdsrc 0 pwl(0 0 10n 0 11n {vdd})
+vhup   upsrc   0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0)
+vhdown downsrc 0 pwl(0 0 2u 0 2.001u {vdd})
+rhold  holdsrc hold      1k
+rhup   upsrc   hold_up   1k
+rhdown downsrc hold_down 1k
+xlpf   vctrl vmid hold hold_up hold_down avdd 0 lpf
+vctl   vforce 0 0.9
+rctl   vforce vctrl 1m
+.ic v(vctrl)=0.45 v(xlpf.zero)=0.45
 
 .control
 set num_threads=1
@@ -109,6 +121,33 @@ echo "mismatch_pct = $&mismatch"
 echo "icp_ua = $&icp_ua"
 echo "trim_unit_na = $&trim_unit_na"
 echo "spe_ps = $&spe_ps"
+
+* -----------------------------------------------------------------------------
+* Hold taps
+* -----------------------------------------------------------------------------
+* The step from vmid + 0.1 V to vmid - 0.1 V sets the gain count, so its
+* span and its settling to 1 mV on C1 are the figures.
+alter @vt6[dc] = 0
+alter rctl = 1e12
+tran 2n 4u 0 20n
+meas tran vmid_end find v(vmid)  at=3.99u
+meas tran vmid_held find v(vctrl) at=0.99u
+meas tran vmid_ref  find v(vmid)  at=0.99u
+meas tran vup_held  find v(vctrl) at=1.99u
+meas tran vup_ref   find v(vmid)  at=1.99u
+meas tran vdown_end find v(vctrl) at=3.99u
+let hold_mid_mv  = 1e3 * (vmid_held - vmid_ref)
+let hold_up_mv   = 1e3 * (vup_held - vup_ref)
+let hold_down_mv = 1e3 * (vmid_end - vdown_end)
+let hold_span_mv = 1e3 * (vup_held - vdown_end)
+let settled = vdown_end + 1e-3
+meas tran tsettle when v(vctrl)=$&settled fall=last
+let hold_settle_ns = 1e9 * (tsettle - 2e-6)
+echo "hold_mid_mv = $&hold_mid_mv"
+echo "hold_up_mv = $&hold_up_mv"
+echo "hold_down_mv = $&hold_down_mv"
+echo "hold_span_mv = $&hold_span_mv"
+echo "hold_settle_ns = $&hold_settle_ns"
 .endc
 
 .end

@@ -11,10 +11,10 @@
 xbias en ibias_cp ibias_vco ibias_mon ibias_cmp vmid avdd avss bias
 
 * detector, pump and filter
-xpfd ref fb up upb dn dnb fine_ok coarse_ok dvdd dvss pfd
+xpfd ref fb pfd_en up upb dn dnb fine_ok coarse_ok dvdd dvss pfd
 xcp up upb dn dnb en icp0 icp1 icp2 icp3 trim0 trim1 trim2 trim3 trim4 trim5 trim6
 + vctrl ibias_cp avdd avss cp
-xlpf vctrl vmid hold avdd avss lpf
+xlpf vctrl vmid hold hold_up hold_down avdd avss lpf
 
 * oscillator, buffer and divider
 xvco vctrl band0 band1 band2 band3 band4 band5 en ibias_vco ring avdd avss vco

@@ -26,6 +26,18 @@ xnb       m1      b       m2      dvss  sky130_fd_pr__nfet_01v8  w=1.9   l=0.15 
 xnc       m2      c       dvss    dvss  sky130_fd_pr__nfet_01v8  w=1.9   l=0.15 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ 3-stack
 .ends pfd_nand3
 
+.subckt pfd_nor2 a b y dvdd dvss
+xpa       y       a       mid     dvdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15 ad=0.731  as=0.731  pd=5.62   ps=5.62   $ 2-stack
+xpb       mid     b       dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15 ad=0.731  as=0.731  pd=5.62   ps=5.62   $ 2-stack
+xna       y       a       dvss    dvss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15 ad=0.186  as=0.186  pd=1.86   ps=1.86   $ matches inverter
+xnb       y       b       dvss    dvss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15 ad=0.186  as=0.186  pd=1.86   ps=1.86   $ matches inverter
+.ends pfd_nor2
+
+.subckt pfd_slowinv a y dvdd dvss
+xp        y       a       dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.5  ad=0.365  as=0.365  pd=3.1    ps=3.1    $ long L, pulse timing only
+xn        y       a       dvss    dvss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.5  ad=0.186  as=0.186  pd=1.86   ps=1.86   $ long L, pulse timing only
+.ends pfd_slowinv
+
 .subckt pfd_drv a y dvdd dvss
 xp        y       a       dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=3.78  l=0.15 ad=1.096  as=1.096  pd=8.14   ps=8.14   $ 3x gate, drives pump switch
 xn        y       a       dvss    dvss  sky130_fd_pr__nfet_01v8  w=1.92  l=0.15 ad=0.557  as=0.557  pd=4.42   ps=4.42   $ 3x gate, drives pump switch
@@ -41,27 +53,58 @@ x5 n2 qb q dvdd dvss pfd_nand2
 x6 q n3 clrb qb dvdd dvss pfd_nand3
 .ends pfd_dff
 
-* RC delay between two inverters
-.subckt pfd_rcdelay a y dvdd dvss rlen=10 csize=2
-x1 a ab dvdd dvss pfd_inv
-xr ab rc dvss sky130_fd_pr__res_high_po_0p35 l={rlen}   $ window delay, length set per instance
-xc rc dvss sky130_fd_pr__cap_mim_m3_1 w={csize} l={csize}   $ window delay, size set per instance
-x2 rc y dvdd dvss pfd_inv
-x3 y ye dvdd dvss pfd_inv
-.ends pfd_rcdelay
+* -----------------------------------------------------------------------------
+* Window cells
+* -----------------------------------------------------------------------------
+* Ramp delay. While a is low the ramp is held at dvdd, and from the rising
+* edge of a the nbias sink discharges it. The ramp capacitor is placed
+* outside. The sink is three copies of the reference device, because a wider
+* device takes a different corner shift of its threshold.
+.subckt pfd_ramp a y ramp nbias dvdd dvss
+xpre      ramp    a       dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ restores 55 fF in 0.3 ns
+xsw       ramp    a       sink    dvss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ small, its charge share is common to all cells
+xcs1      sink    nbias   dvss    dvss  sky130_fd_pr__nfet_01v8  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ copy of the reference device
+xcs2      sink    nbias   dvss    dvss  sky130_fd_pr__nfet_01v8  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ copy of the reference device
+xcs3      sink    nbias   dvss    dvss  sky130_fd_pr__nfet_01v8  w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ copy of the reference device
+xtp       trip    ramp    dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15 ad=0.365  as=0.365  pd=3.1    ps=3.1    $ 3:1 puts the trip near mid-rail
+xtn       trip    ramp    dvss    dvss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ trip near mid-rail
+xb1p      tripb   trip    dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26   $ light load on the trip
+xb1n      tripb   trip    dvss    dvss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ light load on the trip
+xb2p      y       tripb   dvdd    dvdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.15 ad=0.365  as=0.365  pd=3.1    ps=3.1    $ sharp edge into the arbiter
+xb2n      y       tripb   dvss    dvss  sky130_fd_pr__nfet_01v8  w=0.64  l=0.15 ad=0.186  as=0.186  pd=1.86   ps=1.86   $ sharp edge into the arbiter
+cw_ramp   ramp    dvss    1f
+cw_sink   sink    dvss    0.5f
+cw_trip   trip    dvss    0.5f
+cw_tripb  tripb   dvss    0.5f
+cw_y      y       dvss    1f
+.ends pfd_ramp
 
-.subckt pfd ref fb up upb dn dnb fine_ok coarse_ok dvdd dvss
+* Arbiter of two rising edges: bfirst rises if b came first. Both gates take
+* the racing input on the same pin and both outputs see the same load, so
+* neither side is favoured.
+.subckt pfd_arb a b bfirst dvdd dvss
+x1 a nb na dvdd dvss pfd_nand2
+x2 b na nb dvdd dvss pfd_nand2
+x3 na afirst dvdd dvss pfd_inv
+x4 nb bfirst dvdd dvss pfd_inv
+cw_na     na      dvss    0.5f
+cw_nb     nb      dvss    0.5f
+cw_afirst afirst  dvss    0.5f
+.ends pfd_arb
 
 * -----------------------------------------------------------------------------
-* Detector flops and reset
+* Detector
 * -----------------------------------------------------------------------------
+.subckt pfd ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss
+
+* Flops and delayed reset
+* While en is low both flops are held clear.
 xup ref dvdd rstb upq upqb dvdd dvss pfd_dff
 xdn fb  dvdd rstb dnq dnqb dvdd dvss pfd_dff
-
-* Reset delay
+xenb  en   enb  dvdd dvss pfd_inv
 xrst  upq  dnq  rst0 dvdd dvss pfd_nand2
 xrd0  rst0 rst1 dvdd dvss pfd_inv
-xrd1  rst1 rstb dvdd dvss pfd_inv
+xrd1  rst1 enb  rstb dvdd dvss pfd_nor2
 
 * Pump drivers
 * Each switch turns on before its dummy turns off and off after it turns
@@ -75,35 +118,162 @@ xdnbi dnqb  dnqbi dvdd dvss pfd_inv
 xdnbd dnqbi dnb   dvdd dvss pfd_drv
 
 * -----------------------------------------------------------------------------
+* Window current
+* -----------------------------------------------------------------------------
+* Beta multiplier as in the bias cell. Its current goes as 1/(mu Cox R^2),
+* and where the resistor corner moves with temperature, as at the sign-off
+* corners, the mobility and resistor terms cancel to within 4 %. The ramp
+* time C (vdd/2) / I then holds far better than an RC product or a gate delay.
+xbm_n1  ngate  ngate  dvss   dvss  sky130_fd_pr__nfet_01v8     w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L for output resistance
+xbm_n2  pgate  ngate  nsrc   dvss  sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ K = 4
+xbm_p1  ngate  pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt for headroom
+xbm_p2  pgate  pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt for headroom
+xbm_rs  nsrc   dvss   dvss   sky130_fd_pr__res_high_po_0p35 l=13.5                                                         $ 10 uA at tt
+
+* Start-up
+xsu_p   start  dvss   dvdd   dvdd  sky130_fd_pr__pfet_01v8     w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42   $ weak pull-up, under 1 uA
+xsu_dn  start  ngate  dvss   dvss  sky130_fd_pr__nfet_01v8     w=1     l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ overrides pull-up once running
+xsu_inj pgate  start  ngate  dvss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ kicks the loop off zero
+
+* Ramp sink references
+* The reference and feedback ramps have their own sink gates. A sink drain
+* that leaves triode pulls charge into its gate, and on a shared gate the
+* ramps of one edge would then run faster than those of the other.
+xnr_p   nref   pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 20 uA, 2:1
+xnr_n   nref   nref   dvss   dvss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit of the ramp sinks
+xnr_c   nref   dvss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                             $ holds the sink gate over a ramp
+xnf_p   nfb    pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 20 uA, 2:1
+xnf_n   nfb    nfb    dvss   dvss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit of the ramp sinks
+xnf_c   nfb    dvss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                             $ holds the sink gate over a ramp
+
+* -----------------------------------------------------------------------------
 * Lock windows
 * -----------------------------------------------------------------------------
-* Each side samples the other input after a delay, so the window is the
-* delay plus the flop's setup time.
-xrefd_fine ref refd_fine dvdd dvss pfd_rcdelay rlen=3 csize=1.5  $ sets fine window
-xfbd_fine  fb  fbd_fine  dvdd dvss pfd_rcdelay rlen=3 csize=1.5  $ sets fine window
-xlate_fine  refd_fine fb  dvdd fine_a fine_ab dvdd dvss pfd_dff
-xearly_fine fbd_fine  ref dvdd fine_b fine_bb dvdd dvss pfd_dff
-xand_fine fine_a fine_b fine_nand dvdd dvss pfd_nand2
-xinv_fine fine_nand fine_both dvdd dvss pfd_inv
-xreg_fine refb fine_both dvdd fine_ok fine_okb dvdd dvss pfd_dff
-xrefd_coarse ref refd_coarse dvdd dvss pfd_rcdelay rlen=20 csize=3  $ sets coarse window
-xfbd_coarse  fb  fbd_coarse  dvdd dvss pfd_rcdelay rlen=20 csize=3  $ sets coarse window
-xlate_coarse  refd_coarse fb  dvdd coarse_a coarse_ab dvdd dvss pfd_dff
-xearly_coarse fbd_coarse  ref dvdd coarse_b coarse_bb dvdd dvss pfd_dff
-xand_coarse coarse_a coarse_b coarse_nand dvdd dvss pfd_nand2
-xinv_coarse coarse_nand coarse_both dvdd dvss pfd_inv
-xreg_coarse refb coarse_both dvdd coarse_ok coarse_okb dvdd dvss pfd_dff
-xrefb ref refb dvdd dvss pfd_inv
+* Each edge starts a short ramp and a long one. A window side holds when the
+* other input's short ramp trips before this input's long ramp, so the width
+* is the extra capacitor's ramp time alone. Both ramps carry the same switch,
+* sink and inverter, so their gate delays and charge sharing cancel.
+* The edge flops start the ramps on rising edges only, because the feedback
+* can still be high when they are cleared (N = 12).
+xref_edge ref dvdd edge_clrb refq refqb dvdd dvss pfd_dff
+xfb_edge  fb  dvdd edge_clrb fbq  fbqb  dvdd dvss pfd_dff
+xrefw1 refq  refw0 dvdd dvss pfd_inv
+xrefw2 refw0 refw  dvdd dvss pfd_drv
+xfbw1  fbq   fbw0  dvdd dvss pfd_inv
+xfbw2  fbw0  fbw   dvdd dvss pfd_drv
+
+xref_short  refw ref_short  ramp_ref_short  nref dvdd dvss pfd_ramp
+xfb_short   fbw  fb_short   ramp_fb_short   nfb dvdd dvss pfd_ramp
+xref_fine   refw ref_fine   ramp_ref_fine   nref dvdd dvss pfd_ramp
+xfb_fine    fbw  fb_fine    ramp_fb_fine    nfb dvdd dvss pfd_ramp
+xref_coarse refw ref_coarse ramp_ref_coarse nref dvdd dvss pfd_ramp
+xfb_coarse  fbw  fb_coarse  ramp_fb_coarse  nfb dvdd dvss pfd_ramp
+
+* Ramp capacitors
+* All six have the same perimeter, 20 um, so the edge capacitance and the
+* edge bias, which move by a factor of ten and more over the corners, add
+* the same charge to every ramp and drop out of the windows. Only the area
+* differs. The short ramp trips after the sink's turn-on transient is over.
+xcref_short  ramp_ref_short  dvss sky130_fd_pr__cap_mim_m3_1 w=1.2  l=8.8    $ 10.6 um2
+xcfb_short   ramp_fb_short   dvss sky130_fd_pr__cap_mim_m3_1 w=1.2  l=8.8    $ 10.6 um2
+xcref_fine   ramp_ref_fine   dvss sky130_fd_pr__cap_mim_m3_1 w=1.62 l=8.38   $ 3.0 um2 over short, sets fine window
+xcfb_fine    ramp_fb_fine    dvss sky130_fd_pr__cap_mim_m3_1 w=1.62 l=8.38   $ 3.0 um2 over short, sets fine window
+xcref_coarse ramp_ref_coarse dvss sky130_fd_pr__cap_mim_m3_1 w=5    l=5      $ 14.4 um2 over short, sets coarse window
+xcfb_coarse  ramp_fb_coarse  dvss sky130_fd_pr__cap_mim_m3_1 w=5    l=5      $ 14.4 um2 over short, sets coarse window
+
+* Arbiters, b is the short ramp
+xlate_fine    ref_fine   fb_short  late_fine    dvdd dvss pfd_arb
+xearly_fine   fb_fine    ref_short early_fine   dvdd dvss pfd_arb
+xlate_coarse  ref_coarse fb_short  late_coarse  dvdd dvss pfd_arb
+xearly_coarse fb_coarse  ref_short early_coarse dvdd dvss pfd_arb
+
+* The short ramps drive two arbiters, so each long ramp gets a dummy input.
+xdum_ref_fine   ref_fine   dvss dum1 dvdd dvss pfd_nand2
+xdum_fb_fine    fb_fine    dvss dum2 dvdd dvss pfd_nand2
+xdum_ref_coarse ref_coarse dvss dum3 dvdd dvss pfd_nand2
+xdum_fb_coarse  fb_coarse  dvss dum4 dvdd dvss pfd_nand2
+
+* Results, taken on the falling reference edge
+xfine_and    late_fine   early_fine   fine_inb   dvdd dvss pfd_nand2
+xfine_andi   fine_inb    fine_in      dvdd dvss pfd_inv
+xcoarse_and  late_coarse early_coarse coarse_inb dvdd dvss pfd_nand2
+xcoarse_andi coarse_inb  coarse_in    dvdd dvss pfd_inv
+xrefb0 ref   refb0 dvdd dvss pfd_inv
+xrefb  refb0 refb1 dvdd dvss pfd_inv
+xrefb2 refb1 refb  dvdd dvss pfd_inv
+xfbb0  fb    fbb0  dvdd dvss pfd_inv
+xfbb   fbb0  fbb1  dvdd dvss pfd_inv
+xreg_fine   refb fine_in   en fine_ok   fine_okb   dvdd dvss pfd_dff
+xreg_coarse refb coarse_in en coarse_ok coarse_okb dvdd dvss pfd_dff
+
+* Edge flop clear
+* The pulse starts four gate delays after the result flops take their data,
+* and the ramps restore as the edge flops clear.
+xpd1 refb  refd1 dvdd dvss pfd_inv
+xpd2 refd1 refd2 dvdd dvss pfd_inv
+xpd3 refd2 refd3 dvdd dvss pfd_slowinv
+xpd4 refd3 refd4 dvdd dvss pfd_slowinv
+xpd5 refd4 refd5 dvdd dvss pfd_slowinv
+xpd6 refd5 refd6 dvdd dvss pfd_slowinv
+xpd7 refd6 refd7 dvdd dvss pfd_slowinv
+xpnand refd2 refd7 clr0      dvdd dvss pfd_nand2
+xpinv  clr0  clr1      dvdd dvss pfd_inv
+xpdrv  clr1  edge_clrb dvdd dvss pfd_drv
 
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-cw_up         up         dvss 3f
-cw_upb        upb        dvss 3f
-cw_dn         dn         dvss 3f
-cw_dnb        dnb        dvss 3f
-cw_rstb       rstb       dvss 2f
-cw_fine_ok    fine_ok    dvss 2f
-cw_coarse_ok  coarse_ok  dvss 2f
+cw_up           up            dvss 3f
+cw_upb          upb           dvss 3f
+cw_dn           dn            dvss 3f
+cw_dnb          dnb           dvss 3f
+cw_rstb         rstb          dvss 2f
+cw_enb          enb           dvss 1f
+cw_fine_ok      fine_ok       dvss 2f
+cw_coarse_ok    coarse_ok     dvss 2f
+cw_refw         refw          dvss 3f
+cw_fbw          fbw           dvss 3f
+cw_nref         nref          dvss 5f
+cw_nfb          nfb           dvss 5f
+cw_pgate        pgate         dvss 2f
+cw_ngate        ngate         dvss 2f
+cw_edge_clrb    edge_clrb     dvss 5f
+cw_ref_short    ref_short     dvss 1f
+cw_fb_short     fb_short      dvss 1f
+cw_fine_in      fine_in       dvss 1f
+cw_coarse_in    coarse_in     dvss 1f
+cw_refq         refq          dvss 0.5f
+cw_fbq          fbq           dvss 0.5f
+cw_refqb        refqb         dvss 0.5f
+cw_fbqb         fbqb          dvss 0.5f
+cw_refw0        refw0         dvss 0.5f
+cw_fbw0         fbw0          dvss 0.5f
+cw_dum1         dum1          dvss 0.5f
+cw_dum2         dum2          dvss 0.5f
+cw_dum3         dum3          dvss 0.5f
+cw_dum4         dum4          dvss 0.5f
+cw_refb0        refb0         dvss 0.5f
+cw_refb1        refb1         dvss 0.5f
+cw_fbb0         fbb0          dvss 0.5f
+cw_fbb1         fbb1          dvss 0.5f
+cw_refd1        refd1         dvss 0.5f
+cw_refd2        refd2         dvss 0.5f
+cw_refd3        refd3         dvss 0.5f
+cw_refd4        refd4         dvss 0.5f
+cw_refd5        refd5         dvss 0.5f
+cw_refd6        refd6         dvss 0.5f
+cw_refd7        refd7         dvss 0.5f
+cw_clr0         clr0          dvss 0.5f
+cw_clr1         clr1          dvss 0.5f
+cw_late_fine    late_fine     dvss 0.5f
+cw_early_fine   early_fine    dvss 0.5f
+cw_late_coarse  late_coarse   dvss 0.5f
+cw_early_coarse early_coarse  dvss 0.5f
+cw_fine_inb     fine_inb      dvss 0.5f
+cw_coarse_inb   coarse_inb    dvss 0.5f
+cw_fine_okb     fine_okb      dvss 0.5f
+cw_coarse_okb   coarse_okb    dvss 0.5f
+cw_start        start         dvss 0.5f
+cw_nsrc         nsrc          dvss 0.5f
 
 .ends pfd
