@@ -44,7 +44,7 @@ GRID_PS        = (-400, 0, 400)
 OFFSETS_MV     = (-40, 0, 40)
 ZERO_OFFSETS   = (0, 40, 0, -40)
 STREAM_PS      = 150
-STREAM_CYCLES  = 40
+STREAM_CYCLES  = 32
 READINGS_PS    = tuple(range(-400, 401, 50)) + (-137, 37, 263)
 SETTLE_BITS    = 2           # dropped by the logic after each preset
 

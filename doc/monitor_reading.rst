@@ -83,18 +83,41 @@ The reset value is 1 for preset and 0 for every other output.
 -------------------
 
 The logic samples strobe and stream_bit on every rising clock edge, and a bit
-is taken on the sampled rising edge of strobe. The monitor must hold strobe high
-at exactly one rising clock edge of each 40 ns cycle, and stream_bit must be
-valid at that edge. The strobe is expected at the edge in the middle of the
-monitor cycle (20 ns after the cycle opens), after the comparator has been
-latched. The swap is then raised about 20 ns before the cycle that must be the
-first swapped one.
+is taken on the sampled rising edge of strobe. The monitor's signals are
+timed as follows, in ns from the rising reference edge that opens a monitor
+cycle (tt_027C_1v80, schematic).
 
-The outputs zero, swap and preset change after a rising clock edge, at an
-arbitrary point of the monitor cycle. The monitor must retime them to its next
-cycle boundary, because a swap or preset during a charge or discharge interval
-corrupts that cycle's packet. Note that a swap applied one cycle late changes
-the reading very little, because the window weight at the swap is zero or one.
+============  ============  ================================================
+Signal        Time (ns)     Use
+============  ============  ================================================
+charge        0.4 to 5.8    interval (here 150 ps) plus the delay
+latch         10 to 20      comparator latch clock, inside the monitor
+stream_bit    from 10.7     held until 10.7 ns of the next cycle
+strobe        10.5 to 30.5  to the logic, sampled high on the edge at 20 ns
+discharge     20 to 30      when the bit is 1
+swap window   30.6 to 40    swap reaches the pump and comparator
+============  ============  ================================================
+
+The logic finds strobe high on the edge 20 ns into each cycle and low on the
+edge that opens the next one, with 9.5 to 9.7 ns of margin on either side at
+the three corners.
+
+The outputs zero, swap and preset change just after a rising clock edge. The
+monitor retimes swap and preset itself. Swap passes to the pump and the
+comparator only between the end of the discharge and the next cycle, so the
+logic may change it at any time, and it raises swap on the edge that samples
+the strobe of counted bit 2047. The monitor's first swapped cycle is then
+counted bit 2048. At that point the monitor adds one discharge packet to the
+integrator, which puts the state into the range that the swapped modulator
+keeps. Preset rises at once and is released on the falling reference edge
+that follows its fall, so it must fall while the reference is high, as it
+does one logic delay after a rising edge. The first cycle then opens on the
+next rising edge, and the logic drops the strobes of that cycle and the next
+one before it counts. zero changes only while preset is held.
+
+The timemon bench drives the assembled monitor with this timing and prints
+the margins, and tests/test_tmon.py traces the logic's swap and preset
+against the monitor's cycles through Verilator.
 
 5. Register format and flags
 ----------------------------
@@ -125,11 +148,12 @@ Bit   Name        Set when
 ====  ==========  =========================================================
 
 A first-order modulator whose density lies strictly between 0.25 and 0.75
-never produces four equal bits in a row. The 5 ns delay holds the density
-between 0.3 and 0.7 at every corner over +-400 ps, so a healthy stream never
-sets the run flag, while a random stream or a stuck comparator sets it. The run
-count restarts at the swap because the comparator offset changes sides of the
-threshold there. The zero flag is set when ``|S0 - 2^20| > 419430`` (20 % of full count).
+never produces four equal bits in a row once its state lies in its settled
+range. The 5 ns delay holds the density between 0.3 and 0.7 at every corner
+over +-400 ps, and the monitor's swap kick keeps the state in range across the
+swap, so a healthy stream never sets the run flag, while a random stream or a
+stuck comparator sets it. The run count restarts at the swap, where the
+comparator offset changes sides of the threshold. The zero flag is set when ``|S0 - 2^20| > 419430`` (20 % of full count).
 A slot without a strobe contributes a 0 bit, so a dead monitor still ends the
 measurement with the strobe flag set. Any flag makes the reading unusable for
 trim.
@@ -161,7 +185,79 @@ reading_reference) bit for bit through Verilator on ideal, random, stuck and
 strobe-missing streams (tests/test_tmon.py). Synthesis in Yosys gives 74
 flip-flops and 1154 generic cells before mapping.
 
-7. Build
+Readings on transistor packets come from the timemon bench (benches/timemon.py),
+run through signoff at each corner and on five mismatch samples at
+tt_027C_1v80, all on the schematic with wire loads. The bench measures the
+comparator threshold on a staircase, the charge and discharge packets of the
+assembled monitor over -400 to +400 ps and over integrator states around its
+threshold, and the step that the swap kick adds. It iterates the zero reading
+and 20 readings through olomark_tmon (Verilator) on those packets, and runs 32
+cycles of the whole monitor, driven with the logic's swap and preset timing,
+whose bit stream is compared with the packet iteration. Intervals are taken at
+the monitor's pins. The figures are listed below.
+
+=========================  ============  ============  ============  ==============
+Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89  tt, 5 samples
+=========================  ============  ============  ============  ==============
+error_ps                   3.25          1.25          0.50          1.50 to 3.25
+flagged_readings           0             0             0             0
+density over +-400 ps      0.445-0.524   0.448-0.528   0.402-0.482   0.434-0.654
+zero_offset_ps             0.48          0.14          -1.08         -2.48 to 2.98
+zero_discharge_ppm         241           187           -332          -449 to 266
+kick_mv                    93.8          86.2          107.5         80.1 to 97.9
+threshold_mv               0.17          0.15          0.80          -27.5 to 17.5
+stream_mismatches          0             0             0             not run
+stream_count_divergence    0             0             0             not run
+stream_longest_run         2             2             2             not run
+strobe_margin_ns           9.61          9.47          9.70          not run
+swap_phase_ns              30.65         30.85         30.51         not run
+preset_margin_ns           9.69          9.58          9.76          not run
+power_uw                   224.8         216.3         242.4         not run
+CPU time (s)               324           314           313           176 to 227
+=========================  ============  ============  ============  ==============
+
+A mismatch sample runs only the coarse threshold, the packets and the
+readings, which is all that its row (monitor_error_mismatch) needs. The bench
+tells a sample from the nominal run by SIGNOFF_SEED, which signoff sets only
+for a sample. The CPU times were measured on the shared 8-core machine with a
+load average of about six.
+
+A first-order modulator's bit positions follow packet differences far below
+a microvolt, so a bit-for-bit match of the stream with the packet iteration
+(monitor_stream) holds only while the measured packets and threshold stay
+within that of the transistors. The running counts of the two streams
+(monitor_stream_count) follow the packets themselves and are the comparison
+that matters. The charge packet still depends on the previous bit by about
+10 to 30 uV, which the packet model leaves out.
+
+7. Packet method for other benches
+----------------------------------
+
+Other benches measure the monitor's packets in their own runs and read
+intervals through the logic with the functions of benches/timemon.py listed
+below. env is an Environment(header, netlist, folder, vdd), built by
+environment() from the signoff variables or by the calling bench, whose
+netlist must hold tmon_edge, tmon_pump, tmon_comp and bias.
+
+============================================  ====================================================
+Function                                      Result
+============================================  ====================================================
+measure_packets(env, fine=True, extra="")     Packets(model, v_start, residual) at the run's corner
+read(model, interval_ps, v_start,             Reading(reading_ps, flags, density, zero_density)
+harness=None, zero_bits=None)                 of one zero reading and one reading
+reading_bits(model, interval_ps, v_start,     the 4096 bits that the logic counts
+zero=False)
+mismatch_sample()                             True when signoff runs a mismatch sample
+============================================  ====================================================
+
+Mismatch is drawn device by device in netlist order, so every deck of one
+sample must list the same devices in the same order up to the monitor. extra
+is netlist text that measure_packets places before the monitor in each of its
+decks, so that a bench can keep the order of its own decks. A bench that
+instead places its own blocks after the monitor, as preamble() and MONITOR
+allow, needs no extra.
+
+8. Build
 --------
 
 The Verilator harness is built by tb/tmon/build.sh, which takes the output
