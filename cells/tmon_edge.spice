@@ -18,8 +18,8 @@ xzinv_p    zerob    zero     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xzinv_n    zerob    zero     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xzbuf_p    zeroi    zerob    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as zinv, so both leg gates see one drive
 xzbuf_n    zeroi    zerob    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as zinv, so both leg gates see one drive
-xtref_n    fsel     zeroi    ref      dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ 2x min, halves leg mismatch delay
-xtref_p    fsel     zerob    ref      dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ 2x min, halves leg mismatch delay
+xtref_n    fsel     zeroi    ref      dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ 2x min, less leg delay and mismatch
+xtref_p    fsel     zerob    ref      dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ 2x min, less leg delay and mismatch
 xtfb_n     fsel     zerob    fb       dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ same as ref leg
 xtfb_p     fsel     zeroi    fb       dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ same as ref leg
 xfbdum_p   fbdum    fb       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as rb1, balances input loads

@@ -36,7 +36,7 @@ same drive. The dummy node carried no second inverter while the mux output
 drives the delay line, and the feedback input's dummy inverter carried no
 load while the reference buffer drives the half flop, the window flop and
 the strobe gate, so both dummies now carry copies of those gates. The legs
-were doubled in width to halve their delay and its mismatch.
+were doubled in width to cut their delay and its mismatch.
 
 After the change the two discharge windows agree within 0.3 ps, where the
 discharge packets of the zero reading had been about 1270 ppm smaller, and
