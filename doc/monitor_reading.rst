@@ -85,7 +85,9 @@ The reset value is 1 for preset and 0 for every other output.
 The logic samples strobe and stream_bit on every rising clock edge, and a bit
 is taken on the sampled rising edge of strobe. The monitor's signals are
 timed as follows, in ns from the rising reference edge that opens a monitor
-cycle (tt_027C_1v80, schematic).
+cycle. Charge, stream_bit, strobe and swap were measured in the timemon
+bench's stream run (tt_027C_1v80, schematic), and the latch and discharge
+rows give the reference edges that set them.
 
 ============  ============  ================================================
 Signal        Time (ns)     Use
