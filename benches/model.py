@@ -72,7 +72,7 @@ def main():
     jitter = noise.budget(dict(env), loop)
     print(f"jitter estimate: {noise.NOTE}")
     print(f"jitter_ps = {jitter['jitter_ps']:.4g}")
-    for name in noise.SOURCES:
+    for name in noise.SOURCES + noise.RING_PARTS:
         print(f"jitter_{name}_ps = {jitter[f'jitter_{name}_ps']:.4g}")
     print(f"noise_cpu_s = {fit.child_cpu() - clock:.0f}")
     print(f"bench_cpu_s = {fit.child_cpu() - start:.0f}")

@@ -15,15 +15,16 @@ module olomark_filter(vctrl, zero, vmid, hold, hold_up, hold_down, avdd, avss);
     parameter real c1 = 24e-12 from (0:inf);
     parameter real c2 = 1e-12 from (0:inf);
 
-    // hold taps against vmid and their source resistance
+    // hold taps against vmid, and the source resistance at vmid and at a tap
     parameter real tap_up   = 0.1;
     parameter real tap_down = 0.1;
     parameter real r_hold   = 6e3 from (0:inf);
+    parameter real r_tap    = 20e3 from (0:inf);
 
     // leak that sets the operating point of an open filter
     parameter real r_leak   = 1e12 from (0:inf);
 
-    real supply, held, up, down, target;
+    real supply, held, up, down, target, conductance;
 
 
     analog begin
@@ -33,14 +34,15 @@ module olomark_filter(vctrl, zero, vmid, hold, hold_up, hold_down, avdd, avss);
         up     = `level(V(hold_up, avss) / supply);
         down   = `level(V(hold_down, avss) / supply);
         target = V(vmid, avss) + up * tap_up - down * tap_down;
+        conductance = held * ((1 - up - down) / r_hold + (up + down) / r_tap);
 
         I(vctrl, zero)  <+ V(vctrl, zero) / r;
         I(zero, avss)   <+ c1 * ddt(V(zero, avss));
         I(vctrl, avss)  <+ c2 * ddt(V(vctrl, avss));
 
         // C1 is held directly as well as through r, as in the cell
-        I(zero, avss)   <+ held * (V(zero, avss) - target) / r_hold;
-        I(vctrl, avss)  <+ held * (V(vctrl, avss) - target) / r_hold;
+        I(zero, avss)   <+ conductance * (V(zero, avss) - target);
+        I(vctrl, avss)  <+ conductance * (V(vctrl, avss) - target);
         I(vctrl, vmid)  <+ V(vctrl, vmid) / r_leak;
     end
 endmodule

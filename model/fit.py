@@ -27,7 +27,8 @@ WINDOW_EDGE  = 0.45          # control window is WINDOW_EDGE to vdd - WINDOW_EDG
 # reset values of olomark_regs.
 SEARCH_WINDOW  = 32          # reference cycles a search count
 GAIN_WINDOW    = 192         # reference cycles a gain count, both fb edges
-RANGE_LIMIT    = 3           # counts off target that set out_of_range
+GAIN_SETTLE    = 25          # reference cycles from a hold step to its count
+RANGE_LIMIT    = 4           # counts off target that set out_of_range
 ICP_NOMINAL    = 7
 GAIN_REFERENCE = 22
 ICP_MAX        = 15
@@ -338,6 +339,33 @@ def pick_bands(frequency_at_mid, ratios=RATIOS, fref=REFERENCE_HZ):
 def gain_count(f_up, f_down, ratio, window=GAIN_WINDOW, fref=REFERENCE_HZ):
     """Difference of the two both-edge counts at the hold taps."""
     return int(math.floor(2 * window * (f_up - f_down) / (ratio * fref) + 0.5))
+
+
+def held_gain_count(frequency, taps, ratio, r, c1, c2, r_tap, fref=REFERENCE_HZ, points=400):
+    """Gain count with the held filter still settling, as the logic takes it.
+
+    The filter sits at vmid, then is held to the lower tap for GAIN_SETTLE
+    cycles and counted for GAIN_WINDOW, then to the upper tap likewise. Both
+    filter nodes are held through r_tap, and frequency(v) gives the ring.
+    """
+    period = 1.0 / fref
+    conductance = np.array([[1 / r + 1 / r_tap, -1 / r], [-1 / r, 1 / r + 1 / r_tap]])
+    rates, vectors = np.linalg.eig(-conductance / np.array([[c2], [c1]]))
+    inverse = np.linalg.inv(vectors)
+
+    def window(start, target):
+        """Mean ring frequency over the count, and the node voltages at its end."""
+        offset = np.asarray(start, dtype=float) - target
+        times = (GAIN_SETTLE + np.linspace(0, GAIN_WINDOW, points)) * period
+        modes = inverse @ offset
+        vctrl = target + (vectors[0] * modes) @ np.exp(np.outer(rates, times))
+        rings = np.array([frequency(v) for v in np.real(vctrl)])
+        end = target + np.real(vectors @ (modes * np.exp(rates * times[-1])))
+        return float(np.trapezoid(rings, times) / (times[-1] - times[0])), end
+
+    low, state = window([taps["mid"], taps["mid"]], taps["low"])
+    high, _ = window(state, taps["high"])
+    return int(math.floor(2 * GAIN_WINDOW * (high - low) / (ratio * fref) + 0.5))
 
 
 def icp_code(count, nominal=ICP_NOMINAL, reference=GAIN_REFERENCE):

@@ -195,8 +195,8 @@ def loop_table(measured):
     rows = []
     for ratio, search in sorted(measured["ring"]["searches"].items()):
         band = search["band"]
-        f_low, _, f_high = knots[band]
-        count = fit.gain_count(f_high, f_low, ratio)
+        count = fit.held_gain_count(lambda v, knots=knots[band]: tuning(knots, taps, v), taps, ratio,
+                                    filt["r"], filt["c1"], filt["c2"], tap_resistance(measured))
         code = fit.icp_code(count)
         target = ratio * REFERENCE_HZ
         vctrl = lock_voltage(knots[band], taps, target)
@@ -282,11 +282,18 @@ def fitted_netlist(measured):
         "nfilter vctrl zero vmid hold hold_up hold_down avdd avss filter_fitted",
         f".model filter_fitted olomark_filter r={filt['r']:.6g} c1={filt['c1']:.6g} c2={filt['c2']:.6g}"
         f" tap_up={taps['high'] - taps['mid']:.6g} tap_down={taps['mid'] - taps['low']:.6g}"
-        f" r_hold={hold_resistance(measured['hold_ohm']['mid'], filt['r']):.6g}",
+        f" r_hold={hold_resistance(measured['hold_ohm']['mid'], filt['r']):.6g}"
+        f" r_tap={tap_resistance(measured):.6g}",
         ".ends lpf_fitted",
         "",
     ]
     return "\n".join(lines)
+
+
+def tap_resistance(measured):
+    """Hold resistance at the upper and lower taps, as the filter model takes it."""
+    ohms = measured["hold_ohm"]
+    return hold_resistance(0.5 * (ohms["high"] + ohms["low"]), measured["filter"]["r"])
 
 
 def hold_resistance(thevenin, r):

@@ -2,6 +2,7 @@
 # test_model.py      Tests of the loop model's fit and loop-gain arithmetic
 # =============================================================================
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -179,6 +180,43 @@ def test_gain_count_counts_both_edges():
 @pytest.mark.parametrize("count, code", [(22, 7), (44, 4), (11, 14), (6, 15), (4, 7)])
 def test_icp_code(count, code):
     assert fit.icp_code(count) == code
+
+
+def held_reference(frequency, taps, ratio, r, c1, c2, r_tap, steps=40000):
+    """The same count by a plain step-by-step integration of the held filter."""
+    period = 1 / FREF
+    state = np.array([taps["mid"], taps["mid"]])
+    means = []
+    for target in (taps["low"], taps["high"]):
+        total = 0.0
+        span = (fit.GAIN_SETTLE + fit.GAIN_WINDOW) * period
+        dt = span / steps
+        for step in range(steps):
+            vctrl, zero = state
+            through = (vctrl - zero) / r
+            state = state + dt * np.array([(-through - (vctrl - target) / r_tap) / c2,
+                                           (through - (zero - target) / r_tap) / c1])
+            if step * dt >= fit.GAIN_SETTLE * period:
+                total += frequency(state[0]) * dt
+        means.append(total / (fit.GAIN_WINDOW * period))
+    return 2 * fit.GAIN_WINDOW * (means[1] - means[0]) / (ratio * FREF)
+
+
+def test_held_gain_count_settled_is_the_plain_count():
+    taps = {"low": 0.77, "mid": 0.87, "high": 0.97}
+    line = lambda v: 1.2e9 * (1 + 0.3 * (v - 0.87))
+    count = fit.held_gain_count(line, taps, 24, 14e3, 24e-12, 1e-12, 100.0)
+    assert count == fit.gain_count(line(0.97), line(0.77), 24)
+
+
+def test_held_gain_count_follows_a_slow_hold():
+    taps = {"low": 0.77, "mid": 0.87, "high": 0.97}
+    line = lambda v: 1.2e9 * (1 + 0.3 * (v - 0.87))
+    settled = fit.gain_count(line(0.97), line(0.77), 24)
+    count = fit.held_gain_count(line, taps, 24, 14e3, 24e-12, 1e-12, 80e3)
+    reference = held_reference(line, taps, 24, 14e3, 24e-12, 1e-12, 80e3)
+    assert count <= settled - 3
+    assert count == round(reference)
 
 
 # -----------------------------------------------------------------------------
@@ -444,6 +482,7 @@ def synthetic_fit(gain=0.3):
     return {"ring": fit.fit_ring({}, taps, ring=ring),
             "pump": {"window": window, "currents": currents, "centre": 0.87, "trim_unit": 1e-9},
             "filter": {"r": 14e3, "c1": 24e-12, "c2": 1e-12},
+            "hold_ohm": {"mid": 500.0, "high": 500.0, "low": 500.0},
             "pfd": {"reset": 460e-12}}
 
 
@@ -464,7 +503,7 @@ def test_loop_table_takes_gain_and_code_of_each_ratio():
 
 def test_fitted_blocks_have_the_ports_of_their_cells(tmp_path):
     measured = synthetic_fit()
-    measured.update(vdd=1.8, corner="tt_027C_1v80", hold_ohm={"mid": 7e3},
+    measured.update(vdd=1.8, corner="tt_027C_1v80",
                     divider={"delay": 570e-12},
                     pfd={"ref_to_up": 214e-12, "fb_to_dn": 252e-12, "up_width": 468e-12,
                          "dn_width": 457e-12, "reset": 462e-12, "fine_late": 84e-12,
@@ -484,7 +523,7 @@ def test_fitted_blocks_have_the_ports_of_their_cells(tmp_path):
 # -----------------------------------------------------------------------------
 def runnable_fit():
     measured = synthetic_fit()
-    measured.update(vdd=1.8, corner="tt_027C_1v80", hold_ohm={"mid": 7e3},
+    measured.update(vdd=1.8, corner="tt_027C_1v80",
                     divider={"delay": 570e-12},
                     pfd={"ref_to_up": 214e-12, "fb_to_dn": 214e-12, "up_width": 460e-12,
                          "dn_width": 460e-12, "reset": 460e-12, "fine_late": 84e-12,
@@ -523,3 +562,21 @@ def test_logic_locks_the_model_from_reset(tmp_path):
     assert result["lock_us"] is not None and 5 < result["lock_us"] < 30
     assert abs(result["band"] - measured["ring"]["searches"][24]["band"]) <= 1
     assert np.max(np.abs(result["errors"][-20:])) < 100e-12
+
+
+# -----------------------------------------------------------------------------
+# Search and code constants against the logic
+# -----------------------------------------------------------------------------
+def rtl_value(name, pattern):
+    text = (ROOT / "rtl" / name).read_text()
+    match = re.search(pattern, text)
+    assert match, f"{pattern} not found in rtl/{name}"
+    return int(match.group(1))
+
+
+def test_search_constants_are_the_logic_values():
+    assert fit.SEARCH_WINDOW == rtl_value("olomark_band.sv", r"SEARCH_WINDOW\s*=\s*(\d+)")
+    assert fit.GAIN_WINDOW == rtl_value("olomark_band.sv", r"GAIN_WINDOW\s*=\s*(\d+)")
+    assert fit.RANGE_LIMIT == rtl_value("olomark_band.sv", r"RANGE_LIMIT\s*=\s*(\d+)")
+    assert fit.GAIN_REFERENCE == rtl_value("olomark_regs.sv", r"gain_reference\s*<=\s*10'd(\d+)")
+    assert fit.ICP_NOMINAL == rtl_value("olomark_regs.sv", r"icp_table\[i\]\s*<=\s*4'd(\d+)")
