@@ -210,6 +210,12 @@ The detector is held clear until the falling reference edge half a period
 before the first rising one. The first feedback edge is found by a short run
 of the same start with the detector held, and the reference is placed against
 it.
+``loopmodel.start_state(measured, ratio, late, cycles, drift=0, offset_v=0)``
+fills a start at the band and code of the fit for that ratio, with vctrl at
+its lock voltage plus offset_v, or at the voltage whose free-running feedback
+period exceeds the reference period by drift. ``fit.fit_all(env,
+ratios=(24,))`` fits the blocks for one ratio alone, in 30 CPU seconds at
+tt_027C_1v80 against 104 for all thirteen (model bench run).
 
 6. Results
 ----------

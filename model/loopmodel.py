@@ -476,6 +476,24 @@ def start_deck(measured, fitted_path, start, stop, data):
     return lines
 
 
+def start_state(measured, ratio, late, cycles, drift=0.0, offset_v=0.0, trim=0, steps=()):
+    """A start for run_loop at the fit's band and code of a ratio.
+
+    drift is the feedback period less the reference period (s) with the
+    detector held, or offset_v a control voltage away from lock. The C1 node
+    starts at vctrl.
+    """
+    row = next((row for row in loop_table(measured) if row["ratio"] == ratio), None)
+    if row is None:
+        raise ModelError(f"the fit has no ratio {ratio}")
+    knots = fit.knot_table(measured["ring"])[row["band"]]
+    vctrl = row["vctrl_v"] + offset_v
+    if drift:
+        vctrl = lock_voltage(knots, measured["ring"]["taps"], ratio / (1 / REFERENCE_HZ + drift))
+    return {"ratio": ratio, "band": row["band"], "icp": row["icp_code"], "trim": trim,
+            "vctrl": vctrl, "zero": vctrl, "late": late, "cycles": cycles, "steps": list(steps)}
+
+
 def run_loop(env, measured, start, folder=None, name="model_loop"):
     """Phase error of every reference cycle from a stated start.
 

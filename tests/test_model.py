@@ -532,10 +532,16 @@ def runnable_fit():
 
 
 def start_of(measured, ratio=24, late=1e-9, cycles=60, steps=()):
-    row = next(row for row in loopmodel.loop_table(measured) if row["ratio"] == ratio)
-    return {"ratio": ratio, "band": row["band"], "icp": row["icp_code"], "trim": 0,
-            "vctrl": row["vctrl_v"], "zero": row["vctrl_v"], "late": late, "cycles": cycles,
-            "steps": steps}
+    return loopmodel.start_state(measured, ratio, late, cycles, steps=steps)
+
+
+def test_start_state_sets_the_drift():
+    measured = runnable_fit()
+    start = loopmodel.start_state(measured, 24, 0.0, 10, drift=20e-12)
+    band = fit.knot_table(measured["ring"])[start["band"]]
+    ring = loopmodel.tuning(band, measured["ring"]["taps"], start["vctrl"])
+    assert 24 / ring - 1 / FREF == pytest.approx(20e-12, abs=1e-15)
+    assert start["zero"] == start["vctrl"]
 
 
 @pytest.mark.parametrize("late", [1e-9, -1e-9])
