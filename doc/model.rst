@@ -61,9 +61,10 @@ The timing paths of the model are digital from the ring's bridge to the
 detector, because an XSPICE bridge sees an analog crossing only at the next
 time point. The ring bounds the time step so that a point falls 0.2 ps after
 each of its edges, and the detector posts an event 20 ps ahead of each pump
-edge so that the first step after it is short. A model run then needs two to
-five time points a ring cycle, and its phase-error track moves by less than
-2 ps between maximum steps of 10 ps and 2 ns.
+edge so that the first step after it is short. At a maximum step of 2 ns a
+model run takes about 4.5 time points a ring cycle, and its phase-error track
+differs by at most 2.3 ps from the same run at 10 ps (N = 24 from a 1 ns
+start, model fitted at tt_027C_1v80).
 
 2. Fit
 ------
@@ -214,8 +215,8 @@ it.
 fills a start at the band and code of the fit for that ratio, with vctrl at
 its lock voltage plus offset_v, or at the voltage whose free-running feedback
 period exceeds the reference period by drift. ``fit.fit_all(env,
-ratios=(24,))`` fits the blocks for one ratio alone, in 30 CPU seconds at
-tt_027C_1v80 against 104 for all thirteen (model bench run).
+ratios=(24,))`` fits the blocks for one ratio alone. At tt_027C_1v80 that took
+30 CPU seconds, and the model bench's fit of all thirteen ratios 104.
 
 6. Results
 ----------
