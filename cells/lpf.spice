@@ -57,28 +57,28 @@ xdnb_n sel_downb sel_down avss avss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * -----------------------------------------------------------------------------
 * One unit above and below vmid against eight to each rail, so the taps sit
 * (avdd - vmid)/9 above and vmid/9 below vmid, about 0.1 V each. The string
-* carries about 22 uA, and only while hold is asserted. A tap and its switch
-* are about 4.5 kOhm, which settles C1 to 1 mV of a 0.2 V step in 0.6 us.
+* carries about 30 uA, and only while hold is asserted. Short units keep the
+* taps stiff, because C1's settling current also passes the mid-rail buffer.
 xst_p  str_top holdb   avdd avdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ off unless held, 1 % of string
 xst_n  str_bot hold    avss avss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ off unless held, 1 % of string
-xra1   str_top ra1     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xra2   ra1     ra2     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xra3   ra2     ra3     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xra4   ra3     ra4     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xra5   ra4     ra5     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xra6   ra5     ra6     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xra7   ra6     ra7     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xra8   ra7     tap_hi  avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrb1   tap_hi  vmid    avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrb2   vmid    tap_lo  avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc1   tap_lo  rc1     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc2   rc1     rc2     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc3   rc2     rc3     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc4   rc3     rc4     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc5   rc4     rc5     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc6   rc5     rc6     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc7   rc6     rc7     avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
-xrc8   rc7     str_bot avss sky130_fd_pr__res_high_po_0p35 l=3   $ unit
+xra1   str_top ra1     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xra2   ra1     ra2     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xra3   ra2     ra3     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xra4   ra3     ra4     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xra5   ra4     ra5     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xra6   ra5     ra6     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xra7   ra6     ra7     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xra8   ra7     tap_hi  avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrb1   tap_hi  vmid    avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrb2   vmid    tap_lo  avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc1   tap_lo  rc1     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc2   rc1     rc2     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc3   rc2     rc3     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc4   rc3     rc4     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc5   rc4     rc5     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc6   rc5     rc6     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc7   rc6     rc7     avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
+xrc8   rc7     str_bot avss sky130_fd_pr__res_high_po_0p35 l=2   $ unit
 
 * -----------------------------------------------------------------------------
 * Hold switches
@@ -90,10 +90,10 @@ xsv_n  vctrl sel_mid   vmid   avss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as
 xsv_p  vctrl sel_midb  vmid   avdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only C2 on this side
 xsz_n  zero  sel_mid   vmid   avss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 300 Ohm into 24 pF
 xsz_p  zero  sel_midb  vmid   avdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 300 Ohm into 24 pF
-xsh_n  zero  sel_up    tap_hi avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 0.5 kOhm, small against the tap
-xsh_p  zero  sel_upb   tap_hi avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 0.5 kOhm, small against the tap
-xsl_n  zero  sel_down  tap_lo avss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 0.5 kOhm, small against the tap
-xsl_p  zero  sel_downb tap_lo avdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 0.5 kOhm, small against the tap
+xsh_n  zero  sel_up    tap_hi avss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, on at mid-rail when slow and cold
+xsh_p  zero  sel_upb   tap_hi avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.6 ps=40.6 $ lvt at its least length, on at mid-rail when slow and cold
+xsl_n  zero  sel_down  tap_lo avss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt, on at mid-rail when slow and cold
+xsl_p  zero  sel_downb tap_lo avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8  as=5.8  pd=40.6 ps=40.6 $ lvt at its least length, on at mid-rail when slow and cold
 
 * -----------------------------------------------------------------------------
 * Wire loads
