@@ -40,8 +40,9 @@ SAVES = ("v(osc)", "v(clk)", "i(vring)", "i(vbuf)")
 # and band 63 at the high end get a .nodeset.
 STEADY_V = 0.05
 
-# Band drift: the band is chosen at CHOICE and followed over every pair of
-# DRIFT_TEMPS and DRIFT_SUPPLIES, at the process corner of the run
+# Band drift, run outside CI with --drift: the band is chosen at CHOICE and
+# followed over every pair of DRIFT_TEMPS and DRIFT_SUPPLIES at the process
+# corner of the run
 DRIFT_TEMPS    = (-40.0, 27.0, 125.0)
 DRIFT_SUPPLIES = (1.71, 1.80, 1.89)
 CHOICE         = (-40.0, 1.89)
@@ -323,6 +324,8 @@ def sweep(ring, low_v, high_v, middle_v):
 
 
 def main(arguments):
+    if arguments not in ([], ["--drift"]):
+        raise MeasureError("usage: tuning.py [--drift]")
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
     low_v, high_v = MARGIN, vdd - MARGIN
