@@ -18,20 +18,21 @@ CASE_FOLDER = ROOT / "tests" / "cases" / "logic"
 RTL = ["olomark_logic", "olomark_seq", "olomark_band", "olomark_lock", "olomark_trim",
        "olomark_regs", "olomark_tmon"]
 
-BANDS = 64
-LOCK_LIMIT_US = 30.0
-TRIM_LIMIT_PS = 25.0
+BANDS            = 64
+LOCK_LIMIT_US    = 30.0
+TRIM_LIMIT_PS    = 25.0
 MONITOR_LIMIT_PS = 8.0
-SWEEP_LIMIT_PS = 400.0
-CODES = list(range(-64, 64))
+SWEEP_LIMIT_PS   = 400.0
+CODES            = list(range(-64, 64))
 
-# Gain count: 192 reference cycles a window, both fb edges, vmid +- 0.1 V
-GAIN_MIN_COUNTS = 10
-GAIN_NOMINAL = 0.29
-ICP_NOMINAL = 7
-GAIN_TOLERANCE = 0.25
-STEP_NOMINAL = 256
-STEP_TOLERANCE = 0.1
+# Gain count and Icp scaling
+GAIN_MIN_COUNTS  = 10
+GAIN_WINDOW      = 192
+GAIN_REFERENCE   = 15
+ICP_NOMINAL      = 7
+GAIN_TOLERANCE   = 0.25
+STEP_NOMINAL     = 256
+STEP_TOLERANCE   = 0.1
 
 # Status bits
 LOCK, COARSE, CAL_DONE, CAL_FAIL, OUT_OF_RANGE = 0, 1, 2, 3, 4
@@ -39,40 +40,50 @@ FLAG_RUN, FLAG_ZERO, FLAG_STROBE, FLAG_SATURATED = 5, 6, 7, 8
 LOSS_SEEN, SWEEP_STOPPED = 12, 15
 STATE_HALT = 9
 
+# Corner file keys
 CORNER_KEYS = {
-    "corner": ["vdd"],
-    "ring": ["low_mhz", "high_mhz"],
-    "pump": ["icp_unit_ua", "mismatch_pct", "trim_step_ps"],
-    "filter": ["r_kohm", "c1_pf", "c2_pf", "hold_tau_ns"],
-    "detector": ["reset_ps", "fine_ps", "coarse_ps"],
-    "monitor": ["monitor_delay_ns", "monitor_gain", "monitor_offset_ps"],
+    "corner":   {"vdd": "vdd"},
+    "taps":     {"low_v": "tap_low_v", "mid_v": "tap_mid_v", "high_v": "tap_high_v",
+                 "mid_ohm": "hold_mid_ohm", "tap_ohm": "hold_tap_ohm"},
+    "pump":     {"up_slope": "up_slope", "up_curve": "up_curve", "down_slope": "down_slope",
+                 "down_curve": "down_curve", "trim_unit_na": "trim_unit_na"},
+    "filter":   {"r_kohm": "r_kohm", "c1_pf": "c1_pf", "c2_pf": "c2_pf"},
+    "detector": {"reset_ps": "reset_ps", "fine_late_ps": "fine_late_ps",
+                 "fine_early_ps": "fine_early_ps", "coarse_late_ps": "coarse_late_ps",
+                 "coarse_early_ps": "coarse_early_ps"},
+    "divider":  {"delay_ps": "divider_delay_ps", "high_cycles": "divider_high_cycles"},
+    "monitor":  {"delay_ns": "monitor_delay_ns", "gain": "monitor_gain",
+                 "offset_ps": "monitor_offset_ps"},
 }
+PUMP_BITS = {"up_ua": "up{}_ua", "down_ua": "down{}_ua"}
+KNOTS = {"knot_low_mhz": "knot_low", "knot_mid_mhz": "knot_mid", "knot_high_mhz": "knot_high"}
 
+# Run length, stop and scripted action of each case kind
 KINDS = {
-    "lock": {"stop": "track", "run_us": 1500},
-    "out_of_range": {"stop": "time", "run_us": 60},
-    "offset": {"stop": "track", "run_us": 1500},
-    "small_move": {"stop": "track", "run_us": 1500},
-    "measured_step": {"stop": "track", "run_us": 1500},
-    "sweep": {"stop": "track", "run_us": 50000, "action": "sweep", "action_after_us": 20},
-    "sweep_stop": {"stop": "track", "run_us": 3000, "action": "sweep", "action_after_us": 20},
-    "write_n": {"stop": "track", "run_us": 3000, "action": "write_n", "action_after_us": 20},
-    "monitor": {"stop": "track", "run_us": 1500},
-    "gain": {"stop": "coarse", "run_us": 60},
-    "drift": {"stop": "track", "run_us": 4000, "action": "drift", "action_after_us": 20},
+    "lock":          {"stop": "track",  "run_us": 1500},
+    "out_of_range":  {"stop": "time",   "run_us": 60},
+    "offset":        {"stop": "track",  "run_us": 1500},
+    "small_move":    {"stop": "track",  "run_us": 1500},
+    "measured_step": {"stop": "track",  "run_us": 1500},
+    "sweep":         {"stop": "track",  "run_us": 50000, "action": "sweep",   "action_after_us": 20},
+    "sweep_stop":    {"stop": "track",  "run_us": 3000,  "action": "sweep",   "action_after_us": 20},
+    "write_n":       {"stop": "track",  "run_us": 3000,  "action": "write_n", "action_after_us": 20},
+    "monitor":       {"stop": "track",  "run_us": 1500},
+    "gain":          {"stop": "coarse", "run_us": 60},
+    "drift":         {"stop": "track",  "run_us": 4000,  "action": "drift",   "action_after_us": 20},
 }
 
 CASE_KEYS = {"name", "kind", "corner", "n", "seed", "offset_ps", "monitor", "ring_scale",
-             "kvco_over_f", "trim_step_scale", "action_n", "drift_us", "drift_low_mhz",
-             "drift_high_mhz", "monitor_gain", "monitor_offset_ps", "monitor_zero_offset_ps",
-             "jitter_ps", "about"}
+             "kvco_over_f", "trim_step_scale", "action_n", "drift_us", "drift_pct",
+             "monitor_gain", "monitor_offset_ps", "monitor_zero_offset_ps", "jitter_ps", "about"}
 
 RESULT_FIELDS = {
     "lock_us": float, "relock_us": float, "locked_over": int, "locked_error_max_ps": float,
     "lock_cycles": int, "searches": int, "band": int, "band_first": int, "icp": int,
     "trim": int, "trim_action": int, "n": int, "status": int, "state": int, "gain": int,
     "step": int, "reading": int, "before_trim_ps": float, "after_trim_ps": float,
-    "kvco_over_f": float, "end_us": float, "action": int, "points": str,
+    "kvco_over_f": float, "trim_step_ps": float, "vctrl_v": float, "end_us": float, "action": int,
+    "points": str,
 }
 
 
@@ -83,6 +94,10 @@ class BenchError(RuntimeError):
 # -----------------------------------------------------------------------------
 # Inputs
 # -----------------------------------------------------------------------------
+def number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def load_corner(path):
     try:
         data = tomllib.loads(Path(path).read_text())
@@ -92,22 +107,34 @@ def load_corner(path):
     for table, keys in CORNER_KEYS.items():
         if table not in data:
             raise BenchError(f"{path}: no [{table}] table")
-        for key in keys:
+        for key, name in keys.items():
             if key not in data[table]:
                 raise BenchError(f"{path}: [{table}] has no {key}")
-            flat[key] = data[table][key]
-    for key in ("low_mhz", "high_mhz"):
-        values = flat[key]
-        if (not isinstance(values, list) or len(values) != BANDS
-                or not all(isinstance(v, (int, float)) and v > 0 for v in values)):
-            raise BenchError(f"{path}: {key} must hold {BANDS} positive frequencies")
-    if any(hi <= lo for lo, hi in zip(flat["low_mhz"], flat["high_mhz"])):
-        raise BenchError(f"{path}: a band is not faster at the top of the window")
-    for key, value in flat.items():
-        if key in ("low_mhz", "high_mhz"):
-            continue
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"{path}: {key} is not a number")
+            if not number(data[table][key]):
+                raise BenchError(f"{path}: [{table}] {key} is not a number")
+            flat[name] = data[table][key]
+
+    # Pump current of each code bit
+    for key, name in PUMP_BITS.items():
+        values = data["pump"].get(key)
+        if not isinstance(values, list) or len(values) != 4 or not all(number(v) and v > 0 for v in values):
+            raise BenchError(f"{path}: [pump] {key} must hold 4 positive currents")
+        for bit, value in enumerate(values):
+            flat[name.format(bit)] = value
+
+    # Ring knots
+    ring = data.get("ring")
+    if ring is None:
+        raise BenchError(f"{path}: no [ring] table")
+    for key, name in KNOTS.items():
+        values = ring.get(key)
+        if not isinstance(values, list) or len(values) != BANDS or not all(number(v) and v > 0 for v in values):
+            raise BenchError(f"{path}: [ring] {key} must hold {BANDS} positive frequencies")
+        flat[name] = values
+    if any(not low < mid < high for low, mid, high in zip(flat["knot_low"], flat["knot_mid"], flat["knot_high"])):
+        raise BenchError(f"{path}: a band is not faster at a higher tap")
+    if not flat["tap_low_v"] < flat["tap_mid_v"] < flat["tap_high_v"]:
+        raise BenchError(f"{path}: hold taps out of order")
     return flat
 
 
@@ -157,11 +184,11 @@ def harness_input(cases, corners):
     for case in cases:
         corner = corners[case["corner"]]
         values = dict(KINDS[case["kind"]])
-        values.update({k: v for k, v in corner.items() if k not in ("low_mhz", "high_mhz")})
+        values.update({k: v for k, v in corner.items() if k not in KNOTS.values()})
         values.update({k: v for k, v in case.items() if k not in ("name", "kind", "corner", "about")})
         lines.append(f"case {case['name']}")
-        lines.append("band_low " + " ".join(f"{v:.6g}" for v in corner["low_mhz"]))
-        lines.append("band_high " + " ".join(f"{v:.6g}" for v in corner["high_mhz"]))
+        for name in KNOTS.values():
+            lines.append(f"{name} " + " ".join(f"{v:.8g}" for v in corner[name]))
         for key, value in values.items():
             lines.append(f"{key} {value}")
         lines.append("run")
@@ -252,6 +279,11 @@ def sweep_fit(points):
     return slope, residual
 
 
+def nominal_gain(corner):
+    """Kvco/f at which the gain count equals GAIN_REFERENCE."""
+    return GAIN_REFERENCE / (2 * GAIN_WINDOW * (corner["tap_high_v"] - corner["tap_low_v"]))
+
+
 def judge(case, result, corner):
     kind = case["kind"]
     checks = []
@@ -279,7 +311,7 @@ def judge(case, result, corner):
 
     elif kind in ("small_move", "measured_step"):
         checks += trimmed_checks(result)
-        true_step = STEP_NOMINAL * case.get("trim_step_scale", 1.0)
+        true_step = 64 * result["trim_step_ps"]
         if kind == "small_move":
             checks.append(("nominal_step", result["step"] == STEP_NOMINAL,
                            f"step {result['step'] / 64:.2f} ps a code"))
@@ -297,7 +329,7 @@ def judge(case, result, corner):
                        f"trim {result['trim']} after, {result['trim_action']} before"))
         if len(points) >= 2:
             slope, residual = sweep_fit(points)
-            true_slope = -corner["trim_step_ps"] * case.get("trim_step_scale", 1.0)
+            true_slope = -result["trim_step_ps"]
             checks.append(("slope", abs(slope - true_slope) <= STEP_TOLERANCE * abs(true_slope),
                            f"{slope:.3f} ps a code against {true_slope:.3f}"))
             checks.append(("residual", residual <= MONITOR_LIMIT_PS, f"{residual:.2f} ps"))
@@ -327,7 +359,7 @@ def judge(case, result, corner):
                        f"trim {result['trim']}, status 0x{result['status']:04x}"))
 
     elif kind == "gain":
-        ratio = result["icp"] * result["kvco_over_f"] / (ICP_NOMINAL * GAIN_NOMINAL)
+        ratio = result["icp"] * result["kvco_over_f"] / (ICP_NOMINAL * nominal_gain(corner))
         checks.append(("count_span", result["gain"] >= GAIN_MIN_COUNTS, f"{result['gain']} counts"))
         checks.append(("icp_follows", abs(ratio - 1.0) <= GAIN_TOLERANCE,
                        f"Icp code {result['icp']} at Kvco/f {result['kvco_over_f']:.3f} per volt, "
@@ -339,7 +371,7 @@ def judge(case, result, corner):
         checks.append(("relocks", 0 < result["relock_us"] <= LOCK_LIMIT_US and bit(result, LOCK),
                        f"lock flag {result['relock_us']:.2f} us after the loss"))
         checks.append(("new_band", result["band"] != result["band_first"],
-                       f"band {result['band_first']} then {result['band']}"))
+                       f"band {result['band_first']} then {result['band']}, vctrl {result['vctrl_v']:.3f} V at the end"))
         checks.append(("lock_window", result["locked_over"] == 0,
                        f"{result['locked_over']} locked cycles at 100 ps or more"))
 

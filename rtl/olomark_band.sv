@@ -32,10 +32,9 @@ module olomark_band #(
     // -------------------------------------------------------------------------
     // Feedback-domain edge counters
     // -------------------------------------------------------------------------
-    // Both edges of fb are counted, each in Gray code, so the gain count gets
-    // two counts a feedback period. The reference domain samples the Gray
-    // words through two flops, which is safe at any fb rate because only one
-    // bit of a word changes at an edge.
+    // Each edge of fb has its own counter with a Gray copy. The reference
+    // domain samples the Gray words through two flops, which is safe at any
+    // fb rate because one bit of a word changes at an edge.
     logic [1:0] fb_reset;
     logic       fb_rst_n;
 
@@ -129,7 +128,7 @@ module olomark_band #(
     logic [9:0] low_count;
     logic [9:0] down_count;
 
-    // Scaling of the Icp code
+    // Icp scaling
     logic [14:0] scale_target;
     logic [15:0] scale_sum;
     logic [3:0]  scale_code;
@@ -175,7 +174,7 @@ module olomark_band #(
         end else begin
             done <= 1'b0;
 
-            // Settle, then count over the window
+            // Settle and count
             if (step != IDLE && step != SCALE && step != FINISH) begin
                 if (timer != 8'd0) begin
                     timer <= timer - 8'd1;
@@ -217,7 +216,7 @@ module olomark_band #(
                     end
                 end
 
-                // Keep each trial bit whose band is not faster than the reference
+                // Binary search
                 SEARCH: begin
                     if (counting && timer == 8'd0) begin
                         counting <= 1'b0;
@@ -234,7 +233,7 @@ module olomark_band #(
                     end
                 end
 
-                // Count the chosen band and the next one up, keep the closer
+                // Confirming counts
                 CONFIRM_LOW: begin
                     if (counting && timer == 8'd0) begin
                         counting  <= 1'b0;
@@ -273,7 +272,7 @@ module olomark_band #(
                     end
                 end
 
-                // Both fb edges at vmid - 0.1 V and vmid + 0.1 V
+                // Gain count at both taps
                 GAIN_DOWN: begin
                     if (counting && timer == 8'd0) begin
                         counting   <= 1'b0;
@@ -303,7 +302,7 @@ module olomark_band #(
                     end
                 end
 
-                // Rounded nominal x reference / count, by repeated addition
+                // Division by repeated addition
                 SCALE: begin
                     if (scale_sum <= {1'b0, scale_target} && scale_code != 4'd15) begin
                         scale_code <= scale_code + 4'd1;

@@ -23,8 +23,8 @@ module olomark_lock #(
     // -------------------------------------------------------------------------
     // Window inputs
     // -------------------------------------------------------------------------
-    // The detector registers both windows on the falling reference edge, so
-    // one flop here on the rising edge is enough.
+    // One flop is enough because the detector registers both windows on the
+    // falling reference edge.
     logic fine_q, coarse_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -40,8 +40,8 @@ module olomark_lock #(
     // -------------------------------------------------------------------------
     // Counters
     // -------------------------------------------------------------------------
-    // The fb count sampled next to a rising reference edge may land on either
-    // side of a feedback edge in lock, so a count one off is still right.
+    // A count one off is accepted. In lock an fb edge lies next to the
+    // reference edge on which the count is sampled.
     localparam logic [9:0] EXPECTED = 10'(RUN_LENGTH);
 
     logic [5:0] coarse_run;
@@ -84,7 +84,7 @@ module olomark_lock #(
                 coarse_lock <= 1'b0;
                 lock        <= 1'b0;
 
-            // Coarse lock: a run of coarse_ok with one fb edge a cycle
+            // Coarse lock
             end else if (!coarse_lock) begin
                 if (!coarse_q) begin
                     coarse_run <= '0;
@@ -103,8 +103,7 @@ module olomark_lock #(
                 end
 
             end else begin
-                // Lock flag: a run of fine_ok, cleared by the first miss. A
-                // sweep moves the error on purpose, so it holds the flag low.
+                // Lock flag, held low in a sweep
                 if (fine_mask) begin
                     fine_run <= '0;
                     lock     <= 1'b0;
@@ -117,7 +116,7 @@ module olomark_lock #(
                     fine_run <= fine_run + 6'd1;
                 end
 
-                // Loss of lock: too many coarse misses or a slip in a block
+                // Loss of lock
                 if (!coarse_q && misses != 3'(MISS_LIMIT)) misses <= misses + 3'd1;
                 if (block_cycle == 6'(BLOCK - 1)) begin
                     block_cycle <= '0;

@@ -32,7 +32,7 @@ module olomark_logic (
     // -------------------------------------------------------------------------
     // Reset
     // -------------------------------------------------------------------------
-    // Asserted at once, released on the second reference edge
+    // Reset synchroniser
     logic [1:0] reset_sync;
     logic       rst_sync_n;
 

@@ -7,7 +7,7 @@ module olomark_regs (
     input  logic        rst_n,
     input  logic [4:0]  addr,
     /* verilator lint_off UNUSEDSIGNAL */
-    // The bus is 16 bits wide and no register uses the top six
+    // No register uses the top six bits
     input  logic [15:0] wdata,
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic        we,
@@ -65,7 +65,7 @@ module olomark_regs (
             trim_override  <= 1'b0;
             band_value     <= 6'd32;
             trim_value     <= '0;
-            gain_reference <= 10'd22;
+            gain_reference <= 10'd15;
             for (int i = 0; i < 13; i++) icp_table[i] <= 4'd7;
         end else begin
             restart       <= 1'b0;

@@ -59,9 +59,8 @@ module olomark_seq #(
     // -------------------------------------------------------------------------
     // Detector enable on the falling reference edge
     // -------------------------------------------------------------------------
-    // pfd_en rises half a period before a rising reference edge, so the
-    // first pump pulse has the sign and width of the phase error whichever
-    // edge leads. This is a half-cycle path from pfd_request.
+    // Half-cycle path from pfd_request. The first pump pulse then has the
+    // sign and width of the phase error whichever edge leads.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) pfd_en <= 1'b0;
         else        pfd_en <= pfd_request;
@@ -97,7 +96,7 @@ module olomark_seq #(
 
             if (timer != 11'd0) timer <= timer - 11'd1;
 
-            // A write of N starts again from the bias wait
+            // Restart
             if (restart) begin
                 state        <= BIAS;
                 timer        <= 11'(BIAS_WAIT - 1);
@@ -112,7 +111,7 @@ module olomark_seq #(
                 fine_timeout <= 1'b0;
                 loss_seen    <= 1'b0;
 
-            // Loss of lock opens the loop and searches again
+            // Loss of lock
             end else if (loss && (state == FINE || state == TRIM || state == TRACK)) begin
                 state       <= SEARCH;
                 timer       <= 11'(SEARCH_TIMEOUT);
@@ -154,7 +153,7 @@ module olomark_seq #(
                         end
                     end
 
-                    // Hold released one clock before the detector is enabled
+                    // Close the loop
                     CLOSE: begin
                         pfd_request <= 1'b1;
                         lock_enable <= 1'b1;
@@ -177,7 +176,7 @@ module olomark_seq #(
                         end
                     end
 
-                    // Trim starts from the lock flag, or from coarse lock after the timeout
+                    // Lock wait
                     FINE: begin
                         if (lock || timer == 11'd0) begin
                             if (!lock) fine_timeout <= 1'b1;

@@ -38,7 +38,7 @@ module olomark_trim #(
     // -------------------------------------------------------------------------
     // Constants
     // -------------------------------------------------------------------------
-    // Steps are in 1/16 of a reading LSB a code: 4 ps a code is 256.
+    // Steps in 1/16 reading LSB a code (256 is 4 ps)
     localparam logic [9:0] STEP_NOMINAL = 10'd256;
     localparam logic [9:0] STEP_LOW     = 10'd128;
     localparam logic [9:0] STEP_HIGH    = 10'd384;
@@ -81,7 +81,7 @@ module olomark_trim #(
     // -------------------------------------------------------------------------
     // Rounded division
     // -------------------------------------------------------------------------
-    // round(a / b) as floor((2|a| + |b|) / 2|b|), restoring, one bit a clock
+    // round(a / b) as floor((2|a| + |b|) / 2|b|), one bit a clock
     logic signed [20:0] divide_a;
     logic signed [10:0] divide_b;
     logic               dividing;
@@ -218,7 +218,7 @@ module olomark_trim #(
                         end
                     end
 
-                    // A measurement left running by an cancel must end first
+                    // Cancelled reading still running
                     WAIT_MONITOR: begin
                         if (!tmon_busy) state <= MEASURE_START;
                     end
@@ -229,7 +229,8 @@ module olomark_trim #(
                         state      <= MEASURE_WAIT;
                     end
 
-                    // valid still shows the last reading while start is out
+                    // Skip the clock of start, in which valid still shows the
+                    // last reading.
                     MEASURE_WAIT: begin
                         if (tmon_valid && !tmon_start) begin
                             reading_count <= reading_count + 8'd1;
@@ -271,7 +272,7 @@ module olomark_trim #(
                         end
                     end
 
-                    // Nominal step, cal_fail at either end of the range
+                    // First move
                     FIRST_MOVE: begin
                         trim       <= first_code;
                         first_move <= 8'($signed(first_code)) - 8'($signed(trim));
@@ -290,7 +291,7 @@ module olomark_trim #(
                         else                timer <= timer - 15'd1;
                     end
 
-                    // Measured step only after a large first move
+                    // Step choice
                     STEP_SELECT: begin
                         if (first_large) begin
                             divide_a <= 21'(reading_change) <<< 4;
@@ -316,7 +317,7 @@ module olomark_trim #(
                         else                     state <= MOVE_WAIT;
                     end
 
-                    // Clamped to 50 % of nominal either way
+                    // Measured step, clamped
                     STEP_WAIT: begin
                         if (!dividing) begin
                             step_used <= step_clamped;
@@ -347,7 +348,8 @@ module olomark_trim #(
                         end
                     end
 
-                    // Loss of lock stays suspended while the loop settles back
+                    // Sweep mode is kept while the loop settles back, so that
+                    // loss of lock stays suspended.
                     RESTORE: begin
                         if (timer == 15'd0) state <= FINISH;
                         else                timer <= timer - 15'd1;

@@ -2,7 +2,9 @@
 # test_logic.py      Logic bench: input, output parsing, checks and loop model
 # =============================================================================
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +12,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import fit  # noqa: E402
 import logic  # noqa: E402
 
 CORNER = ROOT / "tests" / "cases" / "logic" / "tt_027C_1v80.toml"
@@ -22,7 +26,7 @@ def result_line(name="lock_a", **values):
         "lock_cycles": 30000, "searches": 0, "band": 40, "band_first": 40, "icp": 7,
         "trim": 3, "trim_action": 0, "n": 24, "status": 0x7, "state": 7, "gain": 22,
         "step": 256, "reading": 0, "before_trim_ps": 11.0, "after_trim_ps": -0.5,
-        "kvco_over_f": 0.29, "end_us": 700.0, "action": 0, "points": "none",
+        "kvco_over_f": 0.29, "trim_step_ps": 4.0, "vctrl_v": 0.9, "end_us": 700.0, "action": 0, "points": "none",
     }
     fields.update(values)
     return f"case {name} " + " ".join(f"{k}={v}" for k, v in fields.items())
@@ -88,16 +92,21 @@ def test_parse_reset():
 # -----------------------------------------------------------------------------
 def test_corner_file_loads():
     corner = logic.load_corner(CORNER)
-    assert len(corner["low_mhz"]) == logic.BANDS
+    assert len(corner["knot_low"]) == logic.BANDS
     assert corner["vdd"] == pytest.approx(1.8)
+    assert corner["up3_ua"] > corner["up0_ua"]
 
 
 def test_corner_file_faults(tmp_path):
     text = CORNER.read_text()
     broken = {
         "no_table": text.replace("[detector]", "[detectors]"),
-        "short_ring": text.replace("low_mhz = [", "low_mhz = [", 1).replace("high_mhz = [", "high_mhz = [1.0, ", 1),
-        "not_a_number": text.replace("mismatch_pct", "mismatch_pct = \"x\"\nunused", 1),
+        "short_ring": text.replace("knot_high_mhz = [", "knot_high_mhz = [1.0, ", 1),
+        "not_a_number": text.replace("up_slope", "up_slope = \"x\"\nunused", 1),
+        "three_bits": re.sub(r"up_ua *= \[([^,]*),", "up_ua = [", text, count=1),
+        "knots_swapped": text.replace("knot_low_mhz", "knot_x", 1).replace("knot_high_mhz", "knot_low_mhz", 1)
+                             .replace("knot_x", "knot_high_mhz", 1),
+        "taps_swapped": text.replace("low_v ", "high_x ", 1).replace("high_v ", "low_v ", 1).replace("high_x ", "high_v ", 1),
     }
     for name, content in broken.items():
         path = tmp_path / f"{name}.toml"
@@ -143,13 +152,22 @@ def test_lock_checks():
 
 
 def test_gain_checks():
-    good = parsed(icp=10, kvco_over_f=0.21, gain=16)
-    assert all(outcome(logic.judge(case("gain"), good, {})).values())
-    doubled = parsed(icp=10, kvco_over_f=0.42, gain=32)
-    assert not outcome(logic.judge(case("gain"), doubled, {}))["icp_follows"]
-    halved = parsed(icp=5, kvco_over_f=0.21, gain=16)
-    assert not outcome(logic.judge(case("gain"), halved, {}))["icp_follows"]
-    assert not outcome(logic.judge(case("gain"), parsed(gain=9), {}))["count_span"]
+    corner = {"tap_low_v": 0.8, "tap_high_v": 1.0}
+    # 15 counts over 2 x 192 cycles x 0.2 V
+    assert logic.nominal_gain(corner) == pytest.approx(0.19531, abs=1e-4)
+    good = parsed(icp=7, kvco_over_f=0.195, gain=15)
+    assert all(outcome(logic.judge(case("gain"), good, corner)).values())
+    doubled = parsed(icp=7, kvco_over_f=0.39, gain=30)
+    assert not outcome(logic.judge(case("gain"), doubled, corner))["icp_follows"]
+    halved = parsed(icp=7, kvco_over_f=0.098, gain=8)
+    assert not outcome(logic.judge(case("gain"), halved, corner))["icp_follows"]
+    assert not outcome(logic.judge(case("gain"), parsed(gain=9), corner))["count_span"]
+
+
+def test_gain_reference_matches_the_rtl():
+    text = (ROOT / "rtl" / "olomark_regs.sv").read_text()
+    found = re.findall(r"gain_reference\s*<=\s*10'd(\d+);", text)
+    assert [int(value) for value in found] == [logic.GAIN_REFERENCE]
 
 
 def test_sweep_fit_known_line_in_both_orders():
@@ -165,7 +183,7 @@ def test_sweep_fit_known_line_in_both_orders():
 
 
 def test_sweep_checks():
-    corner = {"trim_step_ps": 4.0}
+    corner = {}
     text = ",".join(f"{code}:{int(4 * (20 - 4 * code))}" for code in range(-64, 64))
     good = parsed(points=text, trim=3, trim_action=3)
     assert all(outcome(logic.judge(case("sweep"), good, corner)).values())
@@ -199,9 +217,18 @@ def harness(tmp_path_factory):
     return logic.build_harness(tmp_path_factory.mktemp("logic_harness"))
 
 
-def run_cases(harness, cases):
+def balanced_corner():
+    """The tt corner with the down currents made equal to the up currents."""
     corner = logic.load_corner(CORNER)
-    corner["mismatch_pct"] = 0.0
+    for bit in range(4):
+        corner[f"down{bit}_ua"] = corner[f"up{bit}_ua"]
+    corner["down_slope"] = corner["up_slope"]
+    corner["down_curve"] = corner["up_curve"]
+    return corner
+
+
+def run_cases(harness, cases, corner=None):
+    corner = balanced_corner() if corner is None else corner
     text = logic.harness_input(cases, {"tt_027C_1v80": corner})
     return logic.parse_output(logic.run_harness(harness, text), [c["name"] for c in cases])
 
@@ -209,18 +236,37 @@ def run_cases(harness, cases):
 def test_static_error_follows_offset_and_trim(harness):
     cases = [case("lock", name="plus", offset_ps=40.0), case("lock", name="minus", seed=2, offset_ps=-40.0)]
     results = run_cases(harness, cases)
+    step = results["plus"]["trim_step_ps"]
+    assert 3.0 < step < 5.0
     assert results["plus"]["before_trim_ps"] == pytest.approx(40.0, abs=1.0)
     assert results["minus"]["before_trim_ps"] == pytest.approx(-40.0, abs=1.0)
-    assert results["plus"]["trim"] == pytest.approx(10, abs=1)
-    assert results["minus"]["trim"] == pytest.approx(-10, abs=1)
+    assert results["plus"]["trim"] == pytest.approx(40.0 / step, abs=1.5)
+    assert results["minus"]["trim"] == pytest.approx(-40.0 / step, abs=1.5)
     assert abs(results["plus"]["after_trim_ps"]) < 3.0
 
 
 def test_gain_count_known_answer(harness):
+    corner = balanced_corner()
+    span = corner["tap_high_v"] - corner["tap_low_v"]
     results = run_cases(harness, [case("gain", name="g", n=12, kvco_over_f=0.29)])
-    # 2 edges x 0.29 per volt x 0.2 V x 192 cycles
-    assert results["g"]["gain"] == pytest.approx(22.3, abs=2.0)
-    assert results["g"]["kvco_over_f"] == pytest.approx(0.29, rel=0.1)
+    # 2 edges x 192 cycles x 0.29 per volt x the tap span
+    assert results["g"]["gain"] == pytest.approx(2 * 192 * 0.29 * span, abs=2.0)
+    assert results["g"]["kvco_over_f"] == pytest.approx(0.29, rel=0.02)
+
+
+def test_icp_scaling_follows_the_model_rule(harness):
+    ratios = (0.035, 0.10, 0.13, 0.17, 0.21, 0.26, 0.31, 0.37, 0.44, 0.52)
+    cases = [case("gain", name=f"g{index}", n=24, seed=50 + index, kvco_over_f=ratio)
+             for index, ratio in enumerate(ratios)]
+    results = run_cases(harness, cases)
+    counts = [results[f"g{index}"]["gain"] for index in range(len(ratios))]
+    assert min(counts) < logic.GAIN_REFERENCE // 4 and max(counts) > 35
+    for index, count in enumerate(counts):
+        expected = fit.icp_code(count, nominal=logic.ICP_NOMINAL, reference=logic.GAIN_REFERENCE)
+        assert results[f"g{index}"]["icp"] == expected, f"gain count {count}"
+    # the rule by hand, with a half rounded up
+    assert fit.icp_code(15, nominal=7, reference=15) == 7
+    assert fit.icp_code(30, nominal=7, reference=15) == math.floor(7 * 15 / 30 + 0.5) == 4
 
 
 def test_harness_rejects_bad_input(harness):
@@ -231,6 +277,28 @@ def test_harness_rejects_bad_input(harness):
     good = logic.harness_input([case("gain", name="g")], {"tt_027C_1v80": corner})
     with pytest.raises(logic.BenchError):
         logic.run_harness(harness, good.replace("vdd ", "vddx "))
+    with pytest.raises(logic.BenchError):
+        logic.run_harness(harness, good.replace("knot_mid ", "knot_middle "))
+    swapped = good.replace("tap_low_v ", "tap_x ").replace("tap_high_v ", "tap_low_v ").replace("tap_x ", "tap_high_v ")
+    with pytest.raises(logic.BenchError):
+        logic.run_harness(harness, swapped)
+
+
+def test_divider_delay_moves_no_lock_point(harness):
+    late = balanced_corner()
+    late["divider_delay_ps"] = 3 * late["divider_delay_ps"]
+    cases = [case("lock", name="d", offset_ps=30.0)]
+    plain = run_cases(harness, cases)["d"]
+    delayed = run_cases(harness, cases, late)["d"]
+    assert delayed["before_trim_ps"] == pytest.approx(plain["before_trim_ps"], abs=1.0)
+
+
+def test_drift_moves_the_ring_both_ways(harness):
+    cases = [case("drift", name=name, drift_us=100.0, drift_pct=percent)
+             for name, percent in (("up", 40.0), ("down", -40.0))]
+    results = run_cases(harness, cases)
+    assert results["up"]["band"] < results["up"]["band_first"]
+    assert results["down"]["band"] > results["down"]["band_first"]
 
 
 def test_jittered_ring_keeps_its_edges(harness):

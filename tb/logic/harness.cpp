@@ -1,5 +1,5 @@
 // =============================================================================
-// harness.cpp      olomark_logic closed around the behavioural loop
+// harness.cpp      olomark_logic closed around the fitted loop
 // =============================================================================
 
 #include <algorithm>
@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
+#include <deque>
 #include <iostream>
 #include <limits>
 #include <map>
@@ -15,6 +16,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "Volomark_logic.h"
@@ -28,9 +30,8 @@ namespace {
 constexpr int    kBands       = 64;
 constexpr double kPeriod      = 20e-9;
 constexpr double kWindowEdge  = 0.45;
-constexpr double kHoldStep    = 0.1;
 constexpr double kRailMargin  = 0.05;
-constexpr double kTrimUnits   = 5000.0;
+constexpr double kFloor       = 10e6;
 constexpr double kLockLimit   = 100e-12;
 constexpr int    kResetCycles = 4;
 constexpr int    kSettleTrack = 1000;
@@ -50,11 +51,17 @@ constexpr int kStateTrack  = 7;
 const std::array<int, 3> kPolled = {kAddrReading, kAddrLoop, kAddrPoint};
 
 const std::vector<std::string> kKeys = {
-    "vdd", "icp_unit_ua", "mismatch_pct", "trim_step_ps", "r_kohm", "c1_pf", "c2_pf",
-    "hold_tau_ns", "reset_ps", "fine_ps", "coarse_ps", "monitor_delay_ns", "monitor_gain",
-    "monitor_offset_ps", "monitor_zero_offset_ps", "n", "seed", "offset_ps", "monitor",
-    "ring_scale", "kvco_over_f", "trim_step_scale", "action_n", "drift_us", "drift_low_mhz",
-    "drift_high_mhz", "stop", "run_us", "action", "action_after_us", "jitter_ps"};
+    "vdd", "tap_low_v", "tap_mid_v", "tap_high_v", "hold_mid_ohm", "hold_tap_ohm",
+    "up0_ua", "up1_ua", "up2_ua", "up3_ua", "down0_ua", "down1_ua", "down2_ua", "down3_ua",
+    "up_slope", "up_curve", "down_slope", "down_curve", "trim_unit_na",
+    "r_kohm", "c1_pf", "c2_pf", "reset_ps", "fine_late_ps", "fine_early_ps",
+    "coarse_late_ps", "coarse_early_ps", "divider_delay_ps", "divider_high_cycles",
+    "monitor_delay_ns", "monitor_gain", "monitor_offset_ps", "monitor_zero_offset_ps",
+    "n", "seed", "offset_ps", "monitor", "ring_scale", "kvco_over_f", "trim_step_scale",
+    "action_n", "drift_us", "drift_pct", "stop", "run_us", "action", "action_after_us",
+    "jitter_ps"};
+
+const std::vector<std::string> kKnots = {"knot_low", "knot_mid", "knot_high"};
 
 struct CaseError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -66,8 +73,7 @@ struct CaseError : std::runtime_error {
 struct Case {
     std::string name;
     std::map<std::string, std::string> values;
-    std::vector<double> band_low;
-    std::vector<double> band_high;
+    std::map<std::string, std::vector<double>> knots;
 
     bool has(const std::string &key) const { return values.count(key) != 0; }
 
@@ -106,27 +112,35 @@ std::vector<double> parse_list(const std::string &name, const std::string &text)
     return values;
 }
 
+// Resistance on each filter node that gives the measured one at vctrl
+double node_resistance(double thevenin, double r) {
+    double b = r - 2.0 * thevenin;
+    return 0.5 * (-b + std::sqrt(b * b + 4.0 * thevenin * r));
+}
+
 // -----------------------------------------------------------------------------
-// Behavioural loop
+// Fitted loop
 // -----------------------------------------------------------------------------
-// Ring linear in vctrl per band through its two window ends, integer divider,
-// tri-state detector with a reset width, pump with mismatch, offset and trim,
-// series R and C1 with shunt C2 integrated exactly between events.
 struct Loop {
     double vdd = 1.8;
-    double vmid = 0.9;
-    double v_low = kWindowEdge;
-    double v_high = 1.35;
-    std::vector<double> low, high;
-    std::vector<double> low_base, high_base;
+    double window_low = kWindowEdge;
+    double window_high = 1.35;
 
-    double icp_unit = 10e-6;
-    double mismatch = 0.0;
+    // Ring knots at the hold taps
+    std::array<double, 3> taps = {0.8, 0.9, 1.0};
+    std::vector<std::array<double, 3>> knots, knots_base;
+
+    // Pump
+    std::array<double, 4> up_bits{}, down_bits{};
+    double up_slope = 0.0, up_curve = 0.0, down_slope = 0.0, down_curve = 0.0;
+    double trim_unit = 0.0;
     double offset = 0.0;
-    double trim_step = 4e-12;
+
+    // Filter and hold
     double r = 14e3, c1 = 24e-12, c2 = 1e-12;
+    double hold_mid = 1e3, hold_tap = 1e3;
+
     double reset_width = 250e-12;
-    double hold_tau = 100e-9;
 
     double v1 = 0.0, v2 = 0.0;
     double phase = 0.0;
@@ -139,24 +153,84 @@ struct Loop {
     bool en = false, hold = true, hold_up = false, hold_down = false, pfd_en = false;
     int band = 32, icp = 7, trim = 0;
 
-    double icp_amps() const { return icp * icp_unit; }
-
-    double slope(int b) const { return (high[b] - low[b]) / (v_high - v_low); }
-
-    double frequency(double v) const {
-        return low[band] + slope(band) * (v - v_low);
+    // Tuning curve of a band
+    double curve(int b, double v) const {
+        const auto &f = knots[b];
+        double v_low = taps[0], v_mid = taps[1], v_high = taps[2];
+        double d_lm = (f[1] - f[0]) / (v_mid - v_low);
+        double d_mh = (f[2] - f[1]) / (v_high - v_mid);
+        double d_lh = (f[2] - f[0]) / (v_high - v_low);
+        if (v < v_low) return f[0] + (d_lm + d_lh - d_mh) * (v - v_low);
+        if (v > v_high) return f[2] + (d_mh + d_lh - d_lm) * (v - v_high);
+        return f[0] * (v - v_mid) * (v - v_high) / ((v_low - v_mid) * (v_low - v_high))
+             + f[1] * (v - v_low) * (v - v_high) / ((v_mid - v_low) * (v_mid - v_high))
+             + f[2] * (v - v_low) * (v - v_mid) / ((v_high - v_low) * (v_high - v_mid));
     }
 
+    // Soft floor of the model's ring
+    double frequency(double v) const {
+        double f = curve(band, v) - kFloor;
+        return kFloor + 0.5 * (f + std::sqrt(f * f + kFloor * kFloor));
+    }
+
+    double tap_gain(int b) const { return (knots[b][2] - knots[b][0]) / (taps[2] - taps[0]); }
+
+    // Outside the control window, where the pump was not measured, the shape
+    // keeps its value at the window's end.
+    double side(const std::array<double, 4> &bits, double slope, double bend, int code, double v) const {
+        double total = 0.0;
+        for (int k = 0; k < 4; ++k)
+            if (code >> k & 1) total += bits[k];
+        double dv = std::clamp(v, window_low, window_high) - taps[1];
+        return total * (1.0 + slope * dv + bend * dv * dv);
+    }
+
+    double up_amps(double v) const { return side(up_bits, up_slope, up_curve, icp, v); }
+    double down_amps(double v) const { return side(down_bits, down_slope, down_curve, icp, v); }
+
     double current() const {
-        double i = icp_amps();
-        double total = (trim * trim_step - offset) * i / kPeriod;
-        if (up)   total += i * (1.0 + 0.5 * mismatch);
-        if (down) total -= i * (1.0 - 0.5 * mismatch);
+        double up_now = up_amps(v2), down_now = down_amps(v2);
+        double total = trim * trim_unit * icp - offset * 0.5 * (up_now + down_now) / kPeriod;
+        if (up)   total += up_now;
+        if (down) total -= down_now;
         return total;
     }
 
+    double trim_step() const {
+        return trim_unit * icp * kPeriod / (0.5 * (up_amps(v2) + down_amps(v2)));
+    }
+
     double hold_target() const {
-        return vmid + (hold_up ? kHoldStep : 0.0) - (hold_down ? kHoldStep : 0.0);
+        if (hold_up) return taps[2];
+        if (hold_down) return taps[0];
+        return taps[1];
+    }
+
+    // Held filter
+    void advance_held(double h, double &v1_out, double &v2_out, double &area) const {
+        double target = hold_target();
+        double g = 1.0 / ((hold_up || hold_down) ? hold_tap : hold_mid);
+        double a = -(1.0 / r + g) / c2, b = 1.0 / (r * c2);
+        double c = 1.0 / (r * c1), d = -(1.0 / r + g) / c1;
+        double trace = a + d, det = a * d - b * c;
+        double root = std::sqrt(std::max(trace * trace - 4.0 * det, 0.0));
+        double l1 = 0.5 * (trace + root), l2 = 0.5 * (trace - root);
+        double e1 = std::exp(l1 * h), e2 = std::exp(l2 * h);
+        double p1 = std::expm1(l1 * h) / l1, p2 = std::expm1(l2 * h) / l2;
+        double u2 = v2 - target, u1 = v1 - target;
+
+        // exp(A h) and its integral from the two eigenvalues
+        auto apply = [&](double x1, double x2, double &out2, double &out1) {
+            double s = 1.0 / (l1 - l2);
+            out2 = s * (x1 * ((a - l2) * u2 + b * u1) - x2 * ((a - l1) * u2 + b * u1));
+            out1 = s * (x1 * (c * u2 + (d - l2) * u1) - x2 * (c * u2 + (d - l1) * u1));
+        };
+        double end2, end1, sum2, sum1;
+        apply(e1, e2, end2, end1);
+        apply(p1, p2, sum2, sum1);
+        v2_out = target + end2;
+        v1_out = target + end1;
+        area = target * h + sum2;
     }
 
     // State after h seconds, and the integral of vctrl over them
@@ -168,11 +242,7 @@ struct Loop {
             return;
         }
         if (hold) {
-            double target = hold_target();
-            double decay = std::exp(-h / hold_tau);
-            v1_out = target + (v1 - target) * decay;
-            v2_out = target + (v2 - target) * decay;
-            area = target * h + (v2 - target) * hold_tau * (1.0 - decay);
+            advance_held(h, v1_out, v2_out, area);
             return;
         }
         double i = current();
@@ -189,29 +259,35 @@ struct Loop {
                 + c1 * (diff_end * h + (diff - diff_end) * tau * (1.0 - decay))) / (c1 + c2);
     }
 
-    double phase_gain(double h, double area) const {
-        if (!en) return 0.0;
-        return (low[band] - slope(band) * v_low) * h + slope(band) * area;
+    // Ring cycles over h. The tangent at the start is integrated exactly and
+    // the rest by Simpson's rule.
+    double advance(double h, double &v1_out, double &v2_out) const {
+        double area;
+        advance_filter(h, v1_out, v2_out, area);
+        if (!en || h <= 0.0) return 0.0;
+        double f0 = frequency(v2);
+        double slope = (frequency(v2 + 1e-4) - frequency(v2 - 1e-4)) / 2e-4;
+        double v1_half, v2_half, area_half;
+        advance_filter(0.5 * h, v1_half, v2_half, area_half);
+        auto rest = [&](double v) { return frequency(v) - f0 - slope * (v - v2); };
+        return (f0 - slope * v2) * h + slope * area + h / 6.0 * (4.0 * rest(v2_half) + rest(v2_out));
     }
 
-    // Pump compliance: vctrl stays inside the rails less a margin
+    // Pump compliance
     void commit(double new_v1, double new_v2) {
         double lowest = kRailMargin, highest = vdd - kRailMargin;
         v1 = std::clamp(new_v1, lowest, highest);
         v2 = std::clamp(new_v2, lowest, highest);
     }
 
-    // Time within h at which the phase gains need, or a negative value
+    // Time within h at which the ring has run need cycles, or a negative value
     double crossing(double h, double need) const {
+        double v1h, v2h;
+        if (advance(h, v1h, v2h) < need) return -1.0;
         double a = 0.0, b = h;
-        double v1h, v2h, area;
-        advance_filter(h, v1h, v2h, area);
-        if (phase_gain(h, area) < need) return -1.0;
-        double f0 = std::max(frequency(v2), 1e6);
-        double t = std::clamp(need / f0, 0.0, h);
+        double t = std::clamp(need / std::max(frequency(v2), 1e6), 0.0, h);
         for (int iteration = 0; iteration < 60; ++iteration) {
-            advance_filter(t, v1h, v2h, area);
-            double error = phase_gain(t, area) - need;
+            double error = advance(t, v1h, v2h) - need;
             if (std::fabs(error) < 1e-9) break;
             if (error > 0) b = t; else a = t;
             double rate = std::max(frequency(v2h), 1e6);
@@ -221,19 +297,17 @@ struct Loop {
         return t;
     }
 
-    void set_drift(double fraction, double scale_low, double scale_high) {
-        for (int b = 0; b < kBands; ++b) {
-            low[b]  = low_base[b]  * (1.0 + (scale_low  - 1.0) * fraction);
-            high[b] = high_base[b] * (1.0 + (scale_high - 1.0) * fraction);
-        }
+    void set_drift(double fraction, double percent) {
+        double scale = 1.0 + 0.01 * percent * fraction;
+        for (int b = 0; b < kBands; ++b)
+            for (int k = 0; k < 3; ++k) knots[b][k] = knots_base[b][k] * scale;
     }
 };
 
 // -----------------------------------------------------------------------------
 // Behavioural monitor
 // -----------------------------------------------------------------------------
-// First-order modulator on (delay + gain x interval + offset), one bit each
-// two reference cycles, discharge 10 ns, state in seconds of charge.
+// State in seconds of charge at the monitor's pump current
 struct Monitor {
     double delay = 5e-9;
     double gain = 1.0;
@@ -288,6 +362,8 @@ struct Result {
     double before_trim = std::numeric_limits<double>::quiet_NaN();
     double after_trim = std::numeric_limits<double>::quiet_NaN();
     double kvco_over_f = 0.0;
+    double trim_step = 0.0;
+    double vctrl = 0.0;
     std::vector<std::pair<int, int>> points;
     int status = 0, loop = 0, gain = 0, step = 0, reading = 0, trim = 0, n = 0;
     int trim_action = 0;
@@ -300,41 +376,50 @@ class Bench {
     Bench(VerilatedContext *context, const Case &item)
         : top_(context), item_(item) {
         loop_.vdd = item.number("vdd");
-        loop_.vmid = 0.5 * loop_.vdd;
-        loop_.v_high = loop_.vdd - kWindowEdge;
-        loop_.low_base = item.band_low;
-        loop_.high_base = item.band_high;
-        for (auto &value : loop_.low_base) value *= 1e6;
-        for (auto &value : loop_.high_base) value *= 1e6;
+        loop_.window_high = loop_.vdd - kWindowEdge;
+        loop_.taps = {item.number("tap_low_v"), item.number("tap_mid_v"), item.number("tap_high_v")};
+        if (!(loop_.taps[0] < loop_.taps[1] && loop_.taps[1] < loop_.taps[2]))
+            throw CaseError("case " + item.name + ": hold taps out of order");
 
+        // Ring, scaled or made linear by the case
         double scale = item.number("ring_scale", 1.0);
         double ratio = item.number("kvco_over_f", 0.0);
-        double window = loop_.v_high - loop_.v_low;
+        loop_.knots_base.resize(kBands);
         for (int b = 0; b < kBands; ++b) {
-            double lo = loop_.low_base[b] * scale, hi = loop_.high_base[b] * scale;
+            for (int k = 0; k < 3; ++k) loop_.knots_base[b][k] = item.knots.at(kKnots[k])[b] * 1e6 * scale;
             if (ratio > 0.0) {
-                double centre = 0.5 * (lo + hi);
-                lo = centre * (1.0 - 0.5 * ratio * window);
-                hi = centre * (1.0 + 0.5 * ratio * window);
+                double middle = loop_.knots_base[b][1];
+                for (int k = 0; k < 3; ++k)
+                    loop_.knots_base[b][k] = middle * (1.0 + ratio * (loop_.taps[k] - loop_.taps[1]));
             }
-            loop_.low_base[b] = lo;
-            loop_.high_base[b] = hi;
         }
-        loop_.low = loop_.low_base;
-        loop_.high = loop_.high_base;
+        loop_.knots = loop_.knots_base;
 
-        loop_.icp_unit = item.number("icp_unit_ua") * 1e-6;
-        loop_.mismatch = item.number("mismatch_pct") * 1e-2;
+        // Pump, filter and detector
+        for (int k = 0; k < 4; ++k) {
+            loop_.up_bits[k] = item.number("up" + std::to_string(k) + "_ua") * 1e-6;
+            loop_.down_bits[k] = item.number("down" + std::to_string(k) + "_ua") * 1e-6;
+        }
+        loop_.up_slope = item.number("up_slope");
+        loop_.up_curve = item.number("up_curve");
+        loop_.down_slope = item.number("down_slope");
+        loop_.down_curve = item.number("down_curve");
+        loop_.trim_unit = item.number("trim_unit_na") * 1e-9 * item.number("trim_step_scale", 1.0);
         loop_.offset = item.number("offset_ps", 0.0) * 1e-12;
-        loop_.trim_step = item.number("trim_step_ps") * 1e-12 * item.number("trim_step_scale", 1.0);
         loop_.r = item.number("r_kohm") * 1e3;
         loop_.c1 = item.number("c1_pf") * 1e-12;
         loop_.c2 = item.number("c2_pf") * 1e-12;
+        loop_.hold_mid = node_resistance(item.number("hold_mid_ohm"), loop_.r);
+        loop_.hold_tap = node_resistance(item.number("hold_tap_ohm"), loop_.r);
         loop_.reset_width = item.number("reset_ps") * 1e-12;
-        loop_.hold_tau = item.number("hold_tau_ns") * 1e-9;
-        fine_ = item.number("fine_ps") * 1e-12;
+        fine_late_ = item.number("fine_late_ps") * 1e-12;
+        fine_early_ = item.number("fine_early_ps") * 1e-12;
+        coarse_late_ = item.number("coarse_late_ps") * 1e-12;
+        coarse_early_ = item.number("coarse_early_ps") * 1e-12;
+        divider_delay_ = item.number("divider_delay_ps") * 1e-12;
+        divider_high_ = static_cast<int>(item.number("divider_high_cycles"));
+        if (divider_high_ < 1) throw CaseError("case " + item.name + ": divider_high_cycles under 1");
         jitter_ = item.number("jitter_ps", 0.0) * 1e-12;
-        coarse_ = item.number("coarse_ps") * 1e-12;
 
         monitor_.delay = item.number("monitor_delay_ns") * 1e-9;
         monitor_.gain = item.number("monitor_gain");
@@ -361,8 +446,7 @@ class Bench {
         action_ = item.text("action", "none");
         action_after_ = static_cast<long>(item.number("action_after_us", 0.0) * 1e-6 / kPeriod);
         drift_cycles_ = static_cast<long>(item.number("drift_us", 0.0) * 1e-6 / kPeriod);
-        drift_low_ = item.number("drift_low_mhz", 0.0) * 1e6;
-        drift_high_ = item.number("drift_high_mhz", 0.0) * 1e6;
+        drift_pct_ = item.number("drift_pct", 0.0);
         if (stop_ != "time" && stop_ != "coarse" && stop_ != "track")
             throw CaseError("case " + item.name + ": unknown stop " + stop_);
         if (action_ != "none" && action_ != "write_n" && action_ != "sweep" && action_ != "drift")
@@ -378,7 +462,10 @@ class Bench {
     Monitor monitor_;
     Result result_;
 
-    double fine_ = 80e-12, coarse_ = 400e-12;
+    double fine_late_ = 80e-12, fine_early_ = 80e-12;
+    double coarse_late_ = 400e-12, coarse_early_ = 400e-12;
+    double divider_delay_ = 0.0;
+    int divider_high_ = 4;
     double jitter_ = 0.0;
     std::mt19937_64 noise_;
     std::normal_distribution<double> normal_{0.0, 1.0};
@@ -388,7 +475,7 @@ class Bench {
     std::string stop_, action_;
     long action_after_ = 0;
     long drift_cycles_ = 0;
-    double drift_low_ = 0.0, drift_high_ = 0.0;
+    double drift_pct_ = 0.0;
 
     double time_ = 0.0;
     long cycle_ = 0;
@@ -398,6 +485,7 @@ class Bench {
     double ref_time_ = 0.0;
     double reset_release_ = 0.0;
 
+    std::deque<std::pair<double, bool>> fb_pending_;
     std::vector<std::pair<int, int>> writes_;
     int polled_ = -1;
     int loop_word_ = 0, point_word_ = -1, reading_word_ = 0;
@@ -523,8 +611,8 @@ void Bench::falling() {
     double error = nearest_error();
     cycle_error_ = error;
     cycle_has_edge_ = std::fabs(error) < 0.5 * kPeriod;
-    fine_next_ = cycle_has_edge_ && std::fabs(error) < fine_;
-    coarse_next_ = cycle_has_edge_ && std::fabs(error) < coarse_;
+    fine_next_ = cycle_has_edge_ && (error >= 0.0 ? error < fine_late_ : -error < fine_early_);
+    coarse_next_ = cycle_has_edge_ && (error >= 0.0 ? error < coarse_late_ : -error < coarse_early_);
 
     // Monitor bit on the falling edge after the cycle opens
     bool opens = (cycle_ % 2) == monitor_phase_;
@@ -547,7 +635,6 @@ void Bench::fb_edge(bool rising) {
         loop_.down = true;
         if (loop_.up && !std::isfinite(loop_.reset_at)) loop_.reset_at = time_ + loop_.reset_width;
     }
-    loop_.divide = top_.n;
 }
 
 Result Bench::run() {
@@ -565,38 +652,52 @@ Result Bench::run() {
     outputs();
     loop_.divide = n_start_;
 
-    bool fb_high = false;
+    bool ring_high = false;
     bool was_locked = false;
     double clock_next = 0.0;
     bool clock_rising = true;
     long limit = run_cycles_ + kResetCycles;
+    const double never = std::numeric_limits<double>::infinity();
 
     while (cycle_ < limit) {
-        // Next event: clock edge, detector reset or a divider edge
-        double until = std::min(clock_next, loop_.reset_at);
+        // Next event
+        double fb_next = fb_pending_.empty() ? never : fb_pending_.front().first;
+        double until = std::min({clock_next, loop_.reset_at, fb_next});
         double h = until - time_;
-        double target = fb_high ? std::floor(0.5 * loop_.divide) : loop_.divide;
+        int high = std::min(divider_high_, loop_.divide - 1);
+        double target = ring_high ? high : loop_.divide;
         double need = target - loop_.phase;
         double t_cross = h > 0.0 ? loop_.crossing(h, need) : -1.0;
 
         double step = t_cross >= 0.0 ? t_cross : std::max(h, 0.0);
-        double v1h, v2h, area;
-        loop_.advance_filter(step, v1h, v2h, area);
-        loop_.phase += loop_.phase_gain(step, area);
+        double v1h, v2h;
+        loop_.phase += loop_.advance(step, v1h, v2h);
         loop_.commit(v1h, v2h);
         time_ += step;
 
+        // Divider
         if (t_cross >= 0.0) {
-            fb_high = !fb_high;
-            if (fb_high) loop_.phase = 0.0;
-            else         loop_.phase = target;
-            fb_edge(fb_high);
+            ring_high = !ring_high;
+            if (ring_high) {
+                loop_.phase = 0.0;
+                loop_.divide = top_.n;
+            } else {
+                loop_.phase = target;
+            }
+            fb_pending_.emplace_back(time_ + divider_delay_, ring_high);
+            continue;
+        }
+
+        if (fb_next <= std::min(clock_next, loop_.reset_at)) {
+            bool level = fb_pending_.front().second;
+            fb_pending_.pop_front();
+            fb_edge(level);
             continue;
         }
 
         if (loop_.reset_at <= clock_next) {
             loop_.up = loop_.down = false;
-            loop_.reset_at = std::numeric_limits<double>::infinity();
+            loop_.reset_at = never;
             continue;
         }
 
@@ -609,16 +710,14 @@ Result Bench::run() {
             if (cycle_ == kResetCycles + 4 && n_start_ != 24) writes_.emplace_back(kAddrN, n_start_);
             rising();
 
-            // Ring jitter as a random walk of its phase, once a reference cycle
+            // Ring phase random walk
             if (jitter_ > 0.0 && loop_.en)
                 loop_.phase += normal_(noise_) * jitter_ * loop_.frequency(loop_.v2);
 
             // Drift of every band
             if (drift_start_ >= 0) {
                 double fraction = std::min(1.0, double(cycle_ - drift_start_) / std::max(1L, drift_cycles_));
-                double scale_low = drift_low_ / loop_.low_base[result_.band_first];
-                double scale_high = drift_high_ / loop_.high_base[result_.band_first];
-                loop_.set_drift(fraction, scale_low, scale_high);
+                loop_.set_drift(fraction, drift_pct_);
             }
 
             clock_next = time_ + 0.5 * kPeriod;
@@ -626,7 +725,7 @@ Result Bench::run() {
         } else {
             falling();
 
-            // Lock flag against the error of this cycle
+            // Lock flag against the error
             bool locked = top_.lock;
             if (locked) {
                 double magnitude = cycle_has_edge_ ? std::fabs(cycle_error_) : 1.0;
@@ -642,14 +741,14 @@ Result Bench::run() {
             }
             was_locked = locked;
 
-            // Band searches: every rise of hold after the loop has closed
+            // Band searches
             if (loop_.hold && !hold_was_) {
                 ++result_.searches;
                 if (loss_cycle_ < 0 && action_cycle_ >= 0) loss_cycle_ = cycle_;
             }
             if (!loop_.hold && hold_was_ && result_.band_first < 0) {
                 result_.band_first = loop_.band;
-                result_.kvco_over_f = loop_.slope(loop_.band) / (n_start_ / kPeriod);
+                result_.kvco_over_f = loop_.tap_gain(loop_.band) / (n_start_ / kPeriod);
             }
             hold_was_ = loop_.hold;
 
@@ -727,6 +826,8 @@ Result Bench::run() {
     }
     result_.end_us = (time_ - reset_release_) * 1e6;
     result_.trim = loop_.trim;
+    result_.trim_step = loop_.trim_step();
+    result_.vctrl = loop_.v2;
     result_.n = top_.n;
     return result_;
 }
@@ -752,13 +853,11 @@ bool read_case(std::istream &input, Case &item) {
         } else if (!started) {
             throw CaseError("input before the first case line: " + line);
         } else if (key == "run") {
-            if (item.band_low.empty() || item.band_high.empty())
-                throw CaseError("case " + item.name + ": band tables missing");
+            if (item.knots.size() != kKnots.size())
+                throw CaseError("case " + item.name + ": knot tables missing");
             return true;
-        } else if (key == "band_low") {
-            item.band_low = parse_list(item.name, rest);
-        } else if (key == "band_high") {
-            item.band_high = parse_list(item.name, rest);
+        } else if (std::find(kKnots.begin(), kKnots.end(), key) != kKnots.end()) {
+            item.knots[key] = parse_list(item.name, rest);
         } else {
             if (rest.empty()) throw CaseError("case " + item.name + ": no value for " + key);
             if (std::find(kKeys.begin(), kKeys.end(), key) == kKeys.end())
@@ -775,14 +874,14 @@ void print_result(const Case &item, const Result &result) {
                 " lock_cycles=%ld searches=%d band=%d band_first=%d icp=%d trim=%d trim_action=%d"
                 " n=%d status=%d state=%d gain=%d"
                 " step=%d reading=%d before_trim_ps=%.2f after_trim_ps=%.2f kvco_over_f=%.4f"
-                " end_us=%.2f action=%d points=",
+                " trim_step_ps=%.3f vctrl_v=%.3f end_us=%.2f action=%d points=",
                 item.name.c_str(), result.lock_us, result.relock_us, result.locked_over,
                 result.locked_error_max * 1e12, result.lock_cycles, result.searches,
                 result.loop & 0x3f, result.band_first, (result.loop >> 6) & 0xf, result.trim,
                 result.trim_action, result.n, result.status,
                 (result.loop >> 10) & 0xf, result.gain, result.step, result.reading,
                 result.before_trim * 1e12, result.after_trim * 1e12, result.kvco_over_f,
-                result.end_us, result.action_done ? 1 : 0);
+                result.trim_step * 1e12, result.vctrl, result.end_us, result.action_done ? 1 : 0);
     for (std::size_t i = 0; i < result.points.size(); ++i)
         std::printf("%s%d:%d", i ? "," : "", result.points[i].first, result.points[i].second);
     if (result.points.empty()) std::printf("none");

@@ -90,8 +90,9 @@ offset_ps = 40.0
 jitter_ps = 3.0
 about     = "the ring's phase walks 3 ps rms a reference cycle, with the budget's 40 ps untrimmed error"
 
-# At ff the bands either side of the first range step lie 8 % off 700 MHz at
-# vmid, the widest gap of the three corners, so N = 14 runs from four phases.
+# At ff the bands either side of the first range step lie 7.5 % under
+# (band 15) and 8.5 % over (band 16) 700 MHz at the mid tap, so N = 14 runs
+# from four phases.
 [[case]]
 name      = "lock_ff_n14_s1"
 kind      = "lock"
@@ -135,7 +136,7 @@ n          = 24
 seed       = 201
 offset_ps  = 20.0
 ring_scale = 0.55
-about      = "every band scaled to 0.55, so the top band runs near 960 MHz at vmid and none reaches 1200 MHz"
+about      = "every band scaled to 0.55, so band 63 runs near 980 MHz at the mid tap and none reaches 1200 MHz"
 
 # -----------------------------------------------------------------------------
 # Untrimmed offsets and the trim step
@@ -602,16 +603,28 @@ seed   = 652
 about  = "the measured bands, whose Kvco/f is greatest (0.40 per volt) at this corner and ratio"
 
 # -----------------------------------------------------------------------------
-# Band drift over temperature
+# Band drift over temperature and supply
 # -----------------------------------------------------------------------------
+# The tuning bench's drift run (tt, schematic) chose band 42 for 1200 MHz at
+# -40 C and 1.89 V and found its mid-window frequency 22.0 % higher at 125 C
+# and 1.89 V and 17.6 % lower at -40 C and 1.71 V. Each case moves every band
+# by one of those shifts after lock, evenly over 200 us.
 [[case]]
-name           = "drift_ff_n24"
-kind           = "drift"
-corner         = "ff_n40C_1v89"
-n              = 24
-seed           = 701
-offset_ps      = 20.0
-drift_us       = 200.0
-drift_low_mhz  = 1356.0
-drift_high_mhz = 1545.0
-about          = "the band in use moves to 1356 to 1545 MHz, the drift of band 46 from -40 C and 1.89 V to 125 C and 1.71 V (tt, schematic)"
+name      = "drift_up_tt_n24"
+kind      = "drift"
+corner    = "tt_027C_1v80"
+n         = 24
+seed      = 701
+offset_ps = 20.0
+drift_us  = 200.0
+drift_pct = 22.0
+
+[[case]]
+name      = "drift_down_tt_n24"
+kind      = "drift"
+corner    = "tt_027C_1v80"
+n         = 24
+seed      = 702
+offset_ps = 20.0
+drift_us  = 200.0
+drift_pct = -17.6

@@ -1,60 +1,107 @@
 # =============================================================================
-# tt_027C_1v80.toml      Behavioural loop parameters of the logic bench
+# tt_027C_1v80.toml      Fitted loop of the logic bench at tt
 # =============================================================================
-# The ring's band ends come from one run of the tuning bench at this corner on
-# the schematic (signoff sim, bench tuning, corner tt_027C_1v80, project commit
-# 6286838e0bf7, 168 CPU seconds), copied from the run's tuning_bands.csv.
-# Every other value is a design value of the cells, or a figure of a named run.
+# Copied from one run of the loop model's fit (fit_all of model/fit.py) at
+# tt_027C_1v80 on the schematic cells, run by signoff sim through a command
+# bench that writes the fit, project commit 531cbd5d96a0, 114 CPU seconds.
+# The fixture of each table is named above it. The monitor has no fit and
+# keeps its design values.
 
 [corner]
-vdd = 1.80                       # corner supply, V
+vdd = 1.80          # corner supply, V
 
 # -----------------------------------------------------------------------------
-# Ring: frequency at vctrl = 0.45 V and vdd - 0.45 V per band, MHz
+# Hold taps (pump and filter fixture)
 # -----------------------------------------------------------------------------
+[taps]
+low_v   = 0.7741        # hold_down, V
+mid_v   = 0.8692        # hold alone, V
+high_v  = 0.9708        # hold_up, V
+mid_ohm = 7079          # seen at vctrl, held at the mid tap
+tap_ohm = 18565         # mean of the upper (18618) and lower (18512) tap
+
+# -----------------------------------------------------------------------------
+# Ring (ring fixture)
+# -----------------------------------------------------------------------------
+# Frequency of each band at the low, mid and high tap, MHz. The fit measures
+# the bands that the band search of N = 12 to 24 counts at the mid tap, and
+# the whole curve of the bands it picks. Every other band is filled by the
+# fit's own rule (knot_table), in log frequency between counted bands with
+# the curve shape of the nearest picked band.
 [ring]
-low_mhz = [
-      386.89,   394.33,   401.38,   409.54,   417.45,   426.30,   434.72,   444.26,
-      455.57,   466.09,   476.21,   487.68,   499.03,   511.67,   523.88,   537.85,
-      588.50,   599.61,   609.99,   621.87,   633.71,   646.50,   658.98,   672.77,
-      690.14,   705.42,   720.60,   737.45,   754.52,   772.90,   790.97,   811.04,
-      888.96,   905.33,   921.21,   938.72,   956.73,   975.65,   994.56,  1014.99,
-     1041.85,  1064.44,  1087.16,  1111.81,  1137.74,  1164.85,  1192.34,  1222.17,
-     1382.02,  1406.15,  1430.05,  1455.74,  1482.86,  1510.53,  1538.60,  1568.39,
-     1609.24,  1642.02,  1675.46,  1710.96,  1749.33,  1788.15,  1828.05,  1870.48,
+counted = [8, 12, 14, 15, 16, 18, 19, 20, 22, 23, 24, 25, 26, 28, 29, 30, 31, 32, 33, 34, 35, 36, 38, 39, 40, 41, 42, 43, 44, 48]
+picked = [14, 15, 19, 22, 25, 28, 30, 31, 33, 35, 38, 40, 42]
+knot_low_mhz = [
+      423.99,   433.69,   443.61,   453.75,   464.13,   474.74,   485.60,   496.70,
+      508.06,   519.68,   531.57,   543.72,   556.16,   569.69,   583.55,   598.68,
+      641.91,   654.47,   670.58,   683.48,   696.24,   709.07,   722.80,   737.85,
+      757.71,   774.26,   790.58,   809.04,   827.93,   847.96,   868.43,   890.62,
+      965.12,   988.24,  1006.11,  1022.92,  1044.03,  1064.08,  1083.95,  1105.68,
+     1132.93,  1157.29,  1185.84,  1212.37,  1241.57,  1296.12,  1353.06,  1412.51,
+     1474.57,  1539.35,  1606.98,  1677.59,  1751.29,  1828.23,  1908.56,  1992.41,
+     2079.95,  2171.33,  2266.73,  2366.32,  2470.28,  2578.81,  2692.11,  2810.39,
 ]
-high_mhz = [
-      510.82,   520.21,   529.55,   540.02,   550.27,   561.56,   572.40,   584.60,
-      599.57,   612.93,   625.95,   640.55,   655.22,   671.26,   687.03,   704.84,
-      745.52,   759.34,   772.97,   787.90,   802.93,   819.00,   834.80,   852.14,
-      874.40,   893.53,   912.55,   933.47,   955.15,   978.12,  1001.19,  1026.53,
-     1102.46,  1122.23,  1142.12,  1163.37,  1185.59,  1208.53,  1231.66,  1256.41,
-     1289.68,  1316.97,  1344.71,  1374.40,  1406.13,  1438.72,  1472.09,  1507.90,
-     1621.51,  1648.66,  1676.26,  1705.41,  1736.40,  1767.73,  1799.55,  1833.19,
-     1879.82,  1916.68,  1954.38,  1994.16,  2037.46,  2080.79,  2125.45,  2172.61,
+knot_mid_mhz = [
+      439.63,   449.68,   459.96,   470.48,   481.24,   492.25,   503.50,   515.02,
+      526.80,   538.84,   551.17,   563.77,   576.66,   590.69,   605.06,   620.75,
+      665.58,   678.60,   691.88,   705.19,   718.35,   732.26,   746.45,   761.99,
+      781.85,   798.94,   815.77,   834.82,   854.30,   874.98,   895.67,   918.01,
+      994.80,  1014.85,  1033.20,  1050.59,  1072.28,  1092.30,  1112.70,  1135.01,
+     1165.78,  1190.85,  1215.25,  1242.43,  1272.35,  1328.25,  1386.61,  1447.53,
+     1511.13,  1577.52,  1646.83,  1719.18,  1794.72,  1873.57,  1955.88,  2041.81,
+     2131.52,  2225.17,  2322.93,  2424.99,  2531.53,  2642.76,  2758.87,  2880.08,
+]
+knot_high_mhz = [
+      457.17,   467.63,   478.32,   489.26,   500.45,   511.90,   523.60,   535.58,
+      547.82,   560.35,   573.17,   586.27,   599.68,   614.27,   629.21,   645.43,
+      692.04,   705.58,   714.30,   728.05,   741.64,   757.00,   771.66,   787.73,
+      807.77,   825.42,   842.82,   862.44,   882.57,   903.93,   924.56,   947.66,
+     1026.93,  1042.59,  1061.44,  1080.52,  1102.82,  1122.48,  1143.44,  1166.36,
+     1197.14,  1222.89,  1247.71,  1275.62,  1306.34,  1363.74,  1423.65,  1486.20,
+     1551.50,  1619.66,  1690.82,  1765.11,  1842.66,  1923.62,  2008.13,  2096.36,
+     2188.46,  2284.61,  2384.99,  2489.77,  2599.16,  2713.35,  2832.56,  2957.01,
 ]
 
 # -----------------------------------------------------------------------------
-# Pump, filter, detector and monitor
+# Pump and filter (pump and filter fixture)
 # -----------------------------------------------------------------------------
+# Code bit currents at the mid tap, and the shape of code 7 over 0.45 V to
+# vdd - 0.45 V as 1 + slope dv + curve dv^2. Up is +0.65 % against down at
+# code 7 at the mid tap, and the two differ by 3.40 % at most over the window.
 [pump]
-icp_unit_ua  = 10.0                # cp design, 10 uA a code
-mismatch_pct = 3.36                # pump bench, up against down, first whole CI run, schematic
-trim_step_ps = 4.0                 # cp design, trim unit Icp/5000 over a 20 ns period
+up_ua        = [10.5207, 21.0949, 42.1315, 84.0649]
+down_ua      = [10.3958, 20.8908, 41.8366, 83.6706]
+up_slope     = -0.01682      # per V
+up_curve     = -0.03334      # per V^2
+down_slope   = 0.03725       # per V
+down_curve   = -0.04999      # per V^2
+trim_unit_na = 1.87522       # a trim code and a current code
 
 [filter]
-r_kohm      = 14.0                 # lpf design, res_high_po 14 kOhm
-c1_pf       = 24.0                 # lpf design, four 6 pF MIM
-c2_pf       = 1.0                  # lpf design, 1 pF MIM
-hold_tau_ns = 100.0                # bias design, mid-rail buffer slews 25 pF in 200 ns
+r_kohm = 14.3040
+c1_pf  = 24.4648
+c2_pf  = 1.0555
 
+# -----------------------------------------------------------------------------
+# Detector (detector fixture) and divider (divider fixture at N = 24)
+# -----------------------------------------------------------------------------
+# reset_ps is the mean of the up (468.3 ps) and down (456.8 ps) pulses at
+# coincident edges. A late window holds while fb follows the reference.
 [detector]
-reset_ps  = 250.0                  # pfd design, reset delay
-fine_ps   = 80.0                   # pfd design window of 70 to 90 ps, middle end at this corner
-coarse_ps = 350.0                  # pfd design, least coarse window
+reset_ps        = 462.5
+fine_late_ps    = 90.2
+fine_early_ps   = 90.1
+coarse_late_ps  = 447.8
+coarse_early_ps = 447.8
 
+[divider]
+delay_ps    = 573.2         # ring edge to fb edge
+high_cycles = 4             # ring periods with fb high
+
+# -----------------------------------------------------------------------------
+# Monitor (design values)
+# -----------------------------------------------------------------------------
 [monitor]
-monitor_delay_ns  = 5.0            # tmon design, fixed delay
-monitor_gain      = 1.0            # ideal modulator
-monitor_offset_ps = 0.0            # ideal modulator
-
+delay_ns  = 5.0           # tmon_edge delay after the fb edge
+gain      = 1.0
+offset_ps = 0.0
