@@ -18,6 +18,7 @@ build:
 	bash tb/tmon/build.sh build/tmon
 	bash model/build.sh build/model
 	bash tb/logic/build.sh build/logic
+	bash tb/trim/build.sh build/trim
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
