@@ -7,7 +7,7 @@ TYPICAL  := tt_027C_1v80
 PYTHON   := python3
 export TMPDIR := /tmp
 
-.PHONY: all build test unit pending signoff loop monitor-reading monitor-zero monitor-measured bringup plots clean
+.PHONY: all build test unit pending signoff loop model-trim monitor-reading monitor-zero monitor-measured bringup plots clean
 
 all: build
 
@@ -40,6 +40,11 @@ signoff:
 # -----------------------------------------------------------------------------
 loop:
 	signoff sim $(CONFIG) loop --corner $(TYPICAL)
+
+# The logic's trim from lock, closed around the loop model, about seven CPU minutes.
+CORNER ?= $(TYPICAL)
+model-trim:
+	signoff sim model/trim.toml trim --corner $(CORNER)
 
 bringup:
 	bash benches/bringup.sh

@@ -53,6 +53,11 @@ to.
        taps above and below it, each through its own fitted resistance.
      - The admittance at vctrl from 1 kHz to 30 MHz with the pump attached, and
        the balance point and resistance of each hold tap.
+   * - monitor
+     - First-order modulator in SystemVerilog (``model/tmon_model.sv``) in the
+       logic's d_cosim library, with the charge, discharge, decision level and
+       swap kick of each swap state (section 5).
+     - Seven cycles of the monitor cells driven at known intervals.
    * - logic
      - ``rtl/`` through Verilator and d_cosim (``model/olomark_cosim.sv``).
      - Not fitted.
@@ -69,9 +74,10 @@ start, model fitted at tt_027C_1v80).
 2. Fit
 ------
 
-``model/fit.py`` measures the cells in four fixtures. Each loads the kit once
-and sweeps inside the run: the pump and filter and the ring are driven through
-an ngspice session in pipe mode, the detector and divider are single
+``model/fit.py`` measures the loop's cells in four fixtures, and
+``model/monitor.py`` the monitor in a fifth. Each loads the kit once and sweeps
+inside the run. The pump and filter and the ring are driven through an ngspice
+session in pipe mode, and the detector, divider and monitor are single
 transients. The fixtures are listed below.
 
 .. list-table::
@@ -95,6 +101,10 @@ transients. The fixtures are listed below.
    * - ring
      - bias, vco, buffer into 250 fF and a 2/3 cell as load
      - frequency at each (band, vctrl) point the search needs
+   * - monitor
+     - bias, tmon_edge, tmon_pump and tmon_comp behind the reference buffer, as
+       in the timemon bench
+     - integrator steps of seven cycles (section 5)
 
 The ring is held off balance in the operating point, and one transient steps
 through many points, each held for two settling periods and three measured
@@ -103,7 +113,7 @@ periods (the 2/3 load repeats every third period). The search is the rule of
 taken at its mean over phase, is not above 32, and the chosen band and the
 next one up are counted again and the closer is kept (the lower on a tie).
 The current code is the one ``olomark_band`` sets from its gain count with
-the register reset values (nominal code 7, gain reference 22). The count is
+the register reset values (nominal code 7, gain reference 15). The count is
 taken as the logic takes it, with the filter still settling: both filter nodes
 follow the fitted R, C1, C2 and tap resistance from vmid to the lower tap and
 then to the upper tap, and the ring's frequency is averaged over each window
@@ -144,16 +154,217 @@ logic sets.
 4. Lock time
 ------------
 
-The lock run starts from reset with the fitted blocks and the logic. The
-reset is released at 100 ns and N is written at 200 ns, which restarts the
-sequence for both ratios alike. The monitor is not in this run (its bit and
-strobe are held low), because trimming follows the lock flag. lock_us counts
+The lock run starts from reset with the fitted blocks, the logic and the
+behavioural monitor. The reset is released at 100 ns and N is written at
+200 ns, which restarts the sequence for both ratios alike. lock_us counts
 from the release of the reset to the later of the lock flag and the end of
 the last reference cycle with an error of 100 ps or more. The run lasts
 32 us, and a ratio whose flag has not risen, or has risen less than 20 cycles
-before the end, prints 999.
+before the end, prints 999. The trim starts at the lock flag, and its first
+monitor measurement takes 328 us, so the trim does not act within the run.
 
-5. Use in the loop bench
+5. Monitor
+----------
+
+The behavioural monitor is a first-order modulator on the interval t from the
+rising reference edge that opens a 40 ns cycle to the feedback edge. Its state
+v stands for the integrator voltage. In swap state s each cycle adds the
+charge
+
+    q_s = a_s + b_s t + c_s (v - vmid)
+
+and the latch gives a 1 when v lies above the decision level of that state
+(below it when swapped), which then adds the discharge D_s. In the zero
+reading t is 0. The rising edge of swap adds the kick, which moves the state
+into the swapped modulator's range as the cells' kick does. Preset holds the
+state at its preset level. A feedback edge more than 5 ns before the opening
+edge, or none before the latch, charges as t = 5 ns, which only a loop far
+from lock gives.
+
+The model's timing follows the cells as retimed. Its events are listed below
+in ns from the rising reference edge that opens a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 52
+
+   * - Event
+     - Time (ns)
+     - Rule
+   * - latch
+     - 10
+     - falling reference edge, the charge of the cycle is complete
+   * - stream_bit
+     - from 10.7
+     - held until the next latch
+   * - strobe
+     - 10.5 to 30.5
+     - from the latch's falling edge to the next falling edge
+   * - swap
+     - 30 to 40
+     - the level held just before the opening edge is taken for the cycle
+   * - preset
+     - falling edge
+     - released on the falling reference edge after preset falls, and the
+       next rising edge opens the first cycle
+
+The module reads the times of the reference and feedback edges from the
+simulation time, which d_cosim sets to the SPICE time of each input event
+when the library is built with ``--timing``. It reads its parameters from
+``monitor.txt`` in the run folder at the start of the run, and a missing or
+garbled file stops the run. The logic wrapper prints each monitor reading with
+its flags, each trim code and the calibration flags, because the bus read data
+is not brought out. The unit tests run the module in its own Verilator
+testbench (``model/tmon_model_tb.sv``) and match its bits one for one with the
+iteration of ``model/monitor.py`` at -400, -137, +263 and +400 ps and in the
+zero reading, over 64 cycles with the swap at cycle 32.
+
+The fit drives the monitor cells through ``packet_deck`` of the timemon bench
+with the cycles below, each given as its swap state, interval and offset of
+the comparator's reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 18 18 40
+
+   * - Cycle
+     - Swap
+     - Interval (ps)
+     - Offset (mV)
+     - Use
+   * - 0
+     - 0
+     - -400
+     - 0
+     - charge, fires from the preset level
+   * - 1
+     - 0
+     - 0
+     - +40
+     - charge, held
+   * - 2
+     - 0
+     - +400
+     - 0
+     - charge
+   * - 3
+     - 1
+     - 0
+     - -40
+     - swap kick
+   * - 4
+     - 1
+     - -400
+     - +60
+     - charge, made to fire
+   * - 5
+     - 1
+     - 0
+     - -60
+     - charge, held
+   * - 6
+     - 1
+     - +400
+     - 0
+     - charge
+
+A cycle that fires is followed by one that holds, so that the cycles at
+-400 and +400 ps start from states within about 10 mV of each other and the
+gain does not lean on c_s. Each swap state's a_s, b_s and c_s solve its three
+charge cycles. D_s is the mean step of its cycles that fired. The decision
+level is the point nearest vmid of the range that every cycle's bit allows.
+The kick is what the first swapped cycle moved beyond its charge.
+
+The reading's gain (b_s x 10 ns / -D_s, averaged over both states) and the
+charge delay (a_s / b_s, averaged) are held against the fit of the timemon
+bench, which fits 26 cycles with five charge terms. The comparison is listed
+below (model fit against the timemon bench's packet fit, schematic, each the
+mean of both swap states).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - reading gain, model fit
+     - 0.9977
+     - 0.9987
+     - 0.9981
+   * - reading gain, timemon fit
+     - 0.9987
+     - 0.9997
+     - 0.9998
+   * - charge delay (ps), model fit
+     - 4844.8
+     - 4871.9
+     - 4417.5
+   * - charge delay (ps), timemon fit
+     - 4845.6
+     - 4875.9
+     - 4413.3
+   * - swap kick (mV), model fit
+     - 93.9
+     - 86.4
+     - 107.6
+   * - swap kick (mV), timemon fit
+     - 93.8
+     - 86.2
+     - 107.5
+
+The gain is within 0.18 % and the delay within 0.1 % at every corner, and the
+gain of each swap state on its own within 0.4 %. Both fits were made in one
+scratch run a corner, the timemon fit by ``measure_packets`` without the fine
+threshold search. The seven cycles took 39 CPU seconds in the model bench at
+tt_027C_1v80 and 41 to 48 s in the scratch runs, against 120 to 166 s for the
+timemon fit. A tolerance of 1e-4 in place of the timemon bench's 3e-5 saved a
+quarter of that time but moved the gain of one state by 0.7 %, so the packet
+run keeps the timemon bench's options.
+
+6. Trim from lock
+-----------------
+
+``make model-trim CORNER=...`` runs the logic's trim closed around the model
+at N = 12 (``benches/loop_model.py --trim`` under ``model/trim.toml``). It fits
+the blocks for that ratio and the monitor, and runs the lock run for 720 us,
+so that both of the trim's monitor measurements and its moves fall inside it.
+Each reading is compared with the mean phase error over the 4096 cycles that
+it counts, and the final error is the mean over the last 20 us. The run at
+tt_027C_1v80 is listed below (model fitted to the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Monitor reading (ps)
+     - Phase error over the reading (ps)
+   * - lock flag at 17.67 us, trim code 0
+     -
+     -
+   * - first measurement, flags 0
+     - -14.25
+     - -14.14
+   * - first move, trim code -4
+     -
+     -
+   * - second measurement, flags 0
+     - +1.25
+     - +1.17
+   * - second move, trim code stays -4, cal_done
+     -
+     - +1.17 over the last 20 us
+
+The logic's search set band 13 and current code 4 in this run. The first
+reading lies within 0.11 ps of the phase error that it counted and the second
+within 0.08 ps. The first move of round(reading / 4 ps) codes took the static
+phase error from -14.14 ps to +1.17 ps, 3.83 ps a code, and the second
+reading of +1.25 ps rounds to no further move. The run took 388 CPU seconds,
+96 for the fit and 291 for the 720 us run.
+
+7. Use in the loop bench
 ------------------------
 
 ``loopmodel.fitted_netlist(measured)`` writes the fitted blocks as
@@ -218,11 +429,12 @@ period exceeds the reference period by drift. ``fit.fit_all(env,
 ratios=(24,))`` fits the blocks for one ratio alone. At tt_027C_1v80 that took
 30 CPU seconds, and the model bench's fit of all thirteen ratios 104.
 
-6. Results
+8. Results
 ----------
 
 The figures below come from the model fitted to the schematic cells of each
-corner. At tt_027C_1v80 they are the model bench's. At ss_125C_1v71 and
+corner, before the behavioural monitor was added and with the logic's earlier
+reset gain reference of 22. At tt_027C_1v80 they are the model bench's. At ss_125C_1v71 and
 ff_n40C_1v89 the bench stops in its jitter estimate (``budget`` ends with
 "simulation interrupted"), so the figures there come from a run of the
 bench's fit, loop gain and lock runs without the jitter estimate. The ratio
@@ -276,7 +488,7 @@ splits it as 51.4 ps from the ring's bias, 5.3 ps flicker and 4.0 ps thermal. Th
 56.9 deg to 30.5 deg at tt_027C_1v80 with C2 drawn with the 55 um plate of a
 C1 segment (the model fault, run by hand on a patched copy).
 
-7. Limits of the model
+9. Limits of the model
 ----------------------
 
 The ring's frequency does not follow ibias, and a band that the search never
@@ -284,5 +496,11 @@ counts has its vmid frequency interpolated in log frequency and the curve
 shape of the nearest band that it does count. The filter's shunt conductance
 (about 70 nS with the pump off) is measured but left out of the model. The
 logic's bus read data is not brought out of the d_cosim wrapper, because the
-shim handles vectors under 32 bits. The monitor is not modelled, so the model
-can't close the trim.
+shim handles vectors under 32 bits.
+
+The behavioural monitor reads the interval itself in its zero reading, so it
+leaves out the monitor's own offset (0.48 ps at tt_027C_1v80 in the timemon
+bench, schematic), which seven cycles can't resolve. Its discharge does not
+follow the state, the zero reading's discharge is taken equal to the normal
+one (241 ppm apart at tt_027C_1v80 in the timemon bench, about 1.2 ps of
+reading), and a charge packet does not depend on the previous bit.

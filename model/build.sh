@@ -15,14 +15,16 @@ for model in ring pump filter; do
     fi
 done
 
-# Logic for d_cosim
+# Logic and behavioural monitor for d_cosim
 # vlnggen names its library after the first .v source among its arguments,
-# and with SystemVerilog sources alone it writes .so, renamed here.
+# and with SystemVerilog sources alone it writes .so, renamed here. The
+# monitor reads the simulation time, which d_cosim sets only with --timing.
 work="$out/cosim"
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
-ngspice vlnggen -- "$root/model/olomark_cosim.sv" "$root"/rtl/olomark_*.sv \
+ngspice vlnggen -- --timing --timescale 1ns/1fs "$root/model/olomark_cosim.sv" \
+    "$root/model/tmon_model.sv" "$root"/rtl/olomark_*.sv \
     --top-module olomark_cosim > vlnggen.log 2>&1 || true
 if [ ! -f .so ]; then
     tail -30 vlnggen.log

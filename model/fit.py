@@ -30,7 +30,7 @@ GAIN_WINDOW    = 192         # reference cycles a gain count, both fb edges
 GAIN_SETTLE    = 25          # reference cycles from a hold step to its count
 RANGE_LIMIT    = 4           # counts off target that set out_of_range
 ICP_NOMINAL    = 7
-GAIN_REFERENCE = 22
+GAIN_REFERENCE = 15
 ICP_MAX        = 15
 
 # -----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # =============================================================================
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
+import monitor  # noqa: E402
 from measure import MeasureError, phase_errors, read_table  # noqa: E402
 
 REFERENCE_HZ = fit.REFERENCE_HZ
@@ -39,6 +41,9 @@ WRITE_AT     = 200e-9        # register write of N after the reset
 LOCK_LIMIT   = 100e-12       # lock flag counts once the error stays under this
 LOCK_STOP    = 30e-6
 LOCK_CYCLES  = 20            # cycles after the lock flag in which the error is judged
+TRIM_STOP    = 720e-6        # lock, then two monitor measurements and the settling between
+TRIM_TAIL    = 20e-6         # end of the trim run over which the final error is averaged
+MONITOR_READ = 4096 * 40e-9  # cycles of a reading proper, before its result is posted
 BIAS_LOAD    = 60e3          # stands for the diode that a bias mirror feeds
 
 FIGURE_BAND  = (1e3, 1e9)    # search range of the loop-gain readings
@@ -553,8 +558,8 @@ def read_model_table(path, names, stop):
 # Bit order of the logic wrapper's packed ports (olomark_cosim), top bit first
 LOGIC_INPUTS = (["wdata15", "wdata14", "wdata13", "wdata12", "wdata11", "wdata10", "wdata9",
                  "wdata8", "wdata7", "wdata6", "wdata5", "wdata4", "wdata3", "wdata2", "wdata1",
-                 "wdata0", "addr4", "addr3", "addr2", "addr1", "addr0", "we", "strobe",
-                 "stream_bit", "coarse_ok", "fine_ok", "fb", "rst_n", "clk"])
+                 "wdata0", "addr4", "addr3", "addr2", "addr1", "addr0", "we", "coarse_ok",
+                 "fine_ok", "fb", "rst_n", "clk"])
 LOGIC_OUTPUTS = (["lock", "preset", "swap", "zero", "hold_down", "hold_up", "hold", "pfd_en", "en",
                   "trim6", "trim5", "trim4", "trim3", "trim2", "trim1", "trim0",
                   "icp3", "icp2", "icp1", "icp0", "band5", "band4", "band3", "band2", "band1",
@@ -574,7 +579,6 @@ def lock_deck(measured, fitted_path, ratio, stop, data):
               "awrite [we_d] model_write", ".model model_write d_source(input_file=\"write.source\")"]
     tied = {f"wdata{k}_d": ratio >> k & 1 if k < 5 else 0 for k in range(16)}
     tied.update({f"addr{k}_d": 0 for k in range(5)})
-    tied.update({"strobe_d": 0, "stream_bit_d": 0})
     lines += [digital_level(name, level) for name, level in tied.items()]
 
     # logic
@@ -623,19 +627,23 @@ def run_lock(env, measured, ratio, folder=None, name=None, stop=LOCK_STOP + 2e-6
     folder = Path(folder or env["folder"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     fitted_path = write_fitted(measured, folder)
+    if "monitor" not in measured:
+        raise ModelError("the fit has no monitor, which the logic reads")
+    monitor.write_parameters(measured["monitor"], folder / monitor.FILE_NAME)
     period = 1.0 / REFERENCE_HZ
     count = int(stop / period) + 1
     write_events(folder / "ref.source", clock_events([5e-9 + k * period for k in range(count)], period))
     write_events(folder / "reset.source", [(0.0, 0), (RESET_END, 1)])
     write_events(folder / "write.source", [(0.0, 0), (WRITE_AT, 1), (WRITE_AT + period, 0)])
-    simulate(folder, "lock", lock_deck(measured, fitted_path, ratio, stop, "lock.txt"))
+    text = simulate(folder, "lock", lock_deck(measured, fitted_path, ratio, stop, "lock.txt"))
 
     ref_edges = rises(read_events(folder / "ref_d.events"))
     fb_edges = rises(read_events(folder / "fb_d.events"))
     lock = read_events(folder / "lock_d.events")
     enable = rises(read_events(folder / "pfd_en_d.events"))
     result = {"ratio": ratio, "lock_us": None, "flag_us": None, "settle_us": None,
-              "band": final_code(folder, "band", 6), "icp_code": final_code(folder, "icp", 4)}
+              "band": final_code(folder, "band", 6), "icp_code": final_code(folder, "icp", 4),
+              "ref_edges": ref_edges, "fb_edges": fb_edges, "logic": logic_report(text)}
     if lock[-1][1] != 1:
         return result
     flag = rises(lock)
@@ -643,7 +651,7 @@ def run_lock(env, measured, ratio, folder=None, name=None, stop=LOCK_STOP + 2e-6
     if len(enable) == 0:
         return result
     closed = ref_edges[ref_edges > enable[-1]]
-    errors = phase_errors(closed, fb_edges, period)
+    errors = cycle_errors(closed, fb_edges, period)
     late = closed[np.abs(errors) >= LOCK_LIMIT]
     settled = late[-1] + period if len(late) else closed[0]
     if ref_edges[-1] - max(settled, flag[-1]) < LOCK_CYCLES * period:
@@ -651,4 +659,84 @@ def run_lock(env, measured, ratio, folder=None, name=None, stop=LOCK_STOP + 2e-6
     result["settle_us"] = (settled - RESET_END) * 1e6
     result["lock_us"] = (max(settled, flag[-1]) - RESET_END) * 1e6
     result["errors"] = errors
+    result["closed_edges"] = closed
     return result
+
+
+def cycle_errors(ref_edges, fb_edges, period, block=2048):
+    """phase_errors taken in blocks of reference edges, for runs of many cycles."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size <= block:
+        return phase_errors(ref_edges, fb_edges, period)
+    errors = []
+    for first in range(0, ref_edges.size, block):
+        chunk = ref_edges[first:first + block]
+        near = fb_edges[(fb_edges > chunk[0] - period) & (fb_edges < chunk[-1] + period)]
+        errors.append(phase_errors(chunk, near, period))
+    return np.concatenate(errors)
+
+
+# -----------------------------------------------------------------------------
+# Trim from lock, through the logic and the behavioural monitor
+# -----------------------------------------------------------------------------
+def run_trim(env, measured, ratio, folder=None, stop=TRIM_STOP):
+    """Lock from reset, then the logic's monitor measurements and trim moves.
+
+    Each reading (ps) is paired with the mean phase error over the cycles of
+    its reading proper, and the final error is the mean over the last
+    TRIM_TAIL of the run.
+    """
+    result = run_lock(env, measured, ratio, folder, name=f"model_trim_{ratio}", stop=stop)
+    if result["lock_us"] is None:
+        raise ModelError(f"N = {ratio} has no settled lock in the trim run")
+    edges, errors, logic = result["closed_edges"], result["errors"], result["logic"]
+
+    def mean_error(start, end):
+        inside = (edges > start) & (edges <= end)
+        if not inside.any():
+            raise ModelError(f"no reference cycle between {start:.6g} and {end:.6g} s")
+        return float(np.mean(errors[inside]))
+
+    readings = [{"time": when, "reading_ps": quarter / 4, "flags": flags,
+                 "error_ps": 1e12 * mean_error(when - MONITOR_READ, when)}
+                for when, (quarter, flags) in logic["reading"]]
+    tail = edges[-1] - TRIM_TAIL
+    moves = [when for when, _ in logic["trim"] if when > 0]
+    if moves and moves[-1] > tail:
+        raise ModelError("the trim moved within the averaged end of the run")
+    calibration = logic["calibration"][-1][1] if logic["calibration"] else (0, 0)
+    return {"ratio": ratio, "lock_us": result["lock_us"], "readings": readings,
+            "trims": [code for _, (code,) in logic["trim"]],
+            "final_error_ps": 1e12 * mean_error(tail, edges[-1]),
+            "cal_done": calibration[0], "cal_fail": calibration[1]}
+
+
+LOGIC_LINE = re.compile(r"^olomark_cosim: (\S+) ns (.*)$")
+LOGIC_EVENTS = {"reading": re.compile(r"^reading (-?\d+) flags (\d+)$"),
+                "trim": re.compile(r"^trim (-?\d+)$"),
+                "calibration": re.compile(r"^cal_done ([01]) cal_fail ([01])$")}
+
+
+def logic_report(text):
+    """Monitor readings, trim codes and calibration flags that the logic wrapper prints.
+
+    Each is a list of (seconds, values). A reading is in quarter ps.
+    """
+    report = {key: [] for key in LOGIC_EVENTS}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = LOGIC_LINE.match(line.strip())
+        if not match:
+            continue
+        for key, pattern in LOGIC_EVENTS.items():
+            found = pattern.match(match.group(2))
+            if found:
+                try:
+                    when = float(match.group(1)) * 1e-9
+                except ValueError:
+                    raise ModelError(f"logic line {number} has no time: {line!r}") from None
+                report[key].append((when, tuple(int(value) for value in found.groups())))
+                break
+        else:
+            raise ModelError(f"logic line {number} is not understood: {line!r}")
+    return report

@@ -3,6 +3,8 @@
 # =============================================================================
 import math
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,9 +12,12 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import loopmodel  # noqa: E402
+import monitor  # noqa: E402
+import timemon  # noqa: E402
 
 FREF = 50e6
 
@@ -177,9 +182,15 @@ def test_gain_count_counts_both_edges():
     assert fit.gain_count(1230e6, 1170e6, 24) == round(384 * 60e6 / 1200e6)
 
 
-@pytest.mark.parametrize("count, code", [(22, 7), (44, 4), (11, 14), (6, 15), (4, 7)])
-def test_icp_code(count, code):
-    assert fit.icp_code(count) == code
+@pytest.mark.parametrize("count, reference, code", [(22, 22, 7), (44, 22, 4), (11, 22, 14), (6, 22, 15),
+                                                     (4, 22, 7), (15, 15, 7), (30, 15, 4), (3, 15, 15),
+                                                     (2, 15, 7)])
+def test_icp_code(count, reference, code):
+    assert fit.icp_code(count, reference=reference) == code
+
+
+def test_icp_code_takes_the_reset_reference():
+    assert fit.icp_code(fit.GAIN_REFERENCE) == fit.ICP_NOMINAL
 
 
 def held_reference(frequency, taps, ratio, r, c1, c2, r_tap, steps=40000):
@@ -523,7 +534,7 @@ def test_fitted_blocks_have_the_ports_of_their_cells(tmp_path):
 # -----------------------------------------------------------------------------
 def runnable_fit():
     measured = synthetic_fit()
-    measured.update(vdd=1.8, corner="tt_027C_1v80",
+    measured.update(vdd=1.8, corner="tt_027C_1v80", monitor=MONITOR,
                     divider={"delay": 570e-12},
                     pfd={"ref_to_up": 214e-12, "fb_to_dn": 214e-12, "up_width": 460e-12,
                          "dn_width": 460e-12, "reset": 460e-12, "fine_late": 84e-12,
@@ -586,3 +597,183 @@ def test_search_constants_are_the_logic_values():
     assert fit.RANGE_LIMIT == rtl_value("olomark_band.sv", r"RANGE_LIMIT\s*=\s*(\d+)")
     assert fit.GAIN_REFERENCE == rtl_value("olomark_regs.sv", r"gain_reference\s*<=\s*10'd(\d+)")
     assert fit.ICP_NOMINAL == rtl_value("olomark_regs.sv", r"icp_table\[i\]\s*<=\s*4'd(\d+)")
+
+
+# -----------------------------------------------------------------------------
+# Behavioural monitor
+# -----------------------------------------------------------------------------
+# Packets near the schematic monitor's at tt, each swap state its own
+MONITOR = {"center": 0.8644, "preset": 0.8642, "kick": 0.0938,
+           "charge": {0: (0.0456, 9.27e-6, -0.0011), 1: (-0.0463, -9.63e-6, -0.0031)},
+           "discharge": {0: -0.0961, 1: 0.0938},
+           "threshold": {0: 0.8646, 1: 0.8641}}
+
+
+def packet_table(truth, plan, vdd=1.8, edge=10e-12):
+    """Waveforms of a packet run whose monitor follows truth exactly."""
+    center = truth["center"]
+    signals = {name: [] for name in ("v(vint)", "v(bit)", "v(ref)", "v(fb)")}
+    v, last, swapped = truth["preset"], 0, False
+    for cycle, (swap, _, interval, offset) in enumerate(plan):
+        opening = timemon.opening(cycle)
+        if swap and not swapped:
+            v += truth["kick"]
+            swapped = True
+        signals["v(vint)"] += [(opening - 0.9e-9, v)]
+        v = monitor.charge(truth, interval, v, swap)
+        level = truth["threshold"][swap] + 1e-3 * offset
+        bit = int(v < level) if swap else int(v > level)
+        signals["v(vint)"] += [(opening + 8e-9, v), (opening + 20e-9, v)]
+        if bit:
+            v = monitor.discharge(truth, v, swap)
+        signals["v(vint)"] += [(opening + 30e-9, v)]
+        signals["v(bit)"] += [(opening + 11e-9, vdd * last), (opening + 11e-9 + edge, vdd * bit)]
+        last = bit
+        for rise, name in ((opening, "v(ref)"), (opening + 1e-12 * interval, "v(fb)")):
+            for start in (rise, rise + 20e-9):
+                signals[name] += [(start - edge, 0.0), (start, vdd), (start + 10e-9, vdd),
+                                  (start + 10e-9 + edge, 0.0)]
+    stop = timemon.opening(len(plan))
+    times = np.unique(np.concatenate([[0.0, stop]] + [[t for t, _ in points]
+                                                      for points in signals.values()]))
+    table = {"time": times, "v(vmid)": np.full(times.size, center)}
+    for name, points in signals.items():
+        points = sorted(points)
+        table[name] = np.interp(times, [t for t, _ in points], [value for _, value in points])
+    return table
+
+
+def test_monitor_fit_recovers_its_packets():
+    table = packet_table(MONITOR, monitor.PLAN)
+    found = monitor.fit_cycles(table, monitor.PLAN, 1.8)
+    for swap in (0, 1):
+        assert found["charge"][swap] == pytest.approx(MONITOR["charge"][swap], rel=1e-6)
+        assert found["discharge"][swap] == pytest.approx(MONITOR["discharge"][swap], rel=1e-9)
+        low, high = found["bracket"][swap]
+        assert low < MONITOR["threshold"][swap] - MONITOR["center"] < high
+        assert low <= found["threshold"][swap] - found["center"] <= high
+    assert found["kick"] == pytest.approx(MONITOR["kick"], rel=1e-6)
+    assert found["preset"] == pytest.approx(MONITOR["preset"], abs=1e-12)
+
+
+def test_monitor_fit_tells_the_swap_states_apart():
+    swapped = dict(MONITOR, charge={0: MONITOR["charge"][0], 1: (-0.0463, -2 * 9.63e-6, -0.0031)})
+    found = monitor.fit_cycles(packet_table(swapped, monitor.PLAN), monitor.PLAN, 1.8)
+    assert found["charge"][1][1] == pytest.approx(-2 * 9.63e-6, rel=1e-6)
+    assert found["charge"][0][1] == pytest.approx(9.27e-6, rel=1e-6)
+
+
+def test_monitor_fit_needs_a_discharge_in_each_state():
+    held = [(swap, zero, interval, 60 if swap == 0 else -60)
+            for swap, zero, interval, _ in monitor.PLAN]
+    with pytest.raises(monitor.MonitorError):
+        monitor.fit_cycles(packet_table(MONITOR, held), held, 1.8)
+
+
+def test_monitor_fit_rejects_a_garbled_run():
+    table = packet_table(MONITOR, monitor.PLAN)
+    table["v(fb)"] = np.zeros_like(table["v(fb)"])
+    with pytest.raises(monitor.MonitorError):
+        monitor.fit_cycles(table, monitor.PLAN, 1.8)
+    table = packet_table(MONITOR, monitor.PLAN)
+    table["v(bit)"] = np.full_like(table["v(bit)"], 0.9)
+    with pytest.raises(monitor.MonitorError):
+        monitor.fit_cycles(table, monitor.PLAN, 1.8)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_decision_range_in_both_orders_and_senses(order):
+    levels, bits = [-0.02, 0.01, 0.03, -0.05][::order], [0, 1, 1, 0][::order]
+    assert monitor.decision_range(levels, bits, 0) == pytest.approx((-0.02, 0.01))
+    assert monitor.decision_range(levels, [1 - bit for bit in bits], 1) == pytest.approx((-0.02, 0.01))
+    with pytest.raises(monitor.MonitorError):
+        monitor.decision_range(levels, bits, 1)
+
+
+def test_monitor_figures_follow_the_packets():
+    figures = monitor.figures(MONITOR)
+    gains = [MONITOR["charge"][s][1] * 1e4 / -MONITOR["discharge"][s] for s in (0, 1)]
+    assert figures["gain"] == pytest.approx(np.mean(gains), rel=1e-12)
+    assert figures["delay_ps"] == pytest.approx(np.mean([0.0456 / 9.27e-6, 0.0463 / 9.63e-6]), rel=1e-12)
+    halved = dict(MONITOR, discharge={0: -0.1922, 1: 0.1876})
+    assert monitor.figures(halved)["gain"] == pytest.approx(figures["gain"] / 2, rel=1e-12)
+
+
+def test_monitor_stream_density_follows_the_interval():
+    for interval in (-400.0, 400.0):
+        bits = monitor.stream(MONITOR, interval, 2000)
+        offset, gain, _ = MONITOR["charge"][0]
+        expected = (offset + gain * interval) / -MONITOR["discharge"][0]
+        assert np.mean(bits) == pytest.approx(expected, abs=0.01)
+
+
+def test_monitor_parameter_file_lists_every_value(tmp_path):
+    path = monitor.write_parameters(MONITOR, tmp_path / "monitor.txt")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    assert [name for name, _ in lines] == list(monitor.PARAMETERS)
+    values = {name: float(value) for name, value in lines}
+    assert values["charge_gain_1"] == pytest.approx(-9.63e-6, rel=1e-9)
+    assert values["threshold_0"] == pytest.approx(0.8646, rel=1e-9)
+
+
+@pytest.fixture(scope="module")
+def monitor_bench(tmp_path_factory):
+    """The behavioural monitor under Verilator in its own testbench."""
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    folder = tmp_path_factory.mktemp("tmon_model")
+    result = subprocess.run(["verilator", "--binary", "--timing", "--no-sched-zero-delay",
+                             "--timescale", "1ns/1fs", "--top-module", "tmon_model_tb",
+                             "-Mdir", str(folder / "obj"),
+                             "-o", "tb", str(ROOT / "model" / "tmon_model_tb.sv"),
+                             str(ROOT / "model" / "tmon_model.sv")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "obj" / "tb"
+
+
+def bench_bits(binary, folder, interval, cycles, swap, zero=0):
+    result = subprocess.run([str(binary), f"+interval={interval}", f"+cycles={cycles}", f"+swap={swap}",
+                             f"+zero={zero}"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(result.stdout + result.stderr)
+    return [int(line.split()[1]) for line in result.stdout.splitlines() if line.startswith("bit ")]
+
+
+@pytest.mark.parametrize("interval, zero", [(-400.0, 0), (-137.0, 0), (263.0, 0), (400.0, 0), (263.0, 1)])
+def test_monitor_model_gives_the_packet_stream(monitor_bench, tmp_path, interval, zero):
+    monitor.write_parameters(MONITOR, tmp_path / "monitor.txt")
+    bits = bench_bits(monitor_bench, tmp_path, interval, 64, 32, zero)
+    assert bits == monitor.stream(MONITOR, interval, 64, swap_cycle=32, zero=bool(zero))
+    assert bits != monitor.stream(MONITOR, interval, 64, zero=bool(zero))
+
+
+def test_monitor_model_reads_its_own_file(monitor_bench, tmp_path):
+    with pytest.raises(RuntimeError):
+        bench_bits(monitor_bench, tmp_path, 0.0, 8, 4)
+    path = monitor.write_parameters(MONITOR, tmp_path / "monitor.txt")
+    path.write_text(path.read_text().replace("kick", "kicks"))
+    with pytest.raises(RuntimeError):
+        bench_bits(monitor_bench, tmp_path, 0.0, 8, 4)
+
+
+LOGIC_LOG = """Circuit: * model loop from reset, logic through d_cosim
+olomark_cosim: 0.000 ns trim 0
+olomark_cosim: 346120.500 ns reading -68 flags 0
+olomark_cosim: 346140.700 ns trim 4
+olomark_cosim: 684460.500 ns cal_done 1 cal_fail 0
+"""
+
+
+def test_logic_report_reads_the_wrapper_lines():
+    report = loopmodel.logic_report(LOGIC_LOG)
+    assert report["reading"] == [(pytest.approx(346.1205e-6), (-68, 0))]
+    assert [code for _, (code,) in report["trim"]] == [0, 4]
+    assert report["calibration"] == [(pytest.approx(684.4605e-6), (1, 0))]
+
+
+@pytest.mark.parametrize("bad", [LOGIC_LOG.replace("flags 0", "flags x"),
+                                 LOGIC_LOG.replace("346120.500 ns", "soon ns")])
+def test_logic_report_rejects_garbled_lines(bad):
+    with pytest.raises(loopmodel.ModelError):
+        loopmodel.logic_report(bad)

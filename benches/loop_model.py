@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model.py      Loop model bench: bandwidth, margin, lock time, jitter
+# loop_model.py      Loop model bench: bandwidth, margin, lock time, jitter
 # =============================================================================
 import csv
 import sys
@@ -11,12 +11,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import loopmodel  # noqa: E402
+import monitor  # noqa: E402
 import noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-LOCK_RATIOS = (12, 24)
+LOCK_RATIOS  = (12, 24)
 JITTER_RATIO = 24
-NO_LOCK_US = 999.0           # printed where the run ends without a settled lock flag
+TRIM_RATIO   = 12
+NO_LOCK_US   = 999.0         # printed where the run ends without a settled lock flag
 
 
 def write_rows(folder, rows):
@@ -48,6 +50,14 @@ def main():
     print(f"out_of_range_ratios = {sum(row['out_of_range'] for row in rows)}")
     print(f"fit_cpu_s = {measured['cpu_s']:.0f}")
 
+    # behavioural monitor, which the logic reads after lock
+    clock = fit.child_cpu()
+    measured["monitor"] = monitor.fit_monitor(env)
+    figures = monitor.figures(measured["monitor"])
+    print(f"monitor_gain = {figures['gain']:.5g}")
+    print(f"monitor_delay_ps = {figures['delay_ps']:.5g}")
+    print(f"monitor_cpu_s = {fit.child_cpu() - clock:.0f}")
+
     # lock from reset through the logic
     clock = fit.child_cpu()
     times = []
@@ -78,10 +88,43 @@ def main():
     print(f"bench_cpu_s = {fit.child_cpu() - start:.0f}")
 
 
+def trim_main():
+    """The logic's trim closed around the model from lock, a long run outside CI."""
+    env = fit.environment()
+    start = fit.child_cpu()
+    print(f"model: trim from lock at N = {TRIM_RATIO}, fitted to the schematic cells at {env['corner']}")
+    measured = fit.fit_all(env, ratios=(TRIM_RATIO,))
+    measured["monitor"] = monitor.fit_monitor(env)
+    figures = monitor.figures(measured["monitor"])
+    print(f"monitor_gain = {figures['gain']:.5g}")
+    print(f"monitor_delay_ps = {figures['delay_ps']:.5g}")
+    print(f"fit_cpu_s = {fit.child_cpu() - start:.0f}")
+
+    clock = fit.child_cpu()
+    result = loopmodel.run_trim(env, measured, TRIM_RATIO)
+    print(f"trim_lock_us = {result['lock_us']:.4g}")
+    for number, reading in enumerate(result["readings"], start=1):
+        print(f"trim_reading_{number}_ps = {reading['reading_ps']:.4g}")
+        print(f"trim_reading_{number}_flags = {reading['flags']}")
+        print(f"trim_error_{number}_ps = {reading['error_ps']:.4g}")
+    for number, code in enumerate(result["trims"]):
+        print(f"trim_code_{number} = {code}")
+    print(f"trim_final_error_ps = {result['final_error_ps']:.4g}")
+    print(f"trim_cal_done = {result['cal_done']}")
+    print(f"trim_cal_fail = {result['cal_fail']}")
+    print(f"trim_cpu_s = {fit.child_cpu() - clock:.0f}")
+    print(f"bench_cpu_s = {fit.child_cpu() - start:.0f}")
+
+
 if __name__ == "__main__":
     try:
-        main()
-    except (fit.FitError, loopmodel.ModelError, noise.NoiseError, MeasureError, OSError,
-            ValueError) as error:
+        if sys.argv[1:] == ["--trim"]:
+            trim_main()
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown arguments {' '.join(sys.argv[1:])}, expected none or --trim")
+        else:
+            main()
+    except (fit.FitError, loopmodel.ModelError, monitor.MonitorError, noise.NoiseError, MeasureError,
+            OSError, ValueError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
