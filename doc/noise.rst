@@ -84,41 +84,65 @@ Kvco times the shift of nd over its gain from vctrl gave 46.4 MHz.
 at the Icp code of the loop and trim code 0. .noise gives each device's noise
 current into vctrl with both switches conducting and with both steered to the
 dummy branch. White noise is weighted by the conducting share of the reference
-period (the reset width, 1.25 %), and each device's flicker amplitude by its
-mean over the period. The trim DAC conducts all the time.
+period (the loop's reset width over the reference period), and each device's
+flicker amplitude by its mean over the period. The trim DAC conducts all the time.
 
 **Filter resistor.** The series resistor adds 4kTR, which reaches vctrl through
 C1 / ((C1 + C2)(1 + s R C1 C2 / (C1 + C2))). The kit's res_high_po also carries
 flicker noise, but only with a direct current, which the filter resistor does
 not carry in lock.
 
-**Divider, PFD and reference path.** One transient runs ``divider`` at N = 24
-from a 1200 MHz pulse through two copies of the kit's inv_2, the reference
-through two more, ``pfd`` and ``cp`` with ``bias`` as its load. It stops once
-the reference path and the first feedback edge whose whole path and detector
-response fall after 1 ns have switched. Each gate on the feedback path (cell 1
-to cell 3, the divider's output inverters and the dn side of the detector) and
-on the reference path (the two reference inverters and the up side) is frozen
-at its crossing, with every saved net held except the stack nets of that gate.
-Its noise current at the node is integrated over the half swing before the
-crossing, Vdd / (2 slope), and divided by the slewing current (the held node's
-current). The white part is a fresh timing error each reference period, and
-the flicker part is slow. The ring tap's rising edge clocks the divider and
-counts here too.
+**Divider, PFD and reference path.** The main transient runs ``divider`` at
+N = 24 from a 1200 MHz pulse through two copies of the kit's inv_2, the
+reference (its edge at 3 ns) through two more, ``pfd`` and ``cp`` with ``bias``
+as its load. The divider would start its count wherever its operating point
+left it, and its first feedback edge could then come up to a whole reference
+period late. A short run of the divider alone (with 5 fF on its output in
+place of the detector) therefore goes to its first feedback edge after 2 ns,
+and every divider and clock net is taken a whole number of clock periods
+before that edge and at least 2 ns ahead of it. The main run holds those
+values through its operating point and releases them at 1 ps, so that its
+feedback edge comes 2 to 2.9 ns after the start at every corner. It stops
+1.5 ns after the reference edge, or, where the feedback edge has not switched
+its whole path and detector response by then, 0.6 ns after a later feedback
+edge. A run counts as stopped by its condition only where ngspice reports that
+condition met.
+
+Each gate on the feedback path (cell 1 to cell 3, the divider's output
+inverters and the dn side of the detector) and on the reference path (the two
+reference inverters and the up side) is frozen at its crossing, with every
+saved net held except the stack nets of that gate. Its noise current at the
+node is integrated over the half swing before the crossing, Vdd / (2 slope),
+and divided by the slewing current (the held node's current). The white part
+is a fresh timing error each reference period, and the flicker part is slow.
+The ring tap's rising edge clocks the divider and counts here too.
 
 **Tap and buffer.** The ring tap's falling edge and the three buffer stages
 set the rising output edge. They are treated as the divider's gates, at
 1200 MHz and outside the loop.
 
+**Nets of other cells.** The budget holds and probes nets inside other cells
+by name: the ring's n1 to n3, nd, pb, pd and sum, its devices xmnp and xmpb
+and the prefixes of its stage devices, the detector flops' nets, and the
+divider's path and stack nets. ngspice would create a missing net without a
+word where a hold names it, so every such net and device is looked up in the
+netlist before a deck is run, and a missing one stops the budget. The stack
+nets of each gate on the divider and detector paths are also traced in the
+netlist, as the nets reached from the gate's output through transistor
+channels that drive no gate and no capacitor other than a wire load, and they
+must equal the budget's own list. A stack net that is held would hide the
+noise of the devices below it. A renamed stage device whose prefix is still
+in use is not caught, and its noise would be counted with the bias chain.
+
 4. Results
 ----------
 
-The table gives the jitter by source from one run at each corner of the
-module as a command bench (``python3 model/noise.py`` under ``signoff sim``,
-nominal sample), with the design loop values and the Kvco that the run
-measured, on the schematic. That bench is not part of the sign-off
-configuration, and the model bench calls the same function. Every figure is an
-estimate as described in section 1.
+The table gives the jitter by source from the model bench
+(``benches/loop_model.py``, nominal sample) at each corner. It passes the loop
+values that it has fitted to the schematic cells at N = 24 (band, lock
+voltage, Kvco, Icp from its gain count, filter values and reset width), and
+the budget simulates the schematic. Every figure is an estimate as described
+in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -129,62 +153,65 @@ estimate as described in section 1.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Ring core, thermal
-     - 3.91
-     - 4.31
-     - 4.29
+     - 4.41
+     - 4.38
+     - 5.00
    * - Ring core, flicker
-     - 5.30
-     - 4.75
-     - 7.55
+     - 6.54
+     - 4.61
+     - 9.61
    * - Ring bias chain
-     - 58.6
-     - 61.3
-     - 53.5
+     - 61.5
+     - 46.8
+     - 70.2
    * - Ring, all
-     - 59.0
-     - 61.6
-     - 54.2
+     - 62.0
+     - 47.3
+     - 71.1
    * - Pump and bias
-     - 0.79
-     - 0.63
-     - 0.95
+     - 0.89
+     - 0.73
+     - 1.04
    * - Filter resistor
-     - 0.65
-     - 0.61
-     - 0.64
+     - 0.63
+     - 0.44
+     - 0.74
    * - Divider, PFD, reference path
-     - 0.16
+     - 0.15
      - 0.20
-     - 0.21
+     - 0.18
    * - Tap and buffer
      - 0.05
      - 0.06
      - 0.05
    * - Total (limit 12, stretch 10)
-     - 59.0
-     - 61.6
-     - 54.2
+     - 62.0
+     - 47.3
+     - 71.1
    * - Band, lock voltage (V)
-     - 41, 0.889
-     - 44, 0.865
-     - 33, 0.945
-   * - Kvco, ring gain to pb (MHz/V)
-     - 353, -1783
-     - 252, -1948
-     - 425, -588
-   * - Sensitivity rms and mean (1e12 rad/C)
-     - 25.0, 0.07
-     - 23.4, 2.78
-     - 28.9, -3.78
+     - 42, 0.820
+     - 45, 0.755
+     - 34, 0.901
+   * - Kvco (MHz/V), Icp code and current (uA)
+     - 309, 6, 62.9
+     - 172, 11, 94.5
+     - 450, 4, 52.0
+   * - Loop crossover (MHz)
+     - 1.80
+     - 1.71
+     - 1.90
    * - L(1 MHz), total (dBc/Hz)
-     - -74.3
-     - -72.8
+     - -73.1
      - -75.8
+     - -71.8
 
 The limit is 12 ps rms (stretch 10 ps) at the worst corner. The estimate is
-61.6 ps at ss_125C_1v71, so the row is not met. Every source but the ring is
-under 1 ps. The ring's own stages give 6.4 to 8.7 ps. The ring's bias chain gives
-the rest.
+71.1 ps at ff_n40C_1v89, so the row is not met. Every source but the ring is
+about 1 ps or less. The ring's own stages give 5.9 to 11.0 ps, and the ring's
+bias chain gives the rest. The figures follow the fitted loop. With the
+design values (Icp = 70 uA) the same budget had given 59.0, 61.6 and 54.2 ps
+at tt, ss and ff, because the chain's noise peaks near the crossover and the
+fitted pump current sets the crossover at each corner.
 
 5. Ring bias chain
 ------------------
@@ -192,8 +219,9 @@ the rest.
 The ring runs at a frequency set by the starve current, so a relative noise in
 that current is a relative noise in frequency, at every stage at once and at
 any offset. The bias chain is a string of small mirrors, and flicker noise in
-them is large. The devices with the largest share at ss_125C_1v71 are listed
-below (run as in section 4, from its ``noise_ring_bias.csv``). The shares add as squares.
+them is large. The devices with the largest share at ff_n40C_1v89 are listed
+below (model bench run of section 4, from its ``noise_ring_bias.csv``). The
+shares add as squares.
 
 .. list-table::
    :header-rows: 1
@@ -203,53 +231,60 @@ below (run as in section 4, from its ``noise_ring_bias.csv``). The shares add as
      - Jitter (ps)
      - Role
    * - xvco.xmnd
-     - 39.4
+     - 52.3
      - nd diode, 1 by 0.3 um
    * - xvco.xmbd
-     - 24.5
+     - 29.2
      - floor mirror diode on ibias_vco, 2 by 1 um
-   * - xvco.xmnp
-     - 23.9
-     - pb mirror, 1 by 0.3 um
    * - xvco.xmbm
-     - 15.2
+     - 18.7
      - floor mirror output, 5 by 1 um
    * - xbias.xbm_n1
-     - 13.7
+     - 17.0
      - beta multiplier diode
    * - xbias.xbm_p2
-     - 11.9
+     - 13.2
      - beta multiplier pfet diode
-   * - xbias.xout_vco
-     - 9.9
-     - ring bias output mirror
    * - xbias.xbm_n2
-     - 8.5
+     - 9.7
      - beta multiplier, K = 4 side
-   * - xbias.xbm_p1
-     - 7.4
-     - beta multiplier pfet
+   * - xbias.xout_vco
+     - 9.3
+     - ring bias output mirror
+   * - xbias.xbm_rs
+     - 8.1
+     - beta multiplier resistor
    * - xvco.xmpd
-     - 7.3
+     - 7.9
      - V-to-I pfet diode pd
+   * - xvco.xmnp
+     - 6.6
+     - pb mirror, 1 by 0.3 um
 
-The chain's noise reaches the output through the loop's high-pass. Its
-flicker part falls as 1/f^3 and the high-pass rises as f^4 below the
-crossover, so the total peaks at about 0.7 MHz, at -72 to -76 dBc/Hz. To
-meet the row with the ring's own stages as they are, the chain's jitter must
-fall from 54 to 61 ps to 8 to 10 ps, which is about 16 dB less noise power at
-every corner. That needs a quieter chain in ``vco`` and ``bias``:
-much larger gate area in the nd and pb diodes and in the floor mirror (flicker
-falls as 1 / WL), fewer mirror stages between vctrl and the starve devices,
-and a low-pass filter on the floor current, which is independent of vctrl and
-so can be filtered without touching the loop.
+The pb mirror xmnp gives 20.9 ps at tt_027C_1v80 and 24.6 ps at
+ss_125C_1v71. The budget's own runs with the design loop values measured the
+ring's gain to pb there at -1783 and -1948 MHz/V, against -588 MHz/V at
+ff_n40C_1v89. The chain's noise reaches
+the output through the loop's high-pass. Its flicker part falls as 1/f^3 and
+the high-pass rises as f^4 below the crossover, so the total peaks at 0.5 to
+0.9 MHz, at -75 to -72 dBc/Hz. At ff_n40C_1v89 the ring's own stages
+already give 11.0 ps, which leaves about 4.6 ps for the chain under the 12 ps
+limit, against 70.2 ps now, or about 24 dB less noise power. The stages'
+flicker noise must come down as well, or the loop's crossover move up. That
+needs a
+quieter chain in ``vco`` and ``bias``: much larger gate area in the nd and pb
+diodes and in the floor mirror (flicker falls as 1 / WL), fewer mirror stages
+between vctrl and the starve devices, and a low-pass filter on the floor
+current, which is independent of vctrl and so can be filtered without
+touching the loop.
 
 6. Phase noise plot
 -------------------
 
 The figure below shows L(f) by source at the worst corner, from the CSV of
-that run (``noise_by_source.csv`` in the run folder). It is made by
-``python3 benches/plot_noise.py RUN/noise_by_source.csv doc/noise.png``.
+the model bench run at ff_n40C_1v89 (``noise_by_source.csv`` in the run
+folder). It is made by
+``python3 benches/plot_noise.py RUN/noise_by_source.csv doc/noise.png TITLE``.
 
 .. image:: noise.png
 
@@ -263,9 +298,28 @@ is overstated. The bank switches' kT/C noise does not appear at those
 frequencies. The edge window is an approximation of the time that noise
 integrates into a crossing. Correlation between the bias cell's noise in the
 ring and in the pump is ignored, and so are the reference source itself and
-the supplies. A run of the budget cost 104 to 146 CPU seconds a corner on the shared
-development machine under a load of 6 to 8 runs (ring session 35 to 37 s,
-divider and detector session 69 to 111 s), over the 90 s aimed at. The
-divider session spends about 15 s reading its netlist, mostly the detector,
-and its transient runs to the first feedback edge whose whole path falls after
-the start, which at ff_n40C_1v89 is the second one.
+the supplies.
+
+8. Run time
+-----------
+
+The budget's own runs took the CPU times below inside the model bench runs of
+section 4 (``noise_cpu_s``), on the shared development machine under a load
+of 7 to 8.5 runs on 8 cores. CPU time on that machine rose by up to a
+quarter with its load between runs of the same work.
+
+==============  =======  =============================================
+Corner          CPU (s)  Divider run
+==============  =======  =============================================
+tt_027C_1v80    81       stopped at 4.5 ns, feedback edge at 2.53 ns
+ss_125C_1v71    75       stopped at 4.5 ns, no resume
+ff_n40C_1v89    93       stopped at 4.5 ns, no resume
+==============  =======  =============================================
+
+A run of the budget alone at ff_n40C_1v89, with the loop values of an earlier
+model bench run, took 25 to 36 s in the ring session (three transients, 18 to
+23 s of them the impulse-sensitivity run) and about 50 s in the divider
+session. Of that, the divider's own start run took about 4 s, the main
+transient to 4.5 ns about 18 s with its operating point, and the 21 frozen
+.noise points 11 to 16 s. Before the changes in the failure notes on the
+divider's wait and on the noise plot the budget took 104 to 146 s a corner.

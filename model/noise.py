@@ -67,9 +67,12 @@ NODE_GAIN_LEAST  = 0.01              # nd over vctrl, below it nd is not the sta
 # divider and detector
 DIVIDER_STEPS    = 50
 EDGE_START_S     = 1e-9
-REF_START_S      = 4e-9
-RESET_WAIT_S     = 2e-9              # after the reference edge, longer than any reset
-DIVIDER_SETTLE_S = 1e-9              # after a feedback edge, for its detector response
+CLOCK_START_S    = 0.2e-9
+START_LEAD_S     = 2e-9              # of the divider's start state before its edge
+RELEASE_S        = 1e-12             # held start state released after this
+REF_START_S      = 3e-9
+RESET_WAIT_S     = 1.5e-9            # after the reference edge, longer than any reset
+DIVIDER_SETTLE_S = 0.6e-9            # after a feedback edge, for its detector response
 DIVIDER_TRIES    = 3
 DIVIDER_STOP_S   = 28e-9
 
@@ -359,12 +362,20 @@ def read_table(path, names, stop=None):
 
 
 def read_raw(path):
-    """Vectors of an ASCII rawfile written by ngspice, by name."""
+    """Vectors of a rawfile written by ngspice, binary or ASCII, by name."""
     try:
-        text = Path(path).read_text()
+        data = Path(path).read_bytes()
     except OSError as error:
         raise NoiseError(f"no rawfile {path}: {error}") from error
-    lines = text.splitlines()
+    binary = data.find(b"\nBinary:\n")
+    ascii_start = data.find(b"\nValues:\n")
+    if binary < 0 and ascii_start < 0:
+        raise NoiseError(f"{path} has no values")
+    end = binary if binary >= 0 else ascii_start
+    try:
+        lines = data[:end].decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise NoiseError(f"{path} has a garbled header") from error
     fields, names = {}, []
     for number, line in enumerate(lines):
         if line.startswith("Variables:"):
@@ -374,15 +385,10 @@ def read_raw(path):
                 if len(parts) < 2:
                     raise NoiseError(f"{path}: garbled variable line '{entry}'")
                 names.append(parts[1])
-            continue
-        if line.startswith("Values:"):
-            tokens = " ".join(lines[number + 1:]).split()
             break
         if ":" in line and not line.startswith("\t"):
             key, value = line.split(":", 1)
             fields[key.strip()] = value.strip()
-    else:
-        raise NoiseError(f"{path} has no values")
     try:
         count = int(fields["No. Variables"])
         points = int(fields["No. Points"])
@@ -390,15 +396,25 @@ def read_raw(path):
         raise NoiseError(f"{path} has no variable or point count") from error
     if "complex" in fields.get("Flags", ""):
         raise NoiseError(f"{path} holds complex values")
-    if len(names) != count or points < 1 or len(tokens) != points * (count + 1):
-        raise NoiseError(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
-    try:
-        values = np.array([float(token) for token in tokens]).reshape(points, count + 1)
-    except ValueError as error:
-        raise NoiseError(f"{path} holds a value that is not numeric") from error
+    if len(names) != count or points < 1:
+        raise NoiseError(f"{path}: {len(names)} names for {count} vectors")
+
+    if binary >= 0:
+        body = data[binary + len(b"\nBinary:\n"):]
+        if len(body) != 8 * points * count:
+            raise NoiseError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+        values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    else:
+        tokens = data[ascii_start + len(b"\nValues:\n"):].split()
+        if len(tokens) != points * (count + 1):
+            raise NoiseError(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
+        try:
+            values = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+        except ValueError as error:
+            raise NoiseError(f"{path} holds a value that is not numeric") from error
     # ngspice can write -nan for a component whose device total is finite, so
     # finiteness is checked where a vector is used.
-    return {name: values[:, index + 1] for index, name in enumerate(names)}
+    return {name: values[:, index] for index, name in enumerate(names)}
 
 
 OUTPUT_VECTORS = ("onoise_spectrum", "onoise_total", "inoise_spectrum", "inoise_total")
@@ -439,25 +455,28 @@ def device_noise(vectors):
 
     The device totals must add up to the plot's own output noise.
     """
-    devices = {}
-    summed = 0.0
-    for name, flicker_name in device_parts(vectors).items():
-        total = vectors[name] ** 2
-        flicker = vectors[flicker_name] ** 2 if flicker_name else np.zeros_like(total)
-        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))):
-            raise NoiseError(f"noise of {name} is not finite")
-        summed = summed + total
-        label = device_label(name)
-        thermal_old, flicker_old = devices.get(label, (0.0, 0.0))
-        devices[label] = (thermal_old + np.clip(total - flicker, 0, None), flicker_old + flicker)
-    if not devices:
+    parts = device_parts(vectors)
+    if not parts:
         raise NoiseError("the noise plot holds no device noise")
+    names = list(parts)
+    total = np.array([vectors[name] for name in names]) ** 2
+    flicker = np.array([vectors[parts[name]] if parts[name] else np.zeros_like(vectors[name])
+                        for name in names]) ** 2
+    finite = np.all(np.isfinite(total), axis=1) & np.all(np.isfinite(flicker), axis=1)
+    if not np.all(finite):
+        raise NoiseError(f"noise of {names[int(np.argmin(finite))]} is not finite")
+    order = {}
+    rows = np.array([order.setdefault(device_label(name), len(order)) for name in names])
+    thermal = np.zeros((len(order), total.shape[1]))
+    slow = np.zeros_like(thermal)
+    np.add.at(thermal, rows, np.clip(total - flicker, 0, None))
+    np.add.at(slow, rows, flicker)
     output = vectors.get("onoise_spectrum")
     if output is None or not np.all(np.isfinite(output)):
         raise NoiseError("the noise plot has no finite output noise")
-    if not np.allclose(summed, output ** 2, rtol=0.01, atol=0):
+    if not np.allclose(np.sum(total, axis=0), output ** 2, rtol=0.01, atol=0):
         raise NoiseError("device noise does not add up to the output noise")
-    return devices
+    return {label: (thermal[index], slow[index]) for index, label in enumerate(order)}
 
 
 def stack(devices, labels):
@@ -527,6 +546,24 @@ def check_output(text, where, allowed=()):
             raise NoiseError(f"ngspice in {where}: {line.strip()}")
 
 
+# A stop condition that is met pauses the run with these lines. ngspice
+# prints the same pause for an interrupt, so a pause counts only beside the
+# condition's own report (check_pause).
+PAUSED = ("tran simulation interrupted", "simulation interrupted")
+
+
+def check_pause(output, where):
+    """True where a stop condition paused the run, and a failure for any other pause."""
+    lowered = output.lower()
+    paused = "simulation interrupted" in lowered
+    met = "condition met" in lowered
+    if paused != met:
+        raise NoiseError(f"ngspice in '{where}': "
+                         + ("paused without its stop condition" if paused
+                            else "stop condition reported without a pause"))
+    return paused
+
+
 class Session:
     """One ngspice process in pipe mode, driven a command at a time."""
 
@@ -541,7 +578,7 @@ class Session:
         self.count = 0
         try:
             for setting in ("set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                            "set filetype=ascii"):
+                            "set filetype=binary"):
                 self.command(setting)
         except NoiseError:
             self.process.kill()
@@ -584,22 +621,26 @@ class Session:
         self.command(f"save {vectors}")
         if until:
             self.command(f"stop {until}")
-        # a stop condition that is met ends the run with this line alone
-        allowed = ("tran simulation interrupted",) if until else ()
         stop, step = float(f"{stop:.9g}"), float(f"{step:.9g}")
-        self.command(f"tran {step:.9g} {stop:.9g} 0 {step:.9g}", allowed)
+        output = self.command(f"tran {step:.9g} {stop:.9g} 0 {step:.9g}", PAUSED)
+        stopped = check_pause(output, "tran")
+        if stopped and not until:
+            raise NoiseError("the transient paused without a stop condition")
         self.command(f"wrdata {path.name} {vectors}")
         if not keep:
             self.command("destroy all")
             self.command("delete all")
             self.command("save all")
-        return read_table(path, [f"v({node})" for node in nodes], stop=None if until else stop)
+        return read_table(path, [f"v({node})" for node in nodes], stop=None if stopped else stop)
 
     def resume(self, until):
-        """Continue a stopped transient until the next stop condition or its end."""
+        """Continue a stopped transient until the next stop condition or its end.
+
+        Returns True where the condition stopped it.
+        """
         self.command("delete all")
         self.command(f"stop {until}")
-        self.command("resume", ("tran simulation interrupted", "simulation interrupted"))
+        return check_pause(self.command("resume", PAUSED), "resume")
 
     def table(self, nodes, name):
         """The current transient plot, written to name.txt and read back."""
@@ -626,6 +667,9 @@ class Session:
         self.command(f"noise v({output}) {source} lin 2 {NOISE_POINTS[0]:g} {NOISE_POINTS[1]:g} 1")
         self.command("setplot noise1")
         self.command(f"write {path.name}")
+        # A large noise plot makes every later alter command search it, which
+        # cost about a second a frozen point, so the plot goes at once.
+        self.command("destroy all")
         vectors = read_raw(path)
         frequency = vectors.get("frequency")
         if frequency is None or not np.allclose(frequency, NOISE_POINTS, rtol=1e-6):
@@ -726,36 +770,68 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+KIT_PREFIX = "sky130_fd_pr__"
+PARSED = {}                          # netlist subcircuits by file and version
+
+
 def subckt_ports(paths, name):
     return subckt_body(paths, name)[0]
 
 
+def netlist_subckts(path):
+    """Ports and element lines of every subcircuit in one netlist, continuation lines joined."""
+    path = Path(path)
+    try:
+        stamp = path.stat()
+        key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size)
+        if key in PARSED:
+            return PARSED[key]
+        text = path.read_text()
+    except OSError as error:
+        raise NoiseError(f"cannot read netlist {path}: {error}") from error
+    logical = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].split(";", 1)[0].rstrip()
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    found, body = {}, None
+    for line in logical:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            body = ([word for word in words[2:] if "=" not in word], [])
+            found.setdefault(words[1].lower(), body)
+        elif body is not None and words[0].lower() == ".ends":
+            body = None
+        elif body is not None:
+            body[1].append(words)
+    PARSED[key] = found
+    return found
+
+
 def subckt_body(paths, name):
-    """Ports and element lines of a subcircuit, continuation lines joined."""
+    """Ports and element lines of a subcircuit, from the first netlist that defines it."""
     for path in paths:
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise NoiseError(f"cannot read netlist {path}: {error}") from error
-        logical = []
-        for line in text.splitlines():
-            line = line.split("$", 1)[0].split(";", 1)[0].rstrip()
-            if line.startswith("+") and logical:
-                logical[-1] += " " + line[1:]
-            else:
-                logical.append(line)
-        body = None
-        for line in logical:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-                body = ([word for word in words[2:] if "=" not in word], [])
-            elif body is not None and words[0].lower() == ".ends":
-                return body
-            elif body is not None:
-                body[1].append(words)
+        body = netlist_subckts(path).get(name.lower())
+        if body is not None:
+            return body
     raise NoiseError(f"no subcircuit {name} in {', '.join(str(path) for path in paths)}")
+
+
+def element_nets(words):
+    """Nets of one element line, or None for a line that is not a two-terminal or instance."""
+    kind = words[0][0].lower()
+    nodes = [word for word in words[1:] if "=" not in word]
+    if kind == "x":
+        return nodes[:-1]
+    if kind in "rcvil":
+        return nodes[:2]
+    if kind in "eh":
+        return nodes[:2] + ([] if kind == "h" else nodes[2:4])
+    return None
 
 
 def local_nets(paths, cell, label):
@@ -763,32 +839,111 @@ def local_nets(paths, cell, label):
     ports, elements = subckt_body(paths, cell)
     nets = []
     for words in elements:
-        kind = words[0][0].lower()
-        nodes = [word for word in words[1:] if "=" not in word]
-        if kind == "x":
-            nodes = nodes[:-1]
-        elif kind in "rcvil":
-            nodes = nodes[:2]
-        else:
-            continue
-        for node in nodes:
+        for node in element_nets(words) or ():
             if node not in ports and node != "0" and node not in nets:
                 nets.append(node)
     return [f"{label}.{net}" for net in nets]
 
 
 def all_nets(paths, cell, label):
-    """Nets of a cell's body and of every subcircuit below it that the netlists define."""
+    """Nets of a cell's body and of every subcircuit below it.
+
+    Only the kit's devices may be missing from the netlists. Any other
+    subcircuit that cannot be found stops the run, because its nets would
+    be neither held nor checked.
+    """
     nets = local_nets(paths, cell, label)
     for words in subckt_body(paths, cell)[1]:
         if words[0][0].lower() != "x":
             continue
         inner = [word for word in words[1:] if "=" not in word][-1]
-        try:
-            nets += all_nets(paths, inner, f"{label}.{words[0]}")
-        except NoiseError:
+        if inner.lower().startswith(KIT_PREFIX):
             continue
+        nets += all_nets(paths, inner, f"{label}.{words[0]}")
     return nets
+
+
+def deck_devices(paths, lines):
+    """Every element of a deck, flattened through the netlists' subcircuits.
+
+    Each is (name, model or element letter, nets), named as ngspice names
+    it (xpfd.xdn.x2.xn1, with nets such as xpfd.xdn.x2.m1). Subcircuits that
+    the deck defines itself stay whole.
+    """
+    devices, local, inside = [], set(), False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            local.add(words[1].lower())
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif not inside and not words[0].startswith("."):
+            flatten(paths, words, "", {}, devices, local)
+    return devices
+
+
+def flatten(paths, words, label, ports, devices, local):
+    nets = element_nets(words)
+    if nets is None:
+        return
+    name = f"{label}.{words[0]}" if label else words[0]
+    mapped = [ports.get(net, net if not label or net == "0" else f"{label}.{net}")
+              for net in nets]
+    if words[0][0].lower() != "x":
+        devices.append((name, words[0][0].lower(), mapped))
+        return
+    model = [word for word in words[1:] if "=" not in word][-1].lower()
+    if model.startswith(KIT_PREFIX) or model in local:
+        devices.append((name, model, mapped))
+        return
+    inner_ports, elements = subckt_body(paths, model)
+    if len(inner_ports) != len(mapped):
+        raise NoiseError(f"{name} connects {len(mapped)} nets to {model}, "
+                         f"which has {len(inner_ports)} ports")
+    mapping = dict(zip(inner_ports, mapped))
+    for inner in elements:
+        flatten(paths, inner, name, mapping, devices, local)
+
+
+def stack_nets(devices, node, rails):
+    """Inner nets of the series stacks that drive node.
+
+    These are the nets reached from node through transistor channels that
+    drive no gate and no capacitor but a wire load, and are no rail.
+    """
+    loads, channels = set(), {}
+    for name, model, nets in devices:
+        if "fet" in model:
+            drain, gate, source = nets[:3]
+            loads.add(gate)
+            channels.setdefault(drain, []).append(source)
+            channels.setdefault(source, []).append(drain)
+        elif model == "c" and not name.rsplit(".", 1)[-1].startswith("cw_"):
+            loads.update(nets)
+        elif model.startswith(KIT_PREFIX + "cap"):
+            loads.update(nets)
+    found, todo = set(), [node]
+    while todo:
+        for other in channels.get(todo.pop(), ()):
+            if other == node or other in rails or other in loads or other in found:
+                continue
+            found.add(other)
+            todo.append(other)
+    return found
+
+
+def require_nets(names, nets, where):
+    """Stop on any named net that the deck does not contain.
+
+    ngspice would create a missing net silently where a forcing resistor or
+    source names it, so a renamed net would be held or probed in the air.
+    """
+    missing = sorted({name for name in names if name not in nets})
+    if missing:
+        raise NoiseError(f"{where}: nets not in the netlist: {', '.join(missing)}")
 
 
 def instance(paths, cell, label, nets):
@@ -843,6 +998,9 @@ def ring_deck(env, band, vctrl):
         "cmod   modout 0 2f",
         "cdiv   divout 0 2f",
         "",
+    ]
+    check_ring(paths, lines)
+    lines += [
         "* charge kicks and pfet starve bias current, both off until altered",
         "ikick  0 xvco.n1 pulse(0 0 1 1p 1p 1p 1)",
         "ipb    0 xvco.pb dc 0",
@@ -855,6 +1013,24 @@ def ring_deck(env, band, vctrl):
         "",
     ]
     return "\n".join(lines)
+
+
+def check_ring(paths, lines):
+    """Stop where a net or device that the budget names is not in the ring deck."""
+    devices = deck_devices(paths, lines)
+    nets = {net for _, _, names in devices for net in names}
+    require_nets(RING_FORCED + RING_CHAIN, nets, "ring deck")
+    names = {name for name, _, _ in devices}
+    missing = [device for device in PB_DEVICES if device not in names]
+    missing += [f"{prefix}*" for prefix in CORE_PREFIXES
+                if not any(name.startswith(prefix) for name in names)]
+    if missing:
+        raise NoiseError(f"ring deck: devices not in the netlist: {', '.join(missing)}")
+    rails = {"0", "avdd", "avdd_ring", "avdd_buf", "dvdd"}
+    for name, node, _ in TAP_EDGES + OUTPUT_EDGES:
+        held = sorted(stack_nets(devices, node, rails) & set(RING_FORCED))
+        if held:
+            raise NoiseError(f"{name}: stack nets of {node} would be held: {', '.join(held)}")
 
 
 class Ring:
@@ -1148,6 +1324,12 @@ STACKS = {
     "pfd_up_n2": ["xpfd.xup.x2.m1", "xpfd.xup.x2.m2"],
     "pfd_upq": ["xpfd.xup.x5.mid"],
 }
+DIVIDER_RAILS = {"0", "dvdd", "avdd", "vbuf"}
+CLOCK_NETS = ["clk_source", "clkb", "dclk"]
+
+# Detector flop outputs and their levels (share of the supply) at the start
+START_CLEAR = {"xpfd.upq": 0, "xpfd.dnq": 0, "xpfd.upqb": 1, "xpfd.dnqb": 1}
+
 DIVIDER_AUX_NETS = ["ibias_cp", "ibias_vco", "ibias_mon", "ibias_cmp", "vmid", "fine_ok",
                     "coarse_ok"]
 
@@ -1158,7 +1340,7 @@ def divider_nodes(paths):
         for node in [case[1]] + case[5]:
             if node not in nodes:
                 nodes.append(node)
-    for node in PUMP_SWITCHES + DIVIDER_AUX_NETS:
+    for node in PUMP_SWITCHES + DIVIDER_AUX_NETS + CLOCK_NETS:
         if node not in nodes:
             nodes.append(node)
     for cell, label in DIVIDER_AUX_CELLS:
@@ -1166,18 +1348,11 @@ def divider_nodes(paths):
     return nodes
 
 
-def divider_deck(env, loop, vctrl, frequency):
+def clock_lines(env, loop, frequency):
+    """Supplies, the ring clock through two kit inverters, and the divide ratio."""
     vdd = env["vdd"]
     period = 1 / frequency
-    reference = 1 / loop["fref_hz"]
-    code = int(round(loop["icp_a"] / ICP_UNIT_A))
-    if not 1 <= code <= 15:
-        raise NoiseError(f"pump current {loop['icp_a']:.3g} A has no code")
-    paths = [env["netlist"], ROOT / "cells" / "divider.spice"]
-    nodes = divider_nodes(paths)
-    sensed = [case[1] for case in PATH_EDGES]
     lines = [
-        "* noise: divider, detector and pump",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'cells' / 'divider.spice'}",
@@ -1193,19 +1368,85 @@ def divider_deck(env, loop, vctrl, frequency):
         ".ends ref_inv2",
         "",
         f"vdvdd  dvdd  0  {vdd}",
-        f"vavdd  avdd  0  {vdd}",
         f"vbuf   vbuf  0  {vdd}",
+        "",
+        "* ring clock through two kit inverters",
+        f"vclk   clk_ideal 0 pulse(0 {vdd} {CLOCK_START_S:.6g} 30p 30p "
+        f"{period / 2 - 30e-12:.6g} {period:.6g})",
+        "rclk   clk_ideal clk_source 50",
+        "xclka  clk_source clkb vbuf 0 ref_inv2",
+        "xclkb  clkb dclk vbuf 0 ref_inv2",
+        "",
+    ]
+    lines += [f"vn{k}    n{k}   0  {vdd * bit}" for k, bit in enumerate(bits(loop["ratio"], 5))]
+    return lines
+
+
+def divider_start(env, loop, frequency, folder):
+    """Divider state some clock cycles before a feedback edge, from a run of the divider alone.
+
+    The divider counts from whatever state its operating point gives, so its
+    first feedback edge may come up to a whole reference period after the
+    start, and the whole detector and pump would be simulated for that wait.
+    The divider alone runs to its first rising feedback edge after
+    START_LEAD_S, and every net of it and of the clock inverters is taken at
+    the last whole clock period at least START_LEAD_S before that edge. There
+    the clock source is low and about to start a rising edge, as at the
+    start of the full run.
+    """
+    vdd = env["vdd"]
+    period = 1 / frequency
+    paths = [env["netlist"], ROOT / "cells" / "divider.spice"]
+    nets = CLOCK_NETS + ["fb"] + all_nets(paths, "divider", "xdivider")
+    lines = ["* noise: divider start state"] + clock_lines(env, loop, frequency) + [
+        instance(paths, "divider", "xdivider", dict(
+            {f"n{k}": f"n{k}" for k in range(5)}, out="fb", dvdd="dvdd", dvss="0",
+            **{"in": "dclk"})),
+        "* detector input as a plain load, in this run only",
+        "cfb    fb 0 5f",
+        ".end",
+        "",
+    ]
+    session = Session(folder, "divider_start", "\n".join(lines))
+    try:
+        table = session.transient(DIVIDER_STOP_S, period / DIVIDER_STEPS, nets, "divider_start",
+                                  until=f"when time gt {START_LEAD_S:.6g}", keep=True)
+        running = table["time"][-1] < DIVIDER_STOP_S * (1 - 1e-6)
+        if running and table["v(fb)"][-1] > vdd / 2:
+            running = session.resume(f"when v(fb) lt {0.1 * vdd:.4g}")
+        if running:
+            session.resume(f"when v(fb) gt {0.9 * vdd:.4g}")
+        table = session.table(nets, "divider_start")
+    finally:
+        session.close()
+    times = table["time"]
+    rising = crossings(times, table["v(fb)"], vdd / 2, True)
+    rising = rising[rising > START_LEAD_S]
+    if rising.size == 0:
+        raise NoiseError(f"the divider alone gives no feedback edge by {times[-1] * 1e9:.1f} ns")
+    instant = math.floor((rising[0] - START_LEAD_S) / period) * period
+    return {net: float(np.interp(instant, times, table[f"v({net})"])) for net in nets}
+
+
+def divider_deck(env, loop, vctrl, frequency):
+    """The divider, detector, pump and bias, with the clock and reference."""
+    vdd = env["vdd"]
+    reference = 1 / loop["fref_hz"]
+    code = int(round(loop["icp_a"] / ICP_UNIT_A))
+    if not 1 <= code <= 15:
+        raise NoiseError(f"pump current {loop['icp_a']:.3g} A has no code")
+    paths = [env["netlist"], ROOT / "cells" / "divider.spice"]
+    nodes = divider_nodes(paths)
+    sensed = [case[1] for case in PATH_EDGES]
+    lines = ["* noise: divider, detector and pump"] + clock_lines(env, loop, frequency) + [
+        f"vavdd  avdd  0  {vdd}",
         f"ven    en    0  {vdd}",
         f"vctl   vctrl 0  dc {vctrl:.6f}",
         "hsvctrl svctrl 0 vctl 1",
         "vnref  nref  0  dc 0 ac 1",
         "rnref  nref  0  1k noisy=0",
         "",
-        "* ring clock and reference, each through two kit inverters",
-        f"vclk   clk_ideal 0 pulse(0 {vdd} 0.2n 30p 30p {period / 2 - 30e-12:.6g} {period:.6g})",
-        "rclk   clk_ideal clk_source 50",
-        "xclka  clk_source clkb vbuf 0 ref_inv2",
-        "xclkb  clkb dclk vbuf 0 ref_inv2",
+        "* reference through two kit inverters",
         f"vref   ref_ideal 0 pulse(0 {vdd} {REF_START_S:.6g} 100p 100p "
         f"{reference / 2 - 100e-12:.6g} {reference:.6g})",
         "rref   ref_ideal ref_source 50",
@@ -1213,8 +1454,6 @@ def divider_deck(env, loop, vctrl, frequency):
         "xrefb  refb ref vbuf 0 ref_inv2",
         "",
     ]
-    for k, bit in enumerate(bits(loop["ratio"], 5)):
-        lines.append(f"vn{k}    n{k}   0  {vdd * bit}")
     for k, bit in enumerate(bits(code, 4)):
         lines.append(f"vicp{k}  icp{k} 0  {vdd * bit}")
     for k in range(7):
@@ -1239,16 +1478,40 @@ def divider_deck(env, loop, vctrl, frequency):
             ibias="ibias_cp", avss="0")),
         "",
     ]
+    check_divider(paths, lines)
     lines += forcing(nodes, sensed=sensed)
     lines += [
         "",
         "* Both detector flops start clear. Left to the operating point, a flop can",
         "* start half set and miss the first reference edge.",
-        f".ic v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.upqb)={vdd} v(xpfd.dnqb)={vdd}",
-        ".end",
-        "",
+        ".ic " + " ".join(f"v({net})={vdd * level:g}" for net, level in START_CLEAR.items()),
     ]
+    lines += [".end", ""]
     return "\n".join(lines), nodes
+
+
+def check_divider(paths, lines):
+    """Stop where a named net is not in the divider deck, or a gate's stack is not as listed.
+
+    A stack net left out of STACKS would be held at every crossing, and the
+    noise of the devices below it would not reach the node.
+    """
+    devices = deck_devices(paths, lines)
+    nets = {net for _, _, names in devices for net in names}
+    named = [net for case in PATH_EDGES for net in [case[1]] + case[5]]
+    named += PUMP_SWITCHES + DIVIDER_AUX_NETS + list(START_CLEAR)
+    named += [net for stack in STACKS.values() for net in stack]
+    require_nets(named, nets, "divider deck")
+    unknown = sorted(set(STACKS) - {case[0] for case in PATH_EDGES})
+    if unknown:
+        raise NoiseError(f"stacks listed for no edge: {', '.join(unknown)}")
+    for name, node, *_ in PATH_EDGES:
+        found = stack_nets(devices, node, DIVIDER_RAILS)
+        listed = set(STACKS.get(name, ()))
+        if found != listed:
+            raise NoiseError(f"{name}: the netlist's stack nets of {node} are "
+                             f"{', '.join(sorted(found)) or 'none'}, the budget lists "
+                             f"{', '.join(sorted(listed)) or 'none'}")
 
 
 def path_states(table, vdd, period):
@@ -1293,31 +1556,46 @@ def path_crossings(table, vdd, period, feedback):
     return found
 
 
-def divider_run(session, nodes, vdd, frequency):
+def divider_run(session, nodes, vdd, frequency, start):
     """Transient of the divider and detector, stopped once both paths have switched.
 
-    The divider starts in whatever state the operating point gives, so its
-    first feedback edge may come anywhere in the first reference period. The
-    run stops in steps: after the reference path, then just after each later
-    feedback edge until one has its whole path.
+    The divider starts from start (divider_start), so that its feedback edge
+    comes START_LEAD_S to one clock period after the start. The run stops
+    after the reference path, and where the feedback edge has not yet
+    switched its whole path, just after each later feedback edge until one has.
     """
     period = 1 / frequency
     first = f"when time gt {REF_START_S + RESET_WAIT_S:.6g}"
-    table = session.transient(DIVIDER_STOP_S, period / DIVIDER_STEPS, nodes, "divider",
-                              until=first, keep=True)
+
+    # The start state is held through the operating point and released at the
+    # first time step. As .ic on these nets the operating point took four
+    # times as long at ff_n40C_1v89. Left to itself there, the operating point
+    # took about 3000 iterations, which gmin stepping alone cannot finish.
+    freeze(session, nodes, start, list(start))
+    session.transient(DIVIDER_STOP_S, period / DIVIDER_STEPS, nodes, "divider",
+                      until=f"when time gt {RELEASE_S:.6g}", keep=True)
+    freeze(session, nodes, {}, ())
+    if not session.resume(first):
+        raise NoiseError(f"the divider run ended before {REF_START_S + RESET_WAIT_S:.3g} s")
+    table = session.table(nodes, "divider")
+    running = table["time"][-1] < DIVIDER_STOP_S * (1 - 1e-6)
     for _ in range(DIVIDER_TRIES):
+        if not running:
+            break
         try:
             path_states(table, vdd, period)
             break
         except NoiseError:
-            now = table["time"][-1]
-            if now >= DIVIDER_STOP_S * (1 - 1e-6):
-                break
+            pass
+        # Each resume that runs to the end of the transient ends the search,
+        # and path_states then reports the missing edge.
         if table["v(fb)"][-1] > vdd / 2:
-            session.resume(f"when v(fb) lt {0.1 * vdd:.4g}")
-        session.resume(f"when v(fb) gt {0.9 * vdd:.4g}")
-        now = session.table(["fb"], "divider_fb")["time"][-1]
-        session.resume(f"when time gt {now + DIVIDER_SETTLE_S:.6g}")
+            running = session.resume(f"when v(fb) lt {0.1 * vdd:.4g}")
+        if running:
+            running = session.resume(f"when v(fb) gt {0.9 * vdd:.4g}")
+        if running:
+            now = session.table(["fb"], "divider_fb")["time"][-1]
+            running = session.resume(f"when time gt {now + DIVIDER_SETTLE_S:.6g}")
         table = session.table(nodes, "divider")
     session.command("destroy all")
     session.command("delete all")
@@ -1327,10 +1605,11 @@ def divider_run(session, nodes, vdd, frequency):
 
 def divider_noise(env, loop, vctrl, frequency, folder):
     vdd = env["vdd"]
+    start = divider_start(env, loop, frequency, folder)
     deck, nodes = divider_deck(env, loop, vctrl, frequency)
     session = Session(folder, "divider", deck)
     try:
-        table = divider_run(session, nodes, vdd, frequency)
+        table = divider_run(session, nodes, vdd, frequency, start)
         states = path_states(table, vdd, 1 / frequency)
 
         # Every saved node is held at its value at the crossing, so that no flop

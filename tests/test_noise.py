@@ -3,17 +3,21 @@
 # =============================================================================
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model.noise import (NoiseError, Session, budget, check_output, device_noise,  # noqa: E402
-                         edge_timing, high_pass, integrate, isf_from_kicks, jitter_seconds,
-                         kick_shifts, low_pass, offset_grid, open_loop_gain, power_law,
-                         pump_current, read_raw, read_table, resistor_transfer, ring_phase,
-                         sampled_phase)
+import model.noise as noise  # noqa: E402
+from model.noise import (NoiseError, Session, budget, check_output, check_pause,  # noqa: E402
+                         device_noise, divider_deck, edge_timing, high_pass, integrate,
+                         isf_from_kicks, jitter_seconds, kick_shifts, low_pass, offset_grid,
+                         open_loop_gain, power_law, pump_current, read_raw, read_table,
+                         resistor_transfer, ring_deck, ring_phase, sampled_phase, stack_nets)
+
+CELLS = pathlib.Path(__file__).resolve().parents[1] / "cells"
 
 LOOP = {"ratio": 24, "fref_hz": 50e6, "icp_a": 70e-6, "r_ohm": 14e3, "c1_f": 24e-12,
         "c2_f": 1e-12, "kvco_hz_per_v": 353e6, "reset_s": 250e-12}
@@ -284,6 +288,31 @@ def test_kit_resistor_noise_is_read(tmp_path):
     assert flicker == pytest.approx([9e-24])
 
 
+def binary_raw(text):
+    """The same plot as ngspice writes it with filetype=binary."""
+    header, values = text.split("Values:\n")
+    numbers = [float(token) for line in values.splitlines() for token in line.split()[-1:]]
+    return header.encode() + b"Binary:\n" + np.array(numbers, dtype="<f8").tobytes()
+
+
+def test_binary_raw_matches_ascii(tmp_path):
+    ascii_path, binary_path = tmp_path / "ascii.raw", tmp_path / "binary.raw"
+    ascii_path.write_text(RAW)
+    binary_path.write_bytes(binary_raw(RAW))
+    ascii, binary = read_raw(ascii_path), read_raw(binary_path)
+    assert sorted(ascii) == sorted(binary)
+    for name in ascii:
+        assert binary[name] == pytest.approx(ascii[name], rel=1e-12)
+    assert binary["frequency"] == pytest.approx([1e4, 2.5e7])
+
+
+def test_truncated_binary_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_bytes(binary_raw(RAW)[:-8])
+    with pytest.raises(NoiseError):
+        read_raw(path)
+
+
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(NoiseError):
         read_raw(tmp_path / "absent.raw")
@@ -368,3 +397,89 @@ def test_budget_without_loop_values_fails(tmp_path):
         budget(env, {key: value for key, value in LOOP.items() if key != "kvco_hz_per_v"})
     with pytest.raises(NoiseError):
         budget({key: value for key, value in env.items() if key != "header"}, LOOP)
+
+
+# -----------------------------------------------------------------------------
+# Stop conditions
+# -----------------------------------------------------------------------------
+def test_pause_counts_only_with_its_condition():
+    met = "370: condition met: stop  when v(fb) > 1.539\ndoAnalyses: pause requested\n"
+    assert check_pause(met + "simulation interrupted\n", "resume") is True
+    assert check_pause("No. of Data Rows : 240\n", "tran") is False
+    with pytest.raises(NoiseError):
+        check_pause("doAnalyses: pause requested\nsimulation interrupted\n", "resume")
+    with pytest.raises(NoiseError):
+        check_pause(met, "resume")
+
+
+# -----------------------------------------------------------------------------
+# Nets named by the budget
+# -----------------------------------------------------------------------------
+def test_stack_nets_of_known_gates():
+    devices = [
+        ("xna", "sky130_fd_pr__nfet_01v8", ["y", "a", "m1", "0"]),
+        ("xnb", "sky130_fd_pr__nfet_01v8", ["m1", "b", "m2", "0"]),
+        ("xnc", "sky130_fd_pr__nfet_01v8", ["m2", "c", "0", "0"]),
+        ("xp", "sky130_fd_pr__pfet_01v8", ["y", "a", "vdd", "vdd"]),
+        ("xi", "sky130_fd_pr__nfet_01v8", ["z", "y", "0", "0"]),
+        ("xt", "sky130_fd_pr__nfet_01v8", ["z", "k", "t", "0"]),
+        ("xu", "sky130_fd_pr__nfet_01v8", ["t", "k", "0", "0"]),
+        ("xg", "sky130_fd_pr__nfet_01v8", ["q", "t", "0", "0"]),
+        ("cw_m1", "c", ["m1", "0"]),
+    ]
+    rails = {"0", "vdd"}
+    assert stack_nets(devices, "y", rails) == {"m1", "m2"}
+    assert stack_nets(devices, "z", rails) == set()
+
+
+def cell_netlist(folder, changes=()):
+    """The cells as one netlist, as the sign-off writes it, with (cell, old, new) renames."""
+    text = []
+    for cell in ("bias", "pfd", "cp", "vco", "div23_tspc", "div23", "buffer"):
+        body = (CELLS / f"{cell}.spice").read_text()
+        for name, old, new in changes:
+            if name == cell:
+                body = re.sub(rf"\b{old}\b", new, body)
+        text.append(body)
+    path = folder / "cells.spice"
+    path.write_text("\n".join(text))
+    return {"header": "h", "netlist": str(path), "folder": str(folder), "vdd": 1.8, "temp": 27}
+
+
+def test_decks_build_on_the_cells(tmp_path):
+    env = cell_netlist(tmp_path)
+    assert "xvco" in ring_deck(env, 42, 0.9)
+    deck, nodes = divider_deck(env, dict(noise.DESIGN_LOOP), 0.9, 1.2e9)
+    assert "xdivider.xcell2.ka3" in nodes and "xpfd.xdn.x2.m1" in nodes
+    assert ".ic v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.upqb)=1.8 v(xpfd.dnqb)=1.8" in deck
+
+
+# Each rename is a deliberate change to a copy of a cell, made to show that
+# the budget stops on it.
+@pytest.mark.parametrize("cell, old, new", [
+    ("div23", "ka3", "ka7"),
+    ("div23_tspc", "sa4", "sa6"),
+    ("pfd", "n2", "n5"),
+    ("pfd", "dnqi", "dnq2"),
+])
+def test_renamed_divider_or_detector_net_fails(tmp_path, cell, old, new):
+    env = cell_netlist(tmp_path, [(cell, old, new)])
+    with pytest.raises(NoiseError):
+        divider_deck(env, dict(noise.DESIGN_LOOP), 0.9, 1.2e9)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("n2", "n4"), ("nd", "ndx"), ("pb", "pbias"), ("pd", "pdx"), ("sum", "total"),
+    ("xmnp", "xmnq"), ("xmpb", "xmpc"),
+])
+def test_renamed_ring_net_or_device_fails(tmp_path, old, new):
+    env = cell_netlist(tmp_path, [("vco", old, new)])
+    with pytest.raises(NoiseError):
+        ring_deck(env, 42, 0.9)
+
+
+def test_stack_listed_short_of_the_netlist_fails(tmp_path, monkeypatch):
+    env = cell_netlist(tmp_path)
+    monkeypatch.setitem(noise.STACKS, "cell2_sa", ["xdivider.xcell2.ka3"])
+    with pytest.raises(NoiseError):
+        divider_deck(env, dict(noise.DESIGN_LOOP), 0.9, 1.2e9)
