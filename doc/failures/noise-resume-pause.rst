@@ -17,5 +17,5 @@ pause now counts as a met stop condition only where the same output carries
 the condition's own "condition met" report, and either line without the other
 stops the budget. A resume that runs to the end of the transient ends the
 search, and the missing edge is then reported. The model bench at
-ss_125C_1v71 and ff_n40C_1v89 runs through with this check (doc/noise.rst,
-section 4).
+ss_125C_1v71 and ff_n40C_1v89 runs through with this check (results in
+section 4 of the jitter budget).
