@@ -317,9 +317,9 @@ mean of both swap states).
 The gain is within 0.18 % and the delay within 0.1 % at every corner, and the
 gain of each swap state on its own within 0.4 %. Both fits were made in one
 scratch run a corner, the timemon fit by ``measure_packets`` without the fine
-threshold search. The seven cycles took 39 CPU seconds in the model bench at
-tt_027C_1v80 and 41 to 48 s in the scratch runs, against 120 to 166 s for the
-timemon fit. A tolerance of 1e-4 in place of the timemon bench's 3e-5 saved a
+threshold search. The seven cycles took 30 to 45 CPU seconds in the model
+bench runs of section 8 and 41 to 48 s in the scratch runs, against 120 to
+166 s for the timemon fit. A tolerance of 1e-4 in place of the timemon bench's 3e-5 saved a
 quarter of that time but moved the gain of one state by 0.7 %, so the packet
 run keeps the timemon bench's options.
 
@@ -332,7 +332,8 @@ the blocks for that ratio and the monitor, and runs the lock run for 720 us,
 so that both of the trim's monitor measurements and its moves fall inside it.
 Each reading is compared with the mean phase error over the 4096 cycles that
 it counts, and the final error is the mean over the last 20 us. The run at
-tt_027C_1v80 is listed below (model fitted to the schematic).
+tt_027C_1v80 is listed below (model fitted to the schematic, reset gain
+reference of 15).
 
 .. list-table::
    :header-rows: 1
@@ -427,18 +428,15 @@ fills a start at the band and code of the fit for that ratio, with vctrl at
 its lock voltage plus offset_v, or at the voltage whose free-running feedback
 period exceeds the reference period by drift. ``fit.fit_all(env,
 ratios=(24,))`` fits the blocks for one ratio alone. At tt_027C_1v80 that took
-30 CPU seconds, and the model bench's fit of all thirteen ratios 104.
+30 CPU seconds, against 89 to 118 s for the model bench's fit of all thirteen
+ratios (section 8).
 
 8. Results
 ----------
 
-The figures below come from the model fitted to the schematic cells of each
-corner, before the behavioural monitor was added and with the logic's earlier
-reset gain reference of 22. At tt_027C_1v80 they are the model bench's. At ss_125C_1v71 and
-ff_n40C_1v89 the bench stops in its jitter estimate (``budget`` ends with
-"simulation interrupted"), so the figures there come from a run of the
-bench's fit, loop gain and lock runs without the jitter estimate. The ratio
-that sets each figure is given in parentheses.
+The figures below are the model bench's at each corner, from the model fitted
+to the schematic cells with the behavioural monitor and the reset gain
+reference of 15. The ratio that sets each figure is given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -449,44 +447,46 @@ that sets each figure is given in parentheses.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - bw_min_mhz (at least 1.2)
-     - 2.27 (15)
-     - 2.28 (24)
-     - 2.23 (23)
+     - 1.545 (17)
+     - 1.602 (13)
+     - 1.559 (22)
    * - bw_max_mhz (at most 4)
-     - 4.96 (23)
-     - 5.00 (23)
-     - 4.87 (18)
+     - 3.139 (16)
+     - 3.311 (23)
+     - 3.308 (12)
    * - pm_min_deg (at least 45)
-     - 56.9 (23)
-     - 55.2 (23)
-     - 57.2 (18)
+     - 59.92 (16)
+     - 59.92 (23)
+     - 57.21 (22)
    * - lock_us (at most 30)
-     - 18.4 (24)
-     - 18.1 (12)
-     - 18.2 (12)
+     - 18.33 (24)
+     - 18.47 (24)
+     - 18.25 (24)
    * - jitter_ps (at most 12), estimate
-     - 51.8
-     - no figure
-     - no figure
+     - 61.97
+     - 47.26
+     - 71.07
+   * - monitor_gain
+     - 0.9977
+     - 0.9987
+     - 0.9981
    * - CPU time of the run, s
-     - 222
-     - 133, without jitter
-     - 139, without jitter
+     - 239
+     - 219
+     - 207
 
-The widest closed loop misses its limit at every corner. The codes that
-the logic sets from its gain count with the reset gain reference of 22 give
-crossovers of 2.2 to 2.7 MHz. With a gain reference of 16 in the same fits the
-crossovers are 1.60 to 2.10 MHz, the widest closed loop is 3.32 to 3.53 MHz
-and the least margin 57.4 deg. At ff_n40C_1v89 the logic then sets codes 3
-and 4, whose step of one third moves the crossover as much. At tt_027C_1v80
-the band and code that the logic sets in the lock runs (band 14, code 6 at
-N = 12, band 42, code 8 at N = 24) are those of the fit's search.
+The CPU time splits as 89 to 118 s for the fit of the loop's cells, 30 to 45 s
+for the monitor, 17 to 25 s for the two lock runs and 51 to 70 s for the
+jitter estimate. In the lock runs the logic set band 14 and code 4 at N = 12
+and band 42 and code 6 at N = 24 at tt_027C_1v80, bands 15 and 45 with codes
+5 and 10 at ss_125C_1v71, and bands 12 and 34 with codes 3 and 4 at
+ff_n40C_1v89. The jitter estimate is almost all from the ring's bias chain
+(61.46 of 61.97 ps at tt_027C_1v80).
 
-The jitter estimate at tt_027C_1v80 is almost all from the ring
-(jitter_ring_ps 51.76 of 51.77). A separate call of ``budget`` on the same fit
-splits it as 51.4 ps from the ring's bias, 5.3 ps flicker and 4.0 ps thermal. The model's phase margin falls from
-56.9 deg to 30.5 deg at tt_027C_1v80 with C2 drawn with the 55 um plate of a
-C1 segment (the model fault, run by hand on a patched copy).
+The model's phase margin falls from 59.92 deg to 35.14 deg at tt_027C_1v80,
+and its widest closed loop to 2.47 MHz, with C2 drawn with the 55 um plate of
+a C1 segment (the model fault, run by hand on a patched copy of the project
+with the behavioural monitor, before the last change to the jitter budget).
 
 9. Limits of the model
 ----------------------
