@@ -462,10 +462,10 @@ reference of 15. The ratio that sets each figure is given in parentheses.
      - 18.33 (24)
      - 18.47 (24)
      - 18.25 (24)
-   * - jitter_ps (at most 12), estimate
-     - 61.97
-     - 47.26
-     - 71.07
+   * - jitter_ps (at most 12), estimate, later runs
+     - 10.06
+     - 8.11
+     - 13.80
    * - monitor_gain
      - 0.9977
      - 0.9987
@@ -480,8 +480,14 @@ for the monitor, 17 to 25 s for the two lock runs and 51 to 70 s for the
 jitter estimate. In the lock runs the logic set band 14 and code 4 at N = 12
 and band 42 and code 6 at N = 24 at tt_027C_1v80, bands 15 and 45 with codes
 5 and 10 at ss_125C_1v71, and bands 12 and 34 with codes 3 and 4 at
-ff_n40C_1v89. The jitter estimate is almost all from the ring's bias chain
-(61.46 of 61.97 ps at tt_027C_1v80).
+ff_n40C_1v89.
+
+The jitter row comes from later model bench runs on the ring with its quiet
+bias chain (section 4 of the jitter budget). Their fits gave 50.8, 94.4 and
+39.2 uA of pump current at N = 24 at tt, ss and ff, so their other figures
+differ from the table's. The ring gives 9.99 of the 10.06 ps at tt_027C_1v80
+and 13.73 of the 13.80 ps at ff_n40C_1v89, most of it the flicker of its own
+stages, and the row is missed at ff_n40C_1v89.
 
 The model's phase margin falls from 59.92 deg to 35.14 deg at tt_027C_1v80,
 and its widest closed loop to 2.47 MHz, with C2 drawn with the 55 um plate of

@@ -72,10 +72,16 @@ The three stages triple the result.
 
 The bias chain acts on all stages at once. The devices ahead of nd (V-to-I,
 floor mirror, range legs, nd diode and the bias cell) are referred to vctrl by
-.noise at nd over its gain from vctrl, and act through Kvco. xmnp and xmpb act
-on pb alone, through the ring's gain to pb, measured by injecting 5 uA into pb.
-At tt_027C_1v80 an injection of 2 uA into nd moved the ring by 46.9 MHz, and
-Kvco times the shift of nd over its gain from vctrl gave 46.4 MHz.
+.noise at nd over its gain from vctrl, and act through Kvco. The pb mirror
+xmnp and the pb diode xmpb act on pb alone, through the ring's gain to pb,
+measured by injecting 5 uA into pb. Both are read as stacks: every transistor
+in series below the named one with the same gate is found in the netlist, and
+each segment counts as a device at pb. Every chain device is carried as its
+own power law between the two .noise points, and the densities are added
+afterwards, because the filtered floor current falls much faster than 1/f
+while the diodes fall close to it. At tt_027C_1v80 an injection of 2 uA into
+nd moved the ring by 46.9 MHz, and Kvco times the shift of nd over its gain
+from vctrl gave 46.4 MHz, with the first-cut chain.
 
 3. Other sources
 ----------------
@@ -122,7 +128,7 @@ set the rising output edge. They are treated as the divider's gates, at
 1200 MHz and outside the loop.
 
 **Nets of other cells.** The budget holds and probes nets inside other cells
-by name: the ring's n1 to n3, nd, pb, pd and sum, its devices xmnp and xmpb
+by name: the ring's n1 to n3, nd, pb, pd and sum, its stacks xmnp and xmpb
 and the prefixes of its stage devices, the detector flops' nets, and the
 divider's path and stack nets. ngspice would create a missing net without a
 word where a hold names it, so every such net and device is looked up in the
@@ -138,11 +144,11 @@ in use is not caught, and its noise would be counted with the bias chain.
 ----------
 
 The table gives the jitter by source from the model bench
-(``benches/loop_model.py``, nominal sample) at each corner. It passes the loop
-values that it has fitted to the schematic cells at N = 24 (band, lock
-voltage, Kvco, Icp from its gain count, filter values and reset width), and
-the budget simulates the schematic. Every figure is an estimate as described
-in section 1.
+(``benches/loop_model.py``, nominal sample) at each corner. The bench passes
+the loop values that it has fitted to the schematic cells at N = 24 (band,
+lock voltage, Kvco, Icp from its gain count, filter values and reset width),
+and the budget simulates the schematic of the ring with its quiet bias chain.
+Every figure is an estimate as described in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -153,75 +159,86 @@ in section 1.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Ring core, thermal
-     - 4.41
-     - 4.38
-     - 5.00
+     - 4.58
+     - 4.66
+     - 5.29
    * - Ring core, flicker
-     - 6.54
-     - 4.61
-     - 9.61
+     - 7.68
+     - 5.36
+     - 11.81
    * - Ring bias chain
-     - 61.5
-     - 46.8
-     - 70.2
+     - 4.44
+     - 3.81
+     - 4.59
    * - Ring, all
-     - 62.0
-     - 47.3
-     - 71.1
+     - 9.99
+     - 8.06
+     - 13.73
    * - Pump and bias
-     - 0.89
+     - 0.97
      - 0.73
-     - 1.04
+     - 1.12
    * - Filter resistor
-     - 0.63
-     - 0.44
-     - 0.74
+     - 0.70
+     - 0.43
+     - 0.81
    * - Divider, PFD, reference path
-     - 0.15
+     - 0.13
      - 0.20
-     - 0.18
+     - 0.16
    * - Tap and buffer
      - 0.05
      - 0.06
      - 0.05
    * - Total (limit 12, stretch 10)
-     - 62.0
-     - 47.3
-     - 71.1
+     - 10.06
+     - 8.11
+     - 13.80
    * - Band, lock voltage (V)
-     - 42, 0.820
-     - 45, 0.755
-     - 34, 0.901
+     - 41, 0.824
+     - 46, 0.707
+     - 32, 0.845
    * - Kvco (MHz/V), Icp code and current (uA)
-     - 309, 6, 62.9
-     - 172, 11, 94.5
-     - 450, 4, 52.0
+     - 317, 6, 50.8
+     - 166, 11, 94.4
+     - 428, 4, 39.2
    * - Loop crossover (MHz)
-     - 1.80
-     - 1.71
-     - 1.90
+     - 1.50
+     - 1.63
+     - 1.40
    * - L(1 MHz), total (dBc/Hz)
-     - -73.1
-     - -75.8
-     - -71.8
+     - -88.5
+     - -91.2
+     - -85.0
 
 The limit is 12 ps rms (stretch 10 ps) at the worst corner. The estimate is
-71.1 ps at ff_n40C_1v89, so the row is not met. Every source but the ring is
-about 1 ps or less. The ring's own stages give 5.9 to 11.0 ps, and the ring's
-bias chain gives the rest. The figures follow the fitted loop. With the
-design values (Icp = 70 uA) the same budget had given 59.0, 61.6 and 54.2 ps
-at tt, ss and ff, because the chain's noise peaks near the crossover and the
-fitted pump current sets the crossover at each corner.
+13.80 ps at ff_n40C_1v89, so the row is not met, while tt_027C_1v80 and
+ss_125C_1v71 meet it. The ring sets the figure at every corner, and every
+other source is about 1 ps or less. At ff_n40C_1v89 the ring's own flicker
+gives 11.81 ps. The model bench does not split it by device. In the budget's
+own run at that corner with the design loop values, the nfet starve devices
+xns1 to xns3 gave 6.2 ps of the 6.98 ps of core flicker (failure note "Ring
+share of the jitter over its 8 ps budget").
+
+The ring's noise reaches the output through the loop's high-pass, so its
+share falls as the crossover rises. The same densities of the ff_n40C_1v89
+run, shaped by the loop with the 51.9 uA that an earlier model bench run
+fitted at code 4, give 11.4 ps (recomputed from that run's
+``noise_by_source.csv``, not simulated again). The first cut's chain gave
+47.3 to 71.1 ps at the three corners in the model bench.
 
 5. Ring bias chain
 ------------------
 
-The ring runs at a frequency set by the starve current, so a relative noise in
-that current is a relative noise in frequency, at every stage at once and at
-any offset. The bias chain is a string of small mirrors, and flicker noise in
-them is large. The devices with the largest share at ff_n40C_1v89 are listed
-below (model bench run of section 4, from its ``noise_ring_bias.csv``). The
-shares add as squares.
+The ring runs at a frequency set by the starve current, so a relative noise
+in that current is a relative noise in frequency, at every stage at once and
+at any offset. The chain now has an nd diode and a pb mirror of eight 0.3 um
+segments each, a floor mirror degenerated by res_high_po and filtered near
+1.5 kHz, and a pd diode and range legs in pfet_01v8_lvt without
+degeneration. The
+devices with the largest share at ff_n40C_1v89 are listed below (model bench
+run of section 4, from its ``noise_ring_bias.csv``). The shares add as
+squares, and each stack segment is a device of its own.
 
 .. list-table::
    :header-rows: 1
@@ -230,63 +247,50 @@ shares add as squares.
    * - Device
      - Jitter (ps)
      - Role
-   * - xvco.xmnd
-     - 52.3
-     - nd diode, 1 by 0.3 um
-   * - xvco.xmbd
-     - 29.2
-     - floor mirror diode on ibias_vco, 2 by 1 um
-   * - xvco.xmbm
-     - 18.7
-     - floor mirror output, 5 by 1 um
-   * - xbias.xbm_n1
-     - 17.0
-     - beta multiplier diode
-   * - xbias.xbm_p2
-     - 13.2
-     - beta multiplier pfet diode
-   * - xbias.xbm_n2
-     - 9.7
-     - beta multiplier, K = 4 side
-   * - xbias.xout_vco
-     - 9.3
-     - ring bias output mirror
-   * - xbias.xbm_rs
-     - 8.1
-     - beta multiplier resistor
    * - xvco.xmpd
-     - 7.9
+     - 2.74
      - V-to-I pfet diode pd
-   * - xvco.xmnp
-     - 6.6
-     - pb mirror, 1 by 0.3 um
+   * - xvco.xml2
+     - 1.53
+     - range 2 leg
+   * - xvco.xmnd
+     - 1.39
+     - top segment of the nd diode
+   * - xvco.xml0
+     - 1.36
+     - range 0 leg
+   * - xvco.xmbm
+     - 1.18
+     - floor mirror output
+   * - xvco.xml1
+     - 1.02
+     - range 1 leg
+   * - xvco.xmnd2 to xmnd8
+     - 0.69 to 0.89 each
+     - lower segments of the nd diode
+   * - xvco.xrbm
+     - 0.84
+     - floor mirror degeneration
 
-The pb mirror xmnp gives 20.9 ps at tt_027C_1v80 and 24.6 ps at
-ss_125C_1v71. The budget's own runs with the design loop values measured the
-ring's gain to pb there at -1783 and -1948 MHz/V, against -588 MHz/V at
-ff_n40C_1v89. The chain's noise reaches
-the output through the loop's high-pass. Its flicker part falls as 1/f^3 and
-the high-pass rises as f^4 below the crossover, so the total peaks at 0.5 to
-0.9 MHz, at -75 to -72 dBc/Hz. At ff_n40C_1v89 the ring's own stages
-already give 11.0 ps, which leaves about 4.6 ps for the chain under the 12 ps
-limit, against 70.2 ps now, or about 24 dB less noise power. The stages'
-flicker noise must come down as well, or the loop's crossover move up. That
-needs a
-quieter chain in ``vco`` and ``bias``: much larger gate area in the nd and pb
-diodes and in the floor mirror (flicker falls as 1 / WL), fewer mirror stages
-between vctrl and the starve devices, and a low-pass filter on the floor
-current, which is independent of vctrl and so can be filtered without
-touching the loop.
+The pb diode xmpb and the pb stack xmnp act through the ring's gain to pb,
+which is small at ff_n40C_1v89. At tt_027C_1v80 they give 1.68 ps for xmpb,
+0.84 ps for the top segment of xmnp and 0.45 to 0.52 ps for each lower one,
+and at ss_125C_1v71 2.23 ps, 0.98 ps and 0.60 to 0.65 ps. The bias cell's own
+devices give under 0.09 ps each, because the floor filter removes most of
+their flicker. The
+chain's flicker falls as about 1/f^3 in phase, and the high-pass rises as
+f^4 below the crossover, so its share peaks near 0.7 to 0.8 MHz.
 
 6. Phase noise plot
 -------------------
 
 The figure below shows L(f) by source at the worst corner, from the CSV of
-the model bench run at ff_n40C_1v89 (``noise_by_source.csv`` in the run
-folder). It is made by
+the model bench run at ff_n40C_1v89 in section 4 (``noise_by_source.csv`` in
+the run folder). It is made by
 ``python3 benches/plot_noise.py RUN/noise_by_source.csv doc/noise.png TITLE``.
 
 .. image:: noise.png
+
 
 7. Limits of the estimate
 -------------------------
@@ -305,21 +309,15 @@ the supplies.
 
 The budget's own runs took the CPU times below inside the model bench runs of
 section 4 (``noise_cpu_s``), on the shared development machine under a load
-of 7 to 8.5 runs on 8 cores. CPU time on that machine rose by up to a
-quarter with its load between runs of the same work.
+of 6 to 8 runs on 8 cores.
 
-==============  =======  =============================================
-Corner          CPU (s)  Divider run
-==============  =======  =============================================
-tt_027C_1v80    81       stopped at 4.5 ns, feedback edge at 2.53 ns
-ss_125C_1v71    75       stopped at 4.5 ns, no resume
-ff_n40C_1v89    93       stopped at 4.5 ns, no resume
-==============  =======  =============================================
+==============  =======
+Corner          CPU (s)
+==============  =======
+tt_027C_1v80    112
+ss_125C_1v71    107
+ff_n40C_1v89    135
+==============  =======
 
-A run of the budget alone at ff_n40C_1v89, with the loop values of an earlier
-model bench run, took 25 to 36 s in the ring session (three transients, 18 to
-23 s of them the impulse-sensitivity run) and about 50 s in the divider
-session. Of that, the divider's own start run took about 4 s, the main
-transient to 4.5 ns about 18 s with its operating point, and the 21 frozen
-.noise points 11 to 16 s. Before the changes in the failure notes on the
-divider's wait and on the noise plot the budget took 104 to 146 s a corner.
+Before the changes in the failure notes on the divider's wait and on the
+noise plot the budget took 104 to 146 s a corner on the first cut's ring.

@@ -760,7 +760,8 @@ OUTPUT_EDGES = [
 
 # Devices whose noise sets the ring's current through the starve gates rather
 # than into one node. Those ahead of nd act as control-voltage noise, and
-# xmnp and xmpb act on pb alone.
+# xmnp and xmpb act on pb alone. Each is named by its top device, and every
+# segment in series below it with the same gate counts with it (pb_devices).
 PB_DEVICES = ("xvco.xmnp", "xvco.xmpb")
 CORE_PREFIXES = ("xvco.xpi", "xvco.xni", "xvco.xps", "xvco.xns", "xvco.xc", "xvco.xw",
                  "xvco.xq", "xvco.xh")
@@ -935,6 +936,37 @@ def stack_nets(devices, node, rails):
     return found
 
 
+def stack_members(devices, name, rails):
+    """A transistor and every segment in series with it that shares its gate.
+
+    A segment joins through a net that carries exactly two channels, both
+    gated by the same net, and nothing else but a wire load.
+    """
+    fets = {device: nets for device, model, nets in devices if "fet" in model}
+    if name not in fets:
+        raise NoiseError(f"no transistor {name} in the netlist")
+    gate = fets[name][1]
+    channels, other = {}, set()
+    for device, model, nets in devices:
+        if "fet" in model:
+            channels.setdefault(nets[0], []).append(device)
+            channels.setdefault(nets[2], []).append(device)
+            other.update(nets[1:2] + nets[3:])
+        elif not (model == "c" and device.rsplit(".", 1)[-1].startswith("cw_")):
+            other.update(nets)
+    found, todo = [name], [name]
+    while todo:
+        drain, _, source = fets[todo.pop()][:3]
+        for net in (drain, source):
+            if net in rails or net in other or len(channels.get(net, ())) != 2:
+                continue
+            for device in channels[net]:
+                if device not in found and fets[device][1] == gate:
+                    found.append(device)
+                    todo.append(device)
+    return sorted(found)
+
+
 def require_nets(names, nets, where):
     """Stop on any named net that the deck does not contain.
 
@@ -960,7 +992,38 @@ BIAS_NETS = {"en": "avdd", "ibias_cp": "ibias_cp", "ibias_vco": "ibias_vco",
              "avdd": "avdd", "avss": "0"}
 
 
+RING_RAILS = {"0", "avdd", "avdd_ring", "avdd_buf", "dvdd"}
+
+
 def ring_deck(env, band, vctrl):
+    paths = [env["netlist"]]
+    lines = ring_lines(env, band, vctrl)
+    check_ring(paths, lines)
+    vdd = env["vdd"]
+    lines += [
+        "* charge kicks and pfet starve bias current, both off until altered",
+        "ikick  0 xvco.n1 pulse(0 0 1 1p 1p 1p 1)",
+        "ipb    0 xvco.pb dc 0",
+    ]
+    lines += forcing(RING_FORCED, sensed=RING_NODES + RING_EDGES)
+    lines += [
+        "",
+        f".ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def pb_devices(env):
+    """Every device of the pb stacks, as .noise labels them."""
+    devices = deck_devices([env["netlist"]], ring_lines(env, 0, env["vdd"] / 2))
+    return sorted(member for name in PB_DEVICES
+                  for member in stack_members(devices, name, RING_RAILS))
+
+
+def ring_lines(env, band, vctrl):
+    """The ring, its loads and the bias cell, without the budget's own sources."""
     vdd = env["vdd"]
     paths = [env["netlist"]]
     lines = [
@@ -999,20 +1062,7 @@ def ring_deck(env, band, vctrl):
         "cdiv   divout 0 2f",
         "",
     ]
-    check_ring(paths, lines)
-    lines += [
-        "* charge kicks and pfet starve bias current, both off until altered",
-        "ikick  0 xvco.n1 pulse(0 0 1 1p 1p 1p 1)",
-        "ipb    0 xvco.pb dc 0",
-    ]
-    lines += forcing(RING_FORCED, sensed=RING_NODES + RING_EDGES)
-    lines += [
-        "",
-        f".ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return lines
 
 
 def check_ring(paths, lines):
@@ -1026,18 +1076,18 @@ def check_ring(paths, lines):
                 if not any(name.startswith(prefix) for name in names)]
     if missing:
         raise NoiseError(f"ring deck: devices not in the netlist: {', '.join(missing)}")
-    rails = {"0", "avdd", "avdd_ring", "avdd_buf", "dvdd"}
     for name, node, _ in TAP_EDGES + OUTPUT_EDGES:
-        held = sorted(stack_nets(devices, node, rails) & set(RING_FORCED))
+        held = sorted(stack_nets(devices, node, RING_RAILS) & set(RING_FORCED))
         if held:
             raise NoiseError(f"{name}: stack nets of {node} would be held: {', '.join(held)}")
 
 
 class Ring:
-    def __init__(self, session, folder, vdd):
+    def __init__(self, session, folder, vdd, pb_labels=()):
         self.session = session
         self.folder = Path(folder)
         self.vdd = vdd
+        self.pb_labels = list(pb_labels)
         self.band = None
 
     def set_band(self, band):
@@ -1210,18 +1260,8 @@ def ring_noise(ring, isf):
     gain = (control["onoise_spectrum"] / control["inoise_spectrum"]) ** 2
     if not np.all(np.isfinite(gain) & (gain > NODE_GAIN_LEAST ** 2)):
         raise NoiseError(f"xvco.nd follows vctrl by {math.sqrt(gain[1]):.3g} only")
-    chain = {label: value for label, value in device_noise(control).items()
-             if label.startswith(("xvco.", "xbias.")) and not label.startswith(CORE_PREFIXES)
-             and label not in PB_DEVICES}
-    pb_only = {label: value for label, value in device_noise(starve).items() if label in PB_DEVICES}
-    if not chain or len(pb_only) != len(PB_DEVICES):
-        raise NoiseError("the ring's bias chain is missing from its noise plots")
-    chain = {label: (thermal_part[1] / gain[1], flicker_part / gain)
-             for label, (thermal_part, flicker_part) in chain.items()}
-    pb_only = {label: (thermal_part[1], flicker_part)
-               for label, (thermal_part, flicker_part) in pb_only.items()}
-    chain_thermal, chain_flicker = (sum(parts) for parts in zip(*chain.values()))
-    pb_thermal, pb_flicker = (sum(parts) for parts in zip(*pb_only.values()))
+    chain, pb_only = split_chain(device_noise(control), device_noise(starve), gain,
+                                 ring.pb_labels)
 
     edges = {}
     for name, node, rising in TAP_EDGES + OUTPUT_EDGES:
@@ -1234,14 +1274,43 @@ def ring_noise(ring, isf):
     freeze(session, RING_FORCED, {}, ())
     return {
         "thermal": thermal, "flicker_low": low, "flicker_high": high,
-        "control_thermal": chain_thermal,
-        "control_flicker": chain_flicker,
-        "pb_thermal": pb_thermal,
-        "pb_flicker": pb_flicker,
         "chain_devices": chain,
         "pb_devices": pb_only,
         "edges": edges,
     }
+
+
+def split_chain(control, starve, gain, pb_labels):
+    """Bias chain devices as (white, flicker at the two points), each on its own.
+
+    control holds the device noise at nd, referred to vctrl by the squared gain
+    from vctrl to nd. starve holds the noise at pb, of which only the pb
+    stacks' devices count. Every segment of a stack is a device here.
+    """
+    pb_labels = set(pb_labels)
+    chain = {label: (thermal[1] / gain[1], flicker / gain)
+             for label, (thermal, flicker) in control.items()
+             if label.startswith(("xvco.", "xbias.")) and not label.startswith(CORE_PREFIXES)
+             and label not in pb_labels}
+    pb_only = {label: (thermal[1], flicker) for label, (thermal, flicker) in starve.items()
+               if label in pb_labels}
+    missing = sorted(pb_labels - set(pb_only))
+    if not chain or not pb_labels or missing:
+        raise NoiseError("the ring's bias chain is missing from its noise plots"
+                         + (f": {', '.join(missing)}" if missing else ""))
+    return chain, pb_only
+
+
+def carried(devices, frequency):
+    """Sum over devices of white noise plus each one's own flicker power law.
+
+    A sum of flicker densities taken before the power law would carry
+    devices of unequal slopes on one line, which lies above their sum.
+    """
+    total = np.zeros_like(np.asarray(frequency, dtype=float))
+    for white, flicker in devices.values():
+        total = total + white + power_law(flicker[0], flicker[1], frequency)
+    return total
 
 
 def pb_gain(ring, band, vctrl, frequency, target):
@@ -1693,9 +1762,10 @@ def budget(env, loop):
     # ring: lock point, sensitivities and frozen noise
     band = loop.get("band")
     start_v = loop.get("vctrl_v", vdd / 2)
+    pb_labels = pb_devices(env)
     session = Session(folder, "ring", ring_deck(env, band if band is not None else 0, start_v))
     try:
-        ring = Ring(session, folder, vdd)
+        ring = Ring(session, folder, vdd, pb_labels)
         band, vctrl, f_ring = find_lock(ring, target, band, loop.get("vctrl_v"))
         k_pb = pb_gain(ring, band, vctrl, f_ring, target)
         isf = ring_sensitivities(ring, band, vctrl, f_ring)
@@ -1718,8 +1788,8 @@ def budget(env, loop):
     white, flicker = ring_phase(frequency, isf["node_sensitivity"][:1], frozen["thermal"],
                                 frozen["flicker_low"], frozen["flicker_high"],
                                 copies=len(RING_NODES))
-    control = frozen["control_thermal"] + power_law(*frozen["control_flicker"], frequency)
-    starve = frozen["pb_thermal"] + power_law(*frozen["pb_flicker"], frequency)
+    control = carried(frozen["chain_devices"], frequency)
+    starve = carried(frozen["pb_devices"], frequency)
     bias = tuned_phase(frequency, control, kvco) + tuned_phase(frequency, starve, k_pb)
     parts = {
         "ring_thermal": white * hp2,
@@ -1778,8 +1848,8 @@ def budget(env, loop):
     # share of each bias device, for the ring's designer
     shares = []
     for devices, gain_hz_per_v in ((frozen["chain_devices"], kvco), (frozen["pb_devices"], k_pb)):
-        for label, (thermal_part, flicker_part) in devices.items():
-            density = thermal_part + power_law(*flicker_part, frequency)
+        for label, value in devices.items():
+            density = carried({label: value}, frequency)
             phase = tuned_phase(frequency, density, gain_hz_per_v) * hp2
             shares.append((1e12 * jitter_seconds(frequency, phase / 2, target), label))
     # The note closes each table, because numpy takes a first comment line for

@@ -16,6 +16,7 @@ from model.noise import (NoiseError, Session, budget, check_output, check_pause,
                          isf_from_kicks, jitter_seconds, kick_shifts, low_pass, offset_grid,
                          open_loop_gain, power_law, pump_current, read_raw, read_table,
                          resistor_transfer, ring_deck, ring_phase, sampled_phase, stack_nets)
+from model.noise import carried, pb_devices, split_chain, stack_members  # noqa: E402
 
 CELLS = pathlib.Path(__file__).resolve().parents[1] / "cells"
 
@@ -193,6 +194,51 @@ def test_ring_phase_white_and_flicker_limits():
     expected_flicker = 3 * 2 * (1e12 * 1e-11) ** 2 / (2 * math.pi * f) ** 2
     assert white == pytest.approx(expected_white, rel=1e-9)
     assert slow == pytest.approx(expected_flicker, rel=1e-6)
+
+
+def test_chain_devices_carried_each_on_its_own_slope():
+    f = np.array([1e4, 1e6, 25e6])
+    devices = {
+        "one_over_f": (0.0, np.array([1e-20, 1e-20 * 1e4 / 25e6])),
+        "one_over_f3": (0.0, np.array([1e-20, 1e-20 * (1e4 / 25e6) ** 3])),
+        "white": (2e-26, np.zeros(2)),
+    }
+    expected = 1e-20 * 1e4 / f + 1e-20 * (1e4 / f) ** 3 + 2e-26
+    assert carried(devices, f) == pytest.approx(expected, rel=1e-9)
+
+    # one line through the summed points lies a third above the devices at 1 MHz
+    lumped = power_law(2e-20, 1e-20 * (4e-4 + 6.4e-11), f)
+    assert lumped[1] > 1.3 * carried(devices, f)[1]
+
+
+def bias_plots():
+    """Noise at nd and at pb of a three-segment pb stack, a pb diode and an nd diode."""
+    flicker = np.array([4e-12, 4e-16])
+    thermal = np.array([1e-18, 1e-18])
+    control = {"xvco.xmnd": (thermal, flicker), "xvco.xmnp": (thermal * 0, flicker * 1e-6),
+               "xvco.xpi1": (thermal, flicker)}
+    starve = {"xvco.xmnp": (thermal, flicker), "xvco.xmnp2": (thermal, 2 * flicker),
+              "xvco.xmnp3": (thermal, 3 * flicker), "xvco.xmpb": (thermal, flicker),
+              "xvco.xmnd": (thermal, flicker)}
+    return control, starve
+
+
+def test_every_segment_of_a_pb_stack_counts():
+    control, starve = bias_plots()
+    labels = ["xvco.xmnp", "xvco.xmnp2", "xvco.xmnp3", "xvco.xmpb"]
+    chain, pb = split_chain(control, starve, np.array([4.0, 4.0]), labels)
+    assert sorted(pb) == labels
+    assert list(chain) == ["xvco.xmnd"]
+    assert chain["xvco.xmnd"][1] == pytest.approx([1e-12, 1e-16])
+    assert sum(value[1][0] for value in pb.values()) == pytest.approx(7 * 4e-12)
+
+
+def test_pb_segment_missing_from_its_plot_fails():
+    control, starve = bias_plots()
+    del starve["xvco.xmnp3"]
+    with pytest.raises(NoiseError):
+        split_chain(control, starve, np.array([4.0, 4.0]),
+                    ["xvco.xmnp", "xvco.xmnp2", "xvco.xmnp3", "xvco.xmpb"])
 
 
 def test_edge_timing_of_known_node():
@@ -432,6 +478,24 @@ def test_stack_nets_of_known_gates():
     assert stack_nets(devices, "z", rails) == set()
 
 
+def test_stack_members_follow_the_shared_gate():
+    devices = [
+        ("xa", "sky130_fd_pr__nfet_01v8", ["out", "g", "s1", "0"]),
+        ("xa2", "sky130_fd_pr__nfet_01v8", ["s1", "g", "s2", "0"]),
+        ("xa3", "sky130_fd_pr__nfet_01v8", ["s2", "g", "0", "0"]),
+        ("xb", "sky130_fd_pr__nfet_01v8", ["s3", "g", "0", "0"]),
+        ("xc", "sky130_fd_pr__nfet_01v8", ["out2", "g", "s3", "0"]),
+        ("xd", "sky130_fd_pr__nfet_01v8", ["s3", "h", "0", "0"]),
+        ("xe", "sky130_fd_pr__nfet_01v8", ["k", "out", "0", "0"]),
+        ("cw_s1", "c", ["s1", "0"]),
+    ]
+    assert stack_members(devices, "xa", {"0"}) == ["xa", "xa2", "xa3"]
+    assert stack_members(devices, "xa3", {"0"}) == ["xa", "xa2", "xa3"]
+    assert stack_members(devices, "xc", {"0"}) == ["xc"]
+    with pytest.raises(NoiseError):
+        stack_members(devices, "xz", {"0"})
+
+
 def cell_netlist(folder, changes=()):
     """The cells as one netlist, as the sign-off writes it, with (cell, old, new) renames."""
     text = []
@@ -452,6 +516,11 @@ def test_decks_build_on_the_cells(tmp_path):
     deck, nodes = divider_deck(env, dict(noise.DESIGN_LOOP), 0.9, 1.2e9)
     assert "xdivider.xcell2.ka3" in nodes and "xpfd.xdn.x2.m1" in nodes
     assert ".ic v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.upqb)=1.8 v(xpfd.dnqb)=1.8" in deck
+
+
+def test_pb_stacks_of_the_cell_are_read_whole(tmp_path):
+    labels = pb_devices(cell_netlist(tmp_path))
+    assert labels == sorted(["xvco.xmpb", "xvco.xmnp"] + [f"xvco.xmnp{k}" for k in range(2, 9)])
 
 
 # Each rename is a deliberate change to a copy of a cell, made to show that
