@@ -78,31 +78,43 @@ dc vctl $vlov $vhiv $vstepv
 let idn = -vctl#branch
 set dnplot = $curplot
 
-* Trim at 0, +63 and -64 with both switches on the dummy
+* Trim DAC, every code from -64 to +63 with both switches on the dummy. Each
+* code is an operating point, and only scalars are kept between them.
 alter @vdn[dc] = 0
 alter @vdnb[dc] = $vdv
 alter @vctl[dc] = $vmdv
-op
-let itrim0 = vctl#branch
-set zeroplot = $curplot
-alter @vt0[dc] = $vdv
-alter @vt1[dc] = $vdv
-alter @vt2[dc] = $vdv
-alter @vt3[dc] = $vdv
-alter @vt4[dc] = $vdv
-alter @vt5[dc] = $vdv
-op
-let itrimp = vctl#branch
-set plusplot = $curplot
-alter @vt0[dc] = 0
-alter @vt1[dc] = 0
-alter @vt2[dc] = 0
-alter @vt3[dc] = 0
-alter @vt4[dc] = 0
-alter @vt5[dc] = 0
-alter @vt6[dc] = $vdv
-op
-let itrimm = vctl#branch
+set monotonic_errors = 0
+set previousv = 0
+let code = -64
+while code < 64
+  let word = code
+  if code lt 0
+    let word = code + 128
+  end
+  set codev = "$&code"
+  set wordv = "$&word"
+  let bit = 0
+  while bit < 7
+    let level = $vdv * (floor(word / 2 ^ bit) - 2 * floor(word / 2 ^ (bit + 1)))
+    set bitv = "$&bit"
+    set levelv = "$&level"
+    alter @vt{$bitv}[dc] = $levelv
+    let bit = bit + 1
+  end
+  op
+  let itrim = vctl#branch
+  set itrimv = "$&itrim"
+  if $codev gt -64
+    if $itrimv le $previousv
+      let errors = $monotonic_errors + 1
+      set monotonic_errors = "$&errors"
+    end
+  end
+  set previousv = $itrimv
+  set itrim_{$wordv} = $itrimv
+  destroy $curplot
+  let code = $codev + 1
+end
 
 * Figures, with a 250 ps reset pulse and a 20 ns reference period
 let treset = 250e-12
@@ -112,14 +124,43 @@ let dn = {$dnplot}.idn
 let icp = (up[4] + dn[4]) / 2
 let mismatch = 100 * vecmax(abs(up - dn)) / icp
 let icp_ua = 1e6 * icp
-let unit = ({$plusplot}.itrimp - itrimm) / 127
+let unit = ($itrim_63 - $itrim_64) / 127
 let trim_unit_na = 1e9 * unit
-let ioffset = {$zeroplot}.itrim0
+let ioffset = $itrim_0
+let trim_zero_na = 1e9 * ioffset
+let trim_bit0_u = ($itrim_1 - $itrim_0) / unit
+let trim_bit1_u = ($itrim_2 - $itrim_0) / unit
+let trim_bit2_u = ($itrim_4 - $itrim_0) / unit
+let trim_bit3_u = ($itrim_8 - $itrim_0) / unit
+let trim_bit4_u = ($itrim_16 - $itrim_0) / unit
+let trim_bit5_u = ($itrim_32 - $itrim_0) / unit
+let trim_bit6_u = ($itrim_0 - $itrim_64) / unit
+let trim_zero_u = abs(ioffset / unit)
+let weights = 0 * vector(7)
+let weights[0] = abs(trim_bit0_u - 1)
+let weights[1] = abs(trim_bit1_u - 2)
+let weights[2] = abs(trim_bit2_u - 4)
+let weights[3] = abs(trim_bit3_u - 8)
+let weights[4] = abs(trim_bit4_u - 16)
+let weights[5] = abs(trim_bit5_u - 32)
+let weights[6] = abs(trim_bit6_u - 64)
+let trim_weight_error_u = vecmax(weights)
 let imiss = up[4] - dn[4]
 let spe_ps = 0 - 1e12 * (ioffset * tref + imiss * treset) / icp
 echo "mismatch_pct = $&mismatch"
 echo "icp_ua = $&icp_ua"
 echo "trim_unit_na = $&trim_unit_na"
+echo "trim_zero_na = $&trim_zero_na"
+echo "trim_bit0_u = $&trim_bit0_u"
+echo "trim_bit1_u = $&trim_bit1_u"
+echo "trim_bit2_u = $&trim_bit2_u"
+echo "trim_bit3_u = $&trim_bit3_u"
+echo "trim_bit4_u = $&trim_bit4_u"
+echo "trim_bit5_u = $&trim_bit5_u"
+echo "trim_bit6_u = $&trim_bit6_u"
+echo "trim_zero_u = $&trim_zero_u"
+echo "trim_weight_error_u = $&trim_weight_error_u"
+echo "trim_monotonic_errors = $monotonic_errors"
 echo "spe_ps = $&spe_ps"
 
 * -----------------------------------------------------------------------------
@@ -127,6 +168,12 @@ echo "spe_ps = $&spe_ps"
 * -----------------------------------------------------------------------------
 * The step from vmid + 0.1 V to vmid - 0.1 V sets the gain count, so its
 * span and its settling to 1 mV on C1 are the figures.
+alter @vt0[dc] = 0
+alter @vt1[dc] = 0
+alter @vt2[dc] = 0
+alter @vt3[dc] = 0
+alter @vt4[dc] = 0
+alter @vt5[dc] = 0
 alter @vt6[dc] = 0
 alter rctl = 1e12
 tran 2n 4u 0 20n

@@ -30,6 +30,8 @@ xtrim4_p  trimb4  trim4   avdd    avdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 
 xtrim4_n  trimb4  trim4   avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ logic inverter
 xtrim5_p  trimb5  trim5   avdd    avdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26   $ logic inverter
 xtrim5_n  trimb5  trim5   avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ logic inverter
+xtrim6_p  trimb6  trim6   avdd    avdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26   $ logic inverter
+xtrim6_n  trimb6  trim6   avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ logic inverter
 
 * -----------------------------------------------------------------------------
 * Bias
@@ -85,41 +87,71 @@ xota_cd   dummy   avss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  
 * -----------------------------------------------------------------------------
 * Offset trim
 * -----------------------------------------------------------------------------
-* The trim reference copies the pump current at about 1/86 by W/L in long devices,
-* so the trim unit tracks both Icp and its code.
-xtref0    tref    ibias   trsw0   avss  sky130_fd_pr__nfet_01v8  w=0.42  l=4.5  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ Icp/5000 per unit by W/L
-xtrefsw0  trsw0   icp0    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
-xtref1    tref    ibias   trsw1   avss  sky130_fd_pr__nfet_01v8  w=0.84  l=4.5  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ Icp/5000 per unit by W/L
-xtrefsw1  trsw1   icp1    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
-xtref2    tref    ibias   trsw2   avss  sky130_fd_pr__nfet_01v8  w=1.68  l=4.5  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ Icp/5000 per unit by W/L
-xtrefsw2  trsw2   icp2    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
-xtref3    tref    ibias   trsw3   avss  sky130_fd_pr__nfet_01v8  w=3.36  l=4.5  ad=0.974  as=0.974  pd=7.3    ps=7.3    $ Icp/5000 per unit by W/L
-xtrefsw3  trsw3   icp3    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
-xtdiode   tref    tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=64    l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58 $ 64 trim units
-xtbit0    tb0     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=1     l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 trim units
-xtbitsw0  vctrl   trimb0  tb0     avdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ min switch
-xtbit1    tb1     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2 trim units
-xtbitsw1  vctrl   trimb1  tb1     avdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ min switch
-xtbit2    tb2     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 4 trim units
-xtbitsw2  vctrl   trimb2  tb2     avdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ min switch
-xtbit3    tb3     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=4    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 8 trim units
-xtbitsw3  vctrl   trimb3  tb3     avdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ min switch
-xtbit4    tb4     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=4    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 16 trim units
-xtbitsw4  vctrl   trimb4  tb4     avdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ min switch
-xtbit5    tb5     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=4    ad=9.28   as=9.28   pd=64.58  ps=64.58  $ 32 trim units
-xtbitsw5  vctrl   trimb5  tb5     avdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ min switch
-xtbit6    tb6     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt w=64    l=4    ad=18.56  as=18.56  pd=128.58 ps=128.58 $ 64 units, on for trim6 low
-xtbitsw6  vctrl   trim6   tb6     avdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ min switch
-* A fixed 64-unit sink offsets the source array, so the code reads as two's
-* complement with trim6 inverted.
-xtsink0   vctrl   ibias   tssw0   avss  sky130_fd_pr__nfet_01v8  w=0.42  l=4.5  ad=0.122  as=0.122  pd=1.42   ps=1.42   $ copy of trim reference
-xtsinksw0 tssw0   icp0    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
-xtsink1   vctrl   ibias   tssw1   avss  sky130_fd_pr__nfet_01v8  w=0.84  l=4.5  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ copy of trim reference
-xtsinksw1 tssw1   icp1    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
-xtsink2   vctrl   ibias   tssw2   avss  sky130_fd_pr__nfet_01v8  w=1.68  l=4.5  ad=0.487  as=0.487  pd=3.94   ps=3.94   $ copy of trim reference
-xtsinksw2 tssw2   icp2    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
-xtsink3   vctrl   ibias   tssw3   avss  sky130_fd_pr__nfet_01v8  w=3.36  l=4.5  ad=0.974  as=0.974  pd=7.3    ps=7.3    $ copy of trim reference
-xtsinksw3 tssw3   icp3    avss    avss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ code switch
+* Every trim device is a number of equal units in parallel. The kit shifts the
+* threshold of a narrow device away from that of a wide one, which in weak
+* inversion made bit 0 weigh 1.8 units and broke monotonicity at the carry into
+* bit 6. Each leg is a self-cascode, so the unit devices in the references and
+* in the outputs see the same drain voltage whatever vctrl is. m sets the
+* number of units, and mult gives the kit's mismatch model the same count.
+
+* Reference, about Icp/88, so the unit tracks Icp and its code
+xtref0    trd     ibias   trsw0   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=1   mult=1   $ long unit, matches the fixed sink
+xtrefsw0  trsw0   icp0    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtref1    trd     ibias   trsw1   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2   mult=2   $ long unit, matches the fixed sink
+xtrefsw1  trsw1   icp1    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtref2    trd     ibias   trsw2   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=4   mult=4   $ long unit, matches the fixed sink
+xtrefsw2  trsw2   icp2    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtref3    trd     ibias   trsw3   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=8   mult=8   $ long unit, matches the fixed sink
+xtrefsw3  trsw3   icp3    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtrefc    tref    ibias   trd     avss  sky130_fd_pr__nfet_01v8      w=22.4  l=4    ad=6.5    as=6.5    pd=45.4  ps=45.4                   $ cascode, 4x the units' W/L at code 15
+xtdiode   tda     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ 64 units
+xtdiodec  tref    tref    tda     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ cascode, 8x the unit's W/L
+
+* Source bits
+* Each bit is steered to vctrl or to the dummy node, which the buffer holds at
+* vctrl. An off bit then leaks nothing into the filter, where a bare switch
+* leaked several units at ff and 125 C.
+xtbit0    ta0     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1   mult=1   $ 1 unit
+xtbitc0   tb0     tref    ta0     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1   mult=1   $ cascode
+xtbitsw0  vctrl   trimb0  tb0     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbitdp0  dummy   trim0   tb0     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbit1    ta1     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ 2 units
+xtbitc1   tb1     tref    ta1     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ cascode
+xtbitsw1  vctrl   trimb1  tb1     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbitdp1  dummy   trim1   tb1     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbit2    ta2     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ 4 units
+xtbitc2   tb2     tref    ta2     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ cascode
+xtbitsw2  vctrl   trimb2  tb2     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbitdp2  dummy   trim2   tb2     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbit3    ta3     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8   mult=8   $ 8 units
+xtbitc3   tb3     tref    ta3     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8   mult=8   $ cascode
+xtbitsw3  vctrl   trimb3  tb3     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbitdp3  dummy   trim3   tb3     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbit4    ta4     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ 16 units
+xtbitc4   tb4     tref    ta4     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ cascode
+xtbitsw4  vctrl   trimb4  tb4     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbitdp4  dummy   trim4   tb4     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbit5    ta5     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ 32 units
+xtbitc5   tb5     tref    ta5     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ cascode
+xtbitsw5  vctrl   trimb5  tb5     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbitdp5  dummy   trim5   tb5     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbit6    ta6     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ 64 units, on for trim6 low
+xtbitc6   tb6     tref    ta6     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ cascode
+xtbitsw6  vctrl   trim6   tb6     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+xtbitdp6  dummy   trimb6  tb6     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
+
+* Fixed sink
+* 64 units against the source array, so the code reads as two's complement
+* with trim6 inverted.
+xtsink0   tsd     ibias   tssw0   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=1   mult=1   $ copy of trim reference
+xtsinksw0 tssw0   icp0    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtsink1   tsd     ibias   tssw1   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=2   mult=2   $ copy of trim reference
+xtsinksw1 tssw1   icp1    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtsink2   tsd     ibias   tssw2   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=4   mult=4   $ copy of trim reference
+xtsinksw2 tssw2   icp2    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtsink3   tsd     ibias   tssw3   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=8   mult=8   $ copy of trim reference
+xtsinksw3 tssw3   icp3    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
+xtsinkc   vctrl   ibias   tsd     avss  sky130_fd_pr__nfet_01v8      w=22.4  l=4    ad=6.5    as=6.5    pd=45.4  ps=45.4                   $ copy of reference cascode
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -130,6 +162,17 @@ cw_dummy    dummy    avss 5f
 cw_ibias    ibias    avss 5f
 cw_pdiode   pdiode   avss 5f
 cw_tref     tref     avss 3f
+cw_tda      tda      avss 1f
+cw_trd      trd      avss 1f
+cw_tsd      tsd      avss 1f
+cw_ta0      ta0      avss 0.5f
+cw_ta1      ta1      avss 0.5f
+cw_ta2      ta2      avss 0.5f
+cw_ta3      ta3      avss 0.5f
+cw_ta4      ta4      avss 0.5f
+cw_ta5      ta5      avss 0.5f
+cw_ta6      ta6      avss 0.5f
+cw_trimb6   trimb6   avss 0.5f
 cw_vctrl    vctrl    avss 10f
 
 .ends cp
