@@ -22,12 +22,15 @@ xp1       y       a       vdd     vdd   sky130_fd_pr__pfet_01v8_hvt  w=1     l=0
 * runs from the rising edge at 20k - 9 ns, where the feedback rises e_k
 * later, to the read 1.5 ns after the falling edge. The feedback stays high
 * for 12 ns, as the divider's output does at N = 12, so it is still high when
-* the detector clears its edge flops.
+* the detector clears its edge flops. For the settling run, vfbt continues
+* the feedback at zero error from the fifth cycle on.
 .param tref = 20n
 .param e1 = 0
 .param e2 = 0
 .param e3 = 0
 .param e4 = 0
+.param fbtail = 0
+.param vcinit = 0
 vdvdd dvdd 0 {vdd}
 vbuf  vbuf 0 {vdd}
 
@@ -35,7 +38,8 @@ vbuf  vbuf 0 {vdd}
 * it the branch current of the source is pure gate charge, and its Newton
 * test collapsed the time step near coincident edges.
 vref  refpulse 0 pulse({vdd} 0 1n 100p 100p {tref/2-100p} {tref})
-vfb   fbpulse  0 pwl(0 0
+vfbt  fbpulse  fbtrial pulse(0 {fbtail} 91n 100p 100p 11.9n {tref})
+vfb   fbtrial  0 pwl(0 0
 + {11n+e1} 0 {11.1n+e1} {vdd} {23n+e1} {vdd} {23.1n+e1} 0
 + {31n+e2} 0 {31.1n+e2} {vdd} {43n+e2} {vdd} {43.1n+e2} 0
 + {51n+e3} 0 {51.1n+e3} {vdd} {63n+e3} {vdd} {63.1n+e3} 0
@@ -67,6 +71,9 @@ vctl  vctrl  0 {vdd/2}
 xcp   up upb dn dnb tiehi tiehi tiehi tiehi tielo
 +     tielo tielo tielo tielo tielo tielo tielo vctrl ibias_cp avdd 0 cp
 
+* Each trial starts with the window servo where the settling run left it.
+.ic v(xpfd.vc) = {vcinit}
+
 * The window edges move by up to 25 ps with the default truncation error,
 * so the time step is held tighter.
 .option trtol=1
@@ -75,21 +82,37 @@ xcp   up upb dn dnb tiehi tiehi tiehi tiehi tielo
 set num_threads=1
 
 * -----------------------------------------------------------------------------
-* Zero error: windows, pulse widths and power over one cycle
+* Settling run: servo, windows, pulse widths and power at zero error
 * -----------------------------------------------------------------------------
-tran 10p 31n 0 2n
+* The servo starts from its preset and the feedback runs on at zero error for
+* 300 ns. The figures come from the last cycles, and vc from the last two
+* replica cycles.
+op
+let vpreset = v(xpfd.pgate)
+let vsupply = v(dvdd)
+set vpresetv = "$&vpreset"
+set vsupplyv = "$&vsupply"
+alterparam vcinit = $vpresetv
+alterparam fbtail = $vsupplyv
+reset
+tran 10p 300n 0 2n
 let supply = v(dvdd)[0]
 let half = supply / 2
 set halfv = "$&half"
-meas tran upw trig v(up) val=$halfv rise=1 td=10n targ v(up) val=$halfv fall=1 td=10n
-meas tran dnw trig v(dn) val=$halfv rise=1 td=10n targ v(dn) val=$halfv fall=1 td=10n
-meas tran idvdd avg i(vdvdd) from=11n to=31n
-meas tran fine0   find v(fine_ok)   at=22.5n
-meas tran coarse0 find v(coarse_ok) at=22.5n
+meas tran vc_early avg v(xpfd.vc) from=220n to=260n
+meas tran vc_late  avg v(xpfd.vc) from=260n to=300n
+meas tran upw trig v(up) val=$halfv rise=1 td=270n targ v(up) val=$halfv fall=1 td=270n
+meas tran dnw trig v(dn) val=$halfv rise=1 td=270n targ v(dn) val=$halfv fall=1 td=270n
+meas tran idvdd avg i(vdvdd) from=271n to=291n
+meas tran fine0   find v(fine_ok)   at=282.5n
+meas tran coarse0 find v(coarse_ok) at=282.5n
 let min_pulse = 1e12 * min(upw, dnw)
 let power = -1e6 * idvdd * supply
+let servo_step = 1e3 * (vc_late - vc_early)
 set min_pulse_v = "$&min_pulse"
 set power_v = "$&power"
+set servo_step_v = "$&servo_step"
+set vc_v = "$&vc_late"
 if fine0 lt half or coarse0 lt half
   echo "pfd bench: a window flag is low at zero phase error"
 end
@@ -102,6 +125,8 @@ destroy all
 * the end of its range. A window wider than the range reads as the range.
 * Cycle 1 and 2 hold the fine window with the feedback late and early,
 * cycle 3 and 4 the coarse window.
+alterparam vcinit = $vc_v
+alterparam fbtail = 0
 set lo1 = 0
 set lo2 = 0
 set lo3 = 0
@@ -166,6 +191,7 @@ echo "coarse_window_ps = $&coarse_early"
 echo "coarse_window_ps = $&coarse_late"
 echo "min_pulse_ps = $min_pulse_v"
 echo "power_uw = $power_v"
+echo "servo_step_mv = $servo_step_v"
 .endc
 
 .end

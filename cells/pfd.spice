@@ -120,10 +120,9 @@ xdnbd dnqbi dnb   dvdd dvss pfd_drv
 * -----------------------------------------------------------------------------
 * Window current
 * -----------------------------------------------------------------------------
-* Beta multiplier as in the bias cell. Its current goes as 1/(mu Cox R^2),
-* and where the resistor corner moves with temperature, as at the sign-off
-* corners, the mobility and resistor terms cancel to within 4 %. The ramp
-* time C (vdd/2) / I then holds far better than an RC product or a gate delay.
+* Beta multiplier as in the bias cell. It presets the window servo below and
+* biases its pump. On its own its current goes as 1/(mu Cox R^2), which put
+* the fine window anywhere from 46 to 156 ps over the crossings.
 xbm_n1  ngate  ngate  dvss   dvss  sky130_fd_pr__nfet_01v8     w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L for output resistance
 xbm_n2  pgate  ngate  nsrc   dvss  sky130_fd_pr__nfet_01v8     w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ K = 4
 xbm_p1  ngate  pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt for headroom
@@ -139,12 +138,53 @@ xsu_inj pgate  start  ngate  dvss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.5  ad
 * The reference and feedback ramps have their own sink gates. A sink drain
 * that leaves triode pulls charge into its gate, and on a shared gate the
 * ramps of one edge would then run faster than those of the other.
-xnr_p   nref   pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 20 uA, 2:1
+xnr_p   nref   vc     dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ about 20 uA, 2:1
 xnr_n   nref   nref   dvss   dvss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit of the ramp sinks
 xnr_c   nref   dvss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                             $ holds the sink gate over a ramp
-xnf_p   nfb    pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 20 uA, 2:1
+xnf_p   nfb    vc     dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ about 20 uA, 2:1
 xnf_n   nfb    nfb    dvss   dvss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit of the ramp sinks
 xnf_c   nfb    dvss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                             $ holds the sink gate over a ramp
+
+* -----------------------------------------------------------------------------
+* Window servo
+* -----------------------------------------------------------------------------
+* A replica ramp, built as the window ramps, runs from every second rising
+* reference edge. The servo moves vc until the replica trips as the reference
+* falls, so every ramp time becomes a fixed share of the reference high time
+* whatever the mobility, resistor and capacitor corners and the supply. The
+* windows therefore scale with the reference duty cycle.
+xnp_p   nrep   vc     dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ copy of the ramp feeds
+xnp_n   nrep   nrep   dvss   dvss  sky130_fd_pr__nfet_01v8     w=2     l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ unit of the ramp sinks
+xnp_c   nrep   dvss   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                             $ as the other sink gates
+xvc_c   vc     dvdd   sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                                             $ about 1 pF, to dvdd so vc follows the supply
+xvc_pre vc     en     pgate  dvdd  sky130_fd_pr__pfet_01v8     w=0.42  l=8    ad=0.122  as=0.122  pd=1.42   ps=1.42   $ weak preset while en is low
+
+* Replica timing
+* The toggle is clocked from refb1 rather than ref, so that ref carries the
+* same load as fb and the windows stay centred.
+xtog    refb1  tqb    en     tq     tqb    dvdd dvss pfd_dff
+xhalf   refb   tq     en     hq     hqb    dvdd dvss pfd_dff
+xrepw1  tq     repw0  dvdd dvss pfd_inv
+xrepw2  repw0  repw   dvdd dvss pfd_drv
+xrep    repw   rep_y  ramp_rep nrep dvdd dvss pfd_ramp
+xcrep   ramp_rep dvss sky130_fd_pr__cap_mim_m3_1 w=18 l=18                                                                 $ 324 um2, about 107 fine steps
+xrepyb  rep_y  rep_yb dvdd dvss pfd_inv
+
+* Early and late detection
+* fastb is low from the replica's trip to the falling reference edge, slow is
+* high from that edge until the trip.
+xfast   tq     hqb    rep_y  fastb  dvdd dvss pfd_nand3
+xslow   tq     hq     rep_yb slowb  dvdd dvss pfd_nand3
+xslowi  slowb  slow   dvdd dvss pfd_inv
+
+* Servo pump
+* About 6 uA each way moves vc by some 6 mV for each ns of error. From the
+* preset the loop settles within 300 ns at every corner and crossing, and
+* then dithers by a few mV from one replica cycle to the next.
+xsp_src cpp    pgate  dvdd   dvdd  sky130_fd_pr__pfet_01v8_lvt w=4.8   l=1    ad=1.39   as=1.39   pd=10.18  ps=10.18  $ 6 uA from the multiplier
+xsp_sw  vc     fastb  cpp    dvdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.244  as=0.244  pd=2.26   ps=2.26   $ small, little charge into vc
+xsn_sw  vc     slow   cpn    dvss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42   ps=1.42   $ small, little charge into vc
+xsn_src cpn    ngate  dvss   dvss  sky130_fd_pr__nfet_01v8     w=1.2   l=2    ad=0.348  as=0.348  pd=3.38   ps=3.38   $ 6 uA from the multiplier
 
 * -----------------------------------------------------------------------------
 * Lock windows
@@ -275,5 +315,13 @@ cw_fine_okb     fine_okb      dvss 0.5f
 cw_coarse_okb   coarse_okb    dvss 0.5f
 cw_start        start         dvss 0.5f
 cw_nsrc         nsrc          dvss 0.5f
+cw_vc           vc            dvss 3f
+cw_nrep         nrep          dvss 3f
+cw_tq           tq            dvss 1f
+cw_hq           hq            dvss 1f
+cw_repw         repw          dvss 2f
+cw_rep_y        rep_y         dvss 1f
+cw_fastb        fastb         dvss 1f
+cw_slow         slow          dvss 1f
 
 .ends pfd
