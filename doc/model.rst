@@ -463,9 +463,9 @@ reference of 15. The ratio that sets each figure is given in parentheses.
      - 18.47 (24)
      - 18.25 (24)
    * - jitter_ps (at most 12), estimate, later runs
-     - 10.06
+     - 8.83
      - 8.11
-     - 13.80
+     - 11.48
    * - monitor_gain
      - 0.9977
      - 0.9987
@@ -483,11 +483,12 @@ and band 42 and code 6 at N = 24 at tt_027C_1v80, bands 15 and 45 with codes
 ff_n40C_1v89.
 
 The jitter row comes from later model bench runs on the ring with its quiet
-bias chain (section 4 of the jitter budget). Their fits gave 50.8, 94.4 and
-39.2 uA of pump current at N = 24 at tt, ss and ff, so their other figures
-differ from the table's. The ring gives 9.99 of the 10.06 ps at tt_027C_1v80
-and 13.73 of the 13.80 ps at ff_n40C_1v89, most of it the flicker of its own
-stages, and the row is missed at ff_n40C_1v89.
+bias chain (section 4 of the jitter budget), whose other figures differ from
+the table's. The ring gives 8.76 of the 8.83 ps at tt_027C_1v80 and 11.41 of
+the 11.48 ps at ff_n40C_1v89, most of it the flicker of its own stages. The
+row is met at every corner, with 0.5 ps to spare at ff_n40C_1v89, where a
+crossover of 1.40 MHz in place of the fitted 1.80 MHz would raise the
+estimate to 13.8 ps.
 
 The model's phase margin falls from 59.92 deg to 35.14 deg at tt_027C_1v80,
 and its widest closed loop to 2.47 MHz, with C2 drawn with the 55 um plate of

@@ -5,7 +5,7 @@ The ring's share of the jitter budget is 8 ps. With the quiet bias chain it was 
 
 That budget summed the flicker of the chain's devices before it carried the sum as one power law, and it read only the top segment of the xmnp stack at pb (failure notes "Bias chain flicker carried as one power law" and "Only the top segment of the pb stack read"). Carried device by device, with all of xmnp at pb, the chain gave 3.87, 4.54 and 3.28 ps and the ring 7.6, 7.8 and 8.7 ps in the same runs, and a dense .noise sweep gave the same chain figures within 0.02 ps. Of the ring's own stages, thermal noise gave 3.68, 4.24 and 3.94 ps and flicker 5.37, 4.76 and 6.98 ps. At ff_n40C_1v89 the flicker of the nfet starve devices xns1 to xns3 alone was 6.2 ps, so no bias chain can bring the ring under 8 ps there.
 
-With the mended budget, the model bench gives 9.99, 8.06 and 13.73 ps for the ring and 10.06, 8.11 and 13.80 ps in all (fitted loop at N = 24, schematic). The fitted crossover at ff_n40C_1v89 is 1.40 MHz, under the design value, and the ring's own flicker there is 11.81 ps. The row is met at tt and ss and missed at ff.
+With the mended budget, the model bench gives 8.76, 8.06 and 11.41 ps for the ring and 8.83, 8.11 and 11.48 ps in all (fitted loop at N = 24, schematic), so the 12 ps row is met at every corner while the ring stays over its own 8 ps share. The margin at ff_n40C_1v89 rests on the fitted crossover of 1.80 MHz there. The same densities with a crossover of 1.40 MHz give 13.8 ps.
 
 Two attempts were made.
 
