@@ -93,6 +93,9 @@ xota_cd   dummy   avss    sky130_fd_pr__cap_mim_m3_1 w=22 l=22                  
 * bit 6. Each leg is a self-cascode, so the unit devices in the references and
 * in the outputs see the same drain voltage whatever vctrl is. m sets the
 * number of units, and mult gives the kit's mismatch model the same count.
+* The source units are standard-threshold pfets. As lvt devices they ran so
+* far into weak inversion at ff and 125 C that the diode's cascode had only
+* 57 mV across it, and code 0 left 2.6 units in the filter.
 
 * Reference, about Icp/88, so the unit tracks Icp and its code
 xtref0    trd     ibias   trsw0   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=1   mult=1   $ long unit, matches the fixed sink
@@ -104,39 +107,39 @@ xtrefsw2  trsw2   icp2    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0
 xtref3    trd     ibias   trsw3   avss  sky130_fd_pr__nfet_01v8      w=1     l=9    ad=0.29   as=0.29   pd=2.58  ps=2.58  m=8   mult=8   $ long unit, matches the fixed sink
 xtrefsw3  trsw3   icp3    avss    avss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ code switch
 xtrefc    tref    ibias   trd     avss  sky130_fd_pr__nfet_01v8      w=22.4  l=4    ad=6.5    as=6.5    pd=45.4  ps=45.4                   $ cascode, 4x the units' W/L at code 15
-xtdiode   tda     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ 64 units
-xtdiodec  tref    tref    tda     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ cascode, 8x the unit's W/L
+xtdiode   tda     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ 64 units
+xtdiodec  tref    tref    tda     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ cascode, 8x the unit's W/L
 
 * Source bits
 * Each bit is steered to vctrl or to the dummy node, which the buffer holds at
 * vctrl. An off bit then leaks nothing into the filter, where a bare switch
 * leaked several units at ff and 125 C.
-xtbit0    ta0     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1   mult=1   $ 1 unit
-xtbitc0   tb0     tref    ta0     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1   mult=1   $ cascode
+xtbit0    ta0     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1   mult=1   $ 1 unit
+xtbitc0   tb0     tref    ta0     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=1   mult=1   $ cascode
 xtbitsw0  vctrl   trimb0  tb0     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 xtbitdp0  dummy   trim0   tb0     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
-xtbit1    ta1     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ 2 units
-xtbitc1   tb1     tref    ta1     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ cascode
+xtbit1    ta1     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ 2 units
+xtbitc1   tb1     tref    ta1     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=2   mult=2   $ cascode
 xtbitsw1  vctrl   trimb1  tb1     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 xtbitdp1  dummy   trim1   tb1     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
-xtbit2    ta2     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ 4 units
-xtbitc2   tb2     tref    ta2     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ cascode
+xtbit2    ta2     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ 4 units
+xtbitc2   tb2     tref    ta2     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=4   mult=4   $ cascode
 xtbitsw2  vctrl   trimb2  tb2     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 xtbitdp2  dummy   trim2   tb2     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
-xtbit3    ta3     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8   mult=8   $ 8 units
-xtbitc3   tb3     tref    ta3     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8   mult=8   $ cascode
+xtbit3    ta3     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8   mult=8   $ 8 units
+xtbitc3   tb3     tref    ta3     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=8   mult=8   $ cascode
 xtbitsw3  vctrl   trimb3  tb3     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 xtbitdp3  dummy   trim3   tb3     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
-xtbit4    ta4     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ 16 units
-xtbitc4   tb4     tref    ta4     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ cascode
+xtbit4    ta4     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ 16 units
+xtbitc4   tb4     tref    ta4     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=16  mult=16  $ cascode
 xtbitsw4  vctrl   trimb4  tb4     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 xtbitdp4  dummy   trim4   tb4     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
-xtbit5    ta5     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ 32 units
-xtbitc5   tb5     tref    ta5     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ cascode
+xtbit5    ta5     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ 32 units
+xtbitc5   tb5     tref    ta5     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=32  mult=32  $ cascode
 xtbitsw5  vctrl   trimb5  tb5     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 xtbitdp5  dummy   trim5   tb5     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
-xtbit6    ta6     tref    avdd    avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ 64 units, on for trim6 low
-xtbitc6   tb6     tref    ta6     avdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ cascode
+xtbit6    ta6     tref    avdd    avdd  sky130_fd_pr__pfet_01v8      w=2     l=8    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ 64 units, on for trim6 low
+xtbitc6   tb6     tref    ta6     avdd  sky130_fd_pr__pfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58  ps=4.58  m=64  mult=64  $ cascode
 xtbitsw6  vctrl   trim6   tb6     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 xtbitdp6  dummy   trimb6  tb6     avdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.122  as=0.122  pd=1.42  ps=1.42                   $ min switch
 
