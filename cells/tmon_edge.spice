@@ -30,8 +30,10 @@ xtdf_n     rdum     zeroi    fb       dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 xtdf_p     rdum     zerob    fb       dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as tref, on when tfb is off
 xrdum_p    rdumb    rdum     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as db1
 xrdum_n    rdumb    rdum     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db1
-xrdum2_p   rdumc    rdumb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as db2, loads rdumb as fsb
-xrdum2_n   rdumc    rdumb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db2, loads rdumb as fsb
+xrdum2_pa  rdum2_s  win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as db2, loads rdumb as fsb
+xrdum2_pb  rdumc    rdumb    rdum2_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as db2, loads rdumb as fsb
+xrdum2_na  rdumc    rdumb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db2, loads rdumb as fsb
+xrdum2_nb  rdumc    win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db2, loads rdumb as fsb
 
 * fbdum carries the gates that rib drives, so both inputs see the same
 * Miller load through their first inverter
@@ -51,23 +53,78 @@ xrb2_p     ri       rib      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xrb2_n     ri       rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 
 * -----------------------------------------------------------------------------
-* Feedback delay, about 5 ns
+* Feedback delay, 2/5 of the reference high time
 * -----------------------------------------------------------------------------
+* A gate delay or an RC spreads far more over the corners than the density
+* range allows. The delay ramp is therefore compared with a reference ramp of
+* the same current on 5/2 of the capacitance, run over the reference high time
+* from 20 to 30 ns and held through the next cycle's delay. The crossing comes
+* T_high x C_dl / C_ref after the feedback edge, whatever the current and the
+* capacitor corner. Both sinks stay on and are steered, so the idelay gate sees
+* no step when either ramp starts or stops.
 xdb1_p     fsb      fsel     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xdb1_n     fsb      fsel     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xdb2_p     fsd      fsb      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xdb2_n     fsd      fsb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xdl_p      dx       fsd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ fast precharge
-xdl_sw     dx       fsd      dxs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ switch, well below starved device
-xdl_cs     dxs      idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1:1, 10 uA
+
+* ramp enable, only outside win, so the second feedback edge leaves the line idle
+xdb2_pa    db2_s    win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xdb2_pb    fsd      fsb      db2_s    dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xdb2_na    fsd      fsb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdb2_nb    fsd      win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdb3_p     fsdb     fsd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdb3_n     fsdb     fsd      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+
+* delay ramp
 xdl_in     idelay   idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ own 10 uA diode, isolated from pump
-xdl1_p     dy       dx       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xdl1_n     dy       dx       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xdl2_p     dyb      dy       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xdl2_n     dyb      dy       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xdl3_p     fbd      dyb      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xdl3_n     fbd      dyb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xdl_c      dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ 52 fF, ramp of about 4.5 ns at 10 uA
+xdl_cs     dxs      idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1:1, 10 uA, as xrc_cs
+xdl_sw     dx       fsd      dxs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ steering, as xrc_sw
+xdl_sd     dvdd     fsdb     dxs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ steering, as xrc_sd
+xdl_p      dx       fsd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ precharge, as xrc_p
+xdl_c1     dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
+xdl_c2     dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
+
+* reference ramp windows: ramp while ri and (win or presetr), 20 to 30 ns,
+* precharge while rin and (half or preset), 10 to 20 ns. Under preset the pair
+* runs every reference period. preset falls 10 ns before presetr, so the last
+* ramp before the first cycle is left unprecharged and the first cycle finds
+* a level made in the same way as every later one.
+xrw_ip     rin      ri       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xrw_in     rin      ri       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xrw_pa     rpreb    rin      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xrw_pb     rw_s     half     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xrw_pc     rpreb    preset   rw_s     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xrw_na     rpreb    rin      rw_n     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xrw_nb     rw_n     half     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xrw_nc     rw_n     preset   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xrr_pa     rrampb   ri       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xrr_pb     rr_s     win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xrr_pc     rrampb   presetr  rr_s     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xrr_na     rrampb   ri       rr_n     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xrr_nb     rr_n     win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xrr_nc     rr_n     presetr  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xrr_ip     rramp    rrampb   dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xrr_in     rramp    rrampb   dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+
+* reference ramp
+xrc_cs     vhs      idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1:1, 10 uA, as xdl_cs
+xrc_sw     vh       rramp    vhs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ steering, as xdl_sw
+xrc_sd     dvdd     rrampb   vhs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ steering, as xdl_sd
+xrc_p      vh       rpreb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ precharge, as xdl_p
+xrc_c1     vh       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
+xrc_c2     vh       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
+xrc_c3     vh       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
+xrc_c4     vh       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
+xrc_c5     vh       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
+
+* crossing comparator, fbd rises when dx falls below vh
+xdc_t      dct      idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 10 uA tail
+xdc_a      dca      vh       dct      avss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ equal loads on both ramps
+xdc_b      dco      dx       dct      avss  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ equal loads on both ramps
+xdc_la     dca      dca      dvdd     dvdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, headroom at ss and -40 C
+xdc_lb     dco      dca      dvdd     dvdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, headroom at ss and -40 C
+xdl1_p     dy       dco      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdl1_n     dy       dco      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdl2_p     fbd      dy       dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdl2_n     fbd      dy       dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 
 * -----------------------------------------------------------------------------
 * Preset retiming
@@ -121,32 +178,24 @@ xfh_t4_p   fh_s1    fh_c     halfb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 * -----------------------------------------------------------------------------
 * Charge stop
 * -----------------------------------------------------------------------------
-xfs_ic_p   fs_cb    fbd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfs_ic_n   fs_cb    fbd      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfs_icc_p  fs_c     fs_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfs_icc_n  fs_c     fs_cb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfs_t1_n   fs_m1    fs_cb    half     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfs_t1_p   fs_m1    fs_c     half     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfs_g1_p   fs_m2    fs_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfs_g1_n   fs_m2    fs_m1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfs_i2_p   fs_m3    fs_m2    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
-xfs_i2_n   fs_m3    fs_m2    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
-xfs_t2_n   fs_m1    fs_c     fs_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
-xfs_t2_p   fs_m1    fs_cb    fs_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
-xfs_t3_n   fs_s1    fs_c     fs_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfs_t3_p   fs_s1    fs_cb    fs_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfs_g2_p   stop     fs_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfs_g2_n   stop     fs_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfs_i4_p   stopb    stop     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfs_i4_n   stopb    stop     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xfs_t4_n   fs_s1    fs_cb    stopb    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
-xfs_t4_p   fs_s1    fs_c     stopb    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+* Set by the crossing and cleared while half is low, so stop holds from the
+* crossing until the cycle's second half.
+xst1_pa    st1_s    stop     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xst1_pb    stopb    fbd      st1_s    dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xst1_na    stopb    fbd      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xst1_nb    stopb    stop     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xst2_pa    st2_s    halfb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xst2_pb    stop     stopb    st2_s    dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xst2_na    stop     stopb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xst2_nb    stop     halfb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 
 * -----------------------------------------------------------------------------
 * Discharge window
 * -----------------------------------------------------------------------------
 * Sampled on the falling reference edge, so that both discharge edges come
 * from the reference and the pulse is exactly its high time.
+* presetr clears win, so a bit left set at power-up cannot discharge the
+* integrator while it is preset.
 xfw_ic_p   fw_cb    rib      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfw_ic_n   fw_cb    rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfw_icc_p  fw_c     fw_cb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
@@ -161,8 +210,10 @@ xfw_t2_n   fw_m1    fw_c     fw_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xfw_t2_p   fw_m1    fw_cb    fw_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
 xfw_t3_n   fw_s1    fw_c     fw_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfw_t3_p   fw_s1    fw_cb    fw_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfw_g2_p   win      fw_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
-xfw_g2_n   win      fw_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_g2_pa  fw_g2_s  fw_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xfw_g2_pb  win      presetr  fw_g2_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xfw_g2_na  win      fw_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xfw_g2_nb  win      presetr  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfw_i4_p   winb     win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xfw_i4_n   winb     win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xfw_t4_n   fw_s1    fw_cb    winb     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
@@ -258,7 +309,13 @@ cw_fblb    fblb     dvss     0.5f
 cw_fblc    fblc     dvss     0.5f
 cw_ri      ri       dvss     2f
 cw_rib     rib      dvss     2f
-cw_dx      dx       avss     1f
+cw_dx      dx       avss     1f   $ as cw_vh
+cw_vh      vh       avss     1f   $ as cw_dx
+cw_dco     dco      dvss     0.5f
+cw_rramp   rramp    dvss     0.5f
+cw_rrampb  rrampb   dvss     0.5f
+cw_rin     rin      dvss     0.5f
+cw_rpreb   rpreb    dvss     0.5f
 cw_fbd     fbd      dvss     1f
 cw_half    half     dvss     2f
 cw_charge  charge   dvss     3f   $ to pump, about 20 um

@@ -68,9 +68,12 @@ xmd4_n     dnonb    dnon     avss     avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * -----------------------------------------------------------------------------
 xipr_p     presetb  preset   avdd     avdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xipr_n     presetb  preset   avss     avss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xtpr_n     vint     preset   vmid     avss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ settles 2 pF in a few ns
-xtpr_p     vint     presetb  vmid     avdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ settles 2 pF in a few ns
-xc_int     vint     avss     sky130_fd_pr__cap_mim_m3_1 w=31 l=32  $ 2 pF, 50 mV per 5 ns packet
+xtpr_n     vint     preset   vmid     avss  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ settles 4 pF in a few ns
+xtpr_p     vint     presetb  vmid     avdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ settles 4 pF in a few ns
+* 4 pF halves the state swing of a 2 pF capacitor. The sink then stays clear
+* of its knee at ff and 125 C, where vmid sits near 0.71 V.
+xc_int1    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=31 l=32  $ 2 pF
+xc_int2    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=31 l=32  $ 2 pF, 25 mV per 5 ns packet
 
 * -----------------------------------------------------------------------------
 * Wire loads
