@@ -7,7 +7,7 @@ TYPICAL  := tt_027C_1v80
 PYTHON   := python3
 export TMPDIR := /tmp
 
-.PHONY: all build test unit pending signoff loop model-trim monitor-reading monitor-zero monitor-measured bringup plots clean
+.PHONY: all build test unit pending signoff loop loop-whole model-trim monitor-reading monitor-zero monitor-measured plots clean
 
 all: build
 
@@ -41,13 +41,14 @@ signoff:
 loop:
 	signoff sim $(CONFIG) loop --corner $(TYPICAL)
 
-# The logic's trim from lock, closed around the loop model, about seven CPU minutes.
+# Every block on transistors from the 1 ns start, about an hour at each corner.
 CORNER ?= $(TYPICAL)
+loop-whole:
+	signoff sim benches/loop_whole.toml whole --corner $(CORNER)
+
+# The logic's trim from lock, closed around the loop model, about seven CPU minutes.
 model-trim:
 	signoff sim model/trim.toml trim --corner $(CORNER)
-
-bringup:
-	bash benches/bringup.sh
 
 # Two 4096-cycle streams of about three CPU hours each: run with make -j2.
 monitor-reading: monitor-zero monitor-measured

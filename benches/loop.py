@@ -1,40 +1,60 @@
 #!/usr/bin/env python3
 # =============================================================================
-# loop.py      Closed transistor loop at one corner
+# loop.py      Closed loop: settling run, transistor run, whole loop
 # =============================================================================
 import argparse
+import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
-import time
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from measure import MeasureError, lock_error, mean_power, phase_errors, read_table, rising_edges  # noqa: E402
+import numpy as np
 
-ROOT = pathlib.Path.cwd()
-STDCELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
+import loopmodel  # noqa: E402
+from measure import (MeasureError, falling_edges, mean_power, phase_errors,  # noqa: E402
+                     read_table, rising_edges, value_at)
 
-REFERENCE_HZ = 50e6
-RATIO = 24
-TARGET_HZ = RATIO * REFERENCE_HZ
-ICP_CODE = 7
-VCTRL_OFFSET = 0.05
-PHASE_START = 1e-9
-LOCK_CYCLES = 20
-SETTLED_WINDOW = 400e-9
+STDCELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+            / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-STAND_INS = {
-    "vco": "vco_model",
-    "divider": "divider_model",
-    "pfd": "pfd_model",
-    "cp": "cp_model",
-    "tmon": "tmon_model",
-    "bias": "bias_model",
-    "lpf": "lpf_model",
-    "buffer": "buffer_model",
-}
+# -----------------------------------------------------------------------------
+# Loop start
+# -----------------------------------------------------------------------------
+REFERENCE_HZ  = 50e6
+PERIOD        = 1 / REFERENCE_HZ
+RATIO         = 24
+TRIM          = 0
+START_LATE    = 1e-9        # first feedback edge after the first reference edge
+VCTRL_OFFSET  = 0.05        # vctrl above its lock value at the start
+EARLIEST      = 12e-9       # first reference edge no sooner, the ring has settled
+LOGIC_DELAY   = 200e-12     # clock to output of the logic (pfd_en, preset)
+SOURCE_EDGE   = 100e-12
+CONTROL_EDGE  = 100e-12
+
+# -----------------------------------------------------------------------------
+# Run lengths and judging
+# -----------------------------------------------------------------------------
+SETTLE_ZEROS  = 5           # filter-zero time constants a run from the start lasts
+LOCK_CYCLES   = 20
+UNSTEPPED     = 4
+STEPS         = ((4, 200e-12), (9, -400e-12))
+STEPPED_END   = 14          # reference cycles of the transistor run
+SIGN_LEAST    = 50e-12      # least distance from the run's own phase for a sign check
+SETTLING_STEP = 1e-9        # feedback_fitted bounds the step at its own edges
+# Charge tolerance of the settling run. Three times the default takes 28 %
+# fewer iterations and moves the first ten cycles' errors by 5 ps at most,
+# while ten times the default moves them by 29 ps.
+SETTLING_OPTIONS = "chgtol=3e-14"
+# Steps a ring cycle on transistors. The ring fit takes 40 a period at the
+# fastest point of its runs, and 50 cost the transistor run a quarter more.
+RING_STEPS    = 40
 
 
 class BenchError(Exception):
@@ -42,27 +62,198 @@ class BenchError(Exception):
 
 
 # -----------------------------------------------------------------------------
-# Deck assembly
+# Measurement
 # -----------------------------------------------------------------------------
-def top_netlist(folder, stand_ins):
-    text = (ROOT / "cells/olomark.spice").read_text()
-    if not stand_ins:
-        return ROOT / "cells/olomark.spice"
-    logical, lines = [], text.splitlines()
-    for line in lines:
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:].strip()
+def reference_windows(ref_edges):
+    """Span of each reference cycle, from midway after the edge before to midway before the next.
+
+    The first and last edge take half of their one neighbouring interval on
+    their open side.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2 or np.any(np.diff(ref_edges) <= 0):
+        raise MeasureError("reference windows need two or more rising edges in order")
+    middle = 0.5 * (ref_edges[1:] + ref_edges[:-1])
+    first = ref_edges[0] - (middle[0] - ref_edges[0])
+    last = ref_edges[-1] + (ref_edges[-1] - middle[-1])
+    bounds = np.concatenate(([first], middle, [last]))
+    return np.column_stack((bounds[:-1], bounds[1:]))
+
+
+def feedback_per_reference(ref_edges, fb_edges):
+    """Feedback edges inside each reference cycle's window."""
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    return [int(np.count_nonzero((fb_edges >= start) & (fb_edges < stop)))
+            for start, stop in reference_windows(ref_edges)]
+
+
+def ring_cycles_per_feedback(ring_edges, fb_edges):
+    """Ring cycles in each feedback period.
+
+    Each feedback edge is tied to the ring edge that launched it, found at the
+    mean delay modulo the ring period, and the count is the difference of the
+    launching edges' indices. A ring edge close to the feedback edge cannot
+    then fall in or out of a period by chance.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ring_edges.size < 3 or fb_edges.size < 2:
+        raise MeasureError("ring count needs three ring edges and two feedback edges")
+    inside = fb_edges[(fb_edges > ring_edges[0]) & (fb_edges < ring_edges[-1])]
+    if inside.size < 2:
+        raise MeasureError("fewer than two feedback edges inside the ring's span")
+    ring_period = float(np.median(np.diff(ring_edges)))
+    before = np.searchsorted(ring_edges, inside, side="right") - 1
+    angle = 2 * np.pi * (inside - ring_edges[before]) / ring_period
+    delay = ring_period * (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi)
+    launch = np.array([int(np.argmin(np.abs(ring_edges - (t - delay)))) for t in inside])
+    return [int(count) for count in np.diff(launch)]
+
+
+def count_errors(ring_edges, fb_edges, ref_edges, ratio):
+    """Feedback periods not of ratio ring cycles, and reference cycles without one feedback edge."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    windows = reference_windows(ref_edges)
+    judged = fb_edges[(fb_edges >= windows[0, 0]) & (fb_edges < windows[-1, 1])]
+    wrong_periods = 0
+    if judged.size >= 2:
+        wrong_periods = sum(count != ratio for count in ring_cycles_per_feedback(ring_edges, judged))
+    wrong_cycles = sum(count != 1 for count in feedback_per_reference(ref_edges, fb_edges))
+    return wrong_periods + wrong_cycles
+
+
+def cycle_charges(times, zero, vctrl, c1, c2, ref_edges):
+    """Net charge into the filter over each reference cycle's window.
+
+    The charge on C1 and C2 is read where the pump is off, at the window
+    bounds, so its share between the two capacitors does not matter.
+    """
+    windows = reference_windows(ref_edges)
+    instants = np.concatenate((windows[:, 0], windows[-1:, 1]))
+    stored = c1 * value_at(times, zero, instants) + c2 * value_at(times, vctrl, instants)
+    return np.diff(stored)
+
+
+def sign_errors(errors, charges, phase, least=SIGN_LEAST):
+    """Cycles whose net pump charge does not oppose their phase error.
+
+    The phase error counts from the run's own phase. A late feedback edge
+    (positive error) needs positive charge, which raises vctrl and the ring's
+    frequency. The pump's balance point can lie anywhere within the
+    untrimmed static phase error, so cycles closer than least to the run's
+    own phase are not judged.
+    """
+    errors = np.asarray(errors, dtype=float) - phase
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size == 0:
+        raise MeasureError("sign check needs one charge for each phase error")
+    judged = np.abs(errors) >= least
+    return int(np.count_nonzero(judged & (np.sign(charges) != np.sign(errors))))
+
+
+def corrections(fb_edges, period, unstepped=UNSTEPPED):
+    """Per-cycle feedback correction: each feedback period less the drift.
+
+    The drift is the mean deviation of the unstepped periods from the
+    reference period.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.size < unstepped + 2:
+        raise MeasureError(f"{fb_edges.size} feedback edges, at least {unstepped + 2} needed")
+    deviation = np.diff(fb_edges) - period
+    drift = float(np.mean(deviation[:unstepped]))
+    return deviation[unstepped:] - drift, drift
+
+
+def correction_error_pct(measured, model):
+    """Largest difference of two correction tracks, as a share of the model's largest correction."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.shape != model.shape or model.size == 0:
+        raise MeasureError(f"correction tracks of {measured.size} and {model.size} cycles")
+    scale = float(np.max(np.abs(model)))
+    if scale == 0:
+        raise MeasureError("the model makes no correction")
+    return 100 * float(np.max(np.abs(measured - model))) / scale
+
+
+def track_difference_pct(track, model, step):
+    """Largest difference of two phase-error tracks, as a share of the step."""
+    track = np.asarray(track, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if track.shape != model.shape or track.size == 0:
+        raise MeasureError(f"phase-error tracks of {track.size} and {model.size} cycles")
+    return 100 * float(np.max(np.abs(track - model))) / abs(step)
+
+
+def worst_tail(errors, cycles=LOCK_CYCLES):
+    """Largest |error| over the last cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasureError(f"only {errors.size} cycles, {cycles} needed")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def slipped_cycles(ref_edges, fb_edges):
+    """Reference cycles without exactly one feedback edge."""
+    return sum(count != 1 for count in feedback_per_reference(ref_edges, fb_edges))
+
+
+# -----------------------------------------------------------------------------
+# Netlists
+# -----------------------------------------------------------------------------
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
         else:
-            logical.append(line)
-    rewritten = []
-    for line in logical:
+            lines.append(line)
+    return lines
+
+
+def settling_top(folder):
+    """The top level with feedback_fitted in place of the ring and divider, less buffer and monitor.
+
+    The ring net and its wire load go with the ring, so no 1.2 GHz signal is
+    left in the deck. The monitor is held preset through the whole run and
+    takes no part in the loop, so it is left out with its 1400 equations, and
+    its two bias currents are taken by diodes as in the fit's fixtures.
+    """
+    dropped = ("vco", "divider", "buffer", "tmon")
+    lines, found = [], {}
+    for line in logical_lines((ROOT / "cells" / "olomark.spice").read_text()):
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] in stand_ins:
-            words[-1] = STAND_INS[words[-1]]
+        if words and words[0].lower() == ".subckt":
+            words[1] = "olomark_settling"
             line = " ".join(words)
-        rewritten.append(line)
-    path = folder / "olomark_stand_in.spice"
-    path.write_text("\n".join(rewritten) + "\n")
+        elif words and words[0].lower().startswith("x") and words[-1] in dropped:
+            found[words[-1]] = words
+            continue
+        elif words and words[0].lower() == "cw_ring":
+            found["cw_ring"] = words
+            continue
+        lines.append(line)
+    missing = {*dropped, "cw_ring"} - set(found)
+    if missing:
+        raise BenchError(f"top level has no instance of {', '.join(sorted(missing))}")
+
+    # vco: vctrl band0..5 en ibias out avdd avss, divider: in n0..n4 out dvdd dvss
+    vco, divider, monitor = found["vco"], found["divider"], found["tmon"]
+    if len(vco) != 14 or len(divider) != 11 or vco[10] != divider[1] or len(monitor) != 17:
+        raise BenchError("ring, divider and monitor ports are not as the settling top expects")
+    nets = vco[1:10] + divider[2:8] + vco[11:13]
+    added = ["xfeedback " + " ".join(nets) + " feedback_fitted"]
+    # tmon: ref fb zero swap preset bit strobe vint ibias_mon ibias_cmp vmid avdd avss dvdd dvss
+    for net, width in ((monitor[9], 4), (monitor[10], 2)):
+        area, perimeter = 0.29 * width, 2 * width + 0.58
+        added.append(f"xload_{net} {net} {net} {monitor[13]} {monitor[13]} sky130_fd_pr__nfet_01v8 "
+                     f"w={width} l=1 ad={area:.3g} as={area:.3g} pd={perimeter:.3g} ps={perimeter:.3g}")
+    ends = next(k for k, line in enumerate(lines) if line.lower().startswith(".ends"))
+    lines[ends:ends] = added
+    path = folder / "olomark_settling.spice"
+    path.write_text("\n".join(lines) + "\n")
     return path
 
 
@@ -70,232 +261,501 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def deck(setup, band, ref_delay, vctrl_force, vctrl_start, stop, step, save, wrdata):
-    vdd = setup["vdd"]
-    lines = [
-        "olomark loop",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
-        f".include {STDCELLS}",
-    ]
-    for parent in ("divider", "tmon"):
-        if parent not in setup["stand_ins"]:
-            lines.append(f".include {ROOT / 'cells' / parent}.spice")
-    if setup["stand_ins"]:
-        lines.append(f".include {ROOT / 'model/standins.spice'}")
-    lines.append(f".include {setup['top']}")
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
-    # supplies, the reference buffer on its own supply
-    lines += [
-        f"vavdd avdd 0 {vdd}",
-        f"vdvdd dvdd 0 {vdd}",
-        f"vbuf vbuf 0 {vdd}",
-    ]
+
+def reference_points(rises, vdd, high_from_zero):
+    """Source shape with the given rising edges, high half a period each."""
+    points = [(0.0, vdd if high_from_zero else 0.0)]
+    if high_from_zero:
+        fall = rises[0] - PERIOD / 2
+        points += [(fall - SOURCE_EDGE / 2, vdd), (fall + SOURCE_EDGE / 2, 0.0)]
+    for rise in rises:
+        fall = rise + PERIOD / 2
+        points += [(rise - SOURCE_EDGE / 2, 0.0), (rise + SOURCE_EDGE / 2, vdd),
+                   (fall - SOURCE_EDGE / 2, vdd), (fall + SOURCE_EDGE / 2, 0.0)]
+    return points
+
+
+def step_points(level, when, vdd):
+    """A logic level that moves from level to its inverse at when."""
+    start, end = (vdd, 0.0) if level else (0.0, vdd)
+    if when is None:
+        return [(0.0, start)]
+    return [(0.0, start), (when - CONTROL_EDGE / 2, start), (when + CONTROL_EDGE / 2, end)]
+
+
+def deck(setup, plan):
+    """One closed-loop run: the chip's top level, its codes, the reference and the start."""
+    vdd = setup["vdd"]
+    lines = [f"* olomark loop bench, {plan['title']}",
+             f".include {setup['header']}",
+             f".include {setup['netlist']}",
+             f".include {STDCELLS}"]
+    lines += [f".include {path}" for path in plan["includes"]]
+    lines += plan.get("preamble", [])
+
+    # supplies, the reference buffer on its own
+    lines += [f"vavdd avdd 0 {vdd}", f"vdvdd dvdd 0 {vdd}", f"vbuf vbuf 0 {vdd}"]
 
     # reference through two kit inverters
-    period = 1 / REFERENCE_HZ
-    lines += [
-        f"vsource source_ideal 0 pulse(0 {vdd} {ref_delay} 100p 100p {period / 2 - 100e-12} {period})",
-        "rsource source_ideal source 50",
-        "xrefa source 0 0 vbuf vbuf refb sky130_fd_sc_hd__inv_2",
-        "xrefb refb 0 0 vbuf vbuf ref sky130_fd_sc_hd__inv_2",
-    ]
+    lines += [f"vsource source_ideal 0 {pwl(plan['reference'])}",
+              "rsource source_ideal source 50",
+              "xrefa source 0 0 vbuf vbuf refb sky130_fd_sc_hd__inv_2",
+              "xrefb refb 0 0 vbuf vbuf ref sky130_fd_sc_hd__inv_2"]
 
-    # register codes
+    # register codes and control levels
+    # A source that drives only gates gets a series resistor, because its
+    # near-zero branch current can stall the time step at a breakpoint.
     codes = {}
-    for k, value in enumerate(bits(RATIO, 5)):
-        codes[f"n{k}"] = value
-    for k, value in enumerate(bits(band, 6)):
-        codes[f"band{k}"] = value
-    for k, value in enumerate(bits(ICP_CODE, 4)):
-        codes[f"icp{k}"] = value
-    for k in range(7):
-        codes[f"trim{k}"] = 0
-    codes.update(en=1, pfd_en=1, hold=0, hold_up=0, hold_down=0, zero=0, swap=0)
-    # a source that drives only gates gets a series resistor, because its
-    # near-zero branch current can stall the time step at a breakpoint
-    for name, value in codes.items():
-        lines.append(f"v{name} {name}_ideal 0 {vdd * value}")
-        lines.append(f"r{name} {name}_ideal {name} 1k")
-    lines.append(f"vpreset preset_ideal 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)")
-    lines.append("rpreset preset_ideal preset 1k")
+    for name, value, width in (("n", RATIO, 5), ("band", plan["band"], 6), ("icp", plan["icp"], 4),
+                               ("trim", TRIM & 127, 7)):
+        codes.update({f"{name}{k}": level for k, level in enumerate(bits(value, width))})
+    codes.update(en=1, hold=0, hold_up=0, hold_down=0, zero=0, swap=0)
+    for name, level in codes.items():
+        lines += [f"v{name} {name}_ideal 0 {vdd * level}", f"r{name} {name}_ideal {name} 1k"]
+    lines += [f"vpfd_en pfd_en_ideal 0 {pwl(step_points(0, plan['enable'], vdd))}",
+              "rpfd_en pfd_en_ideal pfd_en 1k",
+              f"vpreset preset_ideal 0 {pwl(step_points(1, plan['release'], vdd))}",
+              "rpreset preset_ideal preset 1k"]
 
     ports = ("ref n0 n1 n2 n3 n4 band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 "
              "trim0 trim1 trim2 trim3 trim4 trim5 trim6 en pfd_en hold hold_up hold_down zero swap "
              "preset clk_out fb bit strobe fine_ok coarse_ok vctrl avdd 0 dvdd 0")
-    lines.append(f"xchip {ports} olomark")
-    lines.append("cclock clk_out 0 250f")
+    lines.append(f"xchip {ports} {plan['top_cell']}")
+    lines += plan["loads"]
+    probes, stop_lines, resume_lines = [], [], []
+    if plan.get("stop_at_fb_after") is not None:
+        # A prelude ends at the first rising feedback edge after a time. It
+        # first stops where fb is low, because fb can still be high from an
+        # earlier edge. The probe sources only read fb.
+        after = plan["stop_at_fb_after"]
+        lines += [f"bfb_low fb_low 0 v = (v(fb) < {vdd / 2:.6g} && time > {after:.6e}) ? 1 : 0",
+                  f"bfb_high fb_high 0 v = (v(fb) > {vdd / 2:.6g} && time > {after:.6e}) ? 1 : 0"]
+        probes = ["v(fb_low)", "v(fb_high)"]
+        stop_lines = ["stop when v(fb_low) > 0.5"]
+        resume_lines = ["delete all", "stop when v(fb_high) > 0.5", "resume"]
+    if plan["ic"]:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in plan["ic"].items()))
 
-    if vctrl_force is not None:
-        lines.append(f"vforce vctrl 0 {vctrl_force}")
-    else:
-        lines.append(f".ic v(vctrl)={vctrl_start}")
+    # KLU factors this matrix about four times faster than the default
+    # solver. No .noise analysis runs here, which KLU would break.
+    lines += [f".option method=trap klu {plan.get('options', '')}".rstrip(),
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "set numdgt=15",
+              f"save {' '.join(plan['save'] + probes)}",
+              *stop_lines,
+              f"tran {plan['step']:.4e} {plan['stop']:.6e} 0 {plan['step']:.4e}",
+              *resume_lines,
+              f"wrdata {plan['data']} {' '.join(plan['save'])}",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
 
-    lines += [
-        ".option method=trap",
-        f".save {' '.join(save)}",
-        f".tran {step} {stop} 0 {step}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {wrdata} {' '.join(save)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+
+ERROR_PATTERN = re.compile(r"^\s*(error|.*timestep too small|.*singular matrix|.*simulation\(s\) aborted"
+                           r"|.*no such vector|.*unknown (sub)?circuit|.*could not find)",
+                           re.IGNORECASE | re.MULTILINE)
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def simulate(setup, name, text):
-    path = setup["folder"] / f"{name}.sp"
+    """Run one deck in the run folder, failing on any ngspice error. Returns CPU seconds."""
+    folder = setup["folder"]
+    path = folder / f"{name}.sp"
     path.write_text(text)
-    start = time.time()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=setup["folder"],
-                            capture_output=True, text=True)
-    (setup["folder"] / f"{name}.out").write_text(result.stdout + result.stderr)
-    elapsed = time.time() - start
-    setup["cpu"] += elapsed
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", result.stdout + result.stderr, re.M | re.I):
-        raise BenchError(f"ngspice failed in {name}, see {path.with_suffix('.out')}")
-    return elapsed
+    start = child_cpu()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
+    match = ERROR_PATTERN.search(log)
+    if match:
+        raise BenchError(f"{name}: ngspice reported '{match.group(0).strip()}', see {name}.log")
+    return child_cpu() - start
+
+
+def read_run(folder, plan):
+    """The waveforms a run saved, which must reach its stop time."""
+    return read_table(pathlib.Path(folder) / plan["data"], plan["save"], plan["stop"])
 
 
 # -----------------------------------------------------------------------------
-# Band and control voltage for the target frequency
+# Run plans
 # -----------------------------------------------------------------------------
-def ring_frequency(setup, band, vctrl):
-    key = (band, round(vctrl, 4))
-    if key not in setup["frequencies"]:
-        setup["frequencies"][key] = measure_ring(setup, band, vctrl)
-    return setup["frequencies"][key]
+def transistor_plan(setup, settings, name, title):
+    includes = [ROOT / "cells" / "divider.spice", ROOT / "cells" / "tmon.spice",
+                ROOT / "cells" / "olomark.spice"]
+    ring_nodes = {"xchip.xvco.n1": 0.0, "xchip.xvco.n2": setup["vdd"], "xchip.xvco.n3": 0.0}
+    step = 1 / (RING_STEPS * RATIO * REFERENCE_HZ)
+    return {"title": title, "band": settings["band"], "icp": settings["icp"],
+            "includes": includes, "top_cell": "olomark",
+            "loads": ["cclock clk_out 0 250f"], "ic": dict(ring_nodes), "step": step,
+            "data": f"{name}.txt"}
 
 
-def measure_ring(setup, band, vctrl):
-    name = f"tune_b{band:02d}_{int(round(vctrl * 1000))}"
-    wave = setup["folder"] / f"{name}.txt"
-    text = deck(setup, band, 1e-3, vctrl, None, 30e-9, 20e-12, ["v(xchip.ring)"], wave.name)
-    simulate(setup, name, text)
-    table = read_table(wave, ["time", "v(xchip.ring)"])
-    edges = [t for t in rising_edges(table["time"], table["v(xchip.ring)"], setup["vdd"] / 2) if t > 12e-9]
-    if len(edges) < 4:
-        raise BenchError(f"ring gives {len(edges)} edges at band {band}, vctrl {vctrl:.3f} V")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+def settling_plan(setup, settings, name, title):
+    folder = setup["folder"]
+    fitted = folder / "fitted.spice"
+    fitted.write_text(loopmodel.fitted_netlist(setup["measured"]))
+    includes = [fitted, settling_top(folder)]
+    return {"title": title, "band": settings["band"], "icp": settings["icp"],
+            "includes": includes, "preamble": loopmodel.osdi_lines(),
+            "top_cell": "olomark_settling", "preset_held": True,
+            # The buffer is left out, so clk_out is tied off alone.
+            "loads": ["rclock clk_out 0 1meg"], "ic": {}, "step": SETTLING_STEP,
+            "options": SETTLING_OPTIONS,
+            "data": f"{name}.txt"}
 
 
-def lock_point(setup):
-    if "vco" in setup["stand_ins"]:
-        return 0, setup["vdd"] / 2
-    middle = setup["vdd"] / 2
-    low, high = 0, 63
-    while high - low > 1:
-        probe = (low + high) // 2
-        if ring_frequency(setup, probe, middle) > TARGET_HZ:
-            high = probe
-        else:
-            low = probe
-    errors = {code: abs(ring_frequency(setup, code, middle) - TARGET_HZ) for code in (low, high)}
-    band = min(errors, key=errors.get)
+def prelude(setup, plan, name, start):
+    """First feedback edge after EARLIEST and the reference path's delay, detector held clear.
 
-    # secant on vctrl
-    v0, v1 = middle - 0.1, middle + 0.1
-    f0, f1 = ring_frequency(setup, band, v0), ring_frequency(setup, band, v1)
-    for _ in range(3):
-        if f1 == f0:
-            raise BenchError(f"band {band} does not tune")
-        v2 = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0)
-        v2 = min(max(v2, 0.2), setup["vdd"] - 0.2)
-        v0, f0 = v1, f1
-        v1, f1 = v2, ring_frequency(setup, band, v2)
-        if abs(f1 - TARGET_HZ) < 1e6:
-            break
-    if abs(f1 - TARGET_HZ) > 5e6:
-        raise BenchError(f"band {band} reaches {f1 / 1e6:.1f} MHz at best, not {TARGET_HZ / 1e6:.0f}")
-    setup["kvco"] = (f1 - f0) / (v1 - v0)
-    return band, v1
-
-
-# -----------------------------------------------------------------------------
-# Closed loop
-# -----------------------------------------------------------------------------
-def first_feedback_edge(setup, band, vstart):
-    wave = setup["folder"] / "prelude.txt"
-    text = deck(setup, band, 1e-3, None, vstart, 60e-9, 20e-12, ["v(fb)", "v(ref)"], wave.name)
-    simulate(setup, "prelude", text)
-    table = read_table(wave, ["time", "v(fb)"])
-    edges = [t for t in rising_edges(table["time"], table["v(fb)"], setup["vdd"] / 2) if t > 5e-9]
-    if not edges:
-        raise BenchError("divider gives no edge in the prelude")
-    return edges[0]
+    The ring and the divider start from the same state as in the run itself,
+    so the run places its reference against this edge. The prelude stops at
+    that edge, or at its stop time if the edge never comes.
+    """
+    vdd = setup["vdd"]
+    # The probe reference is high from time zero as in the run, so the
+    # operating point is the same.
+    plan = dict(plan, reference=reference_points([PERIOD / 2 + 2e-9], vdd, True), enable=None,
+                release=release_time(plan), stop=EARLIEST + 1.2 * PERIOD + START_LATE,
+                stop_at_fb_after=EARLIEST + START_LATE,
+                save=["v(source)", "v(ref)", "v(fb)"], data=f"{name}.txt",
+                title=plan["title"] + ", prelude")
+    plan["ic"] = dict(plan["ic"], **start)
+    cpu = simulate(setup, name, deck(setup, plan))
+    table = read_table(setup["folder"] / plan["data"], plan["save"])
+    half = vdd / 2
+    source = rising_edges(table["time"], table["v(source)"], half)
+    ref = rising_edges(table["time"], table["v(ref)"], half)
+    source_falls = falling_edges(table["time"], table["v(source)"], half)
+    ref_falls = falling_edges(table["time"], table["v(ref)"], half)
+    if len(source) != 1 or len(ref) != 1 or len(source_falls) < 1 or len(ref_falls) < 1:
+        raise BenchError(f"{name}: reference probe gives {len(ref)} rises and {len(ref_falls)} falls")
+    fb = rising_edges(table["time"], table["v(fb)"], half)
+    fb = fb[fb > EARLIEST + START_LATE]
+    if len(fb) == 0:
+        raise BenchError(f"{name}: divider gives no feedback edge after {EARLIEST * 1e9:.0f} ns")
+    return {"fb": float(fb[0]), "rise_delay": float(ref[0] - source[0]),
+            "fall_delay": float(ref_falls[0] - source_falls[0]), "cpu_s": cpu}
 
 
-def closed_loop(setup, band, vlock, stop):
-    vstart = vlock + VCTRL_OFFSET
-    fb_first = first_feedback_edge(setup, band, vstart)
-    ref_delay = fb_first - PHASE_START - setup["ref_path"]
-    if ref_delay <= 1e-9:
-        ref_delay += 1 / REFERENCE_HZ
-    wave = setup["folder"] / "loop.txt"
-    save = ["v(ref)", "v(fb)", "v(vctrl)", "i(vavdd)", "i(vdvdd)"]
-    text = deck(setup, band, ref_delay, None, vstart, stop, 20e-12, save, wave.name)
-    setup["loop_seconds"] = simulate(setup, "loop", text)
-    table = read_table(wave, ["time"] + save)
+def place_reference(setup, plan, found, late, cycles, steps=()):
+    """Source edges, enable and preset release for a first reference edge late ahead of fb."""
+    vdd = setup["vdd"]
+    first = found["fb"] - late
+    offsets = dict(steps)
+    rises, offset = [], 0.0
+    for cycle in range(cycles + 1):
+        offset += offsets.get(cycle, 0.0)
+        rises.append(first + cycle * PERIOD + offset - found["rise_delay"])
+    # The reference is high from time zero, so the falling edge half a period
+    # ahead of the first rise exists without an earlier cycle.
+    fall_at_pfd = rises[0] - PERIOD / 2 + found["fall_delay"]
+    last = first + cycles * PERIOD + offset
+    return dict(plan, reference=reference_points(rises, vdd, True), enable=fall_at_pfd + LOGIC_DELAY,
+                release=release_time(plan), stop=last + PERIOD / 2 + 1e-9)
+
+
+def release_time(plan):
+    """Monitor preset release, just after time zero while the reference is high.
+
+    The monitor's latch passes the release on the next falling reference
+    edge, so its first cycle opens on the first rising edge. A run that
+    holds the monitor preset, as the logic does until a reading starts,
+    has none.
+    """
+    return None if plan.get("preset_held") else LOGIC_DELAY
+
+
+def loop_edges(setup, table, first_ref):
+    """Rising reference and feedback edges from the first reference edge on."""
     half = setup["vdd"] / 2
-    ref_edges = rising_edges(table["time"], table["v(ref)"], half)
-    fb_edges = rising_edges(table["time"], table["v(fb)"], half)
-    period = 1 / REFERENCE_HZ
-    start_error = phase_errors(ref_edges[:1], fb_edges, period)[0]
-    error = lock_error(ref_edges, fb_edges, period, LOCK_CYCLES)
-    currents = [-(a + d) for a, d in zip(table["i(vavdd)"], table["i(vdvdd)"])]
-    power = mean_power(table["time"], currents, setup["vdd"], stop - SETTLED_WINDOW, stop)
-    return {
-        "start_error_ps": start_error * 1e12,
-        "lock_error_ps": error * 1e12,
-        "power_mw": power * 1e3,
-        "vctrl_end_v": table["v(vctrl)"][-1],
-    }
+    ref = rising_edges(table["time"], table["v(ref)"], half)
+    ref = ref[ref > first_ref - PERIOD / 4]
+    fb = rising_edges(table["time"], table["v(fb)"], half)
+    return ref, fb
+
+
+# -----------------------------------------------------------------------------
+# Loop settings from the fit
+# -----------------------------------------------------------------------------
+def loop_settings(measured):
+    """Band, current code and lock voltages at N = 24 as the fit finds them.
+
+    The fitted ring's own lock voltage starts the settling run. The
+    transistor ring's is taken from the points measured beside it where the
+    fit has them.
+    """
+    rows = {row["ratio"]: row for row in loopmodel.loop_table(measured)}
+    if RATIO not in rows:
+        raise BenchError(f"the fit has no loop at N = {RATIO}")
+    row = rows[RATIO]
+    if row["out_of_range"]:
+        raise BenchError(f"the band search sets out_of_range at N = {RATIO}")
+    knots = fit.knot_table(measured["ring"])[row["band"]]
+    taps = measured["ring"]["taps"]
+    return {"band": row["band"], "icp": row["icp_code"], "knots": knots, "taps": taps,
+            "model_lock_v": loopmodel.lock_voltage(knots, taps, RATIO * REFERENCE_HZ),
+            "ring_lock_v": row["vctrl_v"], "kvco": row["kvco_hz_per_v"],
+            "zero_tau": measured["filter"]["r"] * measured["filter"]["c1"]}
+
+
+def settling_cycles(settings):
+    """Reference cycles of a run from the 1 ns start, the judged ones at its end."""
+    return max(int(math.ceil(SETTLE_ZEROS * settings["zero_tau"] / PERIOD)), LOCK_CYCLES)
+
+
+# -----------------------------------------------------------------------------
+# Settling run
+# -----------------------------------------------------------------------------
+def settling_run(setup, settings):
+    """Fitted ring and divider, bias, detector, pump and filter on transistors, from the 1 ns start."""
+    vstart = settings["model_lock_v"] + VCTRL_OFFSET
+    start = {"vctrl": vstart, "xchip.xlpf.zero": vstart}
+    plan = settling_plan(setup, settings, "settling", "settling run")
+    found = prelude(setup, plan, "settling_prelude", start)
+    cycles = settling_cycles(settings)
+    plan = place_reference(setup, plan, found, START_LATE, cycles)
+    plan["ic"] = dict(plan["ic"], **start)
+    plan["save"] = ["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)"]
+    cpu = simulate(setup, "settling", deck(setup, plan)) + found["cpu_s"]
+    table = read_run(setup["folder"], plan)
+    ref, fb = loop_edges(setup, table, found["fb"] - START_LATE)
+    if len(ref) != cycles + 1:
+        raise BenchError(f"settling run has {len(ref)} reference edges, not {cycles + 1}")
+    errors = phase_errors(ref, fb, PERIOD)
+    return {"errors": errors, "ref": ref, "fb": fb, "cycles": cycles, "cpu_s": cpu,
+            "vstart": vstart, "vctrl_end": float(table["v(vctrl)"][-1]),
+            "zero_end": float(table["v(xchip.xlpf.zero)"][-1]),
+            "slips": slipped_cycles(ref, fb)}
+
+
+def model_start(settings, vctrl, zero, late, cycles, steps=()):
+    return {"ratio": RATIO, "band": settings["band"], "icp": settings["icp"], "trim": TRIM,
+            "vctrl": vctrl, "zero": zero, "late": late, "cycles": cycles, "steps": list(steps)}
+
+
+def write_track(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows)
+                    + "\n")
+
+
+# -----------------------------------------------------------------------------
+# Transistor run
+# -----------------------------------------------------------------------------
+def transistor_run(setup, settings, settled):
+    """Every block on transistors, started in lock, the reference stepped."""
+    start = {"vctrl": settled["vctrl_end"], "xchip.xlpf.zero": settled["zero_end"]}
+    plan = transistor_plan(setup, settings, "transistor", "transistor run")
+    found = prelude(setup, plan, "transistor_prelude", start)
+    plan = place_reference(setup, plan, found, settled["static"], STEPPED_END, STEPS)
+    plan["ic"] = dict(plan["ic"], **start)
+    plan["save"] = ["v(ref)", "v(fb)", "v(xchip.ring)", "v(vctrl)", "v(xchip.xlpf.zero)",
+                    "i(vavdd)", "i(vdvdd)"]
+    cpu = simulate(setup, "transistor", deck(setup, plan)) + found["cpu_s"]
+    table = read_run(setup["folder"], plan)
+    ref, fb = loop_edges(setup, table, found["fb"] - settled["static"])
+    if len(ref) != STEPPED_END + 1:
+        raise BenchError(f"transistor run has {len(ref)} reference edges, not {STEPPED_END + 1}")
+    ring = rising_edges(table["time"], table["v(xchip.ring)"], setup["vdd"] / 2)
+    windows = reference_windows(ref)
+    judged = fb[(fb >= windows[0, 0]) & (fb < windows[-1, 1])]
+    errors = phase_errors(ref, fb, PERIOD)
+    filt = setup["measured"]["filter"]
+    charges = cycle_charges(table["time"], table["v(xchip.xlpf.zero)"], table["v(vctrl)"],
+                            filt["c1"], filt["c2"], ref)
+    currents = -(table["i(vavdd)"] + table["i(vdvdd)"])
+    return {"ref": ref, "fb": judged, "errors": errors, "cpu_s": cpu,
+            "count_errors": count_errors(ring, fb, ref, RATIO),
+            "sign_errors": sign_errors(errors, charges, float(np.mean(errors[:UNSTEPPED]))),
+            "charges": charges,
+            "power": mean_power(table["time"], currents, setup["vdd"], ref[0], ref[-1]),
+            "ring_mhz": 1e-6 / float(np.median(np.diff(ring[ring > ref[0]])))}
+
+
+def transistor_model(setup, settings, settled, run):
+    """The model from the transistor run's measured phase and drift, with the same steps."""
+    fb = run["fb"]
+    if len(fb) != STEPPED_END + 1:
+        raise BenchError(f"transistor run has {len(fb)} feedback edges in its cycles, "
+                         f"not {STEPPED_END + 1}")
+    measured_corrections, drift = corrections(fb, PERIOD)
+    target = RATIO / (PERIOD + drift)
+    zero = loopmodel.lock_voltage(settings["knots"], settings["taps"], target)
+    vctrl = zero + settled["vctrl_end"] - settled["zero_end"]
+    start = model_start(settings, vctrl, zero, run["errors"][0], STEPPED_END, STEPS)
+    result = loopmodel.run_loop(setup["env"], setup["measured"], start, name="model_transistor")
+    model_fb = result["fb_edges"]
+    model_fb = model_fb[model_fb > result["first_ref"] - PERIOD / 2][:STEPPED_END + 1]
+    model_corrections, model_drift = corrections(model_fb, PERIOD)
+    return {"corrections": measured_corrections, "drift": drift,
+            "model_corrections": model_corrections, "model_drift": model_drift,
+            "error_pct": correction_error_pct(measured_corrections, model_corrections)}
+
+
+# -----------------------------------------------------------------------------
+# Whole transistor loop
+# -----------------------------------------------------------------------------
+def whole_run(setup, settings):
+    """Every block on transistors from the 1 ns start until settled."""
+    vstart = settings["ring_lock_v"] + VCTRL_OFFSET
+    start = {"vctrl": vstart, "xchip.xlpf.zero": vstart}
+    plan = transistor_plan(setup, settings, "whole", "whole transistor loop")
+    found = prelude(setup, plan, "whole_prelude", start)
+    cycles = settling_cycles(settings)
+    plan = place_reference(setup, plan, found, START_LATE, cycles)
+    plan["ic"] = dict(plan["ic"], **start)
+    plan["save"] = ["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)", "i(vavdd)", "i(vdvdd)"]
+    cpu = simulate(setup, "whole", deck(setup, plan)) + found["cpu_s"]
+    table = read_run(setup["folder"], plan)
+    ref, fb = loop_edges(setup, table, found["fb"] - START_LATE)
+    if len(ref) != cycles + 1:
+        raise BenchError(f"whole loop has {len(ref)} reference edges, not {cycles + 1}")
+    currents = -(table["i(vavdd)"] + table["i(vdvdd)"])
+    return {"errors": phase_errors(ref, fb, PERIOD), "ref": ref, "fb": fb, "cycles": cycles,
+            "cpu_s": cpu, "vstart": vstart, "slips": slipped_cycles(ref, fb),
+            "power": mean_power(table["time"], currents, setup["vdd"], ref[-LOCK_CYCLES - 1], ref[-1])}
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def compare_with_model(setup, settings, run, name):
+    """The model from the run's own start, its track against the run's, and the other sign.
+
+    The model starts as far above its own lock voltage as the run does.
+    """
+    late = float(run["errors"][0])
+    vstart = settings["model_lock_v"] + VCTRL_OFFSET
+    start = model_start(settings, vstart, vstart, late, run["cycles"])
+    model = loopmodel.run_loop(setup["env"], setup["measured"], start, name=name)
+    if len(model["errors"]) != len(run["errors"]):
+        raise BenchError(f"{name}: model gives {len(model['errors'])} cycles, "
+                         f"the run {len(run['errors'])}")
+    early = loopmodel.run_loop(setup["env"], setup["measured"], dict(start, late=-late),
+                               name=f"{name}_early")
+    write_track(setup["folder"] / f"{name}_track.txt",
+                {"time": run["ref"], "run": run["errors"], "model": model["errors"]})
+    return {"late": model["errors"], "early": early["errors"],
+            "step_error_pct": track_difference_pct(run["errors"], model["errors"], START_LATE)}
+
+
+def print_model(compared):
+    figure("model_lock_error_ps", 1e12 * worst_tail(compared["late"]))
+    figure("model_early_start_error_ps", 1e12 * compared["early"][0])
+    figure("model_early_peak_error_ps", 1e12 * float(np.max(np.abs(compared["early"]))))
+    figure("model_early_lock_error_ps", 1e12 * worst_tail(compared["early"]))
+
+
+def two_runs(setup, settings):
+    corner = setup["env"]["corner"]
+
+    # settling run
+    settled = settling_run(setup, settings)
+    settled["static"] = float(np.mean(settled["errors"][-LOCK_CYCLES:]))
+    compared = compare_with_model(setup, settings, settled, "model_settling")
+    print(f"settling run: fitted ring and divider (feedback_fitted), bias, pfd, cp and lpf on "
+          f"transistors (schematic), buffer and preset monitor left out, {corner}")
+    figure("lock_error_ps", 1e12 * worst_tail(settled["errors"]))
+    figure("step_error_pct", compared["step_error_pct"])
+    figure("settling_start_error_ps", 1e12 * settled["errors"][0])
+    figure("settling_peak_error_ps", 1e12 * float(np.max(np.abs(settled["errors"]))))
+    figure("settling_slip_cycles", settled["slips"])
+    figure("settling_static_error_ps", 1e12 * settled["static"])
+    figure("settling_cycles", settled["cycles"])
+    figure("settling_vctrl_start_v", settled["vstart"])
+    figure("settling_vctrl_end_v", settled["vctrl_end"])
+    figure("settling_cpu_s", settled["cpu_s"])
+    print(f"model from the settling run's start, both signs: behavioural loop fitted at {corner}")
+    print_model(compared)
+
+    # transistor run
+    run = transistor_run(setup, settings, settled)
+    compared = transistor_model(setup, settings, settled, run)
+    print(f"transistor run: every block on transistors (schematic), {corner}")
+    figure("count_errors", run["count_errors"])
+    figure("sign_errors", run["sign_errors"])
+    figure("correction_error_pct", compared["error_pct"])
+    figure("power_mw", 1e3 * run["power"])
+    figure("transistor_start_error_ps", 1e12 * run["errors"][0])
+    figure("transistor_phase_ps", 1e12 * float(np.mean(run["errors"][:UNSTEPPED])))
+    figure("transistor_drift_ps", 1e12 * compared["drift"])
+    figure("transistor_model_drift_ps", 1e12 * compared["model_drift"])
+    figure("transistor_ring_mhz", run["ring_mhz"], 6)
+    figure("transistor_cpu_s", run["cpu_s"])
+    write_track(setup["folder"] / "transistor_track.txt",
+                {"cycle": np.arange(UNSTEPPED, STEPPED_END),
+                 "run": compared["corrections"], "model": compared["model_corrections"],
+                 "error": run["errors"][UNSTEPPED:STEPPED_END],
+                 "charge": run["charges"][UNSTEPPED:STEPPED_END]})
+
+
+def whole_loop(setup, settings):
+    corner = setup["env"]["corner"]
+    run = whole_run(setup, settings)
+    compared = compare_with_model(setup, settings, run, "model_whole")
+    print(f"whole transistor loop: every block on transistors (schematic), {corner}")
+    figure("lock_error_ps", 1e12 * worst_tail(run["errors"]))
+    figure("step_error_pct", compared["step_error_pct"])
+    figure("power_mw", 1e3 * run["power"])
+    figure("whole_start_error_ps", 1e12 * run["errors"][0])
+    figure("whole_peak_error_ps", 1e12 * float(np.max(np.abs(run["errors"]))))
+    figure("whole_slip_cycles", run["slips"])
+    figure("whole_cycles", run["cycles"])
+    figure("whole_vctrl_start_v", run["vstart"])
+    figure("whole_cpu_s", run["cpu_s"])
+    print(f"model from the whole loop's start, both signs: behavioural loop fitted at {corner}")
+    print_model(compared)
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--stand-in", default="", help="blocks replaced by behavioural stand-ins")
-    parser.add_argument("--stop", type=float, default=2e-6, help="length of the closed-loop run")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole transistor loop in place of the two runs")
     args = parser.parse_args()
-    stand_ins = [name for name in args.stand_in.split(",") if name]
-    unknown = [name for name in stand_ins if name not in STAND_INS]
-    if unknown:
-        raise BenchError(f"no stand-in for {', '.join(unknown)}")
 
-    environment = os.environ
-    try:
-        folder = pathlib.Path(environment["SIGNOFF_DIR"])
-        setup = {
-            "header": environment["SIGNOFF_HEADER"],
-            "netlist": environment["SIGNOFF_NETLIST"],
-            "vdd": float(environment["SIGNOFF_VDD"]),
-            "folder": folder,
-        }
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run under signoff") from missing
-    setup.update(stand_ins=stand_ins, cpu=0.0, ref_path=60e-12, frequencies={})
-    setup["top"] = top_netlist(folder, stand_ins)
+    env = fit.environment()
+    setup = {"env": env, "header": env["header"], "netlist": env["netlist"], "vdd": env["vdd"],
+             "folder": env["folder"]}
+    start = child_cpu()
+    setup["measured"] = fit.fit_all(env, ratios=(RATIO,))
+    settings = loop_settings(setup["measured"])
+    print(f"fit: blocks measured on the schematic at {env['corner']}")
+    figure("band_code", settings["band"])
+    figure("icp_code", settings["icp"])
+    figure("vctrl_lock_v", settings["model_lock_v"])
+    figure("kvco_mhz_per_v", settings["kvco"] / 1e6)
+    figure("pump_charge_share", setup["measured"]["pump"]["charge_factor"])
+    figure("fit_cpu_s", setup["measured"]["cpu_s"])
 
-    band, vlock = lock_point(setup)
-    figures = closed_loop(setup, band, vlock, args.stop)
-
-    print(f"band_code = {band}")
-    print(f"vctrl_lock_v = {vlock:.4f}")
-    if "kvco" in setup:
-        print(f"kvco_mhz_per_v = {setup['kvco'] / 1e6:.1f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"loop_run_s = {setup['loop_seconds']:.0f}")
-    print(f"bench_run_s = {setup['cpu']:.0f}")
+    if args.whole:
+        whole_loop(setup, settings)
+    else:
+        two_runs(setup, settings)
+    figure("bench_cpu_s", child_cpu() - start)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, OSError) as error:
+    except (BenchError, MeasureError, fit.FitError, loopmodel.ModelError, OSError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,7 +8,7 @@ mkdir -p "$1"
 out=$(cd "$1" && pwd)
 
 # Verilog-A
-for model in ring pump filter; do
+for model in ring feedback pump filter; do
     if ! openvaf "$root/model/$model.va" -o "$out/$model.osdi" > "$out/$model.log" 2>&1; then
         cat "$out/$model.log"
         exit 1

@@ -51,6 +51,10 @@ GUESS_HIGH_HZ  = 2100e6      # band 63
 # Pump, filter, detector and divider fixtures
 # -----------------------------------------------------------------------------
 PUMP_POINTS    = 9
+CHARGE_LATES   = (250e-12, -250e-12)   # feedback edge after the reference, after one at zero
+CHARGE_PERIOD  = 20e-9
+CHARGE_FIRST   = 11e-9
+CHARGE_STEP    = 200e-12
 FILTER_HZ      = (1e3, 3e7)  # above it the resistor's own capacitance shows
 PFD_EDGE       = 1.5e-9
 PFD_STOP       = 5e-9        # the coarse ramp trips about 1.5 ns after the edges at ss
@@ -808,6 +812,95 @@ def fit_pump_filter(env):
             "filter": {"r": r, "c1": c1, "c2": c2, "conductance": conductance}}
 
 
+# -----------------------------------------------------------------------------
+# Pump charge into the filter
+# -----------------------------------------------------------------------------
+def pump_charge_deck(env, taps, lates):
+    vdd = env["vdd"]
+    rises = [CHARGE_FIRST + k * CHARGE_PERIOD for k in range(len(lates))]
+    lines = fixture_head(env, "model fit: pump charge into the free filter")
+    lines += supplies(env) + [f"vbuf vbuf 0 {vdd}"] + bench_inverters()
+    lines += bias_lines(env, fed=("ibias_cp",))
+    lines += buffered_clock("ref", "ref", clock_points(rises, CHARGE_PERIOD / 2, vdd))
+    lines += buffered_clock("fb", "fb", clock_points([rise + late for rise, late in zip(rises, lates)],
+                                                     CHARGE_PERIOD / 4, vdd))
+    enable = CHARGE_FIRST - CHARGE_PERIOD / 2
+    lines += [f"vpfd_en pfd_en_src 0 pwl(0 0 {enable:.4e} 0 {enable + EDGE_TIME:.4e} {vdd})",
+              "rpfd_en pfd_en_src pfd_en 1k"]
+    for name, level in (("hold", 0), ("hold_up", 0), ("hold_down", 0)):
+        lines += logic_source(name, name, level)
+    for k in range(4):
+        lines += logic_source(f"icp{k}", f"icp{k}", vdd if ICP_NOMINAL >> k & 1 else 0)
+    for k in range(7):
+        lines += logic_source(f"trim{k}", f"trim{k}", 0)
+    pump_nets = {name: name for name in ("up", "upb", "dn", "dnb", "vctrl", "avdd")}
+    pump_nets.update({"en": "vdd_en", "ibias": "ibias_cp", "avss": "0"})
+    pump_nets.update({f"icp{k}": f"icp{k}" for k in range(4)})
+    pump_nets.update({f"trim{k}": f"trim{k}" for k in range(7)})
+    lines += [instance("xpfd", env["netlist"], "pfd",
+                       {"ref": "ref", "fb": "fb", "en": "pfd_en", "up": "up", "upb": "upb", "dn": "dn",
+                        "dnb": "dnb", "fine_ok": "fine_ok", "coarse_ok": "coarse_ok", "dvdd": "dvdd",
+                        "dvss": "0"}),
+              instance("xcp", env["netlist"], "cp", pump_nets),
+              instance("xlpf", env["netlist"], "lpf",
+                       {"vctrl": "vctrl", "vmid": "vmid", "hold": "hold", "hold_up": "hold_up",
+                        "hold_down": "hold_down", "avdd": "avdd", "avss": "0"}),
+              "cw_fine fine_ok 0 2f", "cw_coarse coarse_ok 0 2f",
+              f".ic v(vctrl)={taps['mid']:.6g} v(xlpf.zero)={taps['mid']:.6g}"]
+    stop = rises[-1] + CHARGE_PERIOD / 2 + 1e-9
+    vectors = "v(ref) v(fb) v(vctrl) v(xlpf.zero)"
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "set numdgt=15", f"save {vectors}",
+              f"tran {CHARGE_STEP:.3e} {stop:.4e} 0 {CHARGE_STEP:.3e}",
+              f"wrdata fit_charge.txt {vectors}", ".endc", ".end", ""]
+    return "\n".join(lines), stop
+
+
+def fit_pump_charge(env, taps, filt, pump):
+    """Charge into the free filter per second of phase error, as a share of the DC current.
+
+    The pump's DC sweep holds vctrl with a source. Into the filter, with the
+    detector's own pulses, the charge per unit of phase error is lower, and
+    the loop gain follows the charge.
+    """
+    vdd = env["vdd"]
+    lates = (0.0,) + CHARGE_LATES
+    deck, stop = pump_charge_deck(env, taps, lates)
+    run_batch(env["folder"], "fit_charge", deck)
+    try:
+        table = read_table(env["folder"] / "fit_charge.txt",
+                           ["v(ref)", "v(fb)", "v(vctrl)", "v(xlpf.zero)"], stop)
+    except MeasureError as error:
+        raise FitError(str(error)) from error
+    ref = rising_edges(table["time"], table["v(ref)"], vdd / 2)
+    fb = rising_edges(table["time"], table["v(fb)"], vdd / 2)
+    if len(ref) != len(lates) or len(fb) != len(lates):
+        raise FitError(f"pump charge fixture gives {len(ref)} reference and {len(fb)} feedback edges")
+    bounds = np.concatenate((ref - CHARGE_PERIOD / 2, [ref[-1] + CHARGE_PERIOD / 2]))
+    stored = (filt["c1"] * np.interp(bounds, table["time"], table["v(xlpf.zero)"])
+              + filt["c2"] * np.interp(bounds, table["time"], table["v(vctrl)"]))
+    charges = np.diff(stored)[1:]
+    errors = (fb - ref)[1:]
+    slope = charge_slope(errors, charges)
+    window = np.asarray(pump["window"], dtype=float)
+    direct = 0.5 * sum(float(np.interp(taps["mid"], window, pump["currents"][(side, ICP_NOMINAL)]))
+                       for side in ("up", "dn"))
+    return {"charge_factor": slope / direct, "charge_per_s": slope, "charge_errors": errors,
+            "charges": charges}
+
+
+def charge_slope(errors, charges):
+    """Least-squares charge per second of phase error, which must be positive."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size < 2 or np.ptp(errors) <= 0:
+        raise FitError("pump charge needs two or more cycles at different phase errors")
+    slope = float(np.polyfit(errors, charges, 1)[0])
+    if slope <= 0:
+        raise FitError(f"pump charge falls with the phase error ({slope:.3g} C/s)")
+    return slope
+
+
 def session_sweep(session, name, vectors, scale="v-sweep", complex_values=False):
     path = session.folder / f"{name}.txt"
     if path.exists():
@@ -1000,6 +1093,7 @@ def fit_all(env, ratios=RATIOS):
     start = child_cpu()
     measured = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"]}
     measured.update(fit_pump_filter(env))
+    measured["pump"].update(fit_pump_charge(env, measured["taps"], measured["filter"], measured["pump"]))
     measured["pfd"] = fit_pfd(env)
     measured["divider"] = fit_divider(env)
     measured["ring"] = fit_ring(env, measured["taps"], ratios)

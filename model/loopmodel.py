@@ -20,7 +20,7 @@ from measure import MeasureError, phase_errors, read_table  # noqa: E402
 REFERENCE_HZ = fit.REFERENCE_HZ
 LIBRARY      = ROOT / "model" / "loop.spice"
 BUILD        = ROOT / "build" / "model"
-OSDI         = ("ring.osdi", "pump.osdi", "filter.osdi")
+OSDI         = ("ring.osdi", "feedback.osdi", "pump.osdi", "filter.osdi")
 COSIM        = "olomark_cosim.so"
 
 # -----------------------------------------------------------------------------
@@ -57,15 +57,20 @@ class ModelError(Exception):
 # Parameters from the fit
 # -----------------------------------------------------------------------------
 def pump_parameters(measured):
-    """Per-bit currents at the centre and the relative shape over vctrl."""
+    """Per-bit currents at the centre and the relative shape over vctrl.
+
+    The DC currents are scaled by the charge that the pump delivers into the
+    free filter per unit of phase error, where the fit has measured it.
+    """
     pump = measured["pump"]
     window = np.asarray(pump["window"], dtype=float)
     centre = pump["centre"]
+    factor = pump.get("charge_factor", 1.0)
     result = {"v_center": centre, "trim_unit": pump["trim_unit"]}
     for side in ("up", "dn"):
         for bit in range(4):
             current = np.asarray(pump["currents"][(side, 1 << bit)], dtype=float)
-            result[f"{side}{bit}"] = float(np.interp(centre, window, current))
+            result[f"{side}{bit}"] = factor * float(np.interp(centre, window, current))
         nominal = np.asarray(pump["currents"][(side, fit.ICP_NOMINAL)], dtype=float)
         relative = nominal / float(np.interp(centre, window, nominal))
         curve, slope, _ = np.polyfit(window - centre, relative, 2)
@@ -237,7 +242,7 @@ def fitted_netlist(measured):
     """Subcircuits of the fitted blocks, each with the ports of the cell it stands for.
 
     vco_fitted and divider_fitted can replace vco and divider in the
-    transistor top level.
+    transistor top level, and feedback_fitted replaces both at once.
     """
     vdd = measured["vdd"]
     taps = measured["ring"]["taps"]
@@ -268,6 +273,21 @@ def fitted_netlist(measured):
         f"xcore in n0 n1 n2 n3 n4 out dvdd dvss olomark_divider vdd={vdd:.6g} "
         f"delay={measured['divider']['delay']:.6g} edge={{edge}}",
         ".ends divider_fitted",
+        "",
+        ".subckt feedback_fitted vctrl band0 band1 band2 band3 band4 band5 en ibias n0 n1 n2 n3 n4",
+        "+ fb avdd avss",
+        f"rbias ibias avss {BIAS_LOAD:g}",
+        f"bcode code avss v = {code}",
+    ]
+    for index, name in enumerate(("knot_low", "knot_mid", "knot_high")):
+        lines.append(f"e{name} {name} avss table {{v(code, avss)}} = "
+                     + table_text([row[index] for row in knots], 1e9))
+    lines += [
+        "nfeedback vctrl knot_low knot_mid knot_high en n0 n1 n2 n3 n4 fb avdd avss feedback_fitted",
+        f".model feedback_fitted olomark_feedback v_low={taps['low']:.6g} v_mid={taps['mid']:.6g} "
+        f"v_high={taps['high']:.6g} f_unit=1e9 delay={measured['divider']['delay']:.6g} "
+        f"edge_time={FB_EDGE:.6g} high={measured['divider']['high_cycles']:d}",
+        ".ends feedback_fitted",
         "",
         ".subckt pfd_fitted ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss",
         "xcore ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss olomark_pfd "

@@ -1,0 +1,69 @@
+Model corrects faster than the transistor pump
+==============================================
+
+The settling run at tt_027C_1v80 (loop bench, schematic with the fitted ring
+and divider) and the model from the same 1 ns start differ by up to 280 ps
+at 0.38 us, so step_error_pct is 28.0 against the specification's 20 %. The
+transistor loop pulls in more slowly, reaches -1376 ps against the model's
+-1174 ps, and then returns later. The transistor run at the same corner shows
+the same thing cycle by cycle: its first correction after each reference
+step is 33 ps against the model's 42 ps and -8 ps against -28 ps.
+
+The pump model takes the current of each code from DC sweeps. A scratch deck
+of the bias, detector, pump and filter at code 5 with vctrl near 0.823 V
+gave, for feedback edges 250 ps late and early, net charges whose difference
+is 49.6 fC/ns of phase error when vctrl is held by a source, close to the
+fitted 52.4 uA, but 40 fC/ns when the filter is free. The charge measured from
+the filter voltages and the current through a series probe agreed within
+7 %. The pump in its filter therefore delivers about 80 % of its DC current
+per unit of phase error, and the model's loop gain is about a quarter high.
+
+The model's pump now takes its current from a third fixture of the fit
+(``fit_pump_charge`` in ``model/fit.py``). Bias, detector, pump and the free
+filter run three reference cycles at the nominal code 7 with the feedback
+edge 0, +250 and -250 ps from the reference, and the charge into C1 and C2
+over the last two cycles gives the charge per second of phase error. Its
+share of the DC current scales every code bit of the pump model.
+
+Two runs of the loop bench were made with it at each corner (schematic,
+maximum step 1 ns, chgtol 3e-14, monitor left out). The first ran on the
+pump cell as it stood before its trim DAC was rebuilt from equal units, with
+50 ring steps a cycle in the transistor run. The second ran on the rebuilt
+pump cell and the present bench. Their figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, run
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - share of the DC current at code 7, first run
+     - 0.806
+     - 0.758
+     - 0.754
+   * - step_error_pct (at most 20), first run
+     - 2.5
+     - 7.8
+     - 4.0
+   * - share of the DC current at code 7, second run
+     - 0.712
+     - 0.814
+     - 0.730
+   * - step_error_pct (at most 20), second run
+     - 21.9
+     - 3.1
+     - 8.5
+   * - largest error of the settling run, first and second run
+     - -1381 and -1379 ps
+     - -1040 and -1034 ps
+     - -1615 and -1604 ps
+
+At tt the share fell from 0.806 to 0.712 with the rebuilt pump while the
+settling run hardly moved, so the model now corrects too slowly there. The
+charges of the two measured cycles were +17.2 and -12.1 fC in the first run
+and +13.3 and -12.7 fC in the second. One cycle of each sign, taken right
+after the detector is enabled, does not hold the loop's gain closely enough.
+The row stays listed in signoff/pending. The next step is to take the share
+from several cycles of each sign at the code that the loop uses.
