@@ -169,10 +169,50 @@ balance_residual_ps     Lock-run zero less the interpolated zero (corners)
 
 The figures below come from one run of the testbench at each corner
 (``signoff sim signoff/olomark.toml detector --corner CORNER --samples 0``)
-and one run of five mismatch samples at tt_027C_1v80 (``--samples 5``), all
-on the schematic with wire loads. The monitor readings are the packet
-iteration through olomark_tmon described in section 5, not a transistor
-reading.
+on the cells as committed, on the schematic with wire loads. The monitor
+readings are the packet iteration through olomark_tmon described in section 5,
+not a transistor reading.
+
+==========================  ==============  ==============  ==============
+Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
+==========================  ==============  ==============  ==============
+Static error at code 0, ps  -12.76          -27.90          5.08
+Monitor reading, ps         -10.75          -28.00          6.00
+Second code and its error   -3, -0.97 ps    -7, -2.14 ps    2, -3.63 ps
+Trimmed code                -3              -8              1
+Static error after trim     -2.57 ps        -3.19 ps        -0.22 ps
+balance_residual_ps         -1.59           -4.71           -1.19
+balance_gain_ua             65.3            49.3            83.9
+Band, Kvco (MHz/V)          40, 377.8       45, 280.4       43, 755.9
+vctrl_v                     0.892           0.841           0.988
+ripple_uv                   286.1           461.9           151.1
+spur_dbc                    -59.3           -57.8           -58.8
+CPU time, s                 412             422             527
+==========================  ==============  ==============  ==============
+
+Every run ended with cal_done after two readings and no monitor flag. Both
+rows hold at every corner. spe_after_ps is at most 3.2 ps against 25 ps, and
+the spur is at most -57.8 dBc against -35 dBc and under the -45 dBc of the
+budget. The error before trim is at most 27.9 ps, inside the 40 ps of the
+budget, and the monitor read it within 2.1 ps.
+
+A corner run took 412 to 527 s of CPU time, over the 3 minutes a corner that
+the CPU plan gives this testbench. The mismatch samples have not been run on
+these cells.
+
+The trim DAC is monotonic over every code, and code 0 leaves less than a
+fifth of a unit in the filter at the corners and the crossings (pump bench,
+schematic). Its first version was not monotonic at the carry into bit 6, and
+its code 0 left 47 nA (3.6 units) in the filter at tt_027C_1v80, which was
+most of the error before trim in the earlier runs below.
+
+9.1 Earlier runs
+~~~~~~~~~~~~~~~~
+
+The figures below come from the same testbench on the earlier cells, before
+the offset trim was rebuilt from equal units and before the detector's window
+servo, the ring's bias chain and the monitor's delay reference were changed.
+They are kept because the mismatch samples have not been repeated.
 
 ==========================  ==============  ==============  ==============
 Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
@@ -191,12 +231,8 @@ spur_dbc                    -63.4           -57.1           -63.4
 CPU time, s                 289             308             335
 ==========================  ==============  ==============  ==============
 
-Every run ended with cal_done after two readings and no monitor flag. Both
-rows hold at every corner: spe_after_ps is at most 4.1 ps against 25 ps, and
-the spur is at most -57.1 dBc against -35 dBc, and also under the -45 dBc of
-the budget.
-
-The mismatch samples give the figures below (tt_027C_1v80, samples 1 to 5).
+The five mismatch samples at tt_027C_1v80 (``--samples 5``) gave the figures
+below on the earlier cells.
 
 ======  ===============  =============  =============  ===========  ========
 Sample  Error at code 0  Reading        Codes read     Final code   After
@@ -213,21 +249,6 @@ trim exceeds the 40 ps of the budget in samples 1, 3 and 5. The samples took
 242, 173, 199, 176 and 213 s of CPU time, read from the times of their
 files, since one ngspice process ran at a time.
 
-A corner run spends about 30 to 55 s on the ring, 50 to 105 s on the pump
-balance, 130 to 150 s on the monitor's packets and 45 to 60 s on the lock
-run. A sample spends about 130 s of its 175 to 240 s on the packets. Three
-corners and five samples come to about 1935 s, over the 3 minutes a corner and
-2 minutes a sample that the CPU plan gives this testbench.
-
-The trim DAC is not linear about code 0. Idle pump currents at tt_027C_1v80
-(a separate pump session on the testbench's deck, schematic) give 1.81, 2.86,
-4.70 and 7.73 units for bits 0 to 3 against 1, 2, 4 and 8, and +1.26 units at
-code -1, so the DAC is not monotonic at the carry into bit 6. Code 0 itself
-leaves 47 nA (3.6 units) into the filter, which is most of the error before
-trim at tt. This is why the move from code -4 to -5 hardly changes the error
-at tt and ff, and why sample 2 ends at +5.8 ps. The trim still meets the row,
-because its second reading is taken at the code that the first one chose.
-
 10. Limits of the method
 ------------------------
 
@@ -236,9 +257,10 @@ of an idle V-to-I device rather than of a running one. That device has about
 2 um2 of gate against the 1 pF of C2.
 
 A mismatch sample holds the filter at vmid rather than at its lock voltage,
-because it runs no ring. At tt_027C_1v80 the two lie 24 mV apart. A sample
-also has no lock run, so its spe_after_ps is the interpolated zero, which the
-lock runs at the corners moved by -2.7 to -0.3 ps.
+because it runs no ring. In the earlier runs at tt_027C_1v80 the two lay
+24 mV apart. A sample also has no lock run, so its spe_after_ps is the
+interpolated zero, which the lock runs at the corners moved by -4.7 to
+-1.2 ps.
 
 The monitor's readings come from its measured packets, iterated through the
 reading logic. No whole 4096-cycle reading runs on transistors here.
