@@ -406,8 +406,8 @@ def transistor_plan(setup, settings, name, title):
 
 def settling_plan(setup, settings, name, title):
     folder = setup["folder"]
-    fitted = folder / "fitted.spice"
-    fitted.write_text(loopmodel.fitted_netlist(setup["measured"]))
+    fitted = folder / "feedback_fitted.spice"
+    fitted.write_text(loopmodel.feedback_netlist(setup["measured"]))
     includes = [fitted, settling_top(folder)]
     return {"title": title, "band": settings["band"], "icp": settings["icp"],
             "includes": includes, "preamble": loopmodel.osdi_lines(),

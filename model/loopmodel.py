@@ -29,6 +29,7 @@ COSIM        = "olomark_cosim.so"
 LOGIC_EDGE   = 100e-12       # register outputs into the analog blocks
 LOGIC_DELAY  = 200e-12       # clock to output of the logic
 FB_EDGE      = 50e-12        # divider output into transistor blocks
+DIVIDER_HIGH = 4             # input cycles the divider output stays high, as olomark_divider_core
 PFD_EDGE     = 30e-12
 MAX_STEP     = 2e-9
 
@@ -242,7 +243,7 @@ def fitted_netlist(measured):
     """Subcircuits of the fitted blocks, each with the ports of the cell it stands for.
 
     vco_fitted and divider_fitted can replace vco and divider in the
-    transistor top level, and feedback_fitted replaces both at once.
+    transistor top level.
     """
     vdd = measured["vdd"]
     taps = measured["ring"]["taps"]
@@ -274,21 +275,6 @@ def fitted_netlist(measured):
         f"delay={measured['divider']['delay']:.6g} edge={{edge}}",
         ".ends divider_fitted",
         "",
-        ".subckt feedback_fitted vctrl band0 band1 band2 band3 band4 band5 en ibias n0 n1 n2 n3 n4",
-        "+ fb avdd avss",
-        f"rbias ibias avss {BIAS_LOAD:g}",
-        f"bcode code avss v = {code}",
-    ]
-    for index, name in enumerate(("knot_low", "knot_mid", "knot_high")):
-        lines.append(f"e{name} {name} avss table {{v(code, avss)}} = "
-                     + table_text([row[index] for row in knots], 1e9))
-    lines += [
-        "nfeedback vctrl knot_low knot_mid knot_high en n0 n1 n2 n3 n4 fb avdd avss feedback_fitted",
-        f".model feedback_fitted olomark_feedback v_low={taps['low']:.6g} v_mid={taps['mid']:.6g} "
-        f"v_high={taps['high']:.6g} f_unit=1e9 delay={measured['divider']['delay']:.6g} "
-        f"edge_time={FB_EDGE:.6g} high={measured['divider']['high_cycles']:d}",
-        ".ends feedback_fitted",
-        "",
         ".subckt pfd_fitted ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss",
         "xcore ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss olomark_pfd "
         f"vdd={vdd:.6g} edge={PFD_EDGE:.6g} "
@@ -310,6 +296,37 @@ def fitted_netlist(measured):
         f" r_hold={hold_resistance(measured['hold_ohm']['mid'], filt['r']):.6g}"
         f" r_tap={tap_resistance(measured):.6g}",
         ".ends lpf_fitted",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def feedback_netlist(measured):
+    """feedback_fitted: the fitted ring and divider as one subcircuit that drives fb.
+
+    Its ports are those of the ring followed by the divider's code inputs
+    and output, so it replaces both cells at once.
+    """
+    vdd = measured["vdd"]
+    taps = measured["ring"]["taps"]
+    knots = fit.knot_table(measured["ring"])
+    code = " + ".join(f"{1 << k} * (v(band{k}, avss) > {vdd / 2:.4g})" for k in range(6))
+    lines = [
+        f"* fitted ring and divider, {measured['corner']} (written by model/loopmodel.py)",
+        ".subckt feedback_fitted vctrl band0 band1 band2 band3 band4 band5 en ibias n0 n1 n2 n3 n4",
+        "+ fb avdd avss",
+        f"rbias ibias avss {BIAS_LOAD:g}",
+        f"bcode code avss v = {code}",
+    ]
+    for index, name in enumerate(("knot_low", "knot_mid", "knot_high")):
+        lines.append(f"e{name} {name} avss table {{v(code, avss)}} = "
+                     + table_text([row[index] for row in knots], 1e9))
+    lines += [
+        "nfeedback vctrl knot_low knot_mid knot_high en n0 n1 n2 n3 n4 fb avdd avss feedback_fitted",
+        f".model feedback_fitted olomark_feedback v_low={taps['low']:.6g} v_mid={taps['mid']:.6g} "
+        f"v_high={taps['high']:.6g} f_unit=1e9 delay={measured['divider']['delay']:.6g} "
+        f"edge_time={FB_EDGE:.6g} high={DIVIDER_HIGH:d}",
+        ".ends feedback_fitted",
         "",
     ]
     return "\n".join(lines)
