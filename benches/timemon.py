@@ -19,8 +19,8 @@ import timemon_measure as packets                         # noqa: E402
 
 
 def _load_reading_model():
-    # Loaded by path: benches/model.py shadows the model package for any
-    # script started from benches/.
+    # Loaded by path, so that a script started from benches/ needs no
+    # package path for the reading model.
     spec = importlib.util.spec_from_file_location("olomark_model_tmon", ROOT / "model" / "tmon.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -44,7 +44,7 @@ GRID_PS        = (-400, 0, 400)
 OFFSETS_MV     = (-40, 0, 40)
 ZERO_OFFSETS   = (0, 40, 0, -40)
 STREAM_PS      = 150
-STREAM_CYCLES  = 32
+STREAM_CYCLES  = 256
 READINGS_PS    = tuple(range(-400, 401, 50)) + (-137, 37, 263)
 SETTLE_BITS    = 2           # dropped by the logic after each preset
 
@@ -572,10 +572,8 @@ def run_readings(model, v_start):
     return readings, flagged, results[0].zero_density, [result.density for result in results]
 
 
-def main():
-    env = environment()
-    sample = mismatch_sample()
-    found = measure_packets(env, fine=not sample)
+def run_reading_part(env):
+    found = measure_packets(env, fine=False)
     model = found.model
     readings, flagged, zero_density, densities = run_readings(model, found.v_start)
     error, _ = packets.worst_error(readings)
@@ -593,16 +591,28 @@ def main():
     print(f"threshold_swap_mv = {1e3 * (model.thresholds[1] - model.center):.4f}")
     print(f"packet_residual_uv = {1e6 * found.residual:.3f}")
 
-    # a mismatch sample's row needs only error_ps
-    if sample:
-        return
-    for name, value in run_stream(env, model, found.v_start).items():
+
+def run_stream_part(env):
+    found = measure_packets(env, fine=True)
+    for name, value in run_stream(env, found.model, found.v_start).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+# The 256-cycle stream alone takes most of a 30-minute run at the slow corner,
+# so it runs as its own bench (--stream) with its own packet run.
+PARTS = {(): run_reading_part, ("--stream",): run_stream_part}
+
+
+def main(arguments):
+    part = PARTS.get(tuple(arguments))
+    if part is None:
+        raise BenchError(f"unknown arguments '{' '.join(arguments)}', expected none or --stream")
+    part(environment())
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, measure.MeasureError, tmon.MonitorError, ValueError) as error:
         print(f"timemon: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-# the model package must come before benches/, which holds a model.py
+# bench modules and the model package
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
@@ -362,6 +362,12 @@ def test_environment_incomplete_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(timemon.BenchError):
         timemon.environment()
+
+
+@pytest.mark.parametrize("arguments", [["--streams"], ["--stream", "--stream"], ["stream"]])
+def test_unknown_arguments_fail(arguments):
+    with pytest.raises(timemon.BenchError, match="unknown arguments"):
+        timemon.main(arguments)
 
 
 def test_shorter_zero_discharge_offsets_reading():
