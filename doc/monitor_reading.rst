@@ -9,8 +9,9 @@ Time-monitor reading
 ---------
 
 The time monitor is a first-order delta-sigma modulator that delivers one bit
-every 40 ns cycle. Its bit density is (5 ns + interval) / 10 ns, where the
-interval is t_fb - t_ref. A measurement consists of a zero reading, in which
+every 40 ns cycle. Its bit density is (D + interval) / 10 ns, where the
+interval is t_fb - t_ref and D is the delay that the monitor adds to the
+feedback edge. A measurement consists of a zero reading, in which
 both edge inputs of the monitor are taken from the reference, followed by the
 reading proper. Each of the two readings lasts 4096 cycles. The integrator is
 preset before each reading, and the pump's swap is asserted from cycle 2048 to
@@ -22,7 +23,17 @@ min(k, 2048 - k), so each half's weights sum to exactly 2^20 and the weight is
 zero at the swap. The window sums of the two halves are added, which averages
 their densities. The ratio error is thereby reduced to second order (0.12 %
 for a 5 % ratio error). The zero reading's sum is subtracted from the reading's
-sum, which removes the 5 ns delay and the pump offset.
+sum, which removes the delay D and the pump offset.
+
+The delay must keep the density well inside 0.3 to 0.7 at every corner, so it
+is not a gate delay or an RC, which spread about 2.5 times. In tmon_edge a
+ramp of 10 uA on two MIM units starts at the feedback edge, and a comparator
+ends the charge where it crosses a reference ramp of the same current on five
+units. The reference ramp runs over the reference high time (20 to 30 ns of
+the cycle) and holds its level into the next cycle. D is therefore 2/5 of the
+reference high time plus the comparator's own delay, and only ratios of like
+MIM units and like mirrors enter it. The integrating capacitor is 4 pF, so
+the state swings about 25 to 75 mV either side of vmid.
 
 The reading is 10 ns x (d - d0) in units of 0.25 ps. With S the window sum over
 both halves, d - d0 equals (S - S0) / 2^21, and the logic computes::
@@ -85,24 +96,26 @@ The reset value is 1 for preset and 0 for every other output.
 The logic samples strobe and stream_bit on every rising clock edge, and a bit
 is taken on the sampled rising edge of strobe. The monitor's signals are
 timed as follows, in ns from the rising reference edge that opens a monitor
-cycle. Charge, stream_bit, strobe and swap were measured in the timemon
-bench's stream run (tt_027C_1v80, schematic), and the latch and discharge
-rows give the reference edges that set them.
+cycle. Stream_bit, strobe and swap were measured in the stream run of the
+timemon_stream bench (tt_027C_1v80, schematic). The charge row adds the
+charge length at 0 ps that the loop model's monitor fit gives at the same
+corner (4.75 ns, schematic) to the cycle opening of that run, and the latch
+and discharge rows give the reference edges that set them.
 
 ============  ============  ================================================
 Signal        Time (ns)     Use
 ============  ============  ================================================
-charge        0.4 to 5.8    interval (here 150 ps) plus the delay
+charge        0.6 to 5.5    interval (here 150 ps) plus the delay
 latch         10 to 20      comparator latch clock, inside the monitor
 stream_bit    from 10.7     held until 10.7 ns of the next cycle
 strobe        10.5 to 30.5  to the logic, sampled high on the edge at 20 ns
 discharge     20 to 30      when the bit is 1
-swap window   30.6 to 40    swap reaches the pump and comparator
+swap window   30.8 to 40    swap reaches the pump and comparator
 ============  ============  ================================================
 
 The logic finds strobe high on the edge 20 ns into each cycle and low on the
-edge that opens the next one, with 9.5 to 9.7 ns of margin on either side at
-the three corners.
+edge that opens the next one, with 9.33 to 9.61 ns of margin on either side
+at the three corners.
 
 The outputs zero, swap and preset change just after a rising clock edge. The
 monitor retimes swap and preset itself. Swap passes to the pump and the
@@ -151,11 +164,12 @@ Bit   Name        Set when
 
 A first-order modulator whose density lies strictly between 0.25 and 0.75
 never produces four equal bits in a row once its state lies in its settled
-range. The 5 ns delay holds the density between 0.3 and 0.7 at every corner
-over +-400 ps, and the monitor's swap kick keeps the state in range across the
-swap, so a healthy stream never sets the run flag, while a random stream or a
-stuck comparator sets it. The run count restarts at the swap, where the
-comparator offset changes sides of the threshold. The zero flag is set when ``|S0 - 2^20| > 419430`` (20 % of full count).
+range. The delay holds the density between 0.41 and 0.55 over +-400 ps at
+every corner, sample and crossing that was run (sections 6 and 7), and the
+monitor's swap kick keeps the state in range across the swap, so a healthy
+stream never sets the run flag, while a random stream or a stuck comparator
+sets it. The run count restarts at the swap, where the comparator offset
+changes sides of the threshold. The zero flag is set when ``|S0 - 2^20| > 419430`` (20 % of full count).
 A slot without a strobe contributes a 0 bit, so a dead monitor still ends the
 measurement with the strobe flag set. Any flag makes the reading unusable for
 trim.
@@ -178,7 +192,7 @@ Pump up/down ratio     Worst (ps)      Rms (ps)
 =====================  ==============  ============
 
 The run limit is checked with the same model in tests/test_tmon.py. With the
-5 ns delay set to 3.4 ns and 6.6 ns (density 0.3 to 0.7 over +-400 ps) and a
+delay set to 3.4 ns and 6.6 ns (density 0.3 to 0.7 over +-400 ps) and a
 pump ratio of 0.95 or 1.05, no run flag is raised once the start state lies in
 the modulator's settled range.
 
@@ -190,49 +204,101 @@ flip-flops and 1154 generic cells before mapping.
 Readings on transistor packets come from the timemon bench (benches/timemon.py),
 run through signoff at each corner and on five mismatch samples at
 tt_027C_1v80, all on the schematic with wire loads. The bench measures the
-comparator threshold on a staircase, the charge and discharge packets of the
-assembled monitor over -400 to +400 ps and over integrator states around its
-threshold, and the step that the swap kick adds. It iterates the zero reading
-and 20 readings through olomark_tmon (Verilator) on those packets, and runs 32
-cycles of the whole monitor, driven with the logic's swap and preset timing,
-whose bit stream is compared with the packet iteration. Intervals are taken at
-the monitor's pins. The figures are listed below.
+comparator threshold on a 5 mV staircase, the charge and discharge packets of
+the assembled monitor over -400 to +400 ps and over integrator states around
+its threshold, and the step that the swap kick adds. It iterates the zero
+reading and 20 readings through olomark_tmon (Verilator) on those packets.
+Intervals are taken at the monitor's pins. Every run, nominal or sample, does
+the same work. The figures are listed below.
 
 =========================  ============  ============  ============  ==============
 Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89  tt, 5 samples
 =========================  ============  ============  ============  ==============
-error_ps                   3.25          1.25          0.50          1.50 to 3.25
+error_ps                   3.50          1.25          1.25          1.50 to 3.75
 flagged_readings           0             0             0             0
-density over +-400 ps      0.445-0.524   0.448-0.528   0.402-0.482   0.434-0.654
-zero_offset_ps             0.48          0.14          -1.08         -2.48 to 2.98
-zero_discharge_ppm         241           187           -332          -449 to 266
-kick_mv                    93.8          86.2          107.5         80.1 to 97.9
-threshold_mv               0.17          0.15          0.80          -27.5 to 17.5
-stream_mismatches          0             0             0             not run
-stream_count_divergence    0             0             0             not run
-stream_longest_run         2             2             2             not run
-strobe_margin_ns           9.61          9.47          9.70          not run
-swap_phase_ns              30.65         30.85         30.51         not run
-preset_margin_ns           9.69          9.58          9.76          not run
-power_uw                   224.8         216.3         242.4         not run
-CPU time (s)               324           314           313           176 to 227
+density over +-400 ps      0.435-0.515   0.441-0.521   0.432-0.512   0.415-0.538
+zero_offset_ps             -1.35         0.71          -1.83         -2.27 to 0.90
+zero_discharge_ppm         111           108           -218          -159 to 82
+kick_mv                    46.7          42.8          53.7          40.8 to 49.9
+threshold_mv               2.52          2.52          2.51          -2.48 to 22.5
+CPU time (s)               280           244           257           217 to 266
 =========================  ============  ============  ============  ==============
 
-A mismatch sample runs only the coarse threshold, the packets and the
-readings, which is all that its row (monitor_error_mismatch) needs. The bench
-tells a sample from the nominal run by SIGNOFF_SEED, which signoff sets only
-for a sample. The CPU times were measured on the shared 8-core machine with a
-load average of about six.
+The five samples read 2.50, 3.75, 1.50, 1.75 and 1.75 ps. threshold_mv is the
+middle of the staircase step, so it is known to 2.5 mV, which is all that the
+readings need. The CPU times were measured on the shared 8-core machine at a
+load average of about eight. A sample's time is the wall time of its run on
+one core.
 
-A first-order modulator's bit positions follow packet differences far below
-a microvolt, so a bit-for-bit match of the stream with the packet iteration
-(monitor_stream) holds only while the measured packets and threshold stay
-within that of the transistors. The running counts of the two streams
-(monitor_stream_count) follow the packets themselves and are the comparison
-that matters. The charge packet still depends on the previous bit by about
-10 to 30 uV, which the packet model leaves out.
+The whole monitor runs as a second bench, timemon_stream
+(``benches/timemon.py --stream``), at the three corners. It measures the
+threshold once more on a 250 uV staircase in each swap state, repeats the
+packet run, and then runs 256 cycles of the assembled monitor at 150 ps,
+driven with the logic's swap and preset timing. Its bit stream is compared
+with the packet iteration from the same start state. The stream alone takes
+about 27 minutes of one core, so it runs apart from the readings (failure
+note "Monitor stream of 256 cycles does not fit a 30-minute run"). Its
+figures are listed below.
 
-7. Packet method for other benches
+=========================  ============  ============  ============
+Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89
+=========================  ============  ============  ============
+stream_mismatches          2             14            4
+stream_count_divergence    1             1             1
+stream_longest_run         2             2             2
+interface_errors           0             0             0
+strobe_margin_ns           9.50          9.33          9.61
+swap_phase_ns              30.76         31.01         30.59
+preset_margin_ns           9.66          9.54          9.74
+power_uw                   275.1         263.8         299.2
+CPU time (s)               1793          1826          1849
+=========================  ============  ============  ============
+
+The stream runs were made with a 50-minute limit in a separate
+configuration, because the bench passes its 30-minute limit at every corner
+(1897 to 1994 s of wall time, of which the stream took 1607 to 1660 s). That
+overrun and the bit mismatches stand in signoff/pending.
+
+A first-order modulator's bit positions follow packet differences far below a
+microvolt. At 150 ps the density is close to 0.5, so the stream alternates and
+places a pair of equal bits about every 36 cycles, and the cycle of each pair
+moves with sub-microvolt changes of the packets or the threshold. The packet
+model leaves out the charge packet's dependence on the previous bit (about 10
+to 30 uV), so a bit-for-bit match (monitor_stream) held over the 32 cycles of
+the earlier runs of these cells but not over 256. The running counts of the
+two streams (monitor_stream_count) follow the packets themselves and are the
+comparison that bears on the reading.
+
+7. Crossings
+------------
+
+The timemon bench was run once at the crossings that the specification's
+ranges allow, through a configuration that adds these corners to the
+sign-off set (schematic with wire loads). The stream bench was not run at
+the crossings. The results are listed below.
+
+=========================  ============  ============  ============  ============
+Figure                     ss_n40C_1v71  ff_125C_1v71  tt, res and   tt, res and
+                                                       cap high      cap low
+=========================  ============  ============  ============  ============
+error_ps                   4.50          3.50          0.25          1.50
+flagged_readings           0             0             0             0
+density over +-400 ps      0.466-0.546   0.435-0.515   0.424-0.504   0.440-0.520
+zero_offset_ps             1.86          -2.18         -0.33         -0.86
+zero_discharge_ppm         -12           -63           -41           73
+kick_mv                    28.5          73.8          34.0          67.9
+threshold_mv               -2.42         2.50          2.52          2.52
+CPU time (s)               261           225           242           233
+=========================  ============  ============  ============  ============
+
+Every monitor row of the timemon bench holds at the four crossings. The
+largest error is 4.50 ps at ss_n40C_1v71, which also has the largest gain
+error (-0.64 %). Before the delay was referred to the reference high time,
+the bench stopped at three of these crossings and read a density of 0.724 at
+the fourth (failure note "Monitor delay followed the bias current and the
+capacitor corner").
+
+8. Packet method for other benches
 ----------------------------------
 
 Other benches measure the monitor's packets in their own runs and read
@@ -259,7 +325,7 @@ decks, so that a bench can keep the order of its own decks. A bench that
 instead places its own blocks after the monitor, as preamble() and MONITOR
 allow, needs no extra.
 
-8. Build
+9. Build
 --------
 
 The Verilator harness is built by tb/tmon/build.sh, which takes the output
