@@ -598,8 +598,8 @@ def run_stream_part(env):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-# The 256-cycle stream alone takes most of a 30-minute run at the slow corner,
-# so it runs as its own bench (--stream) with its own packet run.
+# The 256-cycle stream alone takes about 27 minutes of one core, so it runs as
+# its own bench (--stream) with its own threshold and packet runs.
 PARTS = {(): run_reading_part, ("--stream",): run_stream_part}
 
 
