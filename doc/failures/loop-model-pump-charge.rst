@@ -65,5 +65,18 @@ settling run hardly moved, so the model now corrects too slowly there. The
 charges of the two measured cycles were +17.2 and -12.1 fC in the first run
 and +13.3 and -12.7 fC in the second. One cycle of each sign, taken right
 after the detector is enabled, does not hold the loop's gain closely enough.
-The row stays listed in signoff/pending. The next step is to take the share
-from several cycles of each sign at the code that the loop uses.
+A longer run of the same fixture at tt_027C_1v80 (second run's cells, six
+measured cycles) gave +13.3, -12.7, +13.1 and -14.3 fC at +250, -250, +250
+and -250 ps, and +6.0 and -7.2 fC at +100 and -100 ps. The charge is not
+linear in the error: the slope is about 0.71 to 0.74 of the DC current over
++-250 ps and about 0.90 over +-100 ps, and a cycle depends on the one before.
+The row stays listed in signoff/pending. The next step is to fit the pump's
+charge as a function of the phase error over several cycles of each sign, at
+the code that the loop uses, and to take the loop gain for the bandwidth
+readings from its slope near zero error.
+
+The share lowers the model's loop gain as well. The model bench at
+tt_027C_1v80 (second run's cells) read a least crossover of 1.104 MHz at
+N = 20, under the specification's 1.2 MHz, where it read 1.545 MHz with the
+DC current. The Icp code of each N does not yet make up for the share, and
+bandwidth_low is listed in signoff/pending with this figure.
