@@ -196,9 +196,27 @@ the spur is at most -57.8 dBc against -35 dBc and under the -45 dBc of the
 budget. The error before trim is at most 27.9 ps, inside the 40 ps of the
 budget, and the monitor read it within 2.1 ps.
 
+The mismatch samples at tt_027C_1v80 (``--samples 5``, samples 1 to 5)
+give the figures below.
+
+======  ===============  =============  =============  ===========  ========
+Sample  Error at code 0  Reading        Codes read     Final code   After
+======  ===============  =============  =============  ===========  ========
+1       -13.65 ps        -15.50 ps      0, -4          -3           +0.84 ps
+2       -15.93 ps        -14.00 ps      0, -3          -3           -2.74 ps
+3       -33.75 ps        -32.75 ps      0, -8          -8           -1.94 ps
+4       -63.95 ps        -63.00 ps      0, -16         -15          -2.04 ps
+5       +24.75 ps        +24.50 ps      0, 6           6            -1.29 ps
+======  ===============  =============  =============  ===========  ========
+
+The row spe_after_trim_mismatch holds, with 2.74 ps at most. The error before
+trim spans -63.95 to +24.75 ps over the samples and exceeds the 40 ps of the
+budget in sample 4. Every sample ended with cal_done after two readings and no
+monitor flag. The corner run and the five samples took 1975 s of CPU time
+together, one ngspice process at a time.
+
 A corner run took 412 to 527 s of CPU time, over the 3 minutes a corner that
-the CPU plan gives this testbench. The mismatch samples have not been run on
-these cells.
+the CPU plan gives this testbench.
 
 The trim DAC is monotonic over every code, and code 0 leaves less than a
 fifth of a unit in the filter at the corners and the crossings (pump bench,
@@ -212,7 +230,7 @@ most of the error before trim in the earlier runs below.
 The figures below come from the same testbench on the earlier cells, before
 the offset trim was rebuilt from equal units and before the detector's window
 servo, the ring's bias chain and the monitor's delay reference were changed.
-They are kept because the mismatch samples have not been repeated.
+They are kept for comparison.
 
 ==========================  ==============  ==============  ==============
 Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
