@@ -54,6 +54,8 @@ FINE_STEPS     = 21
 
 TRAN_OPTIONS   = "reltol=3e-5 klu bypass=1"
 MAX_STEP       = 200e-12
+STREAM_OPTIONS = "reltol=1e-4 klu bypass=1"
+STREAM_STEP    = 400e-12
 STDCELLS       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -227,7 +229,7 @@ def swap_changes(plan, vdd):
     return changes
 
 
-def packet_deck(env, plan, data, extra=""):
+def packet_deck(env, plan, data, extra="", options=TRAN_OPTIONS, step=MAX_STEP):
     vdd = env.vdd
     boundaries = [opening(cycle) - 5e-9 for cycle in range(len(plan))]
     swap = pwl_steps(swap_changes(plan, vdd), vdd * plan[0][0])
@@ -244,7 +246,7 @@ vzero zero 0 {zero}
 
 * monitor mid-rail moved about vmid to spread the integrator states
 voff  vmon vmid {offset}
-""" + control(data, PACKET_VECTORS, stop)
+""" + control(data, PACKET_VECTORS, stop, options, step)
 
 
 PACKET_VECTORS = ["v(vint)", "v(bit)", "v(vmid)", "v(ref)", "v(fb)"]
@@ -253,7 +255,8 @@ STREAM_VECTORS = ["v(vint)", "v(bit)", "v(ref)", "v(fb)", "v(strobe)", "v(xmon.s
                   "i(vavdd)", "i(vdvdd)", "i(vimon)", "i(vicmp)"]
 
 
-def stream_deck(env, data, cycles, interval_ps, swap_cycle, zero=False, extra=""):
+def stream_deck(env, data, cycles, interval_ps, swap_cycle, zero=False, extra="",
+                options=TRAN_OPTIONS, step=MAX_STEP):
     vdd = env.vdd
     swap = pwl_steps([(logic_change(swap_cycle - 1), vdd)], 0.0)
     delay = FIRST_REF + interval_ps * 1e-12 - EDGE / 2
@@ -264,7 +267,7 @@ vfb   fs   0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {REF_PERIOD / 2 - E
 vswap swap 0 {swap}
 vzero zero 0 {vdd if zero else 0}
 voff  vmon vmid 0
-""" + control(data, STREAM_VECTORS, stop)
+""" + control(data, STREAM_VECTORS, stop, options, step)
 
 
 # The staircase has no slow ramp to time, so it takes a longer step.
@@ -272,7 +275,7 @@ STAIR_START = 2e-9
 STAIR_STEP  = 1e-9
 
 
-def threshold_deck(env, levels_mv, swaps, data, extra=""):
+def threshold_deck(env, levels_mv, swaps, data, extra="", options=TRAN_OPTIONS):
     """Comparator on a staircase about vmid, one latch strobe a level, rest of the monitor idle."""
     vdd = env.vdd
     period = REF_PERIOD
@@ -301,7 +304,7 @@ evs   vmidc 0 vmid 0 1
 vlev  vlevel vmidc {pwl_steps(changes, levels_mv[0] * 1e-3, edge=1e-9)}
 rst   vlevel vstair 200
 cst   vstair 0 2p
-""" + control(data, ["v(vstair)", "v(bit)", "v(vmid)"], stop, TRAN_OPTIONS, STAIR_STEP)
+""" + control(data, ["v(vstair)", "v(bit)", "v(vmid)"], stop, options, STAIR_STEP)
 
 
 # -----------------------------------------------------------------------------
@@ -332,7 +335,7 @@ def stair_bits(table, count, vdd):
             for v in measure.value_at(table["time"], table["v(bit)"], instants)]
 
 
-def measure_thresholds(env, fine=True, extra=""):
+def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS):
     """Comparator threshold in each swap state, volts, and vmid.
 
     A coarse staircase of 5 mV over +-60 mV finds the step, and with fine set
@@ -342,7 +345,7 @@ def measure_thresholds(env, fine=True, extra=""):
     folder, vdd = env.folder, env.vdd
     vectors = ["v(vstair)", "v(bit)", "v(vmid)"]
     coarse = list(COARSE_MV)
-    deck = threshold_deck(env, coarse, [0] * len(coarse), "@DATA@", extra)
+    deck = threshold_deck(env, coarse, [0] * len(coarse), "@DATA@", extra, options)
     table = simulate(folder, "threshold_coarse", deck, vectors,
                      STAIR_START + REF_PERIOD * len(coarse))
     vmid = float(np.mean(table["v(vmid)"]))
@@ -352,7 +355,8 @@ def measure_thresholds(env, fine=True, extra=""):
 
     step = 2 * FINE_SPAN_MV / (FINE_STEPS - 1)
     window = [round(center - FINE_SPAN_MV + step * k, 5) for k in range(FINE_STEPS)]
-    deck = threshold_deck(env, window + window, [0] * FINE_STEPS + [1] * FINE_STEPS, "@DATA@", extra)
+    deck = threshold_deck(env, window + window, [0] * FINE_STEPS + [1] * FINE_STEPS, "@DATA@",
+                          extra, options)
     table = simulate(folder, "threshold_fine", deck, vectors,
                      STAIR_START + REF_PERIOD * 2 * FINE_STEPS)
     vmid = float(np.mean(table["v(vmid)"]))
@@ -364,16 +368,16 @@ def measure_thresholds(env, fine=True, extra=""):
     return levels, vmid
 
 
-def measure_packets(env, fine=True, extra=""):
+def measure_packets(env, fine=True, extra="", options=TRAN_OPTIONS, step=MAX_STEP):
     """Packet model of the monitor at the run's corner and sample.
 
     env is an Environment whose netlist holds tmon_edge, tmon_pump, tmon_comp
     and bias. fine refines the comparator threshold, which only the bit-exact
     stream comparison needs. Intervals of the model are taken at the pins.
     """
-    thresholds, _ = measure_thresholds(env, fine, extra)
+    thresholds, _ = measure_thresholds(env, fine, extra, options)
     plan = packet_plan()
-    table = simulate(env.folder, "packets", packet_deck(env, plan, "@DATA@", extra),
+    table = simulate(env.folder, "packets", packet_deck(env, plan, "@DATA@", extra, options, step),
                      PACKET_VECTORS, opening(len(plan)))
     return fit_packets(table, plan, thresholds, env.vdd)
 
@@ -530,7 +534,8 @@ def run_stream(env, model, v_start, extra=""):
     swap_cycle = STREAM_CYCLES // 2
     stop = opening(STREAM_CYCLES)
     table = simulate(env.folder, "stream",
-                     stream_deck(env, "@DATA@", STREAM_CYCLES, STREAM_PS, swap_cycle, extra=extra),
+                     stream_deck(env, "@DATA@", STREAM_CYCLES, STREAM_PS, swap_cycle, extra=extra,
+                                 options=STREAM_OPTIONS, step=STREAM_STEP),
                      STREAM_VECTORS, stop)
     time = table["time"]
     opens = [opening(cycle) for cycle in range(STREAM_CYCLES)]
@@ -593,7 +598,7 @@ def run_reading_part(env):
 
 
 def run_stream_part(env):
-    found = measure_packets(env, fine=True)
+    found = measure_packets(env, fine=True, options=STREAM_OPTIONS, step=STREAM_STEP)
     for name, value in run_stream(env, found.model, found.v_start).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

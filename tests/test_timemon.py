@@ -340,6 +340,44 @@ def test_every_deck_draws_the_same_mismatch(tmp_path):
     assert orders[0][-3:] == ["xedge", "xpump", "xcomp"]
 
 
+class DeckTaken(Exception):
+    pass
+
+
+def step_control(deck):
+    lines = deck.splitlines()
+    option = next(line for line in lines if line.startswith("option "))
+    tran = next(line for line in lines if line.startswith("tran ")).split()
+    return option, tran[-1]
+
+
+def test_stream_bench_runs_every_deck_on_one_step_control(tmp_path, monkeypatch):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    decks = {}
+
+    def take(folder, name, deck, vectors, stop):
+        decks[name] = deck
+        raise DeckTaken(name)
+
+    monkeypatch.setattr(timemon, "simulate", take)
+    with pytest.raises(DeckTaken):
+        timemon.run_stream_part(env)
+    monkeypatch.setattr(timemon, "measure_thresholds", lambda *args, **kwargs: ({}, 0.9))
+    with pytest.raises(DeckTaken):
+        timemon.run_stream_part(env)
+    with pytest.raises(DeckTaken):
+        timemon.run_stream(env, ideal_model(), 0.9)
+
+    stream = step_control(decks["stream"])
+    assert stream == step_control(decks["packets"])
+    assert stream[0] == step_control(decks["threshold_coarse"])[0]
+    assert stream == (f"option {timemon.STREAM_OPTIONS}", f"{timemon.STREAM_STEP:.3e}")
+
+    # the reading bench keeps its own, tighter control
+    reading = step_control(timemon.packet_deck(env, timemon.packet_plan(), "data"))
+    assert reading == (f"option {timemon.TRAN_OPTIONS}", f"{timemon.MAX_STEP:.3e}")
+
+
 def test_swap_is_raised_after_the_strobe_sample():
     plan = timemon.packet_plan()
     (time, level), = timemon.swap_changes(plan, VDD)
