@@ -435,8 +435,11 @@ ratios (section 8).
 ----------
 
 The figures below are the model bench's at each corner, from the model fitted
-to the schematic cells with the behavioural monitor and the reset gain
-reference of 15. The ratio that sets each figure is given in parentheses.
+to the schematic cells at commit ac6ab4d, with the pump scaled by its charge
+share (failure note on the model's pump charge) and the reset gain reference of
+15. Each corner was run once with ``signoff sim -j 1 --samples 0`` while other
+simulations shared the machine. The ratio that sets each figure is given in
+parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -447,48 +450,48 @@ reference of 15. The ratio that sets each figure is given in parentheses.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - bw_min_mhz (at least 1.2)
-     - 1.545 (17)
-     - 1.602 (13)
-     - 1.559 (22)
+     - 1.104 (20), missed
+     - 1.286 (17)
+     - 1.173 (23), missed
    * - bw_max_mhz (at most 4)
-     - 3.139 (16)
-     - 3.311 (23)
-     - 3.308 (12)
+     - 2.225 (12)
+     - 2.703 (23)
+     - 2.344 (12)
    * - pm_min_deg (at least 45)
-     - 59.92 (16)
-     - 59.92 (23)
-     - 57.21 (22)
+     - 57.46 (20)
+     - 60.36 (23)
+     - 53.85 (23)
    * - lock_us (at most 30)
-     - 18.33 (24)
+     - 18.23 (24)
+     - 18.81 (24)
      - 18.47 (24)
-     - 18.25 (24)
-   * - jitter_ps (at most 12), estimate, later runs
-     - 8.83
-     - 8.11
-     - 11.48
+   * - jitter_ps (at most 12), estimate
+     - 10.88
+     - 9.12
+     - 14.12, missed
    * - monitor_gain
+     - 0.9993
      - 0.9977
-     - 0.9987
-     - 0.9981
+     - 0.9993
    * - CPU time of the run, s
-     - 239
-     - 219
-     - 207
+     - 390
+     - 390
+     - 443
 
-The CPU time splits as 89 to 118 s for the fit of the loop's cells, 30 to 45 s
-for the monitor, 17 to 25 s for the two lock runs and 51 to 70 s for the
-jitter estimate. In the lock runs the logic set band 14 and code 4 at N = 12
-and band 42 and code 6 at N = 24 at tt_027C_1v80, bands 15 and 45 with codes
-5 and 10 at ss_125C_1v71, and bands 12 and 34 with codes 3 and 4 at
-ff_n40C_1v89.
+The CPU time splits as 209 to 260 s for the fit of the loop's cells (the pump's
+charge fixture included), 37 to 55 s for the monitor, 20 to 25 s for the two
+lock runs and 100 to 121 s for the jitter estimate. In the lock runs the logic
+set band 13 and code 4 at N = 12 and band 41 and code 6 at N = 24 at
+tt_027C_1v80, bands 17 and 46 with codes 5 and 12 at ss_125C_1v71, and bands 5
+and 32 with codes 3 and 4 at ff_n40C_1v89.
 
-The jitter row comes from later model bench runs on the ring with its quiet
-bias chain (section 4 of the jitter budget), whose other figures differ from
-the table's. The ring gives 8.76 of the 8.83 ps at tt_027C_1v80 and 11.41 of
-the 11.48 ps at ff_n40C_1v89, most of it the flicker of its own stages. The
-row is met at every corner, with 0.5 ps to spare at ff_n40C_1v89, where a
-crossover of 1.40 MHz in place of the fitted 1.80 MHz would raise the
-estimate to 13.8 ps.
+With the pump's DC current in place of its charge share, the same cells gave
+a least crossover of 1.491, 1.558 and 1.521 MHz and a jitter estimate of 8.83,
+8.11 and 11.48 ps (model bench runs between commits 1656cfa and 41e2ae4). The charge share is 0.71 to
+0.81 over one cycle of 250 ps each side, and about 0.90 near zero error at
+tt_027C_1v80, so the small-signal loop gain lies between the two models. The
+pump code per N was chosen on the DC current. Both misses are listed in
+``signoff/pending``.
 
 The model's phase margin falls from 59.92 deg to 35.14 deg at tt_027C_1v80,
 and its widest closed loop to 2.47 MHz, with C2 drawn with the 55 um plate of
