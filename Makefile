@@ -62,9 +62,12 @@ monitor-zero:
 monitor-measured:
 	signoff sim benches/long.toml tmon_whole_reading --corner $(TYPICAL)
 
+# Redraws the plots in doc/ from runs of signoff sim: tuning at the three
+# corners, loop at the typical corner and model at ff_n40C_1v89.
 plots:
 	$(PYTHON) benches/plot_tuning.py
 	$(PYTHON) benches/plot_lock.py build/signoff/olomark.sim.loop/spec/loop/$(TYPICAL)
+	$(PYTHON) benches/plot_noise.py build/signoff/olomark.sim.model/spec/model/ff_n40C_1v89/noise_by_source.csv doc/noise.png
 
 clean:
 	rm -rf build
