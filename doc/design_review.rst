@@ -41,8 +41,9 @@ documents of each block and in the README, not here.
        comparator ran the integrator to a rail.
      - The modulator closes inside the monitor, swap flips capacitor and
        comparator at a cycle boundary.
-     - timemon bench, rows monitor_stream, monitor_stream_count and
-       monitor_error.
+     - timemon_stream bench (256 whole-monitor cycles against the packet
+       iteration), rows monitor_stream_count and monitor_stream, and the
+       timemon bench, row monitor_error.
    * - R4
      - A plain difference of two 4096-cycle counts gave 5.7 to 10.7 ps of
        error, over the 8 ps row.
@@ -183,8 +184,8 @@ tt and its run times. The faults and what covers them are listed below.
        mismatch samples without a value.
      - Swap state mended in the cells, a wider threshold search, the stream
        judged by its running count.
-     - timemon bench, rows monitor_flags, monitor_stream,
-       monitor_stream_count and monitor_error_mismatch.
+     - timemon bench, rows monitor_flags and monitor_error_mismatch, and the
+       timemon_stream bench, rows monitor_stream and monitor_stream_count.
    * - C5
      - The README's loop figures came from a run whose ff corner never
        finished.
