@@ -54,8 +54,12 @@ FINE_STEPS     = 21
 
 TRAN_OPTIONS   = "reltol=3e-5 klu bypass=1"
 MAX_STEP       = 200e-12
+
+# The stream bench runs all its decks looser, to fit its run limit. A step
+# longer than 400 ps can span the delay crossing and set the charge stop early.
 STREAM_OPTIONS = "reltol=1e-4 klu bypass=1"
 STREAM_STEP    = 400e-12
+
 STDCELLS       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -603,7 +607,7 @@ def run_stream_part(env):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-# The 256-cycle stream alone takes about 27 minutes of one core, so it runs as
+# The 256-cycle stream alone takes 13 to 15 minutes of one core, so it runs as
 # its own bench (--stream) with its own threshold and packet runs.
 PARTS = {(): run_reading_part, ("--stream",): run_stream_part}
 

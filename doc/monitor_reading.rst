@@ -114,7 +114,7 @@ swap window   30.8 to 40    swap reaches the pump and comparator
 ============  ============  ================================================
 
 The logic finds strobe high on the edge 20 ns into each cycle and low on the
-edge that opens the next one, with 9.33 to 9.61 ns of margin on either side
+edge that opens the next one, with 9.33 to 9.60 ns of margin on either side
 at the three corners.
 
 The outputs zero, swap and preset change just after a rising clock edge. The
@@ -235,37 +235,42 @@ The whole monitor runs as a second bench, timemon_stream
 threshold once more on a 250 uV staircase in each swap state, repeats the
 packet run, and then runs 256 cycles of the assembled monitor at 150 ps,
 driven with the logic's swap and preset timing. Its bit stream is compared
-with the packet iteration from the same start state. The stream alone takes
-about 27 minutes of one core, so it runs apart from the readings (failure
-note "Monitor stream of 256 cycles does not fit a 30-minute run"). Its
-figures are listed below.
+with the packet iteration from the same start state. The threshold, packet
+and stream decks of this bench all run at reltol 1e-4 with a largest step
+of 400 ps, so that the packets and the stream share one step control, while
+the reading bench keeps reltol 3e-5 and 200 ps (failure note "Monitor stream
+of 256 cycles does not fit a 30-minute run"). Its figures are listed below.
 
 =========================  ============  ============  ============
 Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89
 =========================  ============  ============  ============
-stream_mismatches          2             14            4
-stream_count_divergence    1             1             1
-stream_longest_run         2             2             2
+stream_mismatches          4             18            2
+stream_count_divergence    1             2             1
+stream_longest_run         2             3             2
 interface_errors           0             0             0
-strobe_margin_ns           9.50          9.33          9.61
+strobe_margin_ns           9.50          9.33          9.60
 swap_phase_ns              30.76         31.01         30.59
 preset_margin_ns           9.66          9.54          9.74
-power_uw                   275.1         263.8         299.2
-CPU time (s)               1793          1826          1849
+power_uw                   275.2         263.9         299.3
+CPU time (s)               897           896           1015
 =========================  ============  ============  ============
 
-The stream runs were made with a 50-minute limit in a separate
-configuration, because the bench passes its 30-minute limit at every corner
-(1897 to 1994 s of wall time, of which the stream took 1607 to 1660 s). That
-overrun and the bit mismatches stand in signoff/pending.
+The three runs were made through signoff with the bench's own 30-minute
+limit, one a corner and three at once on the shared 8-core machine at a load
+average of about six. The stream alone took 784, 768 and 880 s of wall time
+at tt, ss and ff (89 000 to 92 300 accepted points). The bench fits its limit
+at every corner, but its 47 CPU minutes over the three corners are about
+twice its share of the CI budget, so that overrun and the bit mismatches
+stand in signoff/pending.
 
 A first-order modulator's bit positions follow packet differences far below a
 microvolt. At 150 ps the density is close to 0.5, so the stream alternates and
 places a pair of equal bits about every 36 cycles, and the cycle of each pair
 moves with sub-microvolt changes of the packets or the threshold. The packet
 model leaves out the charge packet's dependence on the previous bit (about 10
-to 30 uV), so a bit-for-bit match (monitor_stream) held over the 32 cycles of
-the earlier runs of these cells but not over 256. The running counts of the
+to 30 uV), and at reltol 1e-4 the charge packet of a cycle moves by up to
+about 90 uV with the placement of the time points, so a bit-for-bit match
+(monitor_stream) is not reached over 256 cycles. The running counts of the
 two streams (monitor_stream_count) follow the packets themselves and are the
 comparison that bears on the reading.
 
@@ -310,7 +315,8 @@ netlist must hold tmon_edge, tmon_pump, tmon_comp and bias.
 ============================================  ====================================================
 Function                                      Result
 ============================================  ====================================================
-measure_packets(env, fine=True, extra="")     Packets(model, v_start, residual) at the run's corner
+measure_packets(env, fine=True, extra="",     Packets(model, v_start, residual) at the run's corner
+options=TRAN_OPTIONS, step=MAX_STEP)          and on the given step control
 read(model, interval_ps, v_start,             Reading(reading_ps, flags, density, zero_density)
 harness=None, zero_bits=None)                 of one zero reading and one reading
 reading_bits(model, interval_ps, v_start,     the 4096 bits that the logic counts
@@ -323,7 +329,8 @@ sample must list the same devices in the same order up to the monitor. extra
 is netlist text that measure_packets places before the monitor in each of its
 decks, so that a bench can keep the order of its own decks. A bench that
 instead places its own blocks after the monitor, as preamble() and MONITOR
-allow, needs no extra.
+allow, needs no extra. A bench that compares its own transistor run with the packet
+model must pass that run's options and largest step to measure_packets.
 
 9. Build
 --------

@@ -20,6 +20,13 @@ previous bit (about 10 to 30 uV), so each pair can land a cycle early or late
 in the iteration, and every such pair costs two mismatched bits. The running
 count, which sets the reading, is not affected.
 
+With the stream bench on reltol 1e-4 and a 400 ps step (failure note
+"Monitor stream of 256 cycles does not fit a 30-minute run"), the streams
+differ in 4, 18 and 2 bits at tt, ss and ff, and the running counts stay
+within 1, 2 and 1 (timemon_stream bench, schematic). That step control moves
+a cycle's charge packet by up to about 90 uV with the placement of the time
+points, which adds to the slips.
+
 This is not mended. The monitor_stream row stays at 0 and is listed in
 signoff/pending with the measured figures. The next step is a previous-bit
 term in the charge fit, measured on packet cycles that follow both a 0 and
