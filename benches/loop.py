@@ -52,9 +52,9 @@ SETTLING_STEP = 1e-9        # feedback_fitted bounds the step at its own edges
 # fewer iterations and moves the first ten cycles' errors by 5 ps at most,
 # while ten times the default moves them by 29 ps.
 SETTLING_OPTIONS = "chgtol=3e-14"
-# Steps a ring cycle on transistors. The ring fit takes 40 a period at the
-# fastest point of its runs, and 50 cost the transistor run a quarter more.
-RING_STEPS    = 40
+# Steps a ring cycle on transistors. 40 cost 11 % less CPU at tt but moved the
+# run's drift by 9 ps a cycle and its corrections by up to 12 ps.
+RING_STEPS    = 50
 
 
 class BenchError(Exception):

@@ -62,8 +62,8 @@ This moved the first ten cycles' errors by 10 ps at most and saved about a
 third of the cost of each Newton iteration (see the failure note on settling
 time).
 
-The transistor run takes 40 steps a ring cycle, as many as the ring fit
-takes at the fastest point of its runs.
+The transistor run takes 50 steps a ring cycle. With 40, the drift and the
+corrections of the run moved (see section 4).
 
 The model's pump is scaled from the DC currents of the pump bench fixture to
 the charge that the pump delivers into the free filter per unit of phase
@@ -169,10 +169,11 @@ frequency of the transistor run (transistor_*).
 ----------
 
 The figures below come from one run of the loop bench at each corner
-(``signoff sim -j 1 --samples 0 ... loop --corner ...``, section 6 names the
-configuration), on the schematic with estimated wire loads. Figures marked settling are from
+(``signoff sim -j 1 --samples 0 signoff/olomark.toml loop --corner ...``),
+on the schematic with estimated wire loads. Figures marked settling are from
 the settling run (fitted ring and divider), transistor from the transistor
-run, and model from the behavioural loop fitted at that corner.
+run, and model from the behavioural loop fitted at that corner. Earlier runs
+of the same decks gave the same figures to the last printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +240,17 @@ run, and model from the behavioural loop fitted at that corner.
      - -34.8 ps, -9.7 ps a cycle
      - -36.5 ps, -26.5 ps a cycle
 
+The transistor figures above were made with 40 ring steps a cycle. The
+bench now takes 50, which leaves the settling run unchanged. The tt
+transistor deck that the bench now writes was run on its own (schematic,
+with its own 50-step prelude). It gave count_errors 0, sign_errors 0,
+power_mw 4.908, a start error of -10.2 ps, a phase of -51.7 ps and a drift
+of -24.6 ps a cycle, and its corrections differ from those of the 40-step
+run by up to 11.8 ps. Against the model track of the 40-step run its
+correction error is 31.6 %, and the model started from the 50-step run's
+own drift has not been run. The bench with 50 steps has not been run at
+ss_125C_1v71 and ff_n40C_1v89.
+
 The lock transient of the tt run is plotted in ``doc/lock.png`` by
 ``benches/plot_lock.py``. lock_transistors, loop_count and loop_sign are met
 at the three corners. model_agreement is met at ss and ff and missed at tt,
@@ -287,10 +299,11 @@ at each corner, and those runs are not made yet.
      - not run
 
 6. CPU time
------------
+----------
 
 The bench prints the CPU time of each part. The table below gives the CPU
-seconds of the runs in section 4, measured while other simulations shared the
+seconds of the runs in section 4, made three at once under
+``signoff/olomark.toml`` while two to four other simulations shared the
 machine.
 
 .. list-table::
@@ -302,41 +315,47 @@ machine.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - fit, with the pump charge fixture
-     - 116
-     - 101
-     - 161
+     - 110
+     - 87
+     - 157
    * - settling run with its prelude
-     - 632
-     - 751
-     - 642
+     - 553
+     - 646
+     - 545
    * - transistor run with its prelude
-     - 850
-     - 794
-     - 1006
+     - 734
+     - 642
+     - 877
    * - loop bench in all
-     - 1600
-     - 1648
-     - 1810
+     - 1398
+     - 1378
+     - 1581
+   * - wall time of the signoff run
+     - 1404
+     - 1383
+     - 1586
 
-The settling run took 1506 CPU seconds at tt_027C_1v80 with the fitted ring
-and XSPICE divider, and now takes 632. An earlier run of the present
-settling deck, on the pump cell before its trim DAC was rebuilt, with 50
-ring steps a cycle in the transistor run and with preludes run to their full
-length, took 500, 597 and 500 CPU seconds
-for the settling run and 1036, 958 and 1196 for the transistor run at tt, ss
-and ff. The ss run of section 4 was made with ``signoff/olomark.toml``, where
-the bench has 30 minutes. The tt and ff runs of the same code under that
-configuration were stopped at 30 minutes of wall time in their transistor
-runs, with other simulations sharing the machine, so the figures of section 4
-at tt and ff come from a copy of the configuration that allows 60 minutes.
+These runs took 40 ring steps a cycle in the transistor run. The 50 that
+the bench now takes cost that run about 11 % more at tt (see the failure
+note on settling time), and the bench has not been timed at the corners
+with them. Every run above finished inside the 30 minutes of its
+configuration. The same
+decks took 1600, 1648 and 1810 CPU seconds with about eight simulations on
+the machine, and the tt and ff runs then reached the 30-minute limit on wall
+time. The cost of the transistor run is set by its step bound (about 4.5
+Newton iterations on the 7131-equation matrix at each 20.8 ps step), and
+the cost of the settling run by the detector's own switching. Solver options
+that cut either run without moving its figures were not found (see the
+failure note on settling time).
 
 7. Open items
 -------------
 
-The loop bench takes 27 to 30 CPU minutes a corner, against the 15 of its
-share of the CI time, and its wall time under load reaches the 30 minutes of
-its configuration. The settling run's points are set by the detector's own
-switching, about 200 a reference cycle, and the transistor run's by the ring.
+The loop bench took 23 to 26 CPU minutes a corner with 40 ring steps, and
+its transistor run takes about 11 % more with the 50 it now uses, against
+the 15 minutes of its share of the CI time. Its wall time under a full load
+can reach the 30 minutes of its configuration. The bench with 50 steps has
+not been run at the three corners.
 model_agreement is missed at tt_027C_1v80, and the pump's charge share that
 the model now takes lowers the model bench's least crossover at tt under
 the specification's 1.2 MHz. The whole loop at ss_125C_1v71 and ff_n40C_1v89

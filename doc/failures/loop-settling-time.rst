@@ -76,3 +76,120 @@ vntol = 1e-5 saved 4 % of the iterations.
 The settling run now uses the feedback model, a maximum step of 1 ns,
 chgtol = 3e-14, and no monitor. The detector's own switching still sets
 most of its points, so its cost follows the number of reference cycles.
+
+Transistor run
+--------------
+
+The transistor run then set most of the bench's time. Its cost was probed
+at tt_027C_1v80 (schematic) on the deck of the recorded tt run, cut to
+100 ns (the prelude's span and four reference cycles), with ``rusage``
+after the transient. Every run was made one thread each while three to
+seven other simulations shared the machine, so CPU seconds vary by about
+10 % between runs of equal work. The counts below are exact.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 13 11 13 11 16
+
+   * - Transistor deck, 100 ns
+     - accepted points
+     - rejected
+     - iterations
+     - CPU s
+     - largest feedback edge move
+   * - 40 ring steps a cycle, as recorded
+     - 5027
+     - 211
+     - 23154
+     - 235
+     - reference
+   * - chgtol 3e-14
+     - 4893
+     - 63
+     - 22068
+     - 253
+     - 11.8 ps
+   * - bypass 1
+     - 5027
+     - 221
+     - 23265
+     - 189
+     - 8.3 ns
+   * - abstol 1e-9, vntol 1e-5
+     - 5023
+     - 212
+     - 22526
+     - 221
+     - 3.3 ps
+
+The accepted points follow the maximum step alone (100 ns at 20.8 ps is
+4800 steps), and each takes about 4.5 Newton iterations. Four fifths of the
+time goes to loading the 7131-equation matrix, so the cost of the run is
+the ring's step bound times the full chip's device count.
+
+No option was kept. chgtol saves 5 % of the iterations but moves the
+feedback edges by 12 ps within four cycles, a third of a step correction.
+abstol and vntol save 3 %, below the spread of CPU time between runs.
+bypass = 1 cuts the load time by a quarter but gives a wrong circuit: the
+ring runs at 1264 MHz in place of 1201 MHz and vctrl climbs to 1.14 V, so
+bypass must stay off in every deck that holds the transistor ring.
+
+The prelude of the transistor run simulates 26.6 ns at tt (to the first
+feedback edge after 13 ns), 74 CPU seconds at 50 steps, that the run repeats from
+time zero. It is kept, because the reference is placed against that edge.
+
+The settling deck was probed again after the detector gained its window
+servo. Ten cycles from the 1 ns start took 2365 accepted and 755 rejected
+points and 13288 iterations (76 CPU s without the prelude), against 2340,
+712 and 12798 before, so the servo added about 1 % of the points and 4 %
+of the iterations, and nothing was changed there.
+
+Ring steps a cycle
+------------------
+
+The transistor run had been cut from 50 to 40 ring steps a cycle to save
+time. Both settings were compared at tt_027C_1v80 (schematic) on the whole
+transistor run, each with the reference placed by its own prelude from the
+recorded settling run's end state. The two runs were made at the same time
+on the same machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Transistor run, tt_027C_1v80
+     - 40 steps
+     - 50 steps
+   * - accepted and rejected points
+     - 15915, 642
+     - 19492, 504
+   * - iterations
+     - 73368
+     - 84518
+   * - CPU s without the prelude
+     - 823
+     - 926
+   * - count_errors, sign_errors
+     - 0, 0
+     - 0, 0
+   * - power_mw
+     - 4.909
+     - 4.908
+   * - start error, phase
+     - -9.5 ps, -34.6 ps
+     - -10.2 ps, -51.7 ps
+   * - drift a cycle
+     - -15.9 ps
+     - -24.6 ps
+   * - largest correction
+     - 41.7 ps
+     - 49.1 ps
+   * - correction error against the 40-step run's model track
+     - 16.1 %
+     - 31.6 %
+
+The prelude's feedback edge moved by 16 ps, and the run's drift by 8.7 ps a
+cycle, so 40 steps do not hold the ring's frequency closely enough for the
+corrections, which differ by up to 11.8 ps. The counts, signs and power are
+the same. The bench went back to 50 steps, which costs the transistor run
+about 11 % more CPU.
