@@ -248,8 +248,15 @@ power_mw 4.908, a start error of -10.2 ps, a phase of -51.7 ps and a drift
 of -24.6 ps a cycle, and its corrections differ from those of the 40-step
 run by up to 11.8 ps. Against the model track of the 40-step run its
 correction error is 31.6 %, and the model started from the 50-step run's
-own drift has not been run. The bench with 50 steps has not been run at
-ss_125C_1v71 and ff_n40C_1v89.
+own drift has not been run.
+
+The CI run of commit e977200 (``bash .ci/run`` on a clean clone, CPU time
+document) is the first run of the bench with 50 steps at the three corners.
+It gave the settling figures above unchanged, count_errors and sign_errors
+0, correction_error_pct 17.25, 31.28 and 9.634, power_mw 4.908, 4.514 and
+5.452, and a transistor phase and drift of -51.7 ps and -24.6 ps a cycle,
+-54.2 ps and -20.8 ps, and -60.4 ps and -39.6 ps at tt, ss and ff, in
+1585, 1540 and 1717 CPU seconds.
 
 The lock transient of the tt run is plotted in ``doc/lock.png`` by
 ``benches/plot_lock.py``. lock_transistors, loop_count and loop_sign are met
@@ -351,12 +358,11 @@ failure note on settling time).
 7. Open items
 -------------
 
-The loop bench took 23 to 26 CPU minutes a corner with 40 ring steps, and
-its transistor run takes about 11 % more with the 50 it now uses, against
-the 15 minutes of its share of the CI time. Its wall time under a full load
-can reach the 30 minutes of its configuration. The bench with 50 steps has
-not been run at the three corners.
+The loop bench took 26 to 29 CPU minutes a corner with 50 ring steps in the
+CI run, against the 15 minutes of its share of the CI time and the 30
+minutes of a run, so its configuration allows 40 minutes.
 model_agreement is missed at tt_027C_1v80, and the pump's charge share that
-the model now takes lowers the model bench's least crossover at tt under
-the specification's 1.2 MHz. The whole loop at ss_125C_1v71 and ff_n40C_1v89
+the model now takes lowers the model bench's least crossover at tt and ff
+under the specification's 1.2 MHz and raises its jitter estimate at ff over
+12 ps. The whole loop at ss_125C_1v71 and ff_n40C_1v89
 is not run. Each of these is listed in ``signoff/pending``.

@@ -1,10 +1,10 @@
 # Olomark clock generator
 
-Olomark is an integer-N charge-pump PLL clock generator IP on SKY130. It synthesises 600 to 1200 MHz in 50 MHz steps from a 50 MHz reference (N = 12 to 24) into the 250 fF sampling-clock load of a SAR or pipelined data converter, from a 1.8 V supply (±5 %) over -40 to 125 °C. A first-order delta-sigma time monitor reads the loop's static phase error on chip, and the pump's offset trim removes it.
+Olomark is an integer-N charge-pump PLL clock generator IP on SKY130. It synthesises 600 to 1200 MHz in 50 MHz steps from a 50 MHz reference (N = 12 to 24) into the 250 fF sampling-clock load of a SAR or pipelined data converter, from a 1.8 V supply (±5 %) over -40 to 125 °C. A first-order delta-sigma time monitor reads the loop's static phase error on chip, and the logic trims the pump's offset until the reading is zero.
 
 ## 1. Block diagram
 
-The reference drives a tri-state detector and a current-steering pump into a second-order passive filter, which tunes a three-stage ring with a 6-bit band bank. A chain of 2/3 cells divides the ring back to the reference. The time monitor compares reference and feedback edges.
+The reference drives a tri-state detector and a current-steering pump into a second-order passive filter, which tunes a three-stage ring with a 6-bit band bank. A chain of 2/3 cells divides the ring back to the reference. The time monitor compares reference and feedback edges, and the logic in `rtl/` starts the loop, chooses its band and pump current, detects lock and runs the trim.
 
 ```
  ref ──┬───────────► pfd ──up/dn──► cp ──► lpf ──vctrl──► vco ──ring──┬──► buffer ──► clk_out (250 fF)
@@ -12,74 +12,104 @@ The reference drives a tri-state detector and a current-steering pump into a sec
        │              │  └ fine_ok, coarse_ok             │           │
        │              └──────── fb ◄── divider (2/3 chain, N) ◄───────┘
        │                        │
-       └──► tmon (edge, pump, comp) ──► bit, strobe ──► olomark_tmon (reading in 1/4 ps)
+       └──► tmon (edge, pump, comp) ──► bit, strobe ──► olomark_logic (seq, band, lock, trim, regs, tmon)
 ```
+
+The cells are listed below.
 
 | Cell | Function |
 |---|---|
 | bias | beta multiplier, pump reference as a voltage across res_high_po, mirrors, mid-rail buffer |
-| pfd | tri-state detector with delayed reset, fine and coarse lock windows |
-| cp | current-steering pump with dummy branch, 4-bit current code, signed 7-bit offset trim |
-| lpf | series res_high_po and MIM capacitor with a shunt MIM capacitor, hold switch to vmid |
-| vco | three-stage inverter ring, V-to-I with two range bits, 4-bit capacitor bank |
+| pfd | tri-state detector with delayed reset and en input, fine and coarse lock windows servoed to the reference high time |
+| cp | current-steering pump with dummy branch, 4-bit current code, signed 7-bit offset trim of equal units |
+| lpf | series res_high_po and MIM capacitor with a shunt MIM capacitor, hold taps for the gain count |
+| vco | three-stage starved inverter ring with a quiet bias chain, two range bits and a 4-bit capacitor bank |
 | div23_tspc, div23 | 2/3 cells (first in TSPC), chained with range extension in `cells/divider.spice` |
 | buffer | tapered inverter chain into 250 fF |
-| tmon_edge, tmon_pump, tmon_comp | time monitor timing, integrating pump and comparator, assembled in `cells/tmon.spice` |
+| tmon_edge, tmon_pump, tmon_comp | monitor timing (delay referred to the reference high time), 4 pF integrating pump and comparator, assembled in `cells/tmon.spice` |
 
-The top level is `cells/olomark.spice`. The logic in `rtl/` holds the monitor's digital filter, `olomark_tmon`.
+The top level is `cells/olomark.spice`. The logic's top is `olomark_logic` in `rtl/`, and the behavioural loop model is in `model/`.
 
 ## 2. Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone (described in `doc/cpu_time.rst`), each from the bench and corner named beside it. The loop figures at tt and ss are from that run's 3 us closed loop. The bench now stops at 2 us, and a separate run of the loop bench at ff at that length had not finished when this table was written. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and no figure comes from the behavioural model, which is not built yet.
+Every figure below comes from one whole run of `bash .ci/run` on a clean clone of commit e977200, with an empty HOME, on 2026-12-21 (the CI run of `doc/cpu_time.rst`), from the bench and corner named beside it. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. The model rows come from the behavioural loop model fitted to the schematic at each corner, and jitter is an estimate from device noise and the ring's impulse sensitivity. The loop figures name their run: settling (fitted ring and divider, every other block on transistors) or transistor (every block on transistors, ten stepped cycles).
 
-| Row (limit) | Bench | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | State |
+| Row (limit) | Bench, run | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | State |
 |---|---|---|---|---|---|
-| Lowest frequency, MHz (at most 600) | tuning | 386.5 | 385.1 | 373.3 | met |
-| Highest frequency, MHz (at least 1200) | tuning | 2171 | 1813 | 2719 | met |
-| Band overlap, % (at least 20) | tuning | 43.7 | 66.9 | 46.0 | met |
+| Lowest frequency, MHz (at most 600) | tuning | 385.2 | 361.3 | 429.7 | met |
+| Highest frequency, MHz (at least 1200) | tuning | 2286 | 1834 | 3027 | met |
+| Band overlap, % (at least 20) | tuning | 33.9 | 49.7 | 40.0 | met |
 | Band order errors (0) | tuning | 0 | 0 | 0 | met |
 | Divider count errors, N = 12 to 24 (0) | divider | 0 | 0 | 0 | met |
-| Fine lock window, ps (70 to 90) | pfd | 145 and 165 | 195 and 225 | 125 and 715 | not met |
-| Coarse lock window, ps (at least 350) | pfd | 585 and 605 | no value | 435 and 465 | not met at ss |
-| Pump up and down mismatch, % (at most 5) | pump | 3.36 | 2.88 | 3.43 | met |
-| Monitor reading error, ps (at most 8) | timemon | 2.25 | 3.25 | 2.75 | met |
-| Monitor error, 5 mismatch samples, ps (at most 8) | timemon | 7.75, 8.25, 4.25, two without value | | | not met |
-| Monitor stream against packet model, bits of 256 (0) | timemon | 16 | 10 | 6 | not met |
-| Healthy readings flagged (0) | timemon | 2 | 1 | 0 | not met |
-| Transistor loop lock error, ps (at most 100) | loop | 12.5 | 13.3 | run at 2 us not finished in this session | met at tt and ss |
-| Power at 1200 MHz, mW (at most 14) | loop | 3.15 | | | met |
+| Fine lock window, ps (70 to 90) | pfd | 81.25 and 83.75 | 83.75 | 81.25 and 83.75 | met |
+| Coarse lock window, ps (at least 350) | pfd | 430 | 430 | 410 and 430 | met |
+| Pump up and down mismatch, % (at most 5) | pump | 3.18 | 2.70 | 3.22 | met |
+| Trim monotonic errors (0), worst bit weight error and code-0 current, units | pump | 0, 0.001, 0.044 | 0, 0.005, 0.037 | 0, 0.002, 0.133 | met |
+| Hold span, mV, and settling, ns | pump | 196.9, 609 | 186.7, 740 | 207.0, 504 | met |
+| Jitter, ps (at most 12), estimate | model | 10.88 | 9.12 | 14.12 | not met at ff |
+| Least bandwidth, MHz (at least 1.2) | model | 1.104 | 1.286 | 1.173 | not met at tt and ff |
+| Greatest bandwidth, MHz (at most 4) | model | 2.225 | 2.703 | 2.344 | met |
+| Phase margin, deg (at least 45) | model | 57.46 | 60.36 | 53.85 | met |
+| Lock time from reset, us (at most 30) | model | 18.23 | 18.81 | 18.47 | met |
+| Reference spur, dBc (at most -35) | detector | -59.3 | -57.8 | -58.8 | met |
+| Static phase error before trim, magnitude, ps (printed) | detector | 12.8 | 27.9 | 5.1 | printed |
+| Static phase error after trim, ps (at most 25) | detector | 2.57 | 3.19 | 0.22 | met |
+| After trim, 5 mismatch samples, ps (at most 25) | detector | 0.84, 2.74, 1.94, 2.04, 1.29 | | | met |
+| Monitor reading error, ps (at most 8) | timemon | 3.50 | 1.25 | 1.25 | met |
+| Monitor error, 5 mismatch samples, ps (at most 8) | timemon | 2.50, 3.75, 1.50, 1.75, 1.75 | | | met |
+| Healthy readings flagged (0) | timemon | 0 | 0 | 0 | met |
+| Monitor density over +-400 ps (0.3 to 0.7) | timemon | 0.435 to 0.515 | 0.441 to 0.521 | 0.432 to 0.512 | met |
+| Stream running-count gap, 256 cycles (at most 2) | timemon_stream | 1 | 2 | 1 | met |
+| Stream bits against the packet iteration (0) | timemon_stream | 4 | 18 | 2 | not met |
+| Monitor interface errors (0) | timemon_stream | 0 | 0 | 0 | met |
+| Lock error, ps (at most 100) | loop, settling | 16.7 | 25.0 | 17.2 | met |
+| Model against transistors, % of the step (at most 20) | loop, settling | 21.9 | 3.1 | 8.5 | not met at tt |
+| Count errors and sign errors (0) | loop, transistor | 0, 0 | 0, 0 | 0, 0 | met |
+| Power at 1200 MHz, monitor running, mW (at most 14) | loop, transistor | 4.91 | | | met |
+| Logic bench failures (0, three listed misses apart) and reset unknowns (0) | logic | 0 and 0 | | | met |
 
-The model rows (jitter, bandwidth, phase margin, lock time), the detector rows (reference spur, static phase error after trim), the model's agreement with the transistors, and the logic bench and flow rows have no figure yet, because those parts are not built. `signoff/pending` lists each of them.
-
+The flow rows (violations and slack at slow and fast) have no figure, because the flow is not built. `signoff/pending` lists every row that is not met, with its reason.
 
 ## 3. Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Verilator, Python 3 with numpy and pytest, and the sign-off command `signoff`. `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Verilator, Icarus Verilog, Yosys with read_slang, OpenVAF, make, g++, Python 3 with numpy and pytest, and the sign-off command `signoff`. The plots need matplotlib as well (`python3 -m pip install matplotlib`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
 
-The main job, the closed transistor loop at the typical corner, which prints the lock error and the power:
+The main job is the loop bench at the typical corner. It fits the blocks, runs the settling run and the ten stepped cycles on transistors, and prints lock_error_ps, step_error_pct, count_errors, sign_errors, correction_error_pct and power_mw, each after the name of its run. It takes about 25 CPU minutes.
 
     make build loop
 
-The tests, as CI runs them (unit tests, `signoff/pending`, then `signoff run signoff/olomark.toml`):
+The tests, as CI runs them (the build, the unit tests, `signoff/pending`, then `signoff run signoff/olomark.toml`):
 
     make test
 
-`bash .ci/run` installs the Python packages first and then runs `make test`.
+`bash .ci/run` installs the Python packages, checks that every tool is on the path, and then runs `make test`.
 
-The tuning curves of the three corners (tuning bench, schematic) are plotted in `doc/tuning.png` by `benches/plot_tuning.py`, and the lock transient at tt (loop bench, 3 us run, schematic) in `doc/lock.png` by `benches/plot_lock.py`.
+The long runs are make targets outside CI. They are listed below.
+
+| Target | Run | Time |
+|---|---|---|
+| `make loop-whole CORNER=...` | every block on transistors from the 1 ns start until settled | about an hour of CPU a corner |
+| `make model-trim CORNER=...` | the logic's trim from lock, closed around the loop model | about seven CPU minutes |
+| `make -j2 monitor-reading` | one whole 4096-cycle monitor reading and its zero reading on transistors at tt | about three CPU hours a stream |
+| `make plots` | `doc/tuning.png`, `doc/lock.png` and `doc/noise.png` from the runs of `signoff sim` (tuning at the three corners, loop at tt, model at ff_n40C_1v89) | seconds |
 
 ## 4. Documents
 
+The documents are listed below.
+
 | Document | Content |
 |---|---|
-| `doc/design_review.rst` | faults found in the plan, their fixes and the runs that cover them |
-| `doc/bringup.rst` | the loop closed on stand-ins and swapped to transistors one block at a time |
-| `doc/monitor_reading.rst` | the monitor's reading logic, window, scaling and flags |
+| `doc/design_review.rst` | faults found in the plan and in the first cut, and the runs that cover them |
+| `doc/loop.rst` | the closed-loop runs, their start and their figures |
+| `doc/model.rst` | the behavioural loop model, its fit and its figures |
+| `doc/noise.rst` | the jitter budget and the phase noise by source |
+| `doc/logic.rst` | the control logic, its registers and its bench |
+| `doc/monitor_reading.rst` | the monitor's reading logic, its flags and the timemon benches |
+| `doc/detector.rst` | the detector bench, the static phase error and the reference spur |
+| `doc/crossings.rst` | the block benches at the crossings of the ranges |
 | `doc/cpu_time.rst` | measured run times of each bench and of the CI run |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
 
-The long runs are make targets outside CI: `make bringup` (the bring-up steps), `make -j2 monitor-reading` (one whole 4096-cycle monitor reading on transistors at tt, about three CPU hours a stream) and `make plots`.
-
 ## 5. Open items
 
-`signoff/pending` lists every row of the specification that is not met yet and every part that is not built, each with its reason. CI prints it on every run.
+`signoff/pending` lists every row of the specification that is not met yet and every part that is not built, each with its reason. CI prints it on every run. The ring layout, the OpenROAD flow of the logic, the characterisation sweep and the datasheet are not built yet.
