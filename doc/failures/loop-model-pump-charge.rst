@@ -80,3 +80,13 @@ tt_027C_1v80 (second run's cells) read a least crossover of 1.104 MHz at
 N = 20, under the specification's 1.2 MHz, where it read 1.545 MHz with the
 DC current. The Icp code of each N does not yet make up for the share, and
 bandwidth_low is listed in signoff/pending with this figure.
+
+The model bench at the three corners on the same cells (commit ac6ab4d,
+schematic, and again in the CI run of commit e977200) read least crossovers
+of 1.104, 1.286 and 1.173 MHz at tt, ss and ff, so the row is missed at tt
+and ff. The lower crossover at ff_n40C_1v89 passes more of the ring's own
+flicker, and the jitter estimate there rose from 11.48 to 14.12 ps, over the
+12 ps row, which is listed as well. Raising the nominal pump code would
+restore both, but the greatest closed-loop bandwidth at ss_125C_1v71 (2.703
+MHz with the share, 3.44 MHz with the DC current) bounds that step, so the
+code is to be chosen once the share is fitted from its small-signal slope.
