@@ -14,9 +14,10 @@ give 2.70 to 3.22 % and the skewed corners 2.62 and 4.08 %. At ss, -40 C and
 hold tap in 1005 ns against the 1000 ns of hold_settle, where the other
 crossings give 436 to 789 ns.
 
-The hold settling follows the filter's R C1 product, which is highest with
-res and cap high, against the hold switches' resistance, which is highest
-when slow and cold. The device in the main current arrays that parts the up
-and down currents at fast and hot has not been traced. Neither cell was
+The hold settling is the filter's capacitance charged through the hold
+switches, and at this crossing the capacitors are high and the switches slow
+and cold; the share of each in the 1005 ns was not measured. The device in
+the main current arrays that parts the up and down currents at fast and hot
+has not been traced. Neither cell was
 changed for these two cases, and both are listed in signoff/pending
 (crossing_pump_match and crossing_hold_settle).
