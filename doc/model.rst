@@ -128,8 +128,9 @@ The open-loop gain of ratio N is
 
     L(s) = Icp Kvco Z(s) / (N s),   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
 
-with Icp the mean of the up and down currents at the lock voltage and Kvco in
-Hz/V. The readings are taken at the band the search picks and the code the
+with Icp the mean of the up and down currents at the lock voltage, scaled by
+the pump's charge share into the filter (failure note on the model's pump
+charge), and Kvco in Hz/V. The readings are taken at the band the search picks and the code the
 logic sets.
 
 .. list-table::
