@@ -239,6 +239,16 @@ def table_text(values, scale):
     return " ".join(f"({code}, {value / scale:.9g})" for code, value in enumerate(values))
 
 
+def band_knot_lines(knots, half):
+    """The band code read from its six inputs, and the knot frequencies of that band."""
+    code = " + ".join(f"{1 << k} * (v(band{k}, avss) > {half:.4g})" for k in range(6))
+    lines = [f"bcode code avss v = {code}"]
+    for index, name in enumerate(("knot_low", "knot_mid", "knot_high")):
+        lines.append(f"e{name} {name} avss table {{v(code, avss)}} = "
+                     + table_text([row[index] for row in knots], 1e9))
+    return lines
+
+
 def fitted_netlist(measured):
     """Subcircuits of the fitted blocks, each with the ports of the cell it stands for.
 
@@ -251,19 +261,14 @@ def fitted_netlist(measured):
     pump = pump_parameters(measured)
     pfd = pfd_parameters(measured)
     filt = measured["filter"]
-    half = vdd / 2
-    code = " + ".join(f"{1 << k} * (v(band{k}, avss) > {half:.4g})" for k in range(6))
     lines = [
         f"* fitted loop model, {measured['corner']} (written by model/loopmodel.py)",
         f".include {LIBRARY}",
         "",
         ".subckt vco_fitted vctrl band0 band1 band2 band3 band4 band5 en ibias out avdd avss",
         f"rbias ibias avss {BIAS_LOAD:g}",
-        f"bcode code avss v = {code}",
+        *band_knot_lines(knots, vdd / 2),
     ]
-    for index, name in enumerate(("knot_low", "knot_mid", "knot_high")):
-        lines.append(f"e{name} {name} avss table {{v(code, avss)}} = "
-                     + table_text([row[index] for row in knots], 1e9))
     lines += [
         "nring vctrl knot_low knot_mid knot_high en out avdd avss ring_fitted",
         f".model ring_fitted olomark_ring v_low={taps['low']:.6g} v_mid={taps['mid']:.6g} "
@@ -310,17 +315,13 @@ def feedback_netlist(measured):
     vdd = measured["vdd"]
     taps = measured["ring"]["taps"]
     knots = fit.knot_table(measured["ring"])
-    code = " + ".join(f"{1 << k} * (v(band{k}, avss) > {vdd / 2:.4g})" for k in range(6))
     lines = [
         f"* fitted ring and divider, {measured['corner']} (written by model/loopmodel.py)",
         ".subckt feedback_fitted vctrl band0 band1 band2 band3 band4 band5 en ibias n0 n1 n2 n3 n4",
         "+ fb avdd avss",
         f"rbias ibias avss {BIAS_LOAD:g}",
-        f"bcode code avss v = {code}",
+        *band_knot_lines(knots, vdd / 2),
     ]
-    for index, name in enumerate(("knot_low", "knot_mid", "knot_high")):
-        lines.append(f"e{name} {name} avss table {{v(code, avss)}} = "
-                     + table_text([row[index] for row in knots], 1e9))
     lines += [
         "nfeedback vctrl knot_low knot_mid knot_high en n0 n1 n2 n3 n4 fb avdd avss feedback_fitted",
         f".model feedback_fitted olomark_feedback v_low={taps['low']:.6g} v_mid={taps['mid']:.6g} "
