@@ -520,21 +520,31 @@ def settling_cycles(settings):
 # -----------------------------------------------------------------------------
 # Settling run
 # -----------------------------------------------------------------------------
-def settling_run(setup, settings):
-    """Fitted ring and divider, bias, detector, pump and filter on transistors, from the 1 ns start."""
-    vstart = settings["model_lock_v"] + VCTRL_OFFSET
+def late_start_run(setup, settings, plan, name, vstart, save):
+    """A run from the 1 ns start, with vctrl and C1 at vstart, until settled.
+
+    Returns the table, the reference and feedback edges, the cycle count and
+    the CPU time with the prelude.
+    """
     start = {"vctrl": vstart, "xchip.xlpf.zero": vstart}
-    plan = settling_plan(setup, settings, "settling", "settling run")
-    found = prelude(setup, plan, "settling_prelude", start)
+    found = prelude(setup, plan, f"{name}_prelude", start)
     cycles = settling_cycles(settings)
     plan = place_reference(setup, plan, found, START_LATE, cycles)
     plan["ic"] = dict(plan["ic"], **start)
-    plan["save"] = ["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)"]
-    cpu = simulate(setup, "settling", deck(setup, plan)) + found["cpu_s"]
+    plan["save"] = ["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)"] + save
+    cpu = simulate(setup, name, deck(setup, plan)) + found["cpu_s"]
     table = read_run(setup["folder"], plan)
     ref, fb = loop_edges(setup, table, found["fb"] - START_LATE)
     if len(ref) != cycles + 1:
-        raise BenchError(f"settling run has {len(ref)} reference edges, not {cycles + 1}")
+        raise BenchError(f"{plan['title']} has {len(ref)} reference edges, not {cycles + 1}")
+    return table, ref, fb, cycles, cpu
+
+
+def settling_run(setup, settings):
+    """Fitted ring and divider, bias, detector, pump and filter on transistors, from the 1 ns start."""
+    vstart = settings["model_lock_v"] + VCTRL_OFFSET
+    plan = settling_plan(setup, settings, "settling", "settling run")
+    table, ref, fb, cycles, cpu = late_start_run(setup, settings, plan, "settling", vstart, [])
     errors = phase_errors(ref, fb, PERIOD)
     return {"errors": errors, "ref": ref, "fb": fb, "cycles": cycles, "cpu_s": cpu,
             "vstart": vstart, "vctrl_end": float(table["v(vctrl)"][-1]),
@@ -613,18 +623,9 @@ def transistor_model(setup, settings, settled, run):
 def whole_run(setup, settings):
     """Every block on transistors from the 1 ns start until settled."""
     vstart = settings["ring_lock_v"] + VCTRL_OFFSET
-    start = {"vctrl": vstart, "xchip.xlpf.zero": vstart}
     plan = transistor_plan(setup, settings, "whole", "whole transistor loop")
-    found = prelude(setup, plan, "whole_prelude", start)
-    cycles = settling_cycles(settings)
-    plan = place_reference(setup, plan, found, START_LATE, cycles)
-    plan["ic"] = dict(plan["ic"], **start)
-    plan["save"] = ["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)", "i(vavdd)", "i(vdvdd)"]
-    cpu = simulate(setup, "whole", deck(setup, plan)) + found["cpu_s"]
-    table = read_run(setup["folder"], plan)
-    ref, fb = loop_edges(setup, table, found["fb"] - START_LATE)
-    if len(ref) != cycles + 1:
-        raise BenchError(f"whole loop has {len(ref)} reference edges, not {cycles + 1}")
+    table, ref, fb, cycles, cpu = late_start_run(setup, settings, plan, "whole", vstart,
+                                                 ["i(vavdd)", "i(vdvdd)"])
     currents = -(table["i(vavdd)"] + table["i(vdvdd)"])
     return {"errors": phase_errors(ref, fb, PERIOD), "ref": ref, "fb": fb, "cycles": cycles,
             "cpu_s": cpu, "vstart": vstart, "slips": slipped_cycles(ref, fb),
