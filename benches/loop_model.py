@@ -48,6 +48,13 @@ def main():
     print(f"pm_min_deg = {margin['phase_margin_deg']:.4g}")
     print(f"pm_min_ratio = {margin['ratio']}")
     print(f"out_of_range_ratios = {sum(row['out_of_range'] for row in rows)}")
+    pump = measured["pump"]
+    print(f"pump_share_near = {pump['share_near']:.4g}")
+    print(f"pump_share_far = {pump['share_far']:.4g}")
+    print(f"pump_knee_ps = {pump['knee_s'] * 1e12:.4g}")
+    print(f"pump_charge_rms_fc = {pump['charge_rms'] * 1e15:.3g}")
+    for name, seconds in measured["cpu_by_fixture"].items():
+        print(f"fit_{name}_cpu_s = {seconds:.0f}")
     print(f"fit_cpu_s = {measured['cpu_s']:.0f}")
 
     # behavioural monitor, which the logic reads after lock
@@ -77,7 +84,7 @@ def main():
     # jitter estimate at 1200 MHz
     clock = fit.child_cpu()
     row = next(row for row in rows if row["ratio"] == JITTER_RATIO)
-    loop = {key: row[key] for key in ("ratio", "fref_hz", "icp_a", "r_ohm", "c1_f", "c2_f",
+    loop = {key: row[key] for key in ("ratio", "fref_hz", "icp_a", "icp_code", "r_ohm", "c1_f", "c2_f",
                                       "kvco_hz_per_v", "band", "vctrl_v", "reset_s")}
     jitter = noise.budget(dict(env), loop)
     print(f"jitter estimate: {noise.NOTE}")

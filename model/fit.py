@@ -29,7 +29,7 @@ SEARCH_WINDOW  = 32          # reference cycles a search count
 GAIN_WINDOW    = 192         # reference cycles a gain count, both fb edges
 GAIN_SETTLE    = 25          # reference cycles from a hold step to its count
 RANGE_LIMIT    = 4           # counts off target that set out_of_range
-ICP_NOMINAL    = 7
+ICP_NOMINAL    = 9
 GAIN_REFERENCE = 15
 ICP_MAX        = 15
 
@@ -51,10 +51,10 @@ GUESS_HIGH_HZ  = 2100e6      # band 63
 # Pump, filter, detector and divider fixtures
 # -----------------------------------------------------------------------------
 PUMP_POINTS    = 9
-CHARGE_LATES   = (250e-12, -250e-12)   # feedback edge after the reference, after one at zero
+CHARGE_ERRORS  = (25e-12, 50e-12, 100e-12, 200e-12, 400e-12, 700e-12, 1000e-12, 1500e-12)
 CHARGE_PERIOD  = 20e-9
 CHARGE_FIRST   = 11e-9
-CHARGE_STEP    = 200e-12
+CHARGE_STEP    = 1e-9          # near share within 0.3 % of a run at chgtol 1e-16, trtol 1
 FILTER_HZ      = (1e3, 3e7)  # above it the resistor's own capacitance shows
 PFD_EDGE       = 1.5e-9
 PFD_STOP       = 5e-9        # the coarse ramp trips about 1.5 ns after the edges at ss
@@ -815,6 +815,18 @@ def fit_pump_filter(env):
 # -----------------------------------------------------------------------------
 # Pump charge into the filter
 # -----------------------------------------------------------------------------
+def charge_lates(errors=CHARGE_ERRORS):
+    """Feedback edge against the reference, a cycle at a time.
+
+    Each sign runs up from zero through every error, so that every measured
+    cycle follows one of the same sign and a similar size, as in settling.
+    """
+    lates = []
+    for sign in (1, -1):
+        lates += [0.0] + [sign * error for error in errors]
+    return lates
+
+
 def pump_charge_deck(env, taps, lates):
     vdd = env["vdd"]
     rises = [CHARGE_FIRST + k * CHARGE_PERIOD for k in range(len(lates))]
@@ -857,14 +869,14 @@ def pump_charge_deck(env, taps, lates):
 
 
 def fit_pump_charge(env, taps, filt, pump):
-    """Charge into the free filter per second of phase error, as a share of the DC current.
+    """Charge into the free filter against the phase error, as a share of the DC current.
 
     The pump's DC sweep holds vctrl with a source. Into the filter, with the
-    detector's own pulses, the charge per unit of phase error is lower, and
-    the loop gain follows the charge.
+    detector's own pulses, the charge per unit of phase error is lower and
+    not linear in the error, and the loop follows the charge.
     """
     vdd = env["vdd"]
-    lates = (0.0,) + CHARGE_LATES
+    lates = charge_lates()
     deck, stop = pump_charge_deck(env, taps, lates)
     run_batch(env["folder"], "fit_charge", deck)
     try:
@@ -879,14 +891,50 @@ def fit_pump_charge(env, taps, filt, pump):
     bounds = np.concatenate((ref - CHARGE_PERIOD / 2, [ref[-1] + CHARGE_PERIOD / 2]))
     stored = (filt["c1"] * np.interp(bounds, table["time"], table["v(xlpf.zero)"])
               + filt["c2"] * np.interp(bounds, table["time"], table["v(vctrl)"]))
-    charges = np.diff(stored)[1:]
-    errors = (fb - ref)[1:]
-    slope = charge_slope(errors, charges)
+    charges = np.diff(stored)
+    errors = fb - ref
+
+    # The two cycles at zero stay out of the curve. The first follows the
+    # enable and the second the whole positive run.
+    used = np.array([late != 0 for late in lates])
     window = np.asarray(pump["window"], dtype=float)
     direct = 0.5 * sum(float(np.interp(taps["mid"], window, pump["currents"][(side, ICP_NOMINAL)]))
                        for side in ("up", "dn"))
-    return {"charge_factor": slope / direct, "charge_per_s": slope, "charge_errors": errors,
-            "charges": charges}
+    curve = charge_curve(errors[used], charges[used], direct)
+    return dict(curve, charge_factor=curve["share_near"], charge_per_s=curve["share_near"] * direct,
+                charge_errors=errors, charges=charges, charge_direct_a=direct)
+
+
+def charge_curve(errors, charges, current, knees=121):
+    """Fit Q = q0 + I (s_far e + (s_near - s_far) t tanh(e / t)) to charges against errors.
+
+    s_near is the small-signal slope as a share of the current I, s_far the
+    share at large errors, and t the knee between them, searched over a
+    log grid between the smallest and largest error, which is what the
+    cycles resolve.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.shape != charges.shape or errors.size < 4 or not (np.any(errors > 0) and np.any(errors < 0)):
+        raise FitError("pump charge curve needs four or more cycles with errors of both signs")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise FitError("pump charge curve has a value that is not finite")
+    if not current > 0:
+        raise FitError(f"pump charge curve needs a positive DC current, not {current:.3g} A")
+    sizes = np.abs(errors[errors != 0])
+    best = None
+    for knee in np.geomspace(sizes.min(), sizes.max(), knees):
+        basis = np.column_stack((np.ones_like(errors), errors, knee * np.tanh(errors / knee)))
+        solution, _, _, _ = np.linalg.lstsq(basis, charges, rcond=None)
+        residual = float(np.sum((basis @ solution - charges) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, knee, solution)
+    residual, knee, (offset, far, bend) = best
+    near = far + bend
+    if far <= 0 or near <= 0:
+        raise FitError(f"pump charge falls with the phase error (slopes {near:.3g} and {far:.3g} C/s)")
+    return {"share_near": float(near / current), "share_far": float(far / current), "knee_s": float(knee),
+            "charge_offset": float(offset), "charge_rms": math.sqrt(residual / errors.size)}
 
 
 def charge_slope(errors, charges):
@@ -1091,11 +1139,22 @@ def fit_divider(env, ratio=DIVIDER_RATIO):
 def fit_all(env, ratios=RATIOS):
     """Every block measured at the corner, as the model needs it."""
     start = child_cpu()
+    spent = {}
     measured = {"corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"]}
+
+    def lap(name):
+        spent[name] = child_cpu() - start - sum(spent.values())
+
     measured.update(fit_pump_filter(env))
+    lap("pump")
     measured["pump"].update(fit_pump_charge(env, measured["taps"], measured["filter"], measured["pump"]))
+    lap("charge")
     measured["pfd"] = fit_pfd(env)
+    lap("pfd")
     measured["divider"] = fit_divider(env)
+    lap("divider")
     measured["ring"] = fit_ring(env, measured["taps"], ratios)
+    lap("ring")
     measured["cpu_s"] = child_cpu() - start
+    measured["cpu_by_fixture"] = spent
     return measured

@@ -58,36 +58,38 @@ class ModelError(Exception):
 # Parameters from the fit
 # -----------------------------------------------------------------------------
 def pump_parameters(measured):
-    """Per-bit currents at the centre and the relative shape over vctrl.
+    """Per-bit DC currents at the centre, the shape over vctrl and the charge share.
 
-    The DC currents are scaled by the charge that the pump delivers into the
-    free filter per unit of phase error, where the fit has measured it.
+    The share of the current that reaches the free filter follows the
+    pump's charge curve where the fit has measured it, and is 1 otherwise.
     """
     pump = measured["pump"]
     window = np.asarray(pump["window"], dtype=float)
     centre = pump["centre"]
-    factor = pump.get("charge_factor", 1.0)
     result = {"v_center": centre, "trim_unit": pump["trim_unit"]}
     for side in ("up", "dn"):
         for bit in range(4):
             current = np.asarray(pump["currents"][(side, 1 << bit)], dtype=float)
-            result[f"{side}{bit}"] = factor * float(np.interp(centre, window, current))
+            result[f"{side}{bit}"] = float(np.interp(centre, window, current))
         nominal = np.asarray(pump["currents"][(side, fit.ICP_NOMINAL)], dtype=float)
         relative = nominal / float(np.interp(centre, window, nominal))
         curve, slope, _ = np.polyfit(window - centre, relative, 2)
         result[f"{side}_slope"] = float(slope)
         result[f"{side}_curve"] = float(curve)
+    result["share_near"] = float(pump.get("share_near", 1.0))
+    result["share_far"] = float(pump.get("share_far", 1.0))
+    result["knee"] = float(pump.get("knee_s", 100e-12))
     return result
 
 
 def pump_current(parameters, code, vctrl):
-    """Mean of the up and down currents at a code, as the pump model gives them."""
+    """Mean DC current at a code times the near share, the small-signal charge a second of error."""
     dv = vctrl - parameters["v_center"]
     total = 0.0
     for side in ("up", "dn"):
         bits = sum(parameters[f"{side}{bit}"] for bit in range(4) if code >> bit & 1)
         total += bits * (1 + parameters[f"{side}_slope"] * dv + parameters[f"{side}_curve"] * dv * dv)
-    return total / 2
+    return parameters.get("share_near", 1.0) * total / 2
 
 
 def pfd_parameters(measured, edge=PFD_EDGE, bridged=True):

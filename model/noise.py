@@ -1501,7 +1501,8 @@ def divider_deck(env, loop, vctrl, frequency):
     """The divider, detector, pump and bias, with the clock and reference."""
     vdd = env["vdd"]
     reference = 1 / loop["fref_hz"]
-    code = int(round(loop["icp_a"] / ICP_UNIT_A))
+    # The pump runs at the logic's code, because icp_a carries the charge share.
+    code = int(loop["icp_code"]) if "icp_code" in loop else int(round(loop["icp_a"] / ICP_UNIT_A))
     if not 1 <= code <= 15:
         raise NoiseError(f"pump current {loop['icp_a']:.3g} A has no code")
     paths = [env["netlist"], ROOT / "cells" / "divider.spice"]

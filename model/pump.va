@@ -15,6 +15,7 @@ module olomark_pump(up, dn, en, icp0, icp1, icp2, icp3, trim0, trim1, trim2, tri
     inout vctrl, avdd, avss;
     electrical up, dn, en, icp0, icp1, icp2, icp3, trim0, trim1, trim2, trim3, trim4, trim5,
                trim6, vctrl, avdd, avss;
+    electrical excess;
 
     // current of each code bit at v_center
     parameter real up0 = 10e-6;
@@ -36,7 +37,17 @@ module olomark_pump(up, dn, en, icp0, icp1, icp2, icp3, trim0, trim1, trim2, tri
     // offset trim, per trim step and per step of the current code
     parameter real trim_unit = 0;
 
-    real supply, on_up, on_dn, run, i_up, i_dn, dv, code, trim;
+    // share of the mean current delivered into the filter against the
+    // excess time e of one pulse: s_far + (s_near - s_far) / cosh(e / knee)^2
+    parameter real share_near = 1 from (0:inf);
+    parameter real share_far  = 1 from (0:inf);
+    parameter real knee       = 100e-12 from (0:inf);
+
+    // Excess time clears with this between pulses. A 1 ns clear cost 22 %
+    // more time points in a model run, 50 ps costs 11 %.
+    parameter real clear      = 50e-12 from (0:inf);
+
+    real supply, on_up, on_dn, run, i_up, i_dn, dv, code, trim, idle, elapsed, share;
 
 
     analog begin
@@ -56,6 +67,14 @@ module olomark_pump(up, dn, en, icp0, icp1, icp2, icp3, trim0, trim1, trim2, tri
                 + dn2 * `level(V(icp2, avss) / supply) + dn3 * `level(V(icp3, avss) / supply))
                * (1 + dn_slope * dv + dn_curve * dv * dv);
 
+        // Excess time of the pulse, one volt a nanosecond. It grows while one
+        // switch alone is on, holds while both are, and clears between pulses.
+        idle = (1 - on_up) * (1 - on_dn);
+        I(excess) <+ 1e-9 * ddt(V(excess)) - (on_up - on_dn) + idle * 1e-9 * V(excess) / clear;
+        elapsed = 1e-9 * V(excess);
+        // bounded so that cosh stays finite on a pulse of many knees
+        share   = share_far + (share_near - share_far) / pow(cosh(min(abs(elapsed) / knee, 40)), 2);
+
         // two's complement trim, its unit following the current code
         code = `level(V(icp0, avss) / supply) + 2 * `level(V(icp1, avss) / supply)
                + 4 * `level(V(icp2, avss) / supply) + 8 * `level(V(icp3, avss) / supply);
@@ -64,6 +83,9 @@ module olomark_pump(up, dn, en, icp0, icp1, icp2, icp3, trim0, trim1, trim2, tri
                + 16 * `level(V(trim4, avss) / supply) + 32 * `level(V(trim5, avss) / supply)
                - 64 * `level(V(trim6, avss) / supply);
 
-        I(vctrl, avss) <+ -run * (on_up * i_up - on_dn * i_dn + trim_unit * code * trim);
+        // The share acts on the excess alone, so the overlap keeps the DC mismatch.
+        I(vctrl, avss) <+ -run * (on_up * i_up - on_dn * i_dn
+                                  - (1 - share) * (on_up - on_dn) * 0.5 * (i_up + i_dn)
+                                  + trim_unit * code * trim);
     end
 endmodule

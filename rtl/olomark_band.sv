@@ -167,7 +167,7 @@ module olomark_band #(
             band          <= 6'd32;
             hold_up       <= 1'b0;
             hold_down     <= 1'b0;
-            icp           <= 4'd7;
+            icp           <= 4'd9;
             out_of_range  <= 1'b0;
             gain_error    <= 1'b0;
             gain_count    <= '0;

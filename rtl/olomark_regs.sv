@@ -66,7 +66,7 @@ module olomark_regs (
             band_value     <= 6'd32;
             trim_value     <= '0;
             gain_reference <= 10'd15;
-            for (int i = 0; i < 13; i++) icp_table[i] <= 4'd7;
+            for (int i = 0; i < 13; i++) icp_table[i] <= 4'd9;
         end else begin
             restart       <= 1'b0;
             sweep_request <= 1'b0;

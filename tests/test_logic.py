@@ -155,11 +155,12 @@ def test_gain_checks():
     corner = {"tap_low_v": 0.8, "tap_high_v": 1.0}
     # 15 counts over 2 x 192 cycles x 0.2 V
     assert logic.nominal_gain(corner) == pytest.approx(0.19531, abs=1e-4)
-    good = parsed(icp=7, kvco_over_f=0.195, gain=15)
+    nominal = logic.ICP_NOMINAL
+    good = parsed(icp=nominal, kvco_over_f=0.195, gain=15)
     assert all(outcome(logic.judge(case("gain"), good, corner)).values())
-    doubled = parsed(icp=7, kvco_over_f=0.39, gain=30)
+    doubled = parsed(icp=nominal, kvco_over_f=0.39, gain=30)
     assert not outcome(logic.judge(case("gain"), doubled, corner))["icp_follows"]
-    halved = parsed(icp=7, kvco_over_f=0.098, gain=8)
+    halved = parsed(icp=nominal, kvco_over_f=0.098, gain=8)
     assert not outcome(logic.judge(case("gain"), halved, corner))["icp_follows"]
     assert not outcome(logic.judge(case("gain"), parsed(gain=9), corner))["count_span"]
 
@@ -262,7 +263,7 @@ def test_icp_scaling_follows_the_model_rule(harness):
     counts = [results[f"g{index}"]["gain"] for index in range(len(ratios))]
     assert min(counts) < logic.GAIN_REFERENCE // 4 and max(counts) > 35
     for index, count in enumerate(counts):
-        expected = fit.icp_code(count, nominal=logic.ICP_NOMINAL, reference=logic.GAIN_REFERENCE)
+        expected = fit.icp_code(count, nominal=fit.ICP_NOMINAL, reference=logic.GAIN_REFERENCE)
         assert results[f"g{index}"]["icp"] == expected, f"gain count {count}"
     # the rule by hand, with a half rounded up
     assert fit.icp_code(15, nominal=7, reference=15) == 7

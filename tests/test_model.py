@@ -186,7 +186,12 @@ def test_gain_count_counts_both_edges():
                                                      (4, 22, 7), (15, 15, 7), (30, 15, 4), (3, 15, 15),
                                                      (2, 15, 7)])
 def test_icp_code(count, reference, code):
-    assert fit.icp_code(count, reference=reference) == code
+    assert fit.icp_code(count, nominal=7, reference=reference) == code
+
+
+@pytest.mark.parametrize("count, code", [(15, 9), (29, 5), (31, 4), (30, 5), (8, 15), (2, 9)])
+def test_icp_code_at_nine(count, code):
+    assert fit.icp_code(count, nominal=9, reference=15) == code
 
 
 def test_icp_code_takes_the_reset_reference():
@@ -262,7 +267,7 @@ def test_pump_current_follows_the_code_bits():
     window = np.linspace(0.45, 1.35, 9)
     currents = {}
     for side, scale in (("up", 1.0), ("dn", 0.96)):
-        for code in (1, 2, 4, 8, 7):
+        for code in (1, 2, 4, 8, fit.ICP_NOMINAL):
             currents[(side, code)] = scale * 10e-6 * code * (1 + 0.02 * (window - 0.9))
     parameters = loopmodel.pump_parameters({"pump": {"window": window, "currents": currents,
                                                      "centre": 0.9, "trim_unit": 1e-9}})
@@ -489,7 +494,7 @@ def synthetic_fit(gain=0.3):
     taps = {"low": 0.77, "mid": 0.87, "high": 0.97}
     window = np.linspace(0.45, 1.35, 9)
     currents = {(side, code): 10e-6 * code * np.ones(9) for side in ("up", "dn")
-                for code in (1, 2, 4, 8, 7)}
+                for code in (1, 2, 4, 8, fit.ICP_NOMINAL)}
     return {"ring": fit.fit_ring({}, taps, ring=ring),
             "pump": {"window": window, "currents": currents, "centre": 0.87, "trim_unit": 1e-9},
             "filter": {"r": 14e3, "c1": 24e-12, "c2": 1e-12},
@@ -777,3 +782,98 @@ def test_logic_report_reads_the_wrapper_lines():
 def test_logic_report_rejects_garbled_lines(bad):
     with pytest.raises(loopmodel.ModelError):
         loopmodel.logic_report(bad)
+
+
+# -----------------------------------------------------------------------------
+# Pump charge curve
+# -----------------------------------------------------------------------------
+def charge_of(errors, near=0.9, far=0.72, knee=150e-12, current=70e-6, offset=1.5e-15):
+    errors = np.asarray(errors, dtype=float)
+    return offset + current * (far * errors + (near - far) * knee * np.tanh(errors / knee))
+
+
+CHARGE_ERRORS = np.array([25, 50, 100, 200, 400, 700, 1000, 1500, -25, -50, -100, -200, -400, -700,
+                          -1000, -1500]) * 1e-12
+
+
+def test_charge_curve_recovers_its_shares():
+    curve = fit.charge_curve(CHARGE_ERRORS, charge_of(CHARGE_ERRORS), 70e-6)
+    assert curve["share_near"] == pytest.approx(0.9, rel=0.01)
+    assert curve["share_far"] == pytest.approx(0.72, rel=0.01)
+    assert curve["knee_s"] == pytest.approx(150e-12, rel=0.05)
+    assert curve["charge_offset"] == pytest.approx(1.5e-15, rel=0.01)
+
+
+def test_charge_curve_same_in_both_orders():
+    forward = fit.charge_curve(CHARGE_ERRORS, charge_of(CHARGE_ERRORS), 70e-6)
+    backward = fit.charge_curve(CHARGE_ERRORS[::-1], charge_of(CHARGE_ERRORS)[::-1], 70e-6)
+    assert forward["share_near"] == pytest.approx(backward["share_near"], rel=1e-9)
+    assert forward["share_far"] == pytest.approx(backward["share_far"], rel=1e-9)
+
+
+def test_charge_curve_is_a_share_of_the_current():
+    curve = fit.charge_curve(CHARGE_ERRORS, charge_of(CHARGE_ERRORS), 140e-6)
+    assert curve["share_near"] == pytest.approx(0.45, rel=0.01)
+
+
+def test_charge_curve_tells_near_from_far():
+    curve = fit.charge_curve(CHARGE_ERRORS, charge_of(CHARGE_ERRORS, near=0.7, far=0.9), 70e-6)
+    assert curve["share_near"] == pytest.approx(0.7, rel=0.01)
+    assert curve["share_far"] == pytest.approx(0.9, rel=0.01)
+
+
+def test_charge_curve_rejects_a_swapped_sign():
+    with pytest.raises(fit.FitError):
+        fit.charge_curve(CHARGE_ERRORS, -charge_of(CHARGE_ERRORS), 70e-6)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    (CHARGE_ERRORS[:8], charge_of(CHARGE_ERRORS[:8])),
+    (CHARGE_ERRORS, charge_of(CHARGE_ERRORS)[:-1]),
+    (CHARGE_ERRORS[:3], charge_of(CHARGE_ERRORS[:3])),
+    (CHARGE_ERRORS, np.where(CHARGE_ERRORS > 0, np.nan, charge_of(CHARGE_ERRORS))),
+])
+def test_charge_curve_rejects_missing_cycles(errors, charges):
+    with pytest.raises(fit.FitError):
+        fit.charge_curve(errors, charges, 70e-6)
+
+
+def test_charge_cycles_follow_one_of_their_own_sign():
+    lates = fit.charge_lates()
+    assert lates[0] == 0.0 and lates.count(0.0) == 2
+    for before, after in zip(lates, lates[1:]):
+        if after != 0.0:
+            assert before == 0.0 or np.sign(before) == np.sign(after)
+            assert abs(before) < abs(after)
+    assert max(lates) >= 1.5e-9 and min(lates) <= -1.5e-9
+
+
+def test_pump_current_takes_the_near_share():
+    measured = synthetic_fit()
+    measured["pump"].update(share_near=0.8, share_far=0.7, knee_s=150e-12)
+    parameters = loopmodel.pump_parameters(measured)
+    assert parameters["up0"] == pytest.approx(10e-6, rel=1e-9)
+    assert loopmodel.pump_current(parameters, 7, 0.87) == pytest.approx(0.8 * 70e-6, rel=1e-9)
+
+
+def test_model_pump_delivers_its_share_of_charge(tmp_path):
+    corrections = {}
+    for share in (1.0, 0.5):
+        measured = runnable_fit()
+        measured["pump"].update(share_near=share, share_far=share, knee_s=150e-12)
+        start = start_of(measured, late=1e-9, cycles=2)
+        errors = loopmodel.run_loop({"folder": tmp_path / f"share_{share}"}, measured, start)["errors"]
+        corrections[share] = errors[0] - errors[1]
+    assert corrections[0.5] == pytest.approx(0.5 * corrections[1.0], rel=0.05)
+
+
+def test_model_pump_bends_with_the_excess_time(tmp_path):
+    corrections = {}
+    for near, far in ((0.9, 0.9), (0.9, 0.6)):
+        measured = runnable_fit()
+        measured["pump"].update(share_near=near, share_far=far, knee_s=100e-12)
+        start = start_of(measured, late=1e-9, cycles=2)
+        errors = loopmodel.run_loop({"folder": tmp_path / f"far_{far}"}, measured, start)["errors"]
+        corrections[far] = errors[0] - errors[1]
+    expected = (0.6 * 1e-9 + 0.3 * 100e-12 * math.tanh(10)) / 0.9e-9
+    assert corrections[0.6] / corrections[0.9] == pytest.approx(expected, rel=0.05)
