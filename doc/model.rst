@@ -44,10 +44,12 @@ to.
        on-times and the trip times of the window ramps.
    * - pump
      - Verilog-A (``model/pump.va``): the current of each code bit at the
-       centre, a quadratic shape over vctrl for each direction, and a trim
-       current in proportion to the code.
-     - DC sweeps of each code bit and of code 7 over the control window, and
-       the trim at +63 and -64.
+       centre, a quadratic shape over vctrl for each direction, a trim
+       current in proportion to the code, and the share of the current that
+       reaches the filter against the excess time of the pulse (section 3).
+     - DC sweeps of each code bit and of the nominal code over the control
+       window, the trim at +63 and -64, and 18 cycles of the detector and
+       pump into the free filter from -1.5 to +1.5 ns.
    * - filter
      - Verilog-A (``model/filter.va``): R, C1 and C2, held to vmid or to the
        taps above and below it, each through its own fitted resistance.
@@ -74,11 +76,11 @@ start, model fitted at tt_027C_1v80).
 2. Fit
 ------
 
-``model/fit.py`` measures the loop's cells in four fixtures, and
-``model/monitor.py`` the monitor in a fifth. Each loads the kit once and sweeps
+``model/fit.py`` measures the loop's cells in five fixtures, and
+``model/monitor.py`` the monitor in a sixth. Each loads the kit once and sweeps
 inside the run. The pump and filter and the ring are driven through an ngspice
-session in pipe mode, and the detector, divider and monitor are single
-transients. The fixtures are listed below.
+session in pipe mode, and the pump charge, detector, divider and monitor are
+single transients. The fixtures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +93,10 @@ transients. The fixtures are listed below.
      - bias, cp at each code, lpf with its hold inputs, vctrl forced
      - hold taps and their resistance, pump currents over 0.45 V to vdd - 0.45 V,
        trim unit, R, C1, C2
+   * - pump charge
+     - bias, pfd behind two inverters of the reference buffer, cp at the
+       nominal code, lpf free
+     - charge into C1 and C2 in each reference cycle against the phase error
    * - detector
      - pfd behind two inverters of the reference buffer, the pump's steering
        switches as load
@@ -113,7 +119,7 @@ periods (the 2/3 load repeats every third period). The search is the rule of
 taken at its mean over phase, is not above 32, and the chosen band and the
 next one up are counted again and the closer is kept (the lower on a tie).
 The current code is the one ``olomark_band`` sets from its gain count with
-the register reset values (nominal code 7, gain reference 15). The count is
+the register reset values (nominal code 9, gain reference 15). The count is
 taken as the logic takes it, with the filter still settling: both filter nodes
 follow the fitted R, C1, C2 and tap resistance from vmid to the lower tap and
 then to the upper tap, and the ring's frequency is averaged over each window
@@ -128,10 +134,10 @@ The open-loop gain of ratio N is
 
     L(s) = Icp Kvco Z(s) / (N s),   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
 
-with Icp the mean of the up and down currents at the lock voltage, scaled by
-the pump's charge share into the filter (failure note on the model's pump
-charge), and Kvco in Hz/V. The readings are taken at the band the search picks and the code the
-logic sets.
+with Icp the mean of the up and down DC currents at the lock voltage times
+the pump's near share s_near (below), and Kvco in Hz/V. The readings are
+taken at the band the search picks and the code the logic sets, and are
+defined below.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +157,65 @@ logic sets.
    * - jitter_ps
      - ``budget`` of ``model/noise.py`` at N = 24, an estimate from simulated
        sensitivities and device noise
+
+The pump in its filter delivers less charge per unit of phase error than its
+DC current, and the shortfall depends on the error. The charge fixture runs
+the detector and the pump at the nominal code into the free filter for 18
+reference cycles. Each sign starts from a cycle at zero error and runs up
+through 25, 50, 100, 200, 400, 700, 1000 and 1500 ps, so that every measured
+cycle follows one of its own sign and a similar size, as in settling. The
+charge of a cycle is taken from C1 and C2 and the filter voltages half a
+period before and after its reference edge. The 16 cycles away from zero are
+fitted by
+
+    Q(e) = q0 + I (s_far e + (s_near - s_far) t tanh(e / t))
+
+with I the mean DC current at the nominal code and the mid tap, and the knee t
+searched between the smallest and largest error. ``model/pump.va`` follows the
+same curve. A state node holds the excess time of the pulse, which grows while
+one switch alone conducts, holds while both do, and clears between pulses.
+While one switch alone conducts, the pump delivers the share s_far + (s_near -
+s_far) / cosh^2(e / t) of the mean current, and the excess of a pulse at error
+e delivers Q(e) - q0. The overlap of both switches keeps the DC currents and
+their mismatch.
+
+The fits at the three corners are listed below (model bench runs of section
+8, schematic). The rms residual is of the 16 cycles against the curve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - s_near, small-signal share
+     - 0.829
+     - 0.754
+     - 0.757
+   * - s_far, share at large errors
+     - 0.777
+     - 0.682
+     - 0.693
+   * - knee t (ps)
+     - 124
+     - 1499
+     - 1500
+   * - rms residual (fC)
+     - 2.32
+     - 1.92
+     - 2.03
+
+The charges scatter by 1.9 to 2.3 fC rms about the curve at the simulator's
+default tolerances. The same 18 cycles at tt_027C_1v80 and code 7 gave s_near
+0.827 and s_far 0.762 at a maximum step of 1 ns, 0.806 and 0.769 at 200 ps,
+and 0.825 and 0.764 at chgtol 1e-16 and trtol 1, where the scatter fell to
+0.84 fC. The fit keeps the 1 ns step. A fit to four or five of the errors
+alone moved s_near by up to 0.13, so every error is kept. In the run at chgtol
+1e-16, the symmetric slope was 0.66 of the DC current between +-25 ps, 0.81 to
+0.83 between +-50 and +-200 ps and 0.77 beyond +-700 ps, and the zero cycle
+after the positive run carried 1.6 fC more than the first.
 
 4. Lock time
 ------------
@@ -318,7 +383,7 @@ mean of both swap states).
 The gain is within 0.18 % and the delay within 0.1 % at every corner, and the
 gain of each swap state on its own within 0.4 %. Both fits were made in one
 scratch run a corner, the timemon fit by ``measure_packets`` without the fine
-threshold search. The seven cycles took 30 to 45 CPU seconds in the model
+threshold search. The seven cycles took 56 to 61 CPU seconds in the model
 bench runs of section 8 and 41 to 48 s in the scratch runs, against 120 to
 166 s for the timemon fit. A tolerance of 1e-4 in place of the timemon bench's 3e-5 saved a
 quarter of that time but moved the gain of one state by 0.7 %, so the packet
@@ -359,7 +424,9 @@ reference of 15).
      -
      - +1.17 over the last 20 us
 
-The logic's search set band 13 and current code 4 in this run. The first
+The run was made with the nominal pump code of 7 and the pump's DC
+current, before the pump took its charge curve, and has not been repeated
+since. The logic's search set band 13 and current code 4 in it. The first
 reading lies within 0.11 ps of the phase error that it counted and the second
 within 0.08 ps. The first move of round(reading / 4 ps) codes took the static
 phase error from -14.14 ps to +1.17 ps, 3.83 ps a code, and the second
@@ -429,18 +496,18 @@ fills a start at the band and code of the fit for that ratio, with vctrl at
 its lock voltage plus offset_v, or at the voltage whose free-running feedback
 period exceeds the reference period by drift. ``fit.fit_all(env,
 ratios=(24,))`` fits the blocks for one ratio alone. At tt_027C_1v80 that took
-30 CPU seconds, against 89 to 118 s for the model bench's fit of all thirteen
-ratios (section 8).
+30 CPU seconds before the charge fixture, which adds about 105 s (section 8).
 
 8. Results
 ----------
 
-The figures below are the model bench's at each corner, from the model fitted
-to the schematic cells at commit ac6ab4d, with the pump scaled by its charge
-share (failure note on the model's pump charge) and the reset gain reference of
-15. Each corner was run once with ``signoff sim -j 1 --samples 0`` while other
-simulations shared the machine. The ratio that sets each figure is given in
-parentheses.
+The figures below are the model bench's at each corner at the nominal pump
+code of 9, from the model fitted to the schematic cells with the pump's
+charge curve (section 3) and the reset gain reference of 15. Each corner was
+run once with ``signoff sim -j 1 --samples 0`` on a private configuration
+that runs the bench's own command on the sources of commit 15d8890, while
+other simulations shared the machine. The ratio that sets each figure is
+given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -451,53 +518,142 @@ parentheses.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - bw_min_mhz (at least 1.2)
-     - 1.104 (20), missed
-     - 1.286 (17)
-     - 1.173 (23), missed
+     - 1.660 (22)
+     - 1.528 (21)
+     - 1.457 (15)
    * - bw_max_mhz (at most 4)
-     - 2.225 (12)
-     - 2.703 (23)
-     - 2.344 (12)
+     - 3.360 (12)
+     - 3.206 (23)
+     - 2.752 (24)
    * - pm_min_deg (at least 45)
-     - 57.46 (20)
-     - 60.36 (23)
-     - 53.85 (23)
+     - 59.44 (12)
+     - 59.62 (23)
+     - 56.46 (15)
    * - lock_us (at most 30)
-     - 18.23 (24)
-     - 18.81 (24)
-     - 18.47 (24)
+     - 18.07 (24)
+     - 18.75 (12)
+     - 18.43 (12, 24)
    * - jitter_ps (at most 12), estimate
-     - 10.88
-     - 9.12
-     - 14.12, missed
+     - 9.03
+     - 8.31
+     - 11.91
    * - monitor_gain
      - 0.9993
      - 0.9977
      - 0.9993
-   * - CPU time of the run, s
-     - 390
-     - 390
-     - 443
 
-The CPU time splits as 209 to 260 s for the fit of the loop's cells (the pump's
-charge fixture included), 37 to 55 s for the monitor, 20 to 25 s for the two
-lock runs and 100 to 121 s for the jitter estimate. In the lock runs the logic
-set band 13 and code 4 at N = 12 and band 41 and code 6 at N = 24 at
-tt_027C_1v80, bands 17 and 46 with codes 5 and 12 at ss_125C_1v71, and bands 5
-and 32 with codes 3 and 4 at ff_n40C_1v89.
+Every row is met at every corner. The jitter estimate at ff_n40C_1v89 lies
+0.09 ps under its limit. It is set by N = 24, whose gain count of 29 gives
+code 5 at a nominal 9 or 10 alike, so a higher nominal code would not lower
+it. In the lock runs the logic set band 13 and code 5 at N = 12 and band 41
+and code 8 at N = 24 at tt_027C_1v80, bands 17 and 46 with codes 7 and 15 at ss_125C_1v71, and bands 5 and 32 with
+codes 3 and 5 at ff_n40C_1v89.
 
-With the pump's DC current in place of its charge share, the same cells gave
-a least crossover of 1.491, 1.558 and 1.521 MHz and a jitter estimate of 8.83,
-8.11 and 11.48 ps (model bench runs between commits 1656cfa and 41e2ae4). The charge share is 0.71 to
-0.81 over one cycle of 250 ps each side, and about 0.90 near zero error at
-tt_027C_1v80, so the small-signal loop gain lies between the two models. The
-pump code per N was chosen on the DC current. Both misses are listed in
-``signoff/pending``.
+The same bench at the nominal code of 7 is compared below with the earlier
+pump models (model fitted to the schematic cells). The charge curve runs
+were made on the sources of this section with code 7, the tt run at a
+maximum step of 200 ps in the charge fixture. The single pair was one cycle
+at +250 ps and one at -250 ps (commit ac6ab4d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Pump model, figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - charge curve, code 7, s_near
+     - 0.806
+     - 0.742
+     - 0.821
+   * - charge curve, code 7, bw_min_mhz
+     - 1.230
+     - 1.183, missed
+     - 1.295
+   * - charge curve, code 7, jitter_ps
+     - 10.09
+     - 9.64
+     - 13.05, missed
+   * - single pair, code 7, bw_min_mhz
+     - 1.104, missed
+     - 1.286
+     - 1.173, missed
+   * - single pair, code 7, jitter_ps
+     - 10.88
+     - 9.12
+     - 14.12, missed
+   * - DC current, code 7, bw_min_mhz
+     - 1.491
+     - 1.558
+     - 1.521
+   * - DC current, code 7, jitter_ps
+     - 8.83
+     - 8.11
+     - 11.48
+
+The CPU time of each part of the runs at code 9 is listed below, in seconds.
+The runs at code 7 with the charge curve took 478, 481 and 674 s, and the
+runs at commit ac6ab4d with the single pair 390, 390 and 443 s. In the CI
+run of commit e977200 the bench took 307, 299 and 364 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Part
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - pump and filter fixture
+     - 27
+     - 15
+     - 27
+   * - pump charge fixture
+     - 107
+     - 101
+     - 283
+   * - detector and divider fixtures
+     - 25
+     - 22
+     - 25
+   * - ring fixture
+     - 139
+     - 122
+     - 134
+   * - monitor fit
+     - 61
+     - 59
+     - 56
+   * - lock runs
+     - 36
+     - 36
+     - 32
+   * - jitter estimate
+     - 112
+     - 120
+     - 136
+   * - whole run
+     - 508
+     - 476
+     - 694
+
+The charge fixture runs the whole cp, whose netlist alone takes about 24 s
+to expand and parse, for 18 reference cycles. At ff_n40C_1v89 its transient
+needs about 11 Newton iterations a time point against 5 at tt_027C_1v80. A
+maximum step of 1 ns in place of 200 ps took the fixture from 133 to 106 s
+at tt_027C_1v80 (two runs side by side at code 7), and the excess-time state
+of the model's pump clears in 50 ps, which costs 11 % more time points in a
+model run where a 1 ns clear cost 22 % (300 cycles of the synthetic loop of
+the unit tests, 36658, 40877 and 44739 time points). The bench is over the
+150 s a corner aimed at, and its run time is listed in ``signoff/pending``.
 
 The model's phase margin falls from 59.92 deg to 35.14 deg at tt_027C_1v80,
 and its widest closed loop to 2.47 MHz, with C2 drawn with the 55 um plate of
 a C1 segment (the model fault, run by hand on a patched copy of the project
-with the behavioural monitor, before the last change to the jitter budget).
+with the behavioural monitor at the nominal code of 7, before the pump took
+its charge curve). The loop table of the tt_027C_1v80 run above with C2 set to
+6 pF gives 35.17 deg (recomputed, not simulated).
 
 9. Limits of the model
 ----------------------
@@ -508,6 +664,14 @@ shape of the nearest band that it does count. The filter's shunt conductance
 (about 70 nS with the pump off) is measured but left out of the model. The
 logic's bus read data is not brought out of the d_cosim wrapper, because the
 shim handles vectors under 32 bits.
+
+The pump's charge curve is measured at the nominal code and applied to every
+code in proportion to its DC current. It is symmetric in the error and leaves
+out the dependence on the previous cycle, which the fixture's order keeps
+small but does not remove. The charges scatter by 1.5 to 2.3 fC rms about the
+curve, so the knee is loosely held (124 ps at tt_027C_1v80 and the 1.5 ns
+end of its search at ss_125C_1v71 and ff_n40C_1v89 in section 8), while s_near moved by 0.021 and s_far
+by 0.007 between the two step controls of section 3.
 
 The behavioural monitor reads the interval itself in its zero reading, so it
 leaves out the monitor's own offset (0.48 ps at tt_027C_1v80 in the timemon

@@ -144,10 +144,13 @@ in use is not caught, and its noise would be counted with the bias chain.
 ----------
 
 The table gives the jitter by source from the model bench
-(``benches/loop_model.py``, nominal sample) at each corner. The bench passes
-the loop values that it has fitted to the schematic cells at N = 24 (band,
-lock voltage, Kvco, Icp from its gain count, filter values and reset width),
-and the budget simulates the schematic of the ring with its quiet bias chain.
+(``benches/loop_model.py``, nominal sample) at each corner, at the nominal
+pump code of 9. The bench passes the loop values that it has fitted to the
+schematic cells at N = 24 (band, lock voltage, Kvco, the Icp code from its
+gain count, the small-signal pump current of that code, filter values and
+reset width), and the budget simulates the schematic of the ring with its
+quiet bias chain and the pump at that code. The small-signal current is the
+DC current times the pump's near charge share (model document, section 3).
 Every figure is an estimate as described in section 1.
 
 .. list-table::
@@ -159,73 +162,76 @@ Every figure is an estimate as described in section 1.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Ring core, thermal
-     - 4.21
-     - 4.66
-     - 4.70
+     - 4.27
+     - 4.74
+     - 4.81
    * - Ring core, flicker
-     - 6.59
-     - 5.36
-     - 9.63
+     - 6.75
+     - 5.51
+     - 10.04
    * - Ring bias chain
-     - 3.95
-     - 3.81
-     - 3.90
+     - 4.02
+     - 3.89
+     - 4.03
    * - Ring, all
-     - 8.76
-     - 8.06
-     - 11.41
+     - 8.94
+     - 8.25
+     - 11.84
    * - Pump and bias
-     - 0.94
-     - 0.73
-     - 1.06
+     - 1.04
+     - 0.93
+     - 1.11
    * - Filter resistor
-     - 0.64
-     - 0.43
-     - 0.72
+     - 0.65
+     - 0.44
+     - 0.74
    * - Divider, PFD, reference path
-     - 0.15
-     - 0.20
+     - 0.14
+     - 0.19
      - 0.18
    * - Tap and buffer
      - 0.05
      - 0.06
      - 0.05
    * - Total (limit 12, stretch 10)
-     - 8.83
-     - 8.11
-     - 11.48
+     - 9.03
+     - 8.31
+     - 11.91
    * - Band, lock voltage (V)
      - 41, 0.824
      - 46, 0.707
      - 32, 0.845
-   * - Kvco (MHz/V), Icp code and current (uA)
-     - 317, 6, 62.9
-     - 166, 11, 94.4
-     - 427, 4, 51.9
+   * - Kvco (MHz/V), Icp code, small-signal current (uA)
+     - 317, 7, 60.9
+     - 166, 14, 90.6
+     - 428, 5, 49.1
    * - Loop crossover (MHz)
-     - 1.82
-     - 1.63
-     - 1.80
+     - 1.77
+     - 1.57
+     - 1.71
    * - L(1 MHz), total (dBc/Hz)
-     - -90.3
-     - -91.2
-     - -87.5
+     - -90.0
+     - -90.8
+     - -87.0
 
 The limit is 12 ps rms (stretch 10 ps) at the worst corner. The estimate is
-11.48 ps at ff_n40C_1v89, the worst corner, so the row is met at every corner,
-and the stretch goal is missed at ff_n40C_1v89. The ring sets the figure at
-every corner, and every other source is about 1 ps or less. At ff_n40C_1v89
-the ring's own flicker gives 9.63 ps. The model bench does not split it by
-device. In the budget's own run at that corner with the design loop values,
-the nfet starve devices xns1 to xns3 gave 6.2 ps of the 6.98 ps of core
-flicker (failure note "Ring share of the jitter over its 8 ps budget").
+11.91 ps at ff_n40C_1v89, the worst corner, so the row is met at every corner
+with 0.09 ps to spare there, and the stretch goal is missed at ff_n40C_1v89.
+The ring sets the figure at every corner, and every other source is about
+1 ps or less. At ff_n40C_1v89 the ring's own flicker gives 10.04 ps. The
+model bench does not split it by device. In the budget's own run at that
+corner with the design loop values, the nfet starve devices xns1 to xns3 gave
+6.2 ps of the 6.98 ps of core flicker (failure note "Ring share of the jitter
+over its 8 ps budget").
 
 The ring's noise reaches the output through the loop's high-pass, so the
-margin at ff_n40C_1v89 depends on the crossover there. The same densities
-shaped by a loop with 39.2 uA at code 4 (a crossover of 1.40 MHz) give
-13.8 ps, over the limit (recomputed from the run's ``noise_by_source.csv``,
-not simulated again). The first cut's chain gave 47.3 to 71.1 ps at the three
-corners in the model bench.
+margin at ff_n40C_1v89 depends on the crossover there. At the nominal code of
+7, where N = 24 ran at code 4 with a crossover near 1.5 MHz, the same bench
+read 10.09, 9.64 and 13.05 ps at the three corners. With the pump's DC
+current in place of its charge (runs before the charge share), the estimate
+was 8.83, 8.11 and 11.48 ps at a crossover of 1.80 MHz at ff_n40C_1v89. The
+first cut's chain gave 47.3 to 71.1 ps at the three corners in the model
+bench.
 
 5. Ring bias chain
 ------------------
@@ -247,35 +253,35 @@ shares add as squares, and each stack segment is a device of its own.
      - Jitter (ps)
      - Role
    * - xvco.xmpd
-     - 2.32
+     - 2.40
      - V-to-I pfet diode pd
    * - xvco.xml2
-     - 1.29
+     - 1.34
      - range 2 leg
    * - xvco.xml0
-     - 1.15
+     - 1.19
      - range 0 leg
    * - xvco.xmnd
-     - 1.14
+     - 1.19
      - top segment of the nd diode
    * - xvco.xmbm
-     - 1.02
+     - 1.05
      - floor mirror output
    * - xvco.xml1
-     - 0.87
+     - 0.90
      - range 1 leg
    * - xvco.xrbm
-     - 0.74
+     - 0.76
      - floor mirror degeneration
    * - xvco.xmnd2 to xmnd8
-     - 0.60 to 0.74 each
+     - 0.61 to 0.77 each
      - lower segments of the nd diode
 
 The pb diode xmpb and the pb stack xmnp act through the ring's gain to pb.
-At ff_n40C_1v89 they give 0.22 ps for xmpb, 0.12 ps for the top segment of
-xmnp and 0.06 to 0.07 ps for each lower one. At tt_027C_1v80 the same figures
-are 1.48, 0.73 and 0.41 to 0.46 ps, and at ss_125C_1v71 2.23, 0.98 and 0.60
-to 0.65 ps. The bias cell's own devices give under 0.07 ps each, because the
+At ff_n40C_1v89 they give 0.23 ps for xmpb, 0.12 ps for the top segment of
+xmnp and 0.06 to 0.08 ps for each lower one. At tt_027C_1v80 the same figures
+are 1.51, 0.74 and 0.41 to 0.46 ps, and at ss_125C_1v71 2.28, 1.00 and 0.61
+to 0.66 ps. The bias cell's own devices give under 0.07 ps each, because the
 floor filter removes most of their flicker. The chain's flicker falls as
 about 1/f^3 in phase, and the high-pass rises as f^4 below the crossover, so
 its share peaks near 0.7 to 1 MHz.
@@ -308,15 +314,14 @@ the supplies.
 
 The budget's own runs took the CPU times below inside the model bench runs of
 section 4 (``noise_cpu_s``), on the shared development machine under a load
-of 6 to 8 runs on 8 cores. Two runs of the same budget at ss_125C_1v71 on
-that machine took 107 and 143 s.
+of 6 to 8 runs on 8 cores.
 
 ==============  =======
 Corner          CPU (s)
 ==============  =======
-tt_027C_1v80    123
-ss_125C_1v71    143
-ff_n40C_1v89    122
+tt_027C_1v80    112
+ss_125C_1v71    120
+ff_n40C_1v89    136
 ==============  =======
 
 Before the changes in the failure notes on the divider's wait and on the

@@ -90,3 +90,20 @@ flicker, and the jitter estimate there rose from 11.48 to 14.12 ps, over the
 restore both, but the greatest closed-loop bandwidth at ss_125C_1v71 (2.703
 MHz with the share, 3.44 MHz with the DC current) bounds that step, so the
 code is to be chosen once the share is fitted from its small-signal slope.
+
+The fixture now measures the charge as a curve. Each sign runs up from a cycle
+at zero through errors of 25 ps to 1.5 ns, so that every cycle follows one of
+its own sign and a similar size, and the curve
+Q(e) = q0 + I (s_far e + (s_near - s_far) t tanh(e / t)) is fitted to the 16
+cycles away from zero. The model's pump delivers the same curve through a
+state that holds the excess time of each pulse, and the loop gain readings
+take s_near. At code 7 the fits read s_near 0.806 to 0.827 and s_far 0.762
+to 0.769 at tt_027C_1v80 (three runs at different step controls), 0.742 and
+0.697 at ss_125C_1v71, and 0.821 and 0.741 at ff_n40C_1v89. The curve replaced
+the single pair of cycles as the third attempt at the agreement row, whose
+step_error_pct with it comes from the loop bench and is not yet measured.
+
+The fixture runs the whole cp for 18 cycles and costs 106 to 132 CPU seconds
+at tt_027C_1v80 and 261 s at ff_n40C_1v89, where its transient takes about 11
+Newton iterations a time point against 5 at tt. Fewer cycles did not hold
+the fit (section 3 of the model document).
