@@ -6,9 +6,7 @@ import argparse
 import math
 import os
 import pathlib
-import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -19,7 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit  # noqa: E402
 import loopmodel  # noqa: E402
 from measure import (MeasureError, falling_edges, mean_power, phase_errors,  # noqa: E402
-                     read_table, rising_edges, value_at)
+                     rising_edges, value_at)
 
 STDCELLS = (pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
             / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -48,13 +46,16 @@ STEPS         = ((4, 200e-12), (9, -400e-12))
 STEPPED_END   = 14          # reference cycles of the transistor run
 SIGN_LEAST    = 50e-12      # least distance from the run's own phase for a sign check
 SETTLING_STEP = 1e-9        # feedback_fitted bounds the step at its own edges
-# Charge tolerance of the settling run. Three times the default takes 28 %
-# fewer iterations and moves the first ten cycles' errors by 5 ps at most,
-# while ten times the default moves them by 29 ps.
-SETTLING_OPTIONS = "chgtol=3e-14"
+# Tolerances of the settling run. chgtol at three times the default moves
+# the first ten cycles' errors by 5 ps at most and ten times by 29 ps.
+# reltol at twice the default moves the first fourteen by 3 ps and three
+# times by 47 ps.
+SETTLING_OPTIONS = "chgtol=3e-14 reltol=2e-3"
 # Steps a ring cycle on transistors. 40 cost 11 % less CPU at tt but moved the
 # run's drift by 9 ps a cycle and its corrections by up to 12 ps.
 RING_STEPS    = 50
+# ngspice drops a command line of about 8000 characters or more.
+COMMAND_LENGTH = 7000
 
 
 class BenchError(Exception):
@@ -286,8 +287,8 @@ def step_points(level, when, vdd):
     return [(0.0, start), (when - CONTROL_EDGE / 2, start), (when + CONTROL_EDGE / 2, end)]
 
 
-def deck(setup, plan):
-    """One closed-loop run: the chip's top level, its codes, the reference and the start."""
+def circuit(setup, plan):
+    """One closed-loop run's netlist: the chip's top level, its codes, the reference and the start."""
     vdd = setup["vdd"]
     lines = [f"* olomark loop bench, {plan['title']}",
              f".include {setup['header']}",
@@ -325,42 +326,68 @@ def deck(setup, plan):
              "preset clk_out fb bit strobe fine_ok coarse_ok vctrl avdd 0 dvdd 0")
     lines.append(f"xchip {ports} {plan['top_cell']}")
     lines += plan["loads"]
-    probes, stop_lines, resume_lines = [], [], []
-    if plan.get("stop_at_fb_after") is not None:
-        # A prelude ends at the first rising feedback edge after a time. It
-        # first stops where fb is low, because fb can still be high from an
-        # earlier edge. The probe sources only read fb.
-        after = plan["stop_at_fb_after"]
-        lines += [f"bfb_low fb_low 0 v = (v(fb) < {vdd / 2:.6g} && time > {after:.6e}) ? 1 : 0",
-                  f"bfb_high fb_high 0 v = (v(fb) > {vdd / 2:.6g} && time > {after:.6e}) ? 1 : 0"]
-        probes = ["v(fb_low)", "v(fb_high)"]
-        stop_lines = ["stop when v(fb_low) > 0.5"]
-        resume_lines = ["delete all", "stop when v(fb_high) > 0.5", "resume"]
+
+    # The prelude stops at the first rising feedback edge after a time. These
+    # probe sources only read fb, and they stay in for the run.
+    after = plan["stop_at_fb_after"]
+    lines += [f"bfb_low fb_low 0 v = (v(fb) < {vdd / 2:.6g} && time > {after:.6e}) ? 1 : 0",
+              f"bfb_high fb_high 0 v = (v(fb) > {vdd / 2:.6g} && time > {after:.6e}) ? 1 : 0"]
     if plan["ic"]:
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in plan["ic"].items()))
 
     # KLU factors this matrix about four times faster than the default
     # solver. No .noise analysis runs here, which KLU would break.
-    lines += [f".option method=trap klu {plan.get('options', '')}".rstrip(),
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "set numdgt=15",
-              f"save {' '.join(plan['save'] + probes)}",
-              *stop_lines,
-              f"tran {plan['step']:.4e} {plan['stop']:.6e} 0 {plan['step']:.4e}",
-              *resume_lines,
-              f"wrdata {plan['data']} {' '.join(plan['save'])}",
-              ".endc",
-              ".end",
-              ""]
+    lines += [f".option method=trap klu {plan.get('options', '')}".rstrip(), ".end", ""]
     return "\n".join(lines)
 
 
-ERROR_PATTERN = re.compile(r"^\s*(error|.*timestep too small|.*singular matrix|.*simulation\(s\) aborted"
-                           r"|.*no such vector|.*unknown (sub)?circuit|.*could not find)",
-                           re.IGNORECASE | re.MULTILINE)
+def transient(plan):
+    return f"tran {plan['step']:.4e} {plan['stop']:.6e} 0 {plan['step']:.4e}"
+
+
+def vector(points):
+    return "[ " + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + " ]"
+
+
+def prelude_commands(plan):
+    """Run to the first rising feedback edge after the probe time.
+
+    The run first stops where fb is low, because fb can still be high from an
+    earlier edge.
+    """
+    return [f"save {' '.join(plan['save'])}",
+            "stop when v(fb_low) > 0.5",
+            transient(plan),
+            "delete all",
+            "stop when v(fb_high) > 0.5",
+            "resume"]
+
+
+def reference_command(plan, vdd):
+    """The run's reference, set on the source of the prelude.
+
+    A run without steps gets a pulse source, because ngspice drops a command
+    line of about 8000 characters, which the edge list of a long run passes.
+    """
+    if not plan["steps"]:
+        fall = plan["rises"][0] - PERIOD / 2
+        values = (vdd, 0.0, fall - SOURCE_EDGE / 2, SOURCE_EDGE, SOURCE_EDGE,
+                  PERIOD / 2 - SOURCE_EDGE, PERIOD)
+        return "alter @vsource[pulse] = [ " + " ".join(f"{v:.9g}" for v in values) + " ]"
+    command = f"alter @vsource[pwl] = {vector(plan['reference'])}"
+    if len(command) > COMMAND_LENGTH:
+        raise BenchError(f"the stepped reference takes {len(command)} characters, "
+                         f"more than the {COMMAND_LENGTH} of one ngspice command")
+    return command
+
+
+def run_commands(plan, vdd):
+    """Reference, enable and saves of the run, then the run itself from time zero."""
+    return [reference_command(plan, vdd),
+            f"alter @vpfd_en[pwl] = {vector(step_points(0, plan['enable'], vdd))}",
+            "delete all",
+            f"save {' '.join(plan['save'])}",
+            transient(plan)]
 
 
 def child_cpu():
@@ -368,43 +395,20 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(setup, name, text):
-    """Run one deck in the run folder, failing on any ngspice error. Returns CPU seconds."""
-    folder = setup["folder"]
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    start = child_cpu()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {name}.log")
-    match = ERROR_PATTERN.search(log)
-    if match:
-        raise BenchError(f"{name}: ngspice reported '{match.group(0).strip()}', see {name}.log")
-    return child_cpu() - start
-
-
-def read_run(folder, plan):
-    """The waveforms a run saved, which must reach its stop time."""
-    return read_table(pathlib.Path(folder) / plan["data"], plan["save"], plan["stop"])
-
-
 # -----------------------------------------------------------------------------
 # Run plans
 # -----------------------------------------------------------------------------
-def transistor_plan(setup, settings, name, title):
+def transistor_plan(setup, settings, title):
     includes = [ROOT / "cells" / "divider.spice", ROOT / "cells" / "tmon.spice",
                 ROOT / "cells" / "olomark.spice"]
     ring_nodes = {"xchip.xvco.n1": 0.0, "xchip.xvco.n2": setup["vdd"], "xchip.xvco.n3": 0.0}
     step = 1 / (RING_STEPS * RATIO * REFERENCE_HZ)
     return {"title": title, "band": settings["band"], "icp": settings["icp"],
             "includes": includes, "top_cell": "olomark",
-            "loads": ["cclock clk_out 0 250f"], "ic": dict(ring_nodes), "step": step,
-            "data": f"{name}.txt"}
+            "loads": ["cclock clk_out 0 250f"], "ic": dict(ring_nodes), "step": step}
 
 
-def settling_plan(setup, settings, name, title):
+def settling_plan(setup, settings, title):
     folder = setup["folder"]
     fitted = folder / "feedback_fitted.spice"
     fitted.write_text(loopmodel.feedback_netlist(setup["measured"]))
@@ -414,29 +418,12 @@ def settling_plan(setup, settings, name, title):
             "top_cell": "olomark_settling", "preset_held": True,
             # The buffer is left out, so clk_out is tied off alone.
             "loads": ["rclock clk_out 0 1meg"], "ic": {}, "step": SETTLING_STEP,
-            "options": SETTLING_OPTIONS,
-            "data": f"{name}.txt"}
+            "options": SETTLING_OPTIONS}
 
 
-def prelude(setup, plan, name, start):
-    """First feedback edge after EARLIEST and the reference path's delay, detector held clear.
-
-    The ring and the divider start from the same state as in the run itself,
-    so the run places its reference against this edge. The prelude stops at
-    that edge, or at its stop time if the edge never comes.
-    """
-    vdd = setup["vdd"]
-    # The probe reference is high from time zero as in the run, so the
-    # operating point is the same.
-    plan = dict(plan, reference=reference_points([PERIOD / 2 + 2e-9], vdd, True), enable=None,
-                release=release_time(plan), stop=EARLIEST + 1.2 * PERIOD + START_LATE,
-                stop_at_fb_after=EARLIEST + START_LATE,
-                save=["v(source)", "v(ref)", "v(fb)"], data=f"{name}.txt",
-                title=plan["title"] + ", prelude")
-    plan["ic"] = dict(plan["ic"], **start)
-    cpu = simulate(setup, name, deck(setup, plan))
-    table = read_table(setup["folder"] / plan["data"], plan["save"])
-    half = vdd / 2
+def prelude_edges(setup, table, name):
+    """First feedback edge after the probe time and the reference path's delays."""
+    half = setup["vdd"] / 2
     source = rising_edges(table["time"], table["v(source)"], half)
     ref = rising_edges(table["time"], table["v(ref)"], half)
     source_falls = falling_edges(table["time"], table["v(source)"], half)
@@ -448,7 +435,40 @@ def prelude(setup, plan, name, start):
     if len(fb) == 0:
         raise BenchError(f"{name}: divider gives no feedback edge after {EARLIEST * 1e9:.0f} ns")
     return {"fb": float(fb[0]), "rise_delay": float(ref[0] - source[0]),
-            "fall_delay": float(ref_falls[0] - source_falls[0]), "cpu_s": cpu}
+            "fall_delay": float(ref_falls[0] - source_falls[0])}
+
+
+def prelude_and_run(setup, plan, name, start, late, cycles, steps=()):
+    """A prelude and the run in one ngspice session, so that the netlist loads once.
+
+    The prelude holds the detector clear and finds the first feedback edge
+    after EARLIEST and the reference path's delay. The ring and the divider
+    start from the same state in the run, which then starts again from time
+    zero with its first reference edge late ahead of that edge. The prelude
+    stops at the edge, or at its stop time if the edge never comes.
+    Returns the run's table and plan, the prelude's edges and the CPU time.
+    """
+    vdd = setup["vdd"]
+    plan = dict(plan, ic=dict(plan["ic"], **start))
+    # The probe reference is high from time zero as in the run, so the
+    # operating point is the same.
+    probe = dict(plan, reference=reference_points([PERIOD / 2 + 2e-9], vdd, True), enable=None,
+                 release=release_time(plan), stop=EARLIEST + 1.2 * PERIOD + START_LATE,
+                 stop_at_fb_after=EARLIEST + START_LATE,
+                 save=["v(source)", "v(ref)", "v(fb)", "v(fb_low)", "v(fb_high)"])
+    cpu = child_cpu()
+    session = fit.Session(setup["folder"], name, circuit(setup, probe))
+    try:
+        for command in prelude_commands(probe):
+            session.command(command)
+        found = prelude_edges(setup, session.table(f"{name}_prelude", probe["save"]), name)
+        plan = place_reference(setup, plan, found, late, cycles, steps)
+        for command in run_commands(plan, vdd):
+            session.command(command)
+        table = session.table(name, plan["save"], plan["stop"])
+    finally:
+        session.close()
+    return table, plan, found, child_cpu() - cpu
 
 
 def place_reference(setup, plan, found, late, cycles, steps=()):
@@ -464,8 +484,9 @@ def place_reference(setup, plan, found, late, cycles, steps=()):
     # ahead of the first rise exists without an earlier cycle.
     fall_at_pfd = rises[0] - PERIOD / 2 + found["fall_delay"]
     last = first + cycles * PERIOD + offset
-    return dict(plan, reference=reference_points(rises, vdd, True), enable=fall_at_pfd + LOGIC_DELAY,
-                release=release_time(plan), stop=last + PERIOD / 2 + 1e-9)
+    return dict(plan, reference=reference_points(rises, vdd, True), rises=rises, steps=list(steps),
+                enable=fall_at_pfd + LOGIC_DELAY, release=release_time(plan),
+                stop=last + PERIOD / 2 + 1e-9)
 
 
 def release_time(plan):
@@ -527,13 +548,9 @@ def late_start_run(setup, settings, plan, name, vstart, save):
     the CPU time with the prelude.
     """
     start = {"vctrl": vstart, "xchip.xlpf.zero": vstart}
-    found = prelude(setup, plan, f"{name}_prelude", start)
     cycles = settling_cycles(settings)
-    plan = place_reference(setup, plan, found, START_LATE, cycles)
-    plan["ic"] = dict(plan["ic"], **start)
-    plan["save"] = ["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)"] + save
-    cpu = simulate(setup, name, deck(setup, plan)) + found["cpu_s"]
-    table = read_run(setup["folder"], plan)
+    plan = dict(plan, save=["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)"] + save)
+    table, plan, found, cpu = prelude_and_run(setup, plan, name, start, START_LATE, cycles)
     ref, fb = loop_edges(setup, table, found["fb"] - START_LATE)
     if len(ref) != cycles + 1:
         raise BenchError(f"{plan['title']} has {len(ref)} reference edges, not {cycles + 1}")
@@ -543,7 +560,7 @@ def late_start_run(setup, settings, plan, name, vstart, save):
 def settling_run(setup, settings):
     """Fitted ring and divider, bias, detector, pump and filter on transistors, from the 1 ns start."""
     vstart = settings["model_lock_v"] + VCTRL_OFFSET
-    plan = settling_plan(setup, settings, "settling", "settling run")
+    plan = settling_plan(setup, settings, "settling run")
     table, ref, fb, cycles, cpu = late_start_run(setup, settings, plan, "settling", vstart, [])
     errors = phase_errors(ref, fb, PERIOD)
     return {"errors": errors, "ref": ref, "fb": fb, "cycles": cycles, "cpu_s": cpu,
@@ -570,14 +587,11 @@ def write_track(path, columns):
 def transistor_run(setup, settings, settled):
     """Every block on transistors, started in lock, the reference stepped."""
     start = {"vctrl": settled["vctrl_end"], "xchip.xlpf.zero": settled["zero_end"]}
-    plan = transistor_plan(setup, settings, "transistor", "transistor run")
-    found = prelude(setup, plan, "transistor_prelude", start)
-    plan = place_reference(setup, plan, found, settled["static"], STEPPED_END, STEPS)
-    plan["ic"] = dict(plan["ic"], **start)
+    plan = transistor_plan(setup, settings, "transistor run")
     plan["save"] = ["v(ref)", "v(fb)", "v(xchip.ring)", "v(vctrl)", "v(xchip.xlpf.zero)",
                     "i(vavdd)", "i(vdvdd)"]
-    cpu = simulate(setup, "transistor", deck(setup, plan)) + found["cpu_s"]
-    table = read_run(setup["folder"], plan)
+    table, plan, found, cpu = prelude_and_run(setup, plan, "transistor", start, settled["static"],
+                                              STEPPED_END, STEPS)
     ref, fb = loop_edges(setup, table, found["fb"] - settled["static"])
     if len(ref) != STEPPED_END + 1:
         raise BenchError(f"transistor run has {len(ref)} reference edges, not {STEPPED_END + 1}")
@@ -623,7 +637,7 @@ def transistor_model(setup, settings, settled, run):
 def whole_run(setup, settings):
     """Every block on transistors from the 1 ns start until settled."""
     vstart = settings["ring_lock_v"] + VCTRL_OFFSET
-    plan = transistor_plan(setup, settings, "whole", "whole transistor loop")
+    plan = transistor_plan(setup, settings, "whole transistor loop")
     table, ref, fb, cycles, cpu = late_start_run(setup, settings, plan, "whole", vstart,
                                                  ["i(vavdd)", "i(vdvdd)"])
     currents = -(table["i(vavdd)"] + table["i(vdvdd)"])

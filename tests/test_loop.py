@@ -210,27 +210,8 @@ def test_worst_tail_needs_twenty_cycles():
 
 
 # -----------------------------------------------------------------------------
-# Tables and netlists
+# Netlists and session commands
 # -----------------------------------------------------------------------------
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        loop.read_run(tmp_path, {"data": "settling.txt", "save": ["v(ref)"], "stop": 1e-9})
-
-
-def test_garbled_table_fails(tmp_path):
-    path = tmp_path / "settling.txt"
-    path.write_text("time v(ref)\n0 0\n1e-10 0.9\n2e-10 nonsense\n")
-    with pytest.raises(MeasureError):
-        loop.read_run(tmp_path, {"data": "settling.txt", "save": ["v(ref)"], "stop": 2e-10})
-
-
-def test_short_run_fails(tmp_path):
-    path = tmp_path / "settling.txt"
-    path.write_text("time v(ref)\n0 0\n1e-10 0.9\n2e-10 1.8\n")
-    with pytest.raises(MeasureError):
-        loop.read_run(tmp_path, {"data": "settling.txt", "save": ["v(ref)"], "stop": 1e-9})
-
-
 def test_settling_top_puts_one_feedback_model_in_place_of_ring_and_divider(tmp_path):
     text = loop.settling_top(tmp_path).read_text()
     lines = [line.split() for line in text.splitlines()]
@@ -291,17 +272,65 @@ def test_charge_slope_needs_two_errors():
         fit.charge_slope([250e-12, -250e-12], [10e-15])
 
 
+def placed(steps=()):
+    found = {"fb": 30e-9, "rise_delay": 80e-12, "fall_delay": 70e-12}
+    return loop.place_reference({"vdd": 1.8}, {"save": ["v(ref)"], "step": 1e-9}, found, 1e-9, 3, steps)
+
+
 def test_prelude_stops_at_a_rising_feedback_edge_only():
+    plan = {"save": ["v(ref)", "v(fb)", "v(fb_low)", "v(fb_high)"], "step": 1e-9, "stop": 37e-9}
+    order = loop.prelude_commands(plan)
+    assert order[0] == "save v(ref) v(fb) v(fb_low) v(fb_high)"
+    assert order[1] == "stop when v(fb_low) > 0.5"
+    assert order[2].startswith("tran")
+    assert order[3:] == ["delete all", "stop when v(fb_high) > 0.5", "resume"]
+
+
+def test_run_clears_the_prelude_stops_before_it_starts():
+    order = loop.run_commands(placed(), 1.8)
+    assert order[0].startswith("alter @vsource[")
+    assert order[1].startswith("alter @vpfd_en[pwl] = [ ")
+    assert order[2:4] == ["delete all", "save v(ref)"]
+    assert order[4].startswith("tran")
+
+
+def test_unstepped_reference_pulse_has_the_placed_edges():
+    plan = placed()
+    words = loop.reference_command(plan, 1.8).split()
+    assert words[:4] == ["alter", "@vsource[pulse]", "=", "["]
+    high, low, delay, rise, fall, width, period = (float(word) for word in words[4:11])
+    assert (high, low, period) == (1.8, 0.0, pytest.approx(PERIOD))
+    # source rises end half an edge after each placed rise
+    first_rise = delay + rise + width + fall / 2
+    assert first_rise == pytest.approx(plan["rises"][0])
+    assert first_rise + 80e-12 == pytest.approx(30e-9 - 1e-9)
+    assert delay + rise / 2 == pytest.approx(first_rise - PERIOD / 2)
+
+
+def test_stepped_reference_is_a_pwl_of_its_own_edges():
+    plan = placed(((2, 200e-12),))
+    command = loop.reference_command(plan, 1.8)
+    assert command.startswith("alter @vsource[pwl] = [ ")
+    values = [float(word) for word in command.split("[ ")[1].rstrip(" ]").split()]
+    assert values[0::2] == pytest.approx([t for t, _ in plan["reference"]])
+    assert values[1::2] == pytest.approx([v for _, v in plan["reference"]])
+
+
+def test_reference_over_one_command_line_fails():
+    plan = placed(((2, 200e-12),))
+    plan = dict(plan, reference=plan["reference"] * 200)
+    with pytest.raises(loop.BenchError):
+        loop.reference_command(plan, 1.8)
+
+
+def test_circuit_holds_the_probe_sources_and_no_control_block():
     setup = {"vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
     plan = {"title": "prelude", "includes": [], "band": 41, "icp": 5, "reference": [(0.0, 1.8)],
-            "enable": None, "release": None, "top_cell": "olomark", "loads": [], "ic": {},
-            "step": 1e-9, "stop": 37e-9, "save": ["v(ref)", "v(fb)"], "data": "prelude.txt",
+            "enable": None, "release": None, "top_cell": "olomark", "loads": [], "ic": {"vctrl": 0.8},
             "stop_at_fb_after": 13e-9}
-    lines = loop.deck(setup, plan).splitlines()
-    order = [line for line in lines if line.startswith(("stop when", "tran", "delete", "resume", "wrdata"))]
-    assert order[0] == "stop when v(fb_low) > 0.5"
-    assert order[1].startswith("tran")
-    assert order[2:5] == ["delete all", "stop when v(fb_high) > 0.5", "resume"]
-    assert order[5] == "wrdata prelude.txt v(ref) v(fb)"
-    assert not any(line.startswith(("stop when", "bfb_")) for line in loop.deck(setup, dict(
-        plan, stop_at_fb_after=None)).splitlines())
+    lines = loop.circuit(setup, plan).splitlines()
+    assert any(line.startswith("bfb_low fb_low 0") for line in lines)
+    assert any(line.startswith("bfb_high fb_high 0") for line in lines)
+    assert ".ic v(vctrl)=0.8" in lines
+    assert not any(line.startswith((".control", "tran", "wrdata")) for line in lines)
+    assert lines[-1] == ".end"
