@@ -544,10 +544,10 @@ given in parentheses.
 
 Every row is met at every corner. The jitter estimate at ff_n40C_1v89 lies
 0.09 ps under its limit. It is set by N = 24, whose gain count of 29 gives
-code 5 at a nominal 9 or 10 alike, so a higher nominal code would not lower
-it. In the lock runs the logic set band 13 and code 5 at N = 12 and band 41
-and code 8 at N = 24 at tt_027C_1v80, bands 17 and 46 with codes 7 and 15 at ss_125C_1v71, and bands 5 and 32 with
-codes 3 and 5 at ff_n40C_1v89.
+code 5 at a nominal 9 or 10 alike, so a nominal of 10 would not lower it. In
+the lock runs the logic set band 13 and code 5 at N = 12 and band 41 and code
+8 at N = 24 at tt_027C_1v80, bands 17 and 46 with codes 7 and 15 at
+ss_125C_1v71, and bands 5 and 32 with codes 3 and 5 at ff_n40C_1v89.
 
 The same bench at the nominal code of 7 is compared below with the earlier
 pump models (model fitted to the schematic cells). The charge curve runs
@@ -648,12 +648,14 @@ model run where a 1 ns clear cost 22 % (300 cycles of the synthetic loop of
 the unit tests, 36658, 40877 and 44739 time points). The bench is over the
 150 s a corner aimed at, and its run time is listed in ``signoff/pending``.
 
-The model's phase margin falls from 59.92 deg to 35.14 deg at tt_027C_1v80,
-and its widest closed loop to 2.47 MHz, with C2 drawn with the 55 um plate of
-a C1 segment (the model fault, run by hand on a patched copy of the project
-with the behavioural monitor at the nominal code of 7, before the pump took
-its charge curve). The loop table of the tt_027C_1v80 run above with C2 set to
-6 pF gives 35.17 deg (recomputed, not simulated).
+With C2 drawn with the 55 um plate of a C1 segment (the model fault), the
+model bench at tt_027C_1v80 read a least phase margin of 32.48 deg at N = 12
+against 59.44 deg, and a widest closed loop of 2.883 MHz (run on an exported
+copy of commit 15d8890 with the fault's patch applied, stopped after the lock
+runs). With the larger C2 the fitted near share was 0.997 and the far share
+0.869, so the pump's charge shortfall depends on the filter it drives. Before
+the charge curve, at the nominal code of 7, the same fault read 35.14 deg
+against 59.92 deg.
 
 9. Limits of the model
 ----------------------
