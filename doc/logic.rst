@@ -102,9 +102,9 @@ Address  Name            Access  Content
 0x0a     STEP            r       [9:0] trim step used, 1/64 ps a code
 0x0b     POINT           r       [6:0] trim code of the last reading,
                                  [15:8] readings taken
-0x10     ICP_12          rw      [3:0] nominal pump code at N = 12. Reset 7
+0x10     ICP_12          rw      [3:0] nominal pump code at N = 12. Reset 9
 ...      ...             rw      One a divide ratio
-0x1c     ICP_24          rw      [3:0] nominal pump code at N = 24. Reset 7
+0x1c     ICP_24          rw      [3:0] nominal pump code at N = 24. Reset 9
 =======  ==============  ======  ===========================================
 
 The state field counts 0 off, 1 bias wait, 2 band search, 3 loop close,
@@ -244,11 +244,16 @@ N = 12 and 13 and with it the margin. The figures come from one run of the
 model's fit at each corner (fit_all of ``model/fit.py``), whose loop gain
 was evaluated with each reference (loop_table of ``model/loopmodel.py``).
 
-ICP_N stays at 7 for every N. Within one corner the crossover moves more with
-the rounding of the code than with N, so no per-N correction is set. The codes
-at the reset values are 4 to 6 at tt, 6 to 11 at ss and 3 to 4 at ff. One code
-step at ff is a third of the current. At ff and N = 22 it moves the crossover
-from 1.56 MHz (code 3, reference 15) to 2.03 MHz (code 4, reference 16).
+The table was made with the nominal code of 7 and the pump model's DC
+current. The pump delivers 0.75 to 0.83 of that current per unit of small
+phase error (model document, section 3), and with that share code 7 left the
+least crossover at 1.183 MHz at ss_125C_1v71 and the jitter estimate at
+13.05 ps at ff_n40C_1v89, so ICP_N was raised to 9 with the reference kept at
+15. ICP_N is the same for every N, because within one corner the crossover
+moves more with the rounding of the code than with N. In the model bench's
+lock runs at code 9 the logic set codes 5 and 8 at N = 12 and 24 at
+tt_027C_1v80, 7 and 15 at ss_125C_1v71 and 3 and 5 at ff_n40C_1v89 (model
+document, section 8).
 
 6. Lock detection
 -----------------

@@ -151,7 +151,7 @@ struct Loop {
 
     // Logic outputs as the analog side sees them
     bool en = false, hold = true, hold_up = false, hold_down = false, pfd_en = false;
-    int band = 32, icp = 7, trim = 0;
+    int band = 32, icp = 9, trim = 0;
 
     // Tuning curve of a band
     double curve(int b, double v) const {
