@@ -189,21 +189,12 @@ def lock_voltage(voltages, frequencies, target):
 # -----------------------------------------------------------------------------
 TRIM_SOURCES = [ROOT / "rtl" / "olomark_trim.sv", ROOT / "tb" / "trim" / "harness.cpp",
                 ROOT / "tb" / "trim" / "build.sh"]
-TMON_SOURCES = [ROOT / "rtl" / "olomark_tmon.sv", ROOT / "tb" / "tmon" / "harness.cpp",
-                ROOT / "tb" / "tmon" / "build.sh"]
-
-
-def fresh(executable, sources):
-    """True if executable exists and is no older than any of its sources."""
-    if not executable.is_file():
-        return False
-    return all(executable.stat().st_mtime >= source.stat().st_mtime for source in sources)
 
 
 def trim_harness(folder):
     """The harness from make build if current, else one built in folder."""
     built = ROOT / "build" / "trim" / "olomark_trim_harness"
-    if fresh(built, TRIM_SOURCES):
+    if timemon.fresh(built, TRIM_SOURCES):
         return built
     for source in TRIM_SOURCES:
         if not source.is_file():
@@ -215,13 +206,6 @@ def trim_harness(folder):
     if result.returncode != 0 or not executable.is_file():
         raise BenchError("trim harness build failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
     return executable
-
-
-def monitor_harness(folder):
-    built = ROOT / "build" / "tmon" / tmon.HARNESS_NAME
-    if fresh(built, TMON_SOURCES):
-        return built
-    return tmon.build_harness(folder / "tmon_harness")
 
 
 def parse_trim(text):
@@ -449,7 +433,7 @@ def measure_ring(env):
 PUMP_VECTORS = ["i(vsense)", "v(vctrl)", "v(ref)", "v(fb)", "v(vmid)"]
 
 
-def pump_deck(env, band):
+def pump_deck(env, band, v_lock):
     vdd = env.vdd
     preamble = timemon.preamble("detector pump balance", env, timemon.reference_clock(vdd))
 
@@ -504,7 +488,7 @@ cw_ref   ref   0 5f
 cw_vctrl vctrl 0 3f
 
 .options {PUMP_OPTIONS}
-.param vlock = {vdd / 2}
+.param vlock = {v_lock:.5f}
 .ic v(vctrl)={{vlock}} v(xlpf.zero)={{vlock}}
 .end
 """
@@ -613,23 +597,22 @@ def main():
     env = timemon.environment()
     sample = timemon.mismatch_sample()
     trim = trim_harness(env.folder)
-    monitor = monitor_harness(env.folder)
+    monitor = timemon.monitor_harness(env.folder)
 
-    # ring gain, band and lock voltage; a mismatch sample holds vctrl at vmid
+    # ring gain, band and lock voltage
     ring = None if sample else measure_ring(env)
 
-    session = Session(env.folder, "pump", pump_deck(env, ring.band if ring else 0))
+    # The packets come first, so that a sample can hold vctrl at the vmid of
+    # their operating point. Reading it in the pump deck would need a reset,
+    # which parses that deck a second time.
+    found = timemon.measure_packets(env, fine=False)
+    v_lock = ring.v_lock if ring else found.vmid
+
+    session = Session(env.folder, "pump", pump_deck(env, ring.band if ring else 0, v_lock))
     try:
         session.run(["set num_threads=1", "set noaskquit", "set nomoremode",
                      *measure.WRDATA_SETTINGS, "save " + " ".join(PUMP_VECTORS)])
         pump = Pump(session, env.vdd)
-        if ring:
-            v_lock = ring.v_lock
-        else:
-            table = transient(session, "vmid.txt", PUMP_VECTORS, 2e-12, 1e-12, 1e-12)
-            v_lock = float(table["v(vmid)"][0])
-        session.run([f"alterparam vlock = {v_lock:.5f}", "reset",
-                     "save " + " ".join(PUMP_VECTORS)])
 
         # pump balance at code 0, other codes by their idle currents
         balance = pump.balance()
@@ -637,8 +620,7 @@ def main():
         def error_at(code):
             return static_error(balance, pump.idle_current(0), pump.idle_current(code))
 
-        # monitor packets, then the trim on the monitor's readings
-        found = timemon.measure_packets(env, fine=False)
+        # trim on the monitor's readings
         readings = {}
 
         def reading_at(code):
@@ -692,6 +674,7 @@ def main():
               f"reading {readings[code].reading_ps:.2f} ps", file=sys.stderr)
     for name, value in figures:
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"# detector: {timemon.cpu_seconds():.0f} CPU s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import resource
 import subprocess
 import sys
 from collections import namedtuple
@@ -69,7 +70,7 @@ PRESET_MARGIN  = 2.0
 SWAP_WINDOW    = (30.2, 39.0)
 
 Environment = namedtuple("Environment", "header netlist folder vdd")
-Packets = namedtuple("Packets", "model v_start residual")
+Packets = namedtuple("Packets", "model v_start residual vmid")
 Reading = namedtuple("Reading", "reading_ps flags density zero_density")
 
 
@@ -92,9 +93,43 @@ def environment():
     return Environment(header, netlist, folder, vdd)
 
 
+def cpu_seconds():
+    """CPU time of this process and of the simulations it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 def mismatch_sample():
     """signoff sets SIGNOFF_SEED for a mismatch sample and leaves it empty otherwise."""
     return os.environ.get("SIGNOFF_SEED", "").strip() != ""
+
+
+# -----------------------------------------------------------------------------
+# Reading harness
+# -----------------------------------------------------------------------------
+HARNESS_SOURCES = [ROOT / "rtl" / "olomark_tmon.sv", ROOT / "tb" / "tmon" / "harness.cpp",
+                   ROOT / "tb" / "tmon" / "build.sh"]
+
+
+def fresh(executable, sources):
+    """True if executable exists and is no older than any of its sources."""
+    if not executable.is_file():
+        return False
+    return all(executable.stat().st_mtime >= source.stat().st_mtime for source in sources)
+
+
+def monitor_harness(folder):
+    """The harness from make build if it is current, else one built in folder.
+
+    A build costs about 38 CPU seconds, more than the readings themselves.
+    """
+    built = ROOT / "build" / "tmon" / tmon.HARNESS_NAME
+    if fresh(built, HARNESS_SOURCES):
+        return built
+    return tmon.build_harness(Path(folder) / "tmon_harness")
 
 
 # -----------------------------------------------------------------------------
@@ -434,7 +469,7 @@ def fit_packets(table, plan, thresholds, vdd):
     for _ in range(3):
         kick += strobe[first_swapped] - swapped_charge(pins[first_swapped], after + kick, 1)
     model.kick = kick
-    return Packets(model, float(start[0]), max(residuals))
+    return Packets(model, float(start[0]), max(residuals), float(table["v(vmid)"][0]))
 
 
 def reading_bits(model, interval_ps, v_start, zero=False):
@@ -570,11 +605,11 @@ def run_stream(env, model, v_start, extra=""):
 # -----------------------------------------------------------------------------
 # Readings
 # -----------------------------------------------------------------------------
-def run_readings(model, v_start):
+def run_readings(model, v_start, harness=None):
     results, flagged = [], 0
     zero_bits = reading_bits(model, 0.0, v_start, zero=True)
     for interval in READINGS_PS:
-        result = read(model, float(interval), v_start, zero_bits=zero_bits)
+        result = read(model, float(interval), v_start, harness=harness, zero_bits=zero_bits)
         flagged += any(result.flags.values())
         results.append(result)
     readings = [(float(interval), result.reading_ps) for interval, result in zip(READINGS_PS, results)]
@@ -584,7 +619,8 @@ def run_readings(model, v_start):
 def run_reading_part(env):
     found = measure_packets(env, fine=False)
     model = found.model
-    readings, flagged, zero_density, densities = run_readings(model, found.v_start)
+    readings, flagged, zero_density, densities = run_readings(model, found.v_start,
+                                                              monitor_harness(env.folder))
     error, _ = packets.worst_error(readings)
 
     print(f"error_ps = {error:.3f}")
@@ -617,6 +653,7 @@ def main(arguments):
     if part is None:
         raise BenchError(f"unknown arguments '{' '.join(arguments)}', expected none or --stream")
     part(environment())
+    print(f"# timemon: {cpu_seconds():.0f} CPU s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -356,7 +356,7 @@ def instances(deck):
 def test_pump_deck_draws_the_monitor_as_its_packet_deck_does(tmp_path):
     env = detector.timemon.Environment("header.spice", "cells.spice", tmp_path, 1.8)
     packets = instances(detector.timemon.packet_deck(env, detector.timemon.packet_plan(), "out.txt"))
-    pump = instances(detector.pump_deck(env, 41))
+    pump = instances(detector.pump_deck(env, 41, 0.9))
     shared = packets.index("xmon") + 1
     assert pump[:shared] == packets[:shared]
     assert {"xpfd", "xcp", "xlpf", "xvco"} <= set(pump[shared:])

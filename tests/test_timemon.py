@@ -2,6 +2,7 @@
 # test_timemon.py   Tests of the monitor packet measurements
 # =============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -414,3 +415,27 @@ def test_shorter_zero_discharge_offsets_reading():
     model.zero_discharge = -0.002
     reading, _, _ = model_reading(model, 100.0)
     assert reading == pytest.approx(100.0 - 0.5 * 0.002 * 10000.0, abs=3.0)
+
+
+def test_harness_freshness(tmp_path):
+    source = tmp_path / "source.sv"
+    executable = tmp_path / "harness"
+    source.write_text("module m; endmodule\n")
+    assert not timemon.fresh(executable, [source])
+
+    executable.write_text("")
+    os.utime(source, (1000, 1000))
+    os.utime(executable, (2000, 2000))
+    assert timemon.fresh(executable, [source])
+
+    # a source edited after the build makes the harness stale
+    os.utime(source, (3000, 3000))
+    assert not timemon.fresh(executable, [source])
+
+
+def test_missing_harness_source_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timemon, "HARNESS_SOURCES", [tmp_path / "missing.sv"])
+    monkeypatch.setattr(timemon, "ROOT", tmp_path)
+    monkeypatch.setattr(timemon.tmon, "RTL", tmp_path / "missing.sv")
+    with pytest.raises(tmon.MonitorError, match="missing source"):
+        timemon.monitor_harness(tmp_path)

@@ -75,3 +75,55 @@ corner it takes about twice the share that the CI budget gives it, so
 monitor_stream_time stays in signoff/pending. A cheaper transistor cycle
 needs fewer points at the four reference edges, which the step control
 alone does not give at the accuracy that the running count needs.
+
+A second set of trials looked at where the stream's points go. In the
+tt_027C_1v80 stream of the stream bench, a 40 ns cycle holds about 345
+accepted points. About 55 of them follow each of the four reference edges
+over 1.2 ns at steps of 10 to 25 ps, while the monitor's edge logic and
+latches switch, about 23 sit at the end of the charge, and the 400 ps step
+sets the remaining 80 to 90 in the quiet parts.
+
+Each setting below was run on a 48-cycle stream (swap at cycle 24) of the
+same deck at tt_027C_1v80 (schematic), alone in ngspice with ``rusage all``,
+two at a time on the shared machine at a load average of about eight. The
+scatter is the rms and the largest residual of each cycle's charge packet
+about a fit in its start state (constant, linear and square terms) and the
+previous bit, within each swap half. It measures how far the packets move
+with the placement of the time points, which the packet model can't follow.
+
+===============================  ========  ========  ==========  =======  ===============
+Settings                         Accepted  Rejected  Iterations  CPU (s)  Scatter (uV)
+===============================  ========  ========  ==========  =======  ===============
+reltol 1e-4, 400 ps (bench)      17146     4008      87256       144      9.5 rms, 41 max
+and trtol 14                     14123     2598      73109       112      165 rms, 602 max
+and chgtol 3e-14                 12552     1779      64063       101      183 rms, 688 max
+and chgtol 1e-13                 10113     461       48759       77       19 rms, 69 max
+gear integration                 23488     7139      120822      162      19 rms, 41 max
+clock sources without corners    14041     4794      87298       134      117 rms, 347 max
+===============================  ========  ========  ==========  =======  ===============
+
+The clock sources without corners were behavioural sources with tanh edges
+of the same 80 ps 10-90 % time, which set no breakpoints. They saved 18 % of
+the points but moved the charge start with the step placement. With chgtol
+1e-13 most rejected points go, but the charge packets moved by 1.2 mV in
+one swap state and 1.8 mV in the other from the bench setting on average, the
+size of 250 to 350 ps of charge time, so the stream would no longer show the
+circuit's own packets. No setting was kept.
+
+Two ways to share work with the reading bench were tried offline on the
+recorded runs of both benches at the three corners (schematic). The stream
+compared with the reading bench's packets (reltol 3e-5, 200 ps) gave 22, 62
+and 16 mismatched bits at tt, ss and ff against 4, 18 and 2 with the stream
+bench's own packets, with the same running-count gaps of 1, 2 and 1. The
+readings iterated on the stream bench's packets gave error_ps of 4.25, 2.75
+and 4.50 against 3.50, 1.25 and 1.25, and raised the packet residual from 7
+to 9 uV to 18 to 33 uV. Each bench therefore keeps its own packets on its
+own step control, and the stream stays a bench of its own, because a merged
+run would save only the coarse threshold run of about 10 CPU s.
+
+The stream bench was then run again at the three corners on unchanged decks.
+It gave the same figures and the same numbers of time points, in 1064, 1008
+and 966 CPU s at a load average of five to eight. About 75 of the quiet
+points of a cycle lie outside the charge window, where no node needs a
+400 ps step, but ngspice holds one largest step for the whole run. A step
+bound that holds only during the charge has not been tried.
