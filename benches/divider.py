@@ -16,25 +16,38 @@ from measure import WRDATA_SETTINGS, MeasureError, read_table, rising_edges  # n
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 REFERENCE_MHZ   = 50.0
-RATIOS          = range(12, 25)
-FAST_CASES      = ((23, 2400.0), (15, 2400.0))
-POWER_CASE      = (24, 1200.0)
+RATIOS          = range(24, 11, -1)
+COUNT_MHZ       = 1200.0
+FAST_RATIOS     = (15, 23)
+FAST_MHZ        = 2400.0
+POWER_RATIO     = 24
 START_UP        = 2
 MEASURED        = 3
 SEED            = 20261220
 
+# Each run steps the ratio as the logic writes it, with the input clock
+# running on. The ratio sweep runs at 1200 MHz, the top of the output range
+# and so at or above every ratio's own N x 50 MHz. The period in which the
+# bits change may hold neither count, so a later segment counts from its
+# first output edge more than GUARD input periods after the change. A later
+# segment starts from a chain that counts its last ratio in steady state, so
+# two whole periods of the new ratio show it repeating.
+LATER_MEASURED  = 2
+GUARD           = 2
+LATER_PERIODS   = LATER_MEASURED + 1.3
+BIT_EDGE        = 100e-12
+
 # Only edge counts and supply charge are read, so the steps a cycle are below
-# the usual 50. At N x 50 MHz the chain has over half an input period of
-# slack. At ff_n40C_1v89 the edges are fast enough that 12 steps a cycle force
-# step cuts and about 15 Newton iterations a point, and 16 steps took less CPU
-# time there (41 against 53 s for N = 12 and 24) for 25 % more at tt. At
-# 2400 MHz the end-of-cycle window closes about 100 ps ahead of the next edge
-# at ss_125C_1v71, where 8 steps a cycle gave false counts of N + 1 and 12 did
-# not, so the fast cases take 25.
+# the usual 50. At ff_n40C_1v89 the edges are fast enough that 16 steps a
+# cycle take about ten Newton iterations a point. 24 steps took a quarter
+# fewer iterations there and a quarter more at tt_027C_1v80, so the sweep
+# keeps 16. At 2400 MHz the end-of-cycle window closes about 100 ps ahead of
+# the next edge at ss_125C_1v71, where 8 steps a cycle gave false counts of
+# N + 1 and 12 did not, so the fast run takes 25.
 STEPS_PER_CYCLE      = 16
 FAST_STEPS_PER_CYCLE = 25
 
-# Nets that hold state, given random initial voltages in every case
+# Nets that hold state, given random initial voltages at the start of a run
 TSPC_NETS   = ("xa", "ya", "xm", "ym", "mb")
 STATIC_NETS = ("ckb", "ckd", "da", "ma1", "ma2", "sa", "dmb", "dm", "mm1", "mm2", "sm")
 CHAIN_NETS  = ("clk1", "clk2", "clk3", "clk4", "mod0", "mod1", "mod2", "mod3",
@@ -49,14 +62,18 @@ WAVES = ("v(clkin)", "v(fb)", "i(vdd)")
 # -----------------------------------------------------------------------------
 # Measurement
 # -----------------------------------------------------------------------------
-def edge_counts(time, clock_in, clock_out, threshold, start_time):
-    """Input rising edges in each output period that starts after start_time.
+def edge_counts(time, clock_in, clock_out, threshold, start_time, stop_time=None):
+    """Input rising edges in each output period between start_time and stop_time.
 
     A period runs from one output rising edge up to, not including, the next.
+    It is counted when its first edge lies after start_time and its last
+    edge at or before stop_time.
     """
     edges_in = rising_edges(time, clock_in, threshold)
     edges_out = rising_edges(time, clock_out, threshold)
     edges_out = edges_out[edges_out > start_time]
+    if stop_time is not None:
+        edges_out = edges_out[edges_out <= stop_time]
     return [int(np.count_nonzero((edges_in >= first) & (edges_in < second)))
             for first, second in zip(edges_out[:-1], edges_out[1:])]
 
@@ -65,13 +82,16 @@ def counts_right(counts, ratio, measured=MEASURED):
     return len(counts) >= measured and all(count == ratio for count in counts)
 
 
-def supply_power(time, current, vdd, clock_out, threshold, start_time):
-    """Mean supply power over whole output periods after start_time, in W.
+def supply_power(time, current, vdd, clock_out, threshold, start_time, stop_time=None):
+    """Mean supply power over whole output periods between start_time and
+    stop_time, in W.
 
     The current is ngspice's source current, negative when the source delivers.
     """
     edges_out = rising_edges(time, clock_out, threshold)
     edges_out = edges_out[edges_out > start_time]
+    if stop_time is not None:
+        edges_out = edges_out[edges_out <= stop_time]
     if len(edges_out) < 2:
         raise MeasureError("fewer than two output edges for the power window")
     start, stop = edges_out[0], edges_out[-1]
@@ -81,32 +101,62 @@ def supply_power(time, current, vdd, clock_out, threshold, start_time):
 
 
 # -----------------------------------------------------------------------------
-# Decks
+# Run plan
 # -----------------------------------------------------------------------------
-def output_period(ratio, f_mhz):
-    return ratio / (f_mhz * 1e6)
+def plan(ratios, f_mhz):
+    """Segments (ratio, start, stop, first_counted, measured) of one run at
+    f_mhz, where measured is the number of whole periods that must count right.
 
-
-def stop_time(ratio, f_mhz):
-    return (START_UP + MEASURED + 1.2) * output_period(ratio, f_mhz)
+    Every segment holds a whole number of input periods.
+    """
+    if not ratios or f_mhz <= 0:
+        raise MeasureError(f"bad run: ratios {list(ratios)} at {f_mhz} MHz")
+    period_in = 1e-6 / f_mhz
+    segments = []
+    start = 0.0
+    for index, ratio in enumerate(ratios):
+        if ratio < 2:
+            raise MeasureError(f"bad ratio {ratio}")
+        if index == 0:
+            periods, counted, measured = (START_UP + MEASURED + 1.2,
+                                          START_UP * ratio * period_in, MEASURED)
+        else:
+            periods, counted, measured = LATER_PERIODS, start + GUARD * period_in, LATER_MEASURED
+        stop = start + int(np.ceil(periods * ratio)) * period_in
+        segments.append((ratio, start, stop, counted, measured))
+        start = stop
+    return segments
 
 
 def steps_per_cycle(f_mhz):
     return FAST_STEPS_PER_CYCLE if f_mhz > REFERENCE_MHZ * max(RATIOS) else STEPS_PER_CYCLE
 
 
-def deck_text(cases, header, netlist, cell_library, vdd):
-    rng = np.random.default_rng(SEED)
-    ic_lines = [f".ic v({net})={{ic{i}*vdd}}" for i, net in enumerate(STATE_NETS)]
-    params = " ".join(f"ic{i}=0" for i in range(len(STATE_NETS)))
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+def bit_sources(segments, vdd):
+    """PWL sources for n0..n4 that step at each segment's start."""
+    lines = []
+    for bit in range(5):
+        levels = [vdd * (segment[0] >> bit & 1) for segment in segments]
+        points = [f"0 {levels[0]:g}"]
+        for index in range(1, len(segments)):
+            start = segments[index][1]
+            points.append(f"{start:.6e} {levels[index - 1]:g} {start + BIT_EDGE:.6e} {levels[index]:g}")
+        lines.append(f"vn{bit}   n{bit}src 0 pwl(" + " ".join(points) + ")")
+    return lines
+
+
+def deck_text(name, segments, f_mhz, header, netlist, cell_library, vdd, rng):
+    ic_lines = [f".ic v({net})={rng.uniform() * vdd:.4f}" for net in STATE_NETS]
+    period_in = 1e-6 / f_mhz
     lines = [
         "divider count bench",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cells' / 'divider.spice'}",
         f".include {cell_library}",
-        "",
-        f".param per=1n nb=24 {params}",
         "",
         "* supplies, divider on its own source",
         "vdd   dvdd 0 {vdd}",
@@ -115,16 +165,13 @@ def deck_text(cases, header, netlist, cell_library, vdd):
         "* Clock through two kit inverters. The sine source has no breakpoints, so",
         "* the step is not cut at every source corner as with a pulse (1.8 times",
         "* less CPU time at N = 24), and the inverters square it into real edges.",
-        "vsrc  src 0 sin({vdd/2} {vdd/2} {1/per} 0 0 -90)",
+        f"vsrc  src 0 sin({{vdd/2}} {{vdd/2}} {f_mhz * 1e6:.6e} 0 0 -90)",
         "xin1  src  0 0 vdrv vdrv src1  sky130_fd_sc_hd__inv_2",
         "xin2  src1 0 0 vdrv vdrv clkin sky130_fd_sc_hd__inv_2",
         "",
-        "* divide ratio, n4..n0",
-        "vn0   n0 0 {vdd*(nb%2)}",
-        "vn1   n1 0 {vdd*(floor(nb/2)%2)}",
-        "vn2   n2 0 {vdd*(floor(nb/4)%2)}",
-        "vn3   n3 0 {vdd*(floor(nb/8)%2)}",
-        "vn4   n4 0 {vdd*(floor(nb/16)%2)}",
+        "* divide ratio, n4..n0, through the resistance of a register output",
+        *bit_sources(segments, vdd),
+        *[f"rn{bit}   n{bit}src n{bit} 1k" for bit in range(5)],
         "",
         "xdiv  clkin n0 n1 n2 n3 n4 fb dvdd 0 divider",
         "",
@@ -137,26 +184,21 @@ def deck_text(cases, header, netlist, cell_library, vdd):
         "set num_threads=1",
         *WRDATA_SETTINGS,
         "save " + " ".join(WAVES),
+        f"tran {period_in / steps_per_cycle(f_mhz):.4e} {segments[-1][2]:.4e} uic",
+        f"wrdata {name}.txt {' '.join(WAVES)}",
+        "rusage all",
+        "quit",
+        ".endc",
+        ".end",
+        "",
     ]
-    for label, ratio, f_mhz in cases:
-        per = 1e-6 / f_mhz
-        lines += [f"alterparam per={per:.6e}", f"alterparam nb={ratio}"]
-        lines += [f"alterparam ic{i}={rng.uniform():.4f}" for i in range(len(STATE_NETS))]
-        lines += [
-            "reset",
-            f"tran {per / steps_per_cycle(f_mhz):.4e} {stop_time(ratio, f_mhz):.4e} uic",
-            f"wrdata {label}.txt {' '.join(WAVES)}",
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_cases(cases, name, work, header, netlist, cell_library, vdd):
-    for label, _, _ in cases:
-        (work / f"{label}.txt").unlink(missing_ok=True)
+def run_deck(name, segments, f_mhz, work, header, netlist, cell_library, vdd, rng):
+    (work / f"{name}.txt").unlink(missing_ok=True)
     deck = work / f"{name}.sp"
-    deck.write_text(deck_text(cases, header, netlist, cell_library, vdd))
+    deck.write_text(deck_text(name, segments, f_mhz, header, netlist, cell_library, vdd, rng))
     log = work / f"{name}.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
@@ -167,14 +209,13 @@ def run_cases(cases, name, work, header, netlist, cell_library, vdd):
            or "timestep too small" in line.lower() or "non-existent" in line.lower()]
     if result.returncode != 0 or bad:
         raise MeasureError(f"{deck}: ngspice failed: {bad[:3]}")
-    return {label: read_table(work / f"{label}.txt", WAVES, stop=float(f"{stop_time(ratio, f_mhz):.4e}"))
-            for label, ratio, f_mhz in cases}
+    return read_table(work / f"{name}.txt", WAVES, stop=float(f"{segments[-1][2]:.4e}"))
 
 
-def case_right(data, ratio, f_mhz, vdd):
-    start = START_UP * output_period(ratio, f_mhz)
-    counts = edge_counts(data["time"], data["v(clkin)"], data["v(fb)"], vdd / 2, start)
-    return counts_right(counts, ratio), counts
+def segment_counts(data, segment, vdd):
+    ratio, _, stop, counted, measured = segment
+    counts = edge_counts(data["time"], data["v(clkin)"], data["v(fb)"], vdd / 2, counted, stop)
+    return counts_right(counts, ratio, measured), counts
 
 
 # -----------------------------------------------------------------------------
@@ -192,23 +233,23 @@ def main():
         raise MeasureError(f"environment: {error}") from None
     if not cell_library.is_file():
         raise MeasureError(f"{cell_library}: missing")
-    setup = (work, header, netlist, cell_library, vdd)
+    rng = np.random.default_rng(SEED)
 
-    # every ratio at 50 MHz out, then the fast cases
-    cases = [(f"n{ratio}", ratio, ratio * REFERENCE_MHZ) for ratio in RATIOS]
-    cases += [(f"n{ratio}_f{f_mhz:.0f}", ratio, f_mhz) for ratio, f_mhz in FAST_CASES]
-    waves = run_cases(cases, "count", *setup)
+    # ratio sweep, then the fast cases
     errors = 0
-    for label, ratio, f_mhz in cases:
-        right, counts = case_right(waves[label], ratio, f_mhz, vdd)
-        print(f"# {label}: counts {counts}", file=sys.stderr)
-        errors += not right
-
-    # power at the top ratio
-    ratio, f_mhz = POWER_CASE
-    data = waves[f"n{ratio}"]
-    start = START_UP * output_period(ratio, f_mhz)
-    power = supply_power(data["time"], data["i(vdd)"], vdd, data["v(fb)"], vdd / 2, start)
+    power = None
+    for name, ratios, f_mhz in (("count", RATIOS, COUNT_MHZ), ("fast", FAST_RATIOS, FAST_MHZ)):
+        segments = plan(ratios, f_mhz)
+        data = run_deck(name, segments, f_mhz, work, header, netlist, cell_library, vdd, rng)
+        for segment in segments:
+            right, counts = segment_counts(data, segment, vdd)
+            print(f"# {name} n{segment[0]}: counts {counts}", file=sys.stderr)
+            errors += not right
+            if name == "count" and segment[0] == POWER_RATIO:
+                power = supply_power(data["time"], data["i(vdd)"], vdd, data["v(fb)"], vdd / 2,
+                                     segment[3], segment[2])
+    if power is None:
+        raise MeasureError("no segment at the power case")
 
     print(f"count_errors = {errors}")
     print(f"power_uw = {power * 1e6:.1f}")

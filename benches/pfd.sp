@@ -86,7 +86,10 @@ set num_threads=1
 * -----------------------------------------------------------------------------
 * The servo starts from its preset and the feedback runs on at zero error for
 * 300 ns. The figures come from the last cycles, and vc from the last two
-* replica cycles.
+* replica cycles. The run takes a truncation error factor of 3, which cut its
+* Newton iterations by a third at tt_027C_1v80 and moved vc by 0.1 mV. The
+* default of 7 took more iterations than 1 at ff_n40C_1v89. Each reset reloads
+* the netlist options, so the trials are back at trtol=1.
 op
 let vpreset = v(xpfd.pgate)
 let vsupply = v(dvdd)
@@ -95,6 +98,7 @@ set vsupplyv = "$&vsupply"
 alterparam vcinit = $vpresetv
 alterparam fbtail = $vsupplyv
 reset
+option trtol=3
 tran 10p 300n 0 2n
 let supply = v(dvdd)[0]
 let half = supply / 2
@@ -121,21 +125,24 @@ destroy all
 * -----------------------------------------------------------------------------
 * Window edges
 * -----------------------------------------------------------------------------
-* Each edge is found by bisection between zero error, which lies inside, and
-* the end of its range. A window wider than the range reads as the range.
-* Cycle 1 and 2 hold the fine window with the feedback late and early,
-* cycle 3 and 4 the coarse window.
+* Each edge is found by bisection, from 60 to 100 ps for the fine window and
+* from 320 to 480 ps for the coarse one, in steps of 2.5 and 20 ps. A window
+* outside its range reads as the nearer end, which lies on the same side of
+* every row limit. Cycle 1 and 2 hold the fine window with the feedback late
+* and early, cycle 3 and 4 the coarse window. The coarse search ends after
+* three trials, so the fourth stops after cycle 2.
 alterparam vcinit = $vc_v
 alterparam fbtail = 0
-set lo1 = 0
-set lo2 = 0
-set lo3 = 0
-set lo4 = 0
-set hi1 = 160e-12
-set hi2 = 160e-12
-set hi3 = 1280e-12
-set hi4 = 1280e-12
-repeat 6
+set lo1 = 60e-12
+set lo2 = 60e-12
+set lo3 = 320e-12
+set lo4 = 320e-12
+set hi1 = 100e-12
+set hi2 = 100e-12
+set hi3 = 480e-12
+set hi4 = 480e-12
+set trial = 1
+repeat 4
   let mid1 = ($lo1 + $hi1) / 2
   let mid2 = ($lo2 + $hi2) / 2
   let mid3 = ($lo3 + $hi3) / 2
@@ -153,11 +160,13 @@ repeat 6
   alterparam e3 = $mid3_v
   alterparam e4 = $early4_v
   reset
-  tran 10p 83n 0 2n
+  if $trial lt 4
+    tran 10p 83n 0 2n
+  else
+    tran 10p 43n 0 2n
+  end
   meas tran in1 find v(fine_ok)   at=22.5n
   meas tran in2 find v(fine_ok)   at=42.5n
-  meas tran in3 find v(coarse_ok) at=62.5n
-  meas tran in4 find v(coarse_ok) at=82.5n
   if in1 gt $halfv
     set lo1 = $mid1_v
   else
@@ -168,17 +177,23 @@ repeat 6
   else
     set hi2 = $mid2_v
   end
-  if in3 gt $halfv
-    set lo3 = $mid3_v
-  else
-    set hi3 = $mid3_v
-  end
-  if in4 gt $halfv
-    set lo4 = $mid4_v
-  else
-    set hi4 = $mid4_v
+  if $trial lt 4
+    meas tran in3 find v(coarse_ok) at=62.5n
+    meas tran in4 find v(coarse_ok) at=82.5n
+    if in3 gt $halfv
+      set lo3 = $mid3_v
+    else
+      set hi3 = $mid3_v
+    end
+    if in4 gt $halfv
+      set lo4 = $mid4_v
+    else
+      set hi4 = $mid4_v
+    end
   end
   destroy all
+  let next = $trial + 1
+  set trial = "$&next"
 end
 let fine_late    = 1e12 * ($lo1 + $hi1) / 2
 let fine_early   = 1e12 * ($lo2 + $hi2) / 2
@@ -192,6 +207,7 @@ echo "coarse_window_ps = $&coarse_late"
 echo "min_pulse_ps = $min_pulse_v"
 echo "power_uw = $power_v"
 echo "servo_step_mv = $servo_step_v"
+rusage all
 .endc
 
 .end

@@ -27,11 +27,17 @@ KVCO_STEP  = 0.1
 SWING = 0.8
 
 # Frequency over whole multiples of 3 periods, because the 2/3 cell load
-# divides by 3 and makes the period repeat every third cycle.
-SKIP             = 2
+# divides by 3 and makes the period repeat every third cycle. The sweep
+# counts from the first edge after release and takes 30 steps a period,
+# which read every band 0.1 to 0.6 % slower at tt_027C_1v80 than 2 skipped
+# edges and 50 steps, for half the Newton iterations. The detail runs, which
+# give the gain, duty cycle and power, keep the finer settings.
+SWEEP_SKIP       = 0
 SWEEP_PERIODS    = 3
+SWEEP_STEPS      = 30
+DETAIL_SKIP      = 2
 DETAIL_PERIODS   = 6
-STEPS_PER_PERIOD = 50
+DETAIL_STEPS     = 50
 RETRIES          = 3
 
 SAVES = ("v(osc)", "v(clk)", "i(vring)", "i(vbuf)")
@@ -178,7 +184,7 @@ class Session:
                 raise MeasureError(f"ngspice: {line.strip()}")
 
     def close(self):
-        self.process.stdin.write("quit\n")
+        self.process.stdin.write("rusage all\nquit\n")
         self.process.stdin.close()
         self.log.write(self.process.stdout.read())
         self.log.close()
@@ -199,12 +205,12 @@ class Ring:
         self.vdd = vdd
         self.transients = 0
 
-    def simulate(self, name, band, vctrl, f_low, f_high, periods, saves=("v(osc)",)):
+    def simulate(self, name, band, vctrl, f_low, f_high, skip, periods, steps, saves=("v(osc)",)):
         """Run one point, replanning from the edges seen when the window was wrong."""
-        edges_needed = SKIP + periods + 1
+        edges_needed = skip + periods + 1
         for _ in range(RETRIES + 1):
             step, stop = (float(f"{value:.4g}") for value in
-                          run_plan(f_low, f_high, edges_needed, STEPS_PER_PERIOD))
+                          run_plan(f_low, f_high, edges_needed, steps))
             lines = [f"alter vb{k} = {self.vdd if band >> k & 1 else 0}" for k in range(6)]
             lines += [
                 f"alter vctl = {vctrl:.4f}",
@@ -221,14 +227,15 @@ class Ring:
                 found = (len(edges) - 1) / (edges[-1] - edges[0])
             else:
                 found = f_low / 2
-            if len(edges) >= edges_needed and found * step * STEPS_PER_PERIOD <= 1.25:
+            if len(edges) >= edges_needed and found * step * steps <= 1.25:
                 return table
             f_low, f_high = found / 1.2, max(found * 1.1, f_low)
         raise MeasureError(f"{name}: no settled run after {RETRIES} new plans")
 
-    def measure(self, name, band, vctrl, window, periods=SWEEP_PERIODS, saves=("v(osc)",)):
-        table = self.simulate(name, band, vctrl, *window, periods, saves)
-        value = frequency(table["time"], table["v(osc)"], self.vdd / 2, skip=SKIP,
+    def measure(self, name, band, vctrl, window, skip=SWEEP_SKIP, periods=SWEEP_PERIODS,
+                steps=SWEEP_STEPS, saves=("v(osc)",)):
+        table = self.simulate(name, band, vctrl, *window, skip, periods, steps, saves)
+        value = frequency(table["time"], table["v(osc)"], self.vdd / 2, skip=skip,
                           periods=periods, swing=SWING * self.vdd)
         return value, table
 
@@ -319,7 +326,8 @@ def sweep(ring, low_v, high_v, middle_v):
                         ("mid", middle_v)):
         guess = low[chosen] + slope * (vctrl - low_v)
         found[name] = ring.measure(f"detail_{name}.txt", chosen, vctrl,
-                                   (guess / 1.1, guess * 1.1), DETAIL_PERIODS, SAVES)
+                                   (guess / 1.1, guess * 1.1), DETAIL_SKIP, DETAIL_PERIODS,
+                                   DETAIL_STEPS, SAVES)
     return low, high, centre, chosen, found
 
 

@@ -76,6 +76,16 @@ def test_too_few_periods_fail():
     assert not divider.counts_right([], 13)
 
 
+def test_stop_time_leaves_out_later_periods():
+    time, clock_in, clock_out = pulse_train(12, periods=8)
+    clock_out[time > 50e-9] = square(time[time > 50e-9], 13e-9, delay=0.3e-9, high=4 / 13)
+    counts = divider.edge_counts(time, clock_in, clock_out, VDD / 2, 0.0, stop_time=48.5e-9)
+    assert counts == [12] * 4
+    assert divider.counts_right(counts, 12)
+    later = divider.edge_counts(time, clock_in, clock_out, VDD / 2, 0.0)
+    assert not divider.counts_right(later, 12)
+
+
 def test_missing_output_gives_no_counts():
     time, clock_in, _ = pulse_train(12)
     counts = divider.edge_counts(time, clock_in, np.zeros_like(time), VDD / 2, 0.0)
@@ -103,6 +113,57 @@ def test_power_without_output_edges_raises():
     time, _, _ = pulse_train(12)
     with pytest.raises(divider.MeasureError):
         divider.supply_power(time, np.zeros_like(time), VDD, np.zeros_like(time), VDD / 2, 0.0)
+
+
+def test_power_window_ends_at_stop_time():
+    time, _, clock_out = pulse_train(12, periods=8)
+    current = np.where(time < 48.5e-9, -1e-4, -3e-4)
+    power = divider.supply_power(time, current, VDD, clock_out, VDD / 2, 0.0, stop_time=48.5e-9)
+    assert power == pytest.approx(1.8e-4, rel=1e-3)
+
+
+# -----------------------------------------------------------------------------
+# Run plan
+# -----------------------------------------------------------------------------
+def test_plan_segments_hold_whole_input_periods():
+    period_in = 1e-6 / divider.COUNT_MHZ
+    segments = divider.plan(divider.RATIOS, divider.COUNT_MHZ)
+    assert [segment[0] for segment in segments] == list(divider.RATIOS)
+    assert segments[0][1] == 0.0
+    for before, after in zip(segments[:-1], segments[1:]):
+        assert after[1] == before[2]
+    for ratio, start, stop, counted, _ in segments:
+        cycles = (stop - start) / period_in
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+        assert start < counted < stop
+
+
+def test_plan_leaves_room_for_the_measured_periods():
+    period_in = 1e-6 / divider.FAST_MHZ
+    first, later = divider.plan((23, 15), divider.FAST_MHZ)
+    assert first[3] == pytest.approx(divider.START_UP * 23 * period_in)
+    assert first[4] == divider.MEASURED
+    assert later[4] == divider.LATER_MEASURED
+    assert (first[2] - first[3]) / (23 * period_in) >= first[4] + 1
+    assert (later[2] - later[3]) / (15 * period_in) >= later[4] + 1
+
+
+def test_plan_refuses_bad_runs():
+    with pytest.raises(divider.MeasureError):
+        divider.plan((), 1200.0)
+    with pytest.raises(divider.MeasureError):
+        divider.plan((12,), 0.0)
+    with pytest.raises(divider.MeasureError):
+        divider.plan((1,), 1200.0)
+
+
+def test_ratio_bits_step_at_each_segment():
+    segments = divider.plan((24, 13), divider.COUNT_MHZ)
+    lines = divider.bit_sources(segments, VDD)
+    start = f"{segments[1][1]:.6e}"
+    assert lines[0] == f"vn0   n0src 0 pwl(0 0 {start} 0 {segments[1][1] + divider.BIT_EDGE:.6e} 1.8)"
+    assert lines[3].startswith("vn3   n3src 0 pwl(0 1.8 ")
+    assert lines[4].endswith(" 1.8 " + f"{segments[1][1] + divider.BIT_EDGE:.6e} 0)")
 
 
 # -----------------------------------------------------------------------------
