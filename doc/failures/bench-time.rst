@@ -210,7 +210,7 @@ bench. The results are listed below.
 
 The new benches took 1571 CPU s (26.2 minutes) at the three corners in these
 runs: tuning 202, 142 and 156 s, divider 124, 83 and 224 s, pfd 189, 158
-and 202 s, and pump 32, 19 and 40 s. The old benches took 1.0 to 1.3 times
+and 202 s, and pump 32, 19 and 40 s. The old benches took 0.8 to 1.3 times
 their CI times in the same conditions (pfd 286, 279 and 276 s against 321,
 255 and 299 s). Scaled by the ratio of old and new CPU time of each bench
 here, the four benches come to about 24.8 CPU minutes of the CI run, and
