@@ -12,16 +12,16 @@ vcmp  ibias_cmp 0 0.85
 xbias en ibias_cp ibias_vco ibias_mon ibias_cmp vmid avdd 0 bias
 
 * -----------------------------------------------------------------------------
-* Pump at code 7, trim 0
+* Pump at the nominal code 9, trim 0
 * -----------------------------------------------------------------------------
 vup   up   0 {vdd}
 vupb  upb  0 0
 vdn   dn   0 0
 vdnb  dnb  0 {vdd}
 vicp0 icp0 0 {vdd}
-vicp1 icp1 0 {vdd}
-vicp2 icp2 0 {vdd}
-vicp3 icp3 0 0
+vicp1 icp1 0 0
+vicp2 icp2 0 0
+vicp3 icp3 0 {vdd}
 vt0   t0   0 0
 vt1   t1   0 0
 vt2   t2   0 0
@@ -77,6 +77,41 @@ alter @vdnb[dc] = 0
 dc vctl $vlov $vhiv $vstepv
 let idn = -vctl#branch
 set dnplot = $curplot
+
+* Match at the lowest and highest codes the band search sets
+foreach codev 3 15
+  let bit = 0
+  while bit < 4
+    let level = $vdv * (floor($codev / 2 ^ bit) - 2 * floor($codev / 2 ^ (bit + 1)))
+    set bitv = "$&bit"
+    set levelv = "$&level"
+    alter @vicp{$bitv}[dc] = $levelv
+    let bit = bit + 1
+  end
+  alter @vup[dc] = $vdv
+  alter @vupb[dc] = 0
+  alter @vdn[dc] = 0
+  alter @vdnb[dc] = $vdv
+  dc vctl $vlov $vhiv $vstepv
+  let iup_code = vctl#branch
+  set upcode = $curplot
+  alter @vup[dc] = 0
+  alter @vupb[dc] = $vdv
+  alter @vdn[dc] = $vdv
+  alter @vdnb[dc] = 0
+  dc vctl $vlov $vhiv $vstepv
+  let idn_code = -vctl#branch
+  let iup_code = {$upcode}.iup_code
+  let mean_code = (iup_code[4] + idn_code[4]) / 2
+  let match_code = 100 * vecmax(abs(iup_code - idn_code)) / mean_code
+  set mismatch_{$codev}v = "$&match_code"
+  destroy $curplot
+  destroy $upcode
+end
+alter @vicp0[dc] = $vdv
+alter @vicp1[dc] = 0
+alter @vicp2[dc] = 0
+alter @vicp3[dc] = $vdv
 
 * Trim DAC, every code from -64 to +63 with both switches on the dummy. Each
 * code is an operating point, and only scalars are kept between them.
@@ -148,6 +183,8 @@ let trim_weight_error_u = vecmax(weights)
 let imiss = up[4] - dn[4]
 let spe_ps = 0 - 1e12 * (ioffset * tref + imiss * treset) / icp
 echo "mismatch_pct = $&mismatch"
+echo "mismatch_code3_pct = $mismatch_3v"
+echo "mismatch_code15_pct = $mismatch_15v"
 echo "icp_ua = $&icp_ua"
 echo "trim_unit_na = $&trim_unit_na"
 echo "trim_zero_na = $&trim_zero_na"
