@@ -53,8 +53,9 @@ divider delay, falls four ring cycles later, and its edges last 50 ps, as
 those of the fitted divider. N is read from n0 to n4. The model bounds the
 time step only around its own output edges, landing a point at the start of
 each edge, so no 1.2 GHz signal is left in the deck. The settling run takes
-a maximum step of 1 ns and a charge tolerance (chgtol) of 3e-14, three times
-the default. The monitor is held preset through the
+a maximum step of 1 ns, a charge tolerance (chgtol) of 3e-14, three times
+the default, and a relative tolerance (reltol) of 2e-3, twice the default.
+The monitor is held preset through the
 whole settling run and takes no part in the loop, so it is left out, and
 diodes take its two bias currents (``ibias_mon``, ``ibias_cmp``). The
 reference buffer then drives the detector and the reference wire alone.
@@ -63,12 +64,11 @@ third of the cost of each Newton iteration (see the failure note on settling
 time).
 
 The transistor run takes 50 steps a ring cycle. With 40, the drift and the
-corrections of the run moved (see section 4).
+corrections of the run moved (see the failure note on settling time).
 
-The model's pump is scaled from the DC currents of the pump bench fixture to
-the charge that the pump delivers into the free filter per unit of phase
-error, which the fit measures at code 7 (see the failure note on the model's
-pump charge).
+The model's pump follows the charge curve that the fit measures into the
+free filter, and pump_charge_share is the curve's small-signal share of the
+DC current (see the failure note on the model's pump charge).
 
 The model (``loopmodel.run_loop``) repeats the start of the settling run and
 of the whole loop, from the first error each run measured, and also runs the
@@ -103,10 +103,11 @@ from the state below (see the failure note on the start slip).
    * - filter
      - vctrl and the C1 node set in the operating point.
    * - reference
-     - high from time zero. A prelude of the same deck with pfd_en held low
-       measures the delay of the reference buffer and stops at the first
+     - high from time zero. A prelude of the same circuit with pfd_en held
+       low measures the delay of the reference buffer and stops at the first
        rising feedback edge after 13 ns. The reference is placed against
-       that edge.
+       that edge, and the run starts again from time zero in the same
+       ngspice session, so the netlist loads once.
    * - codes
      - N = 24, the band and current code of the fit, trim code 0, hold off.
 
@@ -168,12 +169,18 @@ frequency of the transistor run (transistor_*).
 4. Results
 ----------
 
-The figures below come from one run of the loop bench at each corner
-(``signoff sim -j 1 --samples 0 signoff/olomark.toml loop --corner ...``),
-on the schematic with estimated wire loads. Figures marked settling are from
-the settling run (fitted ring and divider), transistor from the transistor
-run, and model from the behavioural loop fitted at that corner. Earlier runs
-of the same decks gave the same figures to the last printed digit.
+The figures below come from runs of the loop bench
+(``signoff sim -j 1 --samples 0 signoff/olomark.toml loop --corner ...``)
+at commit 67ced15, on the schematic with estimated wire loads. The fit of
+that commit measures the pump's charge curve and picks current codes 6, 10
+and 5 at tt, ss and ff. Figures marked settling are from the settling run
+(fitted ring and divider), transistor from the transistor run, and model
+from the behavioural loop fitted at that corner.
+
+The three runs were started at once while six to nine other simulations
+shared the machine, and each reached the 40-minute limit of its
+configuration during its transistor run, so the settling figures below are
+from those runs and the transistor figures are not measured at this commit.
 
 .. list-table::
    :header-rows: 1
@@ -184,85 +191,70 @@ of the same decks gave the same figures to the last printed digit.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Band, current code, fitted lock voltage
-     - 41, 5, 0.830 V
-     - 46, 8, 0.742 V
-     - 32, 4, 0.845 V
-   * - Pump charge per unit of phase error, share of DC current
-     - 0.712
-     - 0.814
-     - 0.730
+     - 41, 6, 0.830 V
+     - 46, 10, 0.742 V
+     - 32, 5, 0.845 V
+   * - pump_charge_share as the fit prints it
+     - 0.829
+     - 0.754
+     - 0.757
    * - lock_error_ps (at most 100), settling
-     - 16.7
-     - 25.0
-     - 17.2
+     - 8.7
+     - 5.8
+     - 15.1
    * - step_error_pct (at most 20), settling against model
-     - 21.9
-     - 3.1
-     - 8.5
+     - 7.4
+     - 10.7
+     - 4.0
    * - start error and largest error, settling
-     - 1002 ps, -1379 ps
-     - 1004 ps, -1034 ps
-     - 1002 ps, -1604 ps
+     - 1004 ps, -1206 ps
+     - 1005 ps, 1005 ps
+     - 1002 ps, -1368 ps
    * - slipped cycles, settling
      - 0
      - 0
      - 0
    * - static error, settling
-     - -11.4 ps
-     - -20.6 ps
-     - 7.6 ps
+     - -4.8 ps
+     - -1.3 ps
+     - -11.9 ps
    * - reference cycles, settling
-     - 86
-     - 107
-     - 66
+     - 87
+     - 108
+     - 67
    * - lock error from the 1 ns start and from the opposite start, model
-     - 10.4 ps, 12.0 ps
-     - 30.8 ps, 26.7 ps
-     - 58.6 ps, 57.6 ps
-   * - count_errors (0), transistor
-     - 0
-     - 0
-     - 0
-   * - sign_errors (0), transistor
-     - 0
-     - 0
-     - 0
-   * - correction_error_pct, transistor against model
-     - 16.1
-     - 28.9
-     - 17.0
-   * - power_mw (at most 14, tt only), transistor
-     - 4.91
-     - 4.52
-     - 5.46
-   * - phase and drift, transistor
-     - -34.6 ps, -15.9 ps a cycle
-     - -34.8 ps, -9.7 ps a cycle
-     - -36.5 ps, -26.5 ps a cycle
+     - 25.4 ps, 21.2 ps
+     - 32.7 ps, 28.3 ps
+     - 7.0 ps, 7.1 ps
+   * - count_errors, sign_errors, correction_error_pct, power_mw, transistor
+     - not measured
+     - not measured
+     - not measured
 
-The transistor figures above were made with 40 ring steps a cycle. The
-bench now takes 50, which leaves the settling run unchanged. The tt
-transistor deck that the bench now writes was run on its own (schematic,
-with its own 50-step prelude). It gave count_errors 0, sign_errors 0,
-power_mw 4.908, a start error of -10.2 ps, a phase of -51.7 ps and a drift
-of -24.6 ps a cycle, and its corrections differ from those of the 40-step
-run by up to 11.8 ps. Against the model track of the 40-step run its
-correction error is 31.6 %, and the model started from the 50-step run's
-own drift has not been run.
+The last whole run of the transistor run at tt is from the same bench code
+with the fit as it stood a few minutes before that commit, which picked
+current code 5 at tt (pump_charge_share 0.826). It gave count_errors 0,
+sign_errors 0, correction_error_pct 19.5, power_mw 4.908, a start error of
+-7.0 ps, a phase of -49.5 ps and a drift of -25.1 ps a cycle, and its
+settling run gave lock_error_ps 11.5 and step_error_pct 9.9. The CI run of
+commit e977200 (current codes 5, 8 and 4) gave count_errors and sign_errors
+0 at the three corners, correction_error_pct 17.25, 31.28 and 9.634 and
+power_mw 4.908, 4.514 and 5.452.
 
-The CI run of commit e977200 (``bash .ci/run`` on a clean clone, CPU time
-document) is the first run of the bench with 50 steps at the three corners.
-It gave the settling figures above unchanged, count_errors and sign_errors
-0, correction_error_pct 17.25, 31.28 and 9.634, power_mw 4.908, 4.514 and
-5.452, and a transistor phase and drift of -51.7 ps and -24.6 ps a cycle,
--54.2 ps and -20.8 ps, and -60.4 ps and -39.6 ps at tt, ss and ff, in
-1585, 1540 and 1717 CPU seconds.
+The settling run at tt was compared before and after the shared session
+and reltol 2e-3 on one fit (band 41, current code 5, the same feedback
+model and cells), in two runs of the bench made half an hour apart on the
+same machine. lock_error_ps moved from 16.7 to 11.5 ps, the static error
+from -11.4 to -8.2 ps, the start error from 1002 to 1004 ps and the largest
+error from -1379 to -1377 ps. The transistor run, started from the
+settling run's end, moved from a start error of -10.2 to -7.0 ps, a phase
+of -51.7 to -49.5 ps and a drift of -24.6 to -25.1 ps a cycle, with
+count_errors and sign_errors 0 and power_mw 4.908 in both. At ss and ff
+the change was compared over the first 14 cycles only (see the failure
+note on settling time), where it moved the errors by 9.3 and 3.8 ps.
 
 The lock transient of the tt run is plotted in ``doc/lock.png`` by
-``benches/plot_lock.py``. lock_transistors, loop_count and loop_sign are met
-at the three corners. model_agreement is met at ss and ff and missed at tt,
-where the model's pump, scaled by its charge share at code 7, corrects too
-slowly (see the failure note on the model's pump charge).
+``benches/plot_lock.py``.
 
 5. Whole transistor loop
 ------------------------
@@ -306,63 +298,68 @@ at each corner, and those runs are not made yet.
      - not run
 
 6. CPU time
-----------
+-----------
 
 The bench prints the CPU time of each part. The table below gives the CPU
-seconds of the runs in section 4, made three at once under
-``signoff/olomark.toml`` while two to four other simulations shared the
-machine.
+seconds of the runs in section 4 and of the two whole tt runs that compare
+the bench before and after the shared session and reltol 2e-3. Every run
+shared the machine with five to twelve other simulations, so CPU time moves
+by a third from run to run for the same work, and the counts in the failure
+note on settling time judge each change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
    * - Part
-     - tt_027C_1v80
-     - ss_125C_1v71
-     - ff_n40C_1v89
+     - tt, before
+     - tt, after
+     - ss, 67ced15
+     - ff, 67ced15
    * - fit, with the pump charge fixture
-     - 110
-     - 87
-     - 157
+     - 90
+     - 183
+     - 164
+     - 349
    * - settling run with its prelude
-     - 553
-     - 646
-     - 545
+     - 600
+     - 489
+     - 574
+     - 626
    * - transistor run with its prelude
-     - 734
-     - 642
-     - 877
+     - 1023
+     - 1049
+     - not finished
+     - not finished
    * - loop bench in all
-     - 1398
-     - 1378
-     - 1581
+     - 1716
+     - 1724
+     - over 40 minutes
+     - over 40 minutes
    * - wall time of the signoff run
-     - 1404
-     - 1383
-     - 1586
+     - 1817
+     - 1852
+     - 2402 (limit)
+     - 2402 (limit)
 
-These runs took 40 ring steps a cycle in the transistor run. The 50 that
-the bench now takes cost that run about 11 % more at tt (see the failure
-note on settling time), and the bench has not been timed at the corners
-with them. Every run above finished inside the 30 minutes of its
-configuration. The same
-decks took 1600, 1648 and 1810 CPU seconds with about eight simulations on
-the machine, and the tt and ff runs then reached the 30-minute limit on wall
-time. The cost of the transistor run is set by its step bound (about 4.5
-Newton iterations on the 7131-equation matrix at each 20.8 ps step), and
-the cost of the settling run by the detector's own switching. Solver options
-that cut either run without moving its figures were not found (see the
-failure note on settling time).
+The run at tt of commit 67ced15 took 183 s for its fit and 484 s for its
+settling run and also reached the limit. The settling run took a fifth
+fewer Newton iterations with reltol 2e-3 and the run's own CPU time fell
+by 111 s at tt. The transistor run now loads its netlist once, which saved
+62 to 68 s of subcircuit and parameter expansion in the profiled deck, but
+its CPU time in the two whole runs differs by less than the spread between
+runs. Its cost is set by its step bound (4.2 Newton iterations on the
+7131-equation matrix at each 16.7 ps step). The fit's pump charge fixture
+runs 18 cycles in place of three since the fit measures the charge curve,
+and the fit took 164 to 349 s at the corners against 87 to 157 before.
 
 7. Open items
 -------------
 
-The loop bench took 26 to 29 CPU minutes a corner with 50 ring steps in the
-CI run, against the 15 minutes of its share of the CI time and the 30
-minutes of a run, so its configuration allows 40 minutes.
-model_agreement is missed at tt_027C_1v80, and the pump's charge share that
-the model now takes lowers the model bench's least crossover at tt and ff
-under the specification's 1.2 MHz and raises its jitter estimate at ff over
-12 ps. The whole loop at ss_125C_1v71 and ff_n40C_1v89
-is not run. Each of these is listed in ``signoff/pending``.
+The loop bench takes about 29 CPU minutes a corner at tt with five to nine
+other simulations on the machine, against the 15 minutes of its share of
+the CI time, and three runs at once did not finish inside the 40 minutes of
+its configuration at a machine load of 9 to 12. Its time limit stays at 40
+minutes, because no measured run supports 30.
+The whole loop at ss_125C_1v71 and ff_n40C_1v89 is not run. Each of these
+is listed in ``signoff/pending``.

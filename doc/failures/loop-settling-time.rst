@@ -193,3 +193,144 @@ cycle, so 40 steps do not hold the ring's frequency closely enough for the
 corrections, which differ by up to 11.8 ps. The counts, signs and power are
 the same. The bench went back to 50 steps, which costs the transistor run
 about 11 % more CPU.
+
+Second round of cuts
+--------------------
+
+The loop bench still took 1604, 1558 and 1736 CPU seconds at tt, ss and ff in
+a whole CI run, against about 900 a corner. A run of the bench at
+tt_027C_1v80 beside five to eight other simulations took 1716 CPU seconds
+(fit 90, settling run 600, transistor run with its prelude 1023) and 1817 s
+of wall time. Short pieces of its decks were profiled with ``rusage all``,
+one at a time on the same loaded machine, so the counts below are exact and
+the seconds are only a guide.
+
+In the settling deck, 58 % of the accepted points lie within 1.5 ns before
+and 2.5 ns after a rising reference or feedback edge (detector flops, pump
+pulse, the six window ramps and their trip inverters), 28 % around the
+falling reference edge (result flops, replica ramp and servo, ramp restore)
+and 9 % at the model's falling edge. The transistor run takes one point for
+each step of its ring bound and 4.2 Newton iterations at each. Each netlist
+load costs 19 to 21 s of subcircuit and parameter expansion for the settling
+deck and 62 to 68 s for the transistor deck, and every prelude paid it again.
+
+The settling deck trials, 300 ns from the 1 ns start (14 cycles), are listed
+below. The move is the largest change of any cycle's phase error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 14 12 14
+
+   * - Settling deck, 300 ns
+     - accepted points
+     - rejected
+     - iterations
+     - load s
+     - move
+   * - tt, as run (trap, chgtol 3e-14)
+     - 3088
+     - 971
+     - 17400
+     - 81.5
+     - reference
+   * - tt, gear
+     - 4064
+     - 1366
+     - 21786
+     - 92.6
+     - 8.5 ps
+   * - tt, itl4 40
+     - 3088
+     - 971
+     - 17400
+     - 70.9
+     - 0
+   * - tt, trtol 20 (and trtol 1 over 100 ns)
+     - 3088
+     - 971
+     - 17400
+     - 72.9
+     - 0
+   * - tt, reltol 2e-3
+     - 2510
+     - 600
+     - 13889
+     - 51.2
+     - 3.0 ps
+   * - tt, reltol 3e-3
+     - 2266
+     - 501
+     - 12678
+     - 54.3
+     - 46.9 ps
+   * - ss, as run
+     - 2938
+     - 942
+     - 15984
+     - 77.4
+     - reference
+   * - ss, reltol 2e-3
+     - 2410
+     - 600
+     - 12950
+     - 59.3
+     - 9.3 ps
+   * - ff, as run
+     - 3297
+     - 1012
+     - 23480
+     - 129.9
+     - reference
+   * - ff, reltol 2e-3
+     - 2834
+     - 738
+     - 25617
+     - 120.5
+     - 3.8 ps
+
+The ss and ff decks are those of the CI run of commit e977200. Gear takes
+more points than trap. trtol and itl4 left every count unchanged, so neither
+the truncation test that trtol scales nor a Newton failure sets these steps,
+while a small RC deck with one kit transistor does respond to trtol. reltol
+at twice the default cuts the iterations by a fifth at tt and ss and adds
+9 % at ff, where it still saves a sixth of the points. Three times the
+default moves the errors by 47 ps.
+
+The transistor deck was run over 100 ns at tt. As run it took 6145 accepted
+and 167 rejected points and 26603 iterations. With reltol 2e-3 it took 6079,
+0 and 25524, 4 % fewer, but the feedback and ring edges had moved by 5 ps
+after 100 ns and the move was still growing, so the transistor run keeps
+the default.
+
+The following were kept or left as stated.
+
+* The prelude and its run now share one ngspice session. The prelude runs
+  to its feedback edge, the reference and pfd_en sources are altered, and
+  the run starts again from time zero, so each netlist loads once. Over the
+  first 100 ns of the settling run this reproduced the separate decks'
+  phase errors to 0.08 ps. A run without reference steps takes a pulse
+  source, because ngspice dropped an alter command of about 8000 characters
+  without an error.
+* The settling run takes reltol = 2e-3.
+* The settling run stays at five filter-zero time constants (86 cycles at
+  tt), which the run must last at least, and lock_error_ps reads the last
+  20 of them.
+* Every fit fixture feeds the model that step_error_pct and
+  correction_error_pct are taken against, so none is left out.
+* The transistor run keeps 50 ring steps a cycle and its 14 cycles.
+* Including only the reference buffer's inverter in place of the whole
+  standard cell library would save 0.4 s a deck, so the library stays.
+
+Two whole runs of the bench at tt, on the same cells, band, current code
+and feedback model, compare the bench before and after these changes. The
+settling run fell from 600 to 489 CPU seconds. The transistor run took
+1023 and 1049 s, a difference inside the spread between runs, although it
+no longer loads its netlist twice. With the fit's longer pump charge
+fixture (90 to 183 s) the bench took 1716 and 1724 CPU seconds. The
+figures these changes moved are listed in the results of the closed-loop
+document. Three runs at once, at a machine load of 9 to 12, each reached
+the bench's 40-minute limit in its transistor run.
+
+The bench therefore remains about twice its CPU share. The transistor run
+alone, 14 reference cycles at 50 ring steps a cycle on the whole chip, is
+over the 900 s aimed at for the whole bench on a loaded machine.
