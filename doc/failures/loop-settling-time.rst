@@ -210,8 +210,9 @@ and 2.5 ns after a rising reference or feedback edge (detector flops, pump
 pulse, the six window ramps and their trip inverters), 28 % around the
 falling reference edge (result flops, replica ramp and servo, ramp restore)
 and 9 % at the model's falling edge. The transistor run takes one point for
-each step of its ring bound and 4.2 Newton iterations at each. Each netlist
-load costs 19 to 21 s of subcircuit and parameter expansion for the settling
+each step of its ring bound and 2 % more, so neither the monitor nor the
+detector sets its steps, and 4.2 Newton iterations at each point. Each netlist
+load costs 18 to 23 s of subcircuit and parameter expansion for the settling
 deck and 62 to 68 s for the transistor deck, and every prelude paid it again.
 
 The settling deck trials, 300 ns from the 1 ns start (14 cycles), are listed
