@@ -25,11 +25,11 @@ negative by about 4 ps a code.
 The testbench works in the following steps at each corner.
 
 #. The ring finds its band and gain (section 3).
+#. The monitor's packets are measured (section 5).
 #. Short pump-balance runs give the net charge against the offset at code 0,
    and the idle pump current of each code moves that curve (section 4).
-#. The monitor's packets are measured and each reading is iterated through
-   olomark_tmon (section 5).
-#. olomark_trim runs on those readings until it reports done (section 5).
+#. olomark_trim runs until it reports done, on readings iterated from the
+   packets through olomark_tmon (section 5).
 #. A lock run at the trimmed code measures its zero once more and the ripple
    on vctrl, which with the ring's gain gives the spur (section 6).
 
@@ -101,9 +101,10 @@ the difference of idle currents times the reference period.
 
 The monitor's packets are measured in the same run by the time-monitor
 testbench's own functions (``measure_packets`` in ``benches/timemon.py``, with
-the coarse comparator threshold). Each reading, the zero reading with it, is
-iterated from the packet model through olomark_tmon in Verilator, which
-returns the reading in 0.25 ps and its flags.
+the coarse comparator threshold and the reading bench's step control). Each
+reading, the zero reading with it, is iterated from the packet model through
+olomark_tmon in Verilator, which returns the reading in 0.25 ps and its
+flags.
 
 The trim harness (``tb/trim``) runs olomark_trim alone from reset and start. A
 stand-in for olomark_tmon answers tmon_start as olomark_tmon does, busy for a
@@ -134,7 +135,10 @@ with fref = 50 MHz.
 signoff sets SIGNOFF_SEED for a mismatch sample. A sample runs only what the
 row spe_after_trim_mismatch needs: no ring runs and no lock run. The filter is
 held at vmid, where the band search leaves it, and spe_after_ps is the
-interpolated zero at the trimmed code.
+interpolated zero at the trimmed code. vmid is read at the operating point of
+the packet run, which holds the same bias cell first, so the pump deck is
+parsed only once. The two operating points agree within 1 uV
+(tt_027C_1v80, schematic).
 
 8. Figures
 ----------
@@ -187,7 +191,7 @@ Band, Kvco (MHz/V)          40, 377.8       45, 280.4       43, 755.9
 vctrl_v                     0.892           0.841           0.988
 ripple_uv                   286.1           461.9           151.1
 spur_dbc                    -59.3           -57.8           -58.8
-CPU time, s                 412             422             527
+CPU time, s                 396             327             343
 ==========================  ==============  ==============  ==============
 
 Every run ended with cal_done after two readings and no monitor flag. Both
@@ -212,11 +216,17 @@ Sample  Error at code 0  Reading        Codes read     Final code   After
 The row spe_after_trim_mismatch holds, with 2.74 ps at most. The error before
 trim spans -63.95 to +24.75 ps over the samples and exceeds the 40 ps of the
 budget in sample 4. Every sample ended with cal_done after two readings and no
-monitor flag. The corner run and the five samples took 1975 s of CPU time
-together, one ngspice process at a time.
+monitor flag. The samples took 295, 287, 334, 315 and 302 CPU s.
 
-A corner run took 412 to 527 s of CPU time, over the 3 minutes a corner that
-the CPU plan gives this testbench.
+Each run prints its own CPU time with that of its simulations. These runs
+were made two at a time on the shared 8-core machine at a load average of
+eight to eleven, where the same deck takes up to half as long again as on an
+idle machine. The last whole CI run gave 282, 336 and 386 s at the corners
+and 210 to 314 s a sample. The pump deck is now parsed once a run, which
+saved 21 CPU s in a pair of runs side by side, and the figures above are the
+same as before that change (failure note "Detector testbench took more than
+its CPU share"). A run still takes more than the 3 minutes a corner that
+the CPU plan gives this testbench, mostly in the monitor's packet run.
 
 The trim DAC is monotonic over every code, and code 0 leaves less than a
 fifth of a unit in the filter at the corners and the crossings (pump bench,

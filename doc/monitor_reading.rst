@@ -221,14 +221,19 @@ zero_offset_ps             -1.35         0.71          -1.83         -2.27 to 0.
 zero_discharge_ppm         111           108           -218          -159 to 82
 kick_mv                    46.7          42.8          53.7          40.8 to 49.9
 threshold_mv               2.52          2.52          2.51          -2.48 to 22.5
-CPU time (s)               280           244           257           217 to 266
+CPU time (s)               195           201           203           175 to 209
 =========================  ============  ============  ============  ==============
 
 The five samples read 2.50, 3.75, 1.50, 1.75 and 1.75 ps. threshold_mv is the
 middle of the staircase step, so it is known to 2.5 mV, which is all that the
-readings need. The CPU times were measured on the shared 8-core machine at a
-load average of about eight. A sample's time is the wall time of its run on
-one core.
+readings need. Each run prints its own CPU time with that of its simulations.
+The runs were made one at a time beside the stream bench on the shared
+8-core machine at a load average of five to eight, where the same deck takes
+up to half as long again as on an idle machine. Of a run's time the packet
+run takes about 85 % and the threshold staircase about 13 %. The readings on
+the prebuilt Verilator harness take about 2 s (failure note "Monitor reading
+bench rebuilt its Verilator harness in every run"). The figures above are
+the same as before that change.
 
 The whole monitor runs as a second bench, timemon_stream
 (``benches/timemon.py --stream``), at the three corners. It measures the
@@ -252,16 +257,21 @@ strobe_margin_ns           9.50          9.33          9.60
 swap_phase_ns              30.76         31.01         30.59
 preset_margin_ns           9.66          9.54          9.74
 power_uw                   275.2         263.9         299.3
-CPU time (s)               897           896           1015
+CPU time (s)               1064          1008          966
 =========================  ============  ============  ============
 
-The three runs were made through signoff with the bench's own 30-minute
-limit, one a corner and three at once on the shared 8-core machine at a load
-average of about six. The stream alone took 784, 768 and 880 s of wall time
-at tt, ss and ff (89 000 to 92 300 accepted points). The bench fits its limit
-at every corner, but its 47 CPU minutes over the three corners are about
-twice its share of the CI budget, so that overrun and the bit mismatches
-stand in signoff/pending.
+The three runs were made through signoff one at a time, beside the timemon
+and detector runs, on the shared 8-core machine at a load average of five to
+eight. The stream's own transient took 925, 875 and 815 s of wall time at
+tt, ss and ff with 88 904, 89 035 and 92 302 accepted points. Earlier runs
+of the same decks took 897, 896 and 1015 CPU s, which shows how far the
+machine's load moves these times. The bench fits its 30-minute limit at
+every corner, but its 51 CPU minutes over the three corners are most of the
+65 that the CI budget gives the monitor and detector benches together, which
+took 120 CPU minutes in these runs. The step settings tried to cheapen
+the stream moved its charge packets (failure note "Monitor stream of 256
+cycles does not fit a 30-minute run"), so that overrun and the bit
+mismatches stand in signoff/pending.
 
 A first-order modulator's bit positions follow packet differences far below a
 microvolt. At 150 ps the density is close to 0.5, so the stream alternates and
@@ -315,13 +325,16 @@ netlist must hold tmon_edge, tmon_pump, tmon_comp and bias.
 ============================================  ====================================================
 Function                                      Result
 ============================================  ====================================================
-measure_packets(env, fine=True, extra="",     Packets(model, v_start, residual) at the run's corner
-options=TRAN_OPTIONS, step=MAX_STEP)          and on the given step control
+measure_packets(env, fine=True, extra="",     Packets(model, v_start, residual, vmid) at the run's
+options=TRAN_OPTIONS, step=MAX_STEP)          corner and on the given step control, vmid at the
+                                              operating point
 read(model, interval_ps, v_start,             Reading(reading_ps, flags, density, zero_density)
 harness=None, zero_bits=None)                 of one zero reading and one reading
 reading_bits(model, interval_ps, v_start,     the 4096 bits that the logic counts
 zero=False)
 mismatch_sample()                             True when signoff runs a mismatch sample
+monitor_harness(folder)                       the harness of build/tmon when it is current, else
+                                              one built in folder
 ============================================  ====================================================
 
 Mismatch is drawn device by device in netlist order, so every deck of one
@@ -338,4 +351,6 @@ model must pass that run's options and largest step to measure_packets.
 The Verilator harness is built by tb/tmon/build.sh, which takes the output
 folder as its argument (default build/tmon). The Python function
 model.tmon.reading builds the harness on demand in a temporary folder, unless
-OLOMARK_TMON_HARNESS names a harness that has already been built.
+OLOMARK_TMON_HARNESS names a harness that has already been built. The
+timemon and detector benches take the harness of build/tmon when it is no
+older than its sources, because a build costs about 38 CPU s a run.
