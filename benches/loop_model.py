@@ -57,13 +57,9 @@ def main():
         print(f"fit_{name}_cpu_s = {seconds:.0f}")
     print(f"fit_cpu_s = {measured['cpu_s']:.0f}")
 
-    # behavioural monitor, which the logic reads after lock
-    clock = fit.child_cpu()
-    measured["monitor"] = monitor.fit_monitor(env)
-    figures = monitor.figures(measured["monitor"])
-    print(f"monitor_gain = {figures['gain']:.5g}")
-    print(f"monitor_delay_ps = {figures['delay_ps']:.5g}")
-    print(f"monitor_cpu_s = {fit.child_cpu() - clock:.0f}")
+    # The logic reads the monitor only from the lock flag on, and its first
+    # reading ends after these runs stop, so an ideal monitor stands in.
+    measured["monitor"] = monitor.ideal(env["vdd"])
 
     # lock from reset through the logic
     clock = fit.child_cpu()

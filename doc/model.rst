@@ -59,7 +59,8 @@ to.
      - First-order modulator in SystemVerilog (``model/tmon_model.sv``) in the
        logic's d_cosim library, with the charge, discharge, decision level and
        swap kick of each swap state (section 5).
-     - Seven cycles of the monitor cells driven at known intervals.
+     - Seven cycles of the monitor cells driven at known intervals, in the
+       trim run. The model bench takes an ideal monitor (section 4).
    * - logic
      - ``rtl/`` through Verilator and d_cosim (``model/olomark_cosim.sv``).
      - Not fitted.
@@ -77,10 +78,11 @@ start, model fitted at tt_027C_1v80).
 ------
 
 ``model/fit.py`` measures the loop's cells in five fixtures, and
-``model/monitor.py`` the monitor in a sixth. Each loads the kit once and sweeps
-inside the run. The pump and filter and the ring are driven through an ngspice
-session in pipe mode, and the pump charge, detector, divider and monitor are
-single transients. The fixtures are listed below.
+``model/monitor.py`` the monitor in a sixth, which only the trim run of
+section 6 uses. Each loads the kit once and sweeps inside the run. The pump
+and filter and the ring are driven through an ngspice session in pipe mode,
+and the pump charge, detector, divider and monitor are single transients.
+The fixtures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +230,12 @@ the last reference cycle with an error of 100 ps or more. The run lasts
 32 us, and a ratio whose flag has not risen, or has risen less than 20 cycles
 before the end, prints 999. The trim starts at the lock flag, and its first
 monitor measurement takes 328 us, so the trim does not act within the run.
+
+The model bench therefore runs the lock runs with an ideal monitor (unit
+reading gain, the nominal 5 ns charge delay, no swap kick) in place of the
+fitted one. At all three corners the event listings and the ``lock.txt`` of
+both lock runs came out byte for byte those of the runs with the fitted
+monitor.
 
 5. Monitor
 ----------
@@ -384,10 +392,11 @@ The gain is within 0.18 % and the delay within 0.1 % at every corner, and the
 gain of each swap state on its own within 0.4 %. Both fits were made in one
 scratch run a corner, the timemon fit by ``measure_packets`` without the fine
 threshold search. The seven cycles took 56 to 61 CPU seconds in the model
-bench runs of section 8 and 41 to 48 s in the scratch runs, against 120 to
-166 s for the timemon fit. A tolerance of 1e-4 in place of the timemon bench's 3e-5 saved a
-quarter of that time but moved the gain of one state by 0.7 %, so the packet
-run keeps the timemon bench's options.
+bench runs made before the bench left the fit out (section 4) and 41 to 48 s
+in the scratch runs, against 120 to 166 s for the timemon fit. A tolerance of
+1e-4 in place of the timemon bench's 3e-5 saved a quarter of that time but
+moved the gain of one state by 0.7 %, so the packet run keeps the timemon
+bench's options.
 
 6. Trim from lock
 -----------------
@@ -506,8 +515,10 @@ code of 9, from the model fitted to the schematic cells with the pump's
 charge curve (section 3) and the reset gain reference of 15. Each corner was
 run once with ``signoff sim -j 1 --samples 0`` on a private configuration
 that runs the bench's own command on the sources of commit 15d8890, while
-other simulations shared the machine. The ratio that sets each figure is
-given in parentheses.
+other simulations shared the machine. The runs made since with the ideal
+monitor of section 4 printed every figure and wrote every noise table
+exactly as these did, at all three corners. The ratio that sets each figure
+is given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -537,10 +548,6 @@ given in parentheses.
      - 9.03
      - 8.31
      - 11.91
-   * - monitor_gain
-     - 0.9993
-     - 0.9977
-     - 0.9993
 
 Every row is met at every corner. The jitter estimate at ff_n40C_1v89 lies
 0.09 ps under its limit. It is set by N = 24, whose gain count of 29 gives
@@ -592,10 +599,14 @@ at +250 ps and one at -250 ps (commit ac6ab4d).
      - 8.11
      - 11.48
 
-The CPU time of each part of the runs at code 9 is listed below, in seconds.
-The runs at code 7 with the charge curve took 478, 481 and 674 s, and the
-runs at commit ac6ab4d with the single pair 390, 390 and 443 s. In the CI
-run of commit e977200 the bench took 307, 299 and 364 s.
+The CPU time of each part of the bench is listed below, in seconds, for the
+runs with the ideal monitor (``signoff sim -j 1 --samples 0`` on a private
+configuration, one run a corner while other simulations shared the machine).
+The earlier runs of this section took 508, 476 and 694 s, of which the
+monitor fit took 61, 59 and 56 s. The runs at code 7 with the charge curve
+took 478, 481 and 674 s, and the runs at commit ac6ab4d with the single pair
+390, 390 and 443 s. In the CI run of commit e977200 the bench took 307, 299
+and 364 s.
 
 .. list-table::
    :header-rows: 1
@@ -606,53 +617,55 @@ run of commit e977200 the bench took 307, 299 and 364 s.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - pump and filter fixture
-     - 27
-     - 15
-     - 27
+     - 33
+     - 14
+     - 25
    * - pump charge fixture
-     - 107
-     - 101
-     - 283
+     - 113
+     - 90
+     - 233
    * - detector and divider fixtures
-     - 25
-     - 22
-     - 25
+     - 20
+     - 26
+     - 16
    * - ring fixture
-     - 139
-     - 122
-     - 134
-   * - monitor fit
-     - 61
-     - 59
-     - 56
+     - 142
+     - 105
+     - 96
    * - lock runs
-     - 36
-     - 36
-     - 32
+     - 38
+     - 30
+     - 24
    * - jitter estimate
-     - 112
-     - 120
-     - 136
+     - 119
+     - 89
+     - 133
    * - whole run
-     - 508
-     - 476
-     - 694
+     - 465
+     - 353
+     - 527
 
-The charge fixture runs the whole cp, whose netlist alone takes about 24 s
-to expand and parse, for 18 reference cycles. At ff_n40C_1v89 its transient
-needs about 11 Newton iterations a time point against 5 at tt_027C_1v80. A
-maximum step of 1 ns in place of 200 ps took the fixture from 133 to 106 s
+The time of a part moves by 30 to 50 % with the load of the machine (the ring
+fixture took 76 to 142 s at tt_027C_1v80 in runs with equal counts), so a
+change is judged by the simulator's counts. The charge fixture's transient
+takes 2440 time points and 12567 Newton iterations at tt_027C_1v80 and 3011
+points and 30655 iterations at ff_n40C_1v89. The iterations are spent through
+every cycle rather than at the start, and gear integration halves them at
+ff_n40C_1v89, but it and every other change tried moved the fitted shares or
+the figures too far to be kept. The trials are recorded in the failure notes.
+A maximum step of 1 ns in place of 200 ps took the fixture from 133 to 106 s
 at tt_027C_1v80 (two runs side by side at code 7), and the excess-time state
 of the model's pump clears in 50 ps, which costs 11 % more time points in a
 model run where a 1 ns clear cost 22 % (300 cycles of the synthetic loop of
 the unit tests, 36658, 40877 and 44739 time points). The bench is over the
-150 s a corner aimed at, and its run time is listed in ``signoff/pending``.
+250 s a corner aimed at, and its run time is listed in ``signoff/pending``.
 
 With C2 drawn with the 55 um plate of a C1 segment (the model fault), the
 model bench at tt_027C_1v80 read a least phase margin of 32.48 deg at N = 12
-against 59.44 deg, and a widest closed loop of 2.883 MHz (run on an exported
-copy of commit 15d8890 with the fault's patch applied, stopped after the lock
-runs). With the larger C2 the fitted near share was 0.997 and the far share
+against 59.44 deg, a widest closed loop of 2.883 MHz, a least crossover of
+1.441 MHz, a lock time of 18.19 us and a jitter estimate of 12.44 ps. It was
+run whole, with the ideal monitor, on an exported copy of the sources with
+the fault's patch applied, and took 346 CPU s. With the larger C2 the fitted near share was 0.997 and the far share
 0.869, so the pump's charge shortfall depends on the filter it drives. Before
 the charge curve, at the nominal code of 7, the same fault read 35.14 deg
 against 59.92 deg.
@@ -673,7 +686,12 @@ out the dependence on the previous cycle, which the fixture's order keeps
 small but does not remove. The charges scatter by 1.5 to 2.3 fC rms about the
 curve, so the knee is loosely held (124 ps at tt_027C_1v80 and the 1.5 ns
 end of its search at ss_125C_1v71 and ff_n40C_1v89 in section 8), while s_near moved by 0.021 and s_far
-by 0.007 between the two step controls of section 3.
+by 0.007 between the two step controls of section 3. The shares are held more
+loosely still by the integration. Gear integration in place of trapezoidal
+gave s_near 0.853 and 0.800 in place of 0.829 and 0.757 at tt_027C_1v80 and
+ff_n40C_1v89, with a scatter of 0.92 and 1.41 fC, and a shunt of 1e12 Ohm on
+every node, which cannot move a cycle's charge by a femtocoulomb, gave 0.774
+and 0.753 (fixture decks of the model bench runs of section 8, schematic).
 
 The behavioural monitor reads the interval itself in its zero reading, so it
 leaves out the monitor's own offset (0.48 ps at tt_027C_1v80 in the timemon

@@ -179,6 +179,23 @@ def stream(monitor, interval_ps, cycles, swap_cycle=None, zero=False):
                                 swap_map=lambda v: v + monitor["kick"])
 
 
+def ideal(vdd, gain_v_per_ps=5e-6):
+    """Monitor with unit reading gain, the nominal charge delay and no swap kick.
+
+    The lock runs take it in place of a fit, because the trim starts at the
+    lock flag and its first reading ends long after those runs stop.
+    """
+    if not vdd > 0 or not gain_v_per_ps > 0:
+        raise MonitorError(f"ideal monitor needs a positive supply and gain, "
+                           f"not {vdd} V and {gain_v_per_ps} V/ps")
+    offset = gain_v_per_ps * timemon.tmon.DELAY_PS
+    step = gain_v_per_ps * DISCHARGE_PS
+    level = vdd / 2
+    return {"center": level, "preset": level, "kick": 0.0, "threshold": (level, level),
+            "charge": ((offset, gain_v_per_ps, 0.0), (-offset, -gain_v_per_ps, 0.0)),
+            "discharge": (-step, step)}
+
+
 def write_parameters(monitor, path):
     """The parameter file of tmon_model.sv, one name and value a line."""
     values = {"center": monitor["center"], "preset": monitor["preset"], "kick": monitor["kick"]}

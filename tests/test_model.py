@@ -712,6 +712,24 @@ def test_monitor_stream_density_follows_the_interval():
         assert np.mean(bits) == pytest.approx(expected, abs=0.01)
 
 
+def test_ideal_monitor_reads_the_interval_and_its_delay():
+    ideal = monitor.ideal(1.8)
+    figures = monitor.figures(ideal)
+    assert figures["gain"] == pytest.approx(1.0, rel=1e-12)
+    assert figures["delay_ps"] == pytest.approx(5000.0, rel=1e-12)
+    for interval in (-2500.0, 1000.0):
+        for swap_cycle in (None, 0):
+            bits = monitor.stream(ideal, interval, 4000, swap_cycle=swap_cycle)
+            expected = (interval + 5000.0) / monitor.DISCHARGE_PS
+            assert np.mean(bits) == pytest.approx(expected, abs=0.002)
+
+
+@pytest.mark.parametrize("vdd, gain", [(0.0, 5e-6), (1.8, -5e-6), (float("nan"), 5e-6)])
+def test_ideal_monitor_needs_a_supply_and_gain(vdd, gain):
+    with pytest.raises(monitor.MonitorError):
+        monitor.ideal(vdd, gain)
+
+
 def test_monitor_parameter_file_lists_every_value(tmp_path):
     path = monitor.write_parameters(MONITOR, tmp_path / "monitor.txt")
     lines = [line.split() for line in path.read_text().splitlines()]
