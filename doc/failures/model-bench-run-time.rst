@@ -25,7 +25,9 @@ kick). At all three corners the feedback edge and lock flag listings and the
 ``lock.txt`` of both lock runs came out byte for byte those of the runs with
 the fitted monitor, and so did every figure the bench prints and its noise
 tables. This saves the 56 to 61 CPU s of the seven-cycle packet run. The trim
-run keeps the fit.
+run keeps the fit. The bench's configuration no longer lists tmon_edge,
+tmon_pump and tmon_comp, and a run at tt_027C_1v80 without them printed every
+figure and wrote the noise tables exactly as before (311 CPU s).
 
 The whole bench at tt_027C_1v80 took 395 s with the fit (44 s of it the fit)
 and 381 s without it, in two runs started 90 s apart on exported copies of
@@ -146,7 +148,9 @@ an effect of the option. The fixture is left as it was.
 ---------------------
 
 The ring fixture ran 17 transients over 57 (band, vctrl) points at
-tt_027C_1v80, in one session. At 40 steps a period at the fastest point of a
+tt_027C_1v80, in one session. Every point is read. Replaying the 13 band
+searches on the measured points reads all 31 points at vmid, and the 13
+picked bands take the other 26 at the two taps, so no point can be left out. At 40 steps a period at the fastest point of a
 run it took 21217 time points, 709 of them rejected, and 85924 iterations,
 and at 30 steps 16926 points, 1024 rejected and 72538 iterations (the counts
 of the session at its end). The CPU time was 76 and 90 s, in runs made at
