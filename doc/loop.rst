@@ -177,10 +177,11 @@ and 5 at tt, ss and ff. Figures marked settling are from the settling run
 (fitted ring and divider), transistor from the transistor run, and model
 from the behavioural loop fitted at that corner.
 
-The three runs were started at once while six to nine other simulations
-shared the machine, and each reached the 40-minute limit of its
-configuration during its transistor run, so the settling figures below are
-from those runs and the transistor figures are not measured at this commit.
+Two sets of three runs at once were made. In the first, with nine to
+twelve other simulations on the machine, every run reached the 40-minute
+limit of its configuration during its transistor run. The second, with
+seven to nine, gave the table below. Its settling figures are those of the
+first set to the last printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -226,20 +227,30 @@ from those runs and the transistor figures are not measured at this commit.
      - 25.4 ps, 21.2 ps
      - 32.7 ps, 28.3 ps
      - 7.0 ps, 7.1 ps
-   * - count_errors, sign_errors, correction_error_pct, power_mw, transistor
-     - not measured
-     - not measured
-     - not measured
+   * - count_errors (0), transistor
+     - 0
+     - 0
+     - 0
+   * - sign_errors (0), transistor
+     - 0
+     - 0
+     - 0
+   * - correction_error_pct, transistor against model
+     - 20.9
+     - 20.5
+     - 14.7
+   * - power_mw (at most 14, tt only), transistor
+     - 4.93
+     - 4.55
+     - 5.48
+   * - start error, phase and drift, transistor
+     - -3.8 ps, -46.7 ps, -24.5 ps a cycle
+     - -1.3 ps, -38.8 ps, -22.2 ps a cycle
+     - -12.9 ps, -73.7 ps, -34.0 ps a cycle
 
-The last whole run of the transistor run at tt is from the same bench code
-with the fit as it stood a few minutes before that commit, which picked
-current code 5 at tt (pump_charge_share 0.826). It gave count_errors 0,
-sign_errors 0, correction_error_pct 19.5, power_mw 4.908, a start error of
--7.0 ps, a phase of -49.5 ps and a drift of -25.1 ps a cycle, and its
-settling run gave lock_error_ps 11.5 and step_error_pct 9.9. The CI run of
-commit e977200 (current codes 5, 8 and 4) gave count_errors and sign_errors
-0 at the three corners, correction_error_pct 17.25, 31.28 and 9.634 and
-power_mw 4.908, 4.514 and 5.452.
+The CI run of commit e977200 (current codes 5, 8 and 4) gave count_errors
+and sign_errors 0 at the three corners, correction_error_pct 17.25, 31.28
+and 9.634 and power_mw 4.908, 4.514 and 5.452.
 
 The settling run at tt was compared before and after the shared session
 and reltol 2e-3 on one fit (band 41, current code 5, the same feedback
@@ -301,65 +312,72 @@ at each corner, and those runs are not made yet.
 -----------
 
 The bench prints the CPU time of each part. The table below gives the CPU
-seconds of the runs in section 4 and of the two whole tt runs that compare
-the bench before and after the shared session and reltol 2e-3. Every run
-shared the machine with five to twelve other simulations, so CPU time moves
-by a third from run to run for the same work, and the counts in the failure
-note on settling time judge each change.
+seconds of the second set of runs in section 4 and of the two whole tt runs
+that compare the bench before and after the shared session and reltol
+2e-3, which took the fit of a few minutes before commit 67ced15 (current
+code 5 at tt). Every run shared the machine with five to twelve other
+simulations, so CPU time moves by a third from run to run for the same
+work, and the counts in the failure note on settling time judge each
+change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 30 14 14 14 14 14
 
    * - Part
      - tt, before
      - tt, after
-     - ss, 67ced15
-     - ff, 67ced15
+     - tt
+     - ss
+     - ff
    * - fit, with the pump charge fixture
      - 90
      - 183
      - 164
-     - 349
+     - 143
+     - 294
    * - settling run with its prelude
      - 600
      - 489
-     - 574
-     - 626
+     - 383
+     - 438
+     - 514
    * - transistor run with its prelude
      - 1023
      - 1049
-     - not finished
-     - not finished
+     - 870
+     - 771
+     - 916
    * - loop bench in all
      - 1716
      - 1724
-     - over 40 minutes
-     - over 40 minutes
+     - 1419
+     - 1355
+     - 1727
    * - wall time of the signoff run
      - 1817
      - 1852
-     - 2402 (limit)
-     - 2402 (limit)
+     - 1587
+     - 1519
+     - 1889
 
-The run at tt of commit 67ced15 took 183 s for its fit and 484 s for its
-settling run and also reached the limit. The settling run took a fifth
-fewer Newton iterations with reltol 2e-3 and the run's own CPU time fell
-by 111 s at tt. The transistor run now loads its netlist once, which saved
-62 to 68 s of subcircuit and parameter expansion in the profiled deck, but
-its CPU time in the two whole runs differs by less than the spread between
-runs. Its cost is set by its step bound (4.2 Newton iterations on the
-7131-equation matrix at each 16.7 ps step). The fit's pump charge fixture
-runs 18 cycles in place of three since the fit measures the charge curve,
-and the fit took 164 to 349 s at the corners against 87 to 157 before.
+The settling run took a fifth fewer Newton iterations with reltol 2e-3,
+and its CPU time fell by 111 s in the tt pair. The transistor run now loads
+its netlist once, which saves 62 to 68 s of subcircuit and parameter
+expansion in the profiled deck, but its CPU time in the tt pair differs by
+less than the spread between runs. Its cost is set by its step bound (4.2
+Newton iterations on the 7131-equation matrix at each 16.7 ps step). The
+fit's pump charge fixture runs 18 cycles in place of three since the fit
+measures the charge curve, and the fit took 143 to 349 s at the corners
+against 87 to 157 before.
 
 7. Open items
 -------------
 
-The loop bench takes about 29 CPU minutes a corner at tt with five to nine
+The loop bench takes 23 to 29 CPU minutes a corner with five to nine
 other simulations on the machine, against the 15 minutes of its share of
 the CI time, and three runs at once did not finish inside the 40 minutes of
 its configuration at a machine load of 9 to 12. Its time limit stays at 40
-minutes, because no measured run supports 30.
+minutes, because the measured runs do not support 30.
 The whole loop at ss_125C_1v71 and ff_n40C_1v89 is not run. Each of these
 is listed in ``signoff/pending``.

@@ -330,8 +330,9 @@ no longer loads its netlist twice. With the fit's longer pump charge
 fixture (90 to 183 s) the bench took 1716 and 1724 CPU seconds. The
 figures these changes moved are listed in the results of the closed-loop
 document. Three runs at once, at a machine load of 9 to 12, each reached
-the bench's 40-minute limit in its transistor run.
+the bench's 40-minute limit in its transistor run, and three more at a
+load of 7 to 9 took 1419, 1355 and 1727 CPU seconds at tt, ss and ff.
 
-The bench therefore remains about twice its CPU share. The transistor run
-alone, 14 reference cycles at 50 ring steps a cycle on the whole chip, is
-over the 900 s aimed at for the whole bench on a loaded machine.
+The bench therefore remains 1.5 to 1.9 times its CPU share. The transistor
+run alone, 14 reference cycles at 50 ring steps a cycle on the whole chip,
+took 770 to 920 s of the 900 s aimed at for the whole bench.
