@@ -31,7 +31,7 @@ The runs are listed below.
        model, ``feedback_fitted``. The buffer, the ring tap's wire load and
        the monitor are left out.
      - vctrl and C1 50 mV above the fitted lock voltage, feedback edge 1 ns
-       late, five filter-zero time constants (86 reference cycles at
+       late, five filter-zero time constants (87 reference cycles at
        tt_027C_1v80)
      - lock_error_ps, step_error_pct
    * - transistor run
