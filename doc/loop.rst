@@ -272,12 +272,10 @@ The lock transient of the tt run is plotted in ``doc/lock.png`` by
 
 The whole loop runs every block on transistors from the same start as the
 settling run, and the model repeats that start. The figures below are from
-one development run of ``make loop-whole`` at tt_027C_1v80 on the schematic,
-made before the pump model was fitted to the charge into the filter and
-before the latest changes to the ring and pump cells, so its difference from
-the model was taken against the pump's DC currents. The whole loop has not
-been run at ss_125C_1v71 and ff_n40C_1v89. A run takes about an hour of CPU
-at each corner, and those runs are not made yet.
+one run of ``make loop-whole`` at each corner (``signoff sim`` of
+``benches/loop_whole.toml``, bench ``whole``) at commit e942521, on the
+schematic, with the nominal pump code of 9 and the pump model's charge curve.
+Each run shared the machine with five to eleven other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -287,26 +285,47 @@ at each corner, and those runs are not made yet.
      - tt_027C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
-   * - lock error
-     - 52.4 ps
-     - not run
-     - not run
+   * - band and current code of the fit
+     - 41, 6
+     - 46, 10
+     - 32, 5
+   * - lock error, largest of the last 20 cycles
+     - 48.7 ps
+     - 53.5 ps
+     - 45.0 ps
    * - start error and largest error
-     - 1001 ps, -1503 ps
-     - not run
-     - not run
-   * - slipped cycles
-     - 0
-     - not run
-     - not run
-   * - largest difference from the model (DC pump), share of the step
-     - 38.2 %
-     - not run
-     - not run
+     - 999 ps, 1348 ps
+     - 1000 ps, 1000 ps
+     - 1000 ps, 1559 ps
+   * - reference cycles run, slipped cycles
+     - 87, 0
+     - 108, 0
+     - 67, 0
+   * - largest difference from the model, share of the step
+     - 15.6 %
+     - 14.0 %
+     - 20.5 %
+   * - lock error of the model from the same start
+     - 25.4 ps
+     - 32.7 ps
+     - 7.0 ps
    * - power at 1200 MHz
-     - 3.30 mW
-     - not run
-     - not run
+     - 4.93 mW
+     - 4.54 mW
+     - 5.47 mW
+   * - CPU time of the whole run, of the bench
+     - 4542 s, 4744 s
+     - 5208 s, 5391 s
+     - 3809 s, 4188 s
+
+The whole loop holds lock at every corner with no slipped cycle. Its lock
+error of 45 to 54 ps is larger than the settling run's 8.7, 5.8 and 15.1 ps
+(section 4). The two runs differ in the ring and divider, which are on
+transistors here and fitted in the settling run, and the cause of the larger
+error has not been traced. At ff_n40C_1v89 the whole loop departs from the
+model by 20.5 % of the step, just over the 20 % to which model_agreement holds
+the settling run. That row judges the settling run, and this figure is given
+for comparison only.
 
 6. CPU time
 -----------
@@ -379,5 +398,4 @@ other simulations on the machine, against the 15 minutes of its share of
 the CI time, and three runs at once did not finish inside the 40 minutes of
 its configuration at a machine load of 9 to 12. Its time limit stays at 40
 minutes, because the measured runs do not support 30.
-The whole loop at ss_125C_1v71 and ff_n40C_1v89 is not run. Each of these
-is listed in ``signoff/pending``.
+This is listed in ``signoff/pending``.

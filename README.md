@@ -88,7 +88,7 @@ The long runs are make targets outside CI. They are listed below.
 
 | Target | Run | Time |
 |---|---|---|
-| `make loop-whole CORNER=...` | every block on transistors from the 1 ns start until settled | about an hour of CPU a corner |
+| `make loop-whole CORNER=...` | every block on transistors from the 1 ns start until settled | 64 to 87 CPU minutes a corner (Closed loop, section 5) |
 | `make model-trim CORNER=...` | the logic's trim from lock, closed around the loop model | about seven CPU minutes |
 | `make -j2 monitor-reading` | one whole 4096-cycle monitor reading and its zero reading on transistors at tt | about three CPU hours a stream |
 | `make plots` | `doc/tuning.png`, `doc/lock.png` and `doc/noise.png` from the runs of `signoff sim` (tuning at the three corners, loop at tt, model at ff_n40C_1v89) | seconds |
