@@ -30,7 +30,7 @@ FIRST_REF      = timemon.FIRST_REF
 EDGE           = timemon.EDGE
 EN_RISE        = FIRST_REF + REF_PERIOD / 2     # falling reference edge
 
-ICP_CODE       = 9
+ICP_CODE       = 7
 TRIM_BITS      = 7
 TARGET_HZ      = 1200e6
 KVCO_STEP      = 0.1

@@ -48,7 +48,7 @@ bias         en high, pump and ring outputs used                    monitor and 
 ref, fb      pulse sources, 100 ps edges, each through two kit      pfd and monitor inputs,
              inverters (sky130_fd_sc_hd__inv_2)                     5 fF of routing each
 pfd          en raised on a falling reference edge                  pump switches
-cp           Icp code 9, trim code as set                           filter through vsense
+cp           Icp code 7, trim code as set                           filter through vsense
 lpf          hold, hold_up, hold_down low                           ring input, 3 fF routing
 vco          band of 1200 MHz, en low                               filter load only
 tmon         preset held, zero and swap low                         load on ref and fb
