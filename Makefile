@@ -41,7 +41,7 @@ signoff:
 loop:
 	signoff sim $(CONFIG) loop --corner $(TYPICAL)
 
-# Every block on transistors from the 1 ns start, 64 to 87 CPU minutes a corner.
+# Every block on transistors from the 1 ns start, 70 to 90 CPU minutes a corner.
 CORNER ?= $(TYPICAL)
 loop-whole:
 	signoff sim benches/loop_whole.toml whole --corner $(CORNER)
