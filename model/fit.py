@@ -465,6 +465,9 @@ def ring_deck(env):
             "avdd": "avdd", "avss": "0"}
     nets.update({f"band{k}": f"band{k}" for k in range(6)})
     lines = fixture_head(env, "model fit: ring with its loads")
+    # Every run's operating point fails plain Newton, and source stepping
+    # finishes it in less than half the iterations of gmin stepping.
+    lines += [".option gminsteps=0"]
     lines += supplies(env) + bias_lines(env, fed=("ibias_vco",))
     lines += ["vctl vctrl 0 pwl(0 0.9)"]
     lines += [f"vband{k} band{k}_src 0 pwl(0 0)" for k in range(6)]

@@ -68,9 +68,9 @@ NODE_GAIN_LEAST  = 0.01              # nd over vctrl, below it nd is not the sta
 DIVIDER_STEPS    = 50
 EDGE_START_S     = 1e-9
 CLOCK_START_S    = 0.2e-9
-START_LEAD_S     = 2e-9              # of the divider's start state before its edge
+START_LEAD_S     = 1.2e-9            # of the divider's start state before its edge
 RELEASE_S        = 1e-12             # held start state released after this
-REF_START_S      = 3e-9
+REF_START_S      = 2.2e-9
 RESET_WAIT_S     = 1.5e-9            # after the reference edge, longer than any reset
 DIVIDER_SETTLE_S = 0.6e-9            # after a feedback edge, for its detector response
 DIVIDER_TRIES    = 3
@@ -659,12 +659,22 @@ class Session:
                     break
         raise NoiseError(f"ngspice printed no value for {expression}")
 
-    def noise(self, output, source, name):
-        """Device noise at output, written to name.raw and read back."""
+    def noise(self, output, source, name, sensed=None):
+        """Device noise at output, written to name.raw and read back.
+
+        With sensed (a source name), the current of that source at the noise
+        analysis' own operating point is returned as well.
+        """
         path = self.folder / f"{name}.raw"
         path.unlink(missing_ok=True)
         self.command("destroy all")
         self.command(f"noise v({output}) {source} lin 2 {NOISE_POINTS[0]:g} {NOISE_POINTS[1]:g} 1")
+        current = None
+        if sensed is not None:
+            # The decks set keepopinfo, so that the noise analysis keeps the
+            # operating point it solved and no separate op is run for it.
+            self.command("setplot op1")
+            current = abs(self.value(f"i({sensed})"))
         self.command("setplot noise1")
         self.command(f"write {path.name}")
         # A large noise plot makes every later alter command search it, which
@@ -674,7 +684,7 @@ class Session:
         frequency = vectors.get("frequency")
         if frequency is None or not np.allclose(frequency, NOISE_POINTS, rtol=1e-6):
             raise NoiseError(f"{path.name} is not at the noise points")
-        return vectors
+        return vectors if sensed is None else (vectors, current)
 
     def close(self):
         try:
@@ -723,10 +733,11 @@ def freeze(session, nodes, values, hold):
         session.command("\n".join(changes))
 
 
-def sensed_current(session, nodes, node):
-    session.command("destroy all")
-    session.command("op")
-    return abs(session.value(f"i(vforce{nodes.index(node)})"))
+def sensed_noise(session, nodes, node, source, name):
+    """Device noise at a held node, and the current that holds it."""
+    index = nodes.index(node)
+    vectors, current = session.noise(f"sense{index}", source, name, sensed=f"vforce{index}")
+    return current, vectors
 
 
 # -----------------------------------------------------------------------------
@@ -1030,7 +1041,9 @@ def ring_lines(env, band, vctrl):
         "* noise: ring with its buffer and divider loads",
         f".include {env['header']}",
         f".include {env['netlist']}",
-        ".option sparse method=trap",
+        # The ring's operating point fails plain Newton, and source stepping
+        # finishes it in less than half the iterations of gmin stepping.
+        ".option sparse method=trap keepopinfo gminsteps=0",
         "",
         f"vring  avdd_ring  0  {vdd}",
         f"vbuf   avdd_buf   0  {vdd}",
@@ -1268,8 +1281,7 @@ def ring_noise(ring, isf):
         instant, slope, values = edge_state(isf["table"], isf["start"], isf["period"],
                                             node, rising, vdd)
         freeze(session, RING_FORCED, values, RING_FORCED)
-        current = sensed_current(session, RING_FORCED, node)
-        vectors = session.noise(f"sense{RING_FORCED.index(node)}", "vctl", f"edge_{name}")
+        current, vectors = sensed_noise(session, RING_FORCED, node, "vctl", f"edge_{name}")
         edges[name] = (current, slope, device_noise(vectors))
     freeze(session, RING_FORCED, {}, ())
     return {
@@ -1425,7 +1437,7 @@ def clock_lines(env, loop, frequency):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'cells' / 'divider.spice'}",
-        ".option sparse method=trap",
+        ".option sparse method=trap keepopinfo",
         "",
         "* Transistor copy of the kit's sky130_fd_sc_hd__inv_2, so that the cell",
         "* library need not be read.",
@@ -1690,8 +1702,7 @@ def divider_noise(env, loop, vctrl, frequency, folder):
             _, slope, values = states[name]
             freeze(session, nodes, values, [item for item in nodes
                                             if item not in STACKS.get(name, ())])
-            current = sensed_current(session, nodes, node)
-            vectors = session.noise(f"sense{nodes.index(node)}", "vnref", f"edge_{name}")
+            current, vectors = sensed_noise(session, nodes, node, "vnref", f"edge_{name}")
             edges[name] = (current, slope, device_noise(vectors))
 
         # The divider and detector are held for the pump, which leaves its own

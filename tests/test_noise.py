@@ -437,6 +437,40 @@ def test_session_on_a_broken_deck_fails(tmp_path):
         Session(tmp_path, "broken", "* broken\n.include /nonexistent/models.spice\nr1 a 0 1k\n.end\n")
 
 
+HELD_DECK = """* held node
+v1      a       0  dc 1
+r1      a       b  1k
+vforce0 force0  0  dc 0.25
+rforce0 b  force0  1 noisy=0
+hsense0 sense0  0  vforce0 1
+vn      n       0  dc 0 ac 1
+rn      n       0  1k
+{option}
+.end
+"""
+
+
+def test_noise_returns_the_holding_current(tmp_path):
+    session = Session(tmp_path, "held", HELD_DECK.format(option=".option keepopinfo"))
+    try:
+        vectors, current = session.noise("sense0", "vn", "held", sensed="vforce0")
+    finally:
+        session.close()
+    assert current == pytest.approx(0.75 / 1001, rel=1e-6)
+    assert "onoise_spectrum" in vectors
+
+
+def test_noise_without_its_operating_point_fails(tmp_path):
+    session = Session(tmp_path, "held", HELD_DECK.format(option=""))
+    try:
+        with pytest.raises(NoiseError):
+            session.noise("sense0", "vn", "held", sensed="vforce0")
+    finally:
+        session.process.kill()
+        session.process.wait()
+        session.log.close()
+
+
 def test_budget_without_loop_values_fails(tmp_path):
     env = {"header": "h", "netlist": "n", "folder": str(tmp_path), "vdd": 1.8, "temp": 27}
     with pytest.raises(NoiseError):
