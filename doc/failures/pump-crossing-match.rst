@@ -177,8 +177,14 @@ cell:
   the operating points of the trim sweep.
 
 The larger capacitance on psrc and nsink bears on the steering transient,
-which the pump bench does not exercise. The detector, loop and model benches
-were not run with the fix. The fault patch for the source leg no longer
+which the pump bench does not exercise. A transient probe drove up and dn
+through kit inverters, both on for 300 ps every 20 ns as in lock, into vctrl
+held at mid-rail, and then a lone 1 ns up pulse. The net charge of a locked
+cycle is 3.67 fC with the present cell and 2.53 fC with the fix at
+tt_027C_1v80, and -2.23 and -2.60 fC at ff_125C_1v71, so the error before
+trim moves by about 12 and 4 ps. The lone up pulse delivers 62.78 and
+62.74 fC at tt_027C_1v80. The detector, loop and model benches were not run
+with the fix. The fault patch for the source leg no longer
 applies to this cell, because xsrc1 now drains into pmid1, and it must be
 drawn again against the new lines. With xsrc1 at the unit's width (w=35.5)
 the match probe gives 34.0 to 34.3 % at code 3 at the three sign-off
