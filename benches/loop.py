@@ -32,6 +32,10 @@ TRIM          = 0
 START_LATE    = 1e-9        # first feedback edge after the first reference edge
 VCTRL_OFFSET  = 0.05        # vctrl above its lock value at the start
 EARLIEST      = 12e-9       # first reference edge no sooner, the ring has settled
+PROBE_FALL    = 0.5e-9      # reference probe of a transistor ring's prelude
+PROBE_RISE    = 1.5e-9
+PROBE_AFTER   = 2e-9        # that prelude stops at the first feedback edge after this,
+PREDICTION    = 5e-9        # and if the edge is too early, runs on to read the ring
 LOGIC_DELAY   = 200e-12     # clock to output of the logic (pfd_en, preset)
 SOURCE_EDGE   = 100e-12
 CONTROL_EDGE  = 100e-12
@@ -279,6 +283,12 @@ def reference_points(rises, vdd, high_from_zero):
     return points
 
 
+def probe_points(vdd):
+    """Reference probe of a transistor ring's prelude, high from time zero and after its one rise."""
+    return [(0.0, vdd), (PROBE_FALL - SOURCE_EDGE / 2, vdd), (PROBE_FALL + SOURCE_EDGE / 2, 0.0),
+            (PROBE_RISE - SOURCE_EDGE / 2, 0.0), (PROBE_RISE + SOURCE_EDGE / 2, vdd)]
+
+
 def step_points(level, when, vdd):
     """A logic level that moves from level to its inverse at when."""
     start, end = (vdd, 0.0) if level else (0.0, vdd)
@@ -381,13 +391,32 @@ def reference_command(plan, vdd):
     return command
 
 
-def run_commands(plan, vdd):
-    """Reference, enable and saves of the run, then the run itself from time zero."""
-    return [reference_command(plan, vdd),
-            f"alter @vpfd_en[pwl] = {vector(step_points(0, plan['enable'], vdd))}",
-            "delete all",
-            f"save {' '.join(plan['save'])}",
-            transient(plan)]
+def run_commands(plan, vdd, held=False):
+    """Reference, enable and saves of the run, then the run itself from time zero.
+
+    held says that the prelude kept the monitor preset, so the run's own
+    release is set here.
+    """
+    commands = [reference_command(plan, vdd),
+                f"alter @vpfd_en[pwl] = {vector(step_points(0, plan['enable'], vdd))}"]
+    if held and plan["release"] is not None:
+        commands.append(f"alter @vpreset[pwl] = {vector(step_points(1, plan['release'], vdd))}")
+    return commands + ["delete all", f"save {' '.join(plan['save'])}", transient(plan)]
+
+
+def feedback_period(ring_edges, until, ratio=RATIO, least=4):
+    """Feedback period predicted from the ring's rising edges up to a time.
+
+    The divider's first stage loads alternate ring cycles, so the periods
+    alternate and are averaged in whole pairs. The ring's first period is
+    left out.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    periods = np.diff(ring_edges[ring_edges <= until])[1:]
+    count = periods.size - periods.size % 2
+    if count < least:
+        raise MeasureError(f"{count} whole ring periods before {until * 1e9:.3g} ns, {least} needed")
+    return ratio * float(np.mean(periods[-count:]))
 
 
 def child_cpu():
@@ -404,7 +433,7 @@ def transistor_plan(setup, settings, title):
     ring_nodes = {"xchip.xvco.n1": 0.0, "xchip.xvco.n2": setup["vdd"], "xchip.xvco.n3": 0.0}
     step = 1 / (RING_STEPS * RATIO * REFERENCE_HZ)
     return {"title": title, "band": settings["band"], "icp": settings["icp"],
-            "includes": includes, "top_cell": "olomark",
+            "includes": includes, "top_cell": "olomark", "ring": "v(xchip.ring)",
             "loads": ["cclock clk_out 0 250f"], "ic": dict(ring_nodes), "step": step}
 
 
@@ -421,7 +450,7 @@ def settling_plan(setup, settings, title):
             "options": SETTLING_OPTIONS}
 
 
-def prelude_edges(setup, table, name):
+def prelude_edges(setup, table, name, after):
     """First feedback edge after the probe time and the reference path's delays."""
     half = setup["vdd"] / 2
     source = rising_edges(table["time"], table["v(source)"], half)
@@ -431,9 +460,9 @@ def prelude_edges(setup, table, name):
     if len(source) != 1 or len(ref) != 1 or len(source_falls) < 1 or len(ref_falls) < 1:
         raise BenchError(f"{name}: reference probe gives {len(ref)} rises and {len(ref_falls)} falls")
     fb = rising_edges(table["time"], table["v(fb)"], half)
-    fb = fb[fb > EARLIEST + START_LATE]
+    fb = fb[fb > after]
     if len(fb) == 0:
-        raise BenchError(f"{name}: divider gives no feedback edge after {EARLIEST * 1e9:.0f} ns")
+        raise BenchError(f"{name}: divider gives no feedback edge after {after * 1e9:.3g} ns")
     return {"fb": float(fb[0]), "rise_delay": float(ref[0] - source[0]),
             "fall_delay": float(ref_falls[0] - source_falls[0])}
 
@@ -442,28 +471,46 @@ def prelude_and_run(setup, plan, name, start, late, cycles, steps=()):
     """A prelude and the run in one ngspice session, so that the netlist loads once.
 
     The prelude holds the detector clear and finds the first feedback edge
-    after EARLIEST and the reference path's delay. The ring and the divider
-    start from the same state in the run, which then starts again from time
-    zero with its first reference edge late ahead of that edge. The prelude
-    stops at the edge, or at its stop time if the edge never comes.
+    after EARLIEST and the reference path's delay. The run then starts again
+    from time zero with its first reference edge late ahead of that edge.
+
+    A prelude with the transistor ring holds the monitor preset and stops at
+    its first feedback edge after PROBE_AFTER. If that edge is too early, the
+    prelude runs on for PREDICTION and the ring's periods give the next edge,
+    which the run is placed against. The ring starts from the same state in
+    both, so the prelude need not reach the edge itself.
     Returns the run's table and plan, the prelude's edges and the CPU time.
     """
     vdd = setup["vdd"]
     plan = dict(plan, ic=dict(plan["ic"], **start))
-    # The probe reference is high from time zero as in the run, so the
-    # operating point is the same.
-    probe = dict(plan, reference=reference_points([PERIOD / 2 + 2e-9], vdd, True), enable=None,
-                 release=release_time(plan), stop=EARLIEST + 1.2 * PERIOD + START_LATE,
-                 stop_at_fb_after=EARLIEST + START_LATE,
-                 save=["v(source)", "v(ref)", "v(fb)", "v(fb_low)", "v(fb_high)"])
+    ring = plan.get("ring")
+    probe = dict(plan, enable=None, save=["v(source)", "v(ref)", "v(fb)", "v(fb_low)", "v(fb_high)"])
+    if ring is None:
+        # The probe reference is high from time zero as in the run, so the
+        # operating point is the same.
+        probe.update(reference=reference_points([PERIOD / 2 + 2e-9], vdd, True),
+                     release=release_time(plan), stop=EARLIEST + 1.2 * PERIOD + START_LATE,
+                     stop_at_fb_after=EARLIEST + START_LATE)
+    else:
+        probe.update(reference=probe_points(vdd), release=None,
+                     stop=EARLIEST + 1.2 * PERIOD + START_LATE, stop_at_fb_after=PROBE_AFTER)
+        probe["save"] = probe["save"] + [ring]
     cpu = child_cpu()
     session = fit.Session(setup["folder"], name, circuit(setup, probe))
     try:
         for command in prelude_commands(probe):
             session.command(command)
-        found = prelude_edges(setup, session.table(f"{name}_prelude", probe["save"]), name)
+        found = prelude_edges(setup, session.table(f"{name}_prelude", probe["save"]), name,
+                              probe["stop_at_fb_after"])
+        if found["fb"] <= EARLIEST + START_LATE:
+            paused = found["fb"] + PREDICTION
+            for command in ("delete all", f"stop when time > {paused:.6e}", "resume"):
+                session.command(command)
+            table = session.table(f"{name}_prediction", [ring])
+            period = feedback_period(rising_edges(table["time"], table[ring], vdd / 2), paused)
+            found = dict(found, fb=found["fb"] + period, probe_fb=found["fb"], period=period)
         plan = place_reference(setup, plan, found, late, cycles, steps)
-        for command in run_commands(plan, vdd):
+        for command in run_commands(plan, vdd, held=probe["release"] is None):
             session.command(command)
         table = session.table(name, plan["save"], plan["stop"])
     finally:

@@ -294,6 +294,65 @@ def test_run_clears_the_prelude_stops_before_it_starts():
     assert order[4].startswith("tran")
 
 
+def test_run_after_a_held_prelude_releases_the_monitor():
+    plan = dict(placed(), release=200e-12)
+    order = loop.run_commands(plan, 1.8, held=True)
+    assert order[2] == "alter @vpreset[pwl] = [ 0.000000e+00 1.8 1.500000e-10 1.8 2.500000e-10 0 ]"
+    assert order[3:5] == ["delete all", "save v(ref)"]
+    assert not any("vpreset" in line for line in loop.run_commands(dict(plan, release=None), 1.8,
+                                                                     held=True))
+
+
+def test_probe_reference_is_high_after_its_one_rise():
+    points = loop.probe_points(1.8)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    assert points[0] == (0.0, 1.8) and points[-1][1] == 1.8
+    assert points[-1][0] < loop.PROBE_AFTER
+
+
+# -----------------------------------------------------------------------------
+# Feedback period from the ring
+# -----------------------------------------------------------------------------
+def alternating_ring(short, long, count=20, start=1e-9):
+    periods = [short if k % 2 else long for k in range(count)]
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_feedback_period_is_ratio_ring_periods():
+    edges = 1e-9 + RING * np.arange(12)
+    assert loop.feedback_period(edges, edges[-1]) == pytest.approx(PERIOD)
+
+
+def test_alternating_ring_periods_average_in_pairs():
+    short, long = 829.5e-12, 835.1e-12
+    expected = RATIO * (short + long) / 2
+    for first in (short, long):
+        second = long if first == short else short
+        edges = alternating_ring(first, second, count=9)
+        assert loop.feedback_period(edges, edges[-1]) == pytest.approx(expected, abs=1e-15)
+
+
+def test_first_ring_period_is_left_out():
+    edges = alternating_ring(RING, RING, count=8)
+    edges[0] -= 100e-12
+    assert loop.feedback_period(edges, edges[-1]) == pytest.approx(PERIOD)
+
+
+def test_ring_edges_after_the_time_are_not_read():
+    edges = alternating_ring(RING, RING, count=8)
+    later = edges[-1] + 2 * RING * np.arange(1, 4)
+    assert loop.feedback_period(np.concatenate((edges, later)), edges[-1]) == pytest.approx(PERIOD)
+
+
+def test_too_few_ring_periods_fail():
+    edges = alternating_ring(RING, RING, count=4)
+    with pytest.raises(MeasureError):
+        loop.feedback_period(edges, edges[-1])
+    with pytest.raises(MeasureError):
+        loop.feedback_period([], 10e-9)
+
+
 def test_unstepped_reference_pulse_has_the_placed_edges():
     plan = placed()
     words = loop.reference_command(plan, 1.8).split()
