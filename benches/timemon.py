@@ -61,6 +61,10 @@ MAX_STEP       = 200e-12
 STREAM_OPTIONS = "reltol=1e-4 klu bypass=1"
 STREAM_STEP    = 400e-12
 
+# The reading bench's 5 mV staircase finds the same step at reltol 1e-4 as at
+# 3e-5, with 30 % fewer time points.
+COARSE_OPTIONS = STREAM_OPTIONS
+
 STDCELLS       = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -407,14 +411,16 @@ def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS):
     return levels, vmid
 
 
-def measure_packets(env, fine=True, extra="", options=TRAN_OPTIONS, step=MAX_STEP):
+def measure_packets(env, fine=True, extra="", options=TRAN_OPTIONS, step=MAX_STEP,
+                    threshold_options=None):
     """Packet model of the monitor at the run's corner and sample.
 
     env is an Environment whose netlist holds tmon_edge, tmon_pump, tmon_comp
     and bias. fine refines the comparator threshold, which only the bit-exact
-    stream comparison needs. Intervals of the model are taken at the pins.
+    stream comparison needs. The threshold runs take threshold_options when
+    given, else options. Intervals of the model are taken at the pins.
     """
-    thresholds, _ = measure_thresholds(env, fine, extra, options)
+    thresholds, _ = measure_thresholds(env, fine, extra, threshold_options or options)
     plan = packet_plan()
     table = simulate(env.folder, "packets", packet_deck(env, plan, "@DATA@", extra, options, step),
                      PACKET_VECTORS, opening(len(plan)))
@@ -617,7 +623,7 @@ def run_readings(model, v_start, harness=None):
 
 
 def run_reading_part(env):
-    found = measure_packets(env, fine=False)
+    found = measure_packets(env, fine=False, threshold_options=COARSE_OPTIONS)
     model = found.model
     readings, flagged, zero_density, densities = run_readings(model, found.v_start,
                                                               monitor_harness(env.folder))

@@ -209,7 +209,9 @@ the assembled monitor over -400 to +400 ps and over integrator states around
 its threshold, and the step that the swap kick adds. It iterates the zero
 reading and 20 readings through olomark_tmon (Verilator) on those packets.
 Intervals are taken at the monitor's pins. Every run, nominal or sample, does
-the same work. The figures are listed below.
+the same work, because error_ps moves when any part of the threshold or
+packet run is left out (failure note "Monitor benches take more than their
+share of the CI time"). The figures are listed below.
 
 =========================  ============  ============  ============  ==============
 Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89  tt, 5 samples
@@ -220,20 +222,27 @@ density over +-400 ps      0.435-0.515   0.441-0.521   0.432-0.512   0.415-0.538
 zero_offset_ps             -1.35         0.71          -1.83         -2.27 to 0.90
 zero_discharge_ppm         111           108           -218          -159 to 82
 kick_mv                    46.7          42.8          53.7          40.8 to 49.9
-threshold_mv               2.52          2.52          2.51          -2.48 to 22.5
-CPU time (s)               195           201           203           175 to 209
+threshold_mv               2.52          2.52          2.52          -2.48 to 22.5
+CPU time (s)               102           139           151           91 to 110
 =========================  ============  ============  ============  ==============
 
 The five samples read 2.50, 3.75, 1.50, 1.75 and 1.75 ps. threshold_mv is the
 middle of the staircase step, so it is known to 2.5 mV, which is all that the
-readings need. Each run prints its own CPU time with that of its simulations.
-The runs were made one at a time beside the stream bench on the shared
-8-core machine at a load average of five to eight, where the same deck takes
-up to half as long again as on an idle machine. Of a run's time the packet
-run takes about 85 % and the threshold staircase about 13 %. The readings on
-the prebuilt Verilator harness take about 2 s (failure note "Monitor reading
-bench rebuilt its Verilator harness in every run"). The figures above are
-the same as before that change.
+readings need. The staircase runs at reltol 1e-4 and the packet run at
+reltol 3e-5 with a largest step of 200 ps. The looser staircase found the
+same step at every corner and sample, and every figure above is the same as
+with the staircase at reltol 3e-5, except threshold_mv, which moved by up to
+0.014 mV with the mean of vmid.
+
+Each run prints its own CPU time with that of its simulations. The runs were
+made through signoff one at a time, beside the stream bench, on the shared
+8-core machine at a load average of six to nine. Over the three corners and
+five samples they took 14.7 CPU minutes, against 19.3 in the CI run of
+commit db590ec and 26.1 in the previous runs of this table, which shows how
+far the machine's load moves these times. Of a run's time the packet run
+takes about 88 % and the staircase about 9 %. The readings on the prebuilt
+Verilator harness take about 2 s (failure note "Monitor reading bench
+rebuilt its Verilator harness in every run").
 
 The whole monitor runs as a second bench, timemon_stream
 (``benches/timemon.py --stream``), at the three corners. It measures the
@@ -257,21 +266,23 @@ strobe_margin_ns           9.50          9.33          9.60
 swap_phase_ns              30.76         31.01         30.59
 preset_margin_ns           9.66          9.54          9.74
 power_uw                   275.2         263.9         299.3
-CPU time (s)               1064          1008          966
+CPU time (s)               540           796           773
 =========================  ============  ============  ============
 
 The three runs were made through signoff one at a time, beside the timemon
-and detector runs, on the shared 8-core machine at a load average of five to
-eight. The stream's own transient took 925, 875 and 815 s of wall time at
-tt, ss and ff with 88 904, 89 035 and 92 302 accepted points. Earlier runs
-of the same decks took 897, 896 and 1015 CPU s, which shows how far the
-machine's load moves these times. The bench fits its 30-minute limit at
-every corner, but its 51 CPU minutes over the three corners are most of the
-65 that the CI budget gives the monitor and detector benches together, which
-took 120 CPU minutes in these runs. The step settings tried to cheapen
-the stream moved its charge packets (failure note "Monitor stream of 256
-cycles does not fit a 30-minute run"), so that overrun and the bit
-mismatches stand in signoff/pending.
+runs, on the shared 8-core machine at a load average of six to nine. The
+stream's own transient took 450, 683 and 654 s of wall time at tt, ss and ff
+with 88 904, 89 035 and 92 302 accepted points, and the staircases and the
+packet run before it 90 to 119 s. The same decks took 808, 767 and 872 s in
+the CI run of commit db590ec and 1064, 1008 and 966 CPU s in the previous
+runs of this table, which shows how far the machine's load moves these
+times. The bench fits its 30-minute limit at every corner. In the CI run it
+took 40.8 CPU minutes, and with the timemon and detector benches the group
+took 102.9 CPU minutes against the 65 that the CI budget gives it. The step
+settings tried to cheapen the stream moved its charge packets or saved too
+little (failure notes "Monitor stream of 256 cycles does not fit a 30-minute
+run" and "Monitor benches take more than their share of the CI time"), so
+that overrun and the bit mismatches stand in signoff/pending.
 
 A first-order modulator's bit positions follow packet differences far below a
 microvolt. At 150 ps the density is close to 0.5, so the stream alternates and
@@ -326,8 +337,9 @@ netlist must hold tmon_edge, tmon_pump, tmon_comp and bias.
 Function                                      Result
 ============================================  ====================================================
 measure_packets(env, fine=True, extra="",     Packets(model, v_start, residual, vmid) at the run's
-options=TRAN_OPTIONS, step=MAX_STEP)          corner and on the given step control, vmid at the
-                                              operating point
+options=TRAN_OPTIONS, step=MAX_STEP,          corner and on the given step control, vmid at the
+threshold_options=None)                       operating point; the staircases take
+                                              threshold_options when given
 read(model, interval_ps, v_start,             Reading(reading_ps, flags, density, zero_density)
 harness=None, zero_bits=None)                 of one zero reading and one reading
 reading_bits(model, interval_ps, v_start,     the 4096 bits that the logic counts

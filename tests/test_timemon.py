@@ -379,6 +379,34 @@ def test_stream_bench_runs_every_deck_on_one_step_control(tmp_path, monkeypatch)
     assert reading == (f"option {timemon.TRAN_OPTIONS}", f"{timemon.MAX_STEP:.3e}")
 
 
+def test_reading_bench_takes_its_staircase_looser(tmp_path, monkeypatch):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    decks = {}
+
+    def take(folder, name, deck, vectors, stop):
+        decks[name] = deck
+        raise DeckTaken(name)
+
+    monkeypatch.setattr(timemon, "simulate", take)
+    with pytest.raises(DeckTaken):
+        timemon.run_reading_part(env)
+    coarse = step_control(decks.pop("threshold_coarse"))
+    assert coarse[0] == f"option {timemon.COARSE_OPTIONS}"
+    assert timemon.COARSE_OPTIONS != timemon.TRAN_OPTIONS
+
+    # other benches keep one control for both runs unless they ask
+    with pytest.raises(DeckTaken):
+        timemon.measure_packets(env, fine=False)
+    assert step_control(decks.pop("threshold_coarse"))[0] == f"option {timemon.TRAN_OPTIONS}"
+
+    monkeypatch.setattr(timemon, "measure_thresholds", lambda *args, **kwargs: ({}, 0.9))
+    with pytest.raises(DeckTaken):
+        timemon.run_reading_part(env)
+    assert step_control(decks["packets"]) == (f"option {timemon.TRAN_OPTIONS}",
+                                               f"{timemon.MAX_STEP:.3e}")
+    assert "threshold_fine" not in decks
+
+
 def test_swap_is_raised_after_the_strobe_sample():
     plan = timemon.packet_plan()
     (time, level), = timemon.swap_changes(plan, VDD)

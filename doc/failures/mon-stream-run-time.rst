@@ -126,4 +126,6 @@ It gave the same figures and the same numbers of time points, in 1064, 1008
 and 966 CPU s at a load average of five to eight. About 75 of the quiet
 points of a cycle lie outside the charge window, where no node needs a
 400 ps step, but ngspice holds one largest step for the whole run. A step
-bound that holds only during the charge has not been tried.
+bound that holds only during the charge was tried in the next round and
+saved under 2 % of the stream's iterations (failure note "Monitor benches
+take more than their share of the CI time").
