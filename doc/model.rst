@@ -114,9 +114,10 @@ The fixtures are listed below.
        in the timemon bench
      - integrator steps of seven cycles (section 5)
 
-The ring is held off balance in the operating point, and one transient steps
-through many points, each held for two settling periods and three measured
-periods (the 2/3 load repeats every third period). The search is the rule of
+The ring is held off balance in the operating point, which is solved by
+source stepping, and one transient steps through many points, each held for
+two settling periods and three measured periods (the 2/3 load repeats every
+third period). The search is the rule of
 ``olomark_band``: a trial bit is kept while the count of 32 reference cycles,
 taken at its mean over phase, is not above 32, and the chosen band and the
 next one up are counted again and the closer is kept (the lower on a tie).
@@ -214,10 +215,15 @@ default tolerances. The same 18 cycles at tt_027C_1v80 and code 7 gave s_near
 0.827 and s_far 0.762 at a maximum step of 1 ns, 0.806 and 0.769 at 200 ps,
 and 0.825 and 0.764 at chgtol 1e-16 and trtol 1, where the scatter fell to
 0.84 fC. The fit keeps the 1 ns step. A fit to four or five of the errors
-alone moved s_near by up to 0.13, so every error is kept. In the run at chgtol
-1e-16, the symmetric slope was 0.66 of the DC current between +-25 ps, 0.81 to
-0.83 between +-50 and +-200 ps and 0.77 beyond +-700 ps, and the zero cycle
-after the positive run carried 1.6 fC more than the first.
+alone moved s_near by up to 0.13, so every error is kept. In the run at code
+7 and chgtol 1e-16, the symmetric slope was 0.66 of the DC current between
++-25 ps, 0.81 to 0.83 between +-50 and +-200 ps and 0.77 beyond +-700 ps, and
+the zero cycle after the positive run carried 1.6 fC more than the first.
+
+At code 9 a reference run of the 18 cycles at tt_027C_1v80 with chgtol 1e-16,
+trtol 1 and a 200 ps step gave s_near 0.827 and s_far 0.765 with a scatter of
+0.81 fC, against 0.829 and 0.777 in the bench, and took 6.5 times the CPU
+time of the fixture.
 
 4. Lock time
 ------------
@@ -513,12 +519,9 @@ ratios=(24,))`` fits the blocks for one ratio alone. At tt_027C_1v80 that took
 The figures below are the model bench's at each corner at the nominal pump
 code of 9, from the model fitted to the schematic cells with the pump's
 charge curve (section 3) and the reset gain reference of 15. Each corner was
-run once with ``signoff sim -j 1 --samples 0`` on a private configuration
-that runs the bench's own command on the sources of commit 15d8890, while
-other simulations shared the machine. The runs made since with the ideal
-monitor of section 4 printed every figure and wrote every noise table
-exactly as these did, at all three corners. The ratio that sets each figure
-is given in parentheses.
+run once with ``signoff sim -j 1 --samples 0 signoff/olomark.toml model`` on
+the sources of commit 0e97f7e, while other simulations shared the machine.
+The ratio that sets each figure is given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -529,32 +532,66 @@ is given in parentheses.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - bw_min_mhz (at least 1.2)
-     - 1.660 (22)
-     - 1.528 (21)
+     - 1.662 (22)
+     - 1.532 (21)
      - 1.457 (15)
    * - bw_max_mhz (at most 4)
      - 3.360 (12)
-     - 3.206 (23)
-     - 2.752 (24)
+     - 3.204 (23)
+     - 2.761 (24)
    * - pm_min_deg (at least 45)
      - 59.44 (12)
-     - 59.62 (23)
-     - 56.46 (15)
+     - 59.63 (23)
+     - 56.45 (15)
    * - lock_us (at most 30)
-     - 18.07 (24)
-     - 18.75 (12)
+     - 18.13 (24)
+     - 18.77 (12)
      - 18.43 (12, 24)
    * - jitter_ps (at most 12), estimate
-     - 9.03
-     - 8.31
-     - 11.91
+     - 9.030
+     - 8.313
+     - 11.89
 
 Every row is met at every corner. The jitter estimate at ff_n40C_1v89 lies
-0.09 ps under its limit. It is set by N = 24, whose gain count of 29 gives
+0.11 ps under its limit. It is set by N = 24, whose gain count of 29 gives
 code 5 at a nominal 9 or 10 alike, so a nominal of 10 would not lower it. In
 the lock runs the logic set band 13 and code 5 at N = 12 and band 41 and code
 8 at N = 24 at tt_027C_1v80, bands 17 and 46 with codes 7 and 15 at
 ss_125C_1v71, and bands 5 and 32 with codes 3 and 5 at ff_n40C_1v89.
+
+The runs before the ring decks took their operating points by source
+stepping (commit 15d8890 with the ideal monitor, same command) read the values
+below where they differ from the table. The charge fixture, the pump and
+filter fixture and every band and code of the lock runs came out the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - bw_min_mhz
+     - 1.660
+     - 1.528
+     - 1.457
+   * - bw_max_mhz
+     - 3.360
+     - 3.206
+     - 2.752
+   * - pm_min_deg
+     - 59.44
+     - 59.62
+     - 56.46
+   * - lock_us
+     - 18.07
+     - 18.75
+     - 18.43
+   * - jitter_ps
+     - 9.029
+     - 8.312
+     - 11.91
 
 The same bench at the nominal code of 7 is compared below with the earlier
 pump models (model fitted to the schematic cells). The charge curve runs
@@ -599,14 +636,10 @@ at +250 ps and one at -250 ps (commit ac6ab4d).
      - 8.11
      - 11.48
 
-The CPU time of each part of the bench is listed below, in seconds, for the
-runs with the ideal monitor (``signoff sim -j 1 --samples 0`` on a private
-configuration, one run a corner while other simulations shared the machine).
-The earlier runs of this section took 508, 476 and 694 s, of which the
-monitor fit took 61, 59 and 56 s. The runs at code 7 with the charge curve
-took 478, 481 and 674 s, and the runs at commit ac6ab4d with the single pair
-390, 390 and 443 s. In the CI run of commit e977200 the bench took 307, 299
-and 364 s.
+The CPU time of each part of the bench is listed below, in seconds, as the
+runs of the table above printed it (one run a corner, at a load of 7 to 9
+runs on the 8 cores). The whole run is the user and system time of the
+``signoff sim`` command.
 
 .. list-table::
    :header-rows: 1
@@ -617,58 +650,70 @@ and 364 s.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - pump and filter fixture
-     - 33
-     - 14
-     - 25
+     - 15
+     - 9
+     - 28
    * - pump charge fixture
-     - 113
-     - 90
-     - 233
+     - 63
+     - 56
+     - 218
    * - detector and divider fixtures
-     - 20
-     - 26
-     - 16
+     - 15
+     - 12
+     - 22
    * - ring fixture
-     - 142
-     - 105
-     - 96
+     - 66
+     - 59
+     - 99
    * - lock runs
-     - 38
-     - 30
-     - 24
+     - 26
+     - 29
+     - 33
    * - jitter estimate
-     - 119
-     - 89
-     - 133
+     - 63
+     - 64
+     - 100
    * - whole run
-     - 465
-     - 353
-     - 527
+     - 253
+     - 233
+     - 506
 
-The time of a part moves by 30 to 50 % with the load of the machine (the ring
-fixture took 76 to 142 s at tt_027C_1v80 in runs with equal counts), so a
-change is judged by the simulator's counts. The charge fixture's transient
-takes 2440 time points and 12567 Newton iterations at tt_027C_1v80 and 3011
-points and 30655 iterations at ff_n40C_1v89. The iterations are spent through
-every cycle rather than at the start, and gear integration halves them at
-ff_n40C_1v89, but it and every other change tried moved the fitted shares or
-the figures too far to be kept. The trials are recorded in the failure notes.
-A maximum step of 1 ns in place of 200 ps took the fixture from 133 to 106 s
-at tt_027C_1v80 (two runs side by side at code 7), and the excess-time state
-of the model's pump clears in 50 ps, which costs 11 % more time points in a
-model run where a 1 ns clear cost 22 % (300 cycles of the synthetic loop of
-the unit tests, 36658, 40877 and 44739 time points). The bench is over the
-250 s a corner aimed at, and its run time is listed in ``signoff/pending``.
+The time of a part moves by 30 to 50 % with the load of the machine (the
+unchanged charge fixture took 63 s here and 113 s in an earlier run at
+tt_027C_1v80), so a change is judged by the simulator's counts and by runs
+side by side. The runs of commit 15d8890 with the ideal monitor took 465, 353
+and 527 s, and in the CI run of commit db590ec the bench took 415, 394 and
+566 s of wall time. Exported copies of commits df261b1 and 0e97f7e, started
+together at tt_027C_1v80, took 328 and 317 s, the ring fixture 84 and 81 s and
+the jitter estimate 82 and 71 s. The ring decks now solve their operating
+points by source stepping, which took the ring fixture's 17 from 17340 to 7217
+iterations, and each path edge of the jitter estimate reads its holding
+current from its own ``.noise`` analysis.
+
+The charge fixture's transient takes 2440 time points and 12567 Newton
+iterations at tt_027C_1v80 and 3011 points and 30655 iterations at
+ff_n40C_1v89. At ff_n40C_1v89 the extra iterations fall in the pulses and
+after both falling clock edges, where the detector's lock-window circuit
+switches. Every change tried on the fixture moved the fitted shares or the
+figures too far to be kept, or added time. The trials are recorded in the
+failure notes. A maximum step of 1 ns in place of 200 ps took the fixture
+from 133 to 106 s at tt_027C_1v80 (two runs side by side at code 7), and the
+excess-time state of the model's pump clears in 50 ps, which costs 11 % more
+time points in a model run where a 1 ns clear cost 22 % (300 cycles of the
+synthetic loop of the unit tests, 36658, 40877 and 44739 time points). The
+bench is over the 250 s a corner aimed at, and its run time is listed in
+``signoff/pending``.
 
 With C2 drawn with the 55 um plate of a C1 segment (the model fault), the
 model bench at tt_027C_1v80 read a least phase margin of 32.48 deg at N = 12
 against 59.44 deg, a widest closed loop of 2.883 MHz, a least crossover of
-1.441 MHz, a lock time of 18.19 us and a jitter estimate of 12.44 ps. It was
-run whole, with the ideal monitor, on an exported copy of the sources with
-the fault's patch applied, and took 346 CPU s. With the larger C2 the fitted near share was 0.997 and the far share
-0.869, so the pump's charge shortfall depends on the filter it drives. Before
-the charge curve, at the nominal code of 7, the same fault read 35.14 deg
-against 59.92 deg.
+1.442 MHz, a lock time of 18.17 us and a jitter estimate of 12.44 ps. It was
+run whole on an exported copy of commit 0e97f7e with the fault's patch
+applied (``signoff sim -j 1 --samples 0 signoff/olomark.toml model``), and
+took 371 CPU s. With the larger C2 the fitted near share was 0.997 and the
+far share 0.869, so the pump's charge shortfall depends on the filter it
+drives. Before the charge curve, at the nominal code of 7, the same fault
+read 35.14 deg against 59.92 deg.
 
 9. Limits of the model
 ----------------------

@@ -48,7 +48,9 @@ the design values Icp = 70 uA, R = 14 kOhm, C1 = 24 pF, C2 = 1 pF and a
 The ring is ``vco`` with its buffer into 250 fF, the first divider cell and the
 8 fF ring tap wire as loads, and the bias cell, as in the loop. One ngspice
 session finds the band nearest 1200 MHz at mid-rail by a binary search and
-the lock voltage by a secant, to within 1 MHz.
+the lock voltage by a secant, to within 1 MHz. Its operating points are
+solved by source stepping, which takes less than half the iterations of
+gmin stepping on this deck.
 
 The impulse sensitivity comes from one transient (trap, 200 steps a cycle) in
 which 24 charge kicks of 2 fC, each a 10 ps triangle, hit n1. The kicks are
@@ -100,15 +102,15 @@ not carry in lock.
 
 **Divider, PFD and reference path.** The main transient runs ``divider`` at
 N = 24 from a 1200 MHz pulse through two copies of the kit's inv_2, the
-reference (its edge at 3 ns) through two more, ``pfd`` and ``cp`` with ``bias``
+reference (its edge at 2.2 ns) through two more, ``pfd`` and ``cp`` with ``bias``
 as its load. The divider would start its count wherever its operating point
 left it, and its first feedback edge could then come up to a whole reference
 period late. A short run of the divider alone (with 5 fF on its output in
-place of the detector) therefore goes to its first feedback edge after 2 ns,
+place of the detector) therefore goes to its first feedback edge after 1.2 ns,
 and every divider and clock net is taken a whole number of clock periods
-before that edge and at least 2 ns ahead of it. The main run holds those
+before that edge and at least 1.2 ns ahead of it. The main run holds those
 values through its operating point and releases them at 1 ps, so that its
-feedback edge comes 2 to 2.9 ns after the start at every corner. It stops
+feedback edge comes 1.2 to 2.1 ns after the start at every corner. It stops
 1.5 ns after the reference edge, or, where the feedback edge has not switched
 its whole path and detector response by then, 0.6 ns after a later feedback
 edge. A run counts as stopped by its condition only where ngspice reports that
@@ -119,8 +121,9 @@ inverters and the dn side of the detector) and on the reference path (the two
 reference inverters and the up side) is frozen at its crossing, with every
 saved net held except the stack nets of that gate. Its noise current at the
 node is integrated over the half swing before the crossing, Vdd / (2 slope),
-and divided by the slewing current (the held node's current). The white part
-is a fresh timing error each reference period, and the flicker part is slow.
+and divided by the slewing current (the held node's current, read at the
+operating point of the same .noise analysis). The white part is a fresh
+timing error each reference period, and the flicker part is slow.
 The ring tap's rising edge clocks the divider and counts here too.
 
 **Tap and buffer.** The ring tap's falling edge and the three buffer stages
@@ -144,8 +147,9 @@ in use is not caught, and its noise would be counted with the bias chain.
 ----------
 
 The table gives the jitter by source from the model bench
-(``benches/loop_model.py``, nominal sample) at each corner, at the nominal
-pump code of 9. The bench passes the loop values that it has fitted to the
+(``benches/loop_model.py``, nominal sample, runs of commit 0e97f7e in the
+model document, section 8) at each corner, at the nominal pump code of 9,
+with the digits that the bench prints. The bench passes the loop values that it has fitted to the
 schematic cells at N = 24 (band, lock voltage, Kvco, the Icp code from its
 gain count, the small-signal pump current of that code, filter values and
 reset width), and the budget simulates the schematic of the ring with its
@@ -162,49 +166,49 @@ Every figure is an estimate as described in section 1.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Ring core, thermal
-     - 4.27
-     - 4.74
-     - 4.81
+     - 4.263
+     - 4.737
+     - 4.803
    * - Ring core, flicker
-     - 6.75
-     - 5.51
-     - 10.04
+     - 6.751
+     - 5.515
+     - 10.01
    * - Ring bias chain
-     - 4.02
-     - 3.89
-     - 4.03
+     - 4.031
+     - 3.891
+     - 4.038
    * - Ring, all
-     - 8.94
-     - 8.25
-     - 11.84
+     - 8.945
+     - 8.247
+     - 11.82
    * - Pump and bias
-     - 1.04
-     - 0.93
-     - 1.11
+     - 1.043
+     - 0.9325
+     - 1.106
    * - Filter resistor
-     - 0.65
-     - 0.44
-     - 0.74
+     - 0.6451
+     - 0.4365
+     - 0.737
    * - Divider, PFD, reference path
-     - 0.14
-     - 0.19
-     - 0.18
+     - 0.145
+     - 0.192
+     - 0.1753
    * - Tap and buffer
-     - 0.05
-     - 0.06
-     - 0.05
+     - 0.04972
+     - 0.06386
+     - 0.04761
    * - Total (limit 12, stretch 10)
      - 9.03
-     - 8.31
-     - 11.91
+     - 8.313
+     - 11.89
    * - Band, lock voltage (V)
      - 41, 0.824
-     - 46, 0.707
+     - 46, 0.708
      - 32, 0.845
    * - Kvco (MHz/V), Icp code, small-signal current (uA)
      - 317, 7, 60.9
      - 166, 14, 90.6
-     - 428, 5, 49.1
+     - 429, 5, 49.1
    * - Loop crossover (MHz)
      - 1.77
      - 1.57
@@ -215,10 +219,10 @@ Every figure is an estimate as described in section 1.
      - -87.0
 
 The limit is 12 ps rms (stretch 10 ps) at the worst corner. The estimate is
-11.91 ps at ff_n40C_1v89, the worst corner, so the row is met at every corner
-with 0.09 ps to spare there, and the stretch goal is missed at ff_n40C_1v89.
+11.89 ps at ff_n40C_1v89, the worst corner, so the row is met at every corner
+with 0.11 ps to spare there, and the stretch goal is missed at ff_n40C_1v89.
 The ring sets the figure at every corner, and every other source is about
-1 ps or less. At ff_n40C_1v89 the ring's own flicker gives 10.04 ps. The
+1 ps or less. At ff_n40C_1v89 the ring's own flicker gives 10.01 ps. The
 model bench does not split it by device. In the budget's own run at that
 corner with the design loop values, the nfet starve devices xns1 to xns3 gave
 6.2 ps of the 6.98 ps of core flicker (failure note "Ring share of the jitter
@@ -280,7 +284,7 @@ shares add as squares, and each stack segment is a device of its own.
 The pb diode xmpb and the pb stack xmnp act through the ring's gain to pb.
 At ff_n40C_1v89 they give 0.23 ps for xmpb, 0.12 ps for the top segment of
 xmnp and 0.06 to 0.08 ps for each lower one. At tt_027C_1v80 the same figures
-are 1.51, 0.74 and 0.41 to 0.46 ps, and at ss_125C_1v71 2.28, 1.00 and 0.61
+are 1.52, 0.75 and 0.42 to 0.47 ps, and at ss_125C_1v71 2.28, 1.00 and 0.61
 to 0.66 ps. The bias cell's own devices give under 0.07 ps each, because the
 floor filter removes most of their flicker. The chain's flicker falls as
 about 1/f^3 in phase, and the high-pass rises as f^4 below the crossover, so
@@ -289,9 +293,10 @@ its share peaks near 0.7 to 1 MHz.
 6. Phase noise plot
 -------------------
 
-The figure below shows L(f) by source at the worst corner, from the CSV of
-the model bench run at ff_n40C_1v89 in section 4 (``noise_by_source.csv`` in
-the run folder). It is made by
+The figure below shows L(f) by source at the worst corner, from the CSV
+(``noise_by_source.csv`` in the run folder) of the model bench run at
+ff_n40C_1v89 on commit 15d8890, whose total of 11.91 ps lies 0.02 ps above
+that of section 4. It is made by
 ``python3 benches/plot_noise.py RUN/noise_by_source.csv doc/noise.png TITLE``.
 
 .. image:: noise.png
@@ -314,15 +319,22 @@ the supplies.
 
 The budget's own runs took the CPU times below inside the model bench runs of
 section 4 (``noise_cpu_s``), on the shared development machine under a load
-of 6 to 8 runs on 8 cores.
+of 7 to 9 runs on 8 cores.
 
 ==============  =======
 Corner          CPU (s)
 ==============  =======
-tt_027C_1v80    112
-ss_125C_1v71    120
-ff_n40C_1v89    136
+tt_027C_1v80    63
+ss_125C_1v71    64
+ff_n40C_1v89    100
 ==============  =======
+
+The earlier runs of commit 15d8890 took 112 to 136 s under a heavier load. In
+two model bench runs started together at tt_027C_1v80 the budget took 82 s
+before and 71 s after the holding currents were read from each .noise
+analysis, the divider run was shortened by 0.8 ns and the ring deck's
+operating points went to source stepping (model failure note on the bench's
+run time).
 
 Before the changes in the failure notes on the divider's wait and on the
 noise plot the budget took 104 to 146 s a corner on the first cut's ring.
