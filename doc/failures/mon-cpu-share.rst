@@ -38,8 +38,12 @@ CPU pairs were run side by side under the same load.
 Step bound inside the charge window
 -----------------------------------
 
-ngspice holds one largest step for a whole run. A bench-only pacer was
-placed after the monitor to bound the step in the charge window alone: two
+ngspice holds one largest step for a whole run. Its source copies that step
+from the tran command when the analysis is set up, so a run that is stopped
+and resumed keeps it, and a run split into separate transients would start
+each part from node voltages alone, without the history of its device charges.
+Neither was tried. A bench-only pacer
+was placed after the monitor to bound the step in the charge window alone: two
 1 pF capacitors, each driven by a B source at 1 V plus one of a sine and
 cosine pair (1 or 2 Grad/s) whose amplitude follows a sine-squared window of
 10 ns from 0.5 ns before each cycle opening. Their charge truncation error
