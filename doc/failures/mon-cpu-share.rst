@@ -41,16 +41,15 @@ Step bound inside the charge window
 ngspice holds one largest step for a whole run. Its source copies that step
 from the tran command when the analysis is set up, so a run that is stopped
 and resumed keeps it, and a run split into separate transients would start
-each part from node voltages alone, without the history of its device charges.
-Neither was tried. A bench-only pacer
-was placed after the monitor to bound the step in the charge window alone: two
-1 pF capacitors, each driven by a B source at 1 V plus one of a sine and
-cosine pair (1 or 2 Grad/s) whose amplitude follows a sine-squared window of
-10 ns from 0.5 ns before each cycle opening. Their charge truncation error
-sets a step of about 400 ps (amplitude 1.0 to 1.8 V at reltol 1e-4) or
-about 200 ps (0.5 V at reltol 3e-5) inside the window, and B sources set no
-breakpoints. Outside the window the largest step was raised. The results
-are listed below.
+each part from node voltages alone, without the history of its device
+charges. Neither was tried. A bench-only pacer was placed after the monitor
+to bound the step in the charge window alone: two 1 pF capacitors, each
+driven by a B source at 1 V plus one of a sine and cosine pair (1 or 2
+Grad/s) whose amplitude follows a sine-squared window of 10 ns from 0.5 ns
+before each cycle opening. Their charge truncation error sets a step of
+about 400 ps (amplitude 1.0 to 1.8 V at reltol 1e-4) or about 200 ps (0.5 V
+at reltol 3e-5) inside the window, and B sources set no breakpoints. Outside
+the window the largest step was raised. The results are listed below.
 
 =================================  ========  ========  ==========  =============  =======
 Run and setting                    Accepted  Rejected  Iterations  Scatter (uV)   CPU (s)
