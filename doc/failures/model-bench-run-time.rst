@@ -372,8 +372,15 @@ At the bench's tolerances one error left out moves the near share by up to
 0.18 at tt_027C_1v80, because single cycles are off by several femtocoulombs
 (the -50 ps cycle carries +1.93 fC in the bench run and -3.02 fC in the
 reference). In the reference no error moves it by more than 0.012, but that
-run costs 6.5 times the fixture, so fewer, better-settled cycles cost more
-than the 18 now. The fixture is left as it was. The bench's near share at
+run costs 6.5 times the fixture. chgtol 1e-16 alone, at the bench's 1 ns
+step, gave s_near 0.832, s_far 0.766 and a residual of 0.81 fC with the 18
+cycles, at 9722 time points, 2504 rejected, 35819 iterations and 202 CPU s,
+and with 14 cycles (25, 50, 100, 200, 700 and 1500 ps of each sign) s_near
+0.830, s_far 0.755 and 0.96 fC, at 7443 points, 1910 rejected, 27474
+iterations and 155 s (both at tt_027C_1v80, run side by side). Fewer,
+better-settled cycles therefore hold the curve more tightly than the 18 now,
+but cost 2.2 times the bench's iterations or more. The fixture is left as it
+was. The bench's near share at
 tt_027C_1v80 lies within 0.002 of the reference (far share 0.777 against
 0.765, knee 124 against 153 ps, residual 2.32 against 0.81 fC). The
 reference was not run at ff_n40C_1v89, where it would take about 1500 CPU s.
