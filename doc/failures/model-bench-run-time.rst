@@ -443,9 +443,13 @@ from 3.1 to 0.4 CPU s at tt_027C_1v80 and moved the estimate from 9.0292 to
 9.0333 ps (ring bias chain 4.022 to 4.031 ps), and is kept. In the divider
 deck, whose first operating point starts from a held state, the first step
 took 11.4 s in place of 5 to 7 s, so that deck keeps gmin stepping. The pump
-and filter fixture runs 53 passes of gmin stepping in its 19 sweeps, but with
-``gminsteps=0`` it took 24.8 s against 21.1 s in two runs back to back, so it
-keeps gmin stepping too.
+and filter fixture runs 53 passes of gmin stepping in its 19 sweeps, 33 of
+them at the points of the three coarse tap sweeps, but with ``gminsteps=0``
+it took 24.8 s against 21.1 s in two runs back to back, so it keeps gmin
+stepping too. A limit of 200 in place of 50 iterations a sweep point
+(``itl2=200``) took its iterations from 24954 to 31016 (two runs side by
+side), because those points do not converge without stepping, and was not
+kept either.
 
 10. Jitter estimate's operating points and divider run (kept)
 -------------------------------------------------------------
