@@ -284,9 +284,22 @@ def reference_points(rises, vdd, high_from_zero):
 
 
 def probe_points(vdd):
-    """Reference probe of a transistor ring's prelude, high from time zero and after its one rise."""
-    return [(0.0, vdd), (PROBE_FALL - SOURCE_EDGE / 2, vdd), (PROBE_FALL + SOURCE_EDGE / 2, 0.0),
-            (PROBE_RISE - SOURCE_EDGE / 2, 0.0), (PROBE_RISE + SOURCE_EDGE / 2, vdd)]
+    """Reference probe of a transistor ring's prelude, high from time zero and after its one rise.
+
+    Idle corners follow every nanosecond. ngspice arms a source's next
+    breakpoint only as it passes the last one, so a reference altered
+    during the run gets its breakpoints from the next idle corner on.
+    """
+    points = [(0.0, vdd), (PROBE_FALL - SOURCE_EDGE / 2, vdd), (PROBE_FALL + SOURCE_EDGE / 2, 0.0),
+              (PROBE_RISE - SOURCE_EDGE / 2, 0.0), (PROBE_RISE + SOURCE_EDGE / 2, vdd)]
+    idle = np.arange(PROBE_RISE + 1e-9, EARLIEST + START_LATE + PREDICTION + 2e-9, 1e-9)
+    return points + [(float(t), vdd) for t in idle]
+
+
+def continued_reference(probe, reference):
+    """The probe's points ahead of the run's first corner, then the run's own."""
+    first = reference[1][0]
+    return [point for point in probe if point[0] < first - SOURCE_EDGE] + reference[1:]
 
 
 def step_points(level, when, vdd):
@@ -404,6 +417,14 @@ def run_commands(plan, vdd, held=False):
     return commands + ["delete all", f"save {' '.join(plan['save'])}", transient(plan)]
 
 
+def continue_commands(plan, vdd):
+    """Reference, enable and preset release of a run that goes on from its prelude's pause."""
+    return [f"alter @vsource[pwl] = {vector(plan['reference'])}",
+            f"alter @vpfd_en[pwl] = {vector(step_points(0, plan['enable'], vdd))}",
+            f"alter @vpreset[pwl] = {vector(step_points(1, plan['release'], vdd))}",
+            "delete all", f"stop when time > {plan['stop']:.6e}", "resume"]
+
+
 def feedback_period(ring_edges, until, ratio=RATIO, least=4):
     """Feedback period predicted from the ring's rising edges up to a time.
 
@@ -492,9 +513,11 @@ def prelude_and_run(setup, plan, name, start, late, cycles, steps=()):
                      release=release_time(plan), stop=EARLIEST + 1.2 * PERIOD + START_LATE,
                      stop_at_fb_after=EARLIEST + START_LATE)
     else:
+        stepped = sum(abs(offset) for _, offset in steps)
         probe.update(reference=probe_points(vdd), release=None,
-                     stop=EARLIEST + 1.2 * PERIOD + START_LATE, stop_at_fb_after=PROBE_AFTER)
-        probe["save"] = probe["save"] + [ring]
+                     stop=EARLIEST + START_LATE + (cycles + 3) * PERIOD + stepped,
+                     stop_at_fb_after=PROBE_AFTER)
+        probe["save"] = list(dict.fromkeys(probe["save"] + [ring] + plan["save"]))
     cpu = child_cpu()
     session = fit.Session(setup["folder"], name, circuit(setup, probe))
     try:
@@ -510,7 +533,14 @@ def prelude_and_run(setup, plan, name, start, late, cycles, steps=()):
             period = feedback_period(rising_edges(table["time"], table[ring], vdd / 2), paused)
             found = dict(found, fb=found["fb"] + period, probe_fb=found["fb"], period=period)
         plan = place_reference(setup, plan, found, late, cycles, steps)
-        for command in run_commands(plan, vdd, held=probe["release"] is None):
+        commands = run_commands(plan, vdd, held=probe["release"] is None)
+        if "period" in found and plan["enable"] - LOGIC_DELAY > paused:
+            # A run too long for one alter command starts again instead.
+            going_on = dict(plan, reference=continued_reference(probe["reference"], plan["reference"]),
+                            release=None if plan.get("preset_held") else paused + LOGIC_DELAY)
+            if len(f"alter @vsource[pwl] = {vector(going_on['reference'])}") <= COMMAND_LENGTH:
+                plan, commands = going_on, continue_commands(going_on, vdd)
+        for command in commands:
             session.command(command)
         table = session.table(name, plan["save"], plan["stop"])
     finally:

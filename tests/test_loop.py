@@ -307,8 +307,31 @@ def test_probe_reference_is_high_after_its_one_rise():
     points = loop.probe_points(1.8)
     times = [t for t, _ in points]
     assert times == sorted(times)
-    assert points[0] == (0.0, 1.8) and points[-1][1] == 1.8
-    assert points[-1][0] < loop.PROBE_AFTER
+    assert points[0] == (0.0, 1.8)
+    rises = [t for (t, v), (_, before) in zip(points[1:], points[:-1]) if v > before]
+    assert len(rises) == 1 and rises[0] < loop.PROBE_AFTER
+    assert all(v == 1.8 for t, v in points if t >= rises[0])
+    assert times[-1] > loop.EARLIEST + loop.START_LATE + loop.PREDICTION
+
+
+def test_continued_reference_keeps_the_probe_ahead_of_the_run():
+    probe = loop.probe_points(1.8)
+    run = loop.place_reference({"vdd": 1.8}, {}, {"fb": 26.6e-9, "rise_delay": 80e-12,
+                                                   "fall_delay": 70e-12}, 0.0, 3)["reference"]
+    points = loop.continued_reference(probe, run)
+    times = [t for t, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert points[:5] == probe[:5]
+    assert points[-len(run) + 1:] == run[1:]
+
+
+def test_continued_run_alters_its_sources_and_resumes():
+    plan = dict(placed(((2, 200e-12),)), release=12e-9)
+    order = loop.continue_commands(plan, 1.8)
+    assert order[0].startswith("alter @vsource[pwl] = [ ")
+    assert order[1].startswith("alter @vpfd_en[pwl] = [ ")
+    assert order[2].startswith("alter @vpreset[pwl] = [ ")
+    assert order[3:] == ["delete all", f"stop when time > {plan['stop']:.6e}", "resume"]
 
 
 # -----------------------------------------------------------------------------
