@@ -497,9 +497,10 @@ def prelude_and_run(setup, plan, name, start, late, cycles, steps=()):
 
     A prelude with the transistor ring holds the monitor preset and stops at
     its first feedback edge after PROBE_AFTER. If that edge is too early, the
-    prelude runs on for PREDICTION and the ring's periods give the next edge,
-    which the run is placed against. The ring starts from the same state in
-    both, so the prelude need not reach the edge itself.
+    prelude runs on for PREDICTION and the ring's periods give the next edge.
+    The reference is placed against it, the monitor is released, and the
+    same transient goes on, unless the run's reference is too long for one
+    alter command, when the run starts again from time zero.
     Returns the run's table and plan, the prelude's edges and the CPU time.
     """
     vdd = setup["vdd"]
@@ -567,7 +568,7 @@ def place_reference(setup, plan, found, late, cycles, steps=()):
 
 
 def release_time(plan):
-    """Monitor preset release, just after time zero while the reference is high.
+    """Monitor preset release of a run from time zero, while the reference is high.
 
     The monitor's latch passes the release on the next falling reference
     edge, so its first cycle opens on the first rising edge. A run that
