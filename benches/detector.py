@@ -30,20 +30,27 @@ FIRST_REF      = timemon.FIRST_REF
 EDGE           = timemon.EDGE
 EN_RISE        = FIRST_REF + REF_PERIOD / 2     # falling reference edge
 
-ICP_CODE       = 7
+ICP_CODE       = 9
 TRIM_BITS      = 7
 TARGET_HZ      = 1200e6
 KVCO_STEP      = 0.1
 CONTROL_MARGIN = 0.45
 
 # Pump balance: the first feedback edge comes before the detector is enabled,
-# the first offset runs three more cycles, because the first pulses unsettle
-# the pump bias, and each later offset is read on its first cycle.
+# the first offset runs three more cycles and a widened offset two, and each
+# later offset is read on its first cycle. A single cycle's charge scatters by
+# up to 0.15 fC at reltol 1e-4, at times alternating from cycle to cycle, so a
+# settling offset is read once its cycles agree, with up to SETTLE_EXTRA more
+# cycles allowed.
 BALANCE_PS     = (-20.0, 0.0, 20.0)
 BALANCE_WIDEN  = 12.0
 BALANCE_APART  = 5.0
-LOCK_CYCLES    = 5
-LOCK_READ      = (3, 4)
+BALANCE_EDGES  = 16
+SETTLE_EXTRA   = 3
+PAUSE_DELAY    = 14e-9
+UNPLANNED_PS   = -2000.0
+LOCK_CYCLES    = 4
+LOCK_READ      = (2, 3)
 SETTLE_FC      = 0.1
 
 PUMP_OPTIONS   = "reltol=1e-4 klu"
@@ -58,6 +65,10 @@ RING_PERIODS   = 6          # two halves of 3, the 2/3 cell's load cycle
 RING_SETTLE    = 3e-3
 RING_DECIDE    = 0.03
 BANDS          = 64
+
+# A comparator threshold 15 mV off moves no reading by more than 0.25 ps, so
+# a staircase of 20 mV steps is enough.
+THRESHOLD_MV   = tuple(-60.0 + 20.0 * k for k in range(7))
 
 FAILURES       = ("error", "timestep too small", "singular", "aborted")
 
@@ -426,6 +437,29 @@ def measure_ring(env):
 
 
 # -----------------------------------------------------------------------------
+# Monitor packets
+# -----------------------------------------------------------------------------
+def comparator_threshold(env):
+    """Comparator threshold from a staircase about vmid, in volts."""
+    levels = list(THRESHOLD_MV)
+    vectors = ["v(vstair)", "v(bit)", "v(vmid)"]
+    deck = timemon.threshold_deck(env, levels, [0] * len(levels), "@DATA@")
+    table = timemon.simulate(env.folder, "threshold", deck, vectors,
+                             timemon.STAIR_START + REF_PERIOD * len(levels))
+    bits = timemon.stair_bits(table, len(levels), env.vdd)
+    return float(np.mean(table["v(vmid)"])) + 1e-3 * timemon.packets.threshold(levels, bits, 0)
+
+
+def measure_packets(env):
+    """Packet model of the monitor on the reading bench's grid and step control."""
+    level = comparator_threshold(env)
+    plan = timemon.packet_plan()
+    table = timemon.simulate(env.folder, "packets", timemon.packet_deck(env, plan, "@DATA@"),
+                             timemon.PACKET_VECTORS, timemon.opening(len(plan)))
+    return timemon.fit_packets(table, plan, {0: level, 1: level}, env.vdd)
+
+
+# -----------------------------------------------------------------------------
 # Pump balance
 # -----------------------------------------------------------------------------
 # Mismatch is drawn device by device in netlist order, so the deck begins as
@@ -494,6 +528,25 @@ cw_vctrl vctrl 0 3f
 """
 
 
+def run_stop(edges):
+    """End of a run whose last charge window closes on edge `edges - 1`."""
+    return FIRST_REF + REF_PERIOD * (edges - 0.5) + 1e-9
+
+
+def repeats(plan):
+    """Cycles at the last offset, the edge before enable not counted."""
+    count = 0
+    for offset in reversed(plan[1:]):
+        if offset != plan[-1]:
+            break
+        count += 1
+    return count
+
+
+def pause_time(edges):
+    return FIRST_REF + REF_PERIOD * (edges - 1) + PAUSE_DELAY
+
+
 class Pump:
     def __init__(self, session, vdd):
         self.session = session
@@ -511,12 +564,61 @@ class Pump:
         values = re.findall(r"[-+0-9.eE]+", points[len("pwl("):-1])
         self.session.run([f"alter @vfb[pwl] = [ {' '.join(values)} ]"])
 
-    def run(self, cycles):
-        stop = FIRST_REF + REF_PERIOD * (cycles - 0.5) + 1e-9
-        table = transient(self.session, f"pump_{self.runs}.txt", PUMP_VECTORS, stop, PUMP_STEP,
-                          PUMP_MAX_STEP)
+    def run(self, offsets_ps):
+        self.set_feedback(offsets_ps)
+        table = transient(self.session, f"pump_{self.runs}.txt", PUMP_VECTORS,
+                          run_stop(len(offsets_ps)), PUMP_STEP, PUMP_MAX_STEP)
         self.runs += 1
         return table
+
+    def start(self, offsets_ps):
+        """Transient that pauses once the charge of its last feedback edge is in.
+
+        The pause falls in the quiet part of the cycle, after the falling
+        reference edge, so that carry_on can set later feedback edges before
+        they come. The run is given room for BALANCE_EDGES edges in all.
+        """
+        self.name = f"pump_{self.runs}"
+        self.runs += 1
+        self.parts = 0
+        self.set_planned(offsets_ps)
+        pause = pause_time(len(offsets_ps))
+        self.session.run([f"stop when time > {pause:.6g}",
+                          f"tran {PUMP_STEP:.4g} {run_stop(BALANCE_EDGES):.6g} 0 "
+                          f"{PUMP_MAX_STEP:.4g}"])
+        return self.read_part(pause)
+
+    def carry_on(self, offsets_ps):
+        """Resume the paused run with the feedback edges now planned."""
+        if len(offsets_ps) > BALANCE_EDGES:
+            raise MeasureError(f"the pump balance needs more than {BALANCE_EDGES} edges")
+        self.set_planned(offsets_ps)
+        pause = pause_time(len(offsets_ps))
+        self.session.run(["delete all", "save " + " ".join(PUMP_VECTORS),
+                          f"stop when time > {pause:.6g}", "resume"])
+        return self.read_part(pause)
+
+    def set_planned(self, offsets_ps):
+        # ngspice keeps the next breakpoint of the old waveform after an alter,
+        # and steps over a new edge that comes before it. Edges not yet planned
+        # are therefore held far early, ahead of any edge that may replace them.
+        spare = [UNPLANNED_PS] * (BALANCE_EDGES - len(offsets_ps))
+        self.set_feedback(list(offsets_ps) + spare)
+
+    def read_part(self, pause):
+        path = self.session.folder / f"{self.name}_{self.parts}.txt"
+        self.parts += 1
+        path.unlink(missing_ok=True)
+        self.session.run([f"wrdata {path.name} {' '.join(PUMP_VECTORS)}"])
+        table = measure.read_table(path, PUMP_VECTORS)
+        if table["time"][-1] < pause:
+            raise MeasureError(f"the pump run ended at {table['time'][-1] * 1e9:.2f} ns, "
+                               f"before its pause at {pause * 1e9:.2f} ns")
+        return table
+
+    def finish(self):
+        """Drop the paused run; delete all also clears the save list, so it is set again."""
+        self.session.run(["delete all", "save " + " ".join(PUMP_VECTORS), "destroy all"])
 
     def idle_current(self, code):
         """Pump current into the filter with the detector off, at the lock voltage."""
@@ -543,41 +645,62 @@ class Pump:
                                                           REF_PERIOD)))
         return ref, intervals, charges
 
-    def points(self, offsets_ps):
-        """Net charge at each offset at code 0, from settled cycles only."""
-        plan = [offsets_ps[0]] * 3 + list(offsets_ps)
-        self.set_code(0)
-        self.set_feedback(plan)
-        table = self.run(len(plan))
-        _, intervals, charges = self.cycles(table, len(plan))
-        if abs(charges[3] - charges[2]) > SETTLE_FC * 1e-15:
-            raise MeasureError(f"the pump did not settle after enable: {charges[2] * 1e15:.4f} "
-                               f"and {charges[3] * 1e15:.4f} fC at the same offset")
-        read = range(3, len(plan))
-        return [intervals[k] for k in read], [charges[k] for k in read]
+    def settled(self, plan, table):
+        """Cycles added at the last offset until it holds; the plan and the point read.
+
+        The last cycle is read once it agrees with the one before. A charge
+        that alternates from one cycle to the next is read as the mean of the
+        last two cycles, once the last agrees with the one two cycles before.
+        """
+        for _ in range(SETTLE_EXTRA + 1):
+            _, intervals, charges = self.cycles(table, len(plan))
+            if abs(charges[-1] - charges[-2]) <= SETTLE_FC * 1e-15:
+                return plan, intervals[-1], charges[-1]
+            if repeats(plan) >= 3 and abs(charges[-1] - charges[-3]) <= SETTLE_FC * 1e-15:
+                return plan, float(np.mean(intervals[-2:])), float(np.mean(charges[-2:]))
+            plan = plan + [plan[-1]]
+            table = self.carry_on(plan)
+        raise MeasureError(f"the pump did not settle at {plan[-1]:.1f} ps: {charges[-3] * 1e15:.4f}, "
+                           f"{charges[-2] * 1e15:.4f} and {charges[-1] * 1e15:.4f} fC on its last "
+                           f"three cycles")
 
     def balance(self):
         """Net charge against the offset at code 0, about its own zero.
 
         A zero outside the first offsets gets two more about it, because the
-        charge bends away from the line beyond about 20 ps.
+        charge bends away from the line beyond about 20 ps. They follow in the
+        same transient, which pauses while the first offsets are read.
         """
-        offsets, charges = self.points(BALANCE_PS)
-        crossing, _ = zero_crossing(offsets, charges)
+        self.set_code(0)
+        plan = [BALANCE_PS[0]] * 4
+        plan, offset, charge = self.settled(plan, self.start(plan))
+        read = []
+        for later in BALANCE_PS[1:]:
+            plan = plan + [later]
+            read.append(len(plan) - 1)
+        _, intervals, charges = self.cycles(self.carry_on(plan), len(plan))
+        offsets = [offset] + [intervals[k] for k in read]
+        values = [charge] + [charges[k] for k in read]
+
+        crossing, _ = zero_crossing(offsets, values)
         if not BALANCE_PS[0] <= 1e12 * crossing <= BALANCE_PS[-1]:
             centre = round(1e12 * crossing)
-            more = self.points((centre - BALANCE_WIDEN, centre + BALANCE_WIDEN))
-            kept = [k for k, offset in enumerate(offsets)
-                    if min(abs(offset - new) for new in more[0]) > 1e-12 * BALANCE_APART]
-            offsets = [offsets[k] for k in kept] + more[0]
-            charges = [charges[k] for k in kept] + more[1]
-        return offsets, charges
+            plan = plan + [centre - BALANCE_WIDEN] * 2
+            plan, offset, charge = self.settled(plan, self.carry_on(plan))
+            plan = plan + [centre + BALANCE_WIDEN]
+            _, intervals, charges = self.cycles(self.carry_on(plan), len(plan))
+            more = [offset, intervals[-1]]
+            kept = [k for k, old in enumerate(offsets)
+                    if min(abs(old - new) for new in more) > 1e-12 * BALANCE_APART]
+            offsets = [offsets[k] for k in kept] + more
+            values = [values[k] for k in kept] + [charge, charges[-1]]
+        self.finish()
+        return offsets, values
 
     def lock(self, code, offset):
         """Run at the code and offset; the last cycles' charges and ripple."""
         self.set_code(code)
-        self.set_feedback([offset * 1e12] * LOCK_CYCLES)
-        table = self.run(LOCK_CYCLES)
+        table = self.run([offset * 1e12] * LOCK_CYCLES)
         ref, intervals, charges = self.cycles(table, LOCK_CYCLES)
         ripples = [fundamental(table["time"], table["v(vctrl)"], ref[k] - REF_PERIOD / 2,
                                REF_PERIOD) for k in LOCK_READ]
@@ -605,7 +728,7 @@ def main():
     # The packets come first, so that a sample can hold vctrl at the vmid of
     # their operating point. Reading it in the pump deck would need a reset,
     # which parses that deck a second time.
-    found = timemon.measure_packets(env, fine=False)
+    found = measure_packets(env)
     v_lock = ring.v_lock if ring else found.vmid
 
     session = Session(env.folder, "pump", pump_deck(env, ring.band if ring else 0, v_lock))

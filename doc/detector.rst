@@ -26,8 +26,9 @@ The testbench works in the following steps at each corner.
 
 #. The ring finds its band and gain (section 3).
 #. The monitor's packets are measured (section 5).
-#. Short pump-balance runs give the net charge against the offset at code 0,
-   and the idle pump current of each code moves that curve (section 4).
+#. A short pump-balance run gives the net charge against the offset at
+   code 0, and the idle pump current of each code moves that curve
+   (section 4).
 #. olomark_trim runs until it reports done, on readings iterated from the
    packets through olomark_tmon (section 5).
 #. A lock run at the trimmed code measures its zero once more and the ripple
@@ -48,7 +49,7 @@ bias         en high, pump and ring outputs used                    monitor and 
 ref, fb      pulse sources, 100 ps edges, each through two kit      pfd and monitor inputs,
              inverters (sky130_fd_sc_hd__inv_2)                     5 fF of routing each
 pfd          en raised on a falling reference edge                  pump switches
-cp           Icp code 7, trim code as set                           filter through vsense
+cp           Icp code 9, trim code as set                           filter through vsense
 lpf          hold, hold_up, hold_down low                           ring input, 3 fF routing
 vco          band of 1200 MHz, en low                               filter load only
 tmon         preset held, zero and swap low                         load on ref and fb
@@ -79,16 +80,24 @@ repeated twice as long.
 
 The net charge per cycle is the integral of the vsense current from half a
 period before each reference edge to half a period after it, on the
-simulator's own time points. One transient at code 0 runs the feedback at
--20 ps for three cycles after enable, then 0 ps and +20 ps for one cycle each,
-and reads the last -20 ps cycle and the other two. The first cycles after
-enable differ by up to 0.05 fC, the first cycle after a change of offset by
-about 0.04 fC, which is about 0.5 ps.
+simulator's own time points. The pump runs at the nominal Icp code of 9.
+
+The balance at code 0 is one transient, which pauses after each group of
+cycles so that the testbench can read them and plan the next feedback edges.
+The feedback runs at -20 ps for three cycles after enable and is read on the
+third, then at 0 ps and +20 ps for one cycle each. The -20 ps point is taken
+when its last two cycles agree within 0.1 fC. A charge that alternates from
+one cycle to the next is taken as the mean of the last two cycles, once the
+last agrees with the one two cycles before. Otherwise up to three more cycles
+are run at that offset, and the run fails if they still do not settle. At
+reltol 1e-4 single cycles scatter by up to 0.15 fC (failure note on the
+settling check).
 
 The charge is not linear in the offset (see the failure note on the balance
 curvature), so the zero is found by piecewise interpolation. When the zero of
-code 0 lies outside -20 to +20 ps, a second transient reads two more offsets,
-12 ps either side of it.
+code 0 lies outside -20 to +20 ps, the same transient goes on with two more
+offsets, 12 ps either side of it. The first is read on its second cycle and
+under the same settling rule, the second on its first cycle.
 
 The trim DAC is a set of current sources into vctrl that the pulses do not
 switch. Its idle current at each code is read at the operating point of a
@@ -99,12 +108,13 @@ the difference of idle currents times the reference period.
 5. Monitor reading and trim
 ---------------------------
 
-The monitor's packets are measured in the same run by the time-monitor
-testbench's own functions (``measure_packets`` in ``benches/timemon.py``, with
-the coarse comparator threshold and the reading bench's step control). Each
-reading, the zero reading with it, is iterated from the packet model through
-olomark_tmon in Verilator, which returns the reading in 0.25 ps and its
-flags.
+The monitor's packets are measured in the same run on the time-monitor
+testbench's packet deck, grid and step control (``benches/timemon.py``). The
+comparator threshold comes from a staircase of seven levels 20 mV apart about
+vmid. A threshold 15 mV off moves no reading by more than 0.25 ps, so a finer
+staircase is not needed. Each reading, the zero reading with it, is iterated
+from the packet model through olomark_tmon in Verilator, which returns the
+reading in 0.25 ps and its flags.
 
 The trim harness (``tb/trim``) runs olomark_trim alone from reset and start. A
 stand-in for olomark_tmon answers tmon_start as olomark_tmon does, busy for a
@@ -118,7 +128,7 @@ with cal_done, cal_fail or monitor flags.
 --------------------
 
 The lock run sets the trimmed code and the feedback at its predicted zero for
-five cycles. Its last two cycles give the net charge, which moves the zero by
+four cycles. Its last two cycles give the net charge, which moves the zero by
 charge over the local slope (balance_residual_ps), and the corrected zero is
 spe_after_ps. The ripple is the amplitude V1 of the component of vctrl at the
 reference frequency over each of those two whole cycles, with the drift over
@@ -171,111 +181,101 @@ balance_residual_ps     Lock-run zero less the interpolated zero (corners)
 9. Results
 ----------
 
-The figures below come from one run of the testbench at each corner
-(``signoff sim signoff/olomark.toml detector --corner CORNER --samples 0``)
-on the cells as committed, on the schematic with wire loads. The monitor
-readings are the packet iteration through olomark_tmon described in section 5,
-not a transistor reading.
+The figures below come from one run of the testbench at each corner at pump
+code 9 (``signoff sim -j 1 signoff/olomark.toml detector --corner CORNER``),
+on the cells as committed and on the schematic with wire loads. The tt run
+is the nominal run of ``--samples 5``. The monitor readings are the packet
+iteration through olomark_tmon described in section 5, not a transistor
+reading.
+
+==========================  ==============  ==============  ==============
+Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
+==========================  ==============  ==============  ==============
+Static error at code 0, ps  -4.80           -14.58          +13.23
+Monitor reading, ps         -3.00           -14.75          +14.00
+Second code and its error   -1, -1.01 ps    -4, +0.38 ps    4, -2.96 ps
+Trimmed code                -1              -4              3
+Static error after trim     -2.34 ps        -3.01 ps        +0.52 ps
+balance_residual_ps         -1.33           -3.39           -0.74
+balance_gain_ua             82.4            62.1            105.3
+Band, Kvco (MHz/V)          40, 377.8       45, 280.4       43, 755.9
+vctrl_v                     0.892           0.841           0.988
+ripple_uv                   226.9           372.3           351.0
+spur_dbc                    -61.3           -59.6           -51.5
+CPU time, s                 303             258             338
+==========================  ==============  ==============  ==============
+
+Every run ended with cal_done after two readings and no monitor flag. Both
+rows hold at every corner. spe_after_ps is at most 3.0 ps against 25 ps, and
+the spur is at most -51.5 dBc against -35 dBc and under the -45 dBc of the
+budget. The error before trim is at most 14.6 ps, inside the 40 ps of the
+budget, and the monitor read it within 1.8 ps.
+
+The mismatch samples at tt_027C_1v80 (``--samples 5``, samples 1 to 5)
+give the figures below.
+
+======  ===============  =============  =============  ===========  ========  ======
+Sample  Error at code 0  Reading        Codes read     Final code   After     CPU s
+======  ===============  =============  =============  ===========  ========  ======
+1       -5.04 ps         -6.75 ps       0, -2          -1           -0.01 ps  208
+2       -7.83 ps         -5.75 ps       0, -1          -1           -3.43 ps  169
+3       -25.64 ps        -24.50 ps      0, -6          -6           -2.07 ps  224
+4       -44.30 ps        -43.50 ps      0, -11         -11          -1.02 ps  254
+5       +40.17 ps        +40.00 ps      0, 10          10           +1.45 ps  268
+======  ===============  =============  =============  ===========  ========  ======
+
+The row spe_after_trim_mismatch holds, with 3.43 ps at most. The error before
+trim spans -44.30 to +40.17 ps over the samples and exceeds the 40 ps of the
+budget in samples 4 and 5. Every sample ended with cal_done after two
+readings and no monitor flag, and the monitor read each error at code 0
+within 2.1 ps.
+
+Each run prints its own CPU time with that of its simulations. These runs
+were made through signoff two at a time on the shared 8-core machine, beside
+other runs, where the same deck takes up to half as long again as on an idle
+machine. A first run of every case before the alternation rule of section 4
+was added gave the same figures at the three corners and in samples 1 to 4,
+in 212, 199 and 381 CPU s at tt, ss and ff and 220 to 261 s a sample, and
+stopped in sample 5. The steps of a run at tt_027C_1v80 took the CPU time below (code 7,
+direct run beside a second testbench run).
+
+======================  ======  =================================
+Step                    CPU s   Time points
+======================  ======  =================================
+ring band and gain      38      8 transients
+threshold staircase     8       834
+packet run              126     16766
+pump balance            77      1571 (no widening)
+idle currents           5       3 operating points
+lock run                50      1076
+whole run               310
+======================  ======  =================================
+
+A mismatch sample runs the threshold staircase, the packets, the balance and
+the idle currents, and a corner adds the ring and the lock run. The packet
+run is the largest step of every run (failure note "Detector testbench took
+more than its CPU share").
+
+9.1 Runs at pump code 7
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the testbench at pump code 7, before the
+balance was run as one paused transient, with five lock cycles and a
+25-level threshold staircase. They are kept for comparison.
 
 ==========================  ==============  ==============  ==============
 Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
 ==========================  ==============  ==============  ==============
 Static error at code 0, ps  -12.76          -27.90          5.08
-Monitor reading, ps         -10.75          -28.00          6.00
-Second code and its error   -3, -0.97 ps    -7, -2.14 ps    2, -3.63 ps
 Trimmed code                -3              -8              1
 Static error after trim     -2.57 ps        -3.19 ps        -0.22 ps
-balance_residual_ps         -1.59           -4.71           -1.19
-balance_gain_ua             65.3            49.3            83.9
-Band, Kvco (MHz/V)          40, 377.8       45, 280.4       43, 755.9
-vctrl_v                     0.892           0.841           0.988
-ripple_uv                   286.1           461.9           151.1
 spur_dbc                    -59.3           -57.8           -58.8
 CPU time, s                 396             327             343
 ==========================  ==============  ==============  ==============
 
-Every run ended with cal_done after two readings and no monitor flag. Both
-rows hold at every corner. spe_after_ps is at most 3.2 ps against 25 ps, and
-the spur is at most -57.8 dBc against -35 dBc and under the -45 dBc of the
-budget. The error before trim is at most 27.9 ps, inside the 40 ps of the
-budget, and the monitor read it within 2.1 ps.
-
-The mismatch samples at tt_027C_1v80 (``--samples 5``, samples 1 to 5)
-give the figures below.
-
-======  ===============  =============  =============  ===========  ========
-Sample  Error at code 0  Reading        Codes read     Final code   After
-======  ===============  =============  =============  ===========  ========
-1       -13.65 ps        -15.50 ps      0, -4          -3           +0.84 ps
-2       -15.93 ps        -14.00 ps      0, -3          -3           -2.74 ps
-3       -33.75 ps        -32.75 ps      0, -8          -8           -1.94 ps
-4       -63.95 ps        -63.00 ps      0, -16         -15          -2.04 ps
-5       +24.75 ps        +24.50 ps      0, 6           6            -1.29 ps
-======  ===============  =============  =============  ===========  ========
-
-The row spe_after_trim_mismatch holds, with 2.74 ps at most. The error before
-trim spans -63.95 to +24.75 ps over the samples and exceeds the 40 ps of the
-budget in sample 4. Every sample ended with cal_done after two readings and no
-monitor flag. The samples took 295, 287, 334, 315 and 302 CPU s.
-
-Each run prints its own CPU time with that of its simulations. These runs
-were made two at a time on the shared 8-core machine at a load average of
-eight to eleven, where the same deck takes up to half as long again as on an
-idle machine. The last whole CI run gave 282, 336 and 386 s at the corners
-and 210 to 314 s a sample. The pump deck is now parsed once a run, which
-saved 21 CPU s in a pair of runs side by side, and the figures above are the
-same as before that change (failure note "Detector testbench took more than
-its CPU share"). A run still takes more than the 3 minutes a corner that
-the CPU plan gives this testbench, mostly in the monitor's packet run.
-
-The trim DAC is monotonic over every code, and code 0 leaves less than a
-fifth of a unit in the filter at the corners and the crossings (pump bench,
-schematic). Its first version was not monotonic at the carry into bit 6, and
-its code 0 left 47 nA (3.6 units) in the filter at tt_027C_1v80, which was
-most of the error before trim in the earlier runs below.
-
-9.1 Earlier runs
-~~~~~~~~~~~~~~~~
-
-The figures below come from the same testbench on the earlier cells, before
-the offset trim was rebuilt from equal units and before the detector's window
-servo, the ring's bias chain and the monitor's delay reference were changed.
-They are kept for comparison.
-
-==========================  ==============  ==============  ==============
-Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
-==========================  ==============  ==============  ==============
-Static error at code 0, ps  -17.46          -54.46          -15.25
-Monitor reading, ps         -16.50          -54.00          -15.75
-Second code and its error   -4, -3.14 ps    -13, -4.90 ps   -4, -2.04 ps
-Trimmed code                -5              -14             -5
-Static error after trim     -4.09 ps        -1.30 ps        -3.90 ps
-balance_residual_ps         -1.09           -2.74           -0.30
-balance_gain_ua             62.5            45.4            76.5
-Band, Kvco (MHz/V)          41, 353.3       45, 255.5       33, 385.9
-vctrl_v                     0.888           0.763           0.930
-ripple_uv                   190.5           545.2           175.9
-spur_dbc                    -63.4           -57.1           -63.4
-CPU time, s                 289             308             335
-==========================  ==============  ==============  ==============
-
-The five mismatch samples at tt_027C_1v80 (``--samples 5``) gave the figures
-below on the earlier cells.
-
-======  ===============  =============  =============  ===========  ========
-Sample  Error at code 0  Reading        Codes read     Final code   After
-======  ===============  =============  =============  ===========  ========
-1       -61.03 ps        -61.50 ps      0, -15         -15          -0.16 ps
-2       -35.53 ps        -35.25 ps      0, -9          -11          +5.82 ps
-3       -57.62 ps        -58.50 ps      0, -15         -15          +0.09 ps
-4       +1.78 ps         +1.25 ps       0, 0           0            +1.78 ps
-5       -55.21 ps        -56.25 ps      0, -14         -14          +0.19 ps
-======  ===============  =============  =============  ===========  ========
-
-The row spe_after_trim_mismatch holds, with 5.82 ps at most. The error before
-trim exceeds the 40 ps of the budget in samples 1, 3 and 5. The samples took
-242, 173, 199, 176 and 213 s of CPU time, read from the times of their
-files, since one ngspice process ran at a time.
+The mismatch samples 1 to 5 at tt_027C_1v80 gave -13.65, -15.93, -33.75,
+-63.95 and +24.75 ps before trim and +0.84, -2.74, -1.94, -2.04 and -1.29 ps
+after it, in 295 to 334 CPU s a sample.
 
 10. Limits of the method
 ------------------------
@@ -285,10 +285,16 @@ of an idle V-to-I device rather than of a running one. That device has about
 2 um2 of gate against the 1 pF of C2.
 
 A mismatch sample holds the filter at vmid rather than at its lock voltage,
-because it runs no ring. In the earlier runs at tt_027C_1v80 the two lay
-24 mV apart. A sample also has no lock run, so its spe_after_ps is the
-interpolated zero, which the lock runs at the corners moved by -4.7 to
--1.2 ps.
+because it runs no ring. At tt_027C_1v80 the two lie 27 mV apart (0.864 V
+against 0.892 V). A sample also has no lock run, so its
+spe_after_ps is the interpolated zero, which the lock runs at the corners
+moved by -3.4 to -0.7 ps.
+
+The pump runs at reltol 1e-4, where the charge of a single cycle scatters by
+up to about 0.07 fC about its mean and the edge times at the nets by up to
+1 ps from one run to another. Every static error therefore carries about
+1 ps of numerical scatter, and a change that only moves the time steps can
+move it by as much.
 
 The monitor's readings come from its measured packets, iterated through the
 reading logic. No whole 4096-cycle reading runs on transistors here.

@@ -259,6 +259,155 @@ def test_run_with_a_missing_reference_edge_fails():
 
 
 # -----------------------------------------------------------------------------
+# Pump balance in one paused run
+# -----------------------------------------------------------------------------
+class PlannedPump(detector.Pump):
+    """A pump of known gain and zero, run edge by edge from its feedback plan.
+
+    Every cycle at an offset carries its first-cycle kicks, after enable and
+    after a step of the offset, on top of gain (offset - zero).
+    """
+
+    def __init__(self, zero_ps, gain=70e-6, enable_kicks=(0.0, 0.0), step_kicks=(0.0,)):
+        super().__init__(None, 1.8)
+        self.zero_ps = zero_ps
+        self.gain = gain
+        self.enable_kicks = enable_kicks
+        self.step_kicks = step_kicks
+        self.plan = None
+        self.finished = False
+
+    def set_code(self, code):
+        assert code == 0
+
+    def start(self, offsets_ps):
+        assert self.plan is None
+        self.plan = list(offsets_ps)
+        return self.plan
+
+    def carry_on(self, offsets_ps):
+        assert list(offsets_ps[:len(self.plan)]) == self.plan, "a past edge was changed"
+        assert len(offsets_ps) <= detector.BALANCE_EDGES
+        self.plan = list(offsets_ps)
+        return self.plan
+
+    def finish(self):
+        self.finished = True
+
+    def cycles(self, table, count):
+        assert len(table) == count
+        charges = [float("nan")]
+        since_step = 0
+        for edge in range(1, count):
+            since_step = since_step + 1 if table[edge] == table[edge - 1] else 0
+            kick = self.enable_kicks[edge - 1] if edge - 1 < len(self.enable_kicks) else 0.0
+            if edge > 1 and since_step < len(self.step_kicks) and table[edge] != table[0]:
+                kick += self.step_kicks[since_step]
+            charges.append(self.gain * (table[edge] - self.zero_ps) * PS + kick * FC)
+        return None, np.array(table) * PS, np.array(charges)
+
+
+class RecordingSession:
+    def __init__(self):
+        self.lines = []
+
+    def run(self, lines):
+        self.lines += lines
+
+
+def feedback_rises(line):
+    values = [float(v) for v in line.split("= [")[1].split("]")[0].split()]
+    times, levels = values[0::2], values[1::2]
+    return [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
+            if levels[k] == 0 and levels[k + 1] > 0]
+
+
+def test_unplanned_edges_come_before_any_edge_that_may_replace_them():
+    session = RecordingSession()
+    detector.Pump(session, 1.8).set_planned([-20.0, 35.0])
+    rises = feedback_rises(session.lines[-1])
+    assert len(rises) == detector.BALANCE_EDGES
+    offsets = [(rise - detector.FIRST_REF - PERIOD * k) / PS for k, rise in enumerate(rises)]
+    assert offsets[:2] == pytest.approx([-20.0, 35.0], abs=1e-3)
+    assert all(offset < -1000.0 for offset in offsets[2:])
+    assert all(later > earlier for earlier, later in zip(rises, rises[1:]))
+
+
+def test_balance_inside_the_first_offsets_reads_three_points():
+    pump = PlannedPump(-12.0)
+    offsets, charges = pump.balance()
+    assert np.allclose(offsets, np.array([-20.0, 0.0, 20.0]) * PS)
+    assert pump.plan == [-20.0] * 4 + [0.0, 20.0]
+    assert pump.finished
+    crossing, slope = detector.zero_crossing(offsets, charges)
+    assert crossing == pytest.approx(-12.0 * PS, abs=1e-16)
+    assert slope == pytest.approx(70e-6, rel=1e-9)
+
+
+def test_balance_outside_widens_in_the_same_run():
+    pump = PlannedPump(-57.4)
+    offsets, charges = pump.balance()
+    assert pump.plan == [-20.0] * 4 + [0.0, 20.0] + [-69.0] * 2 + [-45.0]
+    assert sorted(np.round(np.array(offsets) / PS, 6)) == [-69.0, -45.0, -20.0, 0.0, 20.0]
+    crossing, _ = detector.zero_crossing(offsets, charges)
+    assert crossing == pytest.approx(-57.4 * PS, abs=1e-16)
+
+
+def test_balance_on_the_positive_side():
+    pump = PlannedPump(43.0)
+    offsets, charges = pump.balance()
+    assert pump.plan[-3:] == [31.0, 31.0, 55.0]
+    crossing, _ = detector.zero_crossing(offsets, charges)
+    assert crossing == pytest.approx(43.0 * PS, abs=1e-16)
+
+
+def test_kick_after_a_step_adds_a_cycle_at_the_widened_offset():
+    # 0.3 fC on the first cycle after each step, read on the first cycle at 0 and 20 ps
+    pump = PlannedPump(-57.4, step_kicks=(0.3,))
+    pump.balance()
+    widened = pump.plan[6:]
+    assert widened[:-1] == [widened[0]] * 3
+    assert widened[-1] == widened[0] + 2 * detector.BALANCE_WIDEN
+
+
+def test_slow_start_adds_cycles_before_the_first_read():
+    # 0.3 fC and 0.15 fC on the second and third cycles after enable
+    pump = PlannedPump(-5.0, enable_kicks=(0.6, 0.3, 0.15, 0.02))
+    offsets, charges = pump.balance()
+    assert pump.plan[:6] == [-20.0] * 6
+    assert charges[0] == pytest.approx((70e-6 * -15.0 * PS), abs=1e-19)
+
+
+def test_alternating_cycles_are_read_as_their_mean():
+    pump = PlannedPump(-12.0, enable_kicks=(0.15, -0.15, 0.15))
+    offsets, charges = pump.balance()
+    assert pump.plan == [-20.0] * 4 + [0.0, 20.0]
+    assert charges[0] == pytest.approx(70e-6 * -8.0 * PS, abs=1e-20)
+    crossing, _ = detector.zero_crossing(offsets, charges)
+    assert crossing == pytest.approx(-12.0 * PS, abs=1e-16)
+
+
+def test_pump_that_never_settles_fails():
+    kicks = tuple(1.6 - 0.2 * k for k in range(8))
+    with pytest.raises(MeasureError):
+        PlannedPump(0.0, enable_kicks=kicks).balance()
+
+
+def test_widened_offset_that_never_settles_fails():
+    with pytest.raises(MeasureError):
+        PlannedPump(-50.0, step_kicks=(0.0, 0.5, 1.0, 1.5, 2.0, 2.5)).balance()
+
+
+@pytest.mark.parametrize("plan, count", [
+    ([-20.0] * 4, 3),
+    ([-20.0] * 4 + [0.0, 20.0, -62.0], 1),
+    ([-20.0] * 4 + [0.0, 20.0, -62.0, -62.0, -62.0], 3),
+])
+def test_cycles_at_the_last_offset(plan, count):
+    assert detector.repeats(plan) == count
+
+
+# -----------------------------------------------------------------------------
 # Trim through olomark_trim
 # -----------------------------------------------------------------------------
 @pytest.fixture(scope="module")

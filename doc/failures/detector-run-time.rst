@@ -49,3 +49,96 @@ was +6.57 ps where it had been -1.94 ps. Sample 2 read 3.43 ps off against
 1.93 ps. The readings that the trim acts on would then be less accurate
 than the reading bench shows for the same samples (at most 3.75 ps), so the
 testbench keeps the reading bench's step control for its packets.
+
+A third round of trials was made on the schematic at pump code 7, before the
+testbench moved to code 9. Its figures name the corner or sample of each
+run. The time points are those written by each simulation, which do not move
+with the load on the machine. The CPU times of whole runs were taken at load
+averages of five to nine and move by up to half again with the load.
+
+============================================  =================  ================================  ========
+Trial                                         Time points        Figures                           Kept
+============================================  =================  ================================  ========
+threshold staircase of 7 levels at 20 mV      2897 to 834        threshold +2.5 to +10.0 mV at     yes
+in place of 25 levels at 5 mV                 (25.8 to 8.5 s)    tt; of the readings the trim
+                                                                 used, one moved by 0.25 ps (tt,
+                                                                 ff, samples 4 and 5); a shift of
+                                                                 15 mV moves no reading by more
+                                                                 than 0.25 ps (tt, samples 1, 4)
+threshold from the packet run's own           none               brackets 4 to 57 mV wide (tt,     no
+decisions, no staircase (offline)                                samples 1 to 5)
+packet grid of -80, 0 and +80 ps in place     16766 to 16143     readings from -70 to +70 ps       no
+of -400, 0 and +400 ps, same 26 cycles        (166 to 144 s)     moved by -1.25 to +0.50 ps (tt)
+lock run of four cycles, the last two read,   1370 to 1076       see the table below               yes
+in place of five                              (72 to 52 s)
+pump balance in one transient that pauses     1518 to 1571       see the table below               yes
+to read, widened offsets after one settling   (tt, no widening)
+cycle in place of a second run from enable
+pump reads at reltol 1e-5                     4316 to 10448      charge scatter 0.10 to 0.007 fC   no
+(15 cycles at a fixed offset, sample 5)       (229 to 405 s)     (failure note on the settling
+                                                                 check)
+============================================  =================  ================================  ========
+
+The packet grid was not kept, because it saved under 4 % of the packet run's
+points and moved the readings away from the model that the reading
+testbench holds against the transistor reading. A threshold taken from the
+packet run alone was too coarse to use, although the readings hardly depend
+on it. The mismatch samples already run only what their row needs, and no
+further step could be left out of them: the reading at code 0 needs the
+static error at code 0, and that needs the balance about its own zero.
+
+The kept changes together moved the figures as below (code 7, old to new).
+The tt run and sample 4 were run side by side with the old testbench, the
+others beside other runs of the same size. At ff the widened offsets were not
+needed, and that run was made before unplanned feedback edges were moved far
+early (section below), which changes only its time steps.
+
+======================  ================  ================  ================  ================
+Figure                  tt_027C_1v80      ff_n40C_1v89      sample 4          sample 5
+======================  ================  ================  ================  ================
+spe_before_ps           -12.76 to -12.77  5.08 to 4.91      -63.95 to -63.27  24.75, unchanged
+reading_before_ps       -10.75            6.00 to 5.75      -63.00 to -62.25  24.50
+trim_code               -3                1                 -15               6
+spe_after_ps            -2.57 to -2.39    -0.22 to -0.47    -2.04             -1.29 to -1.30
+ripple_uv               286.1 to 281.6    151.1 to 155.7
+spur_dbc                -59.33 to -59.46  -58.84 to -58.59
+balance points          1518 to 1571      1588 to 1633      2861 to 3033      2941 to 2492
+balance CPU s           72 to 77          90 to 69          107 to 108        167 to 109
+run CPU s               340 to 310        471 to 287        226 to 216        372 to 253
+======================  ================  ================  ================  ================
+
+Read again on the same packet runs with the old and the new threshold, tt,
+ff and sample 5 gave the same readings at every interval the trim used, and
+sample 4 the same but for its reading at code -16 (2.75 to 2.50 ps), which
+did not change the trimmed code. Every other move is within the scatter of
+the pump deck at reltol 1e-4, which moves a single cycle's charge by up to
+about 0.07 fC (1 ps at code 9) and the edge times at the nets by up to 1 ps
+whenever the time steps change. At ff the code-0 reading
+fell by one step of 0.25 ps and the trim went straight to code 1, which it
+had reached from code 2 before. In sample 4 the widened offset (-77 ps, a
+step of 97 ps from the last offset) needed all three extra cycles before two
+agreed within 0.1 fC, where the old testbench read it on the third cycle
+after enable, so the balance saved nothing there and its zero moved by
+0.7 ps.
+
+The paused run saves the operating point, the cycle before enable and one
+settling cycle of every widened balance, and costs about 25 points a pause.
+Side by side the whole testbench took 9 % less CPU time at tt and 4 % less in
+sample 4, and sample 5, whose widened offset lay close to the last one, took
+a third less. That is far from the 20 minutes for the three corners and five
+samples, about 2.5 minutes a run, that the testbench would need for the
+group to meet its ceiling. The packet run, about 130 s of every run, stays
+the largest step. At code 9 the three corners and five samples took
+1722 CPU s (28.7 minutes) through signoff, two runs at a time beside other
+members' runs. The CI run of commit db590ec gave 42.9 minutes with eight runs
+side by side, so those two figures do not measure the saving.
+
+ngspice keeps the next breakpoint of a source's old waveform when the source
+is altered during a paused transient, and steps over a new edge that comes
+before it (a three-component test deck showed the step from 42.9 to 44.1 ns
+straight over an edge at 43 ns). In the first runs of the paused balance the
+feedback edges not yet planned sat at the last offset, and a widened offset
+earlier than it was missed: in sample 4 the pump current swung by 12 uA from
+one time step to the next for 10 ns and the cycle's charge came out as
+-67 fC. The unplanned edges now sit 2 ns early, ahead of any edge that may
+replace them.
