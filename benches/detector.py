@@ -439,24 +439,9 @@ def measure_ring(env):
 # -----------------------------------------------------------------------------
 # Monitor packets
 # -----------------------------------------------------------------------------
-def comparator_threshold(env):
-    """Comparator threshold from a staircase about vmid, in volts."""
-    levels = list(THRESHOLD_MV)
-    vectors = ["v(vstair)", "v(bit)", "v(vmid)"]
-    deck = timemon.threshold_deck(env, levels, [0] * len(levels), "@DATA@")
-    table = timemon.simulate(env.folder, "threshold", deck, vectors,
-                             timemon.STAIR_START + REF_PERIOD * len(levels))
-    bits = timemon.stair_bits(table, len(levels), env.vdd)
-    return float(np.mean(table["v(vmid)"])) + 1e-3 * timemon.packets.threshold(levels, bits, 0)
-
-
 def measure_packets(env):
     """Packet model of the monitor on the reading bench's grid and step control."""
-    level = comparator_threshold(env)
-    plan = timemon.packet_plan()
-    table = timemon.simulate(env.folder, "packets", timemon.packet_deck(env, plan, "@DATA@"),
-                             timemon.PACKET_VECTORS, timemon.opening(len(plan)))
-    return timemon.fit_packets(table, plan, {0: level, 1: level}, env.vdd)
+    return timemon.measure_packets(env, fine=False, levels=THRESHOLD_MV)
 
 
 # -----------------------------------------------------------------------------

@@ -378,16 +378,17 @@ def stair_bits(table, count, vdd):
             for v in measure.value_at(table["time"], table["v(bit)"], instants)]
 
 
-def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS):
+def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS, levels=COARSE_MV):
     """Comparator threshold in each swap state, volts, and vmid.
 
-    A coarse staircase of 5 mV over +-60 mV finds the step, and with fine set
-    a staircase of 250 uV about it refines each swap state. A threshold
+    A coarse staircase (levels in mV, 5 mV over +-60 mV unless given) finds
+    the step, and with fine set a staircase of 250 uV about it refines each
+    swap state. A threshold
     outside the coarse staircase fails the run.
     """
     folder, vdd = env.folder, env.vdd
     vectors = ["v(vstair)", "v(bit)", "v(vmid)"]
-    coarse = list(COARSE_MV)
+    coarse = list(levels)
     deck = threshold_deck(env, coarse, [0] * len(coarse), "@DATA@", extra, options)
     table = simulate(folder, "threshold_coarse", deck, vectors,
                      STAIR_START + REF_PERIOD * len(coarse))
@@ -412,7 +413,7 @@ def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS):
 
 
 def measure_packets(env, fine=True, extra="", options=TRAN_OPTIONS, step=MAX_STEP,
-                    threshold_options=None):
+                    threshold_options=None, levels=COARSE_MV):
     """Packet model of the monitor at the run's corner and sample.
 
     env is an Environment whose netlist holds tmon_edge, tmon_pump, tmon_comp
@@ -420,7 +421,7 @@ def measure_packets(env, fine=True, extra="", options=TRAN_OPTIONS, step=MAX_STE
     stream comparison needs. The threshold runs take threshold_options when
     given, else options. Intervals of the model are taken at the pins.
     """
-    thresholds, _ = measure_thresholds(env, fine, extra, threshold_options or options)
+    thresholds, _ = measure_thresholds(env, fine, extra, threshold_options or options, levels)
     plan = packet_plan()
     table = simulate(env.folder, "packets", packet_deck(env, plan, "@DATA@", extra, options, step),
                      PACKET_VECTORS, opening(len(plan)))
