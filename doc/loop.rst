@@ -94,8 +94,9 @@ from the state below (see the failure note on the start slip).
        reference edge half a period ahead of the first rising edge.
    * - monitor
      - preset from time zero. The transistor run and the whole loop release
-       it 200 ps after time zero, while the reference is high, so its first
-       cycle opens on the first rising edge. The settling run leaves it out.
+       it while the reference is high, 200 ps after time zero or after the
+       prelude's pause, so its first cycle opens on the first rising edge.
+       Their preludes hold it preset. The settling run leaves it out.
    * - ring and divider
      - the transistor ring is held at 0, vdd and 0 in the operating point and
        the divider starts from its operating point. ``feedback_fitted``
@@ -104,10 +105,18 @@ from the state below (see the failure note on the start slip).
      - vctrl and the C1 node set in the operating point.
    * - reference
      - high from time zero. A prelude of the same circuit with pfd_en held
-       low measures the delay of the reference buffer and stops at the first
-       rising feedback edge after 13 ns. The reference is placed against
-       that edge, and the run starts again from time zero in the same
-       ngspice session, so the netlist loads once.
+       low measures the delay of the reference buffer and finds a rising
+       feedback edge in the same ngspice session as the run, so the netlist
+       loads once. The settling run's prelude stops at the first feedback
+       edge after 13 ns, the reference is placed against it, and the run
+       starts again from time zero. A prelude with the transistor ring
+       stops at its first feedback edge after 2 ns. If that edge comes
+       after 13 ns, the run starts again from time zero in the same way.
+       Otherwise the prelude runs on for 5 ns, the next edge is predicted
+       24 ring periods later, the reference is placed against the predicted
+       edge, and the same transient goes on. The ring periods alternate with
+       the load of the divider's first stage, so whole pairs of them are
+       averaged, and the first period is left out.
    * - codes
      - N = 24, the band and current code of the fit, trim code 0, hold off.
 
@@ -169,19 +178,12 @@ frequency of the transistor run (transistor_*).
 4. Results
 ----------
 
-The figures below come from runs of the loop bench
+The figures below come from three runs of the loop bench at once
 (``signoff sim -j 1 --samples 0 signoff/olomark.toml loop --corner ...``)
-at commit 67ced15, on the schematic with estimated wire loads. The fit of
-that commit measures the pump's charge curve and picks current codes 6, 10
-and 5 at tt, ss and ff. Figures marked settling are from the settling run
-(fitted ring and divider), transistor from the transistor run, and model
-from the behavioural loop fitted at that corner.
-
-Two sets of three runs at once were made. In the first, with nine to
-twelve other simulations on the machine, every run reached the 40-minute
-limit of its configuration during its transistor run. The second, with
-seven to nine, gave the table below. Its settling figures are those of the
-first set to the last printed digit.
+at commit 42f5f7c, on the schematic with estimated wire loads. Figures
+marked settling are from the settling run (fitted ring and divider),
+transistor from the transistor run, and model from the behavioural loop
+fitted at that corner. Every row of the bench was met at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -200,25 +202,25 @@ first set to the last printed digit.
      - 0.754
      - 0.757
    * - lock_error_ps (at most 100), settling
-     - 8.7
-     - 5.8
-     - 15.1
+     - 9.3
+     - 3.9
+     - 13.7
    * - step_error_pct (at most 20), settling against model
-     - 7.4
-     - 10.7
-     - 4.0
+     - 7.7
+     - 10.3
+     - 4.9
    * - start error and largest error, settling
-     - 1004 ps, -1206 ps
-     - 1005 ps, 1005 ps
-     - 1002 ps, -1368 ps
+     - 1004 ps, 1206 ps
+     - 1004 ps, 1004 ps
+     - 1002 ps, 1370 ps
    * - slipped cycles, settling
      - 0
      - 0
      - 0
    * - static error, settling
-     - -4.8 ps
-     - -1.3 ps
-     - -11.9 ps
+     - -4.5 ps
+     - -0.4 ps
+     - -11.8 ps
    * - reference cycles, settling
      - 87
      - 108
@@ -226,7 +228,7 @@ first set to the last printed digit.
    * - lock error from the 1 ns start and from the opposite start, model
      - 25.4 ps, 21.2 ps
      - 32.7 ps, 28.3 ps
-     - 7.0 ps, 7.1 ps
+     - 6.7 ps, 6.7 ps
    * - count_errors (0), transistor
      - 0
      - 0
@@ -236,17 +238,28 @@ first set to the last printed digit.
      - 0
      - 0
    * - correction_error_pct, transistor against model
-     - 20.9
-     - 20.5
-     - 14.7
+     - 21.1
+     - 19.8
+     - 12.7
    * - power_mw (at most 14, tt only), transistor
      - 4.93
-     - 4.55
+     - 4.54
      - 5.48
    * - start error, phase and drift, transistor
-     - -3.8 ps, -46.7 ps, -24.5 ps a cycle
-     - -1.3 ps, -38.8 ps, -22.2 ps a cycle
-     - -12.9 ps, -73.7 ps, -34.0 ps a cycle
+     - -3.6 ps, -47.9 ps, -25.4 ps a cycle
+     - 1.4 ps, -38.8 ps, -23.6 ps a cycle
+     - -8.9 ps, -72.1 ps, -35.5 ps a cycle
+
+The settling run's decks differ from those of the CI run of commit
+db590ec only in the fitted ring's knots and the start voltage, which moved
+with the fit's ring decks (operating points by source stepping, commit
+0e97f7e). Its figures moved with them: lock_error_ps from 8.7, 5.8 and
+15.1 ps and step_error_pct from 7.4, 10.7 and 4.0 % at tt, ss and ff. The
+transistor run now goes on from its prelude at tt and ff (see the failure
+note on settling time). On one fit and settled state at tt that change
+moved its phase errors by 0.29 ps at most and correction_error_pct from
+20.84 to 20.82 %. Against the CI run, correction_error_pct moved from
+20.9, 20.5 and 14.7 % and power_mw from 4.93, 4.55 and 5.48 mW.
 
 The CI run of commit e977200 (current codes 5, 8 and 4) gave count_errors
 and sign_errors 0 at the three corners, correction_error_pct 17.25, 31.28
@@ -331,71 +344,72 @@ for comparison only.
 -----------
 
 The bench prints the CPU time of each part. The table below gives the CPU
-seconds of the second set of runs in section 4 and of the two whole tt runs
-that compare the bench before and after the shared session and reltol
-2e-3, which took the fit of a few minutes before commit 67ced15 (current
-code 5 at tt). Every run shared the machine with five to twelve other
-simulations, so CPU time moves by a third from run to run for the same
-work, and the counts in the failure note on settling time judge each
-change.
+seconds of the CI run of commit db590ec, eight runs side by side on 8
+cores, and of the three runs of section 4, which shared the machine with
+little else (a load of about 3). CPU time per run moves by 15 to 50 % with
+the load on this machine, so the two sets do not compare, and the counts in
+the failure note on settling time judge each change.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 28 12 12 12 12 12 12
 
    * - Part
-     - tt, before
-     - tt, after
+     - tt, CI
+     - ss, CI
+     - ff, CI
      - tt
      - ss
      - ff
    * - fit, with the pump charge fixture
-     - 90
-     - 183
-     - 164
-     - 143
-     - 294
+     - 128
+     - 125
+     - 283
+     - 130
+     - 117
+     - 242
    * - settling run with its prelude
-     - 600
-     - 489
-     - 383
-     - 438
-     - 514
+     - 427
+     - 492
+     - 559
+     - 344
+     - 447
+     - 436
    * - transistor run with its prelude
-     - 1023
-     - 1049
-     - 870
-     - 771
-     - 916
+     - 909
+     - 792
+     - 1022
+     - 756
+     - 705
+     - 829
    * - loop bench in all
-     - 1716
-     - 1724
-     - 1419
-     - 1355
-     - 1727
+     - 1468
+     - 1412
+     - 1867
+     - 1233
+     - 1272
+     - 1510
    * - wall time of the signoff run
-     - 1817
-     - 1852
-     - 1587
-     - 1519
-     - 1889
+     -
+     -
+     -
+     - 1242
+     - 1282
+     - 1521
 
-The settling run took a fifth fewer Newton iterations with reltol 2e-3,
-and its CPU time fell by 111 s in the tt pair. The transistor run now loads
-its netlist once, which saves 62 to 68 s of subcircuit and parameter
-expansion in the profiled deck, but its CPU time in the tt pair differs by
-less than the spread between runs. Its cost is set by its step bound (4.2
-Newton iterations on the 7131-equation matrix at each 16.7 ps step). The
-fit's pump charge fixture runs 18 cycles in place of three since the fit
-measures the charge curve, and the fit took 143 to 349 s at the corners
-against 87 to 157 before.
+The transistor run is set by its step bound, 4.2 Newton iterations on the
+7135-equation matrix at each 16.7 ps step. Going on from the prelude's
+pause took 7.6 % fewer points and iterations at tt than a prelude to the
+edge and a run from time zero. The settling run takes 150 to 170 points a
+reference cycle and lasts five filter-zero time constants. The fit's pump
+charge fixture takes most of the fit (68 of 114 s at tt and 192 of 257 s
+at ff in the fits of the failure note's charge trials).
 
 7. Open items
 -------------
 
-The loop bench takes 23 to 29 CPU minutes a corner with five to nine
-other simulations on the machine, against the 15 minutes of its share of
-the CI time, and three runs at once did not finish inside the 40 minutes of
-its configuration at a machine load of 9 to 12. Its time limit stays at 40
-minutes, because the measured runs do not support 30.
-This is listed in ``signoff/pending``.
+The loop bench takes 21 to 25 CPU minutes a corner on a lightly loaded
+machine and 23 to 31 in the whole CI, against the 15 minutes of its share
+of the CI time. Its time limit stays at 40 minutes, because three loaded
+runs at once have reached 40 minutes and the ff run took 31 minutes in the
+CI. This is listed in ``signoff/pending``.

@@ -336,3 +336,222 @@ load of 7 to 9 took 1419, 1355 and 1727 CPU seconds at tt, ss and ff.
 The bench therefore remains 1.5 to 1.9 times its CPU share. The transistor
 run alone, 14 reference cycles at 50 ring steps a cycle on the whole chip,
 took 770 to 920 s of the 900 s aimed at for the whole bench.
+
+Third round of cuts
+-------------------
+
+In the CI run of commit db590ec the bench took 1468, 1412 and 1867 CPU
+seconds at tt, ss and ff. The fit took 90 to 294 s of it (the pump charge
+fixture alone 90 to 233 s), the settling run about 490 s at tt and the
+transistor run with its prelude about 900 s. The transistor run's prelude
+ran 26.6 ns at tt to the first feedback edge after 13 ns, and the run then
+simulated the same 26.6 ns again from time zero.
+
+The trials below were made on the decks of the loop bench at
+tt_027C_1v80 (schematic), with the fit of the current cells (band 41,
+current code 6) and the settled state of the CI run. Counts come from
+``rusage all`` at the end of each session and cover its prelude and run.
+Runs compared in pairs were made side by side, one thread each, with five
+to eight other simulations on the machine.
+
+The transistor run was first continued from its prelude in place of
+starting again. The prelude stopped at the first feedback edge after 2 ns
+(6.6 ns at tt), ran on for 5 ns, predicted the next feedback edge from the
+ring's periods, and the reference, pfd_en and monitor preset were then
+altered and the same transient resumed. ngspice sets no breakpoint at the
+corners of a source altered during a transient (in a small deck of two kit
+inverters the altered corners were stepped over), so the reference edges
+of the run were taken at the run's own steps. The results are listed
+below, with both runs made without signoff's start-up file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Transistor run, tt_027C_1v80
+     - restarted, as run
+     - continued
+   * - accepted and rejected points
+     - 21694, 555
+     - 19826, 523
+   * - iterations
+     - 91699
+     - 84043
+   * - CPU s with the prelude
+     - 870
+     - 850
+   * - start error, phase, drift
+     - -3.92 ps, -48.58 ps, -25.51 ps
+     - -4.87 ps, -48.27 ps, -25.07 ps
+   * - correction_error_pct
+     - 17.52
+     - 15.98
+
+The continued run saved 8.6 % of the points, but its phase errors moved by
+up to 2.9 ps and its corrections by up to 1.4 ps, and its monitor was
+released at a different time. It was not kept.
+
+The prelude was then shortened, and the run still started again from time
+zero. The prelude with the transistor ring stops at its first feedback
+edge after 2 ns. If that edge comes before 13 ns, the prelude runs on for
+5 ns, and the first edge after 13 ns is predicted 24 ring periods later.
+The ring's periods alternate between about 829.5 and 835.0 ps at tt with
+the load of the divider's first stage, so whole pairs are averaged. The
+prediction missed the edge by 0.33 ps at tt (against the old prelude's
+measured edge) and by 0.92 ps at ff (against the run's own edge). At ss
+the first edge after 2 ns already lies after 13 ns (15.2 ns), so nothing
+changes there. The prelude fell from 26.6 to 11.6 ns at tt and from 23.2
+to 8.2 ns at ff.
+
+Last, the run was again continued from the shortened prelude's pause, and
+the probe reference was given idle corners (level points) every
+nanosecond from 2.5 to 20 ns. ngspice arms a source's next breakpoint only
+when a run passes the last one, so the altered reference then takes its
+breakpoints from the next idle corner on. In a check at ff every corner of
+the altered reference was landed on exactly. The monitor is held preset in
+the prelude and released 200 ps after the pause, while the reference is
+high, so its first cycle still opens on the first rising edge.
+
+The three settings were compared on one tree state with signoff's start-up
+file, where the old setting reproduced the CI run's transistor figures.
+The first two ran side by side and the third a little later, so its CPU
+seconds are a guide only. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Transistor run, tt_027C_1v80
+     - prelude to the edge, run from zero
+     - shortened prelude, run from zero
+     - shortened prelude, run goes on
+   * - simulated before the first reference edge
+     - 53.2 ns
+     - 38.2 ns
+     - 26.6 ns
+   * - accepted and rejected points
+     - 21692, 549
+     - 20751, 531
+     - 20046, 506
+   * - iterations
+     - 91653
+     - 87694
+     - 84726
+   * - CPU s with the prelude
+     - 825
+     - 786
+     - 813
+   * - count_errors, sign_errors, power_mw
+     - 0, 0, 4.927
+     - 0, 0, 4.927
+     - 0, 0, 4.927
+   * - start error, phase, drift
+     - -3.82 ps, -46.70 ps, -24.54 ps
+     - -4.04 ps, -46.84 ps, -24.48 ps
+     - -3.53 ps, -46.48 ps, -24.59 ps
+   * - correction_error_pct
+     - 20.84
+     - 20.76
+     - 20.82
+
+Against the old setting the phase errors moved by 0.21 and 0.29 ps at most
+and the corrections by 0.14 and 0.06 ps, and the reference periods were
+the same to 0.04 ps in the last setting. The run that goes on from the
+pause is kept. It saves 7.6 % of the transistor run's points and
+iterations at tt. At ff its prelude stops at 3.2 ns, and at ss, where the
+first edge after 2 ns comes at 15.2 ns, the run starts again from time zero
+against that edge, as before.
+
+The settling deck was run over 300 ns from the 1 ns start (14 cycles) at
+tt with signoff's start-up file, where it gave the CI run's phase errors to
+the printed digit. In the CI run's whole settling runs at tt and ff, each
+reference cycle takes 150 to 170 accepted points from the first cycle to
+the last, so the run's cost follows its cycle count. In the last 40 cycles
+42 to 44 % of the points lie within 1.5 ns before and 2.5 ns after a rising
+edge, 26 to 28 % around the falling reference edge and 22 to 24 % around
+the falling edge of ``feedback_fitted``. Two changes to that falling edge
+were tried, with the results below. The move is the largest change of any
+cycle's phase error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Settling deck, 300 ns
+     - accepted points
+     - rejected
+     - iterations
+     - move
+   * - as run (fall 4 ring cycles after the rise, 50 ps)
+     - 3510
+     - 657
+     - 15728
+     - reference
+   * - fall 12 ring cycles after the rise, with the reference's fall
+     - 3750
+     - 754
+     - 16447
+     - 6.1 ps
+   * - fall over 400 ps
+     - 3265
+     - 619
+     - 14901
+     - 3.0 ps
+
+A fall that meets the falling reference edge added points. A 400 ps fall
+saved 5 % of the iterations, but it moved the errors by 3.0 ps and no
+longer follows the fitted divider's output, so neither was kept. The
+settling run lasts the least whole number of reference cycles that covers
+five filter-zero time constants (87 at tt), and the 20 read cycles lie
+inside it, so it cannot end sooner. Predicting its prelude's edge as above
+would save about 15 ns of 1.8 us, under 1 %, and was not made.
+
+The loop's fit was then tried with fewer pump charge cycles. The cycles
+were run from the fit's own deck functions and compared on the CI run's
+settling and transistor tracks at tt, so only the model moved. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 19 19
+
+   * - Pump charge fixture, tt_027C_1v80
+     - CPU s
+     - pump_charge_share
+     - step_error_pct
+     - correction_error_pct
+   * - 18 cycles, as run
+     - 68
+     - 0.829
+     - 7.41
+     - 20.86
+   * - 12 cycles (25, 100, 400, 1000 and 1500 ps each way)
+     - 42
+     - 0.842
+     - 9.63
+     - 22.46
+   * - 10 cycles (50, 200, 700 and 1500 ps each way)
+     - 34
+     - 0.881
+     - 8.28
+     - 24.89
+
+Both moved the model comparisons by 0.9 to 4.0 points. At ff the 12-cycle
+fixture took 121 s in place of 192 s, but the fitted share fell from 0.757
+to 0.674 and the curve's knee moved from 1500 to 24 ps, which moved
+correction_error_pct from 14.87 to 12.25 and step_error_pct from 4.05 to
+3.66. The loop therefore keeps the fit's own fixture. The ring fixture
+already runs the band search for N = 24 alone and measures the one band it
+picks (13 s at tt).
+
+Three runs of the bench at once at commit 42f5f7c, with little else on
+the machine, took 1233, 1272 and 1510 CPU seconds at tt, ss and ff (fit
+130, 117 and 242, settling run 344, 447 and 436, transistor run with its
+prelude 756, 705 and 829), against 1468, 1412 and 1867 in the loaded CI
+run of commit db590ec. The light load accounts for most of that
+difference. The bench therefore remains about 1.4 to 1.7 times its share
+of 900 s a corner. The transistor run, 14 reference cycles at 50 ring
+steps a cycle on the whole chip from a first reference edge at 26.6 ns
+(tt), and the settling run, 150 to 170 points a reference cycle over five
+filter-zero time constants, are now at the least that the bench's start
+and step rules allow.
