@@ -359,9 +359,10 @@ starting again. The prelude stopped at the first feedback edge after 2 ns
 (6.6 ns at tt), ran on for 5 ns, predicted the next feedback edge from the
 ring's periods, and the reference, pfd_en and monitor preset were then
 altered and the same transient resumed. ngspice sets no breakpoint at the
-corners of a source altered during a transient (in a small deck of two kit
-inverters the altered corners were stepped over), so the reference edges
-of the run were taken at the run's own steps. The results are listed
+corners of a source altered during a transient. In a small RC deck the
+altered corners were stepped over, and through two kit inverters the
+falling edge's delay moved by 0.6 ps. The reference edges of the run were
+therefore taken at the run's own steps. The results are listed
 below, with both runs made without signoff's start-up file.
 
 .. list-table::
