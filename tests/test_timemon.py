@@ -345,6 +345,18 @@ class DeckTaken(Exception):
     pass
 
 
+def take_decks(monkeypatch):
+    """Decks that timemon.simulate is given, each stopping its run by DeckTaken."""
+    decks = {}
+
+    def take(folder, name, deck, vectors, stop):
+        decks[name] = deck
+        raise DeckTaken(name)
+
+    monkeypatch.setattr(timemon, "simulate", take)
+    return decks
+
+
 def step_control(deck):
     lines = deck.splitlines()
     option = next(line for line in lines if line.startswith("option "))
@@ -354,13 +366,7 @@ def step_control(deck):
 
 def test_stream_bench_runs_every_deck_on_one_step_control(tmp_path, monkeypatch):
     env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
-    decks = {}
-
-    def take(folder, name, deck, vectors, stop):
-        decks[name] = deck
-        raise DeckTaken(name)
-
-    monkeypatch.setattr(timemon, "simulate", take)
+    decks = take_decks(monkeypatch)
     with pytest.raises(DeckTaken):
         timemon.run_stream_part(env)
     monkeypatch.setattr(timemon, "measure_thresholds", lambda *args, **kwargs: ({}, 0.9))
@@ -381,13 +387,7 @@ def test_stream_bench_runs_every_deck_on_one_step_control(tmp_path, monkeypatch)
 
 def test_reading_bench_takes_its_staircase_looser(tmp_path, monkeypatch):
     env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
-    decks = {}
-
-    def take(folder, name, deck, vectors, stop):
-        decks[name] = deck
-        raise DeckTaken(name)
-
-    monkeypatch.setattr(timemon, "simulate", take)
+    decks = take_decks(monkeypatch)
     with pytest.raises(DeckTaken):
         timemon.run_reading_part(env)
     coarse = step_control(decks.pop("threshold_coarse"))
