@@ -32,7 +32,7 @@ The top level is `cells/olomark.spice`. The logic's top is `olomark_logic` in `r
 
 ## 2. Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone of commit db590ec, with an empty HOME, on 2026-12-21 (the CI run of the CPU time document), from the bench and corner named beside it, except the detector rows. That run's verdict was SIGNOFF FAIL, because the detector bench then ran the pump at the nominal code 9 and its fifth mismatch sample stopped at the bench's settling check. The detector bench has been returned to pump code 7, and its rows below are from the CI run of commit e977200 at code 7, which the detector runs of commit 921d399 repeated figure for figure (Detector testbench, section 9). Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. The model rows come from the behavioural loop model fitted to the schematic at each corner, with the pump's measured charge curve and the nominal pump code of 9, and jitter is an estimate from device noise and the ring's impulse sensitivity. The loop figures name their run: settling (fitted ring and divider, every other block on transistors) or transistor (every block on transistors, ten stepped cycles).
+The figures below come from one whole run of `bash .ci/run` on a clean clone of commit b2291f2, with an empty HOME, on 2026-12-21 (the CI run of the CPU time document), from the bench and corner named beside it. That run's verdict was SIGNOFF OPEN: every failing item is listed in `signoff/pending`. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. The model rows come from the behavioural loop model fitted to the schematic at each corner, with the pump's measured charge curve and the nominal pump code of 9, which the detector rows use as well, and jitter is an estimate from device noise and the ring's impulse sensitivity. The loop figures name their run: settling (fitted ring and divider, every other block on transistors) or transistor (every block on transistors, ten stepped cycles).
 
 | Row (limit) | Bench, run | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | State |
 |---|---|---|---|---|---|
@@ -47,15 +47,15 @@ The figures below come from one whole run of `bash .ci/run` on a clean clone of 
 | The same at codes 3 and 15, % (at most 5) | pump | 3.48, 2.84 | 3.12, 2.31 | 4.17, 3.38 | met |
 | Trim monotonic errors (0), worst bit weight error and code-0 current, units | pump | 0, 0.001, 0.062 | 0, 0.005, 0.038 | 0, 0.002, 0.164 | met |
 | Hold span, mV, and settling, ns | pump | 196.9, 609 | 186.7, 740 | 207.0, 503 | met |
-| Jitter, ps (at most 12), estimate | model | 9.03 | 8.31 | 11.91 | met |
-| Least bandwidth, MHz (at least 1.2) | model | 1.660 | 1.528 | 1.457 | met |
-| Greatest bandwidth, MHz (at most 4) | model | 3.360 | 3.206 | 2.752 | met |
-| Phase margin, deg (at least 45) | model | 59.44 | 59.62 | 56.46 | met |
-| Lock time from reset, us (at most 30) | model | 18.07 | 18.75 | 18.43 | met |
-| Reference spur, dBc (at most -35), pump code 7 | detector | -59.3 | -57.8 | -58.8 | met |
-| Static phase error before trim, magnitude, ps (printed), pump code 7 | detector | 12.8 | 27.9 | 5.1 | printed |
-| Static phase error after trim, ps (at most 25), pump code 7 | detector | 2.57 | 3.19 | 0.22 | met |
-| After trim, 5 mismatch samples, ps (at most 25), pump code 7 | detector | 0.84, 2.74, 1.94, 2.04, 1.29 | | | met |
+| Jitter, ps (at most 12), estimate | model | 9.03 | 8.31 | 11.89 | met |
+| Least bandwidth, MHz (at least 1.2) | model | 1.662 | 1.532 | 1.457 | met |
+| Greatest bandwidth, MHz (at most 4) | model | 3.360 | 3.204 | 2.761 | met |
+| Phase margin, deg (at least 45) | model | 59.44 | 59.63 | 56.45 | met |
+| Lock time from reset, us (at most 30) | model | 18.13 | 18.77 | 18.43 | met |
+| Reference spur, dBc (at most -35) | detector | -61.3 | -59.6 | -51.5 | met |
+| Static phase error before trim, magnitude, ps (printed) | detector | 4.80 | 14.58 | 13.23 | printed |
+| Static phase error after trim, ps (at most 25) | detector | 2.34 | 3.01 | 0.52 | met |
+| After trim, 5 mismatch samples, ps (at most 25) | detector | 0.01, 3.43, 2.07, 1.02, 1.45 | | | met |
 | Monitor reading error, ps (at most 8) | timemon | 3.50 | 1.25 | 1.25 | met |
 | Monitor error, 5 mismatch samples, ps (at most 8) | timemon | 2.50, 3.75, 1.50, 1.75, 1.75 | | | met |
 | Healthy readings flagged (0) | timemon | 0 | 0 | 0 | met |
@@ -63,10 +63,10 @@ The figures below come from one whole run of `bash .ci/run` on a clean clone of 
 | Stream running-count gap, 256 cycles (at most 2) | timemon_stream | 1 | 2 | 1 | met |
 | Stream bits against the packet iteration (0) | timemon_stream | 4 | 18 | 2 | not met |
 | Monitor interface errors (0) | timemon_stream | 0 | 0 | 0 | met |
-| Lock error, ps (at most 100) | loop, settling | 8.7 | 5.8 | 15.1 | met |
-| Model against transistors, % of the step (at most 20) | loop, settling | 7.4 | 10.7 | 4.0 | met |
+| Lock error, ps (at most 100) | loop, settling | 9.28 | 3.87 | 13.66 | met |
+| Model against transistors, % of the step (at most 20) | loop, settling | 7.73 | 10.34 | 4.94 | met |
 | Count errors and sign errors (0) | loop, transistor | 0, 0 | 0, 0 | 0, 0 | met |
-| Correction against the model, % (printed) | loop, transistor | 20.86 | 20.47 | 14.69 | printed |
+| Correction against the model, % (printed) | loop, transistor | 21.10 | 19.75 | 12.67 | printed |
 | Power at 1200 MHz, monitor running, mW (at most 14) | loop, transistor | 4.93 | | | met |
 | Logic bench failures (0, three listed misses apart) and reset unknowns (0) | logic | 0 and 0 | | | met |
 
@@ -78,7 +78,7 @@ The flow rows (violations and slack at slow and fast) have no figure, because th
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Verilator, Icarus Verilog, Yosys with read_slang, OpenVAF, make, g++, Python 3 with numpy and pytest, and the sign-off command `signoff`. The plots need matplotlib as well (`python3 -m pip install matplotlib`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
 
-The main job is the loop bench at the typical corner. It fits the blocks, runs the settling run and the ten stepped cycles on transistors, and prints lock_error_ps, step_error_pct, count_errors, sign_errors, correction_error_pct and power_mw, each after the name of its run. It took 24.5 CPU minutes at tt in the CI run of commit db590ec.
+The main job is the loop bench at the typical corner. It fits the blocks, runs the settling run and the ten stepped cycles on transistors, and prints lock_error_ps, step_error_pct, count_errors, sign_errors, correction_error_pct and power_mw, each after the name of its run. It took 22.0 CPU minutes at tt in the CI run of commit b2291f2.
 
     make build loop
 
