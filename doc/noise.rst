@@ -295,8 +295,8 @@ its share peaks near 0.7 to 1 MHz.
 
 The figure below shows L(f) by source at the worst corner, from the CSV
 (``noise_by_source.csv`` in the run folder) of the model bench run at
-ff_n40C_1v89 on commit 15d8890, whose total of 11.91 ps lies 0.02 ps above
-that of section 4. It is made by
+ff_n40C_1v89 in the CI run of commit b2291f2, whose total is 11.89 ps. It is
+made by
 ``python3 benches/plot_noise.py RUN/noise_by_source.csv doc/noise.png TITLE``.
 
 .. image:: noise.png
