@@ -15,7 +15,10 @@ machine. The run took 52.3 minutes from start to verdict and 233.5 CPU
 minutes (user 13821 s and system 187 s of the whole run and every process it
 started, from ``/usr/bin/time``). Its verdict was SIGNOFF OPEN: 38 of 44 spec
 items passed, every failing item is in ``signoff/pending`` (the five flow
-rows and monitor_stream), and the three faults were caught.
+rows and monitor_stream), and the three faults were caught. A second run
+on a clean clone of commit 0306b29, which adds a test refactor and documents,
+took 50.0 minutes and 228.1 CPU minutes under the same conditions, with the
+same verdict and every figure the same.
 
 The whole CI does not meet its budget of 200 CPU minutes, and is listed in
 ``signoff/pending`` (keys ci_cpu, loop_cpu, model_cpu and
