@@ -637,12 +637,14 @@ class Pump:
         that alternates from one cycle to the next is read as the mean of the
         last two cycles, once the last agrees with the one two cycles before.
         """
-        for _ in range(SETTLE_EXTRA + 1):
+        for extra in range(SETTLE_EXTRA + 1):
             _, intervals, charges = self.cycles(table, len(plan))
             if abs(charges[-1] - charges[-2]) <= SETTLE_FC * 1e-15:
                 return plan, intervals[-1], charges[-1]
             if repeats(plan) >= 3 and abs(charges[-1] - charges[-3]) <= SETTLE_FC * 1e-15:
                 return plan, float(np.mean(intervals[-2:])), float(np.mean(charges[-2:]))
+            if extra == SETTLE_EXTRA:
+                break
             plan = plan + [plan[-1]]
             table = self.carry_on(plan)
         raise MeasureError(f"the pump did not settle at {plan[-1]:.1f} ps: {charges[-3] * 1e15:.4f}, "

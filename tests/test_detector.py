@@ -389,8 +389,10 @@ def test_alternating_cycles_are_read_as_their_mean():
 
 def test_pump_that_never_settles_fails():
     kicks = tuple(1.6 - 0.2 * k for k in range(8))
+    pump = PlannedPump(0.0, enable_kicks=kicks)
     with pytest.raises(MeasureError):
-        PlannedPump(0.0, enable_kicks=kicks).balance()
+        pump.balance()
+    assert pump.plan == [-20.0] * (4 + detector.SETTLE_EXTRA), "a cycle run but never read"
 
 
 def test_widened_offset_that_never_settles_fails():
