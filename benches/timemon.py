@@ -39,7 +39,13 @@ EDGE           = 100e-12
 FIRST_REF      = 5e-9        # first rising reference edge at the source
 PRESET_EDGE    = 65e-9       # the logic releases preset after this edge
 FIRST_OPEN     = 85e-9       # so the monitor's first cycle opens here
+LEAD_IN        = 4           # feedback edges before the first cycle
 LOGIC_DELAY    = 0.5e-9      # reading logic, reference edge to output
+
+# The divider's feedback pulse is high for one clk2 period. N = 24 gives the
+# shortest (4 ring periods, 3.33 ns) and N = 15 the longest (7 periods, 9.33 ns).
+FEEDBACK_RATIO = 24
+LONG_RATIO     = 15
 
 GRID_PS        = (-400, 0, 400)
 OFFSETS_MV     = (-40, 0, 40)
@@ -74,7 +80,7 @@ PRESET_MARGIN  = 2.0
 SWAP_WINDOW    = (30.2, 39.0)
 
 Environment = namedtuple("Environment", "header netlist folder vdd")
-Packets = namedtuple("Packets", "model v_start residual vmid")
+Packets = namedtuple("Packets", "model v_start residual vmid delay_ps pulse_shift_ps ref_duty")
 Reading = namedtuple("Reading", "reading_ps flags density zero_density")
 
 
@@ -139,6 +145,21 @@ def monitor_harness(folder):
 # -----------------------------------------------------------------------------
 # Stimulus
 # -----------------------------------------------------------------------------
+def feedback_high(ratio, reference_period=REF_PERIOD):
+    """High time of the divider's feedback pulse at ratio N, in seconds.
+
+    The pulse is one clk2 period, 4 + 2 n1 + n0 ring periods for N = 12 to 24.
+    """
+    if isinstance(ratio, bool) or not isinstance(ratio, int) or not 12 <= ratio <= 24:
+        raise ValueError(f"divide ratio must be an integer from 12 to 24, got {ratio!r}")
+    periods = 4 + 2 * ((ratio >> 1) & 1) + (ratio & 1)
+    return periods * reference_period / ratio
+
+
+FEEDBACK_HIGH = feedback_high(FEEDBACK_RATIO)
+LONG_HIGH     = feedback_high(LONG_RATIO)
+
+
 def opening(cycle):
     return FIRST_OPEN + CYCLE * cycle
 
@@ -149,9 +170,18 @@ def logic_change(cycle):
 
 
 def pwl_clock(rises, high, vdd):
-    """Clock with 100 ps edges whose 50 % crossings rise at each of rises."""
+    """Clock with 100 ps edges whose 50 % crossings rise at each of rises.
+
+    high is one high time for every pulse, or a sequence with one for each rise.
+    """
+    highs = list(high) if np.ndim(high) else [high] * len(rises)
+    if len(highs) != len(rises):
+        raise ValueError(f"{len(highs)} high times for {len(rises)} rising edges")
+    nexts = list(rises[1:]) + [np.inf]
     points = [(0.0, 0.0)]
-    for rise in rises:
+    for rise, high, following in zip(rises, highs, nexts):
+        if not EDGE < high < following - rise - EDGE:
+            raise ValueError(f"high time {high * 1e9:.3f} ns leaves no room for the edges")
         fall = rise + high
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
                    (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
@@ -176,11 +206,22 @@ def pwl(points):
 
 def fb_rises(intervals_ps):
     """Two feedback edges a reference period apart in each cycle, plus lead-in."""
-    rises = [FIRST_REF + REF_PERIOD * k + intervals_ps[0] * 1e-12 for k in range(4)]
+    rises = [FIRST_REF + REF_PERIOD * k + intervals_ps[0] * 1e-12 for k in range(LEAD_IN)]
     for cycle, interval in enumerate(intervals_ps):
         base = opening(cycle) + interval * 1e-12
         rises += [base, base + REF_PERIOD]
     return rises
+
+
+def fb_highs(cycles, long_cycles=()):
+    """High time of each edge of fb_rises: N = 24's pulse, N = 15's in long_cycles."""
+    long_cycles = set(long_cycles)
+    if not long_cycles <= set(range(cycles)):
+        raise ValueError(f"long-pulse cycles {sorted(long_cycles)} outside 0 to {cycles - 1}")
+    highs = [FEEDBACK_HIGH] * LEAD_IN
+    for cycle in range(cycles):
+        highs += [LONG_HIGH if cycle in long_cycles else FEEDBACK_HIGH] * 2
+    return highs
 
 
 # -----------------------------------------------------------------------------
@@ -240,6 +281,7 @@ option {options}
 save {' '.join(vectors)}
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 wrdata {data} {' '.join(vectors)}
+rusage totiter accept rejected trantime
 .endc
 .end
 """
@@ -272,14 +314,24 @@ def swap_changes(plan, vdd):
     return changes
 
 
-def packet_deck(env, plan, data, extra="", options=TRAN_OPTIONS, step=MAX_STEP):
+def long_pulse_cycles(plan):
+    """Normal cycles that take N = 15's feedback pulse.
+
+    In each swap state these are the diagonal of the interval and offset
+    grid, so that the long pulses meet every interval and every state.
+    """
+    return [k for k, p in enumerate(plan)
+            if not p[1] and GRID_PS.index(p[2]) == OFFSETS_MV.index(p[3])]
+
+
+def packet_deck(env, plan, data, extra="", options=TRAN_OPTIONS, step=MAX_STEP, long_cycles=()):
     vdd = env.vdd
     boundaries = [opening(cycle) - 5e-9 for cycle in range(len(plan))]
     swap = pwl_steps(swap_changes(plan, vdd), vdd * plan[0][0])
     zero = pwl_steps([(t, vdd * p[1]) for t, p in zip(boundaries, plan)], vdd * plan[0][1])
     offset = pwl_steps([(t, p[3] * 1e-3) for t, p in zip(boundaries, plan)], plan[0][3] * 1e-3,
                        edge=1e-9)
-    fb = pwl_clock(fb_rises([p[2] for p in plan]), REF_PERIOD / 2, vdd)
+    fb = pwl_clock(fb_rises([p[2] for p in plan]), fb_highs(len(plan), long_cycles), vdd)
     stop = opening(len(plan))
     return preamble("timemon packet run", env, reference_clock(vdd), extra) + MONITOR + f"""
 vpre  preset 0 {preset_release(vdd)}
@@ -292,7 +344,7 @@ voff  vmon vmid {offset}
 """ + control(data, PACKET_VECTORS, stop, options, step)
 
 
-PACKET_VECTORS = ["v(vint)", "v(bit)", "v(vmid)", "v(ref)", "v(fb)"]
+PACKET_VECTORS = ["v(vint)", "v(bit)", "v(vmid)", "v(ref)", "v(fb)", "v(xmon.charge)"]
 STREAM_VECTORS = ["v(vint)", "v(bit)", "v(ref)", "v(fb)", "v(strobe)", "v(xmon.swapr)",
                   "v(xmon.presetr)", "v(xmon.xedge.half)",
                   "i(vavdd)", "i(vdvdd)", "i(vimon)", "i(vicmp)"]
@@ -306,7 +358,7 @@ def stream_deck(env, data, cycles, interval_ps, swap_cycle, zero=False, extra=""
     stop = opening(cycles)
     return preamble("timemon stream run", env, reference_clock(vdd), extra) + MONITOR + f"""
 vpre  preset 0 {preset_release(vdd)}
-vfb   fs   0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {REF_PERIOD / 2 - EDGE:.6e} {REF_PERIOD:.6e})
+vfb   fs   0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {FEEDBACK_HIGH - EDGE:.6e} {REF_PERIOD:.6e})
 vswap swap 0 {swap}
 vzero zero 0 {vdd if zero else 0}
 voff  vmon vmid 0
@@ -423,19 +475,52 @@ def measure_packets(env, fine=True, extra="", options=TRAN_OPTIONS, step=MAX_STE
     """
     thresholds, _ = measure_thresholds(env, fine, extra, threshold_options or options, levels)
     plan = packet_plan()
-    table = simulate(env.folder, "packets", packet_deck(env, plan, "@DATA@", extra, options, step),
+    long_cycles = long_pulse_cycles(plan)
+    table = simulate(env.folder, "packets",
+                     packet_deck(env, plan, "@DATA@", extra, options, step, long_cycles),
                      PACKET_VECTORS, opening(len(plan)))
-    return fit_packets(table, plan, thresholds, env.vdd)
+    return fit_packets(table, plan, thresholds, env.vdd, long_cycles)
 
 
-def fit_packets(table, plan, thresholds, vdd):
-    """Packet model from the packet run's waveforms."""
+def pulse_delays(table, plan, long_cycles, vdd):
+    """Charge delay after the feedback edge at N = 24's pulse, and its shift at N = 15's, in ps.
+
+    Each swap state's shift is the mean delay of its long-pulse cycles less
+    that of its other normal cycles. A reading weights the two swap states
+    alike, so the shift returned is the mean of the two.
+    """
+    time = table["time"]
+    long_cycles = set(long_cycles)
+    short_delays, shifts = [], []
+    for swap in (0, 1):
+        rows = [k for k, p in enumerate(plan) if p[0] == swap and not p[1]]
+        long_rows = [k for k in rows if k in long_cycles]
+        short_rows = [k for k in rows if k not in long_cycles]
+        if not long_rows or not short_rows:
+            raise BenchError(f"swap {swap}: the packet run needs normal cycles at both pulses")
+        delays = 1e12 * packets.charge_delays(time, table["v(xmon.charge)"], table["v(fb)"],
+                                              [opening(k) for k in rows], vdd / 2)
+        by_cycle = dict(zip(rows, delays))
+        short = [by_cycle[k] for k in short_rows]
+        short_delays += short
+        shifts.append(float(np.mean([by_cycle[k] for k in long_rows]) - np.mean(short)))
+    return float(np.mean(short_delays)), float(np.mean(shifts))
+
+
+def fit_packets(table, plan, thresholds, vdd, long_cycles=()):
+    """Packet model from the packet run's waveforms.
+
+    With long_cycles given, the run's charge delays at the two feedback
+    pulses are returned as well.
+    """
     time = table["time"]
     opens = [opening(cycle) for cycle in range(len(plan))]
     start, strobe, end, bits = packets.cycle_samples(time, table["v(vint)"], table["v(bit)"],
                                                      opens, vdd)
     pins = 1e12 * packets.pin_intervals(time, table["v(ref)"], table["v(fb)"], opens, vdd / 2)
     center = float(np.mean(table["v(vmid)"]))
+    delay_ps, pulse_shift_ps = (pulse_delays(table, plan, long_cycles, vdd) if long_cycles
+                                else (None, None))
 
     # the kick runs across the end of the last unswapped cycle and the start
     # of the first swapped one, so those samples are kept out of the fits
@@ -476,7 +561,9 @@ def fit_packets(table, plan, thresholds, vdd):
     for _ in range(3):
         kick += strobe[first_swapped] - swapped_charge(pins[first_swapped], after + kick, 1)
     model.kick = kick
-    return Packets(model, float(start[0]), max(residuals), float(table["v(vmid)"][0]))
+    duty = packets.duty_cycle(time, table["v(ref)"], vdd / 2, opens[0] - 1e-9, opens[-1] + 1e-9)
+    return Packets(model, float(start[0]), max(residuals), float(table["v(vmid)"][0]), delay_ps,
+                   pulse_shift_ps, duty)
 
 
 def reading_bits(model, interval_ps, v_start, zero=False):
@@ -631,6 +718,9 @@ def run_reading_part(env):
     error, _ = packets.worst_error(readings)
 
     print(f"error_ps = {error:.3f}")
+    print(f"pulse_shift_ps = {abs(found.pulse_shift_ps):.3f}")
+    print(f"delay_ps = {found.delay_ps:.1f}")
+    print(f"ref_duty_pct = {100 * found.ref_duty:.3f}")
     print(f"flagged_readings = {flagged}")
     print(f"gain_error_pct = {packets.gain_error_pct(readings):.4f}")
     print(f"zero_density = {zero_density:.4f}")

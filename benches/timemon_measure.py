@@ -6,7 +6,7 @@ import math
 
 import numpy as np
 
-from measure import MeasureError, rising_edges, value_at
+from measure import MeasureError, falling_edges, rising_edges, value_at
 
 
 def logic_level(voltage, vdd):
@@ -58,6 +58,38 @@ def pin_intervals(time, ref, fb, opens, level, window=2e-9):
             found.append(near[0])
         intervals.append(found[1] - found[0])
     return np.array(intervals)
+
+
+def charge_delays(time, charge, fb, opens, level, window=2e-9, span=15e-9):
+    """End of the charge interval after the feedback edge of each cycle, in seconds.
+
+    Each cycle needs exactly one rising fb edge within window of its opening
+    and exactly one falling charge edge in the span after it.
+    """
+    fb_edges = rising_edges(time, fb, level)
+    charge_ends = falling_edges(time, charge, level)
+    delays = []
+    for opening in opens:
+        edge = fb_edges[np.abs(fb_edges - opening) < window]
+        if edge.size != 1:
+            raise MeasureError(f"{edge.size} fb edges near {opening * 1e9:.3f} ns")
+        end = charge_ends[(charge_ends > opening - window) & (charge_ends < opening + span)]
+        if end.size != 1:
+            raise MeasureError(f"{end.size} charge ends after {opening * 1e9:.3f} ns")
+        delays.append(end[0] - edge[0])
+    return np.array(delays)
+
+
+def duty_cycle(time, value, level, start, stop):
+    """High time over period of a clock, from its whole periods between start and stop."""
+    rises = rising_edges(time, value, level)
+    falls = falling_edges(time, value, level)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges between {start * 1e9:.1f} and "
+                           f"{stop * 1e9:.1f} ns, a duty cycle needs two")
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1]]
+    return float(np.sum(highs) / (rises[-1] - rises[0]))
 
 
 # -----------------------------------------------------------------------------

@@ -30,10 +30,8 @@ xtdf_n     rdum     zeroi    fb       dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 xtdf_p     rdum     zerob    fb       dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as tref, on when tfb is off
 xrdum_p    rdumb    rdum     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as db1
 xrdum_n    rdumb    rdum     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db1
-xrdum2_pa  rdum2_s  win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as db2, loads rdumb as fsb
-xrdum2_pb  rdumc    rdumb    rdum2_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ as db2, loads rdumb as fsb
-xrdum2_na  rdumc    rdumb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db2, loads rdumb as fsb
-xrdum2_nb  rdumc    win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db2, loads rdumb as fsb
+xrdum2_p   rdumc    rdumb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ as db4, loads rdumb as fsb
+xrdum2_n   rdumc    rdumb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ as db4, loads rdumb as fsb
 
 * fbdum carries the gates that rib drives, so both inputs see the same
 * Miller load through their first inverter
@@ -64,21 +62,53 @@ xrb2_n     ri       rib      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * no step when either ramp starts or stops.
 xdb1_p     fsb      fsel     dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xdb1_n     fsb      fsel     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xdb4_p     fsc      fsb      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic, fsb sees one gate pair
+xdb4_n     fsc      fsb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic, fsb sees one gate pair
+xdb5_p     fscb     fsc      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xdb5_n     fscb     fsc      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 
-* ramp enable, only outside win, so the second feedback edge leaves the line idle
-xdb2_pa    db2_s    win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
-xdb2_pb    fsd      fsb      db2_s    dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
-xdb2_na    fsd      fsb      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
-xdb2_nb    fsd      win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+* ramp hold flop
+* The divider's feedback pulse is one clk2 period, 3.33 ns at N = 24, which
+* ends before the ramp crosses. The ramp therefore starts on fsel's rising
+* edge and runs until win or presetr clears it, whatever fsel does after, as
+* it ran with a 10 ns pulse. The second feedback edge of a cycle falls inside
+* win and is lost.
+xhr_pa     hr_s     win      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xhr_pb     hrstb    presetr  hr_s     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xhr_na     hrstb    win      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xhr_nb     hrstb    presetr  dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xhr_i_p    hrst     hrstb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xhr_i_n    hrst     hrstb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xhd_pu     hd_m1    fsc      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ master open while fsel low, D = 1
+xhd_g1_pa  hd_m2    hd_m1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xhd_g1_pb  hd_m2    hrstb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xhd_g1_na  hd_m2    hd_m1    hd_g1_s  dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xhd_g1_nb  hd_g1_s  hrstb    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ two in series
+xhd_i2_p   hd_m3    hd_m2    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xhd_i2_n   hd_m3    hd_m2    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xhd_t2_n   hd_m1    fsc      hd_m3    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xhd_t2_p   hd_m1    fscb     hd_m3    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
+xhd_t3_n   hd_s1    fsc      hd_m2    dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xhd_t3_p   hd_s1    fscb     hd_m2    dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
+xhd_g2_pa  hd_g2_s  hd_s1    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xhd_g2_pb  fsd      hrst     hd_g2_s  dvdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94  ps=3.94  $ two in series
+xhd_g2_na  fsd      hd_s1    dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xhd_g2_nb  fsd      hrst     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
 xdb3_p     fsdb     fsd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ min logic
 xdb3_n     fsdb     fsd      dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ min logic
+xhd_t4_n   hd_s1    fscb     fsdb     dvss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42  $ keeper
+xhd_t4_p   hd_s1    fsc      fsdb     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ keeper
 
 * delay ramp
+* dx is precharged in the reference ramp's window, by a like device on the
+* same gate, and then floats until its ramp starts. Both ramps thereby leave
+* dvdd on the same edge, because a dvdd difference between two releases moved
+* the crossing by 13 ps per mV.
 xdl_in     idelay   idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ own 10 uA diode, isolated from pump
 xdl_cs     dxs      idelay   avss     avss  sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1:1, 10 uA, as xrc_cs
 xdl_sw     dx       fsd      dxs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ steering, as xrc_sw
 xdl_sd     dvdd     fsdb     dxs      avss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ steering, as xrc_sd
-xdl_p      dx       fsd      dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ precharge, as xrc_p
+xdl_p      dx       rpreb    dvdd     dvdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26  $ precharge, as xrc_p
 xdl_c1     dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
 xdl_c2     dx       avss     sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1  $ unit, 52 fF
 
@@ -299,10 +329,20 @@ xost_n     strobe   winb     dvss     dvss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 * Wire loads
 * -----------------------------------------------------------------------------
 cw_fsel    fsel     dvss     1f
+cw_fsb     fsb      dvss     0.5f  $ as cw_rdumb
+cw_fsc     fsc      dvss     1f
+cw_fscb    fscb     dvss     0.5f
+cw_hrstb   hrstb    dvss     0.5f
+cw_hrst    hrst     dvss     0.5f
+cw_hd_m1   hd_m1    dvss     0.5f
+cw_hd_m2   hd_m2    dvss     0.5f
+cw_hd_s1   hd_s1    dvss     0.5f
+cw_fsd     fsd      dvss     1f
 cw_zeroi   zeroi    dvss     1f   $ as zerob
 cw_zerob   zerob    dvss     1f
 cw_rdum    rdum     dvss     1f   $ as cw_fsel
-cw_rdumc   rdumc    dvss     0.5f
+cw_rdumb   rdumb    dvss     0.5f  $ as cw_fsb
+cw_rdumc   rdumc    dvss     1f    $ as cw_fsc
 cw_fbdum   fbdum    dvss     2f   $ as cw_rib
 cw_fbla    fbla     dvss     0.5f
 cw_fblb    fblb     dvss     0.5f

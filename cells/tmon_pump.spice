@@ -72,8 +72,10 @@ xtpr_n     vint     preset   vmid     avss  sky130_fd_pr__nfet_01v8 w=4    l=0.1
 xtpr_p     vint     presetb  vmid     avdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ settles 4 pF in a few ns
 * 4 pF halves the state swing of a 2 pF capacitor. The sink then stays clear
 * of its knee at ff and 125 C, where vmid sits near 0.71 V.
-xc_int1    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=31 l=32  $ 2 pF
-xc_int2    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=31 l=32  $ 2 pF, 25 mV per 5 ns packet
+xc_int1    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.25  $ 1 pF, kit limit 30 um a side
+xc_int2    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.25  $ 1 pF
+xc_int3    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.25  $ 1 pF
+xc_int4    vint     avss     sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.25  $ 1 pF, 4 pF in all, 25 mV per 5 ns packet
 
 * -----------------------------------------------------------------------------
 * Wire loads

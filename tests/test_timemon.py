@@ -104,6 +104,67 @@ def test_pin_intervals_missing_edge_fails():
         measure.pin_intervals(time, ref, fb, opens, VDD / 2)
 
 
+def ramps(pulses, edge=20e-12):
+    """Breakpoints of pulses (start, stop) with linear edges centred on each time."""
+    points = [(0.0, 0.0)]
+    for rise, fall in pulses:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD),
+                   (fall - edge / 2, VDD), (fall + edge / 2, 0.0)]
+    return np.array(points)
+
+
+def charge_trace(opens, fb_delays_ps, charge_delays_ns, stop):
+    """fb rising near each opening and the charge ending a given delay after it."""
+    fb_rises = [o + d * 1e-12 for o, d in zip(opens, fb_delays_ps)]
+    fb = ramps([(r, r + 3.33e-9) for r in fb_rises])
+    charge = ramps([(o + 0.5e-9, r + d * 1e-9)
+                    for o, r, d in zip(opens, fb_rises, charge_delays_ns)])
+    time = np.union1d(np.union1d(fb[:, 0], charge[:, 0]), [stop])
+    return time, np.interp(time, *fb.T), np.interp(time, *charge.T)
+
+
+def test_charge_delays_known_answer_and_sign():
+    opens = [100e-9, 140e-9]
+    time, fb, charge = charge_trace(opens, [-400, 300], [5.0, 5.2], 200e-9)
+    delays = measure.charge_delays(time, charge, fb, opens, VDD / 2)
+    assert delays == pytest.approx([5.0e-9, 5.2e-9], abs=6e-12)
+
+
+def test_charge_delays_missing_or_doubled_edge_fails():
+    opens = [100e-9, 140e-9]
+    time, fb, charge = charge_trace(opens, [0, 0], [5.0, 5.0], 200e-9)
+    with pytest.raises(measure.MeasureError, match="fb edges"):
+        measure.charge_delays(time, charge, np.zeros_like(fb), opens, VDD / 2)
+    with pytest.raises(measure.MeasureError, match="charge ends"):
+        measure.charge_delays(time, np.zeros_like(charge), fb, opens, VDD / 2)
+
+    # a charge that stops and starts again within the cycle
+    doubled = ramps([(100.5e-9, 102e-9), (102.5e-9, 105e-9), (140.5e-9, 145e-9)])
+    with pytest.raises(measure.MeasureError, match="2 charge ends"):
+        grid = np.union1d(time, doubled[:, 0])
+        measure.charge_delays(grid, np.interp(grid, *doubled.T), np.interp(grid, time, fb), opens,
+                              VDD / 2)
+
+
+def test_duty_cycle_known_answer():
+    # high 10.2 ns of 20 ns, and the inverse clock low for as long
+    clock = ramps([(5e-9 + 20e-9 * k, 15.2e-9 + 20e-9 * k) for k in range(6)])
+    time = clock[:, 0]
+    duty = measure.duty_cycle(time, clock[:, 1], VDD / 2, 0.0, 120e-9)
+    assert duty == pytest.approx(0.51, abs=1e-6)
+    inverse = measure.duty_cycle(time, VDD - clock[:, 1], VDD / 2, 10e-9, 110e-9)
+    assert inverse == pytest.approx(0.49, abs=1e-6)
+
+
+def test_duty_cycle_needs_whole_periods():
+    clock = ramps([(5e-9, 15e-9)])
+    with pytest.raises(measure.MeasureError, match="needs two"):
+        measure.duty_cycle(clock[:, 0], clock[:, 1], VDD / 2, 0.0, 40e-9)
+    stuck = np.array([[0.0, 0.0], [4.99e-9, 0.0], [5.01e-9, VDD], [60e-9, VDD]])
+    with pytest.raises(measure.MeasureError, match="needs two"):
+        measure.duty_cycle(stuck[:, 0], stuck[:, 1], VDD / 2, 0.0, 60e-9)
+
+
 # -----------------------------------------------------------------------------
 # Fits and thresholds
 # -----------------------------------------------------------------------------
@@ -310,6 +371,147 @@ def test_interface_timing_of_retimed_cells():
 def test_interface_timing_catches_each_fault(options):
     timing = timemon.interface_timing(*interface_table(**options), VDD)
     assert timemon.interface_errors(timing) >= 1
+
+
+# -----------------------------------------------------------------------------
+# Divider feedback pulse
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("ratio, high_ns", [(24, 3.3333), (20, 4.0), (21, 4.7619), (15, 9.3333),
+                                            (12, 6.6667), (23, 6.0870)])
+def test_feedback_high_is_one_clk2_period(ratio, high_ns):
+    assert timemon.feedback_high(ratio) == pytest.approx(high_ns * 1e-9, abs=1e-13)
+
+
+def test_feedback_pulses_span_the_divider():
+    highs = {ratio: timemon.feedback_high(ratio) for ratio in range(12, 25)}
+    assert min(highs, key=highs.get) == timemon.FEEDBACK_RATIO == 24
+    assert max(highs, key=highs.get) == timemon.LONG_RATIO == 15
+    assert timemon.FEEDBACK_HIGH == pytest.approx(3.3333e-9, abs=1e-13)
+    assert timemon.LONG_HIGH == pytest.approx(9.3333e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("ratio", [11, 25, 24.0, True, "24"])
+def test_feedback_high_rejects_other_ratios(ratio):
+    with pytest.raises(ValueError):
+        timemon.feedback_high(ratio)
+
+
+def pwl_points(source):
+    body = source[source.index("(") + 1:source.rindex(")")].split()
+    values = [float(word) for word in body]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def high_times(source, vdd=VDD):
+    time, value = pwl_points(source)
+    return measure.falling_edges(time, value, vdd / 2) - measure.rising_edges(time, value, vdd / 2)
+
+
+def test_pwl_clock_takes_one_high_time_or_one_for_each_edge():
+    rises = [10e-9, 30e-9, 50e-9]
+    assert high_times(timemon.pwl_clock(rises, 3.33e-9, VDD)) == pytest.approx([3.33e-9] * 3,
+                                                                               abs=1e-15)
+    highs = [3.33e-9, 9.33e-9, 4.76e-9]
+    assert high_times(timemon.pwl_clock(rises, highs, VDD)) == pytest.approx(highs, abs=1e-15)
+    with pytest.raises(ValueError, match="high times for"):
+        timemon.pwl_clock(rises, highs[:2], VDD)
+    with pytest.raises(ValueError, match="no room"):
+        timemon.pwl_clock(rises, 19.95e-9, VDD)
+    with pytest.raises(ValueError, match="no room"):
+        timemon.pwl_clock(rises, 0.05e-9, VDD)
+
+
+def test_long_pulses_meet_every_interval_and_offset():
+    plan = timemon.packet_plan()
+    chosen = timemon.long_pulse_cycles(plan)
+    for swap in (0, 1):
+        cycles = [plan[k] for k in chosen if plan[k][0] == swap]
+        assert not any(cycle[1] for cycle in cycles)
+        assert sorted(cycle[2] for cycle in cycles) == sorted(timemon.GRID_PS)
+        assert sorted(cycle[3] for cycle in cycles) == sorted(timemon.OFFSETS_MV)
+
+
+def test_packet_deck_drives_fb_with_the_divider_pulses(tmp_path):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    plan = timemon.packet_plan()
+    chosen = timemon.long_pulse_cycles(plan)
+    deck = timemon.packet_deck(env, plan, "data", long_cycles=chosen)
+    source = next(line for line in deck.splitlines() if line.startswith("vfb")).split(None, 3)[3]
+    highs = high_times(source)
+    expected = timemon.fb_highs(len(plan), chosen)
+    assert highs == pytest.approx(expected, abs=1e-12)
+    assert highs.size == timemon.LEAD_IN + 2 * len(plan)
+    assert sum(high > 5e-9 for high in highs) == 2 * len(chosen)
+
+    # without long cycles every edge is N = 24's pulse
+    deck = timemon.packet_deck(env, plan, "data")
+    source = next(line for line in deck.splitlines() if line.startswith("vfb")).split(None, 3)[3]
+    assert high_times(source) == pytest.approx([timemon.FEEDBACK_HIGH] * highs.size, abs=1e-12)
+    with pytest.raises(ValueError, match="outside"):
+        timemon.fb_highs(len(plan), [len(plan)])
+
+
+def test_stream_deck_drives_fb_with_n24_pulse(tmp_path):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    deck = timemon.stream_deck(env, "data", 8, 150, 4)
+    words = next(line for line in deck.splitlines() if line.startswith("vfb")).split()
+    # pulse(v1 v2 delay rise fall width period)
+    rise, width, period = float(words[6]), float(words[8]), float(words[9].rstrip(")"))
+    assert width + rise == pytest.approx(timemon.FEEDBACK_HIGH, abs=1e-15)
+    assert period == pytest.approx(timemon.REF_PERIOD)
+
+
+def test_whole_reading_drives_fb_with_n24_pulse(tmp_path, monkeypatch):
+    import tmon_whole
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    decks = take_decks(monkeypatch)
+    for part, zero in (("zero", True), ("reading", False)):
+        with pytest.raises(DeckTaken):
+            tmon_whole.stream(env, part, 8, 0 if zero else tmon_whole.INTERVAL_PS, zero)
+        words = next(line for line in decks[part].splitlines() if line.startswith("vfb")).split()
+        assert float(words[6]) + float(words[8]) == pytest.approx(timemon.FEEDBACK_HIGH, abs=1e-15)
+
+
+def delay_table(short_ns, long_ns, long_cycles, plan):
+    """Charge and fb waveforms of a packet run with the given charge delays."""
+    cycles = len(plan)
+    opens = [timemon.opening(k) for k in range(cycles)]
+    delays = [long_ns[plan[k][0]] if k in long_cycles else short_ns[plan[k][0]]
+              for k in range(cycles)]
+    time, fb, charge = charge_trace(opens, [p[2] for p in plan], delays, timemon.opening(cycles))
+    return {"time": time, "v(fb)": fb, "v(xmon.charge)": charge}
+
+
+def test_pulse_shift_known_answer_and_sign():
+    plan = timemon.packet_plan()
+    chosen = timemon.long_pulse_cycles(plan)
+
+    # swap 0 shifts by +0.2 ps and swap 1 by -0.8 ps, and a reading moves by their mean
+    table = delay_table({0: 5.0, 1: 5.1}, {0: 5.0002, 1: 5.0992}, chosen, plan)
+    delay, shift = timemon.pulse_delays(table, plan, chosen, VDD)
+    assert delay == pytest.approx(5050.0, abs=0.5)
+    assert shift == pytest.approx(-0.3, abs=0.05)
+
+    # the same shifts in the other swap states, and long pulses that end the charge early
+    table = delay_table({0: 5.0, 1: 5.1}, {0: 4.9992, 1: 5.1002}, chosen, plan)
+    assert timemon.pulse_delays(table, plan, chosen, VDD)[1] == pytest.approx(-0.3, abs=0.05)
+    table = delay_table({0: 5.0, 1: 5.0}, {0: 4.998, 1: 4.998}, chosen, plan)
+    assert timemon.pulse_delays(table, plan, chosen, VDD)[1] == pytest.approx(-2.0, abs=0.05)
+
+    # a long pulse that lets the charge run on shows as a shift of nanoseconds
+    table = delay_table({0: 5.0, 1: 5.0}, {0: 12.26, 1: 12.26}, chosen, plan)
+    assert timemon.pulse_delays(table, plan, chosen, VDD)[1] == pytest.approx(7260.0, abs=1.0)
+
+
+def test_pulse_shift_needs_both_pulses_and_the_charge():
+    plan = timemon.packet_plan()
+    chosen = timemon.long_pulse_cycles(plan)
+    table = delay_table({0: 5.0, 1: 5.0}, {0: 5.0, 1: 5.0}, chosen, plan)
+    with pytest.raises(timemon.BenchError, match="both pulses"):
+        timemon.pulse_delays(table, plan, [], VDD)
+    del table["v(xmon.charge)"]
+    with pytest.raises(KeyError):
+        timemon.pulse_delays(table, plan, chosen, VDD)
 
 
 # -----------------------------------------------------------------------------
