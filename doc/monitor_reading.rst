@@ -32,8 +32,9 @@ ends the charge where it crosses a reference ramp of the same current on five
 units. The reference ramp runs over the reference high time (20 to 30 ns of
 the cycle) and holds its level into the next cycle. D is therefore 2/5 of the
 reference high time plus the comparator's own delay, and only ratios of like
-MIM units and like mirrors enter it. The integrating capacitor is 4 pF, so
-the state swings about 25 to 75 mV either side of vmid.
+MIM units and like mirrors enter it. The integrating capacitor is 4 pF, four
+kit MIM units of 22.2 by 22.25 um, so the state swings about 25 to 75 mV
+either side of vmid.
 
 The reading is 10 ns x (d - d0) in units of 0.25 ps. With S the window sum over
 both halves, d - d0 equals (S - S0) / 2^21, and the logic computes::
@@ -42,6 +43,24 @@ both halves, d - d0 equals (S - S0) / 2^21, and the logic computes::
 
 with an arithmetic shift, then saturates the result to a signed 16-bit value.
 It never wraps.
+
+The divider's feedback pulse is high for one clk2 period, which is
+4 + 2 n1 + n0 ring periods. It is shortest at N = 24 (3.33 ns at 1200 MHz)
+and longest at N = 15 (7 periods, 9.33 ns), and the delay ramp needs about
+4 ns to cross. A flop therefore starts the ramp on the rising edge of the
+selected input and holds it until win or preset clears the flop, whatever
+the input does after. The second feedback edge of a cycle arrives inside win
+and is ignored. Both ramps are precharged in the same window (10 to 20 ns of
+the cycle) through like devices on one gate, so they leave dvdd on the same
+reference edge and a change of dvdd between 20 and 40 ns does not move the
+crossing.
+
+The discharge packet is the pump current over the reference's high time, so
+the reading's gain is 10 ns over that high time and the reference duty cycle
+enters it directly. A reference at 49 or 51 % reads 2 % off, which is 8 ps at
+400 ps. The figures of section 6 hold for a reference of 50.0 % duty cycle at
+the monitor's pin, and the reading moves by 0.2 % of the interval for each
+0.1 % of duty cycle away from it.
 
 2. Sequence
 -----------
@@ -97,24 +116,24 @@ The logic samples strobe and stream_bit on every rising clock edge, and a bit
 is taken on the sampled rising edge of strobe. The monitor's signals are
 timed as follows, in ns from the rising reference edge that opens a monitor
 cycle. Stream_bit, strobe and swap were measured in the stream run of the
-timemon_stream bench (tt_027C_1v80, schematic). The charge row adds the
-charge length at 0 ps that the loop model's monitor fit gives at the same
-corner (4.75 ns, schematic) to the cycle opening of that run, and the latch
-and discharge rows give the reference edges that set them.
+timemon_stream bench (tt_027C_1v80, schematic, commit 880c8b0). The charge
+row adds the delay after the feedback edge that the timemon bench measures
+at the same corner and commit (5.25 ns) to that run's feedback edge, and the
+latch and discharge rows give the reference edges that set them.
 
 ============  ============  ================================================
 Signal        Time (ns)     Use
 ============  ============  ================================================
-charge        0.6 to 5.5    interval (here 150 ps) plus the delay
+charge        0.6 to 5.4    interval (here 150 ps) plus the delay
 latch         10 to 20      comparator latch clock, inside the monitor
 stream_bit    from 10.7     held until 10.7 ns of the next cycle
 strobe        10.5 to 30.5  to the logic, sampled high on the edge at 20 ns
 discharge     20 to 30      when the bit is 1
-swap window   30.8 to 40    swap reaches the pump and comparator
+swap window   30.7 to 40    swap reaches the pump and comparator
 ============  ============  ================================================
 
 The logic finds strobe high on the edge 20 ns into each cycle and low on the
-edge that opens the next one, with 9.33 to 9.60 ns of margin on either side
+edge that opens the next one, with 9.36 to 9.62 ns of margin on either side
 at the three corners.
 
 The outputs zero, swap and preset change just after a rising clock edge. The
@@ -164,7 +183,7 @@ Bit   Name        Set when
 
 A first-order modulator whose density lies strictly between 0.25 and 0.75
 never produces four equal bits in a row once its state lies in its settled
-range. The delay holds the density between 0.41 and 0.55 over +-400 ps at
+range. The delay holds the density between 0.39 and 0.55 over +-400 ps at
 every corner, sample and crossing that was run (sections 6 and 7), and the
 monitor's swap kick keeps the state in range across the swap, so a healthy
 stream never sets the run flag, while a random stream or a stuck comparator
@@ -211,78 +230,76 @@ reading and 20 readings through olomark_tmon (Verilator) on those packets.
 Intervals are taken at the monitor's pins. Every run, nominal or sample, does
 the same work, because error_ps moves when any part of the threshold or
 packet run is left out (failure note "Monitor benches take more than their
-share of the CI time"). The figures are listed below.
+share of the CI time").
+
+fb is driven with the divider's own pulse through the bench's source and kit
+inverters. Six normal cycles of each swap state take N = 24's pulse
+(3.33 ns), and three take N = 15's (9.33 ns). These three are the diagonal of
+the interval and state grid, so the long pulses meet every interval and
+every state. The bench also prints the charge delay after the feedback edge
+at N = 24's pulse (delay_ps), its change from N = 24's pulse to N = 15's
+(pulse_shift_ps), and the reference duty cycle at the monitor's pin
+(ref_duty_pct). pulse_shift_ps is the mean of the two swap states, because a
+reading weights them alike. The figures of commit 880c8b0 are listed below.
 
 =========================  ============  ============  ============  ==============
 Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89  tt, 5 samples
 =========================  ============  ============  ============  ==============
-error_ps                   3.50          1.25          1.25          1.50 to 3.75
+error_ps                   1.75          1.75          2.00          1.00 to 3.50
+pulse_shift_ps             0.86          0.37          0.02          0.04 to 0.68
+delay_ps                   5246          5606          5003          4956 to 5371
+ref_duty_pct               50.000        49.995        50.006        49.980 to 50.007
 flagged_readings           0             0             0             0
-density over +-400 ps      0.435-0.515   0.441-0.521   0.432-0.512   0.415-0.538
-zero_offset_ps             -1.35         0.71          -1.83         -2.27 to 0.90
-zero_discharge_ppm         111           108           -218          -159 to 82
-kick_mv                    46.7          42.8          53.7          40.8 to 49.9
-threshold_mv               2.52          2.52          2.52          -2.48 to 22.5
-CPU time (s)               102           139           151           91 to 110
+density over +-400 ps      0.422-0.503   0.438-0.518   0.412-0.492   0.393-0.515
+gain_error_pct             0.28          -0.29         0.34          -0.68 to 0.37
+zero_offset_ps             -0.19         0.49          -0.84         -1.78 to 3.23
+zero_discharge_ppm         -119          -34           -89           -145 to 284
+kick_mv                    46.7          42.7          53.9          39.5 to 51.4
+threshold_mv               2.51          2.52          2.52          -2.48 to 7.51
 =========================  ============  ============  ============  ==============
 
-The five samples read 2.50, 3.75, 1.50, 1.75 and 1.75 ps. threshold_mv is the
-middle of the staircase step, so it is known to 2.5 mV, which is all that the
-readings need. The staircase runs at reltol 1e-4 and the packet run at
-reltol 3e-5 with a largest step of 200 ps. The looser staircase found the
-same step at every corner and sample, and every figure above is the same as
-with the staircase at reltol 3e-5, except threshold_mv, which moved by up to
-0.014 mV with the mean of vmid.
+The five samples read 3.50, 1.25, 2.75, 1.00 and 3.25 ps. They are not the
+draws of earlier versions of this table, because ngspice draws mismatch in
+netlist order and the edge cell and the integrating capacitor gained
+devices. threshold_mv is the middle of the staircase step, so it is known to
+2.5 mV, which is all that the readings need. The staircase runs at reltol
+1e-4 and the packet run at reltol 3e-5 with a largest step of 200 ps.
 
-Each run prints its own CPU time with that of its simulations. The runs were
-made through signoff one at a time, beside the stream bench, on the shared
-8-core machine at a load average of six to nine. Over the three corners and
-five samples they took 14.7 CPU minutes, against 19.3 in the CI run of
-commit db590ec and 26.1 in the previous runs of this table, which shows how
-far the machine's load moves these times. Of a run's time the packet run
-takes about 88 % and the staircase about 9 %. The readings on the prebuilt
-Verilator harness take about 2 s (failure note "Monitor reading bench
-rebuilt its Verilator harness in every run").
+monitor_error and monitor_error_mismatch are read on packets taken with both
+pulses, and monitor_pulse_shift holds the change of the charge interval
+between them. Every other ratio's pulse lies between the two (4 to 7 ring
+periods), so a reading at any ratio differs from the readings behind
+monitor_error by about pulse_shift_ps. Its limit of 1.7 ps is what the plan's
+error budget leaves of the 8 ps row after quantisation, gain and noise
+(6.3 ps). Each cycle's delay scatters by 0.5 to 1 ps with the placement of
+the time points, so pulse_shift_ps is known to about 0.4 ps. Before the ramp
+hold, every cycle at N = 24's pulse charged for 12.26 ns (failure note
+"Monitor delay ramp stopped when the feedback pulse fell").
 
 The whole monitor runs as a second bench, timemon_stream
 (``benches/timemon.py --stream``), at the three corners. It measures the
 threshold once more on a 250 uV staircase in each swap state, repeats the
-packet run, and then runs 256 cycles of the assembled monitor at 150 ps,
-driven with the logic's swap and preset timing. Its bit stream is compared
-with the packet iteration from the same start state. The threshold, packet
-and stream decks of this bench all run at reltol 1e-4 with a largest step
-of 400 ps, so that the packets and the stream share one step control, while
-the reading bench keeps reltol 3e-5 and 200 ps (failure note "Monitor stream
-of 256 cycles does not fit a 30-minute run"). Its figures are listed below.
+packet run, and then runs 256 cycles of the assembled monitor at 150 ps with
+fb at N = 24's pulse, driven with the logic's swap and preset timing. Its bit
+stream is compared with the packet iteration from the same start state. The
+threshold, packet and stream decks of this bench all run at reltol 1e-4 with
+a largest step of 400 ps, so that the packets and the stream share one step
+control, while the reading bench keeps reltol 3e-5 and 200 ps (failure note
+"Monitor stream of 256 cycles does not fit a 30-minute run"). The figures of
+commit 880c8b0 are listed below.
 
 =========================  ============  ============  ============
 Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89
 =========================  ============  ============  ============
-stream_mismatches          4             18            2
-stream_count_divergence    1             2             1
-stream_longest_run         2             3             2
+stream_mismatches          4             18            14
+stream_count_divergence    1             1             1
+stream_longest_run         2             2             2
 interface_errors           0             0             0
-strobe_margin_ns           9.50          9.33          9.60
-swap_phase_ns              30.76         31.01         30.59
-preset_margin_ns           9.66          9.54          9.74
-power_uw                   275.2         263.9         299.3
-CPU time (s)               540           796           773
+strobe_margin_ns           9.52          9.36          9.62
+swap_phase_ns              30.74         30.99         30.58
+preset_margin_ns           9.66          9.52          9.74
+power_uw                   279.3         267.3         303.8
 =========================  ============  ============  ============
-
-The three runs were made through signoff one at a time, beside the timemon
-runs, on the shared 8-core machine at a load average of six to nine. The
-stream's own transient took 450, 683 and 654 s of wall time at tt, ss and ff
-with 88 904, 89 035 and 92 302 accepted points, and the staircases and the
-packet run before it 90 to 119 s. The same decks took 808, 767 and 872 s in
-the CI run of commit db590ec and 1064, 1008 and 966 CPU s in the previous
-runs of this table, which shows how far the machine's load moves these
-times. The bench fits its 30-minute limit at every corner. In the CI run it
-took 40.8 CPU minutes, and with the timemon and detector benches the group
-took 102.9 CPU minutes against the 65 that the CI budget gives it. The step
-settings tried to cheapen the stream moved its charge packets or saved too
-little (failure notes "Monitor stream of 256 cycles does not fit a 30-minute
-run" and "Monitor benches take more than their share of the CI time"), so
-that overrun and the bit mismatches stand in signoff/pending.
 
 A first-order modulator's bit positions follow packet differences far below a
 microvolt. At 150 ps the density is close to 0.5, so the stream alternates and
@@ -295,36 +312,99 @@ about 90 uV with the placement of the time points, so a bit-for-bit match
 two streams (monitor_stream_count) follow the packets themselves and are the
 comparison that bears on the reading.
 
+The change of commit 880c8b0 costs CPU time, because N = 24's pulse adds two
+switching events to every cycle and the ramp hold adds 23 devices to the
+edge cell. Runs of both benches on the cells of commit aa8f3c3 (before) and
+of commit 880c8b0 (after) are compared below, each through signoff with one
+ngspice thread. The timemon runs were made in pairs side by side, so that
+both runs of a pair met the same load on the shared machine. The stream runs
+met different loads beside other runs, which moves CPU time by up to about
+40 %, so their accepted time points are given as well.
+
+=========================  ===============  ===============  ===============
+Run, before / after        tt_027C_1v80     ss_125C_1v71     ff_n40C_1v89
+=========================  ===============  ===============  ===============
+timemon CPU (s)            44 / 50          44 / 50          50 / 57
+timemon packet points      16766 / 18371    16153 / 17530    17222 / 19052
+timemon_stream CPU (s)     421 / 427        260 / 379        291 / 426
+timemon_stream points      88904 / 98048    89035 / 96916    92302 / 104326
+=========================  ===============  ===============  ===============
+
+The tt stream decks of both versions, rerun side by side alone in ngspice,
+took 198 and 230 s of transient time with 455 154 and 504 055 Newton
+iterations. Both benches therefore cost about 14 to 16 % more than before,
+which at the times of the CI run of commit b2291f2 is about 8.6 CPU minutes
+of a whole CI run. This change does not take that time out elsewhere. The
+five mismatch samples took 50 to 58 s each, beside other runs.
+
 7. Crossings
 ------------
 
-The timemon bench was run once at the crossings that the specification's
-ranges allow, through a configuration that adds these corners to the
-sign-off set (schematic with wire loads). The stream bench was not run at
-the crossings. The results are listed below.
+The timemon bench was run once at the two crossings of temperature and
+supply that the specification's ranges allow, with signoff's --at options on
+the sign-off corners' devices and passives (schematic with wire loads,
+commit 880c8b0). The stream bench was not run at the crossings. The results
+are listed below.
 
-=========================  ============  ============  ============  ============
-Figure                     ss_n40C_1v71  ff_125C_1v71  tt, res and   tt, res and
-                                                       cap high      cap low
-=========================  ============  ============  ============  ============
-error_ps                   4.50          3.50          0.25          1.50
-flagged_readings           0             0             0             0
-density over +-400 ps      0.466-0.546   0.435-0.515   0.424-0.504   0.440-0.520
-zero_offset_ps             1.86          -2.18         -0.33         -0.86
-zero_discharge_ppm         -12           -63           -41           73
-kick_mv                    28.5          73.8          34.0          67.9
-threshold_mv               -2.42         2.50          2.52          2.52
-CPU time (s)               261           225           242           233
-=========================  ============  ============  ============  ============
+=========================  ============  ============
+Figure                     ss_n40C_1v71  ff_125C_1v71
+=========================  ============  ============
+error_ps                   4.50          1.25
+pulse_shift_ps             0.13          0.18
+delay_ps                   5880          5128
+flagged_readings           0             0
+density over +-400 ps      0.463-0.542   0.418-0.498
+gain_error_pct             -0.53         0.17
+zero_offset_ps             3.10          -0.50
+zero_discharge_ppm         93            16
+kick_mv                    28.5          74.1
+threshold_mv               -2.43         2.50
+=========================  ============  ============
 
-Every monitor row of the timemon bench holds at the four crossings. The
-largest error is 4.50 ps at ss_n40C_1v71, which also has the largest gain
-error (-0.64 %). Before the delay was referred to the reference high time,
-the bench stopped at three of these crossings and read a density of 0.724 at
-the fourth (failure note "Monitor delay followed the bias current and the
+Every monitor row of the timemon bench holds at both crossings. The largest
+error is 4.50 ps at ss_n40C_1v71, which also has the larger gain error. The
+tt corners with res and cap high and with res and cap low, which earlier
+runs reached through a private configuration, were not run on the present
+cells. Before the delay was referred to the reference high time, the bench
+stopped at three of the four crossings and read a density of 0.724 at the
+fourth (failure note "Monitor delay followed the bias current and the
 capacitor corner").
 
-8. Packet method for other benches
+8. Reference duty cycle and supply
+----------------------------------
+
+The gain follows the reference high time (section 1). A discharge over one
+whole reference period would take the duty cycle out of the gain, but it does
+not fit the monitor's cycle. At the same current it halves the density to
+about 0.25, below the 0.3 that the run flag and the stream checks rely on.
+Keeping the density would need a delay of about 10 ns, which ends after the
+comparator's strobe at 10 ns, or a discharge current half the charge current,
+whose ratio the swap no longer cancels because it lies far from 1. A 20 ns
+discharge would also cover the swap window (30 to 40 ns) and meet the next
+cycle's charge, and the reading logic's slot of two reference periods would
+have to grow. The gain is therefore left to the span reading of the plan's
+later modes (the plan, section 5), which calibrates it against one output
+period and removes the duty cycle with every other gain term. Until then the
+datasheet states the reference duty cycle that the figures assume (50.0 % at
+the monitor's pin) and the cost of a departure from it (section 1). With the
+largest error of sections 6 and 7 (4.50 ps at ss_n40C_1v71), the 8 ps row
+holds for a duty cycle within about 50 +- 0.4 %.
+
+Both ramps of the delay start from dvdd. Every bench feeds dvdd from an ideal
+source, and so does the loop bench's transistor run, so no run shows what
+dvdd does between 20 and 40 ns of a cycle. On the chip dvdd carries the
+switching of the divider, the detector and the logic on every reference
+edge. Because both ramps now leave dvdd on the same edge, a change of dvdd
+between them no longer moves the delay. In a 14-cycle stream probe at 150 ps
+(tt_027C_1v80, schematic), a 1 mV step of dvdd over the delay ramp's former
+release moved the delay by 11.8 ps on the cells of commit aa8f3c3 and by
+-0.14 ps on the present cells, within the probe's scatter of about 0.5 ps
+(failure note "Monitor delay followed the supply between the two ramp
+releases"). What dvdd does during the few nanoseconds of the ramp
+still enters through the gate delays and the comparator, as in any timing
+path, and the zero reading removes the part that repeats in every cycle.
+
+9. Packet method for other benches
 ----------------------------------
 
 Other benches measure the monitor's packets in their own runs and read
@@ -336,10 +416,15 @@ netlist must hold tmon_edge, tmon_pump, tmon_comp and bias.
 ============================================  ====================================================
 Function                                      Result
 ============================================  ====================================================
-measure_packets(env, fine=True, extra="",     Packets(model, v_start, residual, vmid) at the run's
-options=TRAN_OPTIONS, step=MAX_STEP,          corner and on the given step control, vmid at the
-threshold_options=None)                       operating point; the staircases take
-                                              threshold_options when given
+measure_packets(env, fine=True, extra="",     Packets(model, v_start, residual, vmid, delay_ps,
+options=TRAN_OPTIONS, step=MAX_STEP,          pulse_shift_ps, ref_duty) at the run's corner and
+threshold_options=None, levels=COARSE_MV)     on the given step control, vmid at the operating
+                                              point; the staircases take threshold_options when
+                                              given
+feedback_high(ratio)                          high time of the divider's feedback pulse at N, in s
+                                              (FEEDBACK_HIGH for N = 24, LONG_HIGH for N = 15)
+pwl_clock(rises, high, vdd)                   PWL clock with 100 ps edges, one high time for
+                                              every pulse or one for each rising edge
 read(model, interval_ps, v_start,             Reading(reading_ps, flags, density, zero_density)
 harness=None, zero_bits=None)                 of one zero reading and one reading
 reading_bits(model, interval_ps, v_start,     the 4096 bits that the logic counts
@@ -357,8 +442,13 @@ instead places its own blocks after the monitor, as preamble() and MONITOR
 allow, needs no extra. A bench that compares its own transistor run with the packet
 model must pass that run's options and largest step to measure_packets.
 
-9. Build
---------
+The packet run drives fb with the divider's own pulse, N = 24's on most
+cycles and N = 15's on three normal cycles of each swap state. A bench that
+takes fb in its own decks drives it with feedback_high of the ratio it runs,
+through the same source and kit inverters as preamble() gives.
+
+10. Build
+---------
 
 The Verilator harness is built by tb/tmon/build.sh, which takes the output
 folder as its argument (default build/tmon). The Python function

@@ -45,28 +45,27 @@ monitor_pulse_shift).
 Attempts
 --------
 
-The attempts are listed below, each run through signoff at tt_027C_1v80 on
-the schematic.
+Both attempts were run at tt_027C_1v80 on the schematic.
 
 #. Flop cleared by stop, win or presetr, so that the ramp stopped right after
    its crossing. The charge lasted 5.05 ns and ended 5.52 ns after the
-   feedback edge. error_ps read 2.50 ps and the charge interval moved by
-   0.42 ps between the two pulses (timemon bench, run try1). The stream took
-   100 290 time points against 88 904 on the old cells, and its CPU time
-   rose from 421 to 537 s (timemon_stream bench, runs base and try1). Of the
-   added points, about 46 a cycle sit at the two falling edges of the N = 24
-   pulse, which no longer meet a reference edge, and about 9 at the ramp's
-   stop after the crossing.
+   feedback edge, error_ps read 2.50 ps, and the charge interval moved by
+   +0.42 and -0.27 ps from N = 24's pulse to N = 15's in the two swap states
+   (timemon bench). The stream took 100 290 accepted time points against
+   88 904 on the cells of commit aa8f3c3 (timemon_stream bench). Of the added
+   points, about 46 a cycle sit at the two falling edges of the N = 24 pulse,
+   which no longer meet a reference edge, and about 9 at the ramp's stop
+   after the crossing.
 #. Flop cleared by win or presetr only, so that the ramp runs on after the
-   crossing until win, as it did with a 10 ns pulse, and both ramps
-   precharged in one window (the supply note "Monitor delay followed the
-   supply between the two ramp releases"). A 14-cycle stream probe took
-   49 093 Newton iterations against 50 867 with the stop reset and 44 182 on
-   the old cells with a 10 ns pulse, and 45 947 with the new cells and a
-   10 ns pulse. This version is kept.
+   crossing until win, as it did with a 10 ns pulse, with both ramps
+   precharged in one window (note "Monitor delay followed the supply between
+   the two ramp releases"). In 14-cycle stream probes run alone in ngspice,
+   this version took 49 093 Newton iterations, against 50 867 with the stop
+   reset and 44 182 on the cells of commit aa8f3c3 with a 10 ns pulse. With a
+   10 ns pulse it took 45 947. This version is kept (commit 880c8b0).
 
 The N = 24 pulse alone adds about 7 % of iterations, because its falling
 edges are two more switching events in each cycle, and the flop adds about
-4 % of iterations and 23 devices (about 7 % of the bench's MOSFETs). The
-CPU time of both benches before and after the change is given in the
-monitor reading document, section 6.
+4 % of iterations and 23 devices. Both monitor benches take about 10 % more
+time points than before, and their CPU time before and after the change is
+given in the monitor reading document, section 6.

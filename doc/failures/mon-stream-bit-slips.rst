@@ -27,6 +27,11 @@ within 1, 2 and 1 (timemon_stream bench, schematic). That step control moves
 a cycle's charge packet by up to about 90 uV with the placement of the time
 points, which adds to the slips.
 
+With fb driven by the divider's N = 24 pulse and the ramp hold of commit
+880c8b0, the streams differ in 4, 18 and 14 bits at tt, ss and ff, and the
+running counts stay within 1 at every corner (timemon_stream bench,
+schematic, same step control).
+
 This is not mended. The monitor_stream row stays at 0 and is listed in
 signoff/pending with the measured figures. The next step is a previous-bit
 term in the charge fit, measured on packet cycles that follow both a 0 and

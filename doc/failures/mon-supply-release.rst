@@ -31,6 +31,7 @@ then floats until its ramp starts. The probe gave -0.53 ps per mV with the
 flop cleared at the crossing and -0.14 ps per mV with the flop cleared by
 win, which is within the probe's scatter of about 0.5 ps. What remains is
 the supply's effect on the gate delays and the comparator, which the zero
-reading shares. The delay after the feedback edge fell from 5.52 to 5.25 ns,
-because the precharge device's charge is now injected 20 ns before the ramp
-starts.
+reading shares. The delay after the feedback edge fell from 5.52 ns with the
+first attempt of that note to 5.25 ns at commit 880c8b0 (timemon bench,
+tt_027C_1v80, schematic), and the density stays between 0.39 and 0.55 at
+every corner, sample and crossing that was run.
