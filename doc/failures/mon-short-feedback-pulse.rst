@@ -15,9 +15,9 @@ feedback edge, every bit was 1 and the integrator climbed about 9 mV a cycle,
 so every reading would set the run flag and freeze the trim. Every monitor
 and detector bench drove fb high for 10 ns, so none of them showed it.
 
-The case was first reproduced on the unchanged cells with the timemon
-bench's stream deck driven by N = 24's pulse (8 cycles at 150 ps,
-tt_027C_1v80, schematic, cells of commit aa8f3c3).
+The case was reproduced on the unchanged cells with the timemon bench's
+stream deck driven by N = 24's pulse (8 cycles at 150 ps, tt_027C_1v80,
+schematic, cells of commit aa8f3c3), which gave the figures below.
 
 =====================  =============================================
 Figure                 Value
