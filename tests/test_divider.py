@@ -173,3 +173,140 @@ def test_fast_cases_get_the_fine_step():
     assert divider.steps_per_cycle(24 * divider.REFERENCE_MHZ) == divider.STEPS_PER_CYCLE
     assert divider.steps_per_cycle(2400.0) == divider.FAST_STEPS_PER_CYCLE
     assert divider.FAST_STEPS_PER_CYCLE > divider.STEPS_PER_CYCLE
+
+
+# -----------------------------------------------------------------------------
+# Edge times and pulse widths
+# -----------------------------------------------------------------------------
+def trapezoid(time, rises, high, rise, fall, low_level=0.0, high_level=VDD):
+    """Pulses whose 50 % crossings rise at rises and fall high later, with linear edges."""
+    value = np.full_like(time, low_level)
+    swing = high_level - low_level
+    for start in rises:
+        up = np.clip((time - start + rise / 2) / rise, 0.0, 1.0)
+        down = np.clip((time - start - high + fall / 2) / fall, 0.0, 1.0)
+        value += swing * (up - down)
+    return value
+
+
+def test_transition_times_of_known_edges():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    value = trapezoid(time, [5e-9, 25e-9], 3.33e-9, rise=250e-12, fall=125e-12)
+    rises = divider.transition_times(time, value, 0.0, VDD, rising=True)
+    falls = divider.transition_times(time, value, 0.0, VDD, rising=False)
+    assert rises == pytest.approx([200e-12, 200e-12], abs=2e-12)
+    assert falls == pytest.approx([100e-12, 100e-12], abs=2e-12)
+
+
+def test_transition_times_follow_the_levels():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    value = trapezoid(time, [5e-9], 2e-9, rise=300e-12, fall=300e-12, low_level=0.03, high_level=1.75)
+    assert divider.transition_times(time, value, 0.03, 1.75) == pytest.approx([240e-12], abs=2e-12)
+
+
+def test_a_dip_is_not_an_edge():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    value = trapezoid(time, [5e-9], 6e-9, rise=200e-12, fall=200e-12)
+    dip = (time > 8e-9) & (time < 8.3e-9)
+    value[dip] = 1.0
+    assert divider.transition_times(time, value, 0.0, VDD, rising=False).size == 1
+    assert divider.transition_times(time, value, 0.0, VDD, rising=True).size == 1
+
+
+def test_transition_levels_out_of_order_fail():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    value = trapezoid(time, [5e-9], 2e-9, rise=200e-12, fall=200e-12)
+    with pytest.raises(divider.MeasureError):
+        divider.transition_times(time, value, VDD, 0.0)
+
+
+def test_high_times_of_known_pulses():
+    time = np.arange(0.0, 60e-9, 2e-12)
+    value = trapezoid(time, [5e-9, 25e-9, 45e-9], 3.366e-9, rise=285e-12, fall=177e-12)
+    assert divider.high_times(time, value, VDD / 2) == pytest.approx([3.366e-9] * 3, abs=4e-12)
+    assert divider.high_times(time, VDD - value, VDD / 2) == pytest.approx([20e-9 - 3.366e-9] * 2,
+                                                                         abs=4e-12)
+
+
+@pytest.mark.parametrize("periods", [4, 7])
+def test_high_cycles_of_known_pulses(periods):
+    period_in = 1 / 1.2e9
+    time = np.arange(0.0, 70e-9, 2e-12)
+    value = trapezoid(time, [5e-9, 25e-9, 45e-9], periods * period_in + 30e-12, rise=285e-12, fall=177e-12)
+    assert divider.high_cycles(time, value, VDD / 2, period_in, 0.0, 70e-9) == periods
+    assert divider.high_cycles(time, value, VDD / 2, period_in / 2, 0.0, 70e-9) == 2 * periods
+
+
+@pytest.mark.parametrize("widths", [(4, 5), (5, 4)])
+def test_unequal_pulses_fail_in_either_order(widths):
+    period_in = 1 / 1.2e9
+    time = np.arange(0.0, 50e-9, 2e-12)
+    value = (trapezoid(time, [5e-9], widths[0] * period_in, 200e-12, 200e-12)
+             + trapezoid(time, [25e-9], widths[1] * period_in, 200e-12, 200e-12))
+    with pytest.raises(divider.MeasureError):
+        divider.high_cycles(time, value, VDD / 2, period_in, 0.0, 50e-9)
+
+
+def test_pulse_between_whole_periods_or_missing_fails():
+    period_in = 1 / 1.2e9
+    time = np.arange(0.0, 50e-9, 2e-12)
+    value = trapezoid(time, [5e-9, 25e-9], 4.5 * period_in, 200e-12, 200e-12)
+    with pytest.raises(divider.MeasureError):
+        divider.high_cycles(time, value, VDD / 2, period_in, 0.0, 50e-9)
+    with pytest.raises(divider.MeasureError):
+        divider.high_cycles(time, np.zeros_like(time), VDD / 2, period_in, 0.0, 50e-9)
+
+
+# -----------------------------------------------------------------------------
+# Clock and load
+# -----------------------------------------------------------------------------
+CELL = """* a cell
+xt3p     out    n3     avdd   avdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58  $ restores full swing
+xt3n     out    n3     avss   avss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_out   out    avss   4f   $ wire
+"""
+NETS = {"out": "clkin", "n3": "tap", "avdd": "avdd_ring", "avss": "0"}
+
+
+def test_copied_devices_move_onto_bench_nets():
+    lines = divider.copied_devices(CELL, ("xt3p", "cw_out"), NETS, "vco_")
+    assert lines == ["xvco_t3p clkin tap avdd_ring avdd_ring sky130_fd_pr__pfet_01v8 w=2 l=0.15 "
+                     "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                     "cvco_w_out clkin 0 4f"]
+
+
+def test_copied_devices_refuse_missing_or_unmapped():
+    with pytest.raises(divider.MeasureError):
+        divider.copied_devices(CELL, ("xt3p", "xt9p"), NETS, "vco_")
+    with pytest.raises(divider.MeasureError):
+        divider.copied_devices(CELL, ("xt3n",), {"out": "clkin", "n3": "tap", "avdd": "avdd_ring"}, "vco_")
+    with pytest.raises(divider.MeasureError):
+        divider.copied_devices("rw_out out avss 100\n", ("rw_out",), NETS, "vco_")
+    with pytest.raises(divider.MeasureError):
+        divider.copied_devices("xt3p out n3 avdd avdd sky130_fd_pr__pfet_01v8\n+ w=2 l=0.15\n", ("xt3p",),
+                               NETS, "vco_")
+
+
+def test_tap_copies_match_the_cells():
+    lines = divider.tap_lines()
+    names = [line.split()[0] for line in lines]
+    assert names == ["xvco_t3p", "xvco_t3n", "cvco_w_out", "xbuffer_p1", "xbuffer_n1", "xbuffer_p2",
+                     "xbuffer_n2", "xbuffer_p3", "xbuffer_n3", "cbuffer_w_b1", "cbuffer_w_b2",
+                     "cbuffer_w_out", "colomark_w_ring"]
+    bench_nets = {"clkin", "tap", "avdd_ring", "0", "buffer_b1", "buffer_b2", "clk_out"}
+    for line in lines:
+        words = line.split()
+        count = 4 if words[0].startswith("x") else 2
+        assert set(words[1:count + 1]) <= bench_nets
+
+
+def test_count_deck_takes_the_tap_and_fast_deck_the_inverters():
+    rng = np.random.default_rng(1)
+    segments = divider.plan((24, 12), divider.COUNT_MHZ)
+    count = divider.deck_text("count", segments, divider.COUNT_MHZ, "h.spice", "n.spice", VDD, rng,
+                              divider.tap_clock(divider.COUNT_MHZ))
+    assert "xvco_t3p clkin tap" in count and "sky130_fd_sc_hd__inv_2" not in count
+    assert "cload fb 0 3.5e-14" in count
+    fast = divider.deck_text("fast", divider.plan((15,), divider.FAST_MHZ), divider.FAST_MHZ, "h.spice",
+                             "n.spice", VDD, rng, divider.inverter_clock(divider.FAST_MHZ, "cells.spice"))
+    assert "xin2  src1 0 0 vdrv vdrv clkin sky130_fd_sc_hd__inv_2" in fast
