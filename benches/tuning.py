@@ -23,17 +23,18 @@ TARGET_MHZ = 1200.0
 KVCO_STEP  = 0.1
 
 # A starved ring can fall into a fast small-swing mode, so every run must
-# swing at least this share of the supply.
-SWING = 0.8
+# swing at least this share of the supply. That mode moved the tap by 0.2 of
+# the supply. With the tap wire the top bands at ff_n40C_1v89 swing 0.78.
+SWING = 0.7
 
-# Frequency over whole multiples of 3 periods, because the 2/3 cell load
-# divides by 3 and makes the period repeat every third cycle. The sweep
+# Frequency over whole pairs of periods, because the first divider cell
+# divides by 2 as at every even N and loads alternate cycles. The sweep
 # counts from the first edge after release and takes 30 steps a period,
-# which read every band 0.1 to 0.6 % slower at tt_027C_1v80 than 2 skipped
-# edges and 50 steps, for half the Newton iterations. The detail runs, which
-# give the gain, duty cycle and power, keep the finer settings.
+# which read every band 0.1 to 0.7 % slower at tt_027C_1v80 than 2 skipped
+# edges, 6 periods and 50 steps, for under half the CPU time. The detail
+# runs, which give the gain, duty cycle and power, keep the finer settings.
 SWEEP_SKIP       = 0
-SWEEP_PERIODS    = 3
+SWEEP_PERIODS    = 2
 SWEEP_STEPS      = 30
 DETAIL_SKIP      = 2
 DETAIL_PERIODS   = 6
@@ -92,9 +93,12 @@ def deck(header, netlist, vdd, nodesets=None):
         "cmid   vmid 0 1p",
         "",
         "xvco   vctrl band0 band1 band2 band3 band4 band5 en ibias_vco osc avdd_ring 0  vco",
+        "cw_ring osc 0 8f",
         "xbuffer osc clk avdd_buf 0  buffer",
         "cload  clk 0 250f",
-        "xdiv   osc dvdd dvdd modout divout dvdd 0  div23_tspc",
+        "",
+        "* first divider cell with p and mod_in low, as at every even N",
+        "xdiv   osc 0 0 modout divout dvdd 0  div23_tspc",
         "cmod   modout 0 2f",
         "cdiv   divout 0 2f",
         "",

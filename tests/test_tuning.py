@@ -243,3 +243,32 @@ def test_plot_rejects_a_missing_run(monkeypatch, tmp_path):
     monkeypatch.setattr(plot_tuning, "pyplot", lambda: None)
     with pytest.raises(SystemExit, match="not found"):
         plot_tuning.main([str(tmp_path / "out.png"), "tt", str(tmp_path)])
+
+
+# -----------------------------------------------------------------------------
+# Loads and reading as in the loop
+# -----------------------------------------------------------------------------
+
+def test_sweep_and_detail_read_whole_pairs_of_periods():
+    import tuning
+    spans = [0.835e-9, 0.829e-9] * 8
+    edges = np.concatenate(([0.3e-9], 0.3e-9 + np.cumsum(spans)))
+    time = np.linspace(0, edges[-1] + 0.5e-9, 80001)
+    value = np.zeros_like(time)
+    for rise in edges:
+        value[(time >= rise) & (time < rise + 0.4e-9)] = 1.8
+    mean = 2 / (0.835e-9 + 0.829e-9)
+    for skip, periods in ((tuning.SWEEP_SKIP, tuning.SWEEP_PERIODS),
+                          (tuning.DETAIL_SKIP, tuning.DETAIL_PERIODS)):
+        assert frequency(time, value, 0.9, skip=skip, periods=periods) == pytest.approx(mean, rel=1e-4)
+    assert frequency(time, value, 0.9, skip=0, periods=3) != pytest.approx(mean, rel=1e-3)
+
+
+def test_deck_loads_the_ring_as_the_loop_does():
+    import tuning
+    text = tuning.deck(Path("header.spice"), Path("cells.spice"), 1.8)
+    lines = [line.split() for line in text.splitlines()]
+    divider_cell = next(words for words in lines if words and words[-1] == "div23_tspc")
+    assert divider_cell[1:4] == ["osc", "0", "0"]
+    assert ["cw_ring", "osc", "0", "8f"] in lines
+    assert ["cload", "clk", "0", "250f"] in lines
