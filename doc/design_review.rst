@@ -238,3 +238,379 @@ faults and what covers them are listed below.
      - The plan's CPU split did not close on the first cut's times.
      - Packet grid and tuning points trimmed, a sample runs only its row.
      - The CPU time document, measured on the last whole CI run.
+
+5. Bench stimuli against the loop
+=================================
+
+The loop bench's transistor run holds every block on transistors in lock at
+tt_027C_1v80 (N = 24, band 41, pump code 6, trim 0, cells of commit aa8f3c3,
+schematic). Its driven nodes were saved by a copy of the bench that only
+adds node saves, and that copy printed the same figures as the bench
+(count_errors 0, correction_error_pct 20.94, power_mw 4.927). The benches'
+own inputs were measured on their own decks at a step of 17 ps or less,
+cut to a few cycles where the whole run is long. A value marked (deck) was
+read from the deck only. Edge times run from 10 to 90 % of the
+settled low and high levels, and high times are taken at half the supply.
+
+The loop run's supplies are ideal 1.80 V sources on avdd and dvdd, so no
+block sees droop or ripple there. Every bench also holds its supplies ideal,
+and supplies have no row below. The run draws 2.32 mA from avdd (6.4 mA at
+peak) and 0.34 and 0.46 mA from dvdd in alternate reference cycles (2.8 mA
+at peak).
+
+5.1 Feedback pulse
+------------------
+
+The divider's output is high for one clk2 period, which is 4 + (N mod 4)
+ring periods. The divider bench counts these periods at every ratio, writes
+them to ``divider_high.csv`` and finds the same counts at tt_027C_1v80,
+ss_125C_1v71 and ff_n40C_1v89. The table below gives the resulting high
+time at the loop's own ring rate of N x 50 MHz. In the transistor loop at
+N = 24 the pulse is high for 3.366 ns, 34 ps over four ring periods.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - N
+     - Ring periods
+     - High time
+     - N
+     - High time
+   * - 12
+     - 4
+     - 6.67 ns
+     - 19
+     - 7.37 ns
+   * - 13
+     - 5
+     - 7.69 ns
+     - 20
+     - 4.00 ns
+   * - 14
+     - 6
+     - 8.57 ns
+     - 21
+     - 4.76 ns
+   * - 15
+     - 7
+     - 9.33 ns
+     - 22
+     - 5.45 ns
+   * - 16
+     - 4
+     - 5.00 ns
+     - 23
+     - 6.09 ns
+   * - 17
+     - 5
+     - 5.88 ns
+     - 24
+     - 3.33 ns
+   * - 18
+     - 6
+     - 6.67 ns
+     -
+     -
+
+5.2 Inputs of each bench
+------------------------
+
+The table below sets each driven input of each bench beside the same node
+in the loop run. The last column names the change a bench needs, or gives
+the reason why a difference does not bear on that bench's figures. The
+tuning and divider benches are mended as shown (failure notes "Tuning bench
+loaded the ring tap differently from the loop" and "Divider bench clocked
+faster than the ring"), and their runs after the change are at the same
+corner and on the same cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 11 24 23 8 25
+
+   * - Bench
+     - Input
+     - Bench drives
+     - Loop run
+     - Match
+     - Change or reason
+   * - tuning
+     - vctrl
+     - Ideal source at 0.45 and 1.35 V, and 0.8 to 1.0 V for the gain
+       (deck).
+     - 0.8297 V mean, 4.2 to 6.1 mV peak to peak in each reference cycle.
+     - No
+     - None. The bench reads the static curve, and so small a ripple moves
+       the mean frequency only through the curve's bend.
+   * - tuning
+     - Ring tap load
+     - Buffer into 250 fF, first divider cell dividing by 3, no tap wire.
+       1199.67 MHz at band 41 and 0.8297 V, edges 164 and 149 ps.
+     - Buffer into 250 fF, first cell dividing by 2, 8 fF tap wire.
+       1201.53 MHz, edges 192 and 172 ps.
+     - No
+     - Mended. Tap wire added and the cell held as at even N. Now
+       1201.61 MHz, edges 193 and 172 ps.
+   * - tuning
+     - Band code, en
+     - Static, all 64 bands at both ends of the window (deck).
+     - Static through 1 kOhm, band 41.
+     - Yes
+     -
+   * - tuning
+     - Buffer load
+     - 250 fF. clk rises in 109 ps and falls in 85 ps.
+     - 250 fF. clk_out rises in 109 ps and falls in 86 ps.
+     - Yes
+     -
+   * - divider
+     - Clock
+     - Two kit inverters, 108 and 50 ps, 0 to 1.80 V, high 52.7 %.
+     - Ring tap, 192 and 172 ps, 0.025 to 1.750 V, high 51.9 %.
+     - No
+     - Mended. Copy of the ring's output inverter with the buffer and both
+       tap wires. Now 194 and 155 ps, 0.033 to 1.764 V, high 51.8 %.
+   * - divider
+     - Clock at 2400 MHz
+     - Two kit inverters, full swing (deck).
+     - No band reaches 2400 MHz at tt or ss.
+     - No
+     - None. Kept as a speed margin, because the tap cannot swing at that
+       rate there (failure note).
+   * - divider
+     - Output load
+     - One kit inverter. fb rises in 101 ps, falls in 70 ps, high 3.389 ns.
+     - Detector, monitor and 5 fF of wire. fb rises in 285 ps, falls in
+       177 ps, high 3.366 ns.
+     - No
+     - Mended. 35 fF, now 280 and 178 ps, high 3.367 ns.
+   * - divider
+     - n0 to n4
+     - Each ratio from 24 to 12 written through 1 kOhm with 100 ps edges
+       (deck).
+     - N = 24 held through 1 kOhm.
+     - Yes
+     - The bench steps N as a register write does.
+   * - divider
+     - Clock rate
+     - 1200 MHz at every N (deck).
+     - N x 50 MHz.
+     - No
+     - None. Every N counts at or above its own rate, and the pulse width
+       in ring periods does not depend on the rate.
+   * - pfd
+     - ref
+     - Two inverter copies, detector only. 149 and 63 ps, high 9.990 ns.
+     - With the monitor and 5 fF. 283 and 113 ps, high 9.958 ns.
+     - No
+     - pfd bench: load ref and fb as in the loop. Both inputs rise in
+       149 ps in the bench and in 283 and 285 ps in the loop, so the
+       windows may not move. Not measured.
+   * - pfd
+     - fb
+     - High 12 ns, 149 and 66 ps.
+     - High 3.366 ns, 285 and 177 ps. At most 9.33 ns at any N.
+     - No
+     - pfd bench: fb high for 3.37 ns (N = 24) and 9.33 ns (N = 15). At
+       12 ns fb is still high when the edge flops clear, which no ratio
+       gives in lock.
+   * - pfd
+     - en
+     - Rises 0.2 ns after a falling ref edge at the source, 148 ps through
+       1 kOhm.
+     - Rises 0.24 ns after a falling ref edge through 1 kOhm.
+     - Yes
+     -
+   * - pfd
+     - Pump as load
+     - Code 7, 10 uA ideal bias, vctrl 0.9 V. Switches on for 466 (up) and
+       455 ps (dn), edges 38 to 54 ps.
+     - Code 6, bias cell, vctrl 0.83 V. On for 455 to 486 ps before the
+       steps, edges 42 to 57 ps.
+     - Yes
+     -
+   * - pump
+     - up, upb, dn, dnb
+     - Static levels from ideal sources (deck).
+     - Pulses of 424 to 756 ps with 42 to 57 ps edges.
+     - No
+     - None for match, trim and hold, which are static currents. The
+       charge per pulse is the detector bench's.
+   * - pump
+     - Overlap in spe_ps
+     - 250 ps (deck).
+     - Both switches on for 390 to 474 ps, 455 ps before the steps.
+     - No
+     - pump bench: take 455 ps, which nearly doubles the mismatch term of
+       spe_ps (no row).
+   * - pump
+     - Bias loads
+     - ibias_vco, ibias_mon and ibias_cmp held at 0.85 V by ideal sources
+       (deck).
+     - 1.191, 0.837 and 0.848 V on their cells.
+     - No
+     - pump bench: diode loads as in the model's fixtures. Effect on the
+       pump current not measured.
+   * - timemon
+     - ref
+     - Two kit inverters, monitor only. 111 and 47 ps, high 10.000 ns.
+     - 283 and 113 ps, high 9.958 ns.
+     - No
+     - timemon: load ref with the detector and 5 fF, as the detector
+       bench's deck does. The discharge lasts 10.018 ns in the stream deck
+       and 9.956 ns in the loop, 0.6 % of the gain, or 2.5 ps at 400 ps.
+   * - timemon
+     - fb
+     - High 10 ns, 111 and 47 ps.
+     - High 3.366 ns, 285 and 177 ps.
+     - No
+     - timemon (T13): fb high for 4 + (N mod 4) ring periods with the
+       loop's edges. The charge lasts 4.76 ns at 0 ps in the bench and
+       12.19 ns in the loop, where every bit is 1.
+   * - timemon
+     - zero, swap
+     - Steps with 100 ps edges 0.5 ns after a reference edge (deck).
+     - Held low. The run takes no zero reading and no swap.
+     - No
+     - None. The loop run does not drive them.
+   * - timemon
+     - preset
+     - Released 0.5 ns after a rising ref edge, passed on at the next
+       falling edge.
+     - Released while ref is high, passed on at the next falling edge.
+     - Yes
+     -
+   * - timemon
+     - strobe
+     - Rises 0.5 ns after a falling ref edge, high 19.98 ns, 54 and 42 ps.
+     - Rises 0.52 ns after a falling ref edge, high 19.98 ns, 57 and 45 ps.
+     - Yes
+     -
+   * - timemon
+     - Comparator latch
+     - Staircase deck. Two kit inverters, 62 and 29 ps, high 10.007 ns.
+     - The edge cell's latch, 89 and 67 ps, high 10.09 ns.
+     - No
+     - timemon: drive the latch with the edge cell's edges. Effect on the
+       threshold not measured.
+   * - timemon
+     - vmid
+     - Bias cell with the monitor only. 4.5 to 4.8 mV peak to peak in
+       cycles that discharge.
+     - With the filter on vmid. 3.4 to 3.8 mV.
+     - No
+     - Effect not measured.
+   * - detector
+     - ref
+     - Kit inverters with the detector, monitor and 5 fF. 283 and 112 ps,
+       high 9.958 ns.
+     - 283 and 113 ps, high 9.958 ns.
+     - Yes
+     -
+   * - detector
+     - fb
+     - High 10 ns through 50 Ohm and kit inverters. 283 and 112 ps.
+     - High 3.366 ns, 285 and 177 ps.
+     - No
+     - detector (T13): fb as the divider's pulse at N = 24. The detector acts
+       on rising edges and the charge is read over whole cycles, so the
+       balance may not move. Not measured.
+   * - detector
+     - pfd_en
+     - At a falling ref edge through 1 kOhm, 150 ps.
+     - 0.24 ns after a falling ref edge through 1 kOhm.
+     - Yes
+     -
+   * - detector
+     - Ring load for the gain
+     - Buffer into 250 fF, first cell dividing by 3, tap wire (deck). In a
+       copy of the tuning deck these loads read 1201.61 MHz at band 41 and
+       0.8297 V.
+     - 1201.53 MHz.
+     - Yes
+     -
+   * - model fit
+     - Ring loads
+     - As the tuning bench before its change (deck), which read
+       1199.67 MHz at band 41 and 0.8297 V.
+     - 1201.53 MHz.
+     - No
+     - model fit: add the 8 fF tap wire (0.15 %).
+   * - model fit
+     - Divider clock and load
+     - Two inverter copies, 112 and 59 ps. 15 fF on fb, 166 and 113 ps.
+     - Ring tap, 192 and 172 ps. fb 285 and 177 ps.
+     - No
+     - model fit: clock and load the divider as the divider bench now
+       does. Effect on the fitted delay not measured.
+   * - model fit
+     - Detector fixture
+     - ref high 10 ns and fb high 5 ns, both rising in 146 ps.
+     - fb high 3.366 ns. ref and fb rise in 283 and 285 ps.
+     - No
+     - model fit: fb as the divider's pulse, ref and fb loaded as in the
+       loop. Effect on the fitted delays not measured.
+   * - model fit
+     - Pump charge fixture
+     - ref high 10 ns and fb high 5 ns, with the detector fixture's drivers
+       and loads (deck).
+     - ref 283 and 113 ps, fb 285 and 177 ps, high 3.366 ns.
+     - No
+     - model fit: as the detector fixture. Not measured.
+   * - model noise
+     - Divider path clock
+     - Two inverter copies from 30 ps edges. 113 and 51 ps.
+     - Ring tap, 192 and 172 ps.
+     - No
+     - model noise: clock as the divider bench now does. Timing jitter goes
+       with the inverse of the slope, so the path's share may read low.
+       Not measured.
+   * - model noise
+     - Divider path loads
+     - Detector only. fb 179 and 110 ps, ref 149 and 63 ps.
+     - fb 285 and 177 ps, ref 283 and 113 ps.
+     - No
+     - model noise: add the monitor's inputs and the wires.
+   * - model noise
+     - Ring loads for the kicks
+     - Buffer into 250 fF, first cell dividing by 3, tap wire (deck).
+     - As in the tuning row.
+     - Yes
+     - The cell's state moves the ring by 3 kHz.
+   * - loop, settling run
+     - fb
+     - Fitted ring and divider. 50 ps edges (deck), high 3.334 ns.
+     - 285 and 177 ps, high 3.366 ns.
+     - No
+     - None. The settling run takes the fitted ring and divider by plan. Its
+       static error is -4.7 ps against the transistor run's -47.9 ps, and
+       the edges' share of that is not measured.
+   * - loop, settling run
+     - ref
+     - The detector alone on ref (deck).
+     - The detector, the monitor and 5 fF. 283 and 113 ps.
+     - No
+     - None. The monitor is left out of the settling run by plan.
+   * - loop, whole
+     - All
+     - The transistor run's sources and loads from the 1 ns start (deck).
+     - As measured here.
+     - Yes
+     -
+   * - logic
+     - fb
+     - High for the fitted count of 4 ring periods at every N (deck).
+     - 4 + (N mod 4) ring periods.
+     - No
+     - logic: take the count at each N from the divider bench, or show
+       that the band search and gain count do not depend on it. Not run.
+
+5.3 What was not run
+--------------------
+
+The loop run was made at tt_027C_1v80 only, and every loop value above
+holds at that corner. The benches' inputs were measured at tt_027C_1v80,
+and the divider bench's also at ss_125C_1v71 and ff_n40C_1v89. No crossing
+was run. Where a row says not measured, the effect of the difference on the
+bench's figures was not simulated. The logic bench, the model bench's
+behavioural loop and the whole transistor loop were not run for this table.
