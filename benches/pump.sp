@@ -89,9 +89,10 @@ rctl   vforce vctrl 1m
 set num_threads=1
 
 * The kit is read in HSPICE compatibility, where every DC point is solved
-* from scratch, and the pump's buffer needs gmin stepping there, so the DC
-* points are kept few and KLU factors the matrix.
-option klu
+* from scratch, and the pump's buffer always needs gmin stepping there. The
+* DC points are therefore kept few, skip the plain Newton attempt that fails
+* anyway, and KLU factors the matrix.
+option klu noopiter
 
 * Window and result arrays, made before the first analysis so that they last
 let vd = @vavdd[dc]
