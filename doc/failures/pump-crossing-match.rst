@@ -191,6 +191,35 @@ the match probe gives 34.0 to 34.3 % at code 3 at the three sign-off
 corners, and 39.6 to 39.8 % with xsrcc1 halved as well, so pump_match_code3
 still catches the slip.
 
-The fix is not yet in the pump cell. Until it is, pump_match and
-pump_match_code3 miss at ff_125C_1v71, which stays listed in signoff/pending
-(crossing_pump_match).
+5. Outcome
+----------
+
+The fix went into the cell with commit b4f124f, together with code switches
+on the drain side of each bit and one shared cascode per array between the
+bits and the steering nodes (failure note on the pump charge at zero error
+and after a long pulse). A shared pfet cascode of 96 um left the source
+array too little headroom at the top of the window at code 15, where the
+match reached 5.06 % at ss_125C_1v71 (match probe on a private copy,
+schematic). At 192 um it is 1.66 % there. The pump bench of commit ed874fc
+(schematic) gives the match below, with the change of match across the
+window (row pump_match_change, at most 6.7 %).
+
+==================  ===================  =================
+Corner              Match, codes 9/3/15  Change, worst code
+==================  ===================  =================
+tt_027C_1v80        0.69, 0.73, 0.80 %   1.35 %
+ss_125C_1v71        0.70, 0.40, 1.66 %   1.91 %
+ff_n40C_1v89        1.44, 1.35, 1.63 %   1.10 %
+ss_n40C_1v71        0.90, 0.55, 1.15 %   0.97 %
+ff_125C_1v71        1.32, 2.16, 1.31 %   2.62 %
+tt, RC high         0.98, 0.93, 1.23 %   1.18 %
+tt, RC low          0.46, 0.48, 1.45 %   1.77 %
+fs_027C_1v80        1.25, 1.40, 1.52 %   1.50 %
+sf_027C_1v80        0.56, 0.32, 1.27 %   1.32 %
+==================  ===================  =================
+
+The crossings were run through the private crossing configuration. The
+match is read at five levels over the window, and the source-leg fault was
+drawn again against the new rows of the array. It gives 39.6 % at code 3 at
+tt_027C_1v80 (pump bench on a patched copy, schematic), so pump_match_code3
+still catches the slip.
