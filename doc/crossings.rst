@@ -46,73 +46,126 @@ tuning, order         0                 1, missed         0             0
 divider, counts       2 errors, missed  0                 0             0
 pfd, fine window      86.25 ps          78.75, 81.25 ps   81.25 ps      81.25, 83.75
 pfd, coarse window    450 ps            410, 430 ps       430 ps        430 ps
-pump, match, code 9   3.43 %            5.23 %, missed    3.33 %        2.58 %
-pump, match, code 3   2.99 %            5.61 %, missed    3.82 %        3.07 %
-pump, match, code 15  3.63 %            4.84 %            3.18 %        2.44 %
+pump, match, code 9   0.90 %            1.32 %            0.98 %        0.46 %
+pump, match, code 3   0.55 %            2.16 %            0.93 %        0.48 %
+pump, match, code 15  1.15 %            1.31 %            1.23 %        1.45 %
+pump, match change    0.97 %            2.62 %            1.18 %        1.77 %
+pump, memory          2.99 %            3.65 %            3.12 %        2.25 %
 pump, hold span       186.6 mV          186.6 mV          197.1 mV      196.4 mV
-pump, hold settle     1005 ns, missed   435 ns            789 ns        452 ns
+pump, hold settle     1006 ns, missed   436 ns            790 ns        453 ns
 pump, trim            monotonic         monotonic         monotonic     monotonic
 timemon, error        4.50 ps           3.50 ps           0.25 ps       1.50 ps
 timemon, flags        0                 0                 0             0
 ====================  ================  ================  ============  ============
 
 The pump's match is given at the nominal code 9 and at codes 3 and 15, the
-lowest and highest that the band search sets. At fs_027C_1v80 and
-sf_027C_1v80 it is 3.74, 4.53 and 3.64 % and 2.62, 2.73 and 2.88 %, the trim
-is monotonic, and the fine window is 86.25 ps and 76.25 to 78.75 ps with a
-coarse window of 430 ps (pump and pfd benches). The timemon figures are from
-the monitor reading document, section 7. The pump runs were made on the cells
-of commit 41e2ae4 with the pump bench of commit 1f1ebb1 and took 21 to 71 CPU
-seconds. The pfd runs on the cells of commits 31fdc02 and 41e2ae4 took 290 to
-350 CPU seconds, and the tuning and divider runs on the cells of commit
-02acc31 took 196 to 359 and 150 to 182 CPU seconds. The stream bench
-(timemon_stream) and the system benches (detector, model and loop) were not
-run at the crossings.
+lowest and highest that the band search sets, and its change across the
+window is the worst of the three codes. The memory is the charge of the zero-
+error cycle after a 10 ns one-sided pulse from 0.45 V at code 9, as a share
+of the pulse's charge. At fs_027C_1v80 and sf_027C_1v80 the match is 1.25,
+1.40 and 1.52 % and 0.56, 0.32 and 1.27 %, its change 1.50 and 1.32 %, the
+memory 3.69 and 4.29 %, the trim is monotonic, and the fine window is 86.25
+ps and 76.25 to 78.75 ps with a coarse window of 430 ps (pump and pfd
+benches). The timemon figures are from the monitor reading document, section
+7. The pump runs were made on the cells and pump bench of commit ed874fc and
+took 12.5 to 23.6 CPU seconds, two at a time. The pfd runs on the cells of
+commits 31fdc02 and 41e2ae4 took 290 to 350 CPU seconds, and the tuning and
+divider runs on the cells of commit 02acc31 took 196 to 359 and 150 to 182
+CPU seconds. The stream bench (timemon_stream) and the system benches
+(detector, model and loop) were not run at the crossings.
 
 3. Pump figures
 ---------------
 
 The pump bench prints the figures below at the six crossings (private
-crossing configuration, schematic, one run a corner). The bench's
-intermediate measures (vmid_end, vup_held and the like) are left out. The
-same configuration at the three sign-off corners gives a match of 2.98, 3.48
-and 2.84 % at tt_027C_1v80, 2.46, 3.12 and 2.31 % at ss_125C_1v71 and 3.28,
-4.17 and 3.38 % at ff_n40C_1v89 at codes 9, 3 and 15.
+crossing configuration, schematic, cells and bench of commit ed874fc, two
+runs at a time). The bench's intermediate measures (vmid_end, vup_held and
+the like) are left out. The figures and the memory run are described in the
+failure notes on the pump charge at zero error and after a long pulse and on
+the pump bench's DC points.
 
 =====================  ========  ========  ========  ========  ========  ========
 Figure                 ss_n40C   ff_125C   tt, RC    tt, RC    fs_027C   sf_027C
                        _1v71     _1v71     high      low       _1v80     _1v80
 =====================  ========  ========  ========  ========  ========  ========
-mismatch_pct           3.43      5.23      3.33      2.58      3.74      2.62
-mismatch_code3_pct     2.99      5.61      3.82      3.07      4.53      2.73
-mismatch_code15_pct    3.63      4.84      3.18      2.44      3.64      2.88
-icp_ua                 79.9      97.8      83.5      109.5     95.8      92.8
-trim_unit_na           12.56     17.28     13.95     18.11     14.71     16.64
-trim_zero_na           -2.97     0.82      -0.78     -1.25     -0.30     -1.98
-trim_bit0_u            1.0003    1.0009    1.0002    1.0001    1.0001    1.0003
-trim_bit1_u            2.0004    2.0009    2.0002    2.0002    2.0001    2.0004
-trim_bit2_u            4.0006    4.0008    4.0003    4.0002    4.0001    4.0005
-trim_bit3_u            8.0008    8.0006    8.0004    8.0003    8.0002    8.0008
-trim_bit4_u            16.001    16        16        16        16        16.001
-trim_bit5_u            32        31.999    32        32        32        32
-trim_bit6_u            63.997    63.997    63.999    63.998    63.999    63.997
-trim_zero_u            0.237     0.048     0.056     0.069     0.020     0.119
-trim_weight_error_u    0.0031    0.0030    0.0014    0.0015    0.0008    0.0030
+mismatch_pct           0.902     1.32      0.981     0.464     1.25      0.560
+mismatch_code3_pct     0.553     2.16      0.934     0.480     1.40      0.318
+mismatch_code15_pct    1.15      1.31      1.23      1.45      1.52      1.27
+match_change_pct       0.967     2.62      1.18      1.77      1.50      1.32
+icp_ua                 77.17     94.79     80.34     105.9     92.25     89.60
+buffer_error_mv        7.58      14.36     7.63      8.44      8.87      8.08
+trim_unit_na           12.54     16.99     13.88     18.00     14.66     16.52
+trim_zero_na           -2.47     0.759     -0.642    -1.04     -0.247    -1.66
+trim_bit0_u            1.000     1.001     1.000     1.000     1.000     1.000
+trim_bit1_u            2.000     2.001     2.000     2.000     2.000     2.000
+trim_bit2_u            4.001     4.001     4.000     4.000     4.000     4.001
+trim_bit3_u            8.001     8.001     8.000     8.000     8.000     8.001
+trim_bit4_u            16.00     16.00     16.00     16.00     16.00     16.00
+trim_bit5_u            32.00     32.00     32.00     32.00     32.00     32.00
+trim_bit6_u            64.00     64.00     64.00     64.00     64.00     64.00
+trim_zero_u            0.197     0.0447    0.0462    0.0577    0.0168    0.100
+trim_weight_error_u    0.00308   0.00298   0.00141   0.00165   0.000824  0.00307
+trim_sum_error_u       6e-11     9e-8      3e-8      4e-8      3e-8      2e-8
 trim_monotonic_errors  0         0         0         0         0         0
-spe_ps                 6.57      -6.92     -0.86     0.41      -2.56     2.05
-hold_mid_mv            -7.06     -0.62     -7.86     -4.50     -0.15     0.32
-hold_up_mv             88.4      107.5     102.0     100.4     114.8     88.8
-hold_down_mv           98.4      79.1      95.3      96.0      82.1      108.1
+spe_ps                 2.12      -2.99     -1.86     -0.339    -2.67     0.465
+hold_mid_mv            -4.92     0.0626    2.59      -3.89     1.16      -0.276
+hold_up_mv             88.43     107.5     101.9     100.4     114.8     88.85
+hold_down_mv           98.41     79.09     95.27     96.04     82.07     108.1
 hold_span_mv           186.6     186.6     197.1     196.4     196.9     196.9
-hold_settle_ns         1004.8    435.3     788.7     451.5     575.7     639.2
-CPU seconds            71        21        37        43        57        67
+hold_settle_ns         1005.9    436.4     790.1     452.6     577.7     640.4
+memory_pulse_fc        727.3     864.3     759.1     994.2     873.7     845.7
+memory_next_fc         21.74     31.57     23.72     22.42     32.21     36.28
+memory_dummy_mv        52.78     53.42     49.28     43.35     45.41     59.30
+memory_pct             2.99      3.65      3.12      2.25      3.69      4.29
+CPU seconds            23.6      12.5      15.1      13.7      13.6      17.7
 =====================  ========  ========  ========  ========  ========  ========
+
+The same bench at the three sign-off corners gives the figures below
+(sign-off configuration, the same commit and conditions).
+
+=====================  ========  ========  ========
+Figure                 tt_027C   ss_125C   ff_n40C
+                       _1v80     _1v71     _1v89
+=====================  ========  ========  ========
+mismatch_pct           0.692     0.704     1.44
+mismatch_code3_pct     0.731     0.400     1.35
+mismatch_code15_pct    0.798     1.66      1.63
+match_change_pct       1.35      1.91      1.10
+icp_ua                 90.93     74.48     111.4
+buffer_error_mv        7.97      9.39      7.08
+trim_unit_na           15.60     11.24     21.14
+trim_zero_na           -0.803    0.437     -2.87
+trim_bit0_u            1.000     1.001     1.000
+trim_bit1_u            2.000     2.001     2.000
+trim_bit2_u            4.000     4.001     4.000
+trim_bit3_u            8.000     8.001     8.000
+trim_bit4_u            16.00     16.00     16.00
+trim_bit5_u            32.00     32.00     32.00
+trim_bit6_u            64.00     64.00     64.00
+trim_zero_u            0.0515    0.0389    0.136
+trim_weight_error_u    0.0015    0.00457   0.00177
+trim_sum_error_u       4e-8      6e-8      8e-9
+trim_monotonic_errors  0         0         0
+spe_ps                 -1.17     -0.251    -2.66
+hold_mid_mv            7.06      2.96      1.45
+hold_up_mv             101.4     98.52     106.4
+hold_down_mv           95.58     88.10     100.6
+hold_span_mv           196.9     186.6     207.0
+hold_settle_ns         609.8     740.5     505.4
+memory_pulse_fc        866.7     679.5     1059.3
+memory_next_fc         26.01     22.65     30.48
+memory_dummy_mv        46.78     88.96     33.85
+memory_pct             3.00      3.33      2.88
+CPU seconds            14.8      16.3      22.1
+=====================  ========  ========  ========
 
 4. Misses
 ---------
 
-Four items miss at the crossings, and each is listed in ``signoff/pending``
-under the key given below.
+Three items miss at the crossings, and each is listed in ``signoff/pending``
+under the key given below. The pump's match, which missed at ff_125C_1v71
+with the cell of commit 41e2ae4, now holds at every crossing (failure note
+on the pump match lost at fast, hot and low supply).
 
 * The band 47 to 48 boundary of the ring (``ring_crossing_boundary``). At
   ss_n40C_1v71 bands 47 and 48 overlap by 13.2 % against 20 %, and at
@@ -124,13 +177,7 @@ under the key given below.
   and 15 count N + 1 at 2400 MHz, while every ratio counts right at N x
   50 MHz and at up to 2200 MHz, and the ring reaches 1599 MHz there (failure
   note on the slow cold window).
-* The pump's match at ff_125C_1v71 (``crossing_pump_match``), 5.23 % at
-  code 9 and 5.61 % at code 3 against 5 %. The mirrors copy their references
-  at drain voltages that follow the lvt diode's source-gate voltage, and a
-  self-cascode on every mirror device brings the worst of the nine corners to
-  2.96 % on a copy of the cell (failure note on the pump match lost at fast,
-  hot and low supply). The fix is not yet in the cell.
-* The hold settling at ss_n40C_1v71 (``crossing_hold_settle``), 1004.8 ns
-  against 1000 ns. With vmid held by an ideal source in a probe deck the same
+* The hold settling at ss_n40C_1v71 (``crossing_hold_settle``), 1005.9 ns
+  against 1000 ns with the cell of commit ed874fc (1004.8 ns before). With vmid held by an ideal source in a probe deck the same
   step settles in 525.9 ns, so about half of the time is the mid-rail
   buffer's recovery.
