@@ -226,8 +226,9 @@ cw_vctrl     vctrl     avss 10f
 * right branch drives a class-AB output through a translinear control (xabn,
 * xabp), and whose left branch carries a replica of that control (xfn, xfp),
 * so that both branches sit at the same voltages. The summing stage has no
-* cascodes: with them the cell took about twice the Newton iterations at
-* every cold operating point, which each DC point of the benches pays.
+* cascodes, because with them the cell took about twice the Newton
+* iterations at each cold operating point, which every DC point of the
+* benches pays.
 .subckt cp_buffer inp inn out ibias avdd avss
 
 * Bias
@@ -243,7 +244,7 @@ xbs_pa   vbp2   vbp2   vbp1   avdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad
 xbs_pb   vbp1   vbp1   avdd   avdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 1/8 of xpo
 
 * Input pairs
-xtn      ntail  ibias  avss   avss  sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 6 uA, under the summing current
+xtn      ntail  ibias  avss   avss  sky130_fd_pr__nfet_01v8     w=12   l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 6 uA, well under xs5, so la never starves
 xin1     la     inn    ntail  avss  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt for the upper input range
 xin2     gp     inp    ntail  avss  sky130_fd_pr__nfet_01v8_lvt w=8    l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt for the upper input range
 xtp      ptail  pbuf   avdd   avdd  sky130_fd_pr__pfet_01v8_lvt w=36   l=1    ad=10.44  as=10.44  pd=72.58  ps=72.58  $ 18 uA, so it can pull gp low
