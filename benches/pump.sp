@@ -125,7 +125,6 @@ set vstepv = "$&vstep"
 * over the window. Both branches are cascoded, so neither current depends on
 * where the other is steered. The match is a share of Icp at mid-window, and
 * its change across the window is the largest minus the least.
-let codeset = 0
 foreach codev 9 3 15
   let bit = 0
   while bit < 4
@@ -191,7 +190,6 @@ alter vupb dc = $vdv
 alter vdn dc = 0
 alter vdnb dc = $vdv
 alter vctl dc = $vmdv
-let count = 0
 foreach wordv 0 1 2 4 8 16 32 64 127
   let bit = 0
   while bit < 7
