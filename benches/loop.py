@@ -39,6 +39,7 @@ PREDICTION    = 5e-9        # and if the edge is too early, runs on to read the 
 LOGIC_DELAY   = 200e-12     # clock to output of the logic (pfd_en, preset)
 SOURCE_EDGE   = 100e-12
 CONTROL_EDGE  = 100e-12
+DETECTOR      = fit.detector_vectors("xchip.xpfd")
 
 # -----------------------------------------------------------------------------
 # Run lengths and judging
@@ -578,6 +579,13 @@ def release_time(plan):
     return None if plan.get("preset_held") else LOGIC_DELAY
 
 
+def first_edges(ref_edges, fb_edges, enable):
+    """The first rising reference and feedback edges after the detector's enable."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    return np.concatenate((ref_edges[ref_edges > enable][:1], fb_edges[fb_edges > enable][:1]))
+
+
 def loop_edges(setup, table, first_ref):
     """Rising reference and feedback edges from the first reference edge on."""
     half = setup["vdd"] / 2
@@ -627,11 +635,13 @@ def late_start_run(setup, settings, plan, name, vstart, save):
     """
     start = {"vctrl": vstart, "xchip.xlpf.zero": vstart}
     cycles = settling_cycles(settings)
-    plan = dict(plan, save=["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)"] + save)
+    plan = dict(plan, save=["v(ref)", "v(fb)", "v(vctrl)", "v(xchip.xlpf.zero)"] + save + DETECTOR)
     table, plan, found, cpu = prelude_and_run(setup, plan, name, start, START_LATE, cycles)
     ref, fb = loop_edges(setup, table, found["fb"] - START_LATE)
     if len(ref) != cycles + 1:
         raise BenchError(f"{plan['title']} has {len(ref)} reference edges, not {cycles + 1}")
+    fit.check_detector_start(table, DETECTOR, first_edges(ref, fb, plan["enable"]), setup["vdd"],
+                             plan["title"])
     return table, ref, fb, cycles, cpu
 
 
@@ -667,12 +677,14 @@ def transistor_run(setup, settings, settled):
     start = {"vctrl": settled["vctrl_end"], "xchip.xlpf.zero": settled["zero_end"]}
     plan = transistor_plan(setup, settings, "transistor run")
     plan["save"] = ["v(ref)", "v(fb)", "v(xchip.ring)", "v(vctrl)", "v(xchip.xlpf.zero)",
-                    "i(vavdd)", "i(vdvdd)"]
+                    "i(vavdd)", "i(vdvdd)"] + DETECTOR
     table, plan, found, cpu = prelude_and_run(setup, plan, "transistor", start, settled["static"],
                                               STEPPED_END, STEPS)
     ref, fb = loop_edges(setup, table, found["fb"] - settled["static"])
     if len(ref) != STEPPED_END + 1:
         raise BenchError(f"transistor run has {len(ref)} reference edges, not {STEPPED_END + 1}")
+    fit.check_detector_start(table, DETECTOR, first_edges(ref, fb, plan["enable"]), setup["vdd"],
+                             "transistor run")
     ring = rising_edges(table["time"], table["v(xchip.ring)"], setup["vdd"] / 2)
     windows = reference_windows(ref)
     judged = fb[(fb >= windows[0, 0]) & (fb < windows[-1, 1])]

@@ -98,7 +98,8 @@ cw_afirst afirst  dvss    0.5f
 .subckt pfd ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss
 
 * Flops and delayed reset
-* While en is low both flops are held clear.
+* While en is low these flops are held clear, and so is every other flop of
+* the cell.
 xup ref dvdd rstb upq upqb dvdd dvss pfd_dff
 xdn fb  dvdd rstb dnq dnqb dvdd dvss pfd_dff
 xenb  en   enb  dvdd dvss pfd_inv
@@ -248,7 +249,9 @@ xreg_coarse refb coarse_in en coarse_ok coarse_okb dvdd dvss pfd_dff
 
 * Edge flop clear
 * The pulse starts four gate delays after the result flops take their data,
-* and the ramps restore as the edge flops clear.
+* and the ramps restore as the edge flops clear. en low holds the edge flops
+* clear as well, because the operating point can leave them set, and a set
+* edge flop keeps its ramps tripped until a falling reference edge.
 xpd1 refb  refd1 dvdd dvss pfd_inv
 xpd2 refd1 refd2 dvdd dvss pfd_inv
 xpd3 refd2 refd3 dvdd dvss pfd_slowinv
@@ -257,7 +260,7 @@ xpd5 refd4 refd5 dvdd dvss pfd_slowinv
 xpd6 refd5 refd6 dvdd dvss pfd_slowinv
 xpd7 refd6 refd7 dvdd dvss pfd_slowinv
 xpnand refd2 refd7 clr0      dvdd dvss pfd_nand2
-xpinv  clr0  clr1      dvdd dvss pfd_inv
+xpen   clr0  en    clr1      dvdd dvss pfd_nand2
 xpdrv  clr1  edge_clrb dvdd dvss pfd_drv
 
 * -----------------------------------------------------------------------------

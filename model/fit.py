@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from measure import MeasureError, falling_edges, read_table, rising_edges  # noqa: E402
+from measure import MeasureError, falling_edges, read_table, rising_edges, value_at  # noqa: E402
 
 # -----------------------------------------------------------------------------
 # Loop constants
@@ -55,6 +55,7 @@ CHARGE_ERRORS  = (25e-12, 50e-12, 100e-12, 200e-12, 400e-12, 700e-12, 1000e-12, 
 CHARGE_PERIOD  = 20e-9
 CHARGE_FIRST   = 11e-9
 CHARGE_STEP    = 1e-9          # near share within 0.3 % of a run at chgtol 1e-16, trtol 1
+CHARGE_VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(xlpf.zero)"]
 FILTER_HZ      = (1e3, 3e7)  # above it the resistor's own capacitance shows
 PFD_EDGE       = 1.5e-9
 PFD_STOP       = 5e-9        # the coarse ramp trips about 1.5 ns after the edges at ss
@@ -66,6 +67,14 @@ COARSE_NOMINAL = 400e-12
 DIVIDER_RATIO  = 24
 DIVIDER_STEPS  = 25
 SOURCE_EDGE    = 100e-12
+
+# Every flop output of the detector, all low while en is low: the detector
+# flops, the window edge flops, the servo's toggle and half flops and the
+# result flops.
+DETECTOR_FLOPS   = ("upq", "dnq", "refq", "fbq", "tq", "hq")
+DETECTOR_RESULTS = ("fine_ok", "coarse_ok")
+CLEAR_SHARE      = 0.2       # of vdd, the most a clear flop output may read
+START_MARGIN     = 50e-12    # ahead of the first rising input edge
 
 ERROR_PATTERN = re.compile(r"^\s*(error|.*timestep too small|.*singular matrix|.*simulation\(s\) aborted"
                            r"|.*no such vector|.*is not available|.*unknown (sub)?circuit|.*could not find)",
@@ -863,7 +872,7 @@ def pump_charge_deck(env, taps, lates):
               "cw_fine fine_ok 0 2f", "cw_coarse coarse_ok 0 2f",
               f".ic v(vctrl)={taps['mid']:.6g} v(xlpf.zero)={taps['mid']:.6g}"]
     stop = rises[-1] + CHARGE_PERIOD / 2 + 1e-9
-    vectors = "v(ref) v(fb) v(vctrl) v(xlpf.zero)"
+    vectors = " ".join(CHARGE_VECTORS + detector_vectors())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15", f"save {vectors}",
               f"tran {CHARGE_STEP:.3e} {stop:.4e} 0 {CHARGE_STEP:.3e}",
@@ -883,14 +892,14 @@ def fit_pump_charge(env, taps, filt, pump):
     deck, stop = pump_charge_deck(env, taps, lates)
     run_batch(env["folder"], "fit_charge", deck)
     try:
-        table = read_table(env["folder"] / "fit_charge.txt",
-                           ["v(ref)", "v(fb)", "v(vctrl)", "v(xlpf.zero)"], stop)
+        table = read_table(env["folder"] / "fit_charge.txt", CHARGE_VECTORS + detector_vectors(), stop)
     except MeasureError as error:
         raise FitError(str(error)) from error
     ref = rising_edges(table["time"], table["v(ref)"], vdd / 2)
     fb = rising_edges(table["time"], table["v(fb)"], vdd / 2)
     if len(ref) != len(lates) or len(fb) != len(lates):
         raise FitError(f"pump charge fixture gives {len(ref)} reference and {len(fb)} feedback edges")
+    check_detector_start(table, detector_vectors(), [ref[0], fb[0]], vdd, "pump charge fixture")
     bounds = np.concatenate((ref - CHARGE_PERIOD / 2, [ref[-1] + CHARGE_PERIOD / 2]))
     stored = (filt["c1"] * np.interp(bounds, table["time"], table["v(xlpf.zero)"])
               + filt["c2"] * np.interp(bounds, table["time"], table["v(vctrl)"]))
@@ -993,6 +1002,44 @@ def filter_elements(frequency, admittance):
 
 
 # -----------------------------------------------------------------------------
+# Detector start
+# -----------------------------------------------------------------------------
+def detector_vectors(instance="xpfd"):
+    """Vectors of the detector's flop outputs, for an instance at the top level."""
+    prefix = instance.rstrip(".") + "."
+    return [f"v({prefix}{name})" for name in DETECTOR_FLOPS] + [f"v({name})" for name in DETECTOR_RESULTS]
+
+
+def flops_not_clear(table, vectors, instant, vdd, share=CLEAR_SHARE):
+    """Flop outputs that read above share of vdd at an instant."""
+    if not vectors:
+        raise FitError("no flop outputs given for the detector's start")
+    missing = [name for name in vectors if name not in table]
+    if missing or "time" not in table:
+        raise FitError(f"detector start has no vector {', '.join(missing or ['time'])}")
+    try:
+        levels = {name: float(value_at(table["time"], table[name], [instant])[0]) for name in vectors}
+    except MeasureError as error:
+        raise FitError(f"detector start at {instant:.4g} s: {error}") from error
+    return [name for name, level in levels.items() if level > share * vdd]
+
+
+def check_detector_start(table, vectors, edges, vdd, what):
+    """Fail unless every detector flop is clear just ahead of the first input edge.
+
+    edges holds rising reference and feedback edges after en has risen.
+    """
+    edges = np.asarray(edges, dtype=float).ravel()
+    if edges.size == 0:
+        raise FitError(f"{what}: no input edge to check the detector's start against")
+    first = float(np.min(edges))
+    stuck = flops_not_clear(table, vectors, first - START_MARGIN, vdd)
+    if stuck:
+        raise FitError(f"{what}: detector flops not clear ahead of the first input edge "
+                       f"at {first * 1e9:.4g} ns: {', '.join(stuck)}")
+
+
+# -----------------------------------------------------------------------------
 # Detector
 # -----------------------------------------------------------------------------
 def pfd_deck(env):
@@ -1029,7 +1076,8 @@ def pfd_ramps(env):
 
 
 def pfd_vectors(env):
-    return ["v(ref)", "v(fb)", "v(upb)", "v(dn)"] + [f"v(xpfd.{name})" for name in pfd_ramps(env)]
+    return (["v(ref)", "v(fb)", "v(upb)", "v(dn)"] + [f"v(xpfd.{name})" for name in pfd_ramps(env)]
+            + detector_vectors())
 
 
 def single_edge(edges, what):
@@ -1058,6 +1106,7 @@ def fit_pfd(env):
     time_ = table["time"]
     ref = single_edge(rising_edges(time_, table["v(ref)"], half), "reference rise")
     fb = single_edge(rising_edges(time_, table["v(fb)"], half), "feedback rise")
+    check_detector_start(table, detector_vectors(), [ref, fb], vdd, "detector fixture")
     up_on = single_edge(falling_edges(time_, table["v(upb)"], half), "up switch on")
     up_off = single_edge(rising_edges(time_, table["v(upb)"], half), "up switch off")
     dn_on = single_edge(rising_edges(time_, table["v(dn)"], half), "down switch on")

@@ -244,6 +244,24 @@ def test_enable_rises_after_the_falling_reference_edge():
     assert plan["release"] < falling_at_pfd
 
 
+@pytest.mark.parametrize("late", [1e-9, -1e-9])
+def test_first_edges_follow_the_enable(late):
+    ref = 10e-9 + PERIOD * np.arange(4)
+    fb = np.concatenate(([1e-9], ref + late))
+    edges = loop.first_edges(ref, fb, enable=2.5e-9)
+    assert list(edges) == pytest.approx([ref[0], ref[0] + late])
+
+
+def test_first_edges_are_empty_without_an_edge_after_the_enable():
+    ref = 10e-9 + PERIOD * np.arange(2)
+    assert loop.first_edges(ref, ref, enable=1e-6).size == 0
+
+
+def test_loop_saves_every_detector_flop():
+    assert loop.DETECTOR == fit.detector_vectors("xchip.xpfd")
+    assert "v(xchip.xpfd.refq)" in loop.DETECTOR and "v(fine_ok)" in loop.DETECTOR
+
+
 # -----------------------------------------------------------------------------
 # Pump charge per unit of phase error
 # -----------------------------------------------------------------------------

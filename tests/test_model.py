@@ -304,6 +304,90 @@ def test_hold_resistance_gives_the_measured_one():
 
 
 # -----------------------------------------------------------------------------
+# Detector start state
+# -----------------------------------------------------------------------------
+VDD = 1.8
+
+
+def flop_table(rises, stop=10e-9, points=1001):
+    """Every detector flop output low, and each one in rises set from its time on."""
+    time = np.linspace(0.0, stop, points)
+    table = {"time": time}
+    for name in fit.detector_vectors():
+        table[name] = np.where(time >= rises.get(name, np.inf), VDD, 0.0)
+    return table
+
+
+def test_detector_vectors_name_every_flop():
+    assert fit.detector_vectors() == ["v(xpfd.upq)", "v(xpfd.dnq)", "v(xpfd.refq)", "v(xpfd.fbq)",
+                                      "v(xpfd.tq)", "v(xpfd.hq)", "v(fine_ok)", "v(coarse_ok)"]
+    assert fit.detector_vectors("xchip.xpfd")[2] == "v(xchip.xpfd.refq)"
+
+
+def test_clear_detector_passes():
+    table = flop_table({})
+    assert fit.flops_not_clear(table, fit.detector_vectors(), 2e-9, VDD) == []
+    fit.check_detector_start(table, fit.detector_vectors(), [2e-9, 2e-9], VDD, "fixture")
+
+
+def test_set_edge_flop_is_found():
+    table = flop_table({"v(xpfd.refq)": 0.0, "v(xpfd.fbq)": 0.0})
+    assert fit.flops_not_clear(table, fit.detector_vectors(), 2e-9, VDD) == ["v(xpfd.refq)",
+                                                                              "v(xpfd.fbq)"]
+    with pytest.raises(fit.FitError, match="refq"):
+        fit.check_detector_start(table, fit.detector_vectors(), [2e-9, 2e-9], VDD, "fixture")
+
+
+@pytest.mark.parametrize("level, stuck", [(0.1 * VDD, False), (0.3 * VDD, True), (0.5 * VDD, True)])
+def test_half_way_flop_is_not_clear(level, stuck):
+    table = flop_table({})
+    table["v(xpfd.hq)"] = np.full_like(table["time"], level)
+    assert (fit.flops_not_clear(table, fit.detector_vectors(), 2e-9, VDD) == ["v(xpfd.hq)"]) == stuck
+
+
+def test_flop_set_by_the_first_edge_is_a_clear_start():
+    # the flop rises 10 ps after the edge, so it is read before the edge
+    table = flop_table({"v(xpfd.upq)": 2.01e-9})
+    fit.check_detector_start(table, fit.detector_vectors(), [2e-9], VDD, "fixture")
+
+
+def test_flop_set_before_the_first_edge_fails():
+    table = flop_table({"v(xpfd.upq)": 1.9e-9})
+    with pytest.raises(fit.FitError, match="upq"):
+        fit.check_detector_start(table, fit.detector_vectors(), [2e-9], VDD, "fixture")
+
+
+@pytest.mark.parametrize("edges", [(2e-9, 4e-9), (4e-9, 2e-9)])
+def test_start_is_read_ahead_of_the_earlier_edge(edges):
+    # fb leads and sets its flops at 2.1 ns, before the reference edge at 4 ns
+    table = flop_table({"v(xpfd.dnq)": 2.1e-9, "v(xpfd.fbq)": 2.1e-9})
+    fit.check_detector_start(table, fit.detector_vectors(), list(edges), VDD, "fixture")
+    late = flop_table({"v(xpfd.dnq)": 1.5e-9})
+    with pytest.raises(fit.FitError):
+        fit.check_detector_start(late, fit.detector_vectors(), list(edges), VDD, "fixture")
+
+
+def test_detector_start_without_a_flop_vector_fails():
+    table = flop_table({})
+    del table["v(xpfd.tq)"]
+    with pytest.raises(fit.FitError, match="tq"):
+        fit.check_detector_start(table, fit.detector_vectors(), [2e-9], VDD, "fixture")
+    with pytest.raises(fit.FitError):
+        fit.flops_not_clear(table, [], 2e-9, VDD)
+
+
+def test_detector_start_without_time_or_edge_fails():
+    table = flop_table({})
+    with pytest.raises(fit.FitError, match="no input edge"):
+        fit.check_detector_start(table, fit.detector_vectors(), [], VDD, "fixture")
+    with pytest.raises(fit.FitError):
+        fit.check_detector_start(table, fit.detector_vectors(), [20e-12], VDD, "fixture")
+    del table["time"]
+    with pytest.raises(fit.FitError, match="time"):
+        fit.check_detector_start(table, fit.detector_vectors(), [2e-9], VDD, "fixture")
+
+
+# -----------------------------------------------------------------------------
 # Filter elements from an admittance
 # -----------------------------------------------------------------------------
 def admittance(frequency, r, c1, c2, conductance=0.0):
