@@ -134,3 +134,93 @@ under the key given below.
   against 1000 ns. With vmid held by an ideal source in a probe deck the same
   step settles in 525.9 ns, so about half of the time is the mid-rail
   buffer's recovery.
+
+5. System benches
+-----------------
+
+The pfd, model and loop benches were run once at both crossings after the
+detector's window edge flops were made to clear while en is low. Before
+that change the model and loop benches stopped in the fit's detector fixture
+at both crossings (failure note on the window edge flops set by the
+operating point). Every run below is on commit 4555be2, on the schematic
+with estimated wire loads, one run at a time with ``signoff sim -j 1
+--samples 0`` on the devices and passives of ss_125C_1v71 with ``--at
+temp=-40 --at vdd=1.71`` and of ff_n40C_1v89 with ``--at temp=125 --at
+vdd=1.71``. The detector bench and the stream bench were not run at the
+crossings.
+
+The pfd bench gives the windows below. Both rows hold at both crossings.
+
+==================  ==============  ==============
+Figure              ss_n40C_1v71    ff_125C_1v71
+==================  ==============  ==============
+fine_window_ps      86.25, 86.25    78.75, 83.75
+coarse_window_ps    450, 450        430, 410
+min_pulse_ps        367.3           278.0
+CPU seconds         54              48
+==================  ==============  ==============
+
+The model bench gives the figures below, from the behavioural loop fitted at
+the crossing. The ratio that sets each figure is given in parentheses.
+
+=================================  ===================  ===================
+Figure (limit)                     ss_n40C_1v71         ff_125C_1v71
+=================================  ===================  ===================
+bw_min_mhz (at least 1.2)          1.825 (16)           0.7231 (17), missed
+bw_max_mhz (at most 4)             4.064 (18), missed   4.239 (24), missed
+pm_min_deg (at least 45)           58.37 (18)           46.48 (17)
+lock_us (at most 30)               18.35 (12)           18.49 (12)
+jitter_ps (at most 12), estimate   6.229                9.786
+pump_share_near                    0.942                0.947
+CPU seconds                        735                  192
+=================================  ===================  ===================
+
+At ff_125C_1v71 the search picks band 17 for N = 17, which locks at 0.630 V
+where its gain is 67.2 MHz/V, against 201 to 348 MHz/V in the other picked
+bands. The gain count reads 20 and sets code 7, so the crossover is
+0.723 MHz with 46.5 deg of margin. At N = 24, band 31 runs at 348 MHz/V with
+code 8 and the closed loop reaches 4.239 MHz. At ss_n40C_1v71, band 47 locks
+N = 18 at 1.004 V with 425 MHz/V, while it gives N = 17 389 MHz/V at
+0.876 V, and the gain count of 29 sets code 5, so the closed loop reaches
+4.064 MHz. That figure is 1.6 % over the row, within the 8 % that the pump
+charge fixture's scatter can move it (failure note on the charge fixture's
+scatter). All three misses follow each band's gain across the control
+window, which the ring is to hold (the design review, section 5, T12).
+
+The loop bench gives the figures below. Settling marks the settling run
+(fitted ring and divider, the other blocks on transistors), transistor the
+transistor run (every block on transistors) and model the behavioural loop
+fitted at the crossing. correction_error_pct compares the transistor run
+with the model. The loop runs at trim code 0.
+
+=========================================  ===================  ===================
+Figure (limit), run                        ss_n40C_1v71         ff_125C_1v71
+=========================================  ===================  ===================
+Band, current code, fitted lock voltage    53, 6, 0.883 V       31, 8, 0.674 V
+pump_charge_share                          0.942                0.947
+lock_error_ps (at most 100), settling      51.75                115.3, missed
+static error, settling                     +49.35 ps            -113.0 ps
+start and largest error, settling          1008 ps, 1097 ps     1004 ps, 1233 ps
+slipped cycles, settling                   0                    0
+step_error_pct (at most 20), settling      13.04                10.08
+lock error from both starts, model         17.05 ps, 12.59 ps   22.41 ps, 19.77 ps
+count_errors (0), transistor               0                    0
+sign_errors (0), transistor                0                    0
+correction_error_pct (at most 20)          16.95                23.6, missed
+power_mw, transistor                       4.833                4.737
+phase, transistor                          +19.53 ps            -130.9 ps
+drift, transistor                          -19.83 ps a cycle    -11.35 ps a cycle
+CPU seconds (of it the fit)                847 (440)            401 (38)
+=========================================  ===================  ===================
+
+At ff_125C_1v71 the settling run settles to a static error of -113.0 ps,
+while the model from the same start settles within 22.4 ps, so lock_error_ps
+misses the row. Its cause was not traced. The trim, which covers +-250 ps,
+would remove it on the chip, but the bench runs untrimmed. The transistor run
+there starts from the same state, and its correction differs from the
+model's by 23.6 %. At ss_n40C_1v71 every row of the bench holds, with an
+untrimmed static error of +49.35 ps.
+
+Five figures miss at the crossings in this section: bw_min_mhz and
+bw_max_mhz at ff_125C_1v71, bw_max_mhz at ss_n40C_1v71, and lock_error_ps
+and correction_error_pct at ff_125C_1v71.

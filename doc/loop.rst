@@ -90,8 +90,10 @@ from the state below (see the failure note on the start slip).
    * - Block
      - State at the start
    * - detector
-     - pfd_en low, both flops clear. pfd_en rises 200 ps after the falling
-       reference edge half a period ahead of the first rising edge.
+     - pfd_en low, which holds every flop of the detector clear. pfd_en rises
+       200 ps after the falling reference edge half a period ahead of the
+       first rising edge. The run fails unless every flop output reads under
+       20 % of vdd 50 ps ahead of the first rising input edge after that.
    * - monitor
      - preset from time zero. The transistor run and the whole loop release
        it while the reference is high, 200 ps after time zero or after the

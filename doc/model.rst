@@ -114,6 +114,13 @@ The fixtures are listed below.
        in the timemon bench
      - integrator steps of seven cycles (section 5)
 
+The pump charge and detector fixtures hold the detector's en low from time
+zero, which clears every flop of the detector, and raise it while the
+reference is low, at least 1 ns ahead of the first edge. Each of them fails
+unless all eight flop outputs read under 20 % of vdd 50 ps ahead of the first
+rising input edge (failure note on the window edge flops set by the operating
+point).
+
 The ring is held off balance in the operating point, which is solved by
 source stepping, and one transient steps through many points, each held for
 two settling periods and three measured periods (the 2/3 load repeats every
@@ -737,6 +744,21 @@ gave s_near 0.853 and 0.800 in place of 0.829 and 0.757 at tt_027C_1v80 and
 ff_n40C_1v89, with a scatter of 0.92 and 1.41 fC, and a shunt of 1e12 Ohm on
 every node, which cannot move a cycle's charge by a femtocoulomb, gave 0.774
 and 0.753 (fixture decks of the model bench runs of section 8, schematic).
+A change to the detector cell that leaves every cycle's charge within
+0.01 fC at a 200 ps step moved the bench's near share at tt_027C_1v80 from
+0.829 to 0.896, and bw_max_mhz from 3.360 to 3.678 MHz, so the bandwidth
+readings carry about 8 % of scatter from the fixture (failure note on the
+charge fixture's scatter).
+
+The detector fixture reads the lock windows 1 ns after en rises, while the
+window servo is still at its preset, so the model's windows follow the bare
+beta-multiplier current. Its fine window was 90.4 ps at tt_027C_1v80 against
+81.25 to 83.75 ps in the pfd bench, 163.3 ps at ss_n40C_1v71 and 51.1 ps at
+ff_125C_1v71, and its coarse window 450, 802 and 260 ps (model bench runs at
+commit 4555be2, schematic). The model's lock flag and coarse lock therefore
+rise at other errors than the chip's, most of all at the crossings. Settling
+the servo in the fixture would take about 300 ns of the detector (the pfd
+bench's settling run), and it has not been done.
 
 The behavioural monitor reads the interval itself in its zero reading, so it
 leaves out the monitor's own offset (0.48 ps at tt_027C_1v80 in the timemon
