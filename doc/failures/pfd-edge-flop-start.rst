@@ -51,6 +51,11 @@ above 20 % of vdd. The pfd bench holds en low until just after the
 reference's falling edge at 1 ns, so its operating point and trials start
 with every flop clear as well. It reads no flop state itself.
 
+The fit's detector fixture, run alone on the old cell with the model
+header of ss_n40C_1v71, now stops with "detector flops not clear ahead of
+the first input edge at 1.654 ns: v(xpfd.refq), v(xpfd.fbq)" in place of
+"ref_short: 0 edges", and on the new cell it runs.
+
 Runs
 ----
 
