@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -290,6 +291,71 @@ rusage totiter accept rejected trantime
 MONITOR = "xmon ref fb zero swap preset bit strobe vint imon icmp vmon avdd 0 dvdd 0 tmon\n"
 
 
+# -----------------------------------------------------------------------------
+# Detector inputs as loads
+# -----------------------------------------------------------------------------
+PFD_CELL = ROOT / "cells" / "pfd.spice"
+
+
+def cell_devices(path, subckt):
+    """Device lines of one subcircuit of a cell file, without comments or wire loads."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"can't read {path}: {error}") from error
+    match = re.search(rf"^\.subckt\s+{subckt}\s+(.*?)$(.*?)^\.ends\b", text, re.M | re.S | re.I)
+    if match is None:
+        raise BenchError(f"{path} holds no subcircuit {subckt}")
+    header = match.group(1).split("$")[0].split()
+    lines = []
+    for line in match.group(2).splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.lower().startswith("x"):
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"subcircuit {subckt} of {path} holds no devices")
+    return header, lines
+
+
+def detector_gate(subckt, name, factor=1):
+    """A gate of the detector's cell as a subcircuit of its own, every device widened by factor.
+
+    The new name lets the load sit in a netlist that holds the detector too.
+    """
+    ports, lines = cell_devices(PFD_CELL, subckt)
+    widened = [re.sub(r"\b(w|ad|as|pd|ps)=([0-9.eE+-]+)",
+                      lambda match: f"{match.group(1)}={float(match.group(2)) * factor:.4g}", line)
+               for line in lines]
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + widened + [f".ends {name}"])
+
+
+def detector_input(pin):
+    """The detector's gates on pin as they stand in lock, with the top-level wire.
+
+    pin clocks two gates of each of two flops and drives one inverter. On
+    every edge two of the clocked gates switch with inputs a and c high, and
+    two hold their outputs high, so each pair is one gate of twice the width.
+    """
+    rows = [(f"xld_{pin}_switch", "dvdd", pin, "dvdd", f"{pin}_on", "dvdd", "0", "load_nand3"),
+            (f"xld_{pin}_held", "0", pin, "dvdd", f"{pin}_off", "dvdd", "0", "load_nand3"),
+            (f"xld_{pin}_inv", pin, f"{pin}_b", "dvdd", "0", "load_inv"),
+            (f"cw_{pin}_b", f"{pin}_b", "0", "0.5f"),
+            (f"cw_{pin}", pin, "0", "5f")]
+    return "".join(f"{row[0]:<14} " + " ".join(f"{field:<7}" for field in row[1:]).rstrip() + "\n"
+                   for row in rows)
+
+
+# fb takes the same load as ref. A rise time that differs between the two
+# inputs reads as an offset that the zero reading cannot remove, 41 ps with
+# ref loaded alone.
+def input_loads():
+    """ref and fb loaded as in the loop, by the detector's inputs and 5 fF of wire each."""
+    return "\n".join(["", "* detector inputs on ref and fb",
+                      detector_gate("pfd_nand3", "load_nand3", factor=2),
+                      detector_gate("pfd_inv", "load_inv"),
+                      detector_input("ref") + detector_input("fb")])
+
+
 def packet_plan():
     """Cycle list of (swap, zero, interval_ps, offset_mv).
 
@@ -333,7 +399,8 @@ def packet_deck(env, plan, data, extra="", options=TRAN_OPTIONS, step=MAX_STEP, 
                        edge=1e-9)
     fb = pwl_clock(fb_rises([p[2] for p in plan]), fb_highs(len(plan), long_cycles), vdd)
     stop = opening(len(plan))
-    return preamble("timemon packet run", env, reference_clock(vdd), extra) + MONITOR + f"""
+    head = preamble("timemon packet run", env, reference_clock(vdd), extra) + MONITOR
+    return head + input_loads() + f"""
 vpre  preset 0 {preset_release(vdd)}
 vfb   fs   0 {fb}
 vswap swap 0 {swap}
@@ -356,7 +423,8 @@ def stream_deck(env, data, cycles, interval_ps, swap_cycle, zero=False, extra=""
     swap = pwl_steps([(logic_change(swap_cycle - 1), vdd)], 0.0)
     delay = FIRST_REF + interval_ps * 1e-12 - EDGE / 2
     stop = opening(cycles)
-    return preamble("timemon stream run", env, reference_clock(vdd), extra) + MONITOR + f"""
+    head = preamble("timemon stream run", env, reference_clock(vdd), extra) + MONITOR
+    return head + input_loads() + f"""
 vpre  preset 0 {preset_release(vdd)}
 vfb   fs   0 pulse(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {FEEDBACK_HIGH - EDGE:.6e} {REF_PERIOD:.6e})
 vswap swap 0 {swap}

@@ -515,6 +515,122 @@ def test_pulse_shift_needs_both_pulses_and_the_charge():
 
 
 # -----------------------------------------------------------------------------
+# Detector inputs as loads of ref and fb
+# -----------------------------------------------------------------------------
+def subckt_instances(path, name):
+    """(instance, ports, cell) of each subcircuit instance of one subcircuit."""
+    ports, lines = timemon.cell_devices(path, name)
+    found = []
+    for line in lines:
+        words = line.split()
+        words = [word for word in words if "=" not in word]
+        found.append((words[0], words[1:-1], words[-1]))
+    return ports, found
+
+
+def gate_inputs(path, cell, pin):
+    """Gate inputs that pin of cell reaches, pfd_dff expanded, as 'cell.port' counts."""
+    _, instances = subckt_instances(path, cell)
+    counts = {}
+    for _, nodes, child in instances:
+        # a kit device is counted by its terminal number
+        if child.startswith("sky130_"):
+            child_ports = [f"terminal{k}" for k in range(len(nodes))]
+        else:
+            child_ports = timemon.cell_devices(path, child)[0]
+        for node, child_port in zip(nodes, child_ports):
+            if node != pin:
+                continue
+            if child == "pfd_dff":
+                for key, count in gate_inputs(path, child, child_port).items():
+                    counts[key] = counts.get(key, 0) + count
+            else:
+                key = f"{child}.{child_port}"
+                counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+@pytest.mark.parametrize("pin", ["ref", "fb"])
+def test_load_stands_for_every_detector_gate_on_the_pin(pin):
+    # the detector drives the clocks of two flops and one inverter from each input
+    expected = {"pfd_nand3.b": 4, "pfd_inv.a": 1}
+    assert gate_inputs(timemon.PFD_CELL, "pfd", pin) == expected
+
+    # the load holds them as two double gates on input b and one inverter
+    lines = timemon.detector_input(pin).splitlines()
+    gates = [line.split() for line in lines if line.startswith("xld_")]
+    assert sorted(words[-1] for words in gates) == ["load_inv", "load_nand3", "load_nand3"]
+    assert all(words[2] == pin for words in gates if words[-1] == "load_nand3")
+    assert next(words for words in gates if words[-1] == "load_inv")[1] == pin
+    wire = [line.split() for line in lines if line.startswith(f"cw_{pin} ")]
+    assert wire == [[f"cw_{pin}", pin, "0", "5f"]]
+
+
+def test_switching_and_held_gates_take_their_lock_levels():
+    gates = {words[0]: words[1:4] for words in
+             (line.split() for line in timemon.detector_input("ref").splitlines())
+             if words[0].startswith("xld_")}
+    assert gates["xld_ref_switch"] == ["dvdd", "ref", "dvdd"]
+    assert gates["xld_ref_held"] == ["0", "ref", "dvdd"]
+
+
+def test_detector_gate_widens_every_device_but_its_length():
+    text = timemon.detector_gate("pfd_nand3", "load_nand3", factor=2)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt load_nand3 a b c y dvdd dvss"
+    assert lines[-1] == ".ends load_nand3"
+    devices = [dict(word.split("=") for word in line.split() if "=" in word)
+               for line in lines[1:-1]]
+    assert len(devices) == 6
+    pfets = [d for d in devices if float(d["w"]) == pytest.approx(2.52)]
+    nfets = [d for d in devices if float(d["w"]) == pytest.approx(3.8)]
+    assert len(pfets) == 3 and len(nfets) == 3
+    assert all(d["l"] == "0.15" for d in devices)
+    assert [float(d["ad"]) for d in pfets] == pytest.approx([0.73] * 3)
+    assert [float(d["pd"]) for d in nfets] == pytest.approx([8.76] * 3)
+    assert "$" not in text
+
+    # the inverter is taken as drawn
+    inverter = timemon.detector_gate("pfd_inv", "load_inv")
+    assert "w=1.26" in inverter and "w=0.64" in inverter
+
+
+def test_missing_or_garbled_detector_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(timemon, "PFD_CELL", tmp_path / "missing.spice")
+    with pytest.raises(timemon.BenchError, match="can't read"):
+        timemon.input_loads()
+
+    cell = tmp_path / "pfd.spice"
+    cell.write_text(".subckt pfd_inv a y dvdd dvss\nxp y a dvdd dvdd pfet w=1\n.ends pfd_inv\n")
+    monkeypatch.setattr(timemon, "PFD_CELL", cell)
+    with pytest.raises(timemon.BenchError, match="no subcircuit pfd_nand3"):
+        timemon.input_loads()
+
+    cell.write_text(".subckt pfd_nand3 a b c y dvdd dvss\n* no devices\n.ends pfd_nand3\n")
+    with pytest.raises(timemon.BenchError, match="holds no devices"):
+        timemon.detector_gate("pfd_nand3", "load_nand3")
+
+
+def test_monitor_decks_load_ref_and_fb_after_the_monitor(tmp_path):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    decks = {"packets": timemon.packet_deck(env, timemon.packet_plan(), "data"),
+             "stream": timemon.stream_deck(env, "data", 8, 150, 4)}
+    for name, deck in decks.items():
+        lines = deck.splitlines()
+        monitor = lines.index(timemon.MONITOR.strip())
+        for pin in ("ref", "fb"):
+            loads = [k for k, line in enumerate(lines) if line.startswith(f"xld_{pin}_")]
+            assert len(loads) == 3, name
+            assert min(loads) > monitor, name
+        # names of their own, so a netlist with the detector can hold them too
+        assert ".subckt load_nand3 " in deck and ".subckt pfd_" not in deck
+
+    # the staircase holds ref and fb low, so it takes no load
+    staircase = timemon.threshold_deck(env, [0.0, 1.0], [0, 0], "data")
+    assert "xld_" not in staircase
+
+
+# -----------------------------------------------------------------------------
 # Decks and run settings
 # -----------------------------------------------------------------------------
 def instances_before_monitor(deck):
