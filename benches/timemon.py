@@ -38,9 +38,9 @@ REF_PERIOD     = 20e-9
 CYCLE          = 40e-9
 EDGE           = 100e-12
 FIRST_REF      = 5e-9        # first rising reference edge at the source
-PRESET_EDGE    = 65e-9       # the logic releases preset after this edge
-FIRST_OPEN     = 85e-9       # so the monitor's first cycle opens here
-LEAD_IN        = 4           # feedback edges before the first cycle
+PRESET_EDGE    = 25e-9       # the logic releases preset after this edge
+FIRST_OPEN     = 45e-9       # so the monitor's first cycle opens here
+LEAD_IN        = 2           # feedback edges before the first cycle
 LOGIC_DELAY    = 0.5e-9      # reading logic, reference edge to output
 
 # The divider's feedback pulse is high for one clk2 period. N = 24 gives the
@@ -56,7 +56,7 @@ STREAM_CYCLES  = 256
 READINGS_PS    = tuple(range(-400, 401, 50)) + (-137, 37, 263)
 SETTLE_BITS    = 2           # dropped by the logic after each preset
 
-COARSE_MV      = tuple(-60 + 5.0 * k for k in range(25))
+COARSE_MV      = tuple(-30 + 5.0 * k for k in range(13))
 FINE_SPAN_MV   = 2.5
 FINE_STEPS     = 21
 
@@ -501,10 +501,9 @@ def stair_bits(table, count, vdd):
 def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS, levels=COARSE_MV):
     """Comparator threshold in each swap state, volts, and vmid.
 
-    A coarse staircase (levels in mV, 5 mV over +-60 mV unless given) finds
+    A coarse staircase (levels in mV, 5 mV over +-30 mV unless given) finds
     the step, and with fine set a staircase of 250 uV about it refines each
-    swap state. A threshold
-    outside the coarse staircase fails the run.
+    swap state. A threshold outside the coarse staircase fails the run.
     """
     folder, vdd = env.folder, env.vdd
     vectors = ["v(vstair)", "v(bit)", "v(vmid)"]

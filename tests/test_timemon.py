@@ -249,8 +249,9 @@ def test_threshold_outside_staircase_fails_loudly(bits):
 
 
 def test_coarse_staircase_is_wide():
-    assert min(timemon.COARSE_MV) <= -60 and max(timemon.COARSE_MV) >= 60
-    assert np.all(np.diff(timemon.COARSE_MV) > 0)
+    # the thresholds of every corner, sample and crossing lie within +-8 mV
+    assert min(timemon.COARSE_MV) <= -30 and max(timemon.COARSE_MV) >= 30
+    assert np.diff(timemon.COARSE_MV) == pytest.approx(5.0)
 
 
 # -----------------------------------------------------------------------------
@@ -352,7 +353,7 @@ def interface_table(swap_phase_ns=30.6, strobe_fall_ns=30.3, first_open_ns=0.5):
     _, half = square([o + first_open_ns * 1e-9 for o in opens], 20e-9, stop, 20e-12)
     _, strobe = square([o + 10.3e-9 for o in opens], (strobe_fall_ns - 10.3) * 1e-9, stop, 20e-12)
     swapr = np.where(time > timemon.opening(swap_cycle - 1) + swap_phase_ns * 1e-9, VDD, 0.0)
-    presetr = np.where(time < 75.2e-9, VDD, 0.0)
+    presetr = np.where(time < timemon.FIRST_OPEN - 9.8e-9, VDD, 0.0)
     table = {"time": time, "v(ref)": ref, "v(strobe)": strobe, "v(xmon.swapr)": swapr,
              "v(xmon.presetr)": presetr, "v(xmon.xedge.half)": half}
     return table, cycles, swap_cycle
@@ -723,6 +724,18 @@ def test_reading_bench_takes_its_staircase_looser(tmp_path, monkeypatch):
     assert step_control(decks["packets"]) == (f"option {timemon.TRAN_OPTIONS}",
                                                f"{timemon.MAX_STEP:.3e}")
     assert "threshold_fine" not in decks
+
+
+def test_first_cycle_follows_one_whole_preset_period():
+    # preset is released after a rising reference edge that follows at least
+    # one whole preset ramp, and the first cycle opens one period later
+    edges = [timemon.FIRST_REF + timemon.REF_PERIOD * k for k in range(8)]
+    assert timemon.PRESET_EDGE in edges
+    assert timemon.PRESET_EDGE >= timemon.FIRST_REF + timemon.REF_PERIOD
+    assert timemon.FIRST_OPEN == pytest.approx(timemon.PRESET_EDGE + timemon.REF_PERIOD)
+    assert timemon.LEAD_IN == sum(edge < timemon.FIRST_OPEN for edge in edges)
+    rises = timemon.fb_rises([0, 0])
+    assert rises[timemon.LEAD_IN] == pytest.approx(timemon.FIRST_OPEN)
 
 
 def test_swap_is_raised_after_the_strobe_sample():
