@@ -58,9 +58,12 @@ crossing.
 The discharge packet is the pump current over the reference's high time, so
 the reading's gain is 10 ns over that high time and the reference duty cycle
 enters it directly. A reference at 49 or 51 % reads 2 % off, which is 8 ps at
-400 ps. The figures of section 6 hold for a reference of 50.0 % duty cycle at
-the monitor's pin, and the reading moves by 0.2 % of the interval for each
-0.1 % of duty cycle away from it.
+400 ps. The benches drive ref as the loop does, from a 50 % source through
+the chip's kit inverters into the detector's and monitor's inputs, whose
+unequal edges leave 49.58 to 49.80 % at the monitor's pin over the corners
+and crossings of sections 6 and 7. The figures there include that gain, and
+the reading moves by 0.2 % of the interval for each 0.1 % of duty cycle away
+from it.
 
 2. Sequence
 -----------
@@ -240,30 +243,82 @@ every state. The bench also prints the charge delay after the feedback edge
 at N = 24's pulse (delay_ps), its change from N = 24's pulse to N = 15's
 (pulse_shift_ps), and the reference duty cycle at the monitor's pin
 (ref_duty_pct). pulse_shift_ps is the mean of the two swap states, because a
-reading weights them alike. The figures of commit 880c8b0 are listed below.
+reading weights them alike.
 
-=========================  ============  ============  ============  ==============
-Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89  tt, 5 samples
-=========================  ============  ============  ============  ==============
-error_ps                   1.75          1.75          2.00          1.00 to 3.50
-pulse_shift_ps             0.86          0.37          0.02          0.04 to 0.68
-delay_ps                   5246          5606          5003          4956 to 5371
-ref_duty_pct               50.000        49.995        50.006        49.980 to 50.007
-flagged_readings           0             0             0             0
-density over +-400 ps      0.422-0.503   0.438-0.518   0.412-0.492   0.393-0.515
-gain_error_pct             0.28          -0.29         0.34          -0.68 to 0.37
-zero_offset_ps             -0.19         0.49          -0.84         -1.78 to 3.23
-zero_discharge_ppm         -119          -34           -89           -145 to 284
-kick_mv                    46.7          42.7          53.9          39.5 to 51.4
-threshold_mv               2.51          2.52          2.52          -2.48 to 7.51
-=========================  ============  ============  ============  ==============
+ref and fb are loaded as in the loop. After the monitor, the packet and
+stream decks hold the gates that each input drives inside the detector and
+5 fF of wire on each pin. Each input clocks two gates in each of the
+detector's two flops and drives one inverter. In lock two of the four
+clocked gates switch on every edge and two hold their outputs high, so the
+load is one pfd_nand3 of twice the width in each state, with the detector's
+own inverter, taken from cells/pfd.spice when the deck is written. fb takes
+the same load as ref, because a rise time that differs between the two
+inputs reads as an offset that the zero reading cannot remove. The edges at
+the monitor's pins were measured in an 8-cycle stream probe at 150 ps
+(tt_027C_1v80, schematic, largest step 10 ps). They are listed below beside
+the loop's (design review, section 5).
 
-The five samples read 3.50, 1.25, 2.75, 1.00 and 3.25 ps. They are not the
-draws of earlier versions of this table, because ngspice draws mismatch in
-netlist order and the edge cell and the integrating capacitor gained
-devices. threshold_mv is the middle of the staircase step, so it is known to
-2.5 mV, which is all that the readings need. The staircase runs at reltol
-1e-4 and the packet run at reltol 3e-5 with a largest step of 200 ps.
+==============================  ==========  ==========  ==========  ==========
+Load on ref and fb              ref rise    ref fall    ref high    fb rise
+==============================  ==========  ==========  ==========  ==========
+monitor only (commit 880c8b0)   111.7 ps    49.0 ps     10.000 ns   111.8 ps
+whole pfd cell and 5 fF         282.3 ps    112.2 ps    9.958 ns    282.9 ps
+bench load (commit 2bfe507)     290.5 ps    115.6 ps    9.957 ns    291.1 ps
+loop, transistor run            283 ps      113 ps      9.958 ns    285 ps
+==============================  ==========  ==========  ==========  ==========
+
+The figures of both versions are listed below, before (commit 880c8b0) and
+after the load (commit 2bfe507), from runs through signoff on the schematic
+with wire loads.
+
+======================  ===============  ===============  ===============  ===============================
+Figure, before / after  tt_027C_1v80     ss_125C_1v71     ff_n40C_1v89     tt, 5 samples
+======================  ===============  ===============  ===============  ===============================
+error_ps                1.75 / 1.75      1.75 / 3.75      2.00 / 4.25      1.00 to 3.50 / 3.50 to 8.00
+pulse_shift_ps          0.86 / 0.44      0.37 / 0.71      0.02 / 0.18      0.04 to 0.68 / 0.30 to 0.81
+delay_ps                5246 / 5256      5606 / 5625      5003 / 4999      4956 to 5371 / 4966 to 5385
+ref_duty_pct            50.000 / 49.783  49.995 / 49.792  50.006 / 49.756  49.98 to 50.01 / 49.76 to 49.80
+flagged_readings        0 / 0            0 / 0            0 / 0            0 / 0
+density_min             0.422 / 0.422    0.438 / 0.437    0.412 / 0.411    0.393 / 0.392
+density_max             0.503 / 0.502    0.518 / 0.517    0.492 / 0.492    0.515 / 0.515
+gain_error_pct          0.28 / 0.41      -0.29 / 0.43     0.34 / 0.95      -0.68 to 0.37 / -0.03 to 1.17
+zero_offset_ps          -0.19 / -0.13    0.49 / 1.50      -0.84 / 0.35     -1.78 to 3.23 / -3.46 to 4.24
+zero_discharge_ppm      -119 / 1         -34 / -52        -89 / -31        -145 to 284 / -150 to 212
+kick_mv                 46.7 / 47.1      42.7 / 43.1      53.9 / 54.3      39.5 to 51.4 / 39.7 to 51.7
+threshold_mv            2.51 / 2.52      2.52 / 2.52      2.52 / 2.52      -2.48 to 7.51 / -2.47 to 7.52
+======================  ===============  ===============  ===============  ===============================
+
+The five samples read 3.50, 7.25, 8.00, 5.25 and 5.00 ps, against 3.50,
+1.25, 2.75, 1.00 and 3.25 ps before. Sample 3 meets monitor_error_mismatch
+with no margin. The reference high time at the pin is 41 to 50 ps shorter
+than before, which raises the gain by 0.41 to 0.50 %, about 1.8 ps at
+400 ps. gain_error_pct moved up by 0.13 to 0.72 % at the corners and by
+about 0.7 % over the samples. The slower fb edge reaches the monitor's input
+threshold later, which adds up to 19 ps to delay_ps, and kick_mv rose by
+0.4 mV at every corner. The zero reading removes the delay. The remaining
+figures moved within the spread that the placement of the time points alone
+gives. At tt, with the packet run's largest step set to 190, 200, 210, 250
+and 300 ps, the bench's own decks read error_ps 3.50, 1.75, 4.50, 5.00 and
+1.50 ps, gain_error_pct 0.88, 0.41, 0.76, 0.96 and 0.26 % and
+zero_offset_ps -0.45, -0.13, 0.89, 0.90 and 0.16 ps, so a change of about
+3 ps in error_ps or 0.6 % in the gain is not resolved by one run.
+threshold_mv is the middle of the staircase step, so it is known to 2.5 mV,
+which is all that the readings need. The staircase runs at reltol 1e-4 and
+the packet run at reltol 3e-5 with a largest step of 200 ps.
+
+The staircase deck holds ref and fb low and strobes the comparator through
+two kit inverters, whose latch edges (63.5 and 31.6 ps) are faster than the
+edge cell's in the loop (89 and 67 ps). Driven through a copy of the edge
+cell's latch path, the latch took 89.4 and 66.2 ps and the threshold moved
+by +25 uV in one swap state and -25 uV in the other (one step of a 25 uV
+staircase), while the staircase runs took 38 % more Newton iterations. The
+kit inverters are kept. The loop filter on vmid, with hold released, lowers
+vmid's ripple from 4.1 to 5.1 mV to 2.8 to 3.8 mV peak to peak (3.4 to
+3.8 mV in the loop) and moved error_ps from 1.75 to 3.75 ps and
+gain_error_pct from 0.41 to 0.67 %, within the spread above, so the bench
+keeps the bias cell alone on vmid. Both were probe runs at tt_027C_1v80 on
+the bench's decks (failure note "Monitor benches drove ref and fb without
+the detector's load").
 
 monitor_error and monitor_error_mismatch are read on packets taken with both
 pulses, and monitor_pulse_shift holds the change of the charge interval
@@ -285,21 +340,21 @@ stream is compared with the packet iteration from the same start state. The
 threshold, packet and stream decks of this bench all run at reltol 1e-4 with
 a largest step of 400 ps, so that the packets and the stream share one step
 control, while the reading bench keeps reltol 3e-5 and 200 ps (failure note
-"Monitor stream of 256 cycles does not fit a 30-minute run"). The figures of
-commit 880c8b0 are listed below.
+"Monitor stream of 256 cycles does not fit a 30-minute run"). The figures
+before (commit 880c8b0) and after the load (commit 2bfe507) are listed below.
 
-=========================  ============  ============  ============
-Figure                     tt_027C_1v80  ss_125C_1v71  ff_n40C_1v89
-=========================  ============  ============  ============
-stream_mismatches          4             18            14
-stream_count_divergence    1             1             1
-stream_longest_run         2             2             2
-interface_errors           0             0             0
-strobe_margin_ns           9.52          9.36          9.62
-swap_phase_ns              30.74         30.99         30.58
-preset_margin_ns           9.66          9.52          9.74
-power_uw                   279.3         267.3         303.8
-=========================  ============  ============  ============
+=========================  ==============  ==============  ==============
+Figure, before / after     tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
+=========================  ==============  ==============  ==============
+stream_mismatches          4 / 8           18 / 140        14 / 12
+stream_count_divergence    1 / 1           1 / 1           1 / 1
+stream_longest_run         2 / 2           2 / 2           2 / 2
+interface_errors           0 / 0           0 / 0           0 / 0
+strobe_margin_ns           9.52 / 9.54     9.36 / 9.37     9.62 / 9.66
+swap_phase_ns              30.74 / 30.80   30.99 / 31.07   30.58 / 30.63
+preset_margin_ns           9.66 / 9.67     9.52 / 9.53     9.74 / 9.77
+power_uw                   279.3 / 284.8   267.3 / 273.0   303.8 / 309.5
+=========================  ==============  ==============  ==============
 
 A first-order modulator's bit positions follow packet differences far below a
 microvolt. At 150 ps the density is close to 0.5, so the stream alternates and
@@ -308,8 +363,11 @@ moves with sub-microvolt changes of the packets or the threshold. The packet
 model leaves out the charge packet's dependence on the previous bit (about 10
 to 30 uV), and at reltol 1e-4 the charge packet of a cycle moves by up to
 about 90 uV with the placement of the time points, so a bit-for-bit match
-(monitor_stream) is not reached over 256 cycles. The running counts of the
-two streams (monitor_stream_count) follow the packets themselves and are the
+(monitor_stream) is not reached over 256 cycles. At ss_125C_1v71 the stream
+and the iteration place one pair of equal bits in different cycles, and the
+alternating bits after it then differ one for one, which gives 140
+mismatches with the running counts within 1. The running counts of the two
+streams (monitor_stream_count) follow the packets themselves and are the
 comparison that bears on the reading.
 
 The change of commit 880c8b0 costs CPU time, because N = 24's pulse adds two
@@ -337,32 +395,64 @@ which at the times of the CI run of commit b2291f2 is about 8.6 CPU minutes
 of a whole CI run. This change does not take that time out elsewhere. The
 five mismatch samples took 50 to 58 s each, beside other runs.
 
+The load on ref and fb costs CPU time as well. It adds 28 devices, and the
+slower input edges add about 8 % of Newton iterations to the packet and
+stream runs. Two cuts in the same benches take part of it back: the decks
+start one reference period after a single preset ramp (first cycle at 45 ns
+in place of 85 ns), and the coarse staircase covers +-30 mV in place of
++-60 mV, which still holds every threshold of the corners, samples and
+crossings (-2.5 to 7.5 mV) with 22 mV to spare. Runs of commit 880c8b0
+(before) and commit 2bfe507 (after) at tt_027C_1v80 were made in pairs side
+by side through signoff with one ngspice thread, and are compared below.
+
+=================================  ======================
+Run at tt_027C_1v80                Before / after
+=================================  ======================
+timemon CPU (s)                    55.1 / 61.6
+timemon packet run iterations      88 062 / 93 261
+timemon staircase iterations       8 833 / 4 621
+timemon_stream CPU (s)             337.4 / 377.9
+timemon_stream stream iterations   503 824 / 542 851
+timemon_stream packet iterations   55 135 / 58 727
+=================================  ======================
+
+Both benches still take about 12 % more CPU time than before, which comes
+to about 3 CPU minutes of a whole CI run (three corners of each bench and
+five samples of timemon). The packet runs of the detector and model benches
+take the same decks and grow as well, which was not measured. No further
+cut was found that moves no figure beyond its spread (failure note "Monitor
+benches drove ref and fb without the detector's load").
+
 7. Crossings
 ------------
 
 The timemon bench was run once at the two crossings of temperature and
 supply that the specification's ranges allow, with signoff's --at options on
-the sign-off corners' devices and passives (schematic with wire loads,
-commit 880c8b0). The stream bench was not run at the crossings. The results
-are listed below.
+the sign-off corners' devices and passives (schematic with wire loads),
+before the load (commit 880c8b0) and after it (commit 2bfe507). The stream
+bench was not run at the crossings. The results are listed below.
 
-=========================  ============  ============
-Figure                     ss_n40C_1v71  ff_125C_1v71
-=========================  ============  ============
-error_ps                   4.50          1.25
-pulse_shift_ps             0.13          0.18
-delay_ps                   5880          5128
-flagged_readings           0             0
-density over +-400 ps      0.463-0.542   0.418-0.498
-gain_error_pct             -0.53         0.17
-zero_offset_ps             3.10          -0.50
-zero_discharge_ppm         93            16
-kick_mv                    28.5          74.1
-threshold_mv               -2.43         2.50
-=========================  ============  ============
+=========================  ==============  ==============
+Figure, before / after     ss_n40C_1v71    ff_125C_1v71
+=========================  ==============  ==============
+error_ps                   4.50 / 3.25     1.25 / 4.50
+pulse_shift_ps             0.13 / 0.17     0.18 / 0.12
+delay_ps                   5880 / 5916     5128 / 5128
+flagged_readings           0 / 0           0 / 0
+density_min                0.463 / 0.464   0.418 / 0.417
+density_max                0.542 / 0.545   0.498 / 0.498
+gain_error_pct             -0.53 / 0.82    0.17 / 1.04
+zero_offset_ps             3.10 / 1.09     -0.50 / -0.30
+zero_discharge_ppm         93 / 216        16 / -50
+kick_mv                    28.5 / 28.9     74.1 / 74.6
+threshold_mv               -2.43 / -2.43   2.50 / 2.50
+=========================  ==============  ==============
 
 Every monitor row of the timemon bench holds at both crossings. The largest
-error is 4.50 ps at ss_n40C_1v71, which also has the larger gain error. The
+error after the load is 4.50 ps at ff_125C_1v71, which also has the larger
+gain error. At ss_n40C_1v71 the slow, cold kit inverter leaves the shortest
+reference high time of any run, 49.576 % at the pin against 49.754 % at
+ff_125C_1v71 (ref_duty_pct, not recorded before the load). The
 tt corners with res and cap high and with res and cap low, which earlier
 runs reached through a private configuration, were not run on the present
 cells. Before the delay was referred to the reference high time, the bench
@@ -385,10 +475,12 @@ cycle's charge, and the reading logic's slot of two reference periods would
 have to grow. The gain is therefore left to the span reading of the plan's
 later modes (the plan, section 5), which calibrates it against one output
 period and removes the duty cycle with every other gain term. Until then the
-datasheet states the reference duty cycle that the figures assume (50.0 % at
-the monitor's pin) and the cost of a departure from it (section 1). With the
-largest error of sections 6 and 7 (4.50 ps at ss_n40C_1v71), the 8 ps row
-holds for a duty cycle within about 50 +- 0.4 %.
+datasheet states the reference duty cycle that the figures assume (a 50 %
+source through the chip's reference buffer, 49.58 to 49.80 % at the
+monitor's pin) and the cost of a departure from it (section 1). With the
+largest nominal error of sections 6 and 7 (4.50 ps at ff_125C_1v71), the
+8 ps row holds for a source duty cycle within about 50 +- 0.4 %. The worst
+mismatch sample (8.00 ps at tt_027C_1v80) leaves no room for any departure.
 
 Both ramps of the delay start from dvdd. Every bench feeds dvdd from an ideal
 source, and so does the loop bench's transistor run, so no run shows what
@@ -441,6 +533,12 @@ decks, so that a bench can keep the order of its own decks. A bench that
 instead places its own blocks after the monitor, as preamble() and MONITOR
 allow, needs no extra. A bench that compares its own transistor run with the packet
 model must pass that run's options and largest step to measure_packets.
+
+The packet and stream decks load ref and fb with the detector's input gates
+and 5 fF of wire each (input_loads), placed after the monitor so that the
+monitor's mismatch draws stay as they were. A deck that places the detector
+itself on ref and fb, as the detector bench's pump balance does, builds on
+preamble() and MONITOR, which carry no load.
 
 The packet run drives fb with the divider's own pulse, N = 24's on most
 cycles and N = 15's on three normal cycles of each swap state. A bench that

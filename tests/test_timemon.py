@@ -471,6 +471,7 @@ def test_whole_reading_drives_fb_with_n24_pulse(tmp_path, monkeypatch):
             tmon_whole.stream(env, part, 8, 0 if zero else tmon_whole.INTERVAL_PS, zero)
         words = next(line for line in decks[part].splitlines() if line.startswith("vfb")).split()
         assert float(words[6]) + float(words[8]) == pytest.approx(timemon.FEEDBACK_HIGH, abs=1e-15)
+        assert "xld_ref_switch" in decks[part] and "xld_fb_switch" in decks[part]
 
 
 def delay_table(short_ns, long_ns, long_cycles, plan):
@@ -625,6 +626,12 @@ def test_monitor_decks_load_ref_and_fb_after_the_monitor(tmp_path):
             assert min(loads) > monitor, name
         # names of their own, so a netlist with the detector can hold them too
         assert ".subckt load_nand3 " in deck and ".subckt pfd_" not in deck
+
+        # each nand3 stands for two of the detector's, the inverter for one
+        for cell, widths in (("load_nand3", [2.52] * 3 + [3.8] * 3), ("load_inv", [1.26, 0.64])):
+            block = deck[deck.index(f".subckt {cell} "):deck.index(f".ends {cell}")]
+            found = [float(word[2:]) for word in block.split() if word.startswith("w=")]
+            assert found == pytest.approx(widths), cell
 
     # the staircase holds ref and fb low, so it takes no load
     staircase = timemon.threshold_deck(env, [0.0, 1.0], [0, 0], "data")
