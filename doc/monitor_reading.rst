@@ -263,7 +263,7 @@ Load on ref and fb              ref rise    ref fall    ref high    fb rise
 ==============================  ==========  ==========  ==========  ==========
 monitor only (commit 880c8b0)   111.7 ps    49.0 ps     10.000 ns   111.8 ps
 whole pfd cell and 5 fF         282.3 ps    112.2 ps    9.958 ns    282.9 ps
-bench load (commit 2bfe507)     290.5 ps    115.6 ps    9.957 ns    291.1 ps
+bench load (commit 9dd5348)     290.5 ps    115.6 ps    9.957 ns    291.1 ps
 loop, transistor run            283 ps      113 ps      9.958 ns    285 ps
 ==============================  ==========  ==========  ==========  ==========
 
