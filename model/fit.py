@@ -13,6 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import divider as divider_bench  # noqa: E402
 from measure import MeasureError, falling_edges, read_table, rising_edges, value_at  # noqa: E402
 
 # -----------------------------------------------------------------------------
@@ -36,7 +37,7 @@ ICP_MAX        = 15
 # -----------------------------------------------------------------------------
 # Ring measurement
 # -----------------------------------------------------------------------------
-RING_PERIODS   = 3           # the 2/3 load repeats every third period
+RING_PERIODS   = 2           # the first divider cell divides by 2, so its load repeats every pair
 RING_SKIP      = 2           # periods after a band or control step, left to settle
 RING_STEPS     = 40          # steps a period at the fastest point of a run
 RING_SPAN      = 1.35        # frequency span of one run
@@ -67,6 +68,22 @@ COARSE_NOMINAL = 400e-12
 DIVIDER_RATIO  = 24
 DIVIDER_STEPS  = 25
 SOURCE_EDGE    = 100e-12
+REFERENCE_HIGH = 0.5 / REFERENCE_HZ
+
+# The monitor's devices that ref and fb see, and the gates on the nodes that
+# those drive, copied from tmon_edge with zero held low. The rest of the
+# monitor loads neither input.
+MONITOR_INPUTS = ("xtref_n", "xtref_p", "xtfb_n", "xtfb_p", "xtdr_n", "xtdr_p", "xtdf_n", "xtdf_p",
+                  "xdb1_p", "xdb1_n", "xrdum_p", "xrdum_n",
+                  "xrb1_p", "xrb1_n", "xrb2_p", "xrb2_n", "xfw_ic_p", "xfw_ic_n", "xgs_pb", "xgs_nb",
+                  "xfbdum_p", "xfbdum_n", "xfbla_p", "xfbla_n", "xfblb_p", "xfblb_n",
+                  "xfblc_p", "xfblc_n",
+                  "cw_fsel", "cw_rdum", "cw_fsb", "cw_rdumb", "cw_rib", "cw_ri", "cw_fbdum",
+                  "cw_fbla", "cw_fblb", "cw_fblc")
+MONITOR_NETS   = {"ref": "ref", "fb": "fb", "zeroi": "0", "zerob": "dvdd", "dvdd": "dvdd", "dvss": "0",
+                  **{net: f"monitor_{net}" for net in ("fsel", "rdum", "fsb", "rdumb", "rib", "ri",
+                                                       "fw_cb", "strb", "gs_s", "fbdum", "fbla",
+                                                       "fblb", "fblc")}}
 
 # Every flop output of the detector, all low while en is low: the detector
 # flops, the window edge flops, the servo's toggle and half flops and the
@@ -465,6 +482,39 @@ def clock_points(rises, high, vdd, edge=SOURCE_EDGE):
     return points
 
 
+def divider_high_periods(ratio):
+    """Ring periods for which the divider's output is high, one clk2 period."""
+    return 4 + ratio % 4
+
+
+def feedback_high(ratio=DIVIDER_RATIO, fref=REFERENCE_HZ):
+    """High time of the feedback pulse with the ring at N fref."""
+    return divider_high_periods(ratio) / (ratio * fref)
+
+
+def copied(cell, names, nets, prefix):
+    """Devices of a cell in cells/, copied onto the fixture's nets."""
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    try:
+        return divider_bench.copied_devices(text, names, nets, prefix)
+    except MeasureError as error:
+        raise FitError(f"{cell}: {error}") from error
+
+
+def detector_inputs(env, ref_points, fb_points):
+    """ref and fb through two bench inverters, each with the monitor's input and its wire.
+
+    The caller places the detector.
+    """
+    vdd = env["vdd"]
+    lines = [f"vbuf vbuf 0 {vdd}"] + bench_inverters()
+    lines += buffered_clock("ref", "ref", ref_points) + buffered_clock("fb", "fb", fb_points)
+    lines += ["* monitor inputs and top-level wires"]
+    lines += copied("tmon_edge", MONITOR_INPUTS, MONITOR_NETS, "monitor_")
+    lines += copied("olomark", ("cw_ref", "cw_fb"), {"ref": "ref", "fb": "fb", "dvss": "0"}, "")
+    return lines
+
+
 # -----------------------------------------------------------------------------
 # Ring
 # -----------------------------------------------------------------------------
@@ -485,14 +535,28 @@ def ring_deck(env):
               instance("xbuffer", env["netlist"], "buffer",
                        {"in": "osc", "out": "clk", "avdd": "avdd", "avss": "0"}),
               "cload clk 0 250f",
+              "* first divider cell with p and mod_in low, as at every even N",
               instance("xdiv", env["netlist"], "div23_tspc",
-                       {"in": "osc", "p": "dvdd", "mod_in": "dvdd", "mod_out": "mod_out",
+                       {"in": "osc", "p": "0", "mod_in": "0", "mod_out": "mod_out",
                         "out": "div_out", "dvdd": "dvdd", "dvss": "0"}),
               "cw_mod mod_out 0 2f", "cw_div div_out 0 2f"]
+    lines += copied("olomark", ("cw_ring",), {"ring": "osc", "avss": "0"}, "")
     # The ring is held off balance in the operating point, because a start
     # from en leaves the mirror chain settling for several nanoseconds.
     lines += [f".ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0", ".end", ""]
     return "\n".join(lines)
+
+
+def segment_frequency(edges, begin, end):
+    """Mean frequency over RING_PERIODS whole periods of one held point, or None.
+
+    The first RING_SKIP edges after the step are left out to settle.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges > begin + EDGE_TIME) & (edges <= end)][RING_SKIP:]
+    if len(inside) < RING_PERIODS + 1:
+        return None
+    return RING_PERIODS / float(inside[RING_PERIODS] - inside[0])
 
 
 class Ring:
@@ -566,15 +630,14 @@ class Ring:
         table = self.session.table(f"ring_{self.runs}", ["v(osc)"], stop)
         self.session.command("destroy all")
 
-        # The first edge after a step and RING_SKIP periods are left out.
         edges = rising_edges(table["time"], table["v(osc)"], vdd / 2)
         short = []
         for point, begin, end in zip(points, starts, starts[1:] + [stop]):
-            inside = edges[(edges > begin + EDGE_TIME) & (edges <= end)][RING_SKIP:]
-            if len(inside) < RING_PERIODS + 1:
+            frequency = segment_frequency(edges, begin, end)
+            if frequency is None:
                 short.append(point)
-                continue
-            self.known[point] = RING_PERIODS / (inside[RING_PERIODS] - inside[0])
+            else:
+                self.known[point] = frequency
         if short:
             if slow < 0.2:
                 band, vctrl = short[0]
@@ -717,6 +780,7 @@ def pump_deck(env):
     nets.update({f"icp{k}": f"icp{k}" for k in range(4)})
     nets.update({f"trim{k}": f"trim{k}" for k in range(7)})
     lines = fixture_head(env, "model fit: pump and filter")
+    lines += [".option noopiter klu"]
     lines += supplies(env) + bias_lines(env, fed=("ibias_cp",))
     for name, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd), ("hold", 0),
                         ("hold_up", 0), ("hold_down", 0)):
@@ -843,11 +907,10 @@ def pump_charge_deck(env, taps, lates):
     vdd = env["vdd"]
     rises = [CHARGE_FIRST + k * CHARGE_PERIOD for k in range(len(lates))]
     lines = fixture_head(env, "model fit: pump charge into the free filter")
-    lines += supplies(env) + [f"vbuf vbuf 0 {vdd}"] + bench_inverters()
-    lines += bias_lines(env, fed=("ibias_cp",))
-    lines += buffered_clock("ref", "ref", clock_points(rises, CHARGE_PERIOD / 2, vdd))
-    lines += buffered_clock("fb", "fb", clock_points([rise + late for rise, late in zip(rises, lates)],
-                                                     CHARGE_PERIOD / 4, vdd))
+    lines += supplies(env) + bias_lines(env, fed=("ibias_cp",))
+    lines += detector_inputs(env, clock_points(rises, REFERENCE_HIGH, vdd),
+                             clock_points([rise + late for rise, late in zip(rises, lates)],
+                                          feedback_high(), vdd))
     enable = CHARGE_FIRST - CHARGE_PERIOD / 2
     lines += [f"vpfd_en pfd_en_src 0 pwl(0 0 {enable:.4e} 0 {enable + EDGE_TIME:.4e} {vdd})",
               "rpfd_en pfd_en_src pfd_en 1k"]
@@ -1046,9 +1109,9 @@ def pfd_deck(env):
     vdd = env["vdd"]
     rises = [PFD_EDGE]
     lines = fixture_head(env, "model fit: detector pulses at coincident edges")
-    lines += supplies(env) + [f"vbuf vbuf 0 {vdd}", f"vhalf half 0 {vdd / 2}"] + bench_inverters()
-    lines += buffered_clock("ref", "ref", clock_points(rises, 10e-9, vdd))
-    lines += buffered_clock("fb", "fb", clock_points(rises, 5e-9, vdd))
+    lines += supplies(env) + [f"vhalf half 0 {vdd / 2}"]
+    lines += detector_inputs(env, clock_points(rises, REFERENCE_HIGH, vdd),
+                             clock_points(rises, feedback_high(), vdd))
     lines += [f"vpfd_en pfd_en_src 0 pwl(0 0 {PFD_EDGE - 1e-9:.3e} 0 {PFD_EDGE - 0.9e-9:.3e} {vdd})",
               "rpfd_en pfd_en_src pfd_en 1k"]
     pfd_nets = {"ref": "ref", "fb": "fb", "en": "pfd_en", "up": "up", "upb": "upb", "dn": "dn",
@@ -1135,23 +1198,24 @@ def fit_pfd(env):
 def divider_deck(env, ratio, input_hz, stop):
     vdd = env["vdd"]
     period = 1.0 / input_hz
-    rises = [0.5e-9 + period * k for k in range(int(stop / period))]
     lines = fixture_head(env, "model fit: divider delay")
-    lines += supplies(env) + [f"vbuf vbuf 0 {vdd}"] + bench_inverters()
-    lines += [f".include {ROOT / 'cells' / 'divider.spice'}"]
-    lines += buffered_clock("ring", "ring", clock_points(rises, period / 2, vdd, edge=period / 8))
+    lines += supplies(env) + [f".include {ROOT / 'cells' / 'divider.spice'}"]
+    try:
+        lines += divider_bench.tap_clock(input_hz / 1e6)
+    except MeasureError as error:
+        raise FitError(f"ring tap: {error}") from error
     for k in range(5):
         lines += logic_source(f"n{k}", f"n{k}", vdd if ratio >> k & 1 else 0)
     lines += [instance("xdivider", ROOT / "cells" / "divider.spice", "divider",
-                       {"in": "ring", "n0": "n0", "n1": "n1", "n2": "n2", "n3": "n3", "n4": "n4",
+                       {"in": "clkin", "n0": "n0", "n1": "n1", "n2": "n2", "n3": "n3", "n4": "n4",
                         "out": "fb", "dvdd": "dvdd", "dvss": "0"}),
-              "* detector and monitor inputs, and the wire to them",
-              "cload fb 0 15f",
+              "* detector and monitor inputs with their wire, as in the divider bench",
+              f"cload fb 0 {divider_bench.FB_LOAD:.3g}",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "set numdgt=15",
-              "save v(ring) v(fb)",
+              "save v(clkin) v(fb)",
               f"tran {period / DIVIDER_STEPS:.4e} {stop:.4e} 0 {period / DIVIDER_STEPS:.4e}",
-              "wrdata fit_divider.txt v(ring) v(fb)", ".endc", ".end", ""]
+              "wrdata fit_divider.txt v(clkin) v(fb)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -1162,15 +1226,23 @@ def fit_divider(env, ratio=DIVIDER_RATIO):
     stop = 2.1 * ratio / input_hz + 1e-9
     run_batch(env["folder"], "fit_divider", divider_deck(env, ratio, input_hz, stop))
     try:
-        table = read_table(env["folder"] / "fit_divider.txt", ["v(ring)", "v(fb)"], stop)
+        table = read_table(env["folder"] / "fit_divider.txt", ["v(clkin)", "v(fb)"], stop)
     except MeasureError as error:
         raise FitError(str(error)) from error
-    half = vdd / 2
-    ring = rising_edges(table["time"], table["v(ring)"], half)
-    rises = rising_edges(table["time"], table["v(fb)"], half)
-    falls = falling_edges(table["time"], table["v(fb)"], half)
+    return divider_timing(table["time"], table["v(clkin)"], table["v(fb)"], vdd / 2, ratio, 1.0 / input_hz)
+
+
+def divider_timing(time, clock, feedback, threshold, ratio, period):
+    """Delay from the ring edge to the last whole feedback period's rising edge, and its pulse.
+
+    The pulse must last 4 + (N mod 4) ring periods, which the detector
+    fixtures take for fb.
+    """
+    ring = rising_edges(time, clock, threshold)
+    rises = rising_edges(time, feedback, threshold)
+    falls = falling_edges(time, feedback, threshold)
     if len(rises) < 2:
-        raise FitError(f"divider gives {len(rises)} feedback edges in {stop * 1e9:.1f} ns")
+        raise FitError(f"divider gives {len(rises)} feedback edges in {time[-1] * 1e9:.1f} ns")
     first, last = rises[-2], rises[-1]
     count = int(np.count_nonzero((ring >= first) & (ring < last)))
     if count != ratio:
@@ -1178,11 +1250,13 @@ def fit_divider(env, ratio=DIVIDER_RATIO):
     before = ring[ring < last]
     delay = last - before[-1]
     after = falls[falls > first]
-    if len(after) == 0:
-        raise FitError("feedback pulse does not end")
-    period = 1.0 / input_hz
-    return {"delay": float(delay), "high_cycles": int(round((after[0] - first) / period)),
-            "ratio": ratio}
+    if len(after) == 0 or after[0] > last:
+        raise FitError("feedback pulse does not end within its period")
+    high = int(round((after[0] - first) / period))
+    if high != divider_high_periods(ratio):
+        raise FitError(f"divider output high for {high} ring periods at N = {ratio}, where the "
+                       f"detector fixtures take {divider_high_periods(ratio)}")
+    return {"delay": float(delay), "high_cycles": high, "high_s": float(after[0] - first), "ratio": ratio}
 
 
 # -----------------------------------------------------------------------------

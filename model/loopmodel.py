@@ -29,7 +29,6 @@ COSIM        = "olomark_cosim.so"
 LOGIC_EDGE   = 100e-12       # register outputs into the analog blocks
 LOGIC_DELAY  = 200e-12       # clock to output of the logic
 FB_EDGE      = 50e-12        # divider output into transistor blocks
-DIVIDER_HIGH = 4             # input cycles the divider output stays high, as olomark_divider_core
 PFD_EDGE     = 30e-12
 MAX_STEP     = 2e-9
 
@@ -312,7 +311,9 @@ def feedback_netlist(measured):
     """feedback_fitted: the fitted ring and divider as one subcircuit that drives fb.
 
     Its ports are those of the ring followed by the divider's code inputs
-    and output, so it replaces both cells at once.
+    and output, so it replaces both cells at once. The output stays high for
+    the ring periods counted in the divider fixture, which hold for every N
+    with the fitted ratio's N mod 4.
     """
     vdd = measured["vdd"]
     taps = measured["ring"]["taps"]
@@ -328,7 +329,7 @@ def feedback_netlist(measured):
         "nfeedback vctrl knot_low knot_mid knot_high en n0 n1 n2 n3 n4 fb avdd avss feedback_fitted",
         f".model feedback_fitted olomark_feedback v_low={taps['low']:.6g} v_mid={taps['mid']:.6g} "
         f"v_high={taps['high']:.6g} f_unit=1e9 delay={measured['divider']['delay']:.6g} "
-        f"edge_time={FB_EDGE:.6g} high={DIVIDER_HIGH:d}",
+        f"edge_time={FB_EDGE:.6g} high={measured['divider']['high_cycles']:d}",
         ".ends feedback_fitted",
         "",
     ]

@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import fit  # noqa: E402
 
 # Printed and written beside every figure of this module.
 NOTE = ("estimate from simulated sensitivities and device noise (.noise at frozen bias points "
@@ -67,7 +69,6 @@ NODE_GAIN_LEAST  = 0.01              # nd over vctrl, below it nd is not the sta
 # divider and detector
 DIVIDER_STEPS    = 50
 EDGE_START_S     = 1e-9
-CLOCK_START_S    = 0.2e-9
 START_LEAD_S     = 1.2e-9            # of the divider's start state before its edge
 RELEASE_S        = 1e-12             # held start state released after this
 REF_START_S      = 2.2e-9
@@ -1372,9 +1373,9 @@ PATH_EDGES = [
     ("cell2_ckb", f"{DIVIDER_CELL2}.ckb", False, "cell2_ckd", False,
      ["xdivider.clk1", f"{DIVIDER_CELL2}.ckb"]),
     ("cell1_out", "xdivider.clk1", True, "cell2_ckb", False,
-     ["dclk", f"{DIVIDER_CELL1}.ya", "xdivider.clk1"]),
+     ["clkin", f"{DIVIDER_CELL1}.ya", "xdivider.clk1"]),
     ("cell1_ya", f"{DIVIDER_CELL1}.ya", False, "cell1_out", False,
-     ["dclk", f"{DIVIDER_CELL1}.xa", f"{DIVIDER_CELL1}.ya"]),
+     ["clkin", f"{DIVIDER_CELL1}.xa", f"{DIVIDER_CELL1}.ya"]),
     ("pfd_dn_n2", "xpfd.xdn.n2", False, "fb", True,
      ["xpfd.xdn.n1", "fb", "xpfd.rstb", "xpfd.xdn.n2"]),
     ("pfd_dnq", "xpfd.dnq", True, "pfd_dn_n2", True, ["xpfd.xdn.n2", "xpfd.dnqb", "xpfd.dnq"]),
@@ -1405,8 +1406,8 @@ STACKS = {
     "pfd_up_n2": ["xpfd.xup.x2.m1", "xpfd.xup.x2.m2"],
     "pfd_upq": ["xpfd.xup.x5.mid"],
 }
-DIVIDER_RAILS = {"0", "dvdd", "avdd", "vbuf"}
-CLOCK_NETS = ["clk_source", "clkb", "dclk"]
+DIVIDER_RAILS = {"0", "dvdd", "avdd", "vbuf", "avdd_ring"}
+CLOCK_NETS = ["tap", "clkin", "buffer_b1", "buffer_b2", "clk_out"]
 
 # Detector flop outputs and their levels (share of the supply) at the start
 START_CLEAR = {"xpfd.upq": 0, "xpfd.dnq": 0, "xpfd.upqb": 1, "xpfd.dnqb": 1}
@@ -1430,9 +1431,12 @@ def divider_nodes(paths):
 
 
 def clock_lines(env, loop, frequency):
-    """Supplies, the ring clock through two kit inverters, and the divide ratio."""
+    """Supplies, the ring's tap as the divider bench copies it, and the divide ratio."""
     vdd = env["vdd"]
-    period = 1 / frequency
+    try:
+        tap = fit.divider_bench.tap_clock(frequency / 1e6)
+    except fit.MeasureError as error:
+        raise NoiseError(f"ring tap: {error}") from error
     lines = [
         f".include {env['header']}",
         f".include {env['netlist']}",
@@ -1451,12 +1455,7 @@ def clock_lines(env, loop, frequency):
         f"vdvdd  dvdd  0  {vdd}",
         f"vbuf   vbuf  0  {vdd}",
         "",
-        "* ring clock through two kit inverters",
-        f"vclk   clk_ideal 0 pulse(0 {vdd} {CLOCK_START_S:.6g} 30p 30p "
-        f"{period / 2 - 30e-12:.6g} {period:.6g})",
-        "rclk   clk_ideal clk_source 50",
-        "xclka  clk_source clkb vbuf 0 ref_inv2",
-        "xclkb  clkb dclk vbuf 0 ref_inv2",
+        *tap,
         "",
     ]
     lines += [f"vn{k}    n{k}   0  {vdd * bit}" for k, bit in enumerate(bits(loop["ratio"], 5))]
@@ -1482,7 +1481,7 @@ def divider_start(env, loop, frequency, folder):
     lines = ["* noise: divider start state"] + clock_lines(env, loop, frequency) + [
         instance(paths, "divider", "xdivider", dict(
             {f"n{k}": f"n{k}" for k in range(5)}, out="fb", dvdd="dvdd", dvss="0",
-            **{"in": "dclk"})),
+            **{"in": "clkin"})),
         "* detector input as a plain load, in this run only",
         "cfb    fb 0 5f",
         ".end",
@@ -1507,6 +1506,14 @@ def divider_start(env, loop, frequency, folder):
         raise NoiseError(f"the divider alone gives no feedback edge by {times[-1] * 1e9:.1f} ns")
     instant = math.floor((rising[0] - START_LEAD_S) / period) * period
     return {net: float(np.interp(instant, times, table[f"v({net})"])) for net in nets}
+
+
+def input_loads():
+    try:
+        return (fit.copied("tmon_edge", fit.MONITOR_INPUTS, fit.MONITOR_NETS, "monitor_")
+                + fit.copied("olomark", ("cw_ref", "cw_fb"), {"ref": "ref", "fb": "fb", "dvss": "0"}, ""))
+    except fit.FitError as error:
+        raise NoiseError(str(error)) from error
 
 
 def divider_deck(env, loop, vctrl, frequency):
@@ -1535,6 +1542,9 @@ def divider_deck(env, loop, vctrl, frequency):
         "xrefa  ref_source refb vbuf 0 ref_inv2",
         "xrefb  refb ref vbuf 0 ref_inv2",
         "",
+        "* monitor inputs and top-level wires on ref and fb",
+        *input_loads(),
+        "",
     ]
     for k, bit in enumerate(bits(code, 4)):
         lines.append(f"vicp{k}  icp{k} 0  {vdd * bit}")
@@ -1544,7 +1554,7 @@ def divider_deck(env, loop, vctrl, frequency):
         "",
         instance(paths, "divider", "xdivider", dict(
             {f"n{k}": f"n{k}" for k in range(5)}, out="fb", dvdd="dvdd", dvss="0",
-            **{"in": "dclk"})),
+            **{"in": "clkin"})),
         instance(paths, "pfd", "xpfd", {"ref": "ref", "fb": "fb", "en": "dvdd", "up": "up",
                                         "upb": "upb", "dn": "dn", "dnb": "dnb",
                                         "fine_ok": "fine_ok", "coarse_ok": "coarse_ok",

@@ -255,6 +255,21 @@ def test_gain_count_known_answer(harness):
     assert results["g"]["kvco_over_f"] == pytest.approx(0.29, rel=0.02)
 
 
+def test_gain_count_does_not_follow_the_feedback_pulse_width(harness):
+    # fb is high for 4 + (N mod 4) ring periods, 4 to 7, and the count takes
+    # both of its edges. A falling edge near a window's end moves one count.
+    seeds = range(1, 9)
+    counts = {}
+    for high in (4, 7):
+        corner = balanced_corner()
+        corner["divider_high_cycles"] = high
+        cases = [case("gain", name=f"s{seed}", n=24, seed=seed, kvco_over_f=0.29) for seed in seeds]
+        results = run_cases(harness, cases, corner)
+        counts[high] = [results[f"s{seed}"]["gain"] for seed in seeds]
+    assert all(abs(short - long) <= 1 for short, long in zip(counts[4], counts[7]))
+    assert abs(sum(counts[4]) - sum(counts[7])) <= 2
+
+
 def test_icp_scaling_follows_the_model_rule(harness):
     ratios = (0.035, 0.10, 0.13, 0.17, 0.21, 0.26, 0.31, 0.37, 0.44, 0.52)
     cases = [case("gain", name=f"g{index}", n=24, seed=50 + index, kvco_over_f=ratio)

@@ -388,6 +388,111 @@ def test_detector_start_without_time_or_edge_fails():
 
 
 # -----------------------------------------------------------------------------
+# Fixture inputs as the loop drives them
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("ratio, periods, high", [(24, 4, 3.333e-9), (15, 7, 9.333e-9), (21, 5, 4.762e-9),
+                                                  (12, 4, 6.667e-9)])
+def test_feedback_pulse_is_one_clk2_period(ratio, periods, high):
+    assert fit.divider_high_periods(ratio) == periods
+    assert fit.feedback_high(ratio) == pytest.approx(high, abs=1e-12)
+
+
+def divider_waves(ratio=24, period=1 / 1.2e9, delay=600e-12, high=4, cycles=2.2, step=5e-12):
+    """Square ring clock and a feedback pulse that rises delay after every ratio-th rising edge."""
+    time = np.arange(0.0, cycles * ratio * period, step)
+    clock = np.where((time % period) < period / 2, VDD, 0.0)
+    since = (time - delay) % (ratio * period)
+    feedback = np.where((time >= delay) & (since < high * period), VDD, 0.0)
+    return time, clock, feedback
+
+
+def test_divider_timing_of_a_known_pulse():
+    period = 1 / 1.2e9
+    result = fit.divider_timing(*divider_waves(delay=600e-12), VDD / 2, 24, period)
+    assert result["delay"] == pytest.approx(600e-12, abs=10e-12)
+    assert result["high_cycles"] == 4
+    assert result["high_s"] == pytest.approx(4 * period, abs=10e-12)
+    at_15 = fit.divider_timing(*divider_waves(ratio=15, high=7, delay=300e-12), VDD / 2, 15, period)
+    assert at_15["delay"] == pytest.approx(300e-12, abs=10e-12)
+    assert at_15["high_cycles"] == 7
+
+
+def test_divider_timing_takes_the_rising_edges():
+    period = 1 / 1.2e9
+    time, clock, feedback = divider_waves(delay=600e-12)
+    # An inverted feedback pulse is high for all but four periods, and the
+    # inverted clock rises half a period after the clock.
+    with pytest.raises(fit.FitError):
+        fit.divider_timing(time, clock, VDD - feedback, VDD / 2, 24, period)
+    shifted = fit.divider_timing(time, VDD - clock, feedback, VDD / 2, 24, period)
+    assert shifted["delay"] == pytest.approx(600e-12 - period / 2, abs=10e-12)
+
+
+@pytest.mark.parametrize("ratio, high", [(24, 5), (24, 8), (15, 4)])
+def test_divider_pulse_off_the_rule_fails(ratio, high):
+    period = 1 / 1.2e9
+    with pytest.raises(fit.FitError, match="high for"):
+        fit.divider_timing(*divider_waves(ratio=ratio, high=high), VDD / 2, ratio, period)
+
+
+def test_divider_timing_with_a_missing_or_wrong_count_fails():
+    period = 1 / 1.2e9
+    time, clock, feedback = divider_waves()
+    with pytest.raises(fit.FitError, match="feedback edges"):
+        fit.divider_timing(time, clock, np.zeros_like(time), VDD / 2, 24, period)
+    with pytest.raises(fit.FitError, match="counts 24"):
+        fit.divider_timing(time, clock, feedback, VDD / 2, 23, period)
+
+
+def test_ring_pair_of_unequal_periods_gives_the_mean():
+    # The first divider cell at even N loads alternate periods differently.
+    short, long = 820e-12, 846e-12
+    edges = np.cumsum([0.2e-9] + [short, long] * 6)
+    frequency = fit.segment_frequency(edges, 0.0, edges[-1])
+    assert frequency == pytest.approx(2 / (short + long), rel=1e-12)
+    swapped = fit.segment_frequency(np.cumsum([0.2e-9] + [long, short] * 6), 0.0, edges[-1] + 1e-9)
+    assert swapped == pytest.approx(frequency, rel=1e-12)
+
+
+def test_ring_segment_too_short_gives_none():
+    edges = np.cumsum([0.2e-9] + [833e-12] * (fit.RING_SKIP + fit.RING_PERIODS - 1))
+    assert fit.segment_frequency(edges, 0.0, edges[-1] + 1e-9) is None
+    longer = np.append(edges, edges[-1] + 833e-12)
+    assert fit.segment_frequency(longer, 0.0, longer[-1]) == pytest.approx(1 / 833e-12, rel=1e-9)
+    assert fit.segment_frequency(longer, 0.0, longer[-1] - 1e-12) is None
+    assert fit.segment_frequency(longer, 0.19e-9, longer[-1]) is None
+
+
+def test_detector_inputs_carry_the_monitor_and_the_wires():
+    env = {"vdd": VDD}
+    points = fit.clock_points([2e-9], 1e-9, VDD)
+    lines = fit.detector_inputs(env, points, points)
+    gates = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].startswith("xmonitor_") and "fet" in words[5]:
+            for net in words[1:4]:
+                gates.setdefault(net, []).append(words[0])
+    # one conducting leg and one inverter on each input, as in tmon_edge
+    assert sorted(gates["ref"]) == ["xmonitor_rb1_n", "xmonitor_rb1_p", "xmonitor_tdr_n", "xmonitor_tdr_p",
+                                    "xmonitor_tref_n", "xmonitor_tref_p"]
+    assert sorted(gates["fb"]) == ["xmonitor_fbdum_n", "xmonitor_fbdum_p", "xmonitor_tdf_n",
+                                   "xmonitor_tdf_p", "xmonitor_tfb_n", "xmonitor_tfb_p"]
+    assert "cw_ref ref 0 5f" in lines and "cw_fb fb 0 5f" in lines
+
+
+def test_detector_inputs_with_a_missing_monitor_device_fail(monkeypatch):
+    monkeypatch.setattr(fit, "MONITOR_INPUTS", fit.MONITOR_INPUTS + ("xtref_q",))
+    points = fit.clock_points([2e-9], 1e-9, VDD)
+    with pytest.raises(fit.FitError, match="xtref_q"):
+        fit.detector_inputs({"vdd": VDD}, points, points)
+    monkeypatch.setattr(fit, "MONITOR_INPUTS", ("xtref_n",))
+    monkeypatch.setattr(fit, "MONITOR_NETS", {"ref": "ref", "zeroi": "0", "dvss": "0"})
+    with pytest.raises(fit.FitError, match="unmapped"):
+        fit.detector_inputs({"vdd": VDD}, points, points)
+
+
+# -----------------------------------------------------------------------------
 # Filter elements from an admittance
 # -----------------------------------------------------------------------------
 def admittance(frequency, r, c1, c2, conductance=0.0):

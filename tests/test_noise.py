@@ -552,6 +552,28 @@ def test_decks_build_on_the_cells(tmp_path):
     assert ".ic v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.upqb)=1.8 v(xpfd.dnqb)=1.8" in deck
 
 
+def test_divider_deck_is_clocked_and_loaded_as_in_the_loop(tmp_path):
+    env = cell_netlist(tmp_path)
+    deck, nodes = divider_deck(env, dict(noise.DESIGN_LOOP), 0.9, 1.2e9)
+    lines = deck.splitlines()
+    # the ring's output inverter on the tap, with the buffer and the tap wire
+    assert any(line.startswith("xvco_t3p clkin tap ") for line in lines)
+    assert "cclock clk_out 0 250f" in lines and "colomark_w_ring clkin 0 8f" in lines
+    assert "xdivider clkin " in deck
+    # the monitor's legs and the top-level wires on both inputs
+    assert any(line.startswith("xmonitor_tref_n monitor_fsel 0 ref ") for line in lines)
+    assert any(line.startswith("xmonitor_fbdum_n monitor_fbdum fb ") for line in lines)
+    assert "cw_ref ref 0 5f" in lines and "cw_fb fb 0 5f" in lines
+    assert {"tap", "clkin", "buffer_b1", "buffer_b2", "clk_out"} <= set(nodes)
+
+
+def test_divider_deck_without_a_monitor_device_fails(tmp_path, monkeypatch):
+    env = cell_netlist(tmp_path)
+    monkeypatch.setattr(noise.fit, "MONITOR_INPUTS", noise.fit.MONITOR_INPUTS + ("xtfb_q",))
+    with pytest.raises(NoiseError, match="xtfb_q"):
+        divider_deck(env, dict(noise.DESIGN_LOOP), 0.9, 1.2e9)
+
+
 def test_pb_stacks_of_the_cell_are_read_whole(tmp_path):
     labels = pb_devices(cell_netlist(tmp_path))
     assert labels == sorted(["xvco.xmpb", "xvco.xmnp"] + [f"xvco.xmnp{k}" for k in range(2, 9)])

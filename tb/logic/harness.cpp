@@ -664,7 +664,9 @@ Result Bench::run() {
         double fb_next = fb_pending_.empty() ? never : fb_pending_.front().first;
         double until = std::min({clock_next, loop_.reset_at, fb_next});
         double h = until - time_;
-        int high = std::min(divider_high_, loop_.divide - 1);
+        // The output is high for one clk2 period, 4 + (N mod 4) ring periods.
+        // The case gives the count fitted at N = 24.
+        int high = std::min(divider_high_ + loop_.divide % 4, loop_.divide - 1);
         double target = ring_high ? high : loop_.divide;
         double need = target - loop_.phase;
         double t_cross = h > 0.0 ? loop_.crossing(h, need) : -1.0;
