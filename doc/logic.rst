@@ -347,8 +347,9 @@ the blocks as listed below.
 * The ring follows a quadratic through three knots of its band at the hold
   taps and continues straight beyond them, with the soft 10 MHz floor of the
   model's ring.
-* The divider takes N as its count wraps, holds fb high for the fitted number
-  of ring periods, and delays both fb edges by the fitted divider delay.
+* The divider takes N as its count wraps and delays both fb edges by the
+  fitted divider delay. fb is high for one clk2 period, 4 + (N mod 4) ring
+  periods, taken as the count fitted at N = 24 plus N mod 4.
 * The tri-state detector resets its outputs the fitted reset width after the
   later edge, and is held clear while pfd_en is low.
 * The pump sums the fitted currents of the code's bits for up and for down,

@@ -22,6 +22,7 @@ from measure import MeasureError, falling_edges, read_table, rising_edges, value
 REFERENCE_HZ = 50e6
 RATIOS       = tuple(range(12, 25))
 BANDS        = 64
+RANGE_BANDS  = 16            # bands of one ring current range, set by the code's two upper bits
 WINDOW_EDGE  = 0.45          # control window is WINDOW_EDGE to vdd - WINDOW_EDGE
 
 # Band search and gain count as olomark_band runs them, with the register
@@ -559,6 +560,12 @@ def segment_frequency(edges, begin, end):
     return RING_PERIODS / float(inside[RING_PERIODS] - inside[0])
 
 
+def held(point):
+    """Control voltage and current range of a (band, vctrl) point."""
+    band, vctrl = point
+    return vctrl, band // RANGE_BANDS
+
+
 class Ring:
     """Ring frequency at (band, vctrl) points, many points a transient."""
 
@@ -593,10 +600,15 @@ class Ring:
         """Frequencies at a list of (band, vctrl) points, few transients for all."""
         points = [(band, round(vctrl, 4)) for band, vctrl in points]
         todo = sorted((point for point in dict.fromkeys(points) if point not in self.known),
-                      key=lambda point: self.guess(point[0]))
+                      key=lambda point: (held(point), self.guess(point[0])))
+
+        # Each run holds one control voltage and one current range. After a
+        # step of vctrl or of the range the ring takes about 5 ns to settle,
+        # and the first point of a run starts settled from its operating point.
         group = []
         for point in todo:
-            if group and self.guess(point[0]) > RING_SPAN * self.guess(group[0][0]):
+            if group and (held(point) != held(group[0])
+                          or self.guess(point[0]) > RING_SPAN * self.guess(group[0][0])):
                 self.run(group)
                 group = []
             group.append(point)

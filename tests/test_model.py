@@ -678,6 +678,28 @@ def test_ring_fit_follows_the_search_and_measures_far_lock_points():
     assert ring.runs <= 9
 
 
+def test_ring_runs_hold_one_control_voltage_and_range():
+    ring = fit.Ring.__new__(fit.Ring)
+    ring.known, ring.runs, groups = {}, 0, []
+
+    def run(points, slow=1.0):
+        groups.append(list(points))
+        for band, vctrl in points:
+            ring.known[(band, vctrl)] = ring.guess(band) * (1 + 0.3 * (vctrl - 0.9))
+
+    ring.run = run
+    points = [(band, vctrl) for band in (47, 12, 15, 16, 31, 32, 33, 50) for vctrl in (0.97, 0.77)]
+    values = ring.measure(points)
+    assert values == [ring.known[point] for point in points]
+    assert sorted(point for group in groups for point in group) == sorted(points)
+    for group in groups:
+        assert len({vctrl for _, vctrl in group}) == 1
+        assert len({band // fit.RANGE_BANDS for band, _ in group}) == 1
+    # 15 and 16, 31 and 32 lie in different ranges
+    assert not any({15, 16} <= {band for band, _ in group} for group in groups)
+    assert not any({31, 32} <= {band for band, _ in group} for group in groups)
+
+
 def synthetic_fit(gain=0.3):
     ring = TableRing(gain)
     taps = {"low": 0.77, "mid": 0.87, "high": 0.97}
