@@ -35,8 +35,10 @@ to.
    * - divider
      - Five-bit XSPICE counter, N from n0 to n4 (``model/loop.spice``). The
        output rises one delay after the ring edge that wraps the count and is
-       high for four ring periods.
-     - The divider chain at N = 24 driven at 1.2 GHz.
+       high for four ring periods, one clk2 period at the model's N = 12
+       and 24.
+     - The divider chain at N = 24 clocked at 1.2 GHz by a copy of the ring's
+       tap.
    * - detector
      - Two XSPICE flops with a delayed reset, held clear while en is low, with
        a rise and a fall delay on each output, and the two lock windows.
@@ -96,23 +98,34 @@ The fixtures are listed below.
      - hold taps and their resistance, pump currents over 0.45 V to vdd - 0.45 V,
        trim unit, R, C1, C2
    * - pump charge
-     - bias, pfd behind two inverters of the reference buffer, cp at the
-       nominal code, lpf free
+     - bias, pfd with the loop's inputs (below), cp at the nominal code, lpf
+       free
      - charge into C1 and C2 in each reference cycle against the phase error
    * - detector
-     - pfd behind two inverters of the reference buffer, the pump's steering
-       switches as load
+     - pfd with the loop's inputs, the pump's steering switches as load
      - delays to the switches, on-times, window ramps
    * - divider
-     - divider at N = 24 behind two inverters, 15 fF on its output
-     - delay from the ring edge to the feedback edge
+     - divider at N = 24 clocked by the divider bench's copy of the ring's
+       tap, 35 fF on its output
+     - delay from the ring edge to the feedback edge, pulse width
    * - ring
-     - bias, vco, buffer into 250 fF and a 2/3 cell as load
+     - bias, vco, buffer into 250 fF, the 8 fF tap wire and the first
+       divider cell dividing by 2
      - frequency at each (band, vctrl) point the search needs
    * - monitor
      - bias, tmon_edge, tmon_pump and tmon_comp behind the reference buffer, as
        in the timemon bench
      - integrator steps of seven cycles (section 5)
+
+The pump charge and detector fixtures drive the detector as the loop does.
+ref and fb each pass through two copies of the kit's inv_2 and carry a copy
+of the monitor's input devices from ``tmon_edge`` (the zero-mux legs with
+zero low, the reference buffer, the feedback dummy and the gates that these
+drive) and the 5 fF top-level wire. ref is high for 10 ns, and fb for one
+clk2 period at N = 24 (4 ring periods, 3.33 ns). At tt_027C_1v80 both rise
+in 287 ps at the detector against 283 and 285 ps in the loop. The divider
+fixture checks that its output is high for 4 + (N mod 4) ring periods, and
+the fit stops otherwise.
 
 The pump charge and detector fixtures hold the detector's en low from time
 zero, which clears every flop of the detector, and raise it while the
@@ -123,8 +136,12 @@ point).
 
 The ring is held off balance in the operating point, which is solved by
 source stepping, and one transient steps through many points, each held for
-two settling periods and three measured periods (the 2/3 load repeats every
-third period). The search is the rule of
+two settling periods and one measured pair of periods (the first divider
+cell's load repeats every second period). Each transient holds one control
+voltage and one current range, because the ring takes about 5 ns to settle
+after a step of either, and its first point starts settled from the
+operating point (failure note "Ring fixture read points while the ring
+settled"). The search is the rule of
 ``olomark_band``: a trial bit is kept while the count of 32 reference cycles,
 taken at its mean over phase, is not above 32, and the chosen band and the
 next one up are counted again and the closer is kept (the lower on a tie).
@@ -201,24 +218,27 @@ The fits at the three corners are listed below (model bench runs of section
      - ss_125C_1v71
      - ff_n40C_1v89
    * - s_near, small-signal share
-     - 0.829
-     - 0.754
-     - 0.757
+     - 0.879
+     - 0.897
+     - 0.931
    * - s_far, share at large errors
-     - 0.777
-     - 0.682
-     - 0.693
+     - 0.736
+     - 0.748
+     - 0.817
    * - knee t (ps)
-     - 124
      - 1499
-     - 1500
+     - 1110
+     - 53.9
    * - rms residual (fC)
-     - 2.32
-     - 1.92
-     - 2.03
+     - 1.22
+     - 1.95
+     - 2.01
 
-The charges scatter by 1.9 to 2.3 fC rms about the curve at the simulator's
-default tolerances. The same 18 cycles at tt_027C_1v80 and code 7 gave s_near
+The charges scatter by 1.2 to 2.0 fC rms about the curve at the simulator's
+default tolerances, and the shares move by about 8 % with any change to the
+fixture's time points (failure note "Charge fixture scatter moves the
+model's figures"). The paragraphs below were measured on the fixture before
+it took the loop's inputs. The same 18 cycles at tt_027C_1v80 and code 7 gave s_near
 0.827 and s_far 0.762 at a maximum step of 1 ns, 0.806 and 0.769 at 200 ps,
 and 0.825 and 0.764 at chgtol 1e-16 and trtol 1, where the scatter fell to
 0.84 fC. The fit keeps the 1 ns step. A fit to four or five of the errors
@@ -527,8 +547,8 @@ The figures below are the model bench's at each corner at the nominal pump
 code of 9, from the model fitted to the schematic cells with the pump's
 charge curve (section 3) and the reset gain reference of 15. Each corner was
 run once with ``signoff sim -j 1 --samples 0 signoff/olomark.toml model`` on
-the sources of commit 0e97f7e, while other simulations shared the machine.
-The ratio that sets each figure is given in parentheses.
+the sources of commit b5a138c, one run at a time while other simulations
+shared the machine. The ratio that sets each figure is given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -539,66 +559,93 @@ The ratio that sets each figure is given in parentheses.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - bw_min_mhz (at least 1.2)
-     - 1.662 (22)
-     - 1.532 (21)
-     - 1.457 (15)
+     - 1.670 (12)
+     - 1.705 (13)
+     - 1.722 (14)
    * - bw_max_mhz (at most 4)
-     - 3.360 (12)
-     - 3.204 (23)
-     - 2.761 (24)
+     - 3.391 (13)
+     - 3.348 (14)
+     - 3.439 (24)
    * - pm_min_deg (at least 45)
-     - 59.44 (12)
-     - 59.63 (23)
-     - 56.45 (15)
+     - 59.29 (13)
+     - 59.41 (14)
+     - 57.46 (14)
    * - lock_us (at most 30)
-     - 18.13 (24)
-     - 18.77 (12)
-     - 18.43 (12, 24)
+     - 18.19 (12)
+     - 18.51 (24)
+     - 18.35 (12)
    * - jitter_ps (at most 12), estimate
-     - 9.030
-     - 8.313
-     - 11.89
+     - 9.055
+     - 8.553
+     - 10.49
 
-Every row is met at every corner. The jitter estimate at ff_n40C_1v89 lies
-0.11 ps under its limit. It is set by N = 24, whose gain count of 29 gives
-code 5 at a nominal 9 or 10 alike, so a nominal of 10 would not lower it. In
-the lock runs the logic set band 13 and code 5 at N = 12 and band 41 and code
-8 at N = 24 at tt_027C_1v80, bands 17 and 46 with codes 7 and 15 at
-ss_125C_1v71, and bands 5 and 32 with codes 3 and 5 at ff_n40C_1v89.
+Every row is met at every corner, and the jitter's stretch goal of 10 ps is
+missed at ff_n40C_1v89. In the lock runs the logic set band 12 and code 5 at
+N = 12 and band 40 and code 6 at N = 24 at tt_027C_1v80, bands 16 and 45
+with codes 6 and 8 at ss_125C_1v71, and bands 6 and 32 with codes 3 and 5 at
+ff_n40C_1v89.
 
-The runs before the ring decks took their operating points by source
-stepping (commit 15d8890 with the ideal monitor, same command) read the values
-below where they differ from the table. The charge fixture, the pump and
-filter fixture and every band and code of the lock runs came out the same.
+The same bench on the sources of commit 6117b34, whose fixtures did not
+drive the blocks as the loop does and whose ring fixture read points while
+the ring settled, is compared below on the same cells (same command, one run
+a corner). The changes are recorded in the failure notes "Model fit
+fixtures driven unlike the loop" and "Ring fixture read points while the
+ring settled". Most of the move in bw_max_mhz and in the codes comes from
+the ring fixture, and the move in the pump's shares lies within the charge
+fixture's scatter.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 24 24 24
 
-   * - Figure
+   * - Figure, 6117b34 and b5a138c
      - tt_027C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
    * - bw_min_mhz
-     - 1.660
-     - 1.528
-     - 1.457
+     - 1.751 (22), 1.670 (12)
+     - 1.788 (21), 1.705 (13)
+     - 1.503 (15), 1.722 (14)
    * - bw_max_mhz
-     - 3.360
-     - 3.206
-     - 2.752
+     - 3.595 (12), 3.391 (13)
+     - 3.892 (23), 3.348 (14)
+     - 2.853 (24), 3.439 (24)
    * - pm_min_deg
-     - 59.44
-     - 59.62
-     - 56.46
+     - 59.05 (12), 59.29 (13)
+     - 58.11 (23), 59.41 (14)
+     - 56.53 (15), 57.46 (14)
    * - lock_us
-     - 18.07
-     - 18.75
-     - 18.43
-   * - jitter_ps
-     - 9.029
-     - 8.312
-     - 11.91
+     - 18.09, 18.19
+     - 18.75, 18.51
+     - 18.41, 18.35
+   * - jitter_ps, estimate
+     - 8.736, 9.055
+     - 7.765, 8.553
+     - 11.64, 10.49
+   * - pump_share_near
+     - 0.9091, 0.8792
+     - 0.9155, 0.8968
+     - 0.8177, 0.9314
+   * - pump_share_far
+     - 0.7837, 0.7364
+     - 0.8264, 0.7479
+     - 0.8322, 0.8167
+   * - pump_knee_ps
+     - 777.3, 1499
+     - 79.13, 1110
+     - 1500, 53.9
+   * - pump_charge_rms_fc
+     - 2.07, 1.22
+     - 1.34, 1.95
+     - 2.43, 2.01
+   * - lock bands, N = 12 and 24
+     - 13 and 41, 12 and 40
+     - 17 and 46, 16 and 45
+     - 5 and 32, 6 and 32
+   * - lock codes, N = 12 and 24
+     - 5 and 8, 5 and 6
+     - 7 and 15, 6 and 8
+     - 3 and 5, 3 and 5
 
 The same bench at the nominal code of 7 is compared below with the earlier
 pump models (model fitted to the schematic cells). The charge curve runs
@@ -644,49 +691,56 @@ at +250 ps and one at -250 ps (commit ac6ab4d).
      - 11.48
 
 The CPU time of each part of the bench is listed below, in seconds, as the
-runs of the table above printed it (one run a corner, at a load of 7 to 9
-runs on the 8 cores). The whole run is the user and system time of the
-``signoff sim`` command.
+runs of commits 6117b34 and b5a138c printed it. The whole run is the user and
+system time of the ``signoff sim`` command. The CI run of the older cells
+took 393, 371 and 551 s.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Part
+   * - Part, 6117b34 and b5a138c
      - tt_027C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
    * - pump and filter fixture
-     - 15
-     - 9
-     - 28
+     - 18, 12
+     - 18, 9
+     - 21, 12
    * - pump charge fixture
-     - 63
-     - 56
-     - 218
+     - 27, 27
+     - 28, 23
+     - 79, 63
    * - detector and divider fixtures
-     - 15
-     - 12
-     - 22
+     - 7, 6
+     - 8, 6
+     - 10, 7
    * - ring fixture
-     - 66
-     - 59
-     - 99
+     - 39, 27
+     - 34, 27
+     - 44, 29
    * - lock runs
-     - 26
-     - 29
-     - 33
+     - 14, 12
+     - 13, 13
+     - 13, 13
    * - jitter estimate
-     - 63
-     - 64
-     - 100
+     - 39, 34
+     - 44, 35
+     - 44, 40
    * - whole run
-     - 253
-     - 233
-     - 506
+     - 146.6, 121.5
+     - 148.9, 116.5
+     - 214.5, 167.5
+
+The pump and filter fixture takes ``.option noopiter klu``, which leaves
+every current within 3.4e-6 of the plain solver's. The ring fixture reads
+one pair of periods a point in place of three periods, the divider path of
+the jitter estimate takes a sine without breakpoints, and these outweigh the
+copied monitor inputs and tap devices. The charge fixture's time at
+ff_n40C_1v89 moves with its drive as much as with the load of the machine.
 
 The time of a part moves by 30 to 50 % with the load of the machine (the
-unchanged charge fixture took 63 s here and 113 s in an earlier run at
+unchanged charge fixture took 63 s and 113 s in two earlier runs at
 tt_027C_1v80), so a change is judged by the simulator's counts and by runs
 side by side. The runs of commit 15d8890 with the ideal monitor took 465, 353
 and 527 s, and in the CI run of commit db590ec the bench took 415, 394 and
@@ -697,9 +751,9 @@ points by source stepping, which took the ring fixture's 17 from 17340 to 7217
 iterations, and each path edge of the jitter estimate reads its holding
 current from its own ``.noise`` analysis.
 
-The charge fixture's transient takes 2440 time points and 12567 Newton
-iterations at tt_027C_1v80 and 3011 points and 30655 iterations at
-ff_n40C_1v89. At ff_n40C_1v89 the extra iterations fall in the pulses and
+Before it took the loop's inputs, the charge fixture's transient took 2440
+time points and 12567 Newton iterations at tt_027C_1v80 and 3011 points and
+30655 iterations at ff_n40C_1v89. At ff_n40C_1v89 the extra iterations fall in the pulses and
 after both falling clock edges, where the detector's lock-window circuit
 switches. Every change tried on the fixture moved the fitted shares or the
 figures too far to be kept, or added time. The trials are recorded in the
@@ -720,7 +774,9 @@ applied (``signoff sim -j 1 --samples 0 signoff/olomark.toml model``), and
 took 371 CPU s. With the larger C2 the fitted near share was 0.997 and the
 far share 0.869, so the pump's charge shortfall depends on the filter it
 drives. Before the charge curve, at the nominal code of 7, the same fault
-read 35.14 deg against 59.92 deg.
+read 35.14 deg against 59.92 deg. On an exported copy of commit b5a138c with
+the patch applied, the same command read 33.38 deg at N = 12 against
+59.29 deg, and took 119.5 CPU s.
 
 9. Limits of the model
 ----------------------
@@ -735,10 +791,11 @@ shim handles vectors under 32 bits.
 The pump's charge curve is measured at the nominal code and applied to every
 code in proportion to its DC current. It is symmetric in the error and leaves
 out the dependence on the previous cycle, which the fixture's order keeps
-small but does not remove. The charges scatter by 1.5 to 2.3 fC rms about the
-curve, so the knee is loosely held (124 ps at tt_027C_1v80 and the 1.5 ns
-end of its search at ss_125C_1v71 and ff_n40C_1v89 in section 8), while s_near moved by 0.021 and s_far
-by 0.007 between the two step controls of section 3. The shares are held more
+small but does not remove. The charges scatter by 1.2 to 2.4 fC rms about the
+curve, so the knee is loosely held (1499, 1110 and 53.9 ps at the three
+corners in section 8, and 777, 79 and 1500 ps before the fixtures took the
+loop's inputs), while s_near moved by 0.021 and s_far by 0.007 between the
+two step controls of section 3. The shares are held more
 loosely still by the integration. Gear integration in place of trapezoidal
 gave s_near 0.853 and 0.800 in place of 0.829 and 0.757 at tt_027C_1v80 and
 ff_n40C_1v89, with a scatter of 0.92 and 1.41 fC, and a shunt of 1e12 Ohm on
@@ -758,7 +815,22 @@ ff_125C_1v71, and its coarse window 450, 802 and 260 ps (model bench runs at
 commit 4555be2, schematic). The model's lock flag and coarse lock therefore
 rise at other errors than the chip's, most of all at the crossings. Settling
 the servo in the fixture would take about 300 ns of the detector (the pfd
-bench's settling run), and it has not been done.
+bench's settling run), and it has not been done. Driving ref and fb as the
+loop does moved the windows by at most 0.3 ps at the three sign-off corners
+(failure note "Model fit fixtures driven unlike the loop").
+
+The ring fixture's time step is set from the fixture's guess of each run's
+fastest point. The first point of the search is read before any band is
+measured, so at ff_n40C_1v89 it had 33 steps a period in place of 44 and
+read band 32 at vmid about 0.13 % lower than the other points. N = 24 then
+takes 448 MHz/V against 462 MHz/V in a run at 200 steps a period, and
+bw_max_mhz reads 3.4 % low there (failure note "Ring fixture read points
+while the ring settled").
+
+The divider model holds its output high for four ring periods, which is one
+clk2 period at N = 12 and 24, the ratios that the model runs. At other N the
+divider's pulse is 4 + (N mod 4) ring periods, and ``model/loop.spice`` and
+``model/feedback.va`` would need the same rule before a model run at such N.
 
 The behavioural monitor reads the interval itself in its zero reading, so it
 leaves out the monitor's own offset (0.48 ps at tt_027C_1v80 in the timemon

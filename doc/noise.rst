@@ -101,9 +101,14 @@ flicker noise, but only with a direct current, which the filter resistor does
 not carry in lock.
 
 **Divider, PFD and reference path.** The main transient runs ``divider`` at
-N = 24 from a 1200 MHz pulse through two copies of the kit's inv_2, the
-reference (its edge at 2.2 ns) through two more, ``pfd`` and ``cp`` with ``bias``
-as its load. The divider would start its count wherever its operating point
+N = 24, clocked at the ring's lock frequency by the divider bench's copy of
+the ring's tap (the ring's output inverter behind a sine, with the buffer
+into 250 fF and the tap wires), the reference (its edge at 2.2 ns) through
+two copies of the kit's inv_2, ``pfd`` and ``cp`` with ``bias`` as its load.
+ref and fb also carry the copy of the monitor's input devices and the 5 fF
+top-level wires that the model fit's detector fixtures use, so that at
+tt_027C_1v80 fb rises in 283 ps and ref in 287 ps, against 285 and 283 ps
+in the loop. The divider would start its count wherever its operating point
 left it, and its first feedback edge could then come up to a whole reference
 period late. A short run of the divider alone (with 5 fF on its output in
 place of the detector) therefore goes to its first feedback edge after 1.2 ns,
@@ -147,7 +152,7 @@ in use is not caught, and its noise would be counted with the bias chain.
 ----------
 
 The table gives the jitter by source from the model bench
-(``benches/loop_model.py``, nominal sample, runs of commit 0e97f7e in the
+(``benches/loop_model.py``, nominal sample, runs of commit b5a138c in the
 model document, section 8) at each corner, at the nominal pump code of 9,
 with the digits that the bench prints. The bench passes the loop values that it has fitted to the
 schematic cells at N = 24 (band, lock voltage, Kvco, the Icp code from its
@@ -166,70 +171,76 @@ Every figure is an estimate as described in section 1.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Ring core, thermal
-     - 4.263
-     - 4.737
-     - 4.803
+     - 4.175
+     - 4.505
+     - 4.430
    * - Ring core, flicker
-     - 6.751
-     - 5.515
-     - 10.01
+     - 6.491
+     - 5.022
+     - 8.652
    * - Ring bias chain
-     - 4.031
-     - 3.891
-     - 4.038
+     - 4.519
+     - 4.899
+     - 3.765
    * - Ring, all
-     - 8.945
-     - 8.247
-     - 11.82
+     - 8.944
+     - 8.338
+     - 10.42
    * - Pump and bias
-     - 1.043
-     - 0.9325
-     - 1.106
+     - 1.184
+     - 1.752
+     - 0.9237
    * - Filter resistor
-     - 0.6451
-     - 0.4365
-     - 0.737
+     - 0.7576
+     - 0.7139
+     - 0.7029
    * - Divider, PFD, reference path
-     - 0.145
-     - 0.192
-     - 0.1753
+     - 0.1557
+     - 0.2117
+     - 0.199
    * - Tap and buffer
-     - 0.04972
-     - 0.06386
-     - 0.04761
+     - 0.04967
+     - 0.06389
+     - 0.04757
    * - Total (limit 12, stretch 10)
-     - 9.03
-     - 8.313
-     - 11.89
+     - 9.055
+     - 8.553
+     - 10.49
    * - Band, lock voltage (V)
-     - 41, 0.824
-     - 46, 0.708
-     - 32, 0.845
+     - 41, 0.827
+     - 46, 0.739
+     - 32, 0.840
    * - Kvco (MHz/V), Icp code, small-signal current (uA)
-     - 317, 7, 60.9
-     - 166, 14, 90.6
-     - 429, 5, 49.1
+     - 381, 6, 53.5
+     - 286, 8, 59.5
+     - 448, 5, 57.8
    * - Loop crossover (MHz)
+     - 1.86
      - 1.77
-     - 1.57
-     - 1.71
+     - 2.06
    * - L(1 MHz), total (dBc/Hz)
-     - -90.0
-     - -90.8
-     - -87.0
+     - -90.2
+     - -91.1
+     - -88.9
 
 The limit is 12 ps rms (stretch 10 ps) at the worst corner. The estimate is
-11.89 ps at ff_n40C_1v89, the worst corner, so the row is met at every corner
-with 0.11 ps to spare there, and the stretch goal is missed at ff_n40C_1v89.
-The ring sets the figure at every corner, and every other source is about
-1 ps or less. At ff_n40C_1v89 the ring's own flicker gives 10.01 ps. The
-model bench does not split it by device. In the budget's own run at that
+10.49 ps at ff_n40C_1v89, the worst corner, so the row is met at every corner
+with 1.51 ps to spare there, and the stretch goal is missed at ff_n40C_1v89.
+The ring sets the figure at every corner, and every other source is under
+2 ps. At ff_n40C_1v89 the ring's own flicker gives 8.65 ps. The model bench
+does not split it by device. In the budget's own run at that
 corner with the design loop values, the nfet starve devices xns1 to xns3 gave
 6.2 ps of the 6.98 ps of core flicker (failure note "Ring share of the jitter
 over its 8 ps budget").
 
 The ring's noise reaches the output through the loop's high-pass, so the
-margin at ff_n40C_1v89 depends on the crossover there. At the nominal code of
+margin at ff_n40C_1v89 depends on the crossover there. On the same cells
+the bench of commit 6117b34 read 8.736, 7.765 and 11.64 ps, before the model
+fit's fixtures took the loop's inputs and its ring fixture stopped reading
+points while the ring settled (model document, section 8). At ff_n40C_1v89
+the crossover at N = 24 moved from 1.76 to 2.06 MHz, with a near share of
+0.931 against 0.818 and a Kvco of 448 against 429 MHz/V, and the near share
+carries the charge fixture's scatter of about 8 %. At the nominal code of
 7, where N = 24 ran at code 4 with a crossover near 1.5 MHz, the same bench
 read 10.09, 9.64 and 13.05 ps at the three corners. With the pump's DC
 current in place of its charge (runs before the charge share), the estimate
@@ -318,18 +329,22 @@ the supplies.
 -----------
 
 The budget's own runs took the CPU times below inside the model bench runs of
-section 4 (``noise_cpu_s``), on the shared development machine under a load
-of 7 to 9 runs on 8 cores.
+section 4 (``noise_cpu_s``), one run at a time on the shared development
+machine, beside the runs of commit 6117b34 on the same cells.
 
-==============  =======
-Corner          CPU (s)
-==============  =======
-tt_027C_1v80    63
-ss_125C_1v71    64
-ff_n40C_1v89    100
-==============  =======
+==============  =================  =================
+Corner          6117b34, CPU (s)   b5a138c, CPU (s)
+==============  =================  =================
+tt_027C_1v80    39                 34
+ss_125C_1v71    44                 35
+ff_n40C_1v89    44                 40
+==============  =================  =================
 
-The earlier runs of commit 15d8890 took 112 to 136 s under a heavier load. In
+The tap clock of the divider path is a sine without breakpoints, which took
+the divider and detector session from 23.4 to 19.0 s in a pair of budget
+runs at tt_027C_1v80 (failure note "Divider path deck driven unlike the
+loop"). The runs of commit 0e97f7e took 63, 64 and 100 s under a load of 7
+to 9 runs on 8 cores, and the earlier runs of commit 15d8890 took 112 to 136 s under a heavier load. In
 two model bench runs started together at tt_027C_1v80 the budget took 82 s
 before and 71 s after the holding currents were read from each .noise
 analysis, the divider run was shortened by 0.8 ns and the ring deck's
