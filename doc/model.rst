@@ -736,8 +736,7 @@ The pump and filter fixture takes ``.option noopiter klu``, which leaves
 every current within 3.4e-6 of the plain solver's. The ring fixture reads
 one pair of periods a point in place of three periods, the divider path of
 the jitter estimate takes a sine without breakpoints, and these outweigh the
-copied monitor inputs and tap devices. The charge fixture's time at
-ff_n40C_1v89 moves with its drive as much as with the load of the machine.
+copied monitor inputs and tap devices.
 
 The time of a part moves by 30 to 50 % with the load of the machine (the
 unchanged charge fixture took 63 s and 113 s in two earlier runs at
