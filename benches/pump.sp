@@ -20,10 +20,12 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vbuf  vbuf 0 {vdd}
 ven   en   0 {vdd}
-vvco  ibias_vco 0 0.85
-vmon  ibias_mon 0 0.85
-vcmp  ibias_cmp 0 0.85
 xbias en ibias_cp ibias_vco ibias_mon ibias_cmp vmid avdd 0 bias
+
+* Outputs for the other cells, loaded by diodes as in the model's fixtures
+xdvco     ibias_vco ibias_vco 0   0     sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as the fit's fixtures, 10 uA
+xdmon     ibias_mon ibias_mon 0   0     sky130_fd_pr__nfet_01v8      w=4     l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ as the fit's fixtures, 20 uA
+xdcmp     ibias_cmp ibias_cmp 0   0     sky130_fd_pr__nfet_01v8      w=2     l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ as the fit's fixtures, 10 uA
 
 * -----------------------------------------------------------------------------
 * Reference, feedback and detector
@@ -251,10 +253,6 @@ let weights[5] = abs(trim_bit5_u - 32)
 let weights[6] = abs(trim_bit6_u - 64)
 let trim_weight_error_u = vecmax(weights)
 let trim_sum_error_u = abs(word127 - itrim[63]) / unit
-
-* Static error from the offset and the match, with a 250 ps reset pulse and
-* a 20 ns reference period
-let spe_ps = 0 - 1e12 * (zero * 20e-9 + $missv * 250e-12) / $icpv
 echo "trim_unit_na = $&trim_unit_na"
 echo "trim_zero_na = $&trim_zero_na"
 echo "trim_bit0_u = $&trim_bit0_u"
@@ -268,7 +266,6 @@ echo "trim_zero_u = $&trim_zero_u"
 echo "trim_weight_error_u = $&trim_weight_error_u"
 echo "trim_sum_error_u = $&trim_sum_error_u"
 echo "trim_monotonic_errors = $&trim_monotonic_errors"
-echo "spe_ps = $&spe_ps"
 
 * -----------------------------------------------------------------------------
 * Hold taps
@@ -327,6 +324,25 @@ echo "memory_pulse_fc = $&memory_pulse_fc"
 echo "memory_next_fc = $&memory_next_fc"
 echo "memory_dummy_mv = $&memory_dummy_mv"
 echo "memory_pct = $&memory_pct"
+
+* -----------------------------------------------------------------------------
+* Static error
+* -----------------------------------------------------------------------------
+* The match acts while both switches are on. That time is read in the
+* zero-error cycle of the memory run, from the later switch turning on to the
+* earlier one turning off (upb low, dn high), and the trim's zero current acts
+* over the whole 20 ns reference period.
+let half = vd / 2
+set halfv = "$&half"
+meas tran up_on    when v(upb)=$halfv fall=1 td=24n
+meas tran up_off   when v(upb)=$halfv rise=1 td=24n
+meas tran down_on  when v(dn)=$halfv  rise=1 td=24n
+meas tran down_off when v(dn)=$halfv  fall=1 td=24n
+let overlap = min(up_off, down_off) - max(up_on, down_on)
+let overlap_ps = 1e12 * overlap
+let spe_ps = 0 - 1e12 * (zero * 20e-9 + $missv * overlap) / $icpv
+echo "overlap_ps = $&overlap_ps"
+echo "spe_ps = $&spe_ps"
 .endc
 
 .end

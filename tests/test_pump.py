@@ -15,12 +15,17 @@ WORDS = [0, 1, 2, 4, 8, 16, 32, 64, 127]
 
 # The stand-in pump sets its up and down currents per code, a trim DAC with
 # chosen bit weights, a fixed dummy offset and, for the memory run, two
-# current pulses placed in time. Its detector stays idle, so the pulses are
-# the only charge of that run.
+# current pulses placed in time. The stand-in detector turns the switches on
+# (upb low, dn high) at set times in the zero-error cycle, while the pump reads
+# the other phases (up, dnb), so the pulses are the only charge of that run.
 STAND_INS = """
 .subckt bench_inv2 a y vdd vss
 binv y vss v = v(vdd) * u(v(vdd) / 2 - v(a))
 .ends bench_inv2
+
+.subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+rds d s 100k
+.ends sky130_fd_pr__nfet_01v8
 
 .subckt bias en ibias_cp ibias_vco ibias_mon ibias_cmp vmid avdd avss
 rib ibias_cp avss 100k
@@ -28,12 +33,14 @@ vmd vmid avss {vdd / 2}
 .ends bias
 
 .subckt pfd ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss
-rup  up        dvss 1k
-rupb upb       dvdd 1k
-rdn  dn        dvss 1k
-rdnb dnb       dvdd 1k
-rfo  fine_ok   dvss 1k
-rco  coarse_ok dvss 1k
+rup   up        dvss 1k
+vupb  upbsrc    dvss pwl(0 {vdd} {upon} {vdd} {upon + 20p} 0 {upoff} 0 {upoff + 20p} {vdd})
+rupb  upbsrc    upb  1k
+vdn   dnsrc     dvss pwl(0 0 {dnon} 0 {dnon + 20p} {vdd} {dnoff} {vdd} {dnoff + 20p} 0)
+rdn   dnsrc     dn   1k
+rdnb  dnb       dvdd 1k
+rfo   fine_ok   dvss 1k
+rco   coarse_ok dvss 1k
 .ends pfd
 
 .subckt lpf vctrl vmid hold hold_up hold_down avdd avss
@@ -52,7 +59,7 @@ bsel5 high avss v = u(v(code) - 12.5)
 bdelta delta avss v = v(low) * {d3} + v(high) * {d15} + (1 - v(low) - v(high)) * {d9}
 bslope slope avss v = v(low) * {s3} + v(high) * {s15} + (1 - v(low) - v(high)) * {s9}
 bmain avss vctrl i = v(code) * {iunit} * (v(up) / {vdd} * (1 + v(slope) * (v(vctrl) - {vdd / 2}))
-+ - v(dn) / {vdd} * (1 + v(delta)))
++ - (1 - v(dnb) / {vdd}) * (1 + v(delta)))
 btrim avss vctrl i = {tunit} * ({w0} * v(trim0) + {w1} * v(trim1) + {w2} * v(trim2)
 + + {w3} * v(trim3) + {w4} * v(trim4) + {w5} * v(trim5) + {w6} * ({vdd} - v(trim6))
 + + {pair} * v(trim0) * v(trim6) / {vdd} - 64 * {vdd}) / {vdd} + {tzero}
@@ -64,6 +71,7 @@ vdummy dummy vctrl {offset}
 
 NOMINAL = dict(iunit=10e-6, d3=0.0, d9=0.0, d15=0.0, s3=0.0, s9=0.0, s15=0.0,
                tunit=16e-9, tzero=0.0, pair=0.0, offset=3e-3, qfirst=1e-12, qsecond=20e-15,
+               upon=25.10e-9, upoff=25.55e-9, dnon=25.12e-9, dnoff=25.57e-9,
                **{f"w{k}": float(2 ** k) for k in range(7)})
 
 
@@ -221,3 +229,44 @@ def test_missing_pulse_leaves_no_figure(tmp_path):
 def test_pulse_of_the_wrong_sign_reads_negative(tmp_path):
     figures = run_bench(tmp_path, qfirst=-1e-12)
     assert figures["memory_pct"] < 0
+
+
+# -----------------------------------------------------------------------------
+# Static error
+# -----------------------------------------------------------------------------
+def expected_spe(values, overlap):
+    miss = -9 * values["iunit"] * values["d9"]
+    icp = 9 * values["iunit"] - miss / 2
+    return -1e12 * (values["tzero"] * 20e-9 + miss * overlap) / icp
+
+
+@pytest.mark.parametrize("times, overlap", [
+    (dict(upon=25.10e-9, upoff=25.55e-9, dnon=25.12e-9, dnoff=25.57e-9), 430e-12),
+    (dict(upon=25.12e-9, upoff=25.57e-9, dnon=25.10e-9, dnoff=25.55e-9), 430e-12),
+    (dict(upon=25.10e-9, upoff=25.60e-9, dnon=25.20e-9, dnoff=25.45e-9), 250e-12),
+    (dict(upon=25.20e-9, upoff=25.45e-9, dnon=25.10e-9, dnoff=25.60e-9), 250e-12),
+])
+def test_overlap_is_the_time_both_switches_are_on(tmp_path, times, overlap):
+    figures = run_bench(tmp_path, **times)
+    assert figures["overlap_ps"] == pytest.approx(1e12 * overlap, abs=0.5)
+
+
+def test_static_error_follows_the_match_over_the_overlap(tmp_path):
+    values = dict(NOMINAL, d9=0.02, tzero=0.5e-9)
+    figures = run_bench(tmp_path, **values)
+    assert figures["spe_ps"] == pytest.approx(expected_spe(values, 430e-12), rel=2e-3)
+
+
+def test_static_error_doubles_with_the_overlap(tmp_path):
+    short = run_bench(tmp_path, d9=0.03, upoff=25.35e-9, dnoff=25.37e-9)
+    long = run_bench(tmp_path, d9=0.03, upoff=25.55e-9, dnoff=25.57e-9)
+    assert short["overlap_ps"] == pytest.approx(230, abs=0.5)
+    assert long["overlap_ps"] == pytest.approx(430, abs=0.5)
+    assert long["spe_ps"] / short["spe_ps"] == pytest.approx(430 / 230, rel=2e-3)
+    assert long["spe_ps"] > 0
+
+
+def test_missing_switch_pulse_leaves_no_static_error(tmp_path):
+    figures = run_bench(tmp_path, dnon=50e-9, dnoff=51e-9)
+    assert figures.get("spe_ps") is None
+    assert figures.get("overlap_ps") is None
