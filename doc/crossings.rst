@@ -44,7 +44,7 @@ tuning, fmax          1599 MHz          2496 MHz          2190 MHz      2386 MHz
 tuning, overlap       13.2 %, missed    49.7 %            31.0 %        46.4 %
 tuning, order         0                 1, missed         0             0
 divider, counts       2 errors, missed  0                 0             0
-pfd, fine window      86.25 ps          78.75, 81.25 ps   81.25 ps      81.25, 83.75
+pfd, fine window      86.25 ps          81.25, 83.75 ps   81.25 ps      81.25, 83.75
 pfd, coarse window    450 ps            410, 430 ps       430 ps        430 ps
 pump, match, code 9   0.90 %            1.32 %            0.98 %        0.46 %
 pump, match, code 3   0.55 %            2.16 %            0.93 %        0.48 %
@@ -68,11 +68,16 @@ memory 3.69 and 4.29 %, the trim is monotonic, and the fine window is 86.25
 ps and 76.25 to 78.75 ps with a coarse window of 430 ps (pump and pfd
 benches). The timemon figures are from the monitor reading document, section
 7. The pump runs were made on the cells and pump bench of commit ed874fc and
-took 12.5 to 23.6 CPU seconds, two at a time. The pfd runs on the cells of
-commits 31fdc02 and 41e2ae4 took 290 to 350 CPU seconds, and the tuning and
-divider runs on the cells of commit 02acc31 took 196 to 359 and 150 to 182
-CPU seconds. The stream bench (timemon_stream) and the system benches
-(detector, model and loop) were not run at the crossings.
+took 12.5 to 23.6 CPU seconds, two at a time. The pfd figures at
+ss_n40C_1v71 and ff_125C_1v71 are from the bench of commit 872b9e5, which
+drives and loads the detector's inputs as the loop does, on the cells of
+commit 6117b34 (55 and 45 CPU seconds with ``--at temp`` and ``--at vdd``
+on the sign-off corners, failure note on the detector bench inputs). The
+other pfd runs, on the cells of commits 31fdc02 and 41e2ae4 and the earlier
+bench, took 290 to 350 CPU seconds, and the tuning and divider runs on the
+cells of commit 02acc31 took 196 to 359 and 150 to 182 CPU seconds. The
+stream bench (timemon_stream) and the system benches (detector, model and
+loop) were not run at the crossings.
 
 3. Pump figures
 ---------------
@@ -82,7 +87,10 @@ crossing configuration, schematic, cells and bench of commit ed874fc, two
 runs at a time). The bench's intermediate measures (vmid_end, vup_held and
 the like) are left out. The figures and the memory run are described in the
 failure notes on the pump charge at zero error and after a long pulse and on
-the pump bench's DC points.
+the pump bench's DC points. In these runs spe_ps takes 250 ps of switch
+overlap. The bench now reads the overlap in its memory run (failure note on
+the pump bench's overlap and bias loads), and the crossings were not run
+again with it.
 
 =====================  ========  ========  ========  ========  ========  ========
 Figure                 ss_n40C   ff_125C   tt, RC    tt, RC    fs_027C   sf_027C
@@ -120,8 +128,9 @@ memory_pct             2.99      3.65      3.12      2.25      3.69      4.29
 CPU seconds            23.6      12.5      15.1      13.7      13.6      17.7
 =====================  ========  ========  ========  ========  ========  ========
 
-The same bench at the three sign-off corners gives the figures below
-(sign-off configuration, the same commit and conditions).
+The bench of commit 776ea01, which reads the overlap and loads the bias
+outputs with diodes, gives the figures below at the three sign-off corners
+(sign-off configuration, cells of commit 6117b34, one run at a time).
 
 =====================  ========  ========  ========
 Figure                 tt_027C   ss_125C   ff_n40C
@@ -144,19 +153,20 @@ trim_bit5_u            32.00     32.00     32.00
 trim_bit6_u            64.00     64.00     64.00
 trim_zero_u            0.0515    0.0389    0.136
 trim_weight_error_u    0.0015    0.00457   0.00177
-trim_sum_error_u       4e-8      6e-8      8e-9
+trim_sum_error_u       7e-9      5e-8      5e-8
 trim_monotonic_errors  0         0         0
-spe_ps                 -1.17     -0.251    -2.66
 hold_mid_mv            7.06      2.96      1.45
-hold_up_mv             101.4     98.52     106.4
+hold_up_mv             101.4     98.54     106.4
 hold_down_mv           95.58     88.10     100.6
 hold_span_mv           196.9     186.6     207.0
 hold_settle_ns         609.8     740.5     505.4
-memory_pulse_fc        866.7     679.5     1059.3
-memory_next_fc         26.01     22.65     30.48
-memory_dummy_mv        46.78     88.96     33.85
-memory_pct             3.00      3.33      2.88
-CPU seconds            14.8      16.3      22.1
+memory_pulse_fc        859.3     681.6     1060.9
+memory_next_fc         26.13     22.13     27.86
+memory_dummy_mv        46.94     89.82     33.93
+memory_pct             3.04      3.25      2.63
+overlap_ps             433.7     583.6     344.8
+spe_ps                 -2.16     -0.429    -3.87
+CPU seconds            17.5      15.9      27.9
 =====================  ========  ========  ========
 
 4. Misses

@@ -29,6 +29,7 @@ cfb  fb  dvss 5f
 .subckt pfd ref fb en up upb dn dnb fine_ok coarse_ok dvdd dvss
 bphase phase dvss v = time - 1e-9 - 20e-9 * floor((time - 1e-9) / 20e-9) - 10e-9
 cerr  err dvss 1p
+rerr  err dvss 1g
 berr  dvss err i = 1e-3 * (v(ref) - v(fb)) / {vdd} * u(v(phase) + 1.5e-9) * u(2e-9 - v(phase))
 breset err dvss i = 0.1 * v(err) * u(v(phase) + 4e-9) * u(-2e-9 - v(phase))
 bfine   fine_ok   dvss v = {vdd} * u(v(err) + {early_fine} * 1e9) * u({late_fine} * 1e9 - v(err))
