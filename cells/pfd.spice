@@ -195,7 +195,8 @@ xsn_src cpn    ngate  dvss   dvss  sky130_fd_pr__nfet_01v8     w=1.2   l=2    ad
 * is the extra capacitor's ramp time alone. Both ramps carry the same switch,
 * sink and inverter, so their gate delays and charge sharing cancel.
 * The edge flops start the ramps on rising edges only, because the feedback
-* can still be high when they are cleared (N = 12).
+* can still be high when they are cleared, as when a late feedback edge opens
+* the longest pulse (9.33 ns at N = 15).
 xref_edge ref dvdd edge_clrb refq refqb dvdd dvss pfd_dff
 xfb_edge  fb  dvdd edge_clrb fbq  fbqb  dvdd dvss pfd_dff
 xrefw1 refq  refw0 dvdd dvss pfd_inv
