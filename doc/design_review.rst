@@ -239,7 +239,119 @@ faults and what covers them are listed below.
      - Packet grid and tuning points trimmed, a sample runs only its row.
      - The CPU time document, measured on the last whole CI run.
 
-5. Bench stimuli against the loop
+5. Review of the calibrated loop
+================================
+
+The calibrated loop was read from its cells, model, logic and waveforms, and
+its pump, ring and monitor were probed at single corners. The faults below
+touch the pump, the detector bench and the monitor. The other faults of that
+reading (the model's rows over reachable codes, its agreement on the
+transistor ring, the logic bench's fit and reset test, the control window
+after lock, the waits and the ring's drift and gain) are later work and are
+not listed here yet, except where a pending key already names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 28 33
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - The pump's charge at zero phase error followed vctrl and the current
+       code, +18.7 fC a cycle at 0.45 V at tt and code 9 (about -210 ps),
+       and about -210 ps at vmid at ff_125C_1v71 and code 3. The dummy
+       buffer had little gain and every bit's junctions loaded the
+       steering nodes.
+     - A rail-to-rail dummy buffer with a class-AB output (least loop gain
+       47.7 dB over 0.35 V to vdd - 0.35 V at nine corners), code switches
+       on the drain side behind one cascode for each array, and
+       self-cascoded mirrors.
+     - pump bench, rows pump_match, pump_match_code3, pump_match_code15
+       and pump_match_change at every corner. detector bench, row
+       spe_window at every corner. Failure note "Pump charge at zero error
+       and after a long pulse".
+   * - T2
+     - A cycle with the feedback edge 10 ns late left the next zero-error
+       cycle at -159 fC, because the buffer slewed at 20 uA.
+     - The class-AB output sources at least 165 uA and sinks at least
+       210 uA.
+     - pump bench, row pump_memory (at most 5 % of the pulse's charge) at
+       every corner.
+   * - T3
+     - The detector bench measured a ring whose floor had not settled, band
+       43 at 0.988 V with 756 MHz/V at ff where a settled ring gives band
+       32 at about 0.845 V.
+     - The ring's operating point is solved with the floor settled and
+       checked before any measurement. Band, lock voltage and gain are
+       printed and set beside the model's fit.
+     - detector bench at every corner, and the comparison in the detector
+       document.
+   * - T11
+     - The model and loop benches stopped at both crossings, because the
+       detector fixture's window edge flops came out of the operating
+       point set and nothing cleared them.
+     - en clears the window edge flops with the detector flops. Every
+       detector fixture and closed-loop run checks that the detector's
+       flops are clear before the first edge.
+     - model and loop benches at both crossings (crossings document,
+       section 5), and the unit tests of the start check. Failure note
+       "Window edge flops set by the operating point".
+   * - T13
+     - The monitor's delay ramp ran only while fb was high, and the
+       divider's pulse (3.37 ns at N = 24) cut it short, so every bit was
+       1 at 1000 to 1200 MHz. The benches drove fb high for 10 ns.
+     - The ramp is held from the feedback edge until win, and every bench
+       that takes fb drives it with the divider's own pulse.
+     - timemon bench, rows monitor_error and monitor_pulse_shift (the
+       change from N = 24's pulse to N = 15's) at every corner, the
+       timemon_stream bench, and the stimulus table of section 6.
+   * - R20
+     - A pump at -4.5 % match at one end of the window and +4.5 % at the
+       other moves the static error by 22.5 ps.
+     - The change of match across the window is held within 6.7 % of
+       Icp.
+     - pump bench, row pump_match_change, and the detector bench, row
+       spe_window.
+   * - R21
+     - A static-error grid as separate runs would add about 82 CPU minutes
+       to CI.
+     - The window and code points are read inside the detector bench's
+       paused runs at the corners only, and the whole grid with the
+       samples is a make target.
+     - detector bench, ``make detector-grid`` (detector document), and the
+       CPU time document.
+
+The smaller points of that reading that touch the pump and the monitor are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Point
+     - Outcome
+   * - The monitor's gain is 10 ns over the reference high time, so a
+       49/51 % reference costs 2 % (8 ps at 400 ps).
+     - Not fixed. A discharge of one whole reference period halves the bit
+       density to about 0.25, below the 0.3 that the stream checks need,
+       and a longer delay would pass the strobe. Each 0.1 % of duty costs
+       0.8 ps at 400 ps, and the monitor's figures assume 50.0 % at the
+       reference pin (monitor reading document).
+   * - The monitor's delay moved 12 ps for each mV of dvdd difference
+       between its two ramp releases.
+     - Fixed. Both ramps are released by the same gate, and a 1 mV step
+       now moves the delay by -0.14 ps (failure note "Monitor delay
+       followed the supply between the two ramp releases").
+   * - The monitor's integrating capacitor exceeded the kit generator's
+       30 um a side.
+     - Fixed. Four units of 22.2 by 22.25 um.
+   * - The pump bench's static-error figure took 250 ps of reset overlap.
+     - Fixed. The overlap is read in the pump bench (failure note "Pump
+       bench overlap and bias loads unlike the loop's").
+
+6. Bench stimuli against the loop
 =================================
 
 The loop bench's transistor run holds every block on transistors in lock at
@@ -258,7 +370,7 @@ and supplies have no row below. The run draws 2.32 mA from avdd (6.4 mA at
 peak) and 0.34 and 0.46 mA from dvdd in alternate reference cycles (2.8 mA
 at peak).
 
-5.1 Feedback pulse
+6.1 Feedback pulse
 ------------------
 
 The divider's output is high for one clk2 period, which is 4 + (N mod 4)
@@ -313,7 +425,7 @@ N = 24 the pulse is high for 3.366 ns, 34 ps over four ring periods.
      -
      -
 
-5.2 Inputs of each bench
+6.2 Inputs of each bench
 ------------------------
 
 The table below sets each driven input of each bench beside the same node
@@ -403,17 +515,17 @@ corner and on the same cells.
      - Two inverter copies, detector only. 149 and 63 ps, high 9.990 ns.
      - With the monitor and 5 fF. 283 and 113 ps, high 9.958 ns.
      - No
-     - pfd bench: load ref and fb as in the loop. Both inputs rise in
-       149 ps in the bench and in 283 and 285 ps in the loop, so the
-       windows may not move. Not measured.
+     - Mended. A copy of the monitor's input stage and 5 fF load ref and
+       fb, and ref rises in 292.8 ps. The late side of the fine window
+       widens by 1.6 ps at tt and 4.1 ps at ff_n40C_1v89 (failure note
+       "Detector bench inputs unlike the loop's").
    * - pfd
      - fb
      - High 12 ns, 149 and 66 ps.
      - High 3.366 ns, 285 and 177 ps. At most 9.33 ns at any N.
      - No
-     - pfd bench: fb high for 3.37 ns (N = 24) and 9.33 ns (N = 15). At
-       12 ns fb is still high when the edge flops clear, which no ratio
-       gives in lock.
+     - Mended. fb is high for 3.37 ns in CI. The N = 15 pulse (9.33 ns),
+       run outside CI, gives the same windows at five corners.
    * - pfd
      - en
      - Rises 0.2 ns after a falling ref edge at the source, 148 ps through
@@ -441,32 +553,32 @@ corner and on the same cells.
      - 250 ps (deck).
      - Both switches on for 390 to 474 ps, 455 ps before the steps.
      - No
-     - pump bench: take 455 ps, which nearly doubles the mismatch term of
-       spe_ps (no row).
+     - Mended. The overlap is read in the pump bench's memory run, 433.7,
+       583.6 and 344.8 ps at tt, ss and ff.
    * - pump
      - Bias loads
      - ibias_vco, ibias_mon and ibias_cmp held at 0.85 V by ideal sources
        (deck).
      - 1.191, 0.837 and 0.848 V on their cells.
      - No
-     - pump bench: diode loads as in the model's fixtures. Effect on the
-       pump current not measured.
+     - Mended. Diodes as in the model fit's fixtures. The pump current
+       does not move.
    * - timemon
      - ref
      - Two kit inverters, monitor only. 111 and 47 ps, high 10.000 ns.
      - 283 and 113 ps, high 9.958 ns.
      - No
-     - timemon: load ref with the detector and 5 fF, as the detector
-       bench's deck does. The discharge lasts 10.018 ns in the stream deck
-       and 9.956 ns in the loop, 0.6 % of the gain, or 2.5 ps at 400 ps.
+     - Mended. The detector's input gates and 5 fF load ref and fb, which
+       rise in 290.5 and 115.6 ps, high 9.957 ns (failure note "Monitor
+       benches drove ref and fb without the detector's load").
    * - timemon
      - fb
      - High 10 ns, 111 and 47 ps.
      - High 3.366 ns, 285 and 177 ps.
      - No
-     - timemon (T13): fb high for 4 + (N mod 4) ring periods with the
-       loop's edges. The charge lasts 4.76 ns at 0 ps in the bench and
-       12.19 ns in the loop, where every bit is 1.
+     - Mended (T13). fb is N = 24's pulse, with three cycles a swap
+       state at N = 15's, and the ramp is held until win (failure note
+       "Monitor delay ramp stopped when the feedback pulse fell").
    * - timemon
      - zero, swap
      - Steps with 100 ps edges 0.5 ns after a reference edge (deck).
@@ -491,15 +603,17 @@ corner and on the same cells.
      - Staircase deck. Two kit inverters, 62 and 29 ps, high 10.007 ns.
      - The edge cell's latch, 89 and 67 ps, high 10.09 ns.
      - No
-     - timemon: drive the latch with the edge cell's edges. Effect on the
-       threshold not measured.
+     - Not mended. The edge cell's latch path moved the threshold by
+       25 uV and cost 38 % more staircase iterations.
    * - timemon
      - vmid
      - Bias cell with the monitor only. 4.5 to 4.8 mV peak to peak in
        cycles that discharge.
      - With the filter on vmid. 3.4 to 3.8 mV.
      - No
-     - Effect not measured.
+     - Not mended. The filter on vmid moved error_ps from 1.75 to 3.75 ps
+       and the gain from 0.41 to 0.67 %, within the figures' scatter with
+       the time step.
    * - detector
      - ref
      - Kit inverters with the detector, monitor and 5 fF. 283 and 112 ps,
@@ -535,42 +649,45 @@ corner and on the same cells.
        1199.67 MHz at band 41 and 0.8297 V.
      - 1201.53 MHz.
      - No
-     - model fit: add the 8 fF tap wire (0.15 %).
+     - Mended. Tap wire and the first cell dividing by 2 (failure note
+       "Model fit fixtures driven unlike the loop").
    * - model fit
      - Divider clock and load
      - Two inverter copies, 112 and 59 ps. 15 fF on fb, 166 and 113 ps.
      - Ring tap, 192 and 172 ps. fb 285 and 177 ps.
      - No
-     - model fit: clock and load the divider as the divider bench now
-       does. Effect on the fitted delay not measured.
+     - Mended. The divider bench's tap copy and 35 fF. The fitted delay
+       grows by 49 to 75 ps.
    * - model fit
      - Detector fixture
      - ref high 10 ns and fb high 5 ns, both rising in 146 ps.
      - fb high 3.366 ns. ref and fb rise in 283 and 285 ps.
      - No
-     - model fit: fb as the divider's pulse, ref and fb loaded as in the
-       loop. Effect on the fitted delays not measured.
+     - Mended. fb is N = 24's pulse, and ref and fb carry a copy of the
+       monitor's inputs and 5 fF. ref to up and fb to dn both grow by 11
+       to 24 ps.
    * - model fit
      - Pump charge fixture
      - ref high 10 ns and fb high 5 ns, with the detector fixture's drivers
        and loads (deck).
      - ref 283 and 113 ps, fb 285 and 177 ps, high 3.366 ns.
      - No
-     - model fit: as the detector fixture. Not measured.
+     - Mended as the detector fixture. The near share moved within the
+       fixture's scatter (failure note "Charge fixture scatter moves the
+       model's figures").
    * - model noise
      - Divider path clock
      - Two inverter copies from 30 ps edges. 113 and 51 ps.
      - Ring tap, 192 and 172 ps.
      - No
-     - model noise: clock as the divider bench now does. Timing jitter goes
-       with the inverse of the slope, so the path's share may read low.
-       Not measured.
+     - Mended. The tap copy clocks the path, whose share at tt went from
+       0.153 to 0.161 ps.
    * - model noise
      - Divider path loads
      - Detector only. fb 179 and 110 ps, ref 149 and 63 ps.
      - fb 285 and 177 ps, ref 283 and 113 ps.
      - No
-     - model noise: add the monitor's inputs and the wires.
+     - Mended. A copy of the monitor's inputs and the wires.
    * - model noise
      - Ring loads for the kicks
      - Buffer into 250 fF, first cell dividing by 3, tap wire (deck).
@@ -602,10 +719,11 @@ corner and on the same cells.
      - High for the fitted count of 4 ring periods at every N (deck).
      - 4 + (N mod 4) ring periods.
      - No
-     - logic: take the count at each N from the divider bench, or show
-       that the band search and gain count do not depend on it. Not run.
+     - Mended. The harness holds fb for the fitted count plus N mod 4
+       ring periods. A 4-period and a 7-period pulse move the gain count
+       by one count at most (a unit test of the harness).
 
-5.3 What was not run
+6.3 What was not run
 --------------------
 
 The loop run was made at tt_027C_1v80 only, and every loop value above

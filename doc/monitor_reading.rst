@@ -256,7 +256,7 @@ the same load as ref, because a rise time that differs between the two
 inputs reads as an offset that the zero reading cannot remove. The edges at
 the monitor's pins were measured in an 8-cycle stream probe at 150 ps
 (tt_027C_1v80, schematic, largest step 10 ps). They are listed below beside
-the loop's (design review, section 5).
+the loop's (design review, section 6).
 
 ==============================  ==========  ==========  ==========  ==========
 Load on ref and fb              ref rise    ref fall    ref high    fb rise

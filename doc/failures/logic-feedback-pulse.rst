@@ -7,7 +7,7 @@ Harness held fb for four ring periods
 
 The logic bench's harness held fb high for the divider's fitted count of
 four ring periods at every N. The divider's output is high for one clk2
-period, 4 + (N mod 4) ring periods (design review, section 5.1), so at
+period, 4 + (N mod 4) ring periods (design review, section 6.1), so at
 N = 13 to 15, 17 to 19 and 21 to 23 the falling edges came one to three
 ring periods early. The gain count takes both edges of fb.
 

@@ -5,7 +5,7 @@
 Model fit fixtures driven unlike the loop
 =========================================
 
-The design review (section 5, bench stimuli against the loop) set the model
+The design review (section 6, bench stimuli against the loop) set the model
 fit's driven inputs beside the transistor loop at tt_027C_1v80. Four
 fixtures differed from the loop, as listed below.
 

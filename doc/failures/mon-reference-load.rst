@@ -7,7 +7,7 @@ Monitor benches drove ref and fb without the detector's load
 
 In the loop one kit inv_2 drives ref into the detector, the monitor and
 5 fF of wire. At tt_027C_1v80 ref rises in 283 ps and falls in 113 ps there,
-and it is high for 9.958 ns (design review, section 5). The monitor benches
+and it is high for 9.958 ns (design review, section 6). The monitor benches
 drove ref and fb through two kit inverters into the monitor alone, which
 gave 111.7 and 49.0 ps and a high time of 10.000 ns. The discharge packet
 lasts the reference high time, so the benches read the monitor's gain about

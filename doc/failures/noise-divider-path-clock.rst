@@ -7,7 +7,7 @@ Divider path deck driven unlike the loop
 
 The jitter budget's divider path deck clocked the divider from a 30 ps pulse
 through two inverter copies, and loaded ref and fb with the detector alone.
-The design review (section 5, bench stimuli against the loop) found the
+The design review (section 6, bench stimuli against the loop) found the
 clock's edges at 113 and 51 ps against the ring tap's 192 and 172 ps, and fb
 and ref rising in 179 and 149 ps against 285 and 283 ps in the loop. Timing
 noise goes with the inverse of the slope, so the path's share could read

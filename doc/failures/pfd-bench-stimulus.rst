@@ -12,7 +12,7 @@ The pfd bench drove ref and fb through two inverter copies with the
 detector as their only load, so both inputs rose in 149 ps at tt_027C_1v80.
 In the transistor loop one kit inv_2 drives the detector, the monitor and
 5 fF of wire, and ref rises in 283 ps and fb in 285 ps (the design review,
-section 5.2). The bench also held fb high for 12 ns, "as at N = 12", while
+section 6.2). The bench also held fb high for 12 ns, "as at N = 12", while
 the divider's output is high for one clk2 period, 4 + (N mod 4) ring
 periods. That is 3.37 ns at N = 24 and at most 9.33 ns (N = 15), so no
 ratio leaves fb high when the edge flops clear, as the bench did. The

@@ -12,7 +12,7 @@ The pump bench's static error (spe_ps) took the match's charge over 250 ps
 of reset overlap, the figure of the plan. In the transistor loop at
 tt_027C_1v80 both switches are on for 390 to 474 ps (455 ps before the
 steps), and in the pfd bench the switches are on for 466 ps (up) and 455 ps
-(down) (the design review, section 5.2).
+(down) (the design review, section 6.2).
 The bench also held the bias cell's outputs for the other cells (ibias_vco,
 ibias_mon and ibias_cmp) at 0.85 V with ideal sources, where the loop has
 1.191, 0.837 and 0.848 V on their cells. Whether that moves the pump
