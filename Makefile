@@ -7,7 +7,7 @@ TYPICAL  := tt_027C_1v80
 PYTHON   := python3
 export TMPDIR := /tmp
 
-.PHONY: all build test unit pending signoff loop loop-whole model-trim monitor-reading monitor-zero monitor-measured plots clean
+.PHONY: all build test unit pending signoff loop loop-whole model-trim monitor-reading monitor-zero monitor-measured detector-grid plots clean
 
 all: build
 
@@ -61,6 +61,11 @@ monitor-zero:
 
 monitor-measured:
 	signoff sim benches/long.toml tmon_whole_reading --corner $(TYPICAL)
+
+# Detector window grid at the three corners and on five mismatch samples at
+# the typical corner, two runs at a time.
+detector-grid:
+	signoff sim benches/detector_grid.toml detector_grid -j 2 --samples 5
 
 # Redraws the plots in doc/ from runs of signoff sim: tuning at the three
 # corners, loop at the typical corner and model at ff_n40C_1v89.

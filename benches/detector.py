@@ -31,8 +31,10 @@ EDGE           = timemon.EDGE
 EN_RISE        = FIRST_REF + REF_PERIOD / 2     # falling reference edge
 
 ICP_CODE       = 9
+GRID_CODES     = (3, 9, 15)
 TRIM_BITS      = 7
 TARGET_HZ      = 1200e6
+FEEDBACK_HIGH  = 4 / TARGET_HZ                  # one clk2 period at N = 24
 KVCO_STEP      = 0.1
 CONTROL_MARGIN = 0.45
 
@@ -45,13 +47,33 @@ CONTROL_MARGIN = 0.45
 BALANCE_PS     = (-20.0, 0.0, 20.0)
 BALANCE_WIDEN  = 12.0
 BALANCE_APART  = 5.0
-BALANCE_EDGES  = 16
+BALANCE_STEP   = 20.0
+RUN_EDGES      = 160
+SPARE_EDGES    = 4
 SETTLE_EXTRA   = 3
 PAUSE_DELAY    = 14e-9
 UNPLANNED_PS   = -2000.0
-LOCK_CYCLES    = 4
-LOCK_READ      = (2, 3)
+OFFSET_LIMIT   = 1500.0
 SETTLE_FC      = 0.1
+
+# Window grid: the filter is held at each point through MOVE_CYCLES quiet
+# cycles with no reference or feedback edge, because the pump's dummy buffer
+# takes about 300 ns to follow a step of 0.44 V at tt (schematic). It is
+# released 2.5 ns before the next edge and must then sit within MOVE_TOLERANCE
+# of its point.
+QUIET          = None
+MOVE_CYCLES    = 16
+REDRIVE_CYCLES = 6          # back to the point after a read far from its zero
+MOVE_RELEASE   = 17.5e-9
+MOVE_CHECK     = 1e-9
+MOVE_OHMS      = 10.0
+OPEN_OHMS      = 1e12
+MOVE_TOLERANCE = 1e-3
+
+# A read far from its zero moves vctrl by some 0.7 mV a cycle, and its charge
+# with it, so its cycles need only agree within GRID_SHARE of their charge.
+# Such a read only aims the next one.
+GRID_SHARE     = 0.05
 
 PUMP_OPTIONS   = "reltol=1e-4 klu"
 PUMP_STEP      = 100e-12
@@ -59,12 +81,15 @@ PUMP_MAX_STEP  = 2e-9
 
 RING_OPTIONS   = "reltol=1e-4"
 RING_STEP      = 20e-12
-RING_STOP      = 9e-9
+RING_STOP      = 14e-9
 RING_SKIP      = 2
 RING_PERIODS   = 6          # two halves of 3, the 2/3 cell's load cycle
 RING_SETTLE    = 3e-3
 RING_DECIDE    = 0.03
 BANDS          = 64
+
+# A floor 1 mV off its DC value moves the ring by about 0.1 %.
+FLOOR_TOLERANCE = 1e-3
 
 # A comparator threshold 15 mV off moves no reading by more than 0.25 ps, so
 # a staircase of 20 mV steps is enough.
@@ -72,8 +97,14 @@ THRESHOLD_MV   = tuple(-60.0 + 20.0 * k for k in range(7))
 
 FAILURES       = ("error", "timestep too small", "singular", "aborted")
 
-Ring = namedtuple("Ring", "band vmid f_minus f_mid f_plus kvco v_lock")
+# ngspice drops a command line of about 8000 characters or more without a word.
+LINE_LIMIT     = 7000
+
+Ring = namedtuple("Ring", "band vmid f_minus f_mid f_plus kvco v_lock floor_offset")
 Trim = namedtuple("Trim", "code cal_done cal_fail flags timeout readings step")
+Trimmed = namedtuple("Trimmed", "result codes readings error_at")
+Point = namedtuple("Point", "code position volts vctrl error charge cycles")
+Read = namedtuple("Read", "zero slope offset charge table edges before cycles")
 
 
 class BenchError(Exception):
@@ -195,6 +226,95 @@ def lock_voltage(voltages, frequencies, target):
     return float(min(near, key=lambda root: abs(root - voltages[1])))
 
 
+def floor_offset(table):
+    """Distance of the ring's floor node from its DC value at the start of a run.
+
+    The floor filter passes no DC current, so a settled floor sits at ibias.
+    """
+    try:
+        floor, ibias = table["v(xvco.floor)"], table["v(ivco)"]
+    except KeyError as error:
+        raise MeasureError(f"ring run has no column {error}") from error
+    offset = abs(float(floor[0]) - float(ibias[0]))
+    if not offset <= FLOOR_TOLERANCE:
+        raise MeasureError(f"the ring's floor sits {1e3 * offset:.2f} mV from ibias at the start "
+                           f"of its run, more than {1e3 * FLOOR_TOLERANCE:.1f} mV: its operating "
+                           f"point did not settle")
+    return offset
+
+
+# -----------------------------------------------------------------------------
+# Window grid
+# -----------------------------------------------------------------------------
+def curve_at(offsets, charges, offset):
+    """Net charge at offset on the piecewise line through the points, ends carried on."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.shape != charges.shape:
+        raise MeasureError("a charge curve needs two offsets or more, each with its charge")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("a charge curve needs distinct offsets")
+    segment = int(np.clip(np.searchsorted(offsets, offset) - 1, 0, offsets.size - 2))
+    slope = (charges[segment + 1] - charges[segment]) / (offsets[segment + 1] - offsets[segment])
+    return float(charges[segment] + slope * (offset - offsets[segment]))
+
+
+def shifted_zero(curve, offset, charge):
+    """Zero of a charge read at offset, on the balance curve moved through it.
+
+    Moving vctrl or the trim code shifts the charge curve and leaves its gain,
+    so the curve is moved by the read charge less its own charge there.
+    """
+    offsets, charges = curve
+    if not (math.isfinite(offset) and math.isfinite(charge)):
+        raise MeasureError(f"read point is not finite ({offset}, {charge})")
+    return zero_crossing(offsets, charges, charge - curve_at(offsets, charges, offset))
+
+
+def outside(curve, zero, margin=0.0):
+    """True if zero lies more than margin beyond the offsets that the curve was read at."""
+    offsets = np.asarray(curve[0], dtype=float)
+    return bool(zero < offsets.min() - margin or zero > offsets.max() + margin)
+
+
+def scaled(curve, factor):
+    """A curve with its charges multiplied by factor, such as the ratio of two pump codes."""
+    if not factor > 0:
+        raise MeasureError(f"a curve cannot be scaled by {factor}")
+    return list(curve[0]), [factor * charge for charge in curve[1]]
+
+
+def second_offset(first_ps, step_ps, spacing=BALANCE_STEP):
+    """The second offset of a code's balance, toward its estimated zero.
+
+    At least spacing from the first, so that the two points give the slope,
+    and on the zero itself when that lies further away.
+    """
+    if not math.isfinite(step_ps):
+        raise MeasureError(f"estimated step {step_ps} ps is not finite")
+    if abs(step_ps) < spacing:
+        return first_ps + math.copysign(spacing, step_ps)
+    return first_ps + round(step_ps)
+
+
+def window_voltages(vdd, vmid):
+    """The control window's two ends and vmid, where the grid is read."""
+    low, high = CONTROL_MARGIN, vdd - CONTROL_MARGIN
+    if not low < vmid < high:
+        raise MeasureError(f"vmid {vmid:.3f} V lies outside the control window")
+    return {"low": low, "mid": vmid, "high": high}
+
+
+def worst_error(points):
+    """The point of largest error magnitude; none or a non-finite one fails."""
+    if not points:
+        raise MeasureError("no grid points to pick from")
+    worst([abs(point.error) for point in points])
+    return max(points, key=lambda point: abs(point.error))
+
+
 # -----------------------------------------------------------------------------
 # Trim harness
 # -----------------------------------------------------------------------------
@@ -277,6 +397,9 @@ class Session:
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
 
     def run(self, lines):
+        long = [line for line in lines if len(line) > LINE_LIMIT]
+        if long:
+            raise BenchError(f"an ngspice command of {len(long[0])} characters would be dropped")
         self.count += 1
         marker = f"@@done{self.count}"
         text = "\n".join(lines) + "\n"
@@ -358,12 +481,16 @@ cmod  modout 0 2f
 cdiv  divout 0 2f
 cw_ring ring 0 8f
 
-* Released from one stage held low, with the bias settled. Holding all three
-* stages makes the operating point fail at ff_n40C_1v89.
-.ic v(xvco.n1)=0
+* The ring starts from its balanced operating point, which the DC solution
+* reaches at every corner with the floor filter charged. Holding a stage low
+* made the operating point fail at ff_n40C_1v89, and the transient fallback
+* left the floor about 0.15 V low.
 .options {RING_OPTIONS}
 .end
 """
+
+
+RING_VECTORS = ["v(ring)", "v(xvco.floor)", "v(ivco)"]
 
 
 class RingRuns:
@@ -372,6 +499,7 @@ class RingRuns:
         self.vdd = vdd
         self.runs = 0
         self.found = {}
+        self.floor_offset = 0.0
 
     def frequency(self, band, vctrl, precise=True):
         """Ring frequency at a band and vctrl, run longer until it settles.
@@ -387,9 +515,10 @@ class RingRuns:
             lines = [f"alter vband{k} = {level:.4g}" for k, level in code_levels("", band, 6, self.vdd)]
             lines.append(f"alter vctl = {vctrl:.5f}")
             self.session.run(lines)
-            table = transient(self.session, f"ring_{self.runs}.txt", ["v(ring)"], stop,
+            table = transient(self.session, f"ring_{self.runs}.txt", RING_VECTORS, stop,
                               RING_STEP, RING_STEP)
             self.runs += 1
+            self.floor_offset = max(self.floor_offset, floor_offset(table))
             edges = measure.rising_edges(table["time"], table["v(ring)"], self.vdd / 2)
             value, settled = ring_frequency(edges)
             decided = value > 0 and abs(value / TARGET_HZ - 1) > RING_DECIDE
@@ -403,12 +532,11 @@ class RingRuns:
 def measure_ring(env):
     """Band nearest 1200 MHz at vmid, its gain over vmid +- 0.1 V, the lock voltage."""
     with Session(env.folder, "ring", ring_deck(env)) as session:
-        # The ring's operating point fails at some bands at ff_n40C_1v89, and
-        # the transient fallback then runs for minutes at its default 100 ns
-        # step. A 3 ns fallback is enough, and an unsettled start shows in
-        # the settling check.
+        # A failed operating point falls back to a 3 ns transient rather than
+        # running for minutes, and the floor check then stops the bench.
         session.run(["set num_threads=1", "set noaskquit", "set nomoremode",
-                     *measure.WRDATA_SETTINGS, "optran 1 1 1 10p 3n 0", "save v(ring) v(vmid)"])
+                     *measure.WRDATA_SETTINGS, "optran 1 1 1 10p 3n 0",
+                     "save v(vmid) " + " ".join(RING_VECTORS)])
         table = transient(session, "ring_op.txt", ["v(vmid)"], 2e-12, 1e-12, 1e-12)
         vmid = float(table["v(vmid)"][0])
         runs = RingRuns(session, env.vdd)
@@ -433,7 +561,7 @@ def measure_ring(env):
     if not CONTROL_MARGIN <= v_lock <= env.vdd - CONTROL_MARGIN:
         raise MeasureError(f"lock voltage {v_lock:.3f} V lies outside the control window")
     print(f"# ring: {runs.runs} transients", file=sys.stderr)
-    return Ring(band, vmid, f_minus, f_mid, f_plus, kvco, v_lock)
+    return Ring(band, vmid, f_minus, f_mid, f_plus, kvco, v_lock, runs.floor_offset)
 
 
 # -----------------------------------------------------------------------------
@@ -464,12 +592,19 @@ def pump_deck(env, band, v_lock):
     if count != 1:
         raise BenchError("monitor preamble no longer holds the pump bias load xlcp")
 
+    # The reference becomes a planned waveform, so that the window grid can
+    # leave cycles quiet.
+    reference = reference_pwl([0.0] * RUN_EDGES, vdd)
+    preamble, count = re.subn(r"^vref rs 0 .*$", lambda _: f"vref rs 0 {reference}", preamble,
+                              flags=re.M)
+    if count != 1:
+        raise BenchError("monitor preamble no longer holds the reference source vref")
+
     sources = code_levels("icp", ICP_CODE, 4, vdd) + code_levels("trim", 0, TRIM_BITS, vdd)
     sources += code_levels("band", band, 6, vdd)
     codes = "\n".join(f"v{name} {name} 0 {level:.4g}" for name, level in sources)
     enable = timemon.pwl([(0.0, 0.0), (EN_RISE - EDGE / 2, 0.0), (EN_RISE + EDGE / 2, vdd)])
-    feedback = timemon.pwl_clock([FIRST_REF + REF_PERIOD * k for k in range(LOCK_CYCLES)],
-                                 REF_PERIOD / 2, vdd)
+    feedback = timemon.pwl_clock([FIRST_REF], FEEDBACK_HIGH, vdd)
     return preamble + timemon.MONITOR + f"""
 * monitor held in preset, a load on ref and fb
 vpre  preset 0 {vdd}
@@ -484,8 +619,8 @@ vhu   hold_up   0 0
 vhd   hold_down 0 0
 vvcen vco_en    0 0
 
-* feedback edge through a 50 Ohm source, detector enabled on a falling
-* reference edge
+* feedback pulse of the divider at N = 24 through a 50 Ohm source, detector
+* enabled on a falling reference edge
 vfb   fb_source 0 {feedback}
 rfb   fb_source fs 50
 vpen  pfd_en_source 0 {enable}
@@ -506,6 +641,12 @@ cw_fb    fb    0 5f
 cw_ref   ref   0 5f
 cw_vctrl vctrl 0 3f
 
+* Filter held at each point of the window grid while the reference and
+* feedback are quiet, and left open through every cycle read.
+vmove       move 0 {v_lock:.5f}
+rmove_vctrl move vctrl {OPEN_OHMS:g}
+rmove_zero  move xlpf.zero {OPEN_OHMS:g}
+
 .options {PUMP_OPTIONS}
 .param vlock = {v_lock:.5f}
 .ic v(vctrl)={{vlock}} v(xlpf.zero)={{vlock}}
@@ -513,70 +654,89 @@ cw_vctrl vctrl 0 3f
 """
 
 
+def reference_pwl(offsets_ps, vdd, since=0):
+    """Reference edges every period from cycle since on, none in a quiet cycle."""
+    rises = [FIRST_REF + REF_PERIOD * k for k, offset in enumerate(offsets_ps)
+             if offset is not QUIET and k >= since]
+    return timemon.pwl_clock(rises, REF_PERIOD / 2, vdd)
+
+
+def feedback_pwl(offsets_ps, vdd, since=0):
+    """The divider's pulse at each offset from its reference edge, from cycle since on."""
+    if any(offset is not QUIET and offset != UNPLANNED_PS and abs(offset) > OFFSET_LIMIT
+           for offset in offsets_ps):
+        raise MeasureError(f"a feedback offset in {offsets_ps} lies beyond {OFFSET_LIMIT:.0f} ps")
+    rises = [FIRST_REF + REF_PERIOD * k + 1e-12 * offset for k, offset in enumerate(offsets_ps)
+             if offset is not QUIET and k >= since]
+    return timemon.pwl_clock(rises, FEEDBACK_HIGH, vdd)
+
+
+def pwl_vector(points):
+    return " ".join(re.findall(r"[-+0-9.eE]+", points[len("pwl("):-1]))
+
+
 def run_stop(edges):
     """End of a run whose last charge window closes on edge `edges - 1`."""
     return FIRST_REF + REF_PERIOD * (edges - 0.5) + 1e-9
-
-
-def repeats(plan):
-    """Cycles at the last offset, the edge before enable not counted."""
-    count = 0
-    for offset in reversed(plan[1:]):
-        if offset != plan[-1]:
-            break
-        count += 1
-    return count
 
 
 def pause_time(edges):
     return FIRST_REF + REF_PERIOD * (edges - 1) + PAUSE_DELAY
 
 
+def session_setup():
+    return ["set num_threads=1", "set noaskquit", "set nomoremode", *measure.WRDATA_SETTINGS,
+            "save " + " ".join(PUMP_VECTORS)]
+
+
 class Pump:
-    def __init__(self, session, vdd):
+    """The pump deck's transient, paused after each group of cycles is in."""
+
+    def __init__(self, session, vdd, v_lock):
         self.session = session
         self.vdd = vdd
+        self.v_lock = v_lock
         self.runs = 0
-        self.idle = {}
+        self.ran = 0
+        self.plan = []
 
     def set_code(self, code):
         self.session.run([f"alter vtrim{k} = {level:.4g}"
                           for k, level in code_levels("", code & 0x7f, TRIM_BITS, self.vdd)])
 
-    def set_feedback(self, offsets_ps):
-        rises = [FIRST_REF + REF_PERIOD * k + 1e-12 * offset for k, offset in enumerate(offsets_ps)]
-        points = timemon.pwl_clock(rises, REF_PERIOD / 2, self.vdd)
-        values = re.findall(r"[-+0-9.eE]+", points[len("pwl("):-1])
-        self.session.run([f"alter @vfb[pwl] = [ {' '.join(values)} ]"])
+    def set_icp(self, code):
+        self.session.run([f"alter vicp{k} = {level:.4g}"
+                          for k, level in code_levels("", code, 4, self.vdd)])
 
-    def run(self, offsets_ps):
-        self.set_feedback(offsets_ps)
-        table = transient(self.session, f"pump_{self.runs}.txt", PUMP_VECTORS,
-                          run_stop(len(offsets_ps)), PUMP_STEP, PUMP_MAX_STEP)
-        self.runs += 1
-        return table
+    def set_edges(self, offsets_ps):
+        # The waveforms leave out the cycles already run, which keeps the
+        # alter lines short. Both sources are low at every pause, so the
+        # missing past changes nothing.
+        since = self.ran
+        reference = pwl_vector(reference_pwl(offsets_ps, self.vdd, since))
+        feedback = pwl_vector(feedback_pwl(offsets_ps, self.vdd, since))
+        self.session.run([f"alter @vref[pwl] = [ {reference} ]",
+                          f"alter @vfb[pwl] = [ {feedback} ]"])
 
     def start(self, offsets_ps):
         """Transient that pauses once the charge of its last feedback edge is in.
 
         The pause falls in the quiet part of the cycle, after the falling
         reference edge, so that carry_on can set later feedback edges before
-        they come. The run is given room for BALANCE_EDGES edges in all.
+        they come. The run is given room for RUN_EDGES edges in all.
         """
         self.name = f"pump_{self.runs}"
         self.runs += 1
         self.parts = 0
+        self.ran = 0
         self.set_planned(offsets_ps)
         pause = pause_time(len(offsets_ps))
-        self.session.run([f"stop when time > {pause:.6g}",
-                          f"tran {PUMP_STEP:.4g} {run_stop(BALANCE_EDGES):.6g} 0 "
-                          f"{PUMP_MAX_STEP:.4g}"])
+        self.session.run([f"alter vmove = {self.v_lock:.5f}", f"stop when time > {pause:.6g}",
+                          f"tran {PUMP_STEP:.4g} {run_stop(RUN_EDGES):.6g} 0 {PUMP_MAX_STEP:.4g}"])
         return self.read_part(pause)
 
     def carry_on(self, offsets_ps):
         """Resume the paused run with the feedback edges now planned."""
-        if len(offsets_ps) > BALANCE_EDGES:
-            raise MeasureError(f"the pump balance needs more than {BALANCE_EDGES} edges")
         self.set_planned(offsets_ps)
         pause = pause_time(len(offsets_ps))
         self.session.run(["delete all", "save " + " ".join(PUMP_VECTORS),
@@ -587,8 +747,24 @@ class Pump:
         # ngspice keeps the next breakpoint of the old waveform after an alter,
         # and steps over a new edge that comes before it. Edges not yet planned
         # are therefore held far early, ahead of any edge that may replace them.
-        spare = [UNPLANNED_PS] * (BALANCE_EDGES - len(offsets_ps))
-        self.set_feedback(list(offsets_ps) + spare)
+        if len(offsets_ps) + SPARE_EDGES > RUN_EDGES:
+            raise MeasureError(f"the pump run needs more than {RUN_EDGES} edges")
+        self.set_edges(list(offsets_ps) + [UNPLANNED_PS] * SPARE_EDGES)
+        self.plan = list(offsets_ps)
+
+    def move(self, offsets_ps, volts, cycles):
+        """Hold the filter at volts through the next cycles, then leave it open.
+
+        The edges are planned first, because the move runs past the time at
+        which an unplanned edge would rise.
+        """
+        release = FIRST_REF + REF_PERIOD * (len(self.plan) - 1 + cycles) + MOVE_RELEASE
+        self.set_planned(offsets_ps)
+        self.session.run([f"alter vmove = {volts:.5f}",
+                          f"alter rmove_vctrl = {MOVE_OHMS:g}", f"alter rmove_zero = {MOVE_OHMS:g}",
+                          "delete all", "save " + " ".join(PUMP_VECTORS),
+                          f"stop when time > {release:.6g}", "resume",
+                          f"alter rmove_vctrl = {OPEN_OHMS:g}", f"alter rmove_zero = {OPEN_OHMS:g}"])
 
     def read_part(self, pause):
         path = self.session.folder / f"{self.name}_{self.parts}.txt"
@@ -599,50 +775,52 @@ class Pump:
         if table["time"][-1] < pause:
             raise MeasureError(f"the pump run ended at {table['time'][-1] * 1e9:.2f} ns, "
                                f"before its pause at {pause * 1e9:.2f} ns")
+        self.ran = len(self.plan)
         return table
 
     def finish(self):
         """Drop the paused run; delete all also clears the save list, so it is set again."""
         self.session.run(["delete all", "save " + " ".join(PUMP_VECTORS), "destroy all"])
 
-    def idle_current(self, code):
-        """Pump current into the filter with the detector off, at the lock voltage."""
-        if code not in self.idle:
-            self.set_code(code)
-            table = transient(self.session, f"idle_{code & 0x7f}.txt", PUMP_VECTORS, 2e-12,
-                              1e-12, 1e-12)
-            self.idle[code] = float(table["i(vsense)"][0])
-        return self.idle[code]
+    def cycles(self, table, plan):
+        """Reference edges at the ref net, intervals at the nets and charges, one a cycle.
 
-    def cycles(self, table, count):
-        """Reference edges at the ref net, intervals at the nets and charges."""
+        A quiet cycle has none of them and reads as nan.
+        """
         time = table["time"]
         level = self.vdd / 2
+        live = [k for k, offset in enumerate(plan) if offset is not QUIET]
         ref = measure.rising_edges(time, table["v(ref)"], level)
         fb = measure.rising_edges(time, table["v(fb)"], level)
-        if ref.size != count:
-            raise MeasureError(f"{ref.size} reference edges, {count} expected")
-        intervals = measure.phase_errors(ref, fb, REF_PERIOD)
+        if ref.size != len(live):
+            raise MeasureError(f"{ref.size} reference edges, {len(live)} expected")
+        edges, intervals, charges = (np.full(len(plan), np.nan) for _ in range(3))
+        edges[live] = ref
+        intervals[live] = measure.phase_errors(ref, fb, REF_PERIOD)
 
         # the first edge comes before the detector is enabled and before a
         # whole cycle of the run
-        charges = np.concatenate(([np.nan], cycle_charges(time, table["i(vsense)"], ref[1:],
-                                                          REF_PERIOD)))
-        return ref, intervals, charges
+        charges[live[1:]] = cycle_charges(time, table["i(vsense)"], ref[1:], REF_PERIOD)
+        return edges, intervals, charges
 
-    def settled(self, plan, table):
-        """Cycles added at the last offset until it holds; the plan and the point read.
+    def settled(self, plan, table, first, share=0.0):
+        """Cycles added at the last offset until it holds; the point read and its cycles.
 
-        The last cycle is read once it agrees with the one before. A charge
-        that alternates from one cycle to the next is read as the mean of the
-        last two cycles, once the last agrees with the one two cycles before.
+        Cycles from first on belong to the point, two or more of them. The
+        last is read once it agrees with the one before, within SETTLE_FC or
+        share of its charge. A charge that alternates from one cycle to the
+        next is read as the mean of the last two cycles, once the last agrees
+        with the one two cycles before.
         """
+        if len(plan) - first < 2:
+            raise MeasureError("a settled point needs two cycles of its own")
         for extra in range(SETTLE_EXTRA + 1):
-            _, intervals, charges = self.cycles(table, len(plan))
-            if abs(charges[-1] - charges[-2]) <= SETTLE_FC * 1e-15:
-                return plan, intervals[-1], charges[-1]
-            if repeats(plan) >= 3 and abs(charges[-1] - charges[-3]) <= SETTLE_FC * 1e-15:
-                return plan, float(np.mean(intervals[-2:])), float(np.mean(charges[-2:]))
+            ref, intervals, charges = self.cycles(table, plan)
+            limit = max(SETTLE_FC * 1e-15, share * abs(charges[-1]))
+            if abs(charges[-1] - charges[-2]) <= limit:
+                return intervals[-1], charges[-1], table, ref[-1:]
+            if len(plan) - first >= 3 and abs(charges[-1] - charges[-3]) <= limit:
+                return float(np.mean(intervals[-2:])), float(np.mean(charges[-2:])), table, ref[-2:]
             if extra == SETTLE_EXTRA:
                 break
             plan = plan + [plan[-1]]
@@ -650,6 +828,26 @@ class Pump:
         raise MeasureError(f"the pump did not settle at {plan[-1]:.1f} ps: {charges[-3] * 1e15:.4f}, "
                            f"{charges[-2] * 1e15:.4f} and {charges[-1] * 1e15:.4f} fC on its last "
                            f"three cycles")
+
+    def read(self, offset_ps, volts=None, held=MOVE_CYCLES):
+        """A settled point at offset_ps, after holding the filter at volts if given.
+
+        Returns the interval, the charge, the run so far and the reference
+        edges of the cycles read.
+        """
+        held = held if volts is not None else 0
+        self.first = len(self.plan) + held
+        plan = self.plan + [QUIET] * held + [offset_ps] * 2
+        if volts is not None:
+            self.move(plan, volts, held)
+        share = GRID_SHARE if volts is not None else 0.0
+        return self.settled(plan, self.carry_on(plan), self.first, share)
+
+    def read_once(self, offset_ps):
+        """The first cycle at offset_ps, as the balance reads its later offsets."""
+        plan = self.plan + [offset_ps]
+        _, intervals, charges = self.cycles(self.carry_on(plan), plan)
+        return intervals[-1], charges[-1]
 
     def balance(self):
         """Net charge against the offset at code 0, about its own zero.
@@ -660,38 +858,102 @@ class Pump:
         """
         self.set_code(0)
         plan = [BALANCE_PS[0]] * 4
-        plan, offset, charge = self.settled(plan, self.start(plan))
+        offset, charge, _, _ = self.settled(plan, self.start(plan), 1)
+        plan = self.plan
         read = []
         for later in BALANCE_PS[1:]:
             plan = plan + [later]
             read.append(len(plan) - 1)
-        _, intervals, charges = self.cycles(self.carry_on(plan), len(plan))
+        _, intervals, charges = self.cycles(self.carry_on(plan), plan)
         offsets = [offset] + [intervals[k] for k in read]
         values = [charge] + [charges[k] for k in read]
 
         crossing, _ = zero_crossing(offsets, values)
         if not BALANCE_PS[0] <= 1e12 * crossing <= BALANCE_PS[-1]:
             centre = round(1e12 * crossing)
+            first = len(plan)
             plan = plan + [centre - BALANCE_WIDEN] * 2
-            plan, offset, charge = self.settled(plan, self.carry_on(plan))
-            plan = plan + [centre + BALANCE_WIDEN]
-            _, intervals, charges = self.cycles(self.carry_on(plan), len(plan))
+            offset, charge, _, _ = self.settled(plan, self.carry_on(plan), first)
+            plan = self.plan + [centre + BALANCE_WIDEN]
+            _, intervals, charges = self.cycles(self.carry_on(plan), plan)
             more = [offset, intervals[-1]]
             kept = [k for k, old in enumerate(offsets)
                     if min(abs(old - new) for new in more) > 1e-12 * BALANCE_APART]
             offsets = [offsets[k] for k in kept] + more
             values = [values[k] for k in kept] + [charge, charges[-1]]
-        self.finish()
         return offsets, values
 
-    def lock(self, code, offset):
-        """Run at the code and offset; the last cycles' charges and ripple."""
-        self.set_code(code)
-        table = self.run([offset * 1e12] * LOCK_CYCLES)
-        ref, intervals, charges = self.cycles(table, LOCK_CYCLES)
-        ripples = [fundamental(table["time"], table["v(vctrl)"], ref[k] - REF_PERIOD / 2,
-                               REF_PERIOD) for k in LOCK_READ]
-        return intervals[list(LOCK_READ)], charges[list(LOCK_READ)], ripples
+    def code_balance(self, code, reference):
+        """Two points about the zero of another pump code at trim code 0, in a run of its own.
+
+        The trim reference takes microseconds to follow a change of the pump
+        code, so each code starts from its own operating point. The first
+        point is read at the zero of the reference curve (code ICP_CODE), and
+        the second toward the zero that curve gives when scaled to code, on
+        its first cycle as the balance does unless it lies further than a
+        balance step away.
+        """
+        self.set_icp(code)
+        self.set_code(0)
+        first_ps = float(round(1e12 * zero_crossing(*reference)[0]))
+        plan = [first_ps] * 4
+        first, charge, _, _ = self.settled(plan, self.start(plan), 1)
+        estimate, _ = shifted_zero(scaled(reference, code / ICP_CODE), first, charge)
+        second_ps = second_offset(first_ps, 1e12 * (estimate - first))
+        if abs(second_ps - first_ps) <= BALANCE_STEP:
+            second, other = self.read_once(second_ps)
+        else:
+            second, other, _, _ = self.read(second_ps)
+        return [first, second], [charge, other]
+
+    def grid_point(self, curve, target, volts=None):
+        """Static error at the present codes from a read near target, volts as in read.
+
+        A zero more than BALANCE_APART beyond the curve's own offsets is read
+        again at that zero, with the filter driven back to its point, since a
+        read far from its zero moves it. The later zero comes from the two reads, unless they lie
+        closer than a balance step, when the curve's gain carries only the
+        last few picoseconds.
+        """
+        start = len(self.plan)
+        planned = float(round(1e12 * target))
+        offset, charge, table, ref = self.read(planned, volts)
+        zero, slope = shifted_zero(curve, offset, charge)
+        if outside(curve, zero, 1e-12 * BALANCE_APART):
+            earlier = (offset, charge)
+            planned += round(1e12 * (zero - offset))
+            offset, charge, table, ref = self.read(planned, volts, REDRIVE_CYCLES)
+            zero, slope = shifted_zero(curve, offset, charge)
+            if abs(offset - earlier[0]) >= 1e-12 * BALANCE_STEP:
+                zero, slope = zero_crossing([earlier[0], offset], [earlier[1], charge])
+        edges, _, _ = self.cycles(table, self.plan)
+        live = sum(offset is not QUIET for offset in self.plan[start:])
+        return Read(zero, slope, offset, charge, table, ref, edges[self.first] - MOVE_CHECK, live)
+
+
+class IdleCurrents:
+    """Pump current into the filter with the detector off, at the lock voltage.
+
+    Each is read at the operating point of a transient of its own, so a
+    paused run is kept in a session of its own.
+    """
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.found = {}
+
+    def current(self, icp, trim):
+        key = (icp, trim)
+        if key not in self.found:
+            lines = [f"alter vicp{k} = {level:.4g}" for k, level in code_levels("", icp, 4, self.vdd)]
+            lines += [f"alter vtrim{k} = {level:.4g}"
+                      for k, level in code_levels("", trim & 0x7f, TRIM_BITS, self.vdd)]
+            self.session.run(lines)
+            table = transient(self.session, f"idle_{icp}_{trim & 0x7f}.txt", PUMP_VECTORS, 2e-12,
+                              1e-12, 1e-12)
+            self.found[key] = float(table["i(vsense)"][0])
+        return self.found[key]
 
 
 def static_error(balance, idle_current, code_current):
@@ -701,59 +963,126 @@ def static_error(balance, idle_current, code_current):
 
 
 # -----------------------------------------------------------------------------
+# Trim at one pump code
+# -----------------------------------------------------------------------------
+def trim_code(trim, monitor, found, balance, idle, icp):
+    """olomark_trim run on the monitor's readings at pump code icp."""
+    def error_at(code):
+        return static_error(balance, idle.current(icp, 0), idle.current(icp, code))
+
+    readings = {}
+
+    def reading_at(code):
+        result = timemon.read(found.model, 1e12 * error_at(code)[0], found.v_start,
+                              harness=monitor)
+        readings[code] = result
+        return int(round(4 * result.reading_ps)), flag_word(result.flags)
+
+    result, codes, _ = run_trim(trim, reading_at)
+    if 0 not in readings:
+        raise MeasureError(f"the trim at pump code {icp} never read the monitor at trim code 0")
+    return Trimmed(result, codes, readings, error_at)
+
+
+# -----------------------------------------------------------------------------
+# Lock point and window grid
+# -----------------------------------------------------------------------------
+def lock_point(pump, balance, trimmed):
+    """Zero at the trimmed code from a run at its predicted zero, and the ripple there."""
+    predicted, _ = trimmed.error_at(trimmed.result.code)
+    pump.set_code(trimmed.result.code)
+    read = pump.grid_point(balance, predicted)
+    ripples = [fundamental(read.table["time"], read.table["v(vctrl)"], edge - REF_PERIOD / 2,
+                           REF_PERIOD) for edge in read.edges]
+    return predicted, read.zero, worst(ripples)
+
+
+def window_points(pump, code, curve, trimmed, window):
+    """Static error after the code's trim, read at every voltage of the window."""
+    pump.set_code(trimmed.result.code)
+    target, _ = trimmed.error_at(trimmed.result.code)
+    points = []
+    for position, volts in window.items():
+        read = pump.grid_point(curve, target, volts)
+        vctrl = float(measure.value_at(read.table["time"], read.table["v(vctrl)"], [read.before])[0])
+        if abs(vctrl - volts) > MOVE_TOLERANCE:
+            raise MeasureError(f"the filter sat at {vctrl:.4f} V when read, not {volts:.4f} V")
+        points.append(Point(code, position, volts, vctrl, read.zero, read.charge, read.cycles))
+        print(f"# grid {position}: code {code}, trim {trimmed.result.code}, vctrl {vctrl:.4f} V, "
+              f"static error {1e12 * read.zero:+.2f} ps (read at {1e12 * read.offset:+.2f} ps, "
+              f"{1e15 * read.charge:+.3f} fC, {read.cycles} cycles)", file=sys.stderr)
+    return points
+
+
+# -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
-def main():
+def main(arguments):
+    if arguments not in ([], ["--grid"]):
+        raise BenchError(f"unknown arguments '{' '.join(arguments)}', expected none or --grid")
     env = timemon.environment()
     sample = timemon.mismatch_sample()
+    grid = not sample or arguments == ["--grid"]
     trim = trim_harness(env.folder)
     monitor = timemon.monitor_harness(env.folder)
+    steps = {}
+    clock = timemon.cpu_seconds()
 
     # ring gain, band and lock voltage
     ring = None if sample else measure_ring(env)
+    steps["ring"] = timemon.cpu_seconds() - clock
 
     # The packets come first, so that a sample can hold vctrl at the vmid of
     # their operating point. Reading it in the pump deck would need a reset,
     # which parses that deck a second time.
     found = measure_packets(env)
+    steps["packets"] = timemon.cpu_seconds() - sum(steps.values()) - clock
+    vmid = ring.vmid if ring else found.vmid
     v_lock = ring.v_lock if ring else found.vmid
 
-    session = Session(env.folder, "pump", pump_deck(env, ring.band if ring else 0, v_lock))
+    deck = pump_deck(env, ring.band if ring else 0, v_lock)
+    session = Session(env.folder, "pump", deck)
+    second = None
     try:
-        session.run(["set num_threads=1", "set noaskquit", "set nomoremode",
-                     *measure.WRDATA_SETTINGS, "save " + " ".join(PUMP_VECTORS)])
-        pump = Pump(session, env.vdd)
+        session.run(session_setup())
+        pump = Pump(session, env.vdd, v_lock)
 
         # pump balance at code 0, other codes by their idle currents
         balance = pump.balance()
-
-        def error_at(code):
-            return static_error(balance, pump.idle_current(0), pump.idle_current(code))
+        if grid:
+            second = Session(env.folder, "idle", deck)
+            second.run(session_setup())
+            idle = IdleCurrents(second, env.vdd)
+        else:
+            pump.finish()
+            idle = IdleCurrents(session, env.vdd)
 
         # trim on the monitor's readings
-        readings = {}
+        trims = {ICP_CODE: trim_code(trim, monitor, found, balance, idle, ICP_CODE)}
+        nominal = trims[ICP_CODE]
+        before, gain = nominal.error_at(0)
+        after, _ = nominal.error_at(nominal.result.code)
 
-        def reading_at(code):
-            result = timemon.read(found.model, 1e12 * error_at(code)[0], found.v_start,
-                                  harness=monitor)
-            readings[code] = result
-            return int(round(4 * result.reading_ps)), flag_word(result.flags)
-
-        result, codes, _ = run_trim(trim, reading_at)
-        if 0 not in readings:
-            raise MeasureError("the trim never read the monitor at code 0")
-        before, gain = error_at(0)
-        after, slope = error_at(result.code)
-
-        # lock at the trimmed code: the zero again from its own run, and the ripple
-        if not sample:
-            intervals, charges, ripples = pump.lock(result.code, after)
-            locked = float(np.mean(intervals)) - float(np.mean(charges)) / slope
-            residual, after = locked - after, locked
-            ripple = worst(ripples)
+        if grid:
+            # lock point at the trimmed code and the window, then each other code
+            predicted, after, ripple = lock_point(pump, balance, nominal)
+            residual = after - predicted
+            window = window_voltages(env.vdd, vmid)
+            points = window_points(pump, ICP_CODE, balance, nominal, window)
+            pump.finish()
+            for code in GRID_CODES:
+                if code != ICP_CODE:
+                    curve = pump.code_balance(code, balance)
+                    trims[code] = trim_code(trim, monitor, found, curve, idle, code)
+                    points += window_points(pump, code, curve, trims[code], window)
+                    pump.finish()
     finally:
         session.close()
+        if second:
+            second.close()
+    steps["pump"] = timemon.cpu_seconds() - sum(steps.values()) - clock
 
+    result, readings = nominal.result, nominal.readings
     figures = [
         ("spe_before_ps", abs(1e12 * before)),
         ("spe_after_ps", abs(1e12 * after)),
@@ -770,26 +1099,48 @@ def main():
         ("vctrl_v", v_lock),
     ]
     if result.code:
-        figures.append(("trim_step_ps", 1e12 * (before - error_at(result.code)[0]) / result.code))
-    if not sample:
+        figures.append(("trim_step_ps",
+                        1e12 * (before - nominal.error_at(result.code)[0]) / result.code))
+    if ring:
         figures += [
             ("band_1200", ring.band),
             ("kvco_mhz_per_v", ring.kvco / 1e6),
-            ("ripple_uv", 1e6 * ripple),
+            ("vmid_v", ring.vmid),
+            ("floor_offset_mv", 1e3 * ring.floor_offset),
             ("spur_dbc", spur_dbc(ring.kvco, ripple, REF_HZ)),
-            ("balance_residual_ps", 1e12 * residual),
         ]
-    for code in codes:
-        print(f"# code {code}: static error {1e12 * error_at(code)[0]:.3f} ps, "
-              f"reading {readings[code].reading_ps:.2f} ps", file=sys.stderr)
+    if grid:
+        figures += [("ripple_uv", 1e6 * ripple), ("balance_residual_ps", 1e12 * residual)]
+        worst_point = worst_error(points)
+        figures += [("spe_window_ps", abs(1e12 * worst_point.error)),
+                    ("spe_window_code", worst_point.code),
+                    ("spe_window_vctrl_v", worst_point.volts)]
+        for code in GRID_CODES:
+            if code != ICP_CODE:
+                other = trims[code]
+                figures += [(f"spe_before_code{code}_ps", 1e12 * other.error_at(0)[0]),
+                            (f"trim_code_code{code}", other.result.code),
+                            (f"cal_done_code{code}", other.result.cal_done),
+                            (f"spe_after_code{code}_ps",
+                             1e12 * other.error_at(other.result.code)[0])]
+        for point in points:
+            figures.append((f"spe_code{point.code}_{point.position}_ps", 1e12 * point.error))
+
+    for code, trimmed in trims.items():
+        for asked in trimmed.codes:
+            print(f"# pump code {code}, trim code {asked}: static error "
+                  f"{1e12 * trimmed.error_at(asked)[0]:.3f} ps, reading "
+                  f"{trimmed.readings[asked].reading_ps:.2f} ps", file=sys.stderr)
     for name, value in figures:
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, seconds in steps.items():
+        print(f"# detector {name}: {seconds:.0f} CPU s", file=sys.stderr)
     print(f"# detector: {timemon.cpu_seconds():.0f} CPU s", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, MeasureError, timemon.BenchError, tmon.MonitorError, OSError,
             ValueError, subprocess.SubprocessError) as error:
         print(f"detector: {error}", file=sys.stderr)

@@ -255,7 +255,7 @@ def test_run_with_a_missing_reference_edge_fails():
     ref = np.where((time % PERIOD) < PERIOD / 2, 1.8, 0.0)
     table = {"time": time, "v(ref)": ref, "v(fb)": ref, "i(vsense)": np.zeros(time.size)}
     with pytest.raises(MeasureError):
-        detector.Pump(None, 1.8).cycles(table, 6)
+        detector.Pump(None, 1.8, 0.9).cycles(table, [0.0] * 6)
 
 
 # -----------------------------------------------------------------------------
@@ -265,46 +265,90 @@ class PlannedPump(detector.Pump):
     """A pump of known gain and zero, run edge by edge from its feedback plan.
 
     Every cycle at an offset carries its first-cycle kicks, after enable and
-    after a step of the offset, on top of gain (offset - zero).
+    after a step of the offset, on top of gain (offset - zero). The gain is
+    outer_gain beyond knee_ps from the zero and scales with the pump code.
+    The zero moves by trim_ps a trim code and by drift(volts).
     """
 
-    def __init__(self, zero_ps, gain=70e-6, enable_kicks=(0.0, 0.0), step_kicks=(0.0,)):
-        super().__init__(None, 1.8)
+    def __init__(self, zero_ps, gain=70e-6, enable_kicks=(0.0, 0.0), step_kicks=(0.0,),
+                 outer_gain=None, knee_ps=20.0, zeros=None, drift=None, trim_ps=4.0):
+        super().__init__(None, 1.8, 0.9)
         self.zero_ps = zero_ps
         self.gain = gain
+        self.outer_gain = gain if outer_gain is None else outer_gain
+        self.knee_ps = knee_ps
+        self.zeros = zeros or {}
+        self.drift = drift or (lambda volts: 0.0)
+        self.trim_ps = trim_ps
         self.enable_kicks = enable_kicks
         self.step_kicks = step_kicks
-        self.plan = None
+        self.started = False
         self.finished = False
+        self.runs = 0
+        self.icp, self.trim, self.volts = detector.ICP_CODE, 0, 0.9
+        self.conditions = []
+        self.moves = []
 
     def set_code(self, code):
-        assert code == 0
+        self.trim = code
+
+    def set_icp(self, code):
+        self.icp = code
 
     def start(self, offsets_ps):
-        assert self.plan is None
+        assert not self.started
+        self.started = True
+        self.runs += 1
+        self.plan, self.conditions, self.volts = [], [], 0.9
+        return self.extend(offsets_ps)
+
+    def carry_on(self, offsets_ps):
+        assert self.started
+        return self.extend(offsets_ps)
+
+    def extend(self, offsets_ps):
+        assert list(offsets_ps[:len(self.plan)]) == self.plan, "a past edge was changed"
+        assert len(offsets_ps) <= detector.RUN_EDGES
+        self.conditions += [(self.icp, self.trim, self.volts)] * (len(offsets_ps) - len(self.plan))
         self.plan = list(offsets_ps)
         return self.plan
 
-    def carry_on(self, offsets_ps):
-        assert list(offsets_ps[:len(self.plan)]) == self.plan, "a past edge was changed"
-        assert len(offsets_ps) <= detector.BALANCE_EDGES
-        self.plan = list(offsets_ps)
-        return self.plan
+    def move(self, offsets_ps, volts, cycles):
+        self.moves.append((len(self.plan), volts, cycles))
+        self.volts = volts
 
     def finish(self):
         self.finished = True
+        self.started = False
 
-    def cycles(self, table, count):
-        assert len(table) == count
-        charges = [float("nan")]
+    def zero_at(self, icp, trim, volts):
+        return self.zeros.get(icp, self.zero_ps) - self.trim_ps * trim + self.drift(volts)
+
+    def charge(self, offset, icp, trim, volts):
+        x = offset - self.zero_at(icp, trim, volts)
+        if abs(x) <= self.knee_ps:
+            value = self.gain * x
+        else:
+            value = math.copysign(self.gain * self.knee_ps + self.outer_gain * (abs(x) - self.knee_ps), x)
+        return value * PS * icp / detector.ICP_CODE
+
+    def cycles(self, table, plan):
+        assert table == plan
+        live = [k for k, offset in enumerate(plan) if offset is not detector.QUIET]
+        edges, intervals, charges = (np.full(len(plan), np.nan) for _ in range(3))
         since_step = 0
-        for edge in range(1, count):
-            since_step = since_step + 1 if table[edge] == table[edge - 1] else 0
-            kick = self.enable_kicks[edge - 1] if edge - 1 < len(self.enable_kicks) else 0.0
-            if edge > 1 and since_step < len(self.step_kicks) and table[edge] != table[0]:
+        for position, edge in enumerate(live):
+            edges[edge] = detector.FIRST_REF + PERIOD * edge
+            intervals[edge] = plan[edge] * PS
+            if position == 0:
+                continue
+            previous = plan[live[position - 1]]
+            since_step = since_step + 1 if plan[edge] == previous else 0
+            kick = self.enable_kicks[position - 1] if position - 1 < len(self.enable_kicks) else 0.0
+            if position > 1 and since_step < len(self.step_kicks) and plan[edge] != plan[live[0]]:
                 kick += self.step_kicks[since_step]
-            charges.append(self.gain * (table[edge] - self.zero_ps) * PS + kick * FC)
-        return None, np.array(table) * PS, np.array(charges)
+            charges[edge] = self.charge(plan[edge], *self.conditions[edge]) + kick * FC
+        return edges, intervals, charges
 
 
 class RecordingSession:
@@ -315,22 +359,105 @@ class RecordingSession:
         self.lines += lines
 
 
-def feedback_rises(line):
+def feedback_points(line):
     values = [float(v) for v in line.split("= [")[1].split("]")[0].split()]
-    times, levels = values[0::2], values[1::2]
+    return values[0::2], values[1::2]
+
+
+def alter_line(lines, source):
+    return [line for line in lines if line.startswith(f"alter @{source}[pwl]")][-1]
+
+
+def feedback_rises(line):
+    times, levels = feedback_points(line)
     return [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
             if levels[k] == 0 and levels[k + 1] > 0]
 
 
+def high_times(times, levels):
+    rises = [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
+             if levels[k] == 0 and levels[k + 1] > 0]
+    falls = [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
+             if levels[k] > 0 and levels[k + 1] == 0]
+    return [fall - rise for rise, fall in zip(rises, falls)]
+
+
 def test_unplanned_edges_come_before_any_edge_that_may_replace_them():
     session = RecordingSession()
-    detector.Pump(session, 1.8).set_planned([-20.0, 35.0])
-    rises = feedback_rises(session.lines[-1])
-    assert len(rises) == detector.BALANCE_EDGES
+    detector.Pump(session, 1.8, 0.9).set_planned([-20.0, 35.0])
+    rises = feedback_rises(alter_line(session.lines, "vfb"))
+    assert len(rises) == 2 + detector.SPARE_EDGES
     offsets = [(rise - detector.FIRST_REF - PERIOD * k) / PS for k, rise in enumerate(rises)]
     assert offsets[:2] == pytest.approx([-20.0, 35.0], abs=1e-3)
     assert all(offset < -1000.0 for offset in offsets[2:])
     assert all(later > earlier for earlier, later in zip(rises, rises[1:]))
+
+
+def test_feedback_is_the_dividers_pulse_at_n24():
+    # high for one clk2 period, 3.33 ns, not half the reference period
+    session = RecordingSession()
+    detector.Pump(session, 1.8, 0.9).set_planned([0.0, 10.0])
+    widths = high_times(*feedback_points(alter_line(session.lines, "vfb")))
+    assert widths[:2] == pytest.approx([3.3333e-9, 3.3333e-9], abs=1e-12)
+
+
+def test_pump_deck_feedback_is_the_dividers_pulse(tmp_path):
+    env = detector.timemon.Environment("header.spice", "cells.spice", tmp_path, 1.8)
+    line = next(line for line in detector.pump_deck(env, 41, 0.9).splitlines()
+                if line.startswith("vfb "))
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    assert high_times(values[0::2], values[1::2]) == pytest.approx([3.3333e-9], abs=1e-12)
+
+
+def test_pump_deck_leaves_the_filter_open(tmp_path):
+    env = detector.timemon.Environment("header.spice", "cells.spice", tmp_path, 1.8)
+    deck = detector.pump_deck(env, 41, 0.9).splitlines()
+    moves = [line.split() for line in deck if line.startswith("rmove")]
+    assert sorted(fields[2] for fields in moves) == ["vctrl", "xlpf.zero"]
+    assert all(float(fields[3]) >= 1e12 for fields in moves)
+
+
+def test_alter_leaves_out_the_cycles_already_run():
+    session = RecordingSession()
+    pump = detector.Pump(session, 1.8, 0.9)
+    pump.ran = 40
+    pump.set_planned([0.0] * 40 + [12.0])
+    for source in ("vref", "vfb"):
+        line = alter_line(session.lines, source)
+        assert len(line) < detector.LINE_LIMIT
+        assert len(feedback_rises(line)) == 1 + detector.SPARE_EDGES
+
+
+def test_session_refuses_a_line_that_ngspice_would_drop(tmp_path):
+    session = detector.Session.__new__(detector.Session)
+    with pytest.raises(detector.BenchError):
+        session.run(["alter @vfb[pwl] = [ " + "1e-09 0 " * 1200 + "]"])
+
+
+def test_offset_beyond_the_limit_fails():
+    with pytest.raises(MeasureError):
+        detector.Pump(RecordingSession(), 1.8, 0.9).set_planned([-20.0, 1600.0])
+
+
+def test_move_plans_quiet_cycles_before_it_runs():
+    session = RecordingSession()
+    pump = detector.Pump(session, 1.8, 0.9)
+    pump.plan, pump.ran = [-20.0] * 4, 4
+    pump.move([-20.0] * 4 + [detector.QUIET] * 3 + [0.0] * 2, 0.45, 3)
+    lines = session.lines
+    planned = next(k for k, line in enumerate(lines) if line.startswith("alter @vfb"))
+    resume = lines.index("resume")
+    assert planned < resume
+    assert "alter vmove = 0.45000" in lines[:resume]
+    assert "alter rmove_zero = 10" in lines[:resume]
+    assert lines[resume + 1:] == ["alter rmove_vctrl = 1e+12", "alter rmove_zero = 1e+12"]
+    stop = next(line for line in lines if line.startswith("stop when"))
+    # last edge run at 65 ns, three quiet cycles, released 2.5 ns before the edge at 145 ns
+    assert float(stop.split(">")[1]) == pytest.approx(142.5e-9, abs=1e-15)
+    for source in ("vref", "vfb"):
+        rises = feedback_rises(alter_line(lines, source))
+        slots = np.round((np.array(rises) - detector.FIRST_REF) / PERIOD).astype(int)
+        assert list(slots) == [7, 8] + list(range(9, 9 + detector.SPARE_EDGES)), source
 
 
 def test_balance_inside_the_first_offsets_reads_three_points():
@@ -338,7 +465,7 @@ def test_balance_inside_the_first_offsets_reads_three_points():
     offsets, charges = pump.balance()
     assert np.allclose(offsets, np.array([-20.0, 0.0, 20.0]) * PS)
     assert pump.plan == [-20.0] * 4 + [0.0, 20.0]
-    assert pump.finished
+    assert not pump.finished, "the run goes on to the window grid"
     crossing, slope = detector.zero_crossing(offsets, charges)
     assert crossing == pytest.approx(-12.0 * PS, abs=1e-16)
     assert slope == pytest.approx(70e-6, rel=1e-9)
@@ -400,13 +527,300 @@ def test_widened_offset_that_never_settles_fails():
         PlannedPump(-50.0, step_kicks=(0.0, 0.5, 1.0, 1.5, 2.0, 2.5)).balance()
 
 
-@pytest.mark.parametrize("plan, count", [
-    ([-20.0] * 4, 3),
-    ([-20.0] * 4 + [0.0, 20.0, -62.0], 1),
-    ([-20.0] * 4 + [0.0, 20.0, -62.0, -62.0, -62.0], 3),
-])
-def test_cycles_at_the_last_offset(plan, count):
-    assert detector.repeats(plan) == count
+def test_settled_point_needs_two_cycles_of_its_own():
+    pump = PlannedPump(-12.0)
+    with pytest.raises(MeasureError):
+        pump.settled([-20.0, -20.0, 0.0], [-20.0, -20.0, 0.0], 2)
+
+
+def test_read_never_borrows_the_last_cycle_of_the_point_before():
+    # the balance ends at +20 ps, so a read there agrees with that cycle at once
+    pump = PlannedPump(-12.0)
+    pump.balance()
+    before = len(pump.plan)
+    offset, charge, _, _ = pump.read(20.0)
+    assert pump.plan[before:] == [20.0, 20.0]
+    assert charge == pytest.approx(70e-6 * 32.0 * PS, rel=1e-9)
+
+
+def test_read_after_a_move_runs_at_the_new_voltage():
+    pump = PlannedPump(-12.0, drift=lambda volts: 100.0 * (volts - 0.9))
+    pump.balance()
+    before = len(pump.plan)
+    _, charge, _, _ = pump.read(-12.0, volts=0.45)
+    assert pump.moves == [(before, 0.45, detector.MOVE_CYCLES)]
+    assert pump.plan[before:] == [detector.QUIET] * detector.MOVE_CYCLES + [-12.0] * 2
+    assert charge == pytest.approx(70e-6 * 45.0 * PS, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Other pump codes and the window grid
+# -----------------------------------------------------------------------------
+def test_code_balance_of_a_nearby_zero():
+    pump = PlannedPump(-12.0, zeros={3: -25.0})
+    balance = pump.balance()
+    pump.finish()
+    curve = pump.code_balance(3, balance)
+    # a run of its own, settled at the first offset and one cycle at the second
+    assert pump.runs == 2
+    assert pump.plan == [-12.0] * 4 + [-32.0]
+    crossing, slope = detector.zero_crossing(*curve)
+    assert crossing == pytest.approx(-25.0 * PS, abs=1e-16)
+    assert slope == pytest.approx(70e-6 * 3 / 9, rel=1e-9)
+    assert (pump.icp, pump.trim) == (3, 0)
+
+
+def test_code_balance_of_a_far_zero_settles_its_second_offset():
+    pump = PlannedPump(-12.0, zeros={15: 80.0})
+    balance = pump.balance()
+    pump.finish()
+    curve = pump.code_balance(15, balance)
+    assert pump.plan == [-12.0] * 4 + [80.0, 80.0]
+    crossing, slope = detector.zero_crossing(*curve)
+    assert crossing == pytest.approx(80.0 * PS, abs=1e-16)
+    assert slope == pytest.approx(70e-6 * 15 / 9, rel=1e-9)
+
+
+def test_grid_point_near_the_balance_reads_once():
+    pump = PlannedPump(-12.0, gain=55e-6, outer_gain=75e-6,
+                       drift=lambda volts: 6.0 if volts > 1.0 else 0.0)
+    balance = pump.balance()
+    read = pump.grid_point(balance, -12.0 * PS, volts=1.35)
+    assert read.cycles == 2
+    assert read.zero == pytest.approx(-6.0 * PS, abs=0.05 * PS)
+    # the balance ran edges 0 to 5, then the quiet cycles, then the read
+    first = 6 + detector.MOVE_CYCLES
+    assert read.before == pytest.approx(detector.FIRST_REF + PERIOD * first - 1e-9, abs=1e-15)
+
+
+def test_grid_point_just_beyond_the_balance_reads_once():
+    # 4 ps beyond the +20 ps offset, on the balance's own end segment
+    pump = PlannedPump(-12.0, drift=lambda volts: 36.0 if volts > 1.0 else 0.0)
+    balance = pump.balance()
+    read = pump.grid_point(balance, -12.0 * PS, volts=1.35)
+    assert read.cycles == 2
+    assert read.zero == pytest.approx(24.0 * PS, abs=0.01 * PS)
+
+
+def test_grid_point_far_outside_the_balance_is_read_again_at_its_zero():
+    # 190 ps off, where the gain is 75 uA against the balance's 55 uA
+    pump = PlannedPump(-12.0, gain=55e-6, outer_gain=75e-6,
+                       drift=lambda volts: -190.0 if volts < 0.5 else 0.0)
+    balance = pump.balance()
+    read = pump.grid_point(balance, -12.0 * PS, volts=0.45)
+    assert read.cycles == 4, "two reads of two cycles"
+    assert read.zero == pytest.approx(-202.0 * PS, abs=3.0 * PS)
+    assert [(volts, held) for _, volts, held in pump.moves] == [
+        (0.45, detector.MOVE_CYCLES), (0.45, detector.REDRIVE_CYCLES)]
+    first, _ = detector.shifted_zero(balance, -12.0 * PS, pump.charge(-12.0, 9, 0, 0.45))
+    assert abs(first + 202.0 * PS) > 10.0 * PS, "one read alone would be far off"
+
+
+def test_grid_point_follows_the_sign_of_the_drift():
+    for drift in (-35.0, 35.0):
+        pump = PlannedPump(0.0, drift=lambda volts, drift=drift: drift if volts < 0.5 else 0.0)
+        balance = pump.balance()
+        read = pump.grid_point(balance, 0.0, volts=0.45)
+        assert read.zero == pytest.approx(drift * PS, abs=0.01 * PS)
+
+
+class FakeGridPump:
+    """Returns a known error for each voltage and a flat vctrl at that voltage."""
+
+    def __init__(self, errors_ps, vctrl_error=0.0):
+        self.errors_ps = errors_ps
+        self.vctrl_error = vctrl_error
+        self.volts = 0.9
+        self.trim = None
+        self.moves = []
+
+    def set_code(self, code):
+        self.trim = code
+
+    def grid_point(self, curve, target, volts=None):
+        if volts is not None:
+            self.moves.append(volts)
+            self.volts = volts
+        time = np.linspace(0.0, 200e-9, 2001)
+        level = self.volts + self.vctrl_error + 200e-6 * np.sin(2 * np.pi * time / PERIOD)
+        zero = self.errors_ps[self.volts] * PS
+        return detector.Read(zero, 70e-6, target, 0.0, {"time": time, "v(vctrl)": level},
+                             np.array([105e-9, 125e-9]), 95e-9, 2)
+
+
+def fake_trim():
+    result = detector.Trim(5, 1, 0, 0, 0, 2, 256)
+    return detector.Trimmed(result, [0, 5], {}, lambda trim: (-1e-12, 70e-6))
+
+
+def test_window_points_read_every_voltage_at_the_trimmed_code():
+    window = detector.window_voltages(1.8, 0.864)
+    errors = {0.45: -41.0, 0.864: 2.0, 1.35: 24.5}
+    pump = FakeGridPump(errors)
+    points = detector.window_points(pump, 15, None, fake_trim(), window)
+    assert pump.moves == [0.45, 0.864, 1.35]
+    assert pump.trim == 5
+    assert [(point.code, point.position) for point in points] == [
+        (15, "low"), (15, "mid"), (15, "high")]
+    assert [point.error / PS for point in points] == pytest.approx([-41.0, 2.0, 24.5])
+    worst = detector.worst_error(points)
+    assert (worst.position, worst.error) == ("low", pytest.approx(-41.0 * PS))
+
+
+def test_window_points_fail_when_the_filter_is_not_at_its_point():
+    pump = FakeGridPump({0.45: 0.0, 0.864: 0.0, 1.35: 0.0}, vctrl_error=2e-3)
+    with pytest.raises(MeasureError):
+        detector.window_points(pump, 9, None, fake_trim(), detector.window_voltages(1.8, 0.864))
+
+
+def test_lock_point_reads_the_ripple_at_the_trimmed_code():
+    pump = FakeGridPump({0.9: -2.5})
+    predicted, zero, ripple = detector.lock_point(pump, None, fake_trim())
+    assert (predicted, zero) == (pytest.approx(-1e-12), pytest.approx(-2.5e-12))
+    assert ripple == pytest.approx(200e-6, rel=1e-2)
+    assert pump.trim == 5
+
+
+# -----------------------------------------------------------------------------
+# Grid conversions
+# -----------------------------------------------------------------------------
+def test_curve_at_a_known_line_and_beyond_its_ends():
+    offsets, charges = [-20 * PS, 0.0, 20 * PS], [-0.5 * FC, 0.5 * FC, 2.1 * FC]
+    assert detector.curve_at(offsets, charges, -10 * PS) == pytest.approx(0.0, abs=1e-21)
+    assert detector.curve_at(offsets, charges, 30 * PS) == pytest.approx(2.9 * FC, rel=1e-9)
+    assert detector.curve_at(offsets, charges, -40 * PS) == pytest.approx(-1.5 * FC, rel=1e-9)
+    assert detector.curve_at(offsets[::-1], charges[::-1], 30 * PS) == pytest.approx(2.9 * FC)
+
+
+@pytest.mark.parametrize("offsets, charges", [([0.0], [1.0 * FC]), ([PS, PS], [0.0, FC]),
+                                              ([0.0, PS], [FC])])
+def test_curve_of_unusable_points_fails(offsets, charges):
+    with pytest.raises(MeasureError):
+        detector.curve_at(offsets, charges, 0.0)
+
+
+def test_shifted_zero_converts_with_the_balance_gain():
+    # 50 uA of gain: 1 fC more at the zero moves it 20 ps earlier
+    curve = ([-20 * PS, 20 * PS], line([-20.0, 20.0], 50e-6, 0.0))
+    zero, slope = detector.shifted_zero(curve, 0.0, 1.0 * FC)
+    assert zero == pytest.approx(-20.0 * PS, abs=1e-16)
+    assert slope == pytest.approx(50e-6)
+    zero, _ = detector.shifted_zero(curve, 10 * PS, 0.0)
+    assert zero == pytest.approx(10.0 * PS, abs=1e-16)
+
+
+def test_shifted_zero_of_a_garbled_read_fails():
+    curve = ([-20 * PS, 20 * PS], line([-20.0, 20.0], 50e-6, 0.0))
+    with pytest.raises(MeasureError):
+        detector.shifted_zero(curve, 0.0, float("nan"))
+
+
+def test_outside_on_both_sides():
+    curve = ([-20 * PS, 0.0, 20 * PS], [0.0, 1.0, 2.0])
+    assert detector.outside(curve, -21 * PS) and detector.outside(curve, 21 * PS)
+    assert not detector.outside(curve, 19 * PS)
+    assert not detector.outside(curve, -39 * PS, 20 * PS)
+    assert detector.outside(curve, 41 * PS, 20 * PS)
+
+
+def test_scaled_curve_keeps_its_zero_and_scales_its_gain():
+    curve = ([-20 * PS, 20 * PS], line([-20.0, 20.0], 90e-6, 4.0))
+    zero, slope = detector.zero_crossing(*detector.scaled(curve, 3 / 9))
+    assert zero == pytest.approx(4.0 * PS, abs=1e-16)
+    assert slope == pytest.approx(30e-6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        detector.scaled(curve, 0.0)
+
+
+@pytest.mark.parametrize("first, step, second", [(-12.0, 3.2, 8.0), (-12.0, -3.2, -32.0),
+                                                 (-12.0, 0.0, 8.0), (-12.0, -85.4, -97.0),
+                                                 (5.0, 41.6, 47.0)])
+def test_second_offset(first, step, second):
+    assert detector.second_offset(first, step) == second
+
+
+def test_second_offset_of_a_garbled_step_fails():
+    with pytest.raises(MeasureError):
+        detector.second_offset(0.0, float("nan"))
+
+
+def test_window_voltages():
+    assert detector.window_voltages(1.71, 0.80) == pytest.approx({"low": 0.45, "mid": 0.80,
+                                                                  "high": 1.26})
+    with pytest.raises(MeasureError):
+        detector.window_voltages(1.8, 1.4)
+
+
+def test_worst_error_in_both_orders():
+    low = detector.Point(3, "low", 0.45, 0.45, -31e-12, 0.0, 2)
+    high = detector.Point(15, "high", 1.35, 1.35, 24e-12, 0.0, 2)
+    assert detector.worst_error([low, high]) is low
+    assert detector.worst_error([high, low]) is low
+
+
+@pytest.mark.parametrize("errors", [[], [1e-12, float("nan")]])
+def test_worst_error_of_nothing_fails(errors):
+    points = [detector.Point(9, "mid", 0.9, 0.9, error, 0.0, 2) for error in errors]
+    with pytest.raises(MeasureError):
+        detector.worst_error(points)
+
+
+# -----------------------------------------------------------------------------
+# Ring floor and idle currents
+# -----------------------------------------------------------------------------
+def test_floor_at_its_dc_value():
+    table = {"v(xvco.floor)": np.array([1.13294, 1.0]), "v(ivco)": np.array([1.13293, 1.2])}
+    assert detector.floor_offset(table) == pytest.approx(1e-5, abs=1e-9)
+
+
+@pytest.mark.parametrize("floor", [0.8976, 1.1346, 1.1312])
+def test_unsettled_floor_fails(floor):
+    table = {"v(xvco.floor)": np.array([floor]), "v(ivco)": np.array([1.1329])}
+    with pytest.raises(MeasureError):
+        detector.floor_offset(table)
+
+
+def test_ring_run_without_its_floor_fails():
+    with pytest.raises(MeasureError):
+        detector.floor_offset({"v(ivco)": np.array([1.1329])})
+
+
+class IdleSession(RecordingSession):
+    """Writes an operating point whose pump current is 16 nA a trim code and 1 nA a pump code."""
+
+    def __init__(self, folder):
+        super().__init__()
+        self.folder = folder
+        self.runs = 0
+
+    def run(self, lines):
+        super().run(lines)
+        name = next((line.split()[1] for line in lines if line.startswith("wrdata")), None)
+        if name is None:
+            return
+        self.runs += 1
+        levels = {line.split()[1]: float(line.split()[3]) for line in self.lines
+                  if line.startswith("alter v")}
+        trim = sum(1 << k for k in range(7) if levels.get(f"vtrim{k}", 0) > 0.9)
+        trim = trim - 128 if trim >= 64 else trim
+        icp = sum(1 << k for k in range(4) if levels.get(f"vicp{k}", 0) > 0.9)
+        current = 16e-9 * trim + 1e-9 * icp
+        rows = "".join(f"{t:g} {current:g} 0.9 0 0 0.86\n" for t in (0.0, 1e-12, 2e-12))
+        (self.folder / name).write_text("time i(vsense) v(vctrl) v(ref) v(fb) v(vmid)\n" + rows)
+
+
+def test_idle_current_of_each_code_read_once(tmp_path):
+    session = IdleSession(tmp_path)
+    idle = detector.IdleCurrents(session, 1.8)
+    assert idle.current(9, -3) == pytest.approx(-48e-9 + 9e-9)
+    assert idle.current(3, 5) == pytest.approx(80e-9 + 3e-9)
+    assert idle.current(9, -3) == pytest.approx(-39e-9)
+    assert session.runs == 2
+
+
+def test_unknown_arguments_fail():
+    with pytest.raises(detector.BenchError):
+        detector.main(["--window"])
 
 
 # -----------------------------------------------------------------------------
@@ -511,3 +925,44 @@ def test_pump_deck_draws_the_monitor_as_its_packet_deck_does(tmp_path):
     shared = packets.index("xmon") + 1
     assert pump[:shared] == packets[:shared]
     assert {"xpfd", "xcp", "xlpf", "xvco"} <= set(pump[shared:])
+
+
+# -----------------------------------------------------------------------------
+# Planned edges
+# -----------------------------------------------------------------------------
+def pwl_pairs(text):
+    values = [float(v) for v in text[len("pwl("):-1].split()]
+    return values[0::2], values[1::2]
+
+
+def test_reference_has_no_edge_in_a_quiet_cycle():
+    plan = [0.0, 0.0, detector.QUIET, detector.QUIET, 15.0]
+    times, levels = pwl_pairs(detector.reference_pwl(plan, 1.8))
+    rises = [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
+             if levels[k] == 0 and levels[k + 1] > 0]
+    assert rises == pytest.approx([5e-9, 25e-9, 85e-9], abs=1e-15)
+    assert high_times(times, levels) == pytest.approx([10e-9] * 3, abs=1e-15)
+
+
+def test_feedback_follows_its_offsets_both_ways():
+    plan = [-20.0, detector.QUIET, 35.0]
+    times, levels = pwl_pairs(detector.feedback_pwl(plan, 1.8))
+    rises = [0.5 * (times[k] + times[k + 1]) for k in range(len(times) - 1)
+             if levels[k] == 0 and levels[k + 1] > 0]
+    assert rises == pytest.approx([5e-9 - 20e-12, 45e-9 + 35e-12], abs=1e-16)
+
+
+def test_settled_far_point_within_its_share():
+    # 18.76 and 18.06 fC agree within 5 % but not within 0.1 fC
+    lengths = []
+    for share in (detector.GRID_SHARE, 0.0):
+        pump = PlannedPump(0.0, drift=lambda volts: -258.0 if volts < 0.5 else 0.0,
+                           enable_kicks=(0.0, 0.0, 0.0, 0.7))
+        plan = [0.0] * 4
+        pump.start(plan)
+        pump.volts = 0.45
+        plan = pump.extend(plan + [0.0] * 2)
+        _, charge, _, _ = pump.settled(plan, plan, 4, share=share)
+        assert charge == pytest.approx(70e-6 * 258.0 * PS, rel=1e-9)
+        lengths.append(len(pump.plan))
+    assert lengths == [6, 7]
