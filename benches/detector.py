@@ -75,7 +75,9 @@ MOVE_TOLERANCE = 1e-3
 # Such a read only aims the next one.
 GRID_SHARE     = 0.05
 
-PUMP_OPTIONS   = "reltol=1e-4 klu"
+# bypass=1 takes 21 to 29 % off the pump runs and moves each static error by
+# up to 1.1 ps, within the scatter of reltol 1e-4.
+PUMP_OPTIONS   = "reltol=1e-4 klu bypass=1"
 PUMP_STEP      = 100e-12
 PUMP_MAX_STEP  = 2e-9
 
