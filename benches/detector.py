@@ -34,7 +34,7 @@ ICP_CODE       = 9
 GRID_CODES     = (3, 9, 15)
 TRIM_BITS      = 7
 TARGET_HZ      = 1200e6
-FEEDBACK_HIGH  = 4 / TARGET_HZ                  # one clk2 period at N = 24
+FEEDBACK_HIGH  = timemon.feedback_high(24)     # one clk2 period, 3.33 ns
 KVCO_STEP      = 0.1
 CONTROL_MARGIN = 0.45
 
