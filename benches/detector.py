@@ -102,7 +102,7 @@ FAILURES       = ("error", "timestep too small", "singular", "aborted")
 # ngspice drops a command line of about 8000 characters or more without a word.
 LINE_LIMIT     = 7000
 
-Ring = namedtuple("Ring", "band vmid f_minus f_mid f_plus kvco v_lock floor_offset")
+Ring = namedtuple("Ring", "band vmid f_minus f_mid f_plus kvco v_lock kvco_lock floor_offset")
 Trim = namedtuple("Trim", "code cal_done cal_fail flags timeout readings step")
 Trimmed = namedtuple("Trimmed", "result codes readings error_at")
 Point = namedtuple("Point", "code position volts vctrl error charge cycles")
@@ -226,6 +226,16 @@ def lock_voltage(voltages, frequencies, target):
     if not near:
         raise MeasureError("no control voltage near mid-rail gives the target frequency")
     return float(min(near, key=lambda root: abs(root - voltages[1])))
+
+
+def slope_at(voltages, frequencies, voltage):
+    """Slope of the quadratic through three points of one band, at voltage."""
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size != 3 or frequencies.shape != voltages.shape or np.any(np.diff(voltages) <= 0):
+        raise MeasureError("a band slope needs three points at rising voltages")
+    curve = np.polyfit(voltages, frequencies, 2)
+    return float(np.polyval(np.polyder(curve), voltage))
 
 
 def floor_offset(table):
@@ -558,12 +568,13 @@ def measure_ring(env):
         f_minus = runs.frequency(band, vmid - KVCO_STEP)
         f_plus = runs.frequency(band, vmid + KVCO_STEP)
     kvco = (f_plus - f_minus) / (2 * KVCO_STEP)
-    v_lock = lock_voltage([vmid - KVCO_STEP, vmid, vmid + KVCO_STEP], [f_minus, f_mid, f_plus],
-                          TARGET_HZ)
+    voltages = [vmid - KVCO_STEP, vmid, vmid + KVCO_STEP]
+    v_lock = lock_voltage(voltages, [f_minus, f_mid, f_plus], TARGET_HZ)
     if not CONTROL_MARGIN <= v_lock <= env.vdd - CONTROL_MARGIN:
         raise MeasureError(f"lock voltage {v_lock:.3f} V lies outside the control window")
     print(f"# ring: {runs.runs} transients", file=sys.stderr)
-    return Ring(band, vmid, f_minus, f_mid, f_plus, kvco, v_lock, runs.floor_offset)
+    kvco_lock = slope_at(voltages, [f_minus, f_mid, f_plus], v_lock)
+    return Ring(band, vmid, f_minus, f_mid, f_plus, kvco, v_lock, kvco_lock, runs.floor_offset)
 
 
 # -----------------------------------------------------------------------------
@@ -1107,6 +1118,7 @@ def main(arguments):
         figures += [
             ("band_1200", ring.band),
             ("kvco_mhz_per_v", ring.kvco / 1e6),
+            ("kvco_lock_mhz_per_v", ring.kvco_lock / 1e6),
             ("vmid_v", ring.vmid),
             ("floor_offset_mv", 1e3 * ring.floor_offset),
             ("spur_dbc", spur_dbc(ring.kvco, ripple, REF_HZ)),

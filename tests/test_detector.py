@@ -213,6 +213,19 @@ def test_lock_voltage_of_a_known_band():
     assert voltage == pytest.approx(0.885, abs=1e-9)
 
 
+def test_slope_of_a_known_band_at_its_lock_voltage():
+    # f = 1.2 GHz + 400 MHz/V (v - 0.85) - 300 MHz/V2 (v - 0.85)^2
+    voltages = [0.76, 0.86, 0.96]
+    frequencies = [1.2e9 + 4e8 * (v - 0.85) - 3e8 * (v - 0.85) ** 2 for v in voltages]
+    assert detector.slope_at(voltages, frequencies, 0.85) == pytest.approx(4e8, rel=1e-9)
+    assert detector.slope_at(voltages, frequencies, 0.95) == pytest.approx(3.4e8, rel=1e-9)
+
+
+def test_slope_of_unordered_points_fails():
+    with pytest.raises(MeasureError):
+        detector.slope_at([0.96, 0.86, 0.76], [1.23e9, 1.19e9, 1.15e9], 0.85)
+
+
 def test_lock_voltage_of_a_falling_band_fails():
     with pytest.raises(MeasureError):
         detector.lock_voltage([0.76, 0.86, 0.96], [1230e6, 1190e6, 1150e6], 1200e6)
