@@ -64,8 +64,9 @@ monitor-measured:
 
 # Detector window grid at the three corners and on five mismatch samples at
 # the typical corner, two runs at a time.
+GRID_OUT ?= build/signoff/detector_grid
 detector-grid:
-	signoff sim benches/detector_grid.toml detector_grid -j 2 --samples 5
+	signoff sim benches/detector_grid.toml detector_grid -j 2 --samples 5 --out $(GRID_OUT)
 
 # Redraws the plots in doc/ from runs of signoff sim: tuning at the three
 # corners, loop at the typical corner and model at ff_n40C_1v89.

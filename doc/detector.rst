@@ -9,50 +9,59 @@ Detector testbench
 ---------
 
 The detector testbench (``benches/detector.py``) shows on transistors that the
-monitor-driven trim removes the loop's static phase error. It holds the
-detector, pump, filter and bias cells, the ring as the filter's load and the
-three monitor cells, and it runs the trim logic (olomark_trim) through
-Verilator on the monitor's own readings. Every figure comes from the schematic
-with estimated wire loads. No cell is drawn yet.
+monitor-driven trim removes the loop's static phase error, and how far that
+error moves again when vctrl drifts across the control window after the trim.
+It holds the detector, pump, filter and bias cells, the ring as the filter's
+load and the three monitor cells, and it runs the trim logic (olomark_trim)
+through Verilator on the monitor's own readings. Every figure comes from the
+schematic with estimated wire loads. No cell is drawn yet.
 
 The static phase error is the feedback-to-reference interval t_fb - t_ref at
-which the net pump charge per reference cycle is zero, with the filter at its
-lock voltage. It is read on the nets ref and fb, which the detector and the
-monitor share as in the top level. A positive trim code adds source current
-into the filter, so the balance needs a longer down pulse and the error moves
-negative by about 4 ps a code.
+which the net pump charge per reference cycle is zero. It is read on the nets
+ref and fb, which the detector and the monitor share as in the top level. A
+positive trim code adds source current into the filter, so the balance needs
+a longer down pulse and the error moves negative by about 4 ps a code.
 
 The testbench works in the following steps at each corner.
 
-#. The ring finds its band and gain (section 3).
+#. The ring finds its band, gain and lock voltage (section 3).
 #. The monitor's packets are measured (section 5).
-#. A short pump-balance run gives the net charge against the offset at
-   code 0, and the idle pump current of each code moves that curve
-   (section 4).
+#. A paused pump-balance run at pump code 9 gives the net charge against the
+   offset at trim code 0, and the idle pump current of each trim code moves
+   that curve (section 4).
 #. olomark_trim runs until it reports done, on readings iterated from the
    packets through olomark_tmon (section 5).
-#. A lock run at the trimmed code measures its zero once more and the ripple
-   on vctrl, which with the ring's gain gives the spur (section 6).
+#. The same run goes on at the trimmed code, at the lock voltage for the
+   error after trim and the ripple (section 6), and then at 0.45 V, vmid and
+   vdd - 0.45 V (section 7).
+#. Pump codes 3 and 15 each get a run of their own in the same session, with
+   their own balance, trim and window points (section 7).
 
 2. Circuit
 ----------
 
-The deck is given below. Supplies and register codes are ideal sources, and
-the feedback source is seen through 50 Ohm. vsense is a 0 V source that reads
-the pump current into the filter and stands in for no circuit.
+The deck is given below. Supplies and register codes are ideal sources. The
+reference and the feedback come from piecewise-linear sources with 100 ps
+edges, each through two kit inverters (sky130_fd_sc_hd__inv_2), and the
+feedback source is seen through 50 Ohm. vsense is a 0 V source that reads the
+pump current into the filter and stands in for no circuit.
 
 ===========  ===================================================  ===========================
 Instance     Connection                                            Drive or load
 ===========  ===================================================  ===========================
 bias         en high, pump and ring outputs used                    monitor and comparator
                                                                     mirrors into the monitor
-ref, fb      pulse sources, 100 ps edges, each through two kit      pfd and monitor inputs,
-             inverters (sky130_fd_sc_hd__inv_2)                     5 fF of routing each
+ref          high for 10 ns every 20 ns                             pfd and monitor inputs,
+                                                                    5 fF of routing
+fb           the divider's pulse at N = 24, high for one clk2       pfd and monitor inputs,
+             period (3.33 ns)                                       5 fF of routing
 pfd          en raised on a falling reference edge                  pump switches
-cp           Icp code 9, trim code as set                           filter through vsense
+cp           pump code 9, 3 or 15, trim code as set                 filter through vsense
 lpf          hold, hold_up, hold_down low                           ring input, 3 fF routing
 vco          band of 1200 MHz, en low                               filter load only
 tmon         preset held, zero and swap low                         load on ref and fb
+move         bench source to vctrl and to the node of C1, each      open (1 TOhm) in every
+             through a resistor                                     cycle read
 ===========  ===================================================  ===========================
 
 The ring is stopped in the pump runs, because a running ring would set a
@@ -60,50 +69,67 @@ The ring is stopped in the pump runs, because a running ring would set a
 monitor comes first after the shared stimulus devices, in the order of its own
 packet decks, so that a mismatch sample draws the same monitor in every deck.
 
-The simulator runs at reltol 1e-4 (see the failure note on the session
-options). At ff_n40C_1v89 that puts the zero about 1 ps from a run at 3e-5.
+The pump runs are simulated at reltol 1e-4 with device bypass (failure notes
+on the session options and on the run time). At ff_n40C_1v89 the tolerance
+puts the zero about 1 ps from a run at 3e-5, and bypass moves each static
+error by up to 1.1 ps.
 
 3. Ring gain
 ------------
 
 The ring (cells/vco.spice) is loaded as in the loop, by the buffer into
-250 fF, the first divider cell and 8 fF of routing, with its bias from the bias
-cell. A binary search at vctrl = vmid finds the band nearest 1200 MHz, as the
-band search does with the filter held at vmid. Two runs at vmid - 0.1 V and
-vmid + 0.1 V give the gain Kvco as their difference over 0.2 V, and a
-quadratic through the three points gives the lock voltage. Each run measures
-the last six periods and must show its two halves within 0.3 %, or it is
-repeated twice as long.
+250 fF, the first divider cell and 8 fF of routing, with its bias from the
+bias cell. A binary search at vctrl = vmid finds the band nearest 1200 MHz,
+as the band search does with the filter held at vmid. Two runs at
+vmid - 0.1 V and vmid + 0.1 V give the gain Kvco as their difference over
+0.2 V, and a quadratic through the three points gives the lock voltage. Each
+run measures the last six periods and must show its two halves within 0.3 %,
+or it is repeated twice as long.
+
+Each run starts from the ring's balanced DC operating point, which includes
+the settled floor filter (about 15 MOhm and 3.4 pF), and the ring starts
+itself within 3 to 5 ns. The floor node must lie within 1 mV of ibias at the
+start of every run, or the testbench stops. The floor filter passes no DC
+current, so ibias is its settled value, and 1 mV moves the ring by about
+0.1 %. A held stage made the operating point fall back to a 3 ns transient at
+ff_n40C_1v89, which left the floor 0.149 V low (failure note "Ring gain read
+on an unsettled floor at the fast cold corner").
 
 4. Pump balance
 ---------------
 
 The net charge per cycle is the integral of the vsense current from half a
 period before each reference edge to half a period after it, on the
-simulator's own time points. The pump runs at the nominal Icp code of 9.
+simulator's own time points.
 
-The balance at code 0 is one transient, which pauses after each group of
-cycles so that the testbench can read them and plan the next feedback edges.
-The feedback runs at -20 ps for three cycles after enable and is read on the
-third, then at 0 ps and +20 ps for one cycle each. The -20 ps point is taken
-when its last two cycles agree within 0.1 fC. A charge that alternates from
-one cycle to the next is taken as the mean of the last two cycles, once the
-last agrees with the one two cycles before. Otherwise up to three more cycles
-are run at that offset, and the run fails if they still do not settle. At
-reltol 1e-4 single cycles scatter by up to 0.15 fC (failure note on the
-settling check).
+The balance at pump code 9 and trim code 0 is one transient, which pauses
+after each group of cycles so that the testbench can read them and plan the
+next edges. The feedback runs at -20 ps for three cycles after enable and is
+read on the third, then at 0 ps and +20 ps for one cycle each. A point is
+taken when its last two cycles agree within 0.1 fC. A charge that alternates
+from one cycle to the next is taken as the mean of the last two cycles, once
+the last agrees with the one two cycles before. Otherwise up to three more
+cycles are run at that offset, and the run fails if they still do not
+settle. Every point is judged on cycles of its own, never on a cycle of the
+point before it.
 
-The charge is not linear in the offset (see the failure note on the balance
+The charge is not linear in the offset (failure note on the balance
 curvature), so the zero is found by piecewise interpolation. When the zero of
 code 0 lies outside -20 to +20 ps, the same transient goes on with two more
-offsets, 12 ps either side of it. The first is read on its second cycle and
-under the same settling rule, the second on its first cycle.
+offsets, 12 ps either side of it.
 
 The trim DAC is a set of current sources into vctrl that the pulses do not
 switch. Its idle current at each code is read at the operating point of a
 transient whose .ic holds vctrl at the lock voltage, with the detector
-disabled. The zero at a code is the zero of code 0's charge curve shifted by
+disabled, in a second session of the same deck, so that the paused run goes
+on. The zero at a trim code is the zero of code 0's charge curve shifted by
 the difference of idle currents times the reference period.
+
+Edges not yet planned are held 2 ns early, because ngspice keeps the next
+breakpoint of an altered source and steps over a new edge that comes before
+it. Each alter leaves out the cycles already run and holds four spare edges,
+because ngspice drops a command line of about 8000 characters without a
+message (failure note "Feedback waveform dropped by a long alter line").
 
 5. Monitor reading and trim
 ---------------------------
@@ -111,10 +137,9 @@ the difference of idle currents times the reference period.
 The monitor's packets are measured in the same run on the time-monitor
 testbench's packet deck, grid and step control (``benches/timemon.py``). The
 comparator threshold comes from a staircase of seven levels 20 mV apart about
-vmid. A threshold 15 mV off moves no reading by more than 0.25 ps, so a finer
-staircase is not needed. Each reading, the zero reading with it, is iterated
-from the packet model through olomark_tmon in Verilator, which returns the
-reading in 0.25 ps and its flags.
+vmid. A threshold 15 mV off moves no reading by more than 0.25 ps. Each
+reading, the zero reading with it, is iterated from the packet model through
+olomark_tmon in Verilator, which returns the reading in 0.25 ps and its flags.
 
 The trim harness (``tb/trim``) runs olomark_trim alone from reset and start. A
 stand-in for olomark_tmon answers tmon_start as olomark_tmon does, busy for a
@@ -122,162 +147,219 @@ whole measurement (16409 clocks) and then valid with the next reading. When the
 trim asks for a reading that it has not been given, the harness prints the trim
 code and stops, the testbench computes the reading at that code, and the
 harness is run again from reset with one more reading. The run ends at done,
-with cal_done, cal_fail or monitor flags.
+with cal_done, cal_fail or monitor flags. Each pump code is trimmed in this way
+at the lock voltage, as the chip trims it.
 
-6. Lock run and spur
---------------------
+6. Lock point and spur
+----------------------
 
-The lock run sets the trimmed code and the feedback at its predicted zero for
-four cycles. Its last two cycles give the net charge, which moves the zero by
-charge over the local slope (balance_residual_ps), and the corrected zero is
-spe_after_ps. The ripple is the amplitude V1 of the component of vctrl at the
-reference frequency over each of those two whole cycles, with the drift over
-the cycle removed, and the larger one is used. The sideband of that FM on the
+The balance run goes on at the trimmed code, with the feedback at its
+predicted zero, until two cycles agree. The zero of that point on the balance
+curve is spe_after_ps, and its difference from the prediction is
+balance_residual_ps. The ripple is the amplitude V1 of the component of vctrl
+at the reference frequency over each cycle read, with the drift over the
+cycle removed, and the larger one is used. The sideband of that FM on the
 ring is
 
     spur_dbc = 20 log10(Kvco V1 / (2 fref))
 
 with fref = 50 MHz.
 
-7. Mismatch samples
+7. Window grid
+--------------
+
+After the trim at the lock voltage the run moves vctrl to 0.45 V, vmid and
+vdd - 0.45 V in turn and reads the static error there at the trimmed code. For
+each move the reference and the feedback stay quiet for 16 cycles, while a
+bench source holds vctrl and the node of C1 at the new voltage through 10 Ohm.
+The source is opened (1 TOhm) 2.5 ns before the next reference edge, and
+vctrl must then lie within 1 mV of its point. The quiet cycles are needed
+because the pump's dummy buffer takes about 300 ns to follow a step of
+0.44 V at tt. With live cycles instead, the first cycles after the move read
+51.7 to 15.8 fC and did not settle (failure note "Pump unsettled after a step
+of vctrl").
+
+A point is read at the predicted zero of the trimmed code. Its charge moves
+the balance curve of that pump code, and the zero of the moved curve is the
+static error (the balance's own gain converts the charge). When that zero
+lies more than 5 ps beyond the curve's offsets, the filter is driven back to
+its point for six quiet cycles and the point is read again at that zero, and
+the zero of the two reads is the result. A read far from its zero moves vctrl
+by about 0.7 mV a cycle, so its cycles need only agree within 5 % of their
+charge. A third read at the low end moved the result by 4 % (-385 against
+-369 ps at tt, -482 against -464 ps at ff, pump code 9), so a point of
+several hundred picoseconds carries a few percent of error, and a point near
+25 ps, read within a few picoseconds of its zero, carries about 1 ps.
+
+Pump codes 3 and 15 each start a transient of their own in the same session.
+The pump's trim reference takes microseconds to follow a change of the pump
+code (failure note "Pump code changed inside a balance run"), so a code
+cannot be changed inside a run. Each of these runs reads two balance points
+at trim code 0, the first at code 9's zero after three settling cycles and
+the second 20 ps toward the zero that code 9's curve gives when scaled by the
+code, or on that zero when it lies further. The trim, the idle currents and
+the three window points follow as for code 9. Their error after trim at the
+lock voltage is the interpolated zero, as in a mismatch sample.
+
+spe_window_ps is the largest magnitude over the nine points. The lock-voltage
+points are not part of it.
+
+8. Mismatch samples
 -------------------
 
 signoff sets SIGNOFF_SEED for a mismatch sample. A sample runs only what the
-row spe_after_trim_mismatch needs: no ring runs and no lock run. The filter is
-held at vmid, where the band search leaves it, and spe_after_ps is the
-interpolated zero at the trimmed code. vmid is read at the operating point of
-the packet run, which holds the same bias cell first, so the pump deck is
-parsed only once. The two operating points agree within 1 uV
-(tt_027C_1v80, schematic).
+row spe_after_trim_mismatch needs: the balance at code 9 and the trim, with no
+ring runs, no lock point and no window grid. The filter is held at vmid, where
+the band search leaves it, and spe_after_ps is the interpolated zero at the
+trimmed code. vmid is read at the operating point of the packet run, which
+holds the same bias cell first, so the pump deck is parsed only once. With
+``--grid`` (make detector-grid) a sample runs the lock point and the window
+grid as well, about vmid.
 
-8. Figures
+9. Figures
 ----------
 
-The testbench prints the figures below.
+The testbench prints the figures below. The per-point lines of the grid and of
+each trim go to stderr.
 
-======================  ====================================================
-Figure                  Meaning
-======================  ====================================================
-spe_before_ps           Magnitude of the static phase error at code 0, ps
-spe_after_ps            Magnitude at the code that the trim reached, ps
-spe_before_signed_ps    Signed error at code 0, ps
-spe_after_signed_ps     Signed error at the trimmed code, ps
-trim_code               Code at done
-trim_readings           Monitor readings that the trim took
-cal_done, cal_fail      Trim status at done
-monitor_flags           Flags the trim collected (run, zero, strobe, saturated)
-reading_before_ps       Monitor reading at code 0, ps
-reading_error_ps        That reading less the error it read, ps
-balance_gain_ua         Slope of net charge against offset at code 0's zero
-trim_step_ps            Error removed per code from code 0 to the trimmed code
-vctrl_v                 Filter voltage of the pump runs
-band_1200               Band nearest 1200 MHz at vmid (corners)
-kvco_mhz_per_v          Ring gain at that band (corners)
-ripple_uv               V1 at the trimmed code (corners)
-spur_dbc                Reference spur (corners)
-balance_residual_ps     Lock-run zero less the interpolated zero (corners)
-======================  ====================================================
+============================  ==================================================
+Figure                        Meaning
+============================  ==================================================
+spe_before_ps                 Magnitude of the static phase error at trim code 0
+spe_after_ps                  Magnitude at the trimmed code, at the lock voltage
+spe_before_signed_ps          Signed error at trim code 0, ps
+spe_after_signed_ps           Signed error at the trimmed code, ps
+trim_code                     Trim code at done
+trim_readings                 Monitor readings that the trim took
+cal_done, cal_fail            Trim status at done
+monitor_flags                 Flags the trim collected (run, zero, strobe, saturated)
+reading_before_ps             Monitor reading at trim code 0, ps
+reading_error_ps              That reading less the error it read, ps
+balance_gain_ua               Slope of net charge against offset at code 0's zero
+trim_step_ps                  Error removed per trim code
+vctrl_v                       Lock voltage, or vmid in a sample
+band_1200                     Band nearest 1200 MHz at vmid (corners)
+kvco_mhz_per_v                Ring gain at that band (corners)
+vmid_v                        vmid of the ring's operating point (corners)
+floor_offset_mv               Largest distance of the ring's floor from ibias
+ripple_uv                     V1 at the trimmed code
+spur_dbc                      Reference spur (corners)
+balance_residual_ps           Lock-point zero less the interpolated zero
+spe_window_ps                 Largest magnitude over the window grid
+spe_window_code, _vctrl_v     Pump code and vctrl of that point
+spe_codeC_P_ps                Signed error at pump code C (3, 9, 15) and point P
+                              (low, mid, high)
+spe_before_codeC_ps           Error at trim code 0 for pump codes 3 and 15
+trim_code_codeC               Trim code reached at pump codes 3 and 15
+cal_done_codeC                Trim status at pump codes 3 and 15
+spe_after_codeC_ps            Interpolated error after trim at the lock voltage
+============================  ==================================================
 
-9. Results
-----------
+10. Results
+-----------
 
-The figures below come from one run of the testbench at each corner at pump
-code 9 (``signoff sim -j 1 signoff/olomark.toml detector --corner CORNER``),
-on the cells as committed and on the schematic with wire loads. The tt run
-is the nominal run of ``--samples 5``. The monitor readings are the packet
-iteration through olomark_tmon described in section 5, not a transistor
-reading.
+The figures below come from one run of the testbench at each corner at
+commit 83ef67a, on the schematic with wire loads (``signoff sim
+signoff/olomark.toml detector --corner CORNER -j 1 --samples 0``, and the tt
+run as the nominal run of ``--samples 5 -j 2``). The monitor cells are those
+of main at commit 2015bd3, with the delay ramp held from the feedback edge.
+The pump (cells/cp.spice) and the detector (cells/pfd.spice) are those of
+commit aa8f3c3. The monitor readings are the packet iteration through
+olomark_tmon described in section 5, not a transistor reading.
 
-==========================  ==============  ==============  ==============
-Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
-==========================  ==============  ==============  ==============
-Static error at code 0, ps  -4.80           -14.58          +13.23
-Monitor reading, ps         -3.00           -14.75          +14.00
-Second code and its error   -1, -1.01 ps    -4, +0.38 ps    4, -2.96 ps
-Trimmed code                -1              -4              3
-Static error after trim     -2.34 ps        -3.01 ps        +0.52 ps
-balance_residual_ps         -1.33           -3.39           -0.74
-balance_gain_ua             82.4            62.1            105.3
-Band, Kvco (MHz/V)          40, 377.8       45, 280.4       43, 755.9
-vctrl_v                     0.892           0.841           0.988
-ripple_uv                   226.9           372.3           351.0
-spur_dbc                    -61.3           -59.6           -51.5
-CPU time, s                 303             258             338
-==========================  ==============  ==============  ==============
+==============================  ==============  ==============  ==============
+Figure                          tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
+==============================  ==============  ==============  ==============
+Static error at trim code 0     -5.20 ps        -15.74 ps       -16.81 ps
+Monitor reading                 -5.75 ps        -16.25 ps       -16.25 ps
+Trimmed code                    -1              -5              -3
+Static error after trim         -3.58 ps        -0.002 ps       -3.68 ps
+balance_residual_ps             -2.13           -2.11           -1.04
+balance_gain_ua                 83.0            65.2            88.8
+Band, lock voltage              40, 0.892 V     45, 0.841 V     32, 0.839 V
+Kvco                            377.7 MHz/V     280.2 MHz/V     458.9 MHz/V
+vmid                            0.864 V         0.797 V         0.907 V
+Floor from ibias                12.1 uV         58.3 uV         12.8 uV
+ripple_uv                       237.3           397.4           422.3
+spur_dbc                        -60.95          -59.07          -54.25
+spe_window_ps                   731.2           915.6           985.5
+CPU time                        288 s           274 s           332 s
+==============================  ==============  ==============  ==============
 
-Every run ended with cal_done after two readings and no monitor flag. Both
-rows hold at every corner. spe_after_ps is at most 3.0 ps against 25 ps, and
-the spur is at most -51.5 dBc against -35 dBc and under the -45 dBc of the
-budget. The error before trim is at most 14.6 ps, inside the 40 ps of the
-budget, and the monitor read it within 1.8 ps.
+Every trim ended with cal_done and no monitor flag. The rows spe_after_trim
+and reference_spur hold at every corner, with 3.68 ps and -54.25 dBc at
+worst. The row spe_window fails at every corner.
 
-The mismatch samples at tt_027C_1v80 (``--samples 5``, samples 1 to 5)
-give the figures below.
+The window grid is given below in ps, with the trim code of each pump code and
+its error at trim code 0 and after trim at the lock voltage. The error after
+trim at code 9 is the lock point, and at codes 3 and 15 the interpolated zero.
 
-======  ===============  =============  =============  ===========  ========  ======
-Sample  Error at code 0  Reading        Codes read     Final code   After     CPU s
-======  ===============  =============  =============  ===========  ========  ======
-1       -5.04 ps         -6.75 ps       0, -2          -1           -0.01 ps  208
-2       -7.83 ps         -5.75 ps       0, -1          -1           -3.43 ps  169
-3       -25.64 ps        -24.50 ps      0, -6          -6           -2.07 ps  224
-4       -44.30 ps        -43.50 ps      0, -11         -11          -1.02 ps  254
-5       +40.17 ps        +40.00 ps      0, 10          10           +1.45 ps  268
-======  ===============  =============  =============  ===========  ========  ======
+=======  ====  =====  =======  ========  =======  ========  ========
+Corner   Code  Trim   Before   After     0.45 V   vmid      vdd-0.45
+=======  ====  =====  =======  ========  =======  ========  ========
+tt       3     -11    -50.05   -2.25     -731.2   -15.03    +136.25
+tt       9     -1     -5.20    -3.58     -379.6   -10.49    +60.00
+tt       15    1      +3.67    -0.26     -267.5   -5.39     +51.28
+ss       3     -21    -82.26   +1.41     -915.6   -36.46    +171.86
+ss       9     -5     -15.74   -0.002    -416.2   -22.23    +83.02
+ss       15    -1     -1.59    +1.86     -231.7   -17.39    +67.67
+ff       3     -18    -96.72   +0.36     -985.5   +18.84    +169.38
+ff       9     -3     -16.81   -3.68     -470.1   +9.86     +77.47
+ff       15    -1     -2.51    +2.13     -350.3   +10.52    +64.01
+=======  ====  =====  =======  ========  =======  ========  ========
 
-The row spe_after_trim_mismatch holds, with 3.43 ps at most. The error before
-trim spans -44.30 to +40.17 ps over the samples and exceeds the 40 ps of the
-budget in samples 4 and 5. Every sample ended with cal_done after two
-readings and no monitor flag, and the monitor read each error at code 0
-within 2.1 ps.
+Both ends of the window miss 25 ps at every code and corner, and vmid misses
+at code 3 at ss (-36.46 ps, with vmid 44 mV under the lock voltage). The
+error runs from several hundred picoseconds negative at 0.45 V to 50 to
+170 ps positive at vdd - 0.45 V. It is 2.7 to 3.9 times larger at code 3 than
+at code 15, so most of it is a charge that does not scale with Icp. This is the
+pump's dummy buffer and sink array as found in the design review, section 5,
+T1, and is recorded in the failure note "Static error moves out of 25 ps
+across the control window".
 
-Each run prints its own CPU time with that of its simulations. These runs
-were made through signoff two at a time on the shared 8-core machine, beside
-other runs, where the same deck takes up to half as long again as on an idle
-machine. A first run of every case before the alternation rule of section 4
-was added gave the same figures at the three corners and in samples 1 to 4,
-in 212, 199 and 381 CPU s at tt, ss and ff and 220 to 261 s a sample, and
-stopped in sample 5. The steps of a run at tt_027C_1v80 took the CPU time below (code 7,
-direct run beside a second testbench run).
+11. Comparison with the loop model's fit
+----------------------------------------
 
-======================  ======  =================================
-Step                    CPU s   Time points
-======================  ======  =================================
-ring band and gain      38      8 transients
-threshold staircase     8       834
-packet run              126     16766
-pump balance            77      1571 (no widening)
-idle currents           5       3 operating points
-lock run                50      1076
-whole run               310
-======================  ======  =================================
+The model bench prints the band, the lock voltage and Kvco that its fit gives
+at N = 24 (loop_by_ratio.csv of its run folder). The table below compares
+them with this testbench at the same commit (model bench, ``signoff sim
+signoff/olomark.toml model --corner CORNER -j 1``, schematic).
 
-A mismatch sample runs the threshold staircase, the packets, the balance and
-the idle currents, and a corner adds the ring and the lock run. The packet
-run is the largest step of every run (failure note "Detector testbench took
-more than its CPU share").
+@MODEL_TABLE@
 
-9.1 Runs at pump code 7
-~~~~~~~~~~~~~~~~~~~~~~~
+12. Window grid on mismatch samples
+-----------------------------------
 
-The figures below come from the testbench at pump code 7, before the
-balance was run as one paused transient, with five lock cycles and a
-25-level threshold staircase. They are kept for comparison.
+@GRID_TABLE@
 
-==========================  ==============  ==============  ==============
-Figure                      tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
-==========================  ==============  ==============  ==============
-Static error at code 0, ps  -12.76          -27.90          5.08
-Trimmed code                -3              -8              1
-Static error after trim     -2.57 ps        -3.19 ps        -0.22 ps
-spur_dbc                    -59.3           -57.8           -58.8
-CPU time, s                 396             327             343
-==========================  ==============  ==============  ==============
+13. Mismatch samples
+--------------------
 
-The mismatch samples 1 to 5 at tt_027C_1v80 gave -13.65, -15.93, -33.75,
--63.95 and +24.75 ps before trim and +0.84, -2.74, -1.94, -2.04 and -1.29 ps
-after it, in 295 to 334 CPU s a sample.
+The mismatch samples at tt_027C_1v80 (``--samples 5``, samples 1 to 5, commit
+83ef67a) give the figures below. The monitor cells of main changed their
+device count, so each sample draws other values for the cells that follow
+the monitor than in earlier records.
 
-10. Limits of the method
+======  ===============  =========  ===========  ========  ======
+Sample  Error at code 0  Reading    Final code   After     CPU s
+======  ===============  =========  ===========  ========  ======
+1       -11.67 ps        -12.00 ps  -3           -0.80 ps  70
+2       -3.49 ps         -3.00 ps   -1           +0.86 ps  76
+3       -47.16 ps        -46.00 ps  -12          -1.75 ps  89
+4       +2.09 ps         +2.75 ps   1            -1.80 ps  80
+5       +29.89 ps        +28.00 ps  7            +3.06 ps  86
+======  ===============  =========  ===========  ========  ======
+
+The row spe_after_trim_mismatch holds, with 3.06 ps at most. Sample 3 exceeds
+the 40 ps of the budget before trim. Every sample ended with cal_done and no
+monitor flag, and the monitor read each error at code 0 within 1.9 ps.
+
+14. CPU time
+------------
+
+@CPU_TABLE@
+
+15. Limits of the method
 ------------------------
 
 The ring is stopped in the pump runs, so the filter sees the gate capacitance
@@ -286,15 +368,20 @@ of an idle V-to-I device rather than of a running one. That device has about
 
 A mismatch sample holds the filter at vmid rather than at its lock voltage,
 because it runs no ring. At tt_027C_1v80 the two lie 27 mV apart (0.864 V
-against 0.892 V). A sample also has no lock run, so its
-spe_after_ps is the interpolated zero, which the lock runs at the corners
-moved by -3.4 to -0.7 ps.
+against 0.892 V). A sample also has no lock point, so its spe_after_ps is the
+interpolated zero, which the lock points at the corners moved by -2.1 to
+-1.0 ps.
 
-The pump runs at reltol 1e-4, where the charge of a single cycle scatters by
-up to about 0.07 fC about its mean and the edge times at the nets by up to
-1 ps from one run to another. Every static error therefore carries about
-1 ps of numerical scatter, and a change that only moves the time steps can
-move it by as much.
+The window grid reaches each point by a step of vctrl held for 320 ns with
+no edges, where the loop would drift there slowly with every cycle live. The
+two cycles read after the step must agree, but a pump memory longer than the
+hold and those cycles would not show.
+
+The pump runs at reltol 1e-4 with bypass, where the charge of a single cycle
+scatters by up to about 0.07 fC about its mean and the edge times at the nets
+by up to 1 ps from one run to another. Every static error near zero therefore
+carries about 1 ps of numerical scatter, and a trim code at the edge of a
+step can differ by one between runs.
 
 The monitor's readings come from its measured packets, iterated through the
 reading logic. No whole 4096-cycle reading runs on transistors here.
