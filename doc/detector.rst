@@ -322,15 +322,67 @@ across the control window".
 
 The model bench prints the band, the lock voltage and Kvco that its fit gives
 at N = 24 (loop_by_ratio.csv of its run folder). The table below compares
-them with this testbench at the same commit (model bench, ``signoff sim
-signoff/olomark.toml model --corner CORNER -j 1``, schematic).
+them with this testbench. The model bench ran at commit 83ef67a (``signoff sim
+signoff/olomark.toml model --corner CORNER -j 1``, schematic) and the
+testbench's corner runs of section 12 at commit d813b06, which differs from
+83ef67a only in the testbench's printed figures. The testbench gives its gain
+as the slope of its three-point curve at the lock voltage and, for the spur,
+as the difference over vmid +- 0.1 V. The model gives the slope of its fitted
+curve at the lock voltage.
 
-@MODEL_TABLE@
+==============  ==========================  ==========================
+Corner          Testbench: band, lock       Model fit: band, lock
+                voltage, Kvco at lock       voltage, Kvco at lock
+==============  ==========================  ==========================
+tt_027C_1v80    40, 0.892 V, 377.7 MHz/V    41, 0.824 V, 316.8 MHz/V
+ss_125C_1v71    45, 0.841 V, 280.9 MHz/V    46, 0.708 V, 165.8 MHz/V
+ff_n40C_1v89    32, 0.839 V, 459.1 MHz/V    32, 0.845 V, 428.9 MHz/V
+==============  ==========================  ==========================
+
+At ff the two now agree on band 32 and lie 6 mV apart, where the testbench
+had band 43 at 0.988 V and 755.9 MHz/V on its unsettled floor. The gain
+differs by 7 %.
+
+At tt and ss the fit picks the next band up. This testbench takes the band
+nearest 1200 MHz at vmid, and the logic counts each candidate over 32
+reference cycles and keeps the lower of two bands that count equally. On this
+testbench's ring at ss, band 45 runs at 1187.8 MHz and band 46 at 1216.5 MHz
+at vmid, both 32 counts, so the logic's rule also gives band 45 here. The fit's
+ring therefore runs band 45 at least 0.6 % slower at its own vmid, within one
+count of the tie, and the lock voltage moves by a band's span with it. The
+two ring fixtures were not compared further, and which band the chip's
+search would take at tt and ss is not settled by these runs.
 
 12. Window grid on mismatch samples
 -----------------------------------
 
-@GRID_TABLE@
+``make detector-grid`` runs the testbench with ``--grid`` at the three
+corners and on mismatch samples 1 to 5 at tt_027C_1v80, two runs at a time,
+through benches/detector_grid.toml. It is not part of CI. Its corner runs
+give the figures of section 10 exactly. The samples hold the filter at vmid,
+so their lock voltage is vmid. The figures below come from its run at commit
+d813b06 (schematic, 44 CPU minutes for the eight runs), in ps, with the trim
+codes at pump codes 3, 9 and 15 and the lock point at code 9. The worst point
+of every sample is code 3 at 0.45 V.
+
+======  ============  ========  ==========  ========  ========  ==========  ============
+Sample  Trims at      After at  Worst       Code 9,   Code 9,   Code 3,     Largest at
+        3, 9 and 15   code 9                0.45 V    1.35 V    1.35 V      vmid
+======  ============  ========  ==========  ========  ========  ==========  ============
+1       -14, -3, 0    -4.13     -674.9      -369.3    +65.9     +152.2      -8.10
+2       -8, -1, 1     -0.64     -745.8      -371.0    +59.0     +128.3      -6.30
+3       -27, -12, -8  -5.49     -813.5      -417.9    +59.4     +141.7      -7.78
+4       -10, 1, 1     -2.60     -739.6      -343.9    +40.4     +81.9       -8.21
+5       3, 7, 8       +3.73     -516.4      -255.0    +74.4     +148.2      +7.47
+======  ============  ========  ==========  ========  ========  ==========  ============
+
+At vdd - 0.45 V, code 15 reads +53.5, +48.1, +45.6, +36.1 and +65.8 ps in
+samples 1 to 5. The rows grid_window and grid_window_mismatch of that
+configuration both miss, with 985.5 ps at ff and 813.5 ps in sample 3, every
+value outside 25 ps. At vmid every sample holds, within 8.2 ps. The lock point
+lies -3.7 to +0.7 ps from the interpolated zero that a CI sample reports
+(balance_residual_ps), so the samples' spe_after_ps in section 13 can be up
+to 3.7 ps short of the lock point, at most 5.5 ps in sample 3.
 
 13. Mismatch samples
 --------------------

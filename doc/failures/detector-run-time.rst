@@ -142,3 +142,47 @@ earlier than it was missed: in sample 4 the pump current swung by 12 uA from
 one time step to the next for 10 ns and the cycle's charge came out as
 -67 fC. The unplanned edges now sit 2 ns early, ahead of any edge that may
 replace them.
+
+A fourth round came with the window grid, which reads nine more points in
+the paused balance runs at the corners (detector testbench document,
+section 7). The CPU times below were measured with signoff sim at each
+corner, two runs side by side on an 8-core machine at a load of three to
+five, on the schematic.
+
+==================================  ==============  ==============  ==============
+Run                                 tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
+==================================  ==============  ==============  ==============
+Before the grid, commit aa8f3c3     200 s           172 s           247 s
+Grid, no bypass (pump runs)         365 s (304)     390 s (332)     421 s (355)
+Grid, bypass=1 (pump runs)          277 s (217)     not run         348 s (281)
+Grid at commit 83ef67a (pump runs)  288 s (220)     274 s (212)     332 s (255)
+==================================  ==============  ==============  ==============
+
+The runs without bypass at tt and ff re-read a point only when its zero lay
+more than 20 ps beyond its curve's offsets. The grid's cost lies in its live
+cycles, about 55 a corner over three runs at about 280 time points a cycle,
+against about ten before (the balance and a separate lock run of four
+cycles). The trials below were made to cut it.
+
+=========================================  ==================================  ========
+Trial                                      Figures                             Kept
+=========================================  ==================================  ========
+lock run folded into the balance run as    one operating point and two         yes
+its lock point                             cycles saved a corner
+bypass=1 in the pump deck                  pump runs 29 % shorter at tt and    yes
+                                           21 % at ff; static errors at trim
+                                           code 0 moved by 0.11 to 0.66 ps,
+                                           trimmed codes by one at the edge
+                                           of a step
+quiet cycles for each move in place of     about 20 points a quiet cycle       yes
+live settling cycles                       against 280 a live cycle
+third read at far points                   moved those points by 4 %           no
+                                           (-385 against -369 ps at tt)
+no re-read of a zero up to 20 ps beyond    moved code 15 at vmid from          no
+the curve's offsets                        -8.16 to -13.06 ps at tt
+=========================================  ==================================  ========
+
+With the kept changes the three corners take 86 to 102 s more than before
+the grid. The cut found in the testbench, the folded lock run and bypass,
+takes 70 to 90 s a corner off a grid that would otherwise cost 165 to
+218 s, so the new points are not fully paid for.
