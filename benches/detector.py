@@ -76,8 +76,11 @@ MOVE_TOLERANCE = 1e-3
 GRID_SHARE     = 0.05
 
 # bypass=1 takes 21 to 29 % off the pump runs and moves each static error by
-# up to 1.1 ps, within the scatter of reltol 1e-4.
-PUMP_OPTIONS   = "reltol=1e-4 klu bypass=1"
+# up to 1.1 ps, within the scatter of reltol 1e-4. Without rshunt, dynamic gmin
+# stepping failed at some pump and trim codes of the present pump, and true gmin
+# stepping returned a state the circuit cannot hold. Its 1 TOhm to ground
+# leaks under 2 pA from any node.
+PUMP_OPTIONS   = "reltol=1e-4 klu bypass=1 rshunt=1e12"
 PUMP_STEP      = 100e-12
 PUMP_MAX_STEP  = 2e-9
 
@@ -100,8 +103,7 @@ THRESHOLD_MV   = tuple(-60.0 + 20.0 * k for k in range(7))
 FAILURES       = ("error", "timestep too small", "singular", "aborted")
 
 # An operating point whose reference or feedback net sits off ground, or whose
-# pump current into the filter exceeds OP_CURRENT, came out of true gmin
-# stepping in a state the circuit cannot hold.
+# pump current into the filter exceeds OP_CURRENT, is not the circuit's state.
 OP_VOLTAGE     = 0.1
 OP_CURRENT     = 20e-6
 
@@ -703,56 +705,6 @@ def check_operating_point(table):
                            f"fb {fb:.3f} V, pump current {1e6 * current:.2f} uA")
 
 
-def node_voltages(path):
-    """Node voltages of the first row of a wrdata file of every vector."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            values = handle.readline().split()
-    except OSError as error:
-        raise MeasureError(f"no operating point file {path}: {error}") from error
-    if not names or names[0] != "time" or len(values) != len(names):
-        raise MeasureError(f"{path} does not hold one row of every vector")
-    try:
-        numbers = [float(value) for value in values]
-    except ValueError as error:
-        raise MeasureError(f"{path} holds a value that is not a number") from error
-    voltages = {name: number for name, number in zip(names[1:], numbers[1:])
-                if "#" not in name and "(" not in name}
-    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
-        raise MeasureError(f"{path} holds no finite node voltage")
-    return voltages
-
-
-def with_nodesets(deck, voltages, per_line=6):
-    """The deck with every node voltage as a .nodeset, ahead of its options."""
-    items = [f"v({name})={value:.6g}" for name, value in voltages.items()]
-    lines = [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
-    head, marker, tail = deck.partition("\n.options ")
-    if not marker:
-        raise BenchError("pump deck has no .options line for the nodesets to precede")
-    return head + "\n" + "\n".join(lines) + marker + tail
-
-
-def start_point(env, deck):
-    """Node voltages of the pump deck at code ICP_CODE and trim code 0, checked.
-
-    Later operating points at other codes start from these. Without them,
-    dynamic gmin stepping failed at some codes and true gmin stepping
-    returned a state with ref at 0.86 V and 2.7 mA into the filter.
-    """
-    path = env.folder / "start_nodes.txt"
-    path.unlink(missing_ok=True)
-    with Session(env.folder, "start", deck) as session:
-        session.run(["set num_threads=1", "set noaskquit", "set nomoremode",
-                     *measure.WRDATA_SETTINGS, "tran 1e-12 2e-12 0 1e-12",
-                     f"wrdata {path.name} all"])
-    voltages = node_voltages(path)
-    check_operating_point({"v(ref)": [voltages.get("ref", np.nan)],
-                           "v(fb)": [voltages.get("fb", np.nan)], "i(vsense)": [0.0]})
-    return voltages
-
-
 def run_stop(edges):
     """End of a run whose last charge window closes on edge `edges - 1`."""
     return FIRST_REF + REF_PERIOD * (edges - 0.5) + 1e-9
@@ -1122,7 +1074,6 @@ def main(arguments):
     v_lock = ring.v_lock if ring else found.vmid
 
     deck = pump_deck(env, ring.band if ring else 0, v_lock)
-    deck = with_nodesets(deck, start_point(env, deck))
     session = Session(env.folder, "pump", deck)
     second = None
     try:

@@ -74,6 +74,13 @@ on the session options and on the run time). At ff_n40C_1v89 the tolerance
 puts the zero about 1 ps from a run at 3e-5, and bypass moves each static
 error by up to 1.1 ps.
 
+The pump deck also carries rshunt=1e12, 1 TOhm from every node to ground.
+Without it, dynamic gmin stepping failed at some pump and trim codes of the
+present pump and true gmin stepping returned a false state (failure note
+"False operating points on the new pump"). The first point of every run and
+every idle point must have ref and fb within 0.1 V of ground and at most
+20 uA into the filter.
+
 3. Ring gain
 ------------
 
