@@ -696,13 +696,19 @@ def pwl_vector(points):
     return " ".join(re.findall(r"[-+0-9.eE]+", points[len("pwl("):-1]))
 
 
-def check_operating_point(table):
-    """Fail unless the first point of a pump-deck run is the circuit's own state."""
+def own_state(table):
+    """True if the first point of a pump-deck run can be the circuit's own state."""
     ref, fb = float(table["v(ref)"][0]), float(table["v(fb)"][0])
     current = float(table["i(vsense)"][0])
-    if not (abs(ref) <= OP_VOLTAGE and abs(fb) <= OP_VOLTAGE and abs(current) <= OP_CURRENT):
-        raise MeasureError(f"the operating point is not the circuit's own: ref {ref:.3f} V, "
-                           f"fb {fb:.3f} V, pump current {1e6 * current:.2f} uA")
+    return abs(ref) <= OP_VOLTAGE and abs(fb) <= OP_VOLTAGE and abs(current) <= OP_CURRENT
+
+
+def check_operating_point(table):
+    """Fail unless the first point of a pump-deck run is the circuit's own state."""
+    if not own_state(table):
+        raise MeasureError(f"the operating point is not the circuit's own: ref "
+                           f"{float(table['v(ref)'][0]):.3f} V, fb {float(table['v(fb)'][0]):.3f} V, "
+                           f"pump current {1e6 * float(table['i(vsense)'][0]):.2f} uA")
 
 
 def run_stop(edges):
@@ -729,12 +735,15 @@ class Pump:
         self.runs = 0
         self.ran = 0
         self.plan = []
+        self.icp, self.trim = ICP_CODE, 0
 
     def set_code(self, code):
+        self.trim = code
         self.session.run([f"alter vtrim{k} = {level:.4g}"
                           for k, level in code_levels("", code & 0x7f, TRIM_BITS, self.vdd)])
 
     def set_icp(self, code):
+        self.icp = code
         self.session.run([f"alter vicp{k} = {level:.4g}"
                           for k, level in code_levels("", code, 4, self.vdd)])
 
@@ -758,12 +767,23 @@ class Pump:
         self.name = f"pump_{self.runs}"
         self.runs += 1
         self.parts = 0
-        self.ran = 0
-        self.set_planned(offsets_ps)
         pause = pause_time(len(offsets_ps))
-        self.session.run([f"alter vmove = {self.v_lock:.5f}", f"stop when time > {pause:.6g}",
-                          f"tran {PUMP_STEP:.4g} {run_stop(RUN_EDGES):.6g} 0 {PUMP_MAX_STEP:.4g}"])
-        return self.read_part(pause)
+        for attempt in range(2):
+            if attempt:
+                # An operating point taken after earlier runs can land in a
+                # false state, so the deck is read afresh and run once more.
+                self.session.run(["reset", "delete all", "save " + " ".join(PUMP_VECTORS)])
+                self.set_icp(self.icp)
+                self.set_code(self.trim)
+            self.ran = 0
+            self.set_planned(offsets_ps)
+            self.session.run([f"alter vmove = {self.v_lock:.5f}", f"stop when time > {pause:.6g}",
+                              f"tran {PUMP_STEP:.4g} {run_stop(RUN_EDGES):.6g} 0 "
+                              f"{PUMP_MAX_STEP:.4g}"])
+            table = self.read_part(pause)
+            if own_state(table):
+                return table
+        check_operating_point(table)
 
     def carry_on(self, offsets_ps):
         """Resume the paused run with the feedback edges now planned."""
@@ -802,8 +822,6 @@ class Pump:
         path.unlink(missing_ok=True)
         self.session.run([f"wrdata {path.name} {' '.join(PUMP_VECTORS)}"])
         table = measure.read_table(path, PUMP_VECTORS)
-        if self.parts == 1:
-            check_operating_point(table)
         if table["time"][-1] < pause:
             raise MeasureError(f"the pump run ended at {table['time'][-1] * 1e9:.2f} ns, "
                                f"before its pause at {pause * 1e9:.2f} ns")
@@ -981,9 +999,12 @@ class IdleCurrents:
             lines = [f"alter vicp{k} = {level:.4g}" for k, level in code_levels("", icp, 4, self.vdd)]
             lines += [f"alter vtrim{k} = {level:.4g}"
                       for k, level in code_levels("", trim & 0x7f, TRIM_BITS, self.vdd)]
+            name = f"idle_{icp}_{trim & 0x7f}.txt"
             self.session.run(lines)
-            table = transient(self.session, f"idle_{icp}_{trim & 0x7f}.txt", PUMP_VECTORS, 2e-12,
-                              1e-12, 1e-12)
+            table = transient(self.session, name, PUMP_VECTORS, 2e-12, 1e-12, 1e-12)
+            if not own_state(table):
+                self.session.run(["reset", *lines])
+                table = transient(self.session, name, PUMP_VECTORS, 2e-12, 1e-12, 1e-12)
             check_operating_point(table)
             self.found[key] = float(table["i(vsense)"][0])
         return self.found[key]

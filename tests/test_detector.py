@@ -994,3 +994,42 @@ def test_operating_point_of_the_circuit_passes():
 def test_operating_point_off_the_circuit_fails(ref, fb, current):
     with pytest.raises(MeasureError):
         detector.check_operating_point({"v(ref)": [ref], "v(fb)": [fb], "i(vsense)": [current]})
+
+
+class OperatingPointSession(RecordingSession):
+    """Writes a pump table whose first point is false until reset has been run, or always."""
+
+    def __init__(self, folder, stay_false=False):
+        super().__init__()
+        self.folder = folder
+        self.stay_false = stay_false
+
+    def run(self, lines):
+        super().run(lines)
+        for line in lines:
+            if line.startswith("wrdata"):
+                name = line.split()[1]
+                false = self.stay_false or "reset" not in self.lines
+                ref, current = (0.834, 3.75e-3) if false else (1e-8, -1e-9)
+                rows = "".join(f"{t:g} {current:g} 0.84 {ref:g} {ref:g} 0.9\n"
+                               for t in (0.0, 5e-8, 1e-7))
+                (self.folder / name).write_text("time i(vsense) v(vctrl) v(ref) v(fb) v(vmid)\n"
+                                                + rows)
+
+
+def test_false_operating_point_is_taken_again_from_a_fresh_deck(tmp_path):
+    session = OperatingPointSession(tmp_path)
+    pump = detector.Pump(session, 1.89, 0.84)
+    pump.set_icp(15)
+    pump.set_code(-3)
+    table = pump.start([0.0] * 4)
+    assert detector.own_state(table)
+    after = session.lines[session.lines.index("reset"):]
+    assert "alter vicp0 = 1.89" in after and "alter vtrim6 = 1.89" in after
+    assert any(line.startswith("tran") for line in after)
+
+
+def test_operating_point_false_after_a_fresh_deck_fails(tmp_path):
+    pump = detector.Pump(OperatingPointSession(tmp_path, stay_false=True), 1.89, 0.84)
+    with pytest.raises(MeasureError):
+        pump.start([0.0] * 4)
