@@ -41,5 +41,13 @@ option rshunt=1e12                     converged in both cases, -56.95 nA at
 The pump deck now runs with rshunt=1e12, 1 TOhm from every node to ground,
 which leaks under 2 pA from any node, 0.00004 fC a cycle at the filter. Every
 run's first point and every idle point must have ref and fb within 0.1 V of
-ground and at most 20 uA into the filter, or the testbench stops, so a false
-operating point can no longer pass.
+ground and at most 20 uA into the filter, so a false operating point can no
+longer pass.
+
+With the shunt, the testbench at ff_n40C_1v89 still stopped at the operating
+point of pump code 15 (ref 0.834 V, 3.75 mA, commit 455c21d). That operating
+point came after the runs of codes 9 and 3 in the same session, which start
+Newton from their last state, while the same deck read afresh converged
+without gmin stepping. A false operating point is now taken once more after
+a reset of the deck, which costs one more parse, and the testbench stops if
+it is still false.
