@@ -76,10 +76,10 @@ MOVE_TOLERANCE = 1e-3
 GRID_SHARE     = 0.05
 
 # bypass=1 takes 21 to 29 % off the pump runs and moves each static error by
-# up to 1.1 ps, within the scatter of reltol 1e-4. Without rshunt, dynamic gmin
-# stepping failed at some pump and trim codes of the present pump, and true gmin
-# stepping returned a state the circuit cannot hold. Its 1 TOhm to ground
-# leaks under 2 pA from any node.
+# up to 1.1 ps, within the scatter of reltol 1e-4. Without rshunt and the
+# nodesets of start_point, dynamic gmin stepping failed at some pump and trim
+# codes of the present pump, and true gmin stepping returned a state the circuit
+# cannot hold. The shunt's 1 TOhm to ground leaks under 2 pA from any node.
 PUMP_OPTIONS   = "reltol=1e-4 klu bypass=1 rshunt=1e12"
 PUMP_STEP      = 100e-12
 PUMP_MAX_STEP  = 2e-9
@@ -458,12 +458,11 @@ class Session:
         self.close()
 
 
-def transient(session, name, vectors, stop, step, max_step):
+def transient(session, name, vectors, stop, step, max_step, keep=False):
     path = session.folder / name
     path.unlink(missing_ok=True)
     session.run([f"tran {step:.4g} {stop:.6g} 0 {max_step:.4g}",
-                 f"wrdata {name} {' '.join(vectors)}",
-                 "destroy all"])
+                 f"wrdata {name} {' '.join(vectors)}"] + ([] if keep else ["destroy all"]))
     return measure.read_table(path, vectors, stop=stop)
 
 
@@ -709,6 +708,56 @@ def check_operating_point(table):
         raise MeasureError(f"the operating point is not the circuit's own: ref "
                            f"{float(table['v(ref)'][0]):.3f} V, fb {float(table['v(fb)'][0]):.3f} V, "
                            f"pump current {1e6 * float(table['i(vsense)'][0]):.2f} uA")
+
+
+def node_voltages(path):
+    """Node voltages of the first row of a wrdata file of every vector."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            values = handle.readline().split()
+    except OSError as error:
+        raise MeasureError(f"no operating point file {path}: {error}") from error
+    if not names or names[0] != "time" or len(values) != len(names):
+        raise MeasureError(f"{path} does not hold one row of every vector")
+    try:
+        numbers = [float(value) for value in values]
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a value that is not a number") from error
+    voltages = {name: number for name, number in zip(names[1:], numbers[1:])
+                if "#" not in name and "(" not in name and name != "time"}
+    if not voltages or not all(math.isfinite(value) for value in voltages.values()):
+        raise MeasureError(f"{path} holds no finite node voltage")
+    return voltages
+
+
+def with_nodesets(deck, voltages, per_line=6):
+    """The deck with every node voltage as a .nodeset, ahead of its options."""
+    items = [f"v({name})={value:.6g}" for name, value in voltages.items()]
+    lines = [".nodeset " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+    head, marker, tail = deck.partition("\n.options ")
+    if not marker:
+        raise BenchError("pump deck has no .options line for the nodesets to precede")
+    return head + "\n" + "\n".join(lines) + marker + tail
+
+
+def start_point(env, deck):
+    """Node voltages of the pump deck at code ICP_CODE and trim code 0, checked.
+
+    Later operating points at other codes start from these. Without them,
+    dynamic gmin stepping failed at pump code 15 at ff_n40C_1v89 even with
+    the shunt, and true gmin stepping returned a state with ref at 0.83 V
+    and 3.8 mA into the filter.
+    """
+    path = env.folder / "start_nodes.txt"
+    path.unlink(missing_ok=True)
+    with Session(env.folder, "start", deck) as session:
+        session.run(["set num_threads=1", "set noaskquit", "set nomoremode",
+                     *measure.WRDATA_SETTINGS])
+        check_operating_point(transient(session, "start.txt", PUMP_VECTORS, 2e-12, 1e-12, 1e-12,
+                                        keep=True))
+        session.run([f"wrdata {path.name} all"])
+    return node_voltages(path)
 
 
 def run_stop(edges):
@@ -1095,6 +1144,7 @@ def main(arguments):
     v_lock = ring.v_lock if ring else found.vmid
 
     deck = pump_deck(env, ring.band if ring else 0, v_lock)
+    deck = with_nodesets(deck, start_point(env, deck))
     session = Session(env.folder, "pump", deck)
     second = None
     try:

@@ -1033,3 +1033,35 @@ def test_operating_point_false_after_a_fresh_deck_fails(tmp_path):
     pump = detector.Pump(OperatingPointSession(tmp_path, stay_false=True), 1.89, 0.84)
     with pytest.raises(MeasureError):
         pump.start([0.0] * 4)
+
+
+def test_node_voltages_of_the_first_row(tmp_path):
+    path = tmp_path / "nodes.txt"
+    path.write_text(" time ref xcp.dummy vsense#branch v(1)\n 0 1.2e-08 0.9012 1e-9 3\n 2e-16 0 0 0 0\n")
+    assert detector.node_voltages(path) == {"ref": 1.2e-08, "xcp.dummy": 0.9012}
+
+
+@pytest.mark.parametrize("text", ["", "time ref\n", "time ref xcp.dummy\n0 0.1\n",
+                                  "time ref\n0 x\n", "step ref\n0 0.1\n", "time ref\n0 nan\n"])
+def test_garbled_node_voltages_fail(tmp_path, text):
+    path = tmp_path / "nodes.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        detector.node_voltages(path)
+
+
+def test_missing_node_voltages_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        detector.node_voltages(tmp_path / "none.txt")
+
+
+def test_nodesets_come_before_the_options():
+    deck = "title\nr1 a 0 1k\n\n.options reltol=1e-4\n.end\n"
+    voltages = {f"n{k}": 0.1 * k for k in range(8)}
+    lines = detector.with_nodesets(deck, voltages).splitlines()
+    options = lines.index(".options reltol=1e-4")
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert len(nodesets) == 2 and all(lines.index(line) < options for line in nodesets)
+    assert "v(n7)=0.7" in nodesets[1]
+    with pytest.raises(detector.BenchError):
+        detector.with_nodesets("title\n.end\n", voltages)
