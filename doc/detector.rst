@@ -74,12 +74,15 @@ on the session options and on the run time). At ff_n40C_1v89 the tolerance
 puts the zero about 1 ps from a run at 3e-5, and bypass moves each static
 error by up to 1.1 ps.
 
-The pump deck also carries rshunt=1e12, 1 TOhm from every node to ground.
-Without it, dynamic gmin stepping failed at some pump and trim codes of the
-present pump and true gmin stepping returned a false state (failure note
-"False operating points on the new pump"). The first point of every run and
-every idle point must have ref and fb within 0.1 V of ground and at most
-20 uA into the filter.
+Every operating point of the pump deck starts from the node voltages of a
+checked operating point at pump code 9 and trim code 0, written into the deck
+as .nodeset lines, and the deck carries rshunt=1e12 (1 TOhm from every node
+to ground). Without both, dynamic gmin stepping failed at some pump and trim
+codes of the present pump and true gmin stepping returned a false state
+(failure note "False operating points on the new pump"). The first point of
+every run and every idle point must have ref and fb within 0.1 V of ground
+and at most 20 uA into the filter. A false one is taken once more from a
+freshly read deck, and the testbench stops if it is still false.
 
 3. Ring gain
 ------------

@@ -39,15 +39,18 @@ option rshunt=1e12                     converged in both cases, -56.95 nA at
 =====================================  =========================================
 
 The pump deck now runs with rshunt=1e12, 1 TOhm from every node to ground,
-which leaks under 2 pA from any node, 0.00004 fC a cycle at the filter. Every
-run's first point and every idle point must have ref and fb within 0.1 V of
-ground and at most 20 uA into the filter, so a false operating point can no
-longer pass.
+which leaks under 2 pA from any node, 0.00004 fC a cycle at the filter. With
+the shunt alone the testbench at ff_n40C_1v89 still stopped at the operating
+point of pump code 15 (ref 0.834 V, 3.75 mA, commit 42fa279), in a session
+that had run codes 9 and 3 before and again after a reset of the deck. The
+same deck with the shunt and the nodesets converged at codes 3 and 15 without
+gmin stepping.
 
-With the shunt, the testbench at ff_n40C_1v89 still stopped at the operating
-point of pump code 15 (ref 0.834 V, 3.75 mA, commit 455c21d). That operating
-point came after the runs of codes 9 and 3 in the same session, which start
-Newton from their last state, while the same deck read afresh converged
-without gmin stepping. A false operating point is now taken once more after
-a reset of the deck, which costs one more parse, and the testbench stops if
-it is still false.
+The testbench therefore takes the operating point of the pump deck at pump
+code 9 and trim code 0 in a session of its own, checks it, and writes every
+node voltage as a .nodeset into the deck of the pump and idle sessions, which
+also carry the shunt. Every run's first point and every idle point must have
+ref and fb within 0.1 V of ground and at most 20 uA into the filter. A false
+operating point is taken once more after a reset of the deck, and the
+testbench stops if it is still false. This costs one more parse of the deck
+and one operating point a run.
