@@ -269,13 +269,74 @@ spe_after_codeC_ps            Interpolated error after trim at the lock voltage
 -----------
 
 The figures below come from one run of the testbench at each corner at
-commit 83ef67a, on the schematic with wire loads (``signoff sim
-signoff/olomark.toml detector --corner CORNER -j 1 --samples 0``, and the tt
-run as the nominal run of ``--samples 5 -j 2``). The monitor cells are those
-of main at commit 2015bd3, with the delay ramp held from the feedback edge.
-The pump (cells/cp.spice) and the detector (cells/pfd.spice) are those of
-commit aa8f3c3. The monitor readings are the packet iteration through
+commit 19bcdc6, on the schematic with wire loads. The runs are the corner
+runs of ``make detector-grid`` (section 12), which run the same computation
+as ``signoff sim signoff/olomark.toml detector --corner CORNER``, two at a
+time. The cells are those of main at commit b9ddb4c: the pump with the
+class-AB dummy buffer and self-cascoded mirrors, the detector whose window
+edge flops clear while en is low, and the monitor whose delay ramp is held
+from the feedback edge. The monitor readings are the packet iteration through
 olomark_tmon described in section 5, not a transistor reading.
+
+==============================  ==============  ==============  ==============
+Figure                          tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
+==============================  ==============  ==============  ==============
+Static error at trim code 0     +4.32 ps        +9.94 ps        -4.72 ps
+Monitor reading                 +4.50 ps        +8.25 ps        -5.25 ps
+Trimmed code                    1               2               -1
+Static error after trim         -1.15 ps        +2.79 ps        -0.03 ps
+balance_residual_ps             -1.66           +0.04           -0.18
+balance_gain_ua                 82.0            62.5            86.7
+Band, lock voltage              40, 0.892 V     45, 0.841 V     32, 0.839 V
+Kvco over vmid +- 0.1 V         377.7 MHz/V     280.2 MHz/V     458.9 MHz/V
+Kvco at the lock voltage        377.7 MHz/V     280.9 MHz/V     459.1 MHz/V
+vmid                            0.864 V         0.797 V         0.907 V
+Floor from ibias                12.1 uV         58.3 uV         12.8 uV
+ripple_uv                       126.3           181.3           149.9
+spur_dbc                        -66.43          -65.88          -63.25
+spe_window_ps                   57.4            65.0            68.8
+CPU time                        272 s           259 s           339 s
+==============================  ==============  ==============  ==============
+
+Every trim ended with cal_done and no monitor flag. The rows spe_after_trim
+and reference_spur hold at every corner, with 2.79 ps and -63.25 dBc at
+worst. The row spe_window fails at every corner.
+
+The window grid is given below in ps, with the trim code of each pump code and
+its error at trim code 0 and after trim at the lock voltage. The error after
+trim at code 9 is the lock point, and at codes 3 and 15 the interpolated zero.
+
+=======  ====  =====  =======  ========  =======  ========  ========
+Corner   Code  Trim   Before   After     0.45 V   vmid      vdd-0.45
+=======  ====  =====  =======  ========  =======  ========  ========
+tt       3     -8     -32.96   +1.28     +28.25   -2.49     +57.42
+tt       9     1      +4.32    -1.15     -2.08    -0.93     +20.38
+tt       15    2      +8.92    +1.65     -2.57    +2.11     +19.65
+ss       3     -7     -22.07   +0.66     +8.85    -3.04     +64.97
+ss       9     2      +9.94    +2.79     -1.55    +1.02     +27.72
+ss       15    4      +15.17   +1.70     -2.17    +1.20     +29.49
+ff       3     -7     -36.66   -0.80     +68.85   +0.61     +49.37
+ff       9     -1     -4.72    -0.03     +9.54    +3.50     +22.74
+ff       15    0      +1.92    +1.92     +6.45    +3.71     +20.87
+=======  ====  =====  =======  ========  =======  ========  ========
+
+Every vmid point holds, within 3.7 ps. At vdd - 0.45 V the error reads +19.7
+to +65.0 ps, and it passes 25 ps at code 3 at every corner and at codes 9 and
+15 at ss. At 0.45 V only code 3 misses, at tt and
+ff. Code 3 moves two to three times as far as codes 9 and 15, so the part
+that remains is mostly a charge that does not scale with Icp. The failure
+note "Static error moves out of 25 ps across the control window" holds the
+figures on both pumps.
+
+10.1 Runs on the first pump
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the testbench at commit 83ef67a on the pump and
+detector of commit aa8f3c3 and the monitor cells of main at commit 2015bd3
+(``signoff sim signoff/olomark.toml detector --corner CORNER -j 1 --samples
+0``, and the tt run as the nominal run of ``--samples 5 -j 2``). The pump
+deck then ran without the shunt and the nodesets of section 2. They show the
+fault of the design review, section 5, T1.
 
 ==============================  ==============  ==============  ==============
 Figure                          tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
@@ -318,14 +379,10 @@ ff       9     -3     -16.81   -3.68     -470.1   +9.86     +77.47
 ff       15    -1     -2.51    +2.13     -350.3   +10.52    +64.01
 =======  ====  =====  =======  ========  =======  ========  ========
 
-Both ends of the window miss 25 ps at every code and corner, and vmid misses
-at code 3 at ss (-36.46 ps, with vmid 44 mV under the lock voltage). The
-error runs from several hundred picoseconds negative at 0.45 V to 50 to
-170 ps positive at vdd - 0.45 V. It is 2.7 to 3.9 times larger at code 3 than
-at code 15, so most of it is a charge that does not scale with Icp. This is the
-pump's dummy buffer and sink array as found in the design review, section 5,
-T1, and is recorded in the failure note "Static error moves out of 25 ps
-across the control window".
+On that pump both ends of the window miss 25 ps at every code and corner, and
+vmid misses at code 3 at ss (-36.46 ps, with vmid 44 mV under the lock
+voltage). The error runs from several hundred picoseconds negative at 0.45 V
+to 50 to 170 ps positive at vdd - 0.45 V.
 
 11. Comparison with the loop model's fit
 ----------------------------------------
@@ -368,31 +425,34 @@ search would take at tt and ss is not settled by these runs.
 
 ``make detector-grid`` runs the testbench with ``--grid`` at the three
 corners and on mismatch samples 1 to 5 at tt_027C_1v80, two runs at a time,
-through benches/detector_grid.toml. It is not part of CI. Its corner runs
-give the figures of section 10 exactly. The samples hold the filter at vmid,
-so their lock voltage is vmid. The figures below come from its run at commit
-d813b06 (schematic, 44 CPU minutes for the eight runs), in ps, with the trim
-codes at pump codes 3, 9 and 15 and the lock point at code 9. The worst point
-of every sample is code 3 at 0.45 V.
+through benches/detector_grid.toml. It is not part of CI. A sample holds the
+filter at vmid, so its lock voltage is vmid. The figures below come from its
+run at commit 19bcdc6 (schematic, 38.6 CPU minutes for the eight runs), in ps,
+with the trim codes at pump codes 3, 9 and 15 and the lock point at code 9.
 
-======  ============  ========  ==========  ========  ========  ==========  ============
-Sample  Trims at      After at  Worst       Code 9,   Code 9,   Code 3,     Largest at
-        3, 9 and 15   code 9                0.45 V    1.35 V    1.35 V      vmid
-======  ============  ========  ==========  ========  ========  ==========  ============
-1       -14, -3, 0    -4.13     -674.9      -369.3    +65.9     +152.2      -8.10
-2       -8, -1, 1     -0.64     -745.8      -371.0    +59.0     +128.3      -6.30
-3       -27, -12, -8  -5.49     -813.5      -417.9    +59.4     +141.7      -7.78
-4       -10, 1, 1     -2.60     -739.6      -343.9    +40.4     +81.9       -8.21
-5       3, 7, 8       +3.73     -516.4      -255.0    +74.4     +148.2      +7.47
-======  ============  ========  ==========  ========  ========  ==========  ============
+======  ============  ========  ===================  ========  ========  ==========
+Sample  Trims at      After at  Worst point          Code 9,   Code 9,   Largest at
+        3, 9 and 15   code 9                         0.45 V    1.35 V    vmid
+======  ============  ========  ===================  ========  ========  ==========
+1       -15, -3, 0    +0.08     +104.95, code 3,     -17.65    +39.51    +3.92
+                                1.35 V
+2       -2, 7, 8      -5.35     +56.94, code 3,      -6.93     +12.43    -4.33
+                                1.35 V
+3       -1, 3, 3      -6.29     +163.17, code 3,     +52.50    +28.42    -4.86
+                                0.45 V
+4       -7, 2, 3      -1.59     +99.44, code 3,      -5.84     +36.15    +1.53
+                                1.35 V
+5       -7, 2, 3      +0.15     +46.14, code 3,      -0.99     +18.33    +3.14
+                                1.35 V
+======  ============  ========  ===================  ========  ========  ==========
 
-At vdd - 0.45 V, code 15 reads +53.5, +48.1, +45.6, +36.1 and +65.8 ps in
-samples 1 to 5. The rows grid_window and grid_window_mismatch of that
-configuration both miss, with 985.5 ps at ff and 813.5 ps in sample 3, every
-value outside 25 ps. At vmid every sample holds, within 8.2 ps. The lock point
-lies -3.7 to +0.7 ps from the interpolated zero that a CI sample reports
-(balance_residual_ps), so the samples' spe_after_ps in section 13 can be up
-to 3.7 ps short of the lock point, at most 5.5 ps in sample 3.
+The rows grid_window and grid_window_mismatch of that configuration both
+miss, with 68.8 ps at ff and 163.2 ps in sample 3, every value outside
+25 ps. Every sample holds at vmid, within 4.9 ps, and misses at code 3.
+Under mismatch code 9 misses too, at 1.35 V in samples 1, 3 and 4 and at
+0.45 V in sample 3, and code 15 at 1.35 V in samples 1 and 4. The lock point
+lies -2.1 to -0.9 ps from the interpolated zero that a CI sample reports
+(balance_residual_ps).
 
 13. Mismatch samples
 --------------------

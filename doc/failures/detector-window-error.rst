@@ -44,8 +44,27 @@ Icp.
 2. Attempts
 -----------
 
-The pump (cells/cp.spice) is rebuilt in parallel with this testbench, with a
-dummy buffer of at least 40 dB of loop gain from 0.35 V to vdd - 0.35 V and
-only active bits on the steering nodes. No attempt on the pump is recorded
-here, so the row is pending and not out of reach. The testbench reads the
-row on whatever pump the project holds.
+Attempt 1, the rebuilt pump. The pump of main at commit b9ddb4c has a
+class-AB rail-to-rail dummy buffer and self-cascoded mirrors with the code
+switches on the drain side. On it the testbench (commit 19bcdc6, corner runs of
+``make detector-grid``, schematic) gives the worst points below.
+
+==============  ==================  ================  ===================
+Corner          Worst point         Code 9 at 0.45 V  Code 9 at vdd - 0.45
+==============  ==================  ================  ===================
+tt_027C_1v80    +57.4 ps, code 3    -2.08 ps          +20.38 ps
+ss_125C_1v71    +65.0 ps, code 3    -1.55 ps          +27.72 ps
+ff_n40C_1v89    +68.8 ps, code 3    +9.54 ps          +22.74 ps
+==============  ==================  ================  ===================
+
+The low end now holds at codes 9 and 15, and misses only at code 3 at tt and
+ff (+28.3 and +68.9 ps). The high end reads +19.7 to +65.0 ps and misses at
+code 3 at every corner and at codes 9 and 15 at ss. The error at code 3 is
+two to three times that at codes 9 and 15, so what remains is mostly a charge
+that does not scale with Icp, now of the other sign at the top of the window.
+Its source in the pump at vdd - 0.45 V (the source array's drain headroom
+against the switch and cascode, or the switches' charge injection) has not
+been taken apart by a probe yet.
+
+The row stays pending with 68.8 ps at ff_n40C_1v89. Two further attempts
+are needed before it can be called out of reach.
