@@ -626,9 +626,11 @@ corner and on the same cells.
      - High 10 ns through 50 Ohm and kit inverters. 283 and 112 ps.
      - High 3.366 ns, 285 and 177 ps.
      - No
-     - detector (T13): fb as the divider's pulse at N = 24. The detector acts
-       on rising edges and the charge is read over whole cycles, so the
-       balance may not move. Not measured.
+     - Mended. The detector bench drives fb with the divider's pulse at
+       N = 24, one clk2 period (3.33 ns) through 50 Ohm, and its figures at
+       the three corners on that drive are in the detector document,
+       section 10. No run on the old drive is set beside them on the same
+       pump, so the change that the drive alone made is not measured.
    * - detector
      - pfd_en
      - At a falling ref edge through 1 kOhm, 150 ps.
