@@ -39,12 +39,12 @@ the sign-off configuration. A figure outside its row is marked "missed".
 ====================  ================  ================  ============  ============
 Bench, figure         ss_n40C_1v71      ff_125C_1v71      tt, RC high   tt, RC low
 ====================  ================  ================  ============  ============
-tuning, fmin          239.7 MHz         513.2 MHz         324.8 MHz     473.5 MHz
-tuning, fmax          1599 MHz          2496 MHz          2190 MHz      2386 MHz
-tuning, overlap       13.2 %, missed    49.7 %            31.0 %        46.4 %
+tuning, fmin          238.3 MHz         513.3 MHz         324.8 MHz     473.5 MHz
+tuning, fmax          1596 MHz          2465 MHz          2190 MHz      2386 MHz
+tuning, overlap       13.3 %, missed    49.7 %            31.0 %        46.4 %
 tuning, order         0                 1, missed         0             0
 divider, counts       2 errors, missed  0                 0             0
-pfd, fine window      86.25 ps          78.75, 81.25 ps   81.25 ps      81.25, 83.75
+pfd, fine window      86.25 ps          78.75, 83.75 ps   81.25 ps      81.25, 83.75
 pfd, coarse window    450 ps            410, 430 ps       430 ps        430 ps
 pump, match, code 9   0.90 %            1.32 %            0.98 %        0.46 %
 pump, match, code 3   0.55 %            2.16 %            0.93 %        0.48 %
@@ -54,25 +54,46 @@ pump, memory          2.99 %            3.65 %            3.12 %        2.25 %
 pump, hold span       186.6 mV          186.6 mV          197.1 mV      196.4 mV
 pump, hold settle     1006 ns, missed   436 ns            790 ns        453 ns
 pump, trim            monotonic         monotonic         monotonic     monotonic
-timemon, error        4.50 ps           3.50 ps           0.25 ps       1.50 ps
+timemon, error        3.25 ps           4.50 ps           0.25 ps       1.50 ps
 timemon, flags        0                 0                 0             0
 ====================  ================  ================  ============  ============
 
-The pump's match is given at the nominal code 9 and at codes 3 and 15, the
-lowest and highest that the band search sets, and its change across the
-window is the worst of the three codes. The memory is the charge of the zero-
-error cycle after a 10 ns one-sided pulse from 0.45 V at code 9, as a share
-of the pulse's charge. At fs_027C_1v80 and sf_027C_1v80 the match is 1.25,
-1.40 and 1.52 % and 0.56, 0.32 and 1.27 %, its change 1.50 and 1.32 %, the
-memory 3.69 and 4.29 %, the trim is monotonic, and the fine window is 86.25
-ps and 76.25 to 78.75 ps with a coarse window of 430 ps (pump and pfd
-benches). The timemon figures are from the monitor reading document, section
-7. The pump runs were made on the cells and pump bench of commit ed874fc and
-took 12.5 to 23.6 CPU seconds, two at a time. The pfd runs on the cells of
-commits 31fdc02 and 41e2ae4 took 290 to 350 CPU seconds, and the tuning and
-divider runs on the cells of commit 02acc31 took 196 to 359 and 150 to 182
-CPU seconds. The stream bench (timemon_stream) and the system benches
-(detector, model and loop) were not run at the crossings.
+The tuning, divider and pfd figures at ss_n40C_1v71 and ff_125C_1v71 come
+from single runs on commit b9ddb4c, on the schematic with estimated wire
+loads, through ``signoff sim -j 1 --samples 0`` on the devices and passives
+of ss_125C_1v71 with ``--at temp=-40 --at vdd=1.71`` and of ff_n40C_1v89
+with ``--at temp=125 --at vdd=1.71``. The tuning and divider benches there
+are loaded as the loop loads them. Four runs were made at a time on a
+machine shared with other simulations, and their CPU seconds (signoff sim
+with its children) are given below.
+
+=========  ==============  ==============
+Bench      ss_n40C_1v71    ff_125C_1v71
+=========  ==============  ==============
+tuning     75.8            33.9
+divider    43.8            49.0
+pfd        60.0            48.5
+=========  ==============  ==============
+
+The tt columns were not run again. Their tuning and divider figures come
+from the cells and benches of commit 02acc31 and their pfd figures from the
+cells of commits 31fdc02 and 41e2ae4, all through a private crossing
+configuration. The pump's match is given at the nominal code 9 and at codes
+3 and 15, the lowest and highest that the band search sets, and its change
+across the window is the worst of the three codes. The memory is the charge
+of the zero-error cycle after a 10 ns one-sided pulse from 0.45 V at code 9,
+as a share of the pulse's charge. At fs_027C_1v80 and sf_027C_1v80 the match
+is 1.25, 1.40 and 1.52 % and 0.56, 0.32 and 1.27 %, its change 1.50 and
+1.32 %, the memory 3.69 and 4.29 %, the trim is monotonic, and the fine
+window is 86.25 ps and 76.25 to 78.75 ps with a coarse window of 430 ps
+(pump and pfd benches). The pump runs were made on the cells and pump bench
+of commit ed874fc and took 12.5 to 23.6 CPU seconds, two at a time. The
+pump cell has changed since then in its comments only, and the pump bench
+only by two repeated counter settings (commit b9c40a0), so those figures
+stand. The timemon figures
+at the two crossings are from the monitor reading document, section 7
+(commit 2bfe507), and its tt columns come from earlier cells. The stream
+bench (timemon_stream) was not run at the crossings.
 
 3. Pump figures
 ---------------
@@ -162,39 +183,58 @@ CPU seconds            14.8      16.3      22.1
 4. Misses
 ---------
 
-Three items miss at the crossings, and each is listed in ``signoff/pending``
-under the key given below. The pump's match, which missed at ff_125C_1v71
-with the cell of commit 41e2ae4, now holds at every crossing (failure note
-on the pump match lost at fast, hot and low supply).
+Six items miss at the crossings, and each is kept as an open item under the
+key given below. The pump's match, which missed at ff_125C_1v71 with the
+cell of commit 41e2ae4, holds at every crossing with the present cell
+(failure note on the pump match lost at fast, hot and low supply).
 
 * The band 47 to 48 boundary of the ring (``ring_crossing_boundary``). At
-  ss_n40C_1v71 bands 47 and 48 overlap by 13.2 % against 20 %, and at
-  ff_125C_1v71 band 48 runs below band 47. The range step and the MOS bank
-  ratio move in opposite directions with temperature (failure note on the top
-  range at the crossings). The band plan is to be sized again on the
-  extracted ring.
-* The divider at 2400 MHz at ss_n40C_1v71 (``divider_crossing_2400``). N = 23
-  and 15 count N + 1 at 2400 MHz, while every ratio counts right at N x
-  50 MHz and at up to 2200 MHz, and the ring reaches 1599 MHz there (failure
-  note on the slow cold window).
+  ss_n40C_1v71 bands 47 and 48 overlap by 13.3 % against 20 %, with a centre
+  ratio of 1.273. At ff_125C_1v71 the centre of band 48 runs at 1793 MHz
+  against 1846 MHz for band 47, because band 48 reaches only 1840 MHz at the
+  top of the window. The range step and the MOS bank ratio move in opposite
+  directions with temperature (failure note on the top range at the
+  crossings). The band plan is to be sized again on the extracted ring.
+* The divider at 2400 MHz at ss_n40C_1v71 (``divider_crossing_2400``). N =
+  23 and 15 count N + 1 at 2400 MHz, while every ratio counts right at N x
+  50 MHz, and the ring reaches 1596 MHz there (failure note on the slow cold
+  window).
 * The hold settling at ss_n40C_1v71 (``crossing_hold_settle``), 1005.9 ns
-  against 1000 ns with the cell of commit ed874fc (1004.8 ns before). With vmid held by an ideal source in a probe deck the same
-  step settles in 525.9 ns, so about half of the time is the mid-rail
-  buffer's recovery.
+  against 1000 ns with the cell of commit ed874fc (1004.8 ns before). With
+  vmid held by an ideal source in a probe deck the same step settles in
+  525.9 ns, so about half of the time is the mid-rail buffer's recovery.
+* The closed-loop bandwidth at ss_n40C_1v71 (``crossing_model_bandwidth``),
+  4.495 MHz against 4 MHz at N = 18. The gain count of 30 lies on the
+  rounding point between codes 4 and 5 and sets code 5 in band 47, which
+  locks at 0.996 V with 413 MHz/V.
+* The jitter estimate at ff_125C_1v71 (``crossing_jitter``), 13.21 ps
+  against 12 ps at N = 24, of which the ring gives 13.09 ps. Band 31 locks
+  at 0.669 V with 344 MHz/V, and code 7 with a near share of 0.6335 gives a
+  crossover of 1.447 MHz.
+* The transistor run's agreement with the model at both crossings
+  (``crossing_model_agreement``), 22.1 % at ss_n40C_1v71 and 53.26 % at
+  ff_125C_1v71 against 20 %.
+
+The last three come from the near share of the pump charge fixture and
+from the loop gain that the picked band and code give. Run with a tight
+step, the fixture's near share moves from 1.093 to 0.995 at ss_n40C_1v71
+and from 0.634 to 0.745 at ff_125C_1v71, and the bandwidth and jitter rows
+still miss with those shares, at 4.032 MHz and 12.09 ps (failure note on the
+loop gain rows missed at the crossings). The cause of the ff_125C_1v71
+agreement figure was not traced beyond the drifts of the two runs.
 
 5. System benches
 -----------------
 
-The pfd, model and loop benches were run once at both crossings after the
-detector's window edge flops were made to clear while en is low. Before
-that change the model and loop benches stopped in the fit's detector fixture
-at both crossings (failure note on the window edge flops set by the
-operating point). Every run below is on commit 4555be2, on the schematic
-with estimated wire loads, one run at a time with ``signoff sim -j 1
---samples 0`` on the devices and passives of ss_125C_1v71 with ``--at
-temp=-40 --at vdd=1.71`` and of ff_n40C_1v89 with ``--at temp=125 --at
-vdd=1.71``. The detector bench and the stream bench were not run at the
-crossings.
+The pfd, model and loop benches were run once at both crossings on commit
+b9ddb4c, which holds the self-cascoded pump with its class-AB dummy buffer,
+the detector's window edge flops cleared by en, and the model fit's
+fixtures driven as the loop drives them. Every run is on the schematic with
+estimated wire loads, through ``signoff sim -j 1 --samples 0`` with the
+crossing options of section 2, four runs at a time on a machine shared with
+other simulations. CPU seconds are those of signoff sim with its children.
+These runs replace the runs on commit 4555be2. The stream bench was not run
+at the crossings.
 
 The pfd bench gives the windows below. Both rows hold at both crossings.
 
@@ -203,8 +243,8 @@ Figure              ss_n40C_1v71    ff_125C_1v71
 ==================  ==============  ==============
 fine_window_ps      86.25, 86.25    78.75, 83.75
 coarse_window_ps    450, 450        430, 410
-min_pulse_ps        367.3           278.0
-CPU seconds         54              48
+min_pulse_ps        365.8           278.4
+CPU seconds         60.0            48.5
 ==================  ==============  ==============
 
 The model bench gives the figures below, from the behavioural loop fitted at
@@ -213,26 +253,31 @@ the crossing. The ratio that sets each figure is given in parentheses.
 =================================  ===================  ===================
 Figure (limit)                     ss_n40C_1v71         ff_125C_1v71
 =================================  ===================  ===================
-bw_min_mhz (at least 1.2)          1.825 (16)           0.7231 (17), missed
-bw_max_mhz (at most 4)             4.064 (18), missed   4.239 (24), missed
-pm_min_deg (at least 45)           58.37 (18)           46.48 (17)
-lock_us (at most 30)               18.35 (12)           18.49 (12)
-jitter_ps (at most 12), estimate   6.229                9.786
-pump_share_near                    0.942                0.947
-CPU seconds                        735                  192
+bw_min_mhz (at least 1.2)          1.888 (20)           1.262 (21)
+bw_max_mhz (at most 4)             4.495 (18), missed   2.338 (20)
+pm_min_deg (at least 45)           57.12 (18)           55.91 (21)
+lock_us (at most 30)               18.51 (12)           18.47 (24)
+jitter_ps (at most 12), estimate   6.153                13.21, missed
+pump_share_near                    1.093                0.6335
+pump_share_far                     0.8471               0.8071
+pump_knee_ps                       596.1                24.56
+CPU seconds                        146.2                116.8
 =================================  ===================  ===================
 
-At ff_125C_1v71 the search picks band 17 for N = 17, which locks at 0.630 V
-where its gain is 67.2 MHz/V, against 201 to 348 MHz/V in the other picked
-bands. The gain count reads 20 and sets code 7, so the crossover is
-0.723 MHz with 46.5 deg of margin. At N = 24, band 31 runs at 348 MHz/V with
-code 8 and the closed loop reaches 4.239 MHz. At ss_n40C_1v71, band 47 locks
-N = 18 at 1.004 V with 425 MHz/V, while it gives N = 17 389 MHz/V at
-0.876 V, and the gain count of 29 sets code 5, so the closed loop reaches
-4.064 MHz. That figure is 1.6 % over the row, within the 8 % that the pump
-charge fixture's scatter can move it (failure note on the charge fixture's
-scatter). All three misses follow each band's gain across the control
-window, which the ring is to hold (the design review, section 5, T12).
+At ss_n40C_1v71 band 47 locks N = 17 at 0.874 V and N = 18 at 0.996 V, with
+407 and 413 MHz/V. The gain count reads 32 and 30, and 30 counts lie on the
+rounding point of the code rule, so N = 18 gets code 5 where N = 17 gets
+code 4, and its closed loop reaches 4.495 MHz. N = 21 (band 48 at 0.733 V,
+396 MHz/V, code 6) reaches 4.431 MHz. At ff_125C_1v71 N = 24 runs in band
+31 at 0.669 V with 344 MHz/V and code 7, and the crossover is 1.447 MHz. The
+ring gives 13.09 ps of the jitter there (thermal 7.81, flicker 7.69 and bias
+chain 7.17 ps). The near shares differ from the 0.942 and 0.947 of commit
+4555be2 by more than the fixture's scatter at tt, and a tight-step run of
+the same charge decks reads 0.9947 and 0.7447. With those shares the two
+misses remain, at 4.032 MHz and 12.09 ps (failure note on the loop gain rows
+missed at the crossings). The band 17 of commit 4555be2, which locked N =
+17 at 0.630 V with 67.2 MHz/V at ff_125C_1v71, is no longer picked, as N =
+17 now runs in band 16 at 0.707 V with 249 MHz/V.
 
 The loop bench gives the figures below. Settling marks the settling run
 (fitted ring and divider, the other blocks on transistors), transistor the
@@ -243,31 +288,31 @@ with the model. The loop runs at trim code 0.
 =========================================  ===================  ===================
 Figure (limit), run                        ss_n40C_1v71         ff_125C_1v71
 =========================================  ===================  ===================
-Band, current code, fitted lock voltage    53, 6, 0.883 V       31, 8, 0.674 V
-pump_charge_share                          0.942                0.947
-lock_error_ps (at most 100), settling      51.75                115.3, missed
-static error, settling                     +49.35 ps            -113.0 ps
-start and largest error, settling          1008 ps, 1097 ps     1004 ps, 1233 ps
+Band, current code, fitted lock voltage    53, 6, 0.881 V       31, 7, 0.669 V
+pump_charge_share                          1.093                0.6335
+lock_error_ps (at most 100), settling      49.10                20.27
+static error, settling                     +43.37 ps            +14.87 ps
+start and largest error, settling          1002 ps, 1164 ps     1005 ps, 1167 ps
 slipped cycles, settling                   0                    0
-step_error_pct (at most 20), settling      13.04                10.08
-lock error from both starts, model         17.05 ps, 12.59 ps   22.41 ps, 19.77 ps
+step_error_pct (at most 20), settling      7.097                4.014
+lock error from both starts, model         27.60 ps, 23.64 ps   24.23 ps, 18.02 ps
 count_errors (0), transistor               0                    0
 sign_errors (0), transistor                0                    0
-correction_error_pct (at most 20)          16.95                23.6, missed
-power_mw, transistor                       4.833                4.737
-phase, transistor                          +19.53 ps            -130.9 ps
-drift, transistor                          -19.83 ps a cycle    -11.35 ps a cycle
-CPU seconds (of it the fit)                847 (440)            401 (38)
+correction_error_pct (at most 20)          22.10, missed        53.26, missed
+power_mw, transistor                       4.913                4.861
+phase, transistor                          +27.26 ps            +35.93 ps
+drift, transistor                          -12.57 ps a cycle    +10.73 ps a cycle
+drift, model of the transistor run         -21.55 ps a cycle    -10.27 ps a cycle
+CPU seconds (of it the fit)                501.9 (62)           414.3 (47)
 =========================================  ===================  ===================
 
-At ff_125C_1v71 the settling run settles to a static error of -113.0 ps,
-while the model from the same start settles within 22.4 ps, so lock_error_ps
-misses the row. Its cause was not traced. The trim, which covers +-250 ps,
-would remove it on the chip, but the bench runs untrimmed. The transistor run
-there starts from the same state, and its correction differs from the
-model's by 23.6 %. At ss_n40C_1v71 every row of the bench holds, with an
-untrimmed static error of +49.35 ps.
-
-Five figures miss at the crossings in this section: bw_min_mhz and
-bw_max_mhz at ff_125C_1v71, bw_max_mhz at ss_n40C_1v71, and lock_error_ps
-and correction_error_pct at ff_125C_1v71.
+The settling runs lock at both crossings. At ff_125C_1v71 the settling run
+on commit 4555be2 settled to a static error of -113.0 ps, and it now settles
+to +14.87 ps. The transistor run misses its agreement with the model at both
+crossings. At ss_n40C_1v71 the model corrects 48.8 ps in the first cycle
+after the +200 ps step, where the transistor run corrects 35.7 ps, which
+fits the high near share of 1.093. At ff_125C_1v71 the transistor run's
+corrections lie 7.9 to 27.8 ps below the model's in every stepped cycle, in
+both directions, and the two runs leave their unstepped cycles with drifts
+of opposite sign. Which drift does not hold through the stepped cycles was
+not traced.
