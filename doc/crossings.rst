@@ -90,10 +90,10 @@ window is 86.25 ps and 76.25 to 78.75 ps with a coarse window of 430 ps
 of commit ed874fc and took 12.5 to 23.6 CPU seconds, two at a time. The
 pump cell has changed since then in its comments only, and the pump bench
 only by two repeated counter settings (commit b9c40a0), so those figures
-stand. The timemon figures
-at the two crossings are from the monitor reading document, section 7
-(commit 2bfe507), and its tt columns come from earlier cells. The stream
-bench (timemon_stream) was not run at the crossings.
+stand. The timemon figures at the two crossings are from the monitor
+reading document, section 7 (commit 2bfe507), and those of the tt columns
+come from earlier cells. The stream bench (timemon_stream) was not run at
+the crossings.
 
 3. Pump figures
 ---------------
