@@ -44,13 +44,13 @@ tuning, fmax          1596 MHz          2465 MHz          2190 MHz      2386 MHz
 tuning, overlap       13.3 %, missed    49.7 %            31.0 %        46.4 %
 tuning, order         0                 1, missed         0             0
 divider, counts       2 errors, missed  0                 0             0
-pfd, fine window      86.25 ps          78.75, 83.75 ps   81.25 ps      81.25, 83.75
+pfd, fine window      86.25 ps          81.25, 83.75 ps   81.25 ps      81.25, 83.75
 pfd, coarse window    450 ps            410, 430 ps       430 ps        430 ps
 pump, match, code 9   0.90 %            1.32 %            0.98 %        0.46 %
 pump, match, code 3   0.55 %            2.16 %            0.93 %        0.48 %
 pump, match, code 15  1.15 %            1.31 %            1.23 %        1.45 %
 pump, match change    0.97 %            2.62 %            1.18 %        1.77 %
-pump, memory          2.99 %            3.65 %            3.12 %        2.25 %
+pump, memory          1.79 %            4.07 %            3.12 %        2.25 %
 pump, hold span       186.6 mV          186.6 mV          197.1 mV      196.4 mV
 pump, hold settle     1006 ns, missed   436 ns            790 ns        453 ns
 pump, trim            monotonic         monotonic         monotonic     monotonic
@@ -58,16 +58,43 @@ timemon, error        3.25 ps           4.50 ps           0.25 ps       1.50 ps
 timemon, flags        0                 0                 0             0
 ====================  ================  ================  ============  ============
 
-The tuning, divider and pfd figures at ss_n40C_1v71 and ff_125C_1v71 come
-from single runs on commit b9ddb4c, on the schematic with estimated wire
-loads, through ``signoff sim -j 1 --samples 0`` on the devices and passives
-of ss_125C_1v71 with ``--at temp=-40 --at vdd=1.71`` and of ff_n40C_1v89
-with ``--at temp=125 --at vdd=1.71``. The tuning and divider benches there
-are loaded as the loop loads them. Four runs were made at a time on a
-machine shared with other simulations, and their CPU seconds (signoff sim
-with its children) are given below.
+The figures at ss_n40C_1v71 and ff_125C_1v71 come from single runs on the
+schematic with estimated wire loads, through ``signoff sim -j 1 --samples
+0`` on the devices and passives of ss_125C_1v71 with ``--at temp=-40 --at
+vdd=1.71`` and of ff_n40C_1v89 with ``--at temp=125 --at vdd=1.71``. The
+tuning and divider runs are on commit b9ddb4c, whose benches load the ring
+and the divider as the loop does, and the pfd and pump runs on commit
+6fe0c11, whose benches drive and load the detector and pump as the loop
+does. The cells of the two commits differ in one comment of the pfd cell.
+Four runs were made at a time on a machine shared with other simulations,
+and their CPU seconds (signoff sim with its children) are given below.
 
-=========  ==============  =======
+=========  ==============  ==============
+Bench      ss_n40C_1v71    ff_125C_1v71
+=========  ==============  ==============
+tuning     75.8            33.9
+divider    43.8            49.0
+pfd        58.9            51.1
+pump       23.4            11.9
+=========  ==============  ==============
+
+The tt columns were not run again. Their tuning and divider figures come
+from the cells and benches of commit 02acc31 and their pfd figures from the
+cells of commits 31fdc02 and 41e2ae4, all through a private crossing
+configuration. The pump's match is given at the nominal code 9 and at codes
+3 and 15, the lowest and highest that the band search sets, and its change
+across the window is the worst of the three codes. The memory is the charge
+of the zero-error cycle after a 10 ns one-sided pulse from 0.45 V at code 9,
+as a share of the pulse's charge. At fs_027C_1v80 and sf_027C_1v80 the match
+is 1.25, 1.40 and 1.52 % and 0.56, 0.32 and 1.27 %, its change 1.50 and 1.32
+%, the memory 3.69 and 4.29 %, the trim is monotonic, and the fine window is
+86.25 ps and 76.25 to 78.75 ps with a coarse window of 430 ps (pump and pfd
+benches). The pump figures of the tt columns come from the cells and pump
+bench of commit ed874fc (section 3). The timemon figures at the two
+crossings are from the monitor reading document, section 7 (commit 2bfe507),
+and those of the tt columns come from earlier cells. The stream bench
+(timemon_stream) was not run at the crossings.
+
 3. Pump figures
 ---------------
 
@@ -78,8 +105,8 @@ the like) are left out. The figures and the memory run are described in the
 failure notes on the pump charge at zero error and after a long pulse and on
 the pump bench's DC points. In these runs spe_ps takes 250 ps of switch
 overlap. The bench now reads the overlap in its memory run (failure note on
-the pump bench's overlap and bias loads), and the crossings were not run
-again with it.
+the pump bench's overlap and bias loads), and only ss_n40C_1v71 and
+ff_125C_1v71 were run again with it, as given after this table.
 
 =====================  ========  ========  ========  ========  ========  ========
 Figure                 ss_n40C   ff_125C   tt, RC    tt, RC    fs_027C   sf_027C
@@ -116,6 +143,55 @@ memory_dummy_mv        52.78     53.42     49.28     43.35     45.41     59.30
 memory_pct             2.99      3.65      3.12      2.25      3.69      4.29
 CPU seconds            23.6      12.5      15.1      13.7      13.6      17.7
 =====================  ========  ========  ========  ========  ========  ========
+
+The present bench, which reads the overlap and loads the bias outputs with
+diodes, gives the figures below at the two crossings of section 2 (commit
+6fe0c11, schematic, ``signoff sim -j 1 --samples 0`` with the crossing
+options, four runs at a time). Every row holds except hold_settle at
+ss_n40C_1v71.
+
+=====================  ============  ============
+Figure                 ss_n40C_1v71  ff_125C_1v71
+=====================  ============  ============
+mismatch_pct           0.902         1.32
+mismatch_code3_pct     0.553         2.16
+mismatch_code15_pct    1.15          1.31
+match_change_pct       0.967         2.62
+icp_ua                 77.17         94.79
+buffer_error_mv        7.58          14.36
+trim_unit_na           12.54         16.99
+trim_zero_na           -2.47         0.759
+trim_bit0_u            1.000         1.001
+trim_bit1_u            2.000         2.001
+trim_bit2_u            4.001         4.001
+trim_bit3_u            8.001         8.001
+trim_bit4_u            16.00         16.00
+trim_bit5_u            32.00         32.00
+trim_bit6_u            64.00         64.00
+trim_zero_u            0.197         0.0447
+trim_weight_error_u    0.00308       0.00298
+trim_sum_error_u       4e-8          1e-7
+trim_monotonic_errors  0             0
+hold_mid_mv            -1.62         0.0626
+hold_up_mv             88.39         107.5
+hold_down_mv           98.41         79.09
+hold_span_mv           186.6         186.6
+hold_settle_ns         1005.9        436.4
+memory_pulse_fc        727.6         863.4
+memory_next_fc         13.03         35.13
+memory_dummy_mv        52.83         53.52
+memory_pct             1.79          4.07
+overlap_ps             523.4         422.2
+spe_ps                 3.73          -4.93
+CPU seconds            23.4          11.9
+=====================  ============  ============
+
+Against the runs of commit ed874fc the match, trim and hold figures agree
+within 0.05 of their units, except hold_mid_mv at ss_n40C_1v71 (-4.92
+against -1.62 mV) and trim_sum_error_u, which stays under 2e-7 units. The memory moved from 2.99 to 1.79 % at ss_n40C_1v71 and
+from 3.65 to 4.07 % at ff_125C_1v71, while the three sign-off corners moved
+by at most 0.25 points with the same bench change. The cause of that move
+was not traced.
 
 The bench of commit 776ea01, which reads the overlap and loads the bias
 outputs with diodes, gives the figures below at the three sign-off corners
@@ -204,10 +280,12 @@ agreement figure was not traced beyond the drifts of the two runs.
 5. System benches
 -----------------
 
-The pfd, model and loop benches were run once at both crossings on commit
+The model and loop benches were run once at both crossings on commit
 b9ddb4c, which holds the self-cascoded pump with its class-AB dummy buffer,
 the detector's window edge flops cleared by en, and the model fit's
-fixtures driven as the loop drives them. Every run is on the schematic with
+fixtures driven as the loop drives them. The pfd bench was run on commit
+6fe0c11, whose bench drives fb with the divider's pulse at N = 24 and loads
+ref and fb as the loop does. Every run is on the schematic with
 estimated wire loads, through ``signoff sim -j 1 --samples 0`` with the
 crossing options of section 2, four runs at a time on a machine shared with
 other simulations. CPU seconds are those of signoff sim with its children.
@@ -219,11 +297,16 @@ The pfd bench gives the windows below. Both rows hold at both crossings.
 ==================  ==============  ==============
 Figure              ss_n40C_1v71    ff_125C_1v71
 ==================  ==============  ==============
-fine_window_ps      86.25, 86.25    78.75, 83.75
+fine_window_ps      86.25, 86.25    81.25, 83.75
 coarse_window_ps    450, 450        430, 410
-min_pulse_ps        365.8           278.4
-CPU seconds         60.0            48.5
+min_pulse_ps        369.3           284.8
+fb_high_ns          3.333           3.361
+CPU seconds         58.9            51.1
 ==================  ==============  ==============
+
+A first pair of pfd runs on the earlier bench of commit b9ddb4c read the
+same windows, except 78.75 ps on the early side of the fine window at
+ff_125C_1v71, with 60.0 and 48.5 CPU seconds.
 
 The model bench gives the figures below, from the behavioural loop fitted at
 the crossing. The ratio that sets each figure is given in parentheses.
