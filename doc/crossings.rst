@@ -254,9 +254,10 @@ cell of commit 41e2ae4, holds at every crossing with the present cell
   50 MHz, and the ring reaches 1596 MHz there (failure note on the slow cold
   window).
 * The hold settling at ss_n40C_1v71 (``crossing_hold_settle``), 1005.9 ns
-  against 1000 ns with the cell of commit ed874fc (1004.8 ns before). With
-  vmid held by an ideal source in a probe deck the same step settles in
-  525.9 ns, so about half of the time is the mid-rail buffer's recovery.
+  against 1000 ns on commit 6fe0c11, as with the cell and bench of commit
+  ed874fc (1004.8 ns with the cell before it). With vmid held by an ideal
+  source in a probe deck the same step settles in 525.9 ns, so about half
+  of the time is the mid-rail buffer's recovery.
 * The closed-loop bandwidth at ss_n40C_1v71 (``crossing_model_bandwidth``),
   4.495 MHz against 4 MHz at N = 18. The gain count of 30 lies on the
   rounding point between codes 4 and 5 and sets code 5 in band 47, which
