@@ -9,7 +9,11 @@
 * Divider core: 5-bit counter, N from n0 to n4
 * -----------------------------------------------------------------------------
 * The count runs 0 to N - 1, and out rises as it wraps to 0, delay after
-* that input edge. out falls four input edges later.
+* that input edge. out falls four input edges later. The pulse flop holds
+* itself through the count, so it switches at once and the whole delay sits
+* in the output buffer: a flop that took the delay itself would miss its own
+* hold when the delay reaches one input period, as the slow corner's divider
+* delay does at 1200 MHz and above.
 .subckt olomark_divider_core in n0 n1 n2 n3 n4 out delay=500p
 
 * count + 1
@@ -54,10 +58,10 @@ abuf pulse out divider_buffer
 .model divider_nor    d_nor(rise_delay=1e-12 fall_delay=1e-12)
 .model divider_xor    d_xor(rise_delay=1e-12 fall_delay=1e-12)
 .model divider_xnor   d_xnor(rise_delay=1e-12 fall_delay=1e-12)
-.model divider_buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)
+.model divider_buffer d_buffer(rise_delay={delay - 1e-12} fall_delay={delay - 1e-12})
 .model divider_count  d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
 + rise_delay=1e-12 fall_delay=1e-12 ic=0)
-.model divider_out    d_dff(clk_delay={delay - 1e-12} set_delay=1e-12 reset_delay=1e-12
+.model divider_out    d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
 + rise_delay=1e-12 fall_delay=1e-12 ic=0)
 .ends olomark_divider_core
 

@@ -1106,3 +1106,51 @@ def test_model_pump_bends_with_the_excess_time(tmp_path):
         corrections[far] = errors[0] - errors[1]
     expected = (0.6 * 1e-9 + 0.3 * 100e-12 * math.tanh(10)) / 0.9e-9
     assert corrections[0.6] / corrections[0.9] == pytest.approx(expected, rel=0.05)
+
+
+# -----------------------------------------------------------------------------
+# The model's divider core in ngspice
+# -----------------------------------------------------------------------------
+DIVIDER_DECK = """* divider core at N = 24 on a 1.25 GHz clock
+.include {loop}
+vin in 0 pulse(0 1 0.2n 10p 10p 0.39n 0.8n)
+abridge [in] [in_d] in_bridge
+.model in_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
+aone one high
+azero zero low
+.model high d_pullup
+.model low d_pulldown
+xdivider in_d zero zero zero one one out_d olomark_divider_core delay={delay}
+aout [out_d] [out] out_bridge
+.model out_bridge dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+.control
+tran 5p 100n
+meas tran first when v(out)=0.5 rise=2
+meas tran second when v(out)=0.5 rise=3
+meas tran fall when v(out)=0.5 fall=2
+print first second fall
+quit
+.endc
+.end
+"""
+
+
+def divider_core_edges(tmp_path, delay):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER_DECK.format(loop=ROOT / "model" / "loop.spice", delay=delay))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=120)
+    edges = dict(re.findall(r"^(first|second|fall) = (\S+)$", result.stdout, re.M))
+    assert set(edges) == {"first", "second", "fall"}, result.stdout + result.stderr
+    return {name: float(value) for name, value in edges.items()}
+
+
+@pytest.mark.parametrize("delay", [300e-12, 900e-12])
+def test_divider_core_counts_with_any_delay(tmp_path, delay):
+    """Period N clocks, high four clocks, and the delay after the clock edge, also past one clock."""
+    edges = divider_core_edges(tmp_path, delay)
+    assert edges["second"] - edges["first"] == pytest.approx(24 * 0.8e-9, abs=2e-12)
+    assert edges["fall"] - edges["first"] == pytest.approx(4 * 0.8e-9, abs=2e-12)
+    # The clock's rising edges cross 0.5 at 0.205 ns + k 0.8 ns, and the
+    # second pulse follows the 48th of them (k = 47).
+    assert edges["first"] == pytest.approx(0.205e-9 + 47 * 0.8e-9 + delay, abs=10e-12)
