@@ -237,7 +237,7 @@ CPU seconds            17.5      15.9      27.9
 4. Misses
 ---------
 
-Six items miss at the crossings, and each is kept as an open item under the
+Seven items miss at the crossings, and each is kept as an open item under the
 key given below. The pump's match, which missed at ff_125C_1v71 with the
 cell of commit 41e2ae4, holds at every crossing with the present cell
 (failure note on the pump match lost at fast, hot and low supply).
@@ -266,6 +266,10 @@ cell of commit 41e2ae4, holds at every crossing with the present cell
   against 12 ps at N = 24, of which the ring gives 13.09 ps. Band 31 locks
   at 0.669 V with 344 MHz/V, and code 7 with a near share of 0.6335 gives a
   crossover of 1.447 MHz.
+* The static error across the control window at both crossings
+  (``crossing_spe_window``), 38.94 ps at ss_n40C_1v71 and 65.08 ps at
+  ff_125C_1v71 against 25 ps, both at code 3 at vdd - 0.45 V, as at the
+  sign-off corners (olomark:spec:spe_window).
 * The transistor run's agreement with the model at both crossings
   (``crossing_model_agreement``), 22.1 % at ss_n40C_1v71 and 53.26 % at
   ff_125C_1v71 against 20 %.
@@ -292,6 +296,42 @@ crossing options of section 2, four runs at a time on a machine shared with
 other simulations. CPU seconds are those of signoff sim with its children.
 These runs replace the runs on commit 4555be2. The stream bench was not run
 at the crossings.
+
+The detector bench was run once at both crossings on commit 637ad33, which
+holds the detector bench's window grid and the pump of commit b9ddb4c, with
+the crossing options of section 2, two runs at a time beside one loop run.
+It gives the figures below. The monitor readings are the packet iteration
+through olomark_tmon, as in the detector bench's corner runs.
+
+====================================  ==============  ==============
+Figure (limit)                        ss_n40C_1v71    ff_125C_1v71
+====================================  ==============  ==============
+Band, lock voltage                    52, 0.931 V     31, 0.667 V
+Kvco at the lock voltage              374.7 MHz/V     340.1 MHz/V
+vmid                                  0.911 V         0.709 V
+spe_before_ps, code 9                 +19.43          +1.30
+Monitor reading, code 9               +19.5 ps        +1.5 ps
+Trimmed codes at pump codes 9, 3, 15  6, -4, 8        0, -4, 1
+spe_after_ps (at most 25)             1.61            1.46
+reference spur (at most -35 dBc)      -57.18          -67.39
+Code 9 at 0.45 V, vmid, vdd - 0.45    -13.65, -0.42,  +14.64, +4.34,
+                                      +16.30          +28.67
+Code 3 at the same points             -1.01, +1.22,   +42.71, +0.48,
+                                      +38.94          +65.08
+Code 15 at the same points            -19.76, -0.84,  +7.72, +4.89,
+                                      +14.21          +25.90
+spe_window_ps (at most 25)            38.94, missed   65.08, missed
+CPU seconds                           289.8           239.4
+====================================  ==============  ==============
+
+Every trim ended with cal_done and no monitor flag. The rows spe_after_trim
+and reference_spur hold at both crossings, and spe_window misses at both, as
+at the three sign-off corners, with the worst point at code 3 at vdd -
+0.45 V (failure note "Static error moves out of 25 ps across the control
+window"). At ff_125C_1v71 code 9 misses at vdd - 0.45 V as well. The
+detector bench takes the band nearest 1200 MHz at vmid on its own ring, and
+at ss_n40C_1v71 that is band 52, where the model's fit locks N = 24 in band
+53 (loop table below); the two ring fixtures were not compared further.
 
 The pfd bench gives the windows below. Both rows hold at both crossings.
 
