@@ -25,5 +25,8 @@ in 822.2 ns, and vmid rises by 13 mV. The bias cell was not changed.
 
 At the nominal code 9 the match at fast and hot is 5.23 % (5.61 % at code 3).
 Its cause and a proposed fix are in the failure note on the pump match lost
-at fast, hot and low supply. Both misses stay listed in signoff/pending
-(crossing_pump_match and crossing_hold_settle).
+at fast, hot and low supply. With that fix in the cell (self-cascoded
+mirrors, class-AB dummy buffer) the match holds at every crossing, at most
+2.16 % (crossings document, section 2), so crossing_pump_match has left
+signoff/pending. The hold settling miss stays listed (crossing_hold_settle),
+at 1005.9 ns on commit 6fe0c11.
