@@ -41,3 +41,15 @@ under one period the two cores give the same edges.
 
 With the fix the loop bench at ss_125C_1v71 reads step_error_pct 5.229 %
 (commit bc32a89, same command, schematic), with the settling run unchanged.
+
+3. Left open
+------------
+
+The fit takes the divider's delay from the last ring edge before the
+feedback edge, so a delay longer than one ring period reads short by one
+period. The loop bench's fit at ss_n40C_1v71 on commit b9ddb4c (crossings
+document, section 5) gave 6.08 ps, where the fits at the other corners give
+0.60 to 0.82 ns. That moves the model's feedback by one ring period, a
+constant phase that the loop takes up within its first cycles, and the
+model's divider counted right in that run (feedback periods 19.52 to
+20.06 ns while it settled). It is not mended here.
