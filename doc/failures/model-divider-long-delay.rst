@@ -49,7 +49,8 @@ The fit takes the divider's delay from the last ring edge before the
 feedback edge, so a delay longer than one ring period reads short by one
 period. The loop bench's fit at ss_n40C_1v71 on commit b9ddb4c (crossings
 document, section 5) gave 6.08 ps, where the fits at the other corners give
-0.60 to 0.82 ns. That moves the model's feedback by one ring period, a
-constant phase that the loop takes up within its first cycles, and the
-model's divider counted right in that run (feedback periods 19.52 to
-20.06 ns while it settled). It is not mended here.
+0.60 to 0.82 ns. That moves the model's feedback by one ring period. In a
+locked loop a constant delay moves the ring's phase and not the detector's
+error, which is an argument and was not checked by a run against a corrected
+fit. The model's divider counted right in that run (feedback periods 19.52
+to 20.06 ns while it settled). It is not mended here.
