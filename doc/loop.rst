@@ -180,6 +180,46 @@ frequency of the transistor run (transistor_*).
 4. Results
 ----------
 
+4.1 CI run of commit b649da9
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit b649da9 (``bash .ci/run`` on a clean clone, schematic
+with estimated wire loads, the run of the CPU time document) holds the
+self-cascoded pump, the detector whose window edge flops clear with en, the
+model fit's fixtures driven as the loop drives them, and the model divider
+that keeps its count past one input period (failure note "Model divider
+lost its count past one input period"). Every row of the bench was met at
+the three corners, model_agreement_ring among them.
+
+=========================================  ==============  ==============  ==============
+Figure (limit), run                        tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
+=========================================  ==============  ==============  ==============
+Band, current code, fitted lock voltage    41, 6, 0.827 V  46, 8, 0.738 V  32, 5, 0.840 V
+pump_charge_share                          0.8792          0.8968          0.9314
+lock_error_ps (at most 100), settling      15.24           32.4            5.27
+static error, settling                     +3.29 ps        +27.16 ps       -0.06 ps
+reference cycles, settling                 86              110             66
+step_error_pct (at most 20), settling      4.448           5.229           2.741
+lock error from both starts, model         25.78, 20.87    25.19, 21.60    8.95, 7.90
+count_errors and sign_errors (0)           0, 0            0, 0            0, 0
+correction_error_pct (at most 20)          10.41           18.09           11.38
+power_mw (at most 14 at tt), transistor    5.052           4.606           5.644
+start error, phase, drift, transistor      +3.87, -4.45,   +29.83, +19.85, +2.00, -12.52,
+                                           -5.23 ps        -6.53 ps        -8.70 ps
+drift, model of the transistor run         -7.47 ps        -13.11 ps       -12.59 ps
+CPU seconds (fit, settling, transistor)    404 (46, 115,   412 (42, 140,   503 (83, 140,
+                                           241)            228)            279)
+=========================================  ==============  ==============  ==============
+
+The CI run of commit 0756a17 had read step_error_pct 1080 % at ss_125C_1v71
+with the same settling run, from the model divider's fault; a run of the
+bench at ss_125C_1v71 on commit bc32a89, with the fixed divider, gave the
+figures above exactly but for the CPU seconds. The table of section 4.2 is
+that of commit 42f5f7c.
+
+4.2 Runs of commit 42f5f7c
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
 The figures below come from three runs of the loop bench at once
 (``signoff sim -j 1 --samples 0 signoff/olomark.toml loop --corner ...``)
 at commit 42f5f7c, on the schematic with estimated wire loads. Figures
