@@ -270,8 +270,10 @@ not listed here yet, except where a pending key already names them.
        self-cascoded mirrors.
      - pump bench, rows pump_match, pump_match_code3, pump_match_code15
        and pump_match_change at every corner. detector bench, row
-       spe_window at every corner. Failure note "Pump charge at zero error
-       and after a long pulse".
+       spe_window at every corner, which still misses (57.4 to 68.8 ps at
+       code 3, pending key olomark:spec:spe_window, failure note "Static
+       error moves out of 25 ps across the control window"). Failure note
+       "Pump charge at zero error and after a long pulse".
    * - T2
      - A cycle with the feedback edge 10 ns late left the next zero-error
        cycle at -159 fC, because the buffer slewed at 20 uA.
@@ -313,7 +315,8 @@ not listed here yet, except where a pending key already names them.
      - The change of match across the window is held within 6.7 % of
        Icp.
      - pump bench, row pump_match_change, and the detector bench, row
-       spe_window.
+       spe_window, which still misses (pending key
+       olomark:spec:spe_window).
    * - R21
      - A static-error grid as separate runs would add about 82 CPU minutes
        to CI.
