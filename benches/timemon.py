@@ -11,6 +11,10 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
+# OpenBLAS starts a thread for every core when numpy loads, which costs about
+# 0.6 CPU s a run and nothing here needs, so it is held to one.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -59,6 +63,12 @@ SETTLE_BITS    = 2           # dropped by the logic after each preset
 COARSE_MV      = tuple(-30 + 5.0 * k for k in range(13))
 FINE_SPAN_MV   = 2.5
 FINE_STEPS     = 21
+
+# Every corner and sample has found its coarse step at 0 to 5 mV or one step
+# beside it. The benches look there first and run the whole coarse staircase
+# only when that first staircase never crosses.
+NEAR_MV        = (-5.0, 0.0, 5.0, 10.0)
+LIKELY_MV      = 2.5
 
 TRAN_OPTIONS   = "reltol=3e-5 klu bypass=1"
 MAX_STEP       = 200e-12
@@ -434,8 +444,9 @@ voff  vmon vmid 0
 
 
 # The staircase has no slow ramp to time, so it takes a longer step.
-STAIR_START = 2e-9
-STAIR_STEP  = 1e-9
+STAIR_START   = 2e-9
+STAIR_STEP    = 1e-9
+STAIR_VECTORS = ["v(vstair)", "v(bit)", "v(vmid)"]
 
 
 def threshold_deck(env, levels_mv, swaps, data, extra="", options=TRAN_OPTIONS):
@@ -467,7 +478,7 @@ evs   vmidc 0 vmid 0 1
 vlev  vlevel vmidc {pwl_steps(changes, levels_mv[0] * 1e-3, edge=1e-9)}
 rst   vlevel vstair 200
 cst   vstair 0 2p
-""" + control(data, ["v(vstair)", "v(bit)", "v(vmid)"], stop, options, STAIR_STEP)
+""" + control(data, STAIR_VECTORS, stop, options, STAIR_STEP)
 
 
 # -----------------------------------------------------------------------------
@@ -498,49 +509,88 @@ def stair_bits(table, count, vdd):
             for v in measure.value_at(table["time"], table["v(bit)"], instants)]
 
 
-def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS, levels=COARSE_MV):
+def run_staircase(env, name, levels_mv, swaps, extra, options):
+    """Comparator decisions on a staircase, and vmid's mean over the run."""
+    deck = threshold_deck(env, levels_mv, swaps, "@DATA@", extra, options)
+    table = simulate(env.folder, name, deck, STAIR_VECTORS,
+                     STAIR_START + REF_PERIOD * len(levels_mv))
+    return stair_bits(table, len(levels_mv), env.vdd), float(np.mean(table["v(vmid)"]))
+
+
+def crossed(bits):
+    return 0 < sum(bits) < len(bits)
+
+
+def coarse_step(env, levels_mv, extra, options, name):
+    """Middle of the staircase step in mV (None if the bits never change), and vmid."""
+    levels_mv = list(levels_mv)
+    bits, vmid = run_staircase(env, name, levels_mv, [0] * len(levels_mv), extra, options)
+    if not crossed(bits):
+        return None, vmid
+    return packets.threshold(levels_mv, bits, 0), vmid
+
+
+def fine_steps(env, center_mv, extra, options, name):
+    """Threshold in mV of each swap state on 250 uV steps about center_mv, and vmid.
+
+    The thresholds are None when either swap state never changes its bit.
+    """
+    step = 2 * FINE_SPAN_MV / (FINE_STEPS - 1)
+    window = [round(center_mv - FINE_SPAN_MV + step * k, 5) for k in range(FINE_STEPS)]
+    bits, vmid = run_staircase(env, name, window + window,
+                               [0] * FINE_STEPS + [1] * FINE_STEPS, extra, options)
+    halves = {0: bits[:FINE_STEPS], 1: bits[FINE_STEPS:]}
+    if not all(crossed(half) for half in halves.values()):
+        return None, vmid
+    return {swap: packets.threshold(window, half, swap) for swap, half in halves.items()}, vmid
+
+
+def measure_thresholds(env, fine=True, extra="", options=TRAN_OPTIONS, levels=COARSE_MV,
+                       likely=False):
     """Comparator threshold in each swap state, volts, and vmid.
 
     A coarse staircase (levels in mV, 5 mV over +-30 mV unless given) finds
     the step, and with fine set a staircase of 250 uV about it refines each
-    swap state. A threshold outside the coarse staircase fails the run.
+    swap state. A threshold outside the coarse staircase fails the run. With
+    likely set, the fine staircase is first run about LIKELY_MV, or the coarse
+    one over NEAR_MV, and the whole coarse staircase follows only if that
+    first run never crosses.
     """
-    folder, vdd = env.folder, env.vdd
-    vectors = ["v(vstair)", "v(bit)", "v(vmid)"]
-    coarse = list(levels)
-    deck = threshold_deck(env, coarse, [0] * len(coarse), "@DATA@", extra, options)
-    table = simulate(folder, "threshold_coarse", deck, vectors,
-                     STAIR_START + REF_PERIOD * len(coarse))
-    vmid = float(np.mean(table["v(vmid)"]))
-    center = packets.threshold(coarse, stair_bits(table, len(coarse), vdd), 0)
+    if likely and fine:
+        found, vmid = fine_steps(env, LIKELY_MV, extra, options, "threshold_near")
+        if found is not None:
+            return {swap: vmid + 1e-3 * mv for swap, mv in found.items()}, vmid
+    elif likely:
+        center, vmid = coarse_step(env, NEAR_MV, extra, options, "threshold_near")
+        if center is not None:
+            return {0: vmid + 1e-3 * center, 1: vmid + 1e-3 * center}, vmid
+
+    center, vmid = coarse_step(env, levels, extra, options, "threshold_coarse")
+    if center is None:
+        raise measure.MeasureError(f"comparator threshold lies outside the staircase "
+                                   f"{min(levels):g} to {max(levels):g} mV")
     if not fine:
         return {0: vmid + 1e-3 * center, 1: vmid + 1e-3 * center}, vmid
 
-    step = 2 * FINE_SPAN_MV / (FINE_STEPS - 1)
-    window = [round(center - FINE_SPAN_MV + step * k, 5) for k in range(FINE_STEPS)]
-    deck = threshold_deck(env, window + window, [0] * FINE_STEPS + [1] * FINE_STEPS, "@DATA@",
-                          extra, options)
-    table = simulate(folder, "threshold_fine", deck, vectors,
-                     STAIR_START + REF_PERIOD * 2 * FINE_STEPS)
-    vmid = float(np.mean(table["v(vmid)"]))
-    bits = stair_bits(table, 2 * FINE_STEPS, vdd)
-    levels = {}
-    for swap in (0, 1):
-        decided = bits[swap * FINE_STEPS:(swap + 1) * FINE_STEPS]
-        levels[swap] = vmid + 1e-3 * packets.threshold(window, decided, swap)
-    return levels, vmid
+    found, vmid = fine_steps(env, center, extra, options, "threshold_fine")
+    if found is None:
+        raise measure.MeasureError(f"a swap state's threshold lies outside the fine "
+                                   f"staircase about {center:g} mV")
+    return {swap: vmid + 1e-3 * mv for swap, mv in found.items()}, vmid
 
 
 def measure_packets(env, fine=True, extra="", options=TRAN_OPTIONS, step=MAX_STEP,
-                    threshold_options=None, levels=COARSE_MV):
+                    threshold_options=None, levels=COARSE_MV, likely=False):
     """Packet model of the monitor at the run's corner and sample.
 
     env is an Environment whose netlist holds tmon_edge, tmon_pump, tmon_comp
     and bias. fine refines the comparator threshold, which only the bit-exact
     stream comparison needs. The threshold runs take threshold_options when
-    given, else options. Intervals of the model are taken at the pins.
+    given, else options, and likely looks for the step where the monitor
+    benches have found it first. Intervals of the model are taken at the pins.
     """
-    thresholds, _ = measure_thresholds(env, fine, extra, threshold_options or options, levels)
+    thresholds, _ = measure_thresholds(env, fine, extra, threshold_options or options, levels,
+                                       likely)
     plan = packet_plan()
     long_cycles = long_pulse_cycles(plan)
     table = simulate(env.folder, "packets",
@@ -778,7 +828,7 @@ def run_readings(model, v_start, harness=None):
 
 
 def run_reading_part(env):
-    found = measure_packets(env, fine=False, threshold_options=COARSE_OPTIONS)
+    found = measure_packets(env, fine=False, threshold_options=COARSE_OPTIONS, likely=True)
     model = found.model
     readings, flagged, zero_density, densities = run_readings(model, found.v_start,
                                                               monitor_harness(env.folder))
@@ -802,7 +852,8 @@ def run_reading_part(env):
 
 
 def run_stream_part(env):
-    found = measure_packets(env, fine=True, options=STREAM_OPTIONS, step=STREAM_STEP)
+    found = measure_packets(env, fine=True, options=STREAM_OPTIONS, step=STREAM_STEP,
+                            likely=True)
     for name, value in run_stream(env, found.model, found.v_start).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -703,7 +703,7 @@ def test_stream_bench_runs_every_deck_on_one_step_control(tmp_path, monkeypatch)
 
     stream = step_control(decks["stream"])
     assert stream == step_control(decks["packets"])
-    assert stream[0] == step_control(decks["threshold_coarse"])[0]
+    assert stream[0] == step_control(decks["threshold_near"])[0]
     assert stream == (f"option {timemon.STREAM_OPTIONS}", f"{timemon.STREAM_STEP:.3e}")
 
     # the reading bench keeps its own, tighter control
@@ -716,7 +716,7 @@ def test_reading_bench_takes_its_staircase_looser(tmp_path, monkeypatch):
     decks = take_decks(monkeypatch)
     with pytest.raises(DeckTaken):
         timemon.run_reading_part(env)
-    coarse = step_control(decks.pop("threshold_coarse"))
+    coarse = step_control(decks.pop("threshold_near"))
     assert coarse[0] == f"option {timemon.COARSE_OPTIONS}"
     assert timemon.COARSE_OPTIONS != timemon.TRAN_OPTIONS
 
@@ -731,6 +731,107 @@ def test_reading_bench_takes_its_staircase_looser(tmp_path, monkeypatch):
     assert step_control(decks["packets"]) == (f"option {timemon.TRAN_OPTIONS}",
                                                f"{timemon.MAX_STEP:.3e}")
     assert "threshold_fine" not in decks
+
+
+# -----------------------------------------------------------------------------
+# Staircases about the likely step
+# -----------------------------------------------------------------------------
+def comparator(threshold_mv, swap_threshold_mv=None, vmid=0.864):
+    """Stands in for run_staircase: a clean comparator, and the names of the runs."""
+    swap_threshold_mv = threshold_mv if swap_threshold_mv is None else swap_threshold_mv
+    runs = []
+
+    def run(env, name, levels_mv, swaps, extra, options):
+        runs.append((name, list(levels_mv)))
+        bits = [int(level < swap_threshold_mv) if swap else int(level > threshold_mv)
+                for level, swap in zip(levels_mv, swaps)]
+        return bits, vmid
+
+    return run, runs
+
+
+def test_near_levels_sit_on_the_coarse_grid():
+    assert set(timemon.NEAR_MV) <= set(timemon.COARSE_MV)
+    middle = len(timemon.NEAR_MV) // 2
+    assert timemon.LIKELY_MV == pytest.approx(
+        0.5 * (timemon.NEAR_MV[middle - 1] + timemon.NEAR_MV[middle]))
+    assert 2 * timemon.FINE_SPAN_MV == pytest.approx(np.diff(timemon.COARSE_MV)[0])
+
+
+@pytest.mark.parametrize("threshold_mv, center_mv, names", [
+    (2.2, 2.5, ["threshold_near"]),
+    (-3.9, -2.5, ["threshold_near"]),
+    (8.0, 7.5, ["threshold_near"]),
+    (17.0, 17.5, ["threshold_near", "threshold_coarse"]),
+    (-21.0, -22.5, ["threshold_near", "threshold_coarse"]),
+])
+def test_coarse_step_found_near_or_on_the_whole_staircase(tmp_path, monkeypatch, threshold_mv,
+                                                          center_mv, names):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    run, runs = comparator(threshold_mv)
+    monkeypatch.setattr(timemon, "run_staircase", run)
+    levels, vmid = timemon.measure_thresholds(env, fine=False, likely=True)
+    assert [name for name, _ in runs] == names
+    assert levels[0] == levels[1] == pytest.approx(vmid + 1e-3 * center_mv)
+
+    # without likely the whole staircase alone gives the same step
+    run, runs = comparator(threshold_mv)
+    monkeypatch.setattr(timemon, "run_staircase", run)
+    assert timemon.measure_thresholds(env, fine=False)[0] == levels
+    assert [name for name, _ in runs] == ["threshold_coarse"]
+
+
+@pytest.mark.parametrize("thresholds_mv, names", [
+    ((1.13, 1.37), ["threshold_near"]),
+    ((4.9, 0.1), ["threshold_near"]),
+    ((12.3, 12.1), ["threshold_near", "threshold_coarse", "threshold_fine"]),
+    ((-0.4, -0.3), ["threshold_near", "threshold_coarse", "threshold_fine"]),
+])
+def test_fine_thresholds_near_or_after_the_coarse_step(tmp_path, monkeypatch, thresholds_mv, names):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    run, runs = comparator(*thresholds_mv)
+    monkeypatch.setattr(timemon, "run_staircase", run)
+    levels, vmid = timemon.measure_thresholds(env, fine=True, likely=True)
+    assert [name for name, _ in runs] == names
+    for swap in (0, 1):
+        assert abs(1e3 * (levels[swap] - vmid) - thresholds_mv[swap]) <= 0.125 + 1e-9
+    assert 1e3 * (levels[1] - levels[0]) == pytest.approx(thresholds_mv[1] - thresholds_mv[0],
+                                                          abs=0.25)
+
+    run, runs = comparator(*thresholds_mv)
+    monkeypatch.setattr(timemon, "run_staircase", run)
+    assert timemon.measure_thresholds(env, fine=True)[0] == levels
+
+
+def test_threshold_outside_every_staircase_fails(tmp_path, monkeypatch):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    for fine in (False, True):
+        run, runs = comparator(45.0)
+        monkeypatch.setattr(timemon, "run_staircase", run)
+        with pytest.raises(timemon.measure.MeasureError, match="outside the staircase"):
+            timemon.measure_thresholds(env, fine=fine, likely=True)
+        assert [name for name, _ in runs] == ["threshold_near", "threshold_coarse"]
+
+    # one swap state beyond the fine staircase of its coarse step
+    run, runs = comparator(2.2, 6.0)
+    monkeypatch.setattr(timemon, "run_staircase", run)
+    with pytest.raises(timemon.measure.MeasureError, match="fine staircase"):
+        timemon.measure_thresholds(env, fine=True, likely=True)
+
+
+def test_garbled_near_staircase_fails_without_falling_back(tmp_path, monkeypatch):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    runs = []
+
+    def garbled(env, name, levels_mv, swaps, extra, options):
+        runs.append(name)
+        return [1, 0] * (len(levels_mv) // 2), 0.864
+
+    monkeypatch.setattr(timemon, "run_staircase", garbled)
+    for fine in (False, True):
+        with pytest.raises(timemon.measure.MeasureError, match="clean step"):
+            timemon.measure_thresholds(env, fine=fine, likely=True)
+    assert runs == ["threshold_near", "threshold_near"]
 
 
 def test_first_cycle_follows_one_whole_preset_period():
