@@ -226,14 +226,15 @@ flip-flops and 1154 generic cells before mapping.
 Readings on transistor packets come from the timemon bench (benches/timemon.py),
 run through signoff at each corner and on five mismatch samples at
 tt_027C_1v80, all on the schematic with wire loads. The bench measures the
-comparator threshold on a 5 mV staircase, the charge and discharge packets of
-the assembled monitor over -400 to +400 ps and over integrator states around
-its threshold, and the step that the swap kick adds. It iterates the zero
-reading and 20 readings through olomark_tmon (Verilator) on those packets.
-Intervals are taken at the monitor's pins. Every run, nominal or sample, does
-the same work, because error_ps moves when any part of the threshold or
-packet run is left out (failure note "Monitor benches take more than their
-share of the CI time").
+comparator threshold on a 5 mV staircase (four levels from -5 to 10 mV,
+widened to +-30 mV only when their bits never change), the charge and
+discharge packets of the assembled monitor over -400 to +400 ps and over
+integrator states around its threshold, and the step that the swap kick
+adds. It iterates the zero reading and 20 readings through olomark_tmon
+(Verilator) on those packets. Intervals are taken at the monitor's pins.
+Every run, nominal or sample, does the same work, because error_ps moves
+when any part of the threshold or packet run is left out (failure note
+"Monitor benches take more than their share of the CI time").
 
 fb is driven with the divider's own pulse through the bench's source and kit
 inverters. Six normal cycles of each swap state take N = 24's pulse
@@ -333,9 +334,12 @@ hold, every cycle at N = 24's pulse charged for 12.26 ns (failure note
 
 The whole monitor runs as a second bench, timemon_stream
 (``benches/timemon.py --stream``), at the three corners. It measures the
-threshold once more on a 250 uV staircase in each swap state, repeats the
-packet run, and then runs 256 cycles of the assembled monitor at 150 ps with
-fb at N = 24's pulse, driven with the logic's swap and preset timing. Its bit
+threshold once more on a 250 uV staircase in each swap state about 2.5 mV,
+where every corner has found the coarse step. Only when a swap state's bits
+never change there does it run the coarse staircase and a fine one about
+its step. It repeats the packet run and then runs 256 cycles of the
+assembled monitor at 150 ps with fb at N = 24's pulse, driven with the
+logic's swap and preset timing. Its bit
 stream is compared with the packet iteration from the same start state. The
 threshold, packet and stream decks of this bench all run at reltol 1e-4 with
 a largest step of 400 ps, so that the packets and the stream share one step
@@ -422,6 +426,40 @@ five samples of timemon). The packet runs of the detector and model benches
 take the same decks and grow as well, which was not measured. No further
 cut was found that moves no figure beyond its spread (failure note "Monitor
 benches drove ref and fb without the detector's load").
+
+A later round (commit 0ce2ee0) looks for the comparator step where every run
+has found it before it runs the whole coarse staircase, and holds OpenBLAS
+to one thread. The reading bench's staircase then runs four levels in place
+of 13, and the stream bench no longer runs its coarse staircase at the three
+corners (failure note "Monitor benches take more than their share of the CI
+time", section "Divider pulse and detector load"). Runs of commit b0a8042
+(before) and commit 0ce2ee0 (after) through signoff on the schematic, one at
+a time on a machine shared with other runs, are compared below. The ss
+figures before come from the CI run of commit b649da9, whose benches and
+cells are the same. CPU times are those that the bench prints.
+
+=================================  ===============  ===============  ===============
+Run, before / after                tt_027C_1v80     ss_125C_1v71     ff_n40C_1v89
+=================================  ===============  ===============  ===============
+timemon error_ps                   1.75 / 1.75      3.75 / 3.75      4.25 / 4.25
+timemon threshold_mv               2.5222 / 2.5274  2.5204 / 2.5184  2.5246 / 2.5219
+timemon staircase iterations       4 621 / 1 515    4 540 / 1 435    5 210 / 2 015
+timemon CPU (s)                    54 / 54          51 / 51, 53      55 / 57
+timemon_stream stream_mismatches   8 / 8            140 / 140        12 / 12
+timemon_stream count divergence    1 / 1            1 / 1            1 / 1
+timemon_stream CPU (s)             326 / 340        322 / 325        371 / 370
+=================================  ===============  ===============  ===============
+
+Every other figure of both benches is the same as before, and the packet and
+stream runs took the same Newton iterations. Identical packet runs took up
+to 6 % more CPU time in one run than in another, which is more than this
+round takes out (about 1.6 CPU s a reading run and 4.6 CPU s a stream run,
+from the removed and shortened decks timed alone). The five samples, run at
+tt two at a time, read error_ps of 3.50, 7.25, 8.00, 5.25 and 5.00 ps as
+before, their threshold_mv moved by up to 4.1 uV, and gain_error_pct of
+samples 1 and 3 moved by 0.005 and 0.008 %. The round takes about 0.44 of
+the 4.8 CPU minutes that the divider's pulse and the detector load added to
+a whole CI run.
 
 7. Crossings
 ------------
@@ -510,9 +548,10 @@ Function                                      Result
 ============================================  ====================================================
 measure_packets(env, fine=True, extra="",     Packets(model, v_start, residual, vmid, delay_ps,
 options=TRAN_OPTIONS, step=MAX_STEP,          pulse_shift_ps, ref_duty) at the run's corner and
-threshold_options=None, levels=COARSE_MV)     on the given step control, vmid at the operating
-                                              point; the staircases take threshold_options when
-                                              given
+threshold_options=None, levels=COARSE_MV,     on the given step control, vmid at the operating
+likely=False)                                 point; the staircases take threshold_options when
+                                              given, and likely looks for the step at NEAR_MV
+                                              (or LIKELY_MV when fine) before levels
 feedback_high(ratio)                          high time of the divider's feedback pulse at N, in s
                                               (FEEDBACK_HIGH for N = 24, LONG_HIGH for N = 15)
 pwl_clock(rises, high, vdd)                   PWL clock with 100 ps edges, one high time for

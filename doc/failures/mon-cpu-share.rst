@@ -161,3 +161,124 @@ The cost of both benches sits in the switching after each reference edge,
 which the step control cannot cheapen without moving the packets. This is
 not mended. The two benches stay far above their share of the group's
 ceiling, and monitor_stream_time stays in signoff/pending.
+
+Divider pulse and detector load
+-------------------------------
+
+The divider's feedback pulse, the ramp hold and the detector's input gates
+(commits 880c8b0, 9dd5348 and 2bfe507) raised both benches again. In whole
+CI runs on clean clones the timemon bench took 54, 51 and 54 s at tt, ss and
+ff on commit b649da9 against 43, 42 and 44 s on commit 0306b29, and the
+timemon_stream bench 335, 322 and 372 s against 262, 261 and 293 s. Over
+the eight reading runs and three stream runs of a CI run that is 4.8 CPU
+minutes.
+
+Where the added time sits
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The accepted time points of the two CI streams at tt_027C_1v80 (schematic)
+were counted by their place in the 40 ns cycle. The counts per cycle are
+listed below.
+
+=============================  ==================  ==================
+Part of the cycle              Commit 0306b29      Commit b649da9
+=============================  ==================  ==================
+0 to 2 ns, ref and fb rise     56.4                68.9
+3 to 4 ns, fb falls            2.2                 27.9
+5 to 6 ns, delay crossing      22.7                24.8
+10 to 12 ns, ref falls         59.0                55.6
+20 to 22 ns, ref and fb rise   54.0                63.8
+23 to 24 ns, fb falls          7.6                 27.9
+30 to 32 ns, ref falls         53.5                49.5
+rest of the cycle              89.6                91.0
+whole cycle                    345.0               409.3
+=============================  ==================  ==================
+
+The quiet parts run at the largest step (2 to 3 points a ns) in both
+versions, so neither the ramp hold nor the load sets short steps where no
+edge is. Of the 64 added points, 46 sit at the two falling edges of fb,
+which the 10 ns pulse placed on the falling reference edge and N = 24's
+pulse places 3.3 ns after each rise. The rest follow the slower rising
+edges of ref and fb. A 15-cycle stream probe at tt_027C_1v80 (schematic,
+the stream deck of commit b649da9, run alone in ngspice) gave the shares
+listed below.
+
+==================================  ==========  ========  =============
+Probe                               Iterations  Accepted  Transient (s)
+==================================  ==========  ========  =============
+bench deck                          33 144      6 462     15.5
+fb high for 9.9 ns                  30 379      5 920     14.4
+no detector load                    30 914      6 053     13.6
+both                                28 792      5 608     12.7
+==================================  ==========  ========  =============
+
+The divider's pulse costs about 7 % of the stream and the load about 12 %.
+Both are the waveforms and loads of the loop, so neither was changed.
+
+Work done more than once
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each deck solves its own operating point, but that takes about 100 Newton
+iterations and 0.02 s. What each deck repeats is the subcircuit and
+parameter expansion of the kit's devices, 1.6 to 1.9 s of the 2.1 s that a
+deck takes before its transient starts. It grows faster than the device
+count (0.35, 0.74, 1.83 and 4.54 s for 100, 200, 400 and 800 nfet_01v8), so
+it can't be cut by splitting decks. The preset ramp before the first cycle
+takes 343 to 589 points, 1 to 3 % of a packet run. The pulse shift is
+already read from the long-pulse cycles of the reading bench's own packet
+run, and the stream bench keeps its own packets for the reason given in
+"Monitor stream of 256 cycles does not fit a 30-minute run".
+
+Attempts
+~~~~~~~~
+
+Every run below was made through signoff on the schematic with one ngspice
+thread, on commit b0a8042 before a change and on commit 0ce2ee0 after it,
+one at a time beside other runs at a load average of three to eight. At
+ss_125C_1v71 the figures before are those of the CI run of commit b649da9,
+whose benches and cells are the same. Identical packet runs took 49.2 and
+50.4 s of transient time at tt and 49.9 and 53.0 s at ff in two such runs,
+so the load moves a run's CPU time by up to 6 %, more than any saving
+below. The savings are therefore given from the decks that a change
+removes or shortens, each timed alone in ngspice.
+
+#. OpenBLAS held to one thread before numpy loads (kept). Loading the bench
+   took 0.20 in place of 0.83 CPU s. The figures can't change.
+#. The reading bench's coarse staircase first runs the four levels -5, 0, 5
+   and 10 mV (NEAR_MV), and the whole +-30 mV staircase only when the bits
+   never change (kept). Every corner and sample has found its step within
+   those levels. The staircase took 1 515 in place of 4 621 iterations and
+   0.73 in place of 2.04 s of transient time at tt, and the deck 3.0 in
+   place of 4.0 CPU s alone. vmid's mean over the shorter run moved
+   threshold_mv by up to 5.2 uV. error_ps stayed 1.75, 3.75 and 4.25 ps at
+   tt, ss_125C_1v71 and ff_n40C_1v89 and 3.50, 7.25, 8.00, 5.25 and 5.00 ps
+   over the five samples, and gain_error_pct of samples 1 and 3 moved by
+   0.005 and 0.008 %. Every other figure was unchanged.
+#. The stream bench runs its 250 uV staircase about 2.5 mV (LIKELY_MV)
+   first, and the coarse staircase only when a swap state never changes
+   its bit (kept). At the three corners the coarse step was 0 to 5 mV, so
+   the fine staircase is the same deck as before and the coarse deck
+   (4 621 iterations, 4.0 CPU s alone) is no longer run. The stream figures
+   are unchanged, with the same Newton iterations in the packet and stream
+   runs.
+#. One ngspice session for the stream bench's packet and stream decks, the
+   second run set up by alter (not tried). In a session probe on the
+   staircase deck a second transient without reset saved 1.2 s of setup
+   against a fresh process, and reset costs a whole setup again. The stream
+   needs its sources changed from a PWL to a pulse, and an operating point
+   solved after an earlier run can settle in another state of the monitor's
+   latches, which the detector bench's pump runs meet and work round by
+   reading the deck afresh. 4 s a CI run was not worth that hazard.
+#. The stream bench's packet run without its eight zero cycles (not tried).
+   The stream uses no zero packet, but about four cycles of each swap state
+   would then discharge, the least that the discharge fit takes.
+#. bypass=0 and the Sparse solver in place of KLU, on the 15-cycle probe.
+   The transient took 20.2 and 18.7 s against 15.7 s, so the bench's
+   settings are already the cheaper ones.
+
+The changes take about 1.6 CPU s from each reading run and 4.6 CPU s from
+each stream run, 26 CPU s or 0.44 CPU minutes of a whole CI run. The other
+4.4 CPU minutes sit in the edges of the divider's pulse and the
+detector load, which the loop has, and in the Newton iterations of the
+packet and stream runs, whose step control has been tried in every form
+above. This is not mended, and monitor_stream_time stays in signoff/pending.

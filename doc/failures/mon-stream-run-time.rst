@@ -129,3 +129,16 @@ points of a cycle lie outside the charge window, where no node needs a
 bound that holds only during the charge was tried in the next round and
 saved under 2 % of the stream's iterations (failure note "Monitor benches
 take more than their share of the CI time").
+
+The divider's feedback pulse and the detector load raised the stream again,
+to 409 accepted points a cycle against 345 (CI runs of commits b649da9 and
+0306b29 at tt_027C_1v80, schematic). The quiet parts still run at the
+400 ps step, and 46 of the added points sit at the two falling edges of fb
+that N = 24's pulse places 3.3 ns after each rise. In a 15-cycle probe the
+pulse cost about 7 % of the stream's transient time and the load about 12 %
+(failure note "Monitor benches take more than their share of the CI time",
+section "Divider pulse and detector load"). Both are the loop's own, so the
+stream keeps them. The bench now skips its coarse staircase wherever the
+fine staircase about 2.5 mV crosses in both swap states, as it does at the
+three corners, which saves about 4 CPU s of its 330 to 370 s. The stream's
+step control was not changed in this round.
