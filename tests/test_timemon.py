@@ -834,6 +834,31 @@ def test_garbled_near_staircase_fails_without_falling_back(tmp_path, monkeypatch
     assert runs == ["threshold_near", "threshold_near"]
 
 
+def test_failed_near_run_is_not_read_as_a_miss(tmp_path, monkeypatch):
+    env = timemon.Environment("header.spice", "cells.spice", tmp_path, VDD)
+    names = []
+
+    def broken(folder, name, deck, vectors, stop):
+        names.append(name)
+        raise timemon.BenchError(f"{name}: no waveform file")
+
+    monkeypatch.setattr(timemon, "simulate", broken)
+    for fine in (False, True):
+        with pytest.raises(timemon.BenchError, match="threshold_near"):
+            timemon.measure_thresholds(env, fine=fine, likely=True)
+    assert names == ["threshold_near", "threshold_near"]
+
+    # a bit caught between levels is a garbled run, not a miss
+    def halfway(folder, name, deck, vectors, stop):
+        time = np.linspace(0.0, stop, 400)
+        return {"time": time, "v(vstair)": np.zeros_like(time),
+                "v(bit)": np.full_like(time, 0.5 * VDD), "v(vmid)": np.full_like(time, 0.864)}
+
+    monkeypatch.setattr(timemon, "simulate", halfway)
+    with pytest.raises(timemon.measure.MeasureError, match="neither low nor high"):
+        timemon.measure_thresholds(env, fine=False, likely=True)
+
+
 def test_first_cycle_follows_one_whole_preset_period():
     # preset is released after a rising reference edge that follows at least
     # one whole preset ramp, and the first cycle opens one period later
