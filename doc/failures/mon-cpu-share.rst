@@ -274,11 +274,14 @@ removes or shortens, each timed alone in ngspice.
    would then discharge, the least that the discharge fit takes.
 #. bypass=0 and the Sparse solver in place of KLU, on the 15-cycle probe.
    The transient took 20.2 and 18.7 s against 15.7 s, so the bench's
-   settings are already the cheaper ones.
+   settings are already the cheaper ones. abstol at 1e-10 or vntol at 1e-5
+   left the iterations within 2 % and the transient within 4 %, as the
+   earlier rounds found, and were not kept.
 
 The changes take about 1.6 CPU s from each reading run and 4.6 CPU s from
 each stream run, 26 CPU s or 0.44 CPU minutes of a whole CI run. The other
-4.4 CPU minutes sit in the edges of the divider's pulse and the
-detector load, which the loop has, and in the Newton iterations of the
-packet and stream runs, whose step control has been tried in every form
-above. This is not mended, and monitor_stream_time stays in signoff/pending.
+4.4 CPU minutes sit in the edges of the divider's pulse and the detector
+load, which the loop has, and in the Newton iterations of the packet and
+stream runs, whose step control the earlier rounds have tried without a
+cut that keeps the packets. This is not mended, and monitor_stream_time
+stays in signoff/pending.
