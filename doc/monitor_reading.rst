@@ -434,9 +434,8 @@ of 13, and the stream bench no longer runs its coarse staircase at the three
 corners (failure note "Monitor benches take more than their share of the CI
 time", section "Divider pulse and detector load"). Runs of commit b0a8042
 (before) and commit 0ce2ee0 (after) through signoff on the schematic, one at
-a time on a machine shared with other runs, are compared below. The ss
-figures before come from the CI run of commit b649da9, whose benches and
-cells are the same. CPU times are those that the bench prints.
+a time on a machine shared with other runs, are compared below. CPU times
+are those that the bench prints.
 
 =================================  ===============  ===============  ===============
 Run, before / after                tt_027C_1v80     ss_125C_1v71     ff_n40C_1v89
@@ -444,10 +443,10 @@ Run, before / after                tt_027C_1v80     ss_125C_1v71     ff_n40C_1v8
 timemon error_ps                   1.75 / 1.75      3.75 / 3.75      4.25 / 4.25
 timemon threshold_mv               2.5222 / 2.5274  2.5204 / 2.5184  2.5246 / 2.5219
 timemon staircase iterations       4 621 / 1 515    4 540 / 1 435    5 210 / 2 015
-timemon CPU (s)                    54 / 54          51 / 51, 53      55 / 57
+timemon CPU (s)                    54 / 54          53 / 51, 53      55 / 57
 timemon_stream stream_mismatches   8 / 8            140 / 140        12 / 12
 timemon_stream count divergence    1 / 1            1 / 1            1 / 1
-timemon_stream CPU (s)             326 / 340        322 / 325        371 / 370
+timemon_stream CPU (s)             326 / 340        323 / 325        371 / 370
 =================================  ===============  ===============  ===============
 
 Every other figure of both benches is the same as before, and the packet and
@@ -455,8 +454,9 @@ stream runs took the same Newton iterations. Identical packet runs took up
 to 6 % more CPU time in one run than in another, which is more than this
 round takes out (about 1.6 CPU s a reading run and 4.6 CPU s a stream run,
 from the removed and shortened decks timed alone). The five samples, run at
-tt two at a time, read error_ps of 3.50, 7.25, 8.00, 5.25 and 5.00 ps as
-before, their threshold_mv moved by up to 4.1 uV, and gain_error_pct of
+tt two at a time on commit 0ce2ee0, read error_ps of 3.50, 7.25, 8.00, 5.25
+and 5.00 ps as in the CI run of commit b649da9, whose benches and cells are
+the same. Their threshold_mv moved by up to 4.1 uV, and gain_error_pct of
 samples 1 and 3 moved by 0.005 and 0.008 %. The round takes about 0.44 of
 the 4.8 CPU minutes that the divider's pulse and the detector load added to
 a whole CI run.

@@ -234,13 +234,11 @@ Attempts
 
 Every run below was made through signoff on the schematic with one ngspice
 thread, on commit b0a8042 before a change and on commit 0ce2ee0 after it,
-one at a time beside other runs at a load average of three to eight. At
-ss_125C_1v71 the figures before are those of the CI run of commit b649da9,
-whose benches and cells are the same. Identical packet runs took 49.2 and
-50.4 s of transient time at tt and 49.9 and 53.0 s at ff in two such runs,
-so the load moves a run's CPU time by up to 6 %, more than any saving
-below. The savings are therefore given from the decks that a change
-removes or shortens, each timed alone in ngspice.
+one at a time beside other runs at a load average of three to eight.
+Identical packet runs took 49.2 and 50.4 s of transient time at tt and 49.9
+and 53.0 s at ff in two such runs, so the load moves a run's CPU time by up
+to 6 %, more than any saving below. The savings are therefore given from the
+decks that a change removes or shortens, each timed alone in ngspice.
 
 #. OpenBLAS held to one thread before numpy loads (kept). Loading the bench
    took 0.20 in place of 0.83 CPU s. The figures can't change.
@@ -251,9 +249,10 @@ removes or shortens, each timed alone in ngspice.
    0.73 in place of 2.04 s of transient time at tt, and the deck 3.0 in
    place of 4.0 CPU s alone. vmid's mean over the shorter run moved
    threshold_mv by up to 5.2 uV. error_ps stayed 1.75, 3.75 and 4.25 ps at
-   tt, ss_125C_1v71 and ff_n40C_1v89 and 3.50, 7.25, 8.00, 5.25 and 5.00 ps
-   over the five samples, and gain_error_pct of samples 1 and 3 moved by
-   0.005 and 0.008 %. Every other figure was unchanged.
+   tt, ss_125C_1v71 and ff_n40C_1v89, and 3.50, 7.25, 8.00, 5.25 and 5.00 ps
+   over the five samples as in the CI run of commit b649da9 (same benches
+   and cells). gain_error_pct of samples 1 and 3 moved by 0.005 and 0.008 %,
+   and every other figure was unchanged.
 #. The stream bench runs its 250 uV staircase about 2.5 mV (LIKELY_MV)
    first, and the coarse staircase only when a swap state never changes
    its bit (kept). At the three corners the coarse step was 0 to 5 mV, so
