@@ -39,7 +39,7 @@ KVCO_STEP      = 0.1
 CONTROL_MARGIN = 0.45
 
 # Pump balance: the first feedback edge comes before the detector is enabled,
-# the first offset runs three more cycles and a widened offset two, and each
+# the first offset runs two more cycles and a widened offset two, and each
 # later offset is read on its first cycle. A single cycle's charge scatters by
 # up to 0.15 fC at reltol 1e-4, at times alternating from cycle to cycle, so a
 # settling offset is read once its cycles agree, with up to SETTLE_EXTRA more
@@ -55,6 +55,7 @@ PAUSE_DELAY    = 14e-9
 UNPLANNED_PS   = -2000.0
 OFFSET_LIMIT   = 1500.0
 SETTLE_FC      = 0.1
+LEAD_EDGES     = 3          # the edge before enable and two cycles
 
 # Window grid: the filter is held at each point through MOVE_CYCLES quiet
 # cycles with no reference or feedback edge, because the pump's dummy buffer
@@ -220,6 +221,41 @@ def ring_frequency(edges, skip=RING_SKIP, periods=RING_PERIODS):
     first = half / (last[half] - last[0])
     second = half / (last[-1] - last[half])
     return float(value), bool(abs(first - second) <= RING_SETTLE * value)
+
+
+def band_search(frequency, target=TARGET_HZ, bands=BANDS):
+    """Lowest band whose frequency(band) reaches target, the last band if none does.
+
+    A bisection whose split is aimed by interpolation between the nearest
+    bands read on either side, once there are both. The bands of a ring are
+    nearly evenly spaced, so an aimed split lands next to the answer. If it
+    leaves more than half of the range, the next split is plain.
+    """
+    low, high = 0, bands - 1
+    seen = {}
+    aim = True
+    while low < high:
+        middle = (low + high) // 2
+        below = [band for band in seen if band < low]
+        above = [band for band in seen if band >= high]
+        aimed = False
+        if aim and below and above:
+            first, last = max(below), min(above)
+            if seen[last] > seen[first]:
+                estimate = first + (target - seen[first]) * (last - first) / (seen[last] - seen[first])
+                middle = min(max(math.floor(estimate), low), high - 1)
+                aimed = True
+        value = float(frequency(middle))
+        if not math.isfinite(value):
+            raise MeasureError(f"band {middle} gave a frequency of {value}")
+        seen[middle] = value
+        span = high - low
+        if value >= target:
+            high = middle
+        else:
+            low = middle + 1
+        aim = not aimed or 2 * (high - low) <= span
+    return low
 
 
 def lock_voltage(voltages, frequencies, target):
@@ -560,13 +596,7 @@ def measure_ring(env):
         vmid = float(table["v(vmid)"][0])
         runs = RingRuns(session, env.vdd)
 
-        low, high = 0, BANDS - 1
-        while low < high:
-            middle = (low + high) // 2
-            if runs.frequency(middle, vmid, precise=False) >= TARGET_HZ:
-                high = middle
-            else:
-                low = middle + 1
+        low = band_search(lambda band: runs.frequency(band, vmid, precise=False))
         candidates = [band for band in (low - 1, low) if 0 <= band < BANDS]
         measured = {band: runs.frequency(band, vmid) for band in candidates}
         band = min(candidates, key=lambda b: abs(measured[b] - TARGET_HZ))
@@ -785,6 +815,7 @@ class Pump:
         self.ran = 0
         self.plan = []
         self.icp, self.trim = ICP_CODE, 0
+        self.idle_point = None
 
     def set_code(self, code):
         self.trim = code
@@ -831,6 +862,7 @@ class Pump:
                               f"{PUMP_MAX_STEP:.4g}"])
             table = self.read_part(pause)
             if own_state(table):
+                self.idle_point = (self.icp, self.trim, float(table["i(vsense)"][0]))
                 return table
         check_operating_point(table)
 
@@ -956,7 +988,7 @@ class Pump:
         same transient, which pauses while the first offsets are read.
         """
         self.set_code(0)
-        plan = [BALANCE_PS[0]] * 4
+        plan = [BALANCE_PS[0]] * LEAD_EDGES
         offset, charge, _, _ = self.settled(plan, self.start(plan), 1)
         plan = self.plan
         read = []
@@ -995,7 +1027,7 @@ class Pump:
         self.set_icp(code)
         self.set_code(0)
         first_ps = float(round(1e12 * zero_crossing(*reference)[0]))
-        plan = [first_ps] * 4
+        plan = [first_ps] * LEAD_EDGES
         first, charge, _, _ = self.settled(plan, self.start(plan), 1)
         estimate, _ = shifted_zero(scaled(reference, code / ICP_CODE), first, charge)
         second_ps = second_offset(first_ps, 1e12 * (estimate - first))
@@ -1034,13 +1066,20 @@ class IdleCurrents:
     """Pump current into the filter with the detector off, at the lock voltage.
 
     Each is read at the operating point of a transient of its own, so a
-    paused run is kept in a session of its own.
+    paused run is kept in a session of its own. A pump run starts from the
+    same operating point at its own codes, which add takes from it.
     """
 
     def __init__(self, session, vdd):
         self.session = session
         self.vdd = vdd
         self.found = {}
+
+    def add(self, point):
+        icp, trim, current = point
+        if not math.isfinite(current):
+            raise MeasureError(f"idle current {current} at pump code {icp} is not finite")
+        self.found[(icp, trim)] = current
 
     def current(self, icp, trim):
         key = (icp, trim)
@@ -1160,6 +1199,7 @@ def main(arguments):
         else:
             pump.finish()
             idle = IdleCurrents(session, env.vdd)
+        idle.add(pump.idle_point)
 
         # trim on the monitor's readings
         trims = {ICP_CODE: trim_code(trim, monitor, found, balance, idle, ICP_CODE)}
@@ -1177,6 +1217,7 @@ def main(arguments):
             for code in GRID_CODES:
                 if code != ICP_CODE:
                     curve = pump.code_balance(code, balance)
+                    idle.add(pump.idle_point)
                     trims[code] = trim_code(trim, monitor, found, curve, idle, code)
                     points += window_points(pump, code, curve, trims[code], window)
                     pump.finish()

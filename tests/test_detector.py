@@ -207,6 +207,58 @@ def test_ring_frequency_short_run_is_unsettled():
     assert not settled
 
 
+def bisection(frequency, target, bands=64):
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+def counted(frequency):
+    calls = []
+
+    def read(band):
+        calls.append(band)
+        return frequency(band)
+    return read, calls
+
+
+def test_band_search_of_even_bands_lands_next_to_the_answer():
+    # 29.5 MHz a band from 923.3 MHz at band 31: band 41 is the first at 1200 MHz
+    read, calls = counted(lambda band: 923.3e6 + 29.5e6 * (band - 31))
+    assert detector.band_search(read, 1200e6) == 41
+    assert calls == [31, 47, 40, 41]
+
+
+def test_band_search_agrees_with_bisection_on_uneven_bands():
+    def frequency(band):
+        return 600e6 + 4e6 * band + 0.2e6 * band ** 2 + (3e6 if band % 8 == 7 else 0.0)
+    for target in np.linspace(590e6, 1900e6, 263):
+        read, calls = counted(frequency)
+        assert detector.band_search(read, target) == bisection(frequency, target)
+        assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("target, band", [(100e6, 0), (5e9, 63)])
+def test_band_search_beyond_the_range_ends_at_its_edge(target, band):
+    assert detector.band_search(lambda b: 600e6 + 20e6 * b, target) == band
+
+
+def test_band_search_on_a_flat_stretch_splits_plainly():
+    def frequency(band):
+        return 1000e6 if band < 40 else 1300e6
+    assert detector.band_search(frequency, 1200e6) == 40
+
+
+def test_band_search_of_a_garbled_frequency_fails():
+    with pytest.raises(MeasureError):
+        detector.band_search(lambda band: float("nan"), 1200e6)
+
+
 def test_lock_voltage_of_a_known_band():
     # 1150, 1190, 1230 MHz at 0.76, 0.86, 0.96 V: 1200 MHz at 0.885 V
     voltage = detector.lock_voltage([0.76, 0.86, 0.96], [1150e6, 1190e6, 1230e6], 1200e6)
@@ -477,7 +529,7 @@ def test_balance_inside_the_first_offsets_reads_three_points():
     pump = PlannedPump(-12.0)
     offsets, charges = pump.balance()
     assert np.allclose(offsets, np.array([-20.0, 0.0, 20.0]) * PS)
-    assert pump.plan == [-20.0] * 4 + [0.0, 20.0]
+    assert pump.plan == [-20.0] * detector.LEAD_EDGES + [0.0, 20.0]
     assert not pump.finished, "the run goes on to the window grid"
     crossing, slope = detector.zero_crossing(offsets, charges)
     assert crossing == pytest.approx(-12.0 * PS, abs=1e-16)
@@ -487,7 +539,7 @@ def test_balance_inside_the_first_offsets_reads_three_points():
 def test_balance_outside_widens_in_the_same_run():
     pump = PlannedPump(-57.4)
     offsets, charges = pump.balance()
-    assert pump.plan == [-20.0] * 4 + [0.0, 20.0] + [-69.0] * 2 + [-45.0]
+    assert pump.plan == [-20.0] * detector.LEAD_EDGES + [0.0, 20.0] + [-69.0] * 2 + [-45.0]
     assert sorted(np.round(np.array(offsets) / PS, 6)) == [-69.0, -45.0, -20.0, 0.0, 20.0]
     crossing, _ = detector.zero_crossing(offsets, charges)
     assert crossing == pytest.approx(-57.4 * PS, abs=1e-16)
@@ -505,9 +557,23 @@ def test_kick_after_a_step_adds_a_cycle_at_the_widened_offset():
     # 0.3 fC on the first cycle after each step, read on the first cycle at 0 and 20 ps
     pump = PlannedPump(-57.4, step_kicks=(0.3,))
     pump.balance()
-    widened = pump.plan[6:]
+    widened = pump.plan[detector.LEAD_EDGES + 2:]
     assert widened[:-1] == [widened[0]] * 3
     assert widened[-1] == widened[0] + 2 * detector.BALANCE_WIDEN
+
+
+def test_first_cycle_off_by_its_enable_kick_adds_a_cycle():
+    pump = PlannedPump(-12.0, enable_kicks=(0.15,))
+    offsets, charges = pump.balance()
+    assert pump.plan[:4] == [-20.0] * 4
+    assert charges[0] == pytest.approx(70e-6 * -8.0 * PS, abs=1e-20)
+
+
+def test_settled_start_is_read_on_its_second_cycle():
+    pump = PlannedPump(-12.0, enable_kicks=(0.08,))
+    offsets, charges = pump.balance()
+    assert pump.plan[:4] == [-20.0] * 3 + [0.0]
+    assert charges[0] == pytest.approx(70e-6 * -8.0 * PS, abs=1e-20)
 
 
 def test_slow_start_adds_cycles_before_the_first_read():
@@ -532,7 +598,7 @@ def test_pump_that_never_settles_fails():
     pump = PlannedPump(0.0, enable_kicks=kicks)
     with pytest.raises(MeasureError):
         pump.balance()
-    assert pump.plan == [-20.0] * (4 + detector.SETTLE_EXTRA), "a cycle run but never read"
+    assert pump.plan == [-20.0] * (detector.LEAD_EDGES + detector.SETTLE_EXTRA), "a cycle run but never read"
 
 
 def test_widened_offset_that_never_settles_fails():
@@ -576,7 +642,7 @@ def test_code_balance_of_a_nearby_zero():
     curve = pump.code_balance(3, balance)
     # a run of its own, settled at the first offset and one cycle at the second
     assert pump.runs == 2
-    assert pump.plan == [-12.0] * 4 + [-32.0]
+    assert pump.plan == [-12.0] * detector.LEAD_EDGES + [-32.0]
     crossing, slope = detector.zero_crossing(*curve)
     assert crossing == pytest.approx(-25.0 * PS, abs=1e-16)
     assert slope == pytest.approx(70e-6 * 3 / 9, rel=1e-9)
@@ -588,7 +654,7 @@ def test_code_balance_of_a_far_zero_settles_its_second_offset():
     balance = pump.balance()
     pump.finish()
     curve = pump.code_balance(15, balance)
-    assert pump.plan == [-12.0] * 4 + [80.0, 80.0]
+    assert pump.plan == [-12.0] * detector.LEAD_EDGES + [80.0, 80.0]
     crossing, slope = detector.zero_crossing(*curve)
     assert crossing == pytest.approx(80.0 * PS, abs=1e-16)
     assert slope == pytest.approx(70e-6 * 15 / 9, rel=1e-9)
@@ -601,8 +667,8 @@ def test_grid_point_near_the_balance_reads_once():
     read = pump.grid_point(balance, -12.0 * PS, volts=1.35)
     assert read.cycles == 2
     assert read.zero == pytest.approx(-6.0 * PS, abs=0.05 * PS)
-    # the balance ran edges 0 to 5, then the quiet cycles, then the read
-    first = 6 + detector.MOVE_CYCLES
+    # the balance ran edges 0 to 4, then the quiet cycles, then the read
+    first = detector.LEAD_EDGES + 2 + detector.MOVE_CYCLES
     assert read.before == pytest.approx(detector.FIRST_REF + PERIOD * first - 1e-9, abs=1e-15)
 
 
@@ -1027,6 +1093,33 @@ def test_false_operating_point_is_taken_again_from_a_fresh_deck(tmp_path):
     after = session.lines[session.lines.index("reset"):]
     assert "alter vicp0 = 1.89" in after and "alter vtrim6 = 1.89" in after
     assert any(line.startswith("tran") for line in after)
+
+
+def test_run_keeps_the_idle_current_of_its_own_operating_point(tmp_path):
+    session = OperatingPointSession(tmp_path)
+    pump = detector.Pump(session, 1.89, 0.84)
+    pump.set_icp(15)
+    pump.set_code(-3)
+    pump.start([0.0] * 4)
+    assert pump.idle_point == (15, -3, pytest.approx(-1e-9))
+    idle = detector.IdleCurrents(session, 1.89)
+    idle.add(pump.idle_point)
+    before = list(session.lines)
+    assert idle.current(15, -3) == pytest.approx(-1e-9)
+    assert session.lines == before, "no operating point solved again"
+
+
+def test_run_on_a_false_operating_point_keeps_no_idle_current(tmp_path):
+    pump = detector.Pump(OperatingPointSession(tmp_path, stay_false=True), 1.89, 0.84)
+    with pytest.raises(MeasureError):
+        pump.start([0.0] * 4)
+    assert pump.idle_point is None
+
+
+def test_idle_current_that_is_not_finite_fails(tmp_path):
+    idle = detector.IdleCurrents(IdleSession(tmp_path), 1.8)
+    with pytest.raises(MeasureError):
+        idle.add((9, 0, float("nan")))
 
 
 def test_operating_point_false_after_a_fresh_deck_fails(tmp_path):
