@@ -39,7 +39,7 @@ KVCO_STEP      = 0.1
 CONTROL_MARGIN = 0.45
 
 # Pump balance: the first feedback edge comes before the detector is enabled,
-# the first offset runs two more cycles and a widened offset two, and each
+# the first offset runs three more cycles and a widened offset two, and each
 # later offset is read on its first cycle. A single cycle's charge scatters by
 # up to 0.15 fC at reltol 1e-4, at times alternating from cycle to cycle, so a
 # settling offset is read once its cycles agree, with up to SETTLE_EXTRA more
@@ -55,7 +55,7 @@ PAUSE_DELAY    = 14e-9
 UNPLANNED_PS   = -2000.0
 OFFSET_LIMIT   = 1500.0
 SETTLE_FC      = 0.1
-LEAD_EDGES     = 3          # the edge before enable and two cycles
+LEAD_EDGES     = 4          # the edge before enable and three cycles
 
 # Window grid: the filter is held at each point through MOVE_CYCLES quiet
 # cycles with no reference or feedback edge, because the pump's dummy buffer
@@ -1066,8 +1066,9 @@ class IdleCurrents:
     """Pump current into the filter with the detector off, at the lock voltage.
 
     Each is read at the operating point of a transient of its own, so a
-    paused run is kept in a session of its own. A pump run starts from the
-    same operating point at its own codes, which add takes from it.
+    paused run is kept in a session of its own. A pump run starts from that
+    operating point at its own codes, and add keeps the current of its first
+    point.
     """
 
     def __init__(self, session, vdd):

@@ -562,20 +562,6 @@ def test_kick_after_a_step_adds_a_cycle_at_the_widened_offset():
     assert widened[-1] == widened[0] + 2 * detector.BALANCE_WIDEN
 
 
-def test_first_cycle_off_by_its_enable_kick_adds_a_cycle():
-    pump = PlannedPump(-12.0, enable_kicks=(0.15,))
-    offsets, charges = pump.balance()
-    assert pump.plan[:4] == [-20.0] * 4
-    assert charges[0] == pytest.approx(70e-6 * -8.0 * PS, abs=1e-20)
-
-
-def test_settled_start_is_read_on_its_second_cycle():
-    pump = PlannedPump(-12.0, enable_kicks=(0.08,))
-    offsets, charges = pump.balance()
-    assert pump.plan[:4] == [-20.0] * 3 + [0.0]
-    assert charges[0] == pytest.approx(70e-6 * -8.0 * PS, abs=1e-20)
-
-
 def test_slow_start_adds_cycles_before_the_first_read():
     # 0.3 fC and 0.15 fC on the second and third cycles after enable
     pump = PlannedPump(-5.0, enable_kicks=(0.6, 0.3, 0.15, 0.02))
