@@ -55,7 +55,6 @@ PAUSE_DELAY    = 14e-9
 UNPLANNED_PS   = -2000.0
 OFFSET_LIMIT   = 1500.0
 SETTLE_FC      = 0.1
-LEAD_EDGES     = 4          # the edge before enable and three cycles
 
 # Window grid: the filter is held at each point through MOVE_CYCLES quiet
 # cycles with no reference or feedback edge, because the pump's dummy buffer
@@ -988,7 +987,7 @@ class Pump:
         same transient, which pauses while the first offsets are read.
         """
         self.set_code(0)
-        plan = [BALANCE_PS[0]] * LEAD_EDGES
+        plan = [BALANCE_PS[0]] * 4
         offset, charge, _, _ = self.settled(plan, self.start(plan), 1)
         plan = self.plan
         read = []
@@ -1027,7 +1026,7 @@ class Pump:
         self.set_icp(code)
         self.set_code(0)
         first_ps = float(round(1e12 * zero_crossing(*reference)[0]))
-        plan = [first_ps] * LEAD_EDGES
+        plan = [first_ps] * 4
         first, charge, _, _ = self.settled(plan, self.start(plan), 1)
         estimate, _ = shifted_zero(scaled(reference, code / ICP_CODE), first, charge)
         second_ps = second_offset(first_ps, 1e12 * (estimate - first))

@@ -89,8 +89,14 @@ freshly read deck, and the testbench stops if it is still false.
 
 The ring (cells/vco.spice) is loaded as in the loop, by the buffer into
 250 fF, the first divider cell and 8 fF of routing, with its bias from the
-bias cell. A binary search at vctrl = vmid finds the band nearest 1200 MHz,
-as the band search does with the filter held at vmid. Two runs at
+bias cell. A search at vctrl = vmid finds the lowest band that reaches
+1200 MHz, and the nearer of it and the band below is used, as the band search
+does with the filter held at vmid. The search bisects the bands, and once a
+band has been read on either side of the target it aims each split by
+interpolating between them, because the bands are nearly evenly spaced. It
+reads four bands at tt and ff where plain bisection read six, and it returns
+the band that bisection returns wherever the frequency rises with the band.
+Two runs at
 vmid - 0.1 V and vmid + 0.1 V give the gain Kvco as their difference over
 0.2 V, and a quadratic through the three points gives the lock voltage. Each
 run measures the last six periods and must show its two halves within 0.3 %,
@@ -132,8 +138,10 @@ The trim DAC is a set of current sources into vctrl that the pulses do not
 switch. Its idle current at each code is read at the operating point of a
 transient whose .ic holds vctrl at the lock voltage, with the detector
 disabled, in a second session of the same deck, so that the paused run goes
-on. The zero at a trim code is the zero of code 0's charge curve shifted by
-the difference of idle currents times the reference period.
+on. At trim code 0 it is the first point of the pump code's own run, which
+starts from that operating point. The zero at a trim code is the zero of code
+0's charge curve shifted by the difference of idle currents times the
+reference period.
 
 Edges not yet planned are held 2 ns early, because ngspice keeps the next
 breakpoint of an altered source and steps over a new edge that comes before

@@ -529,7 +529,7 @@ def test_balance_inside_the_first_offsets_reads_three_points():
     pump = PlannedPump(-12.0)
     offsets, charges = pump.balance()
     assert np.allclose(offsets, np.array([-20.0, 0.0, 20.0]) * PS)
-    assert pump.plan == [-20.0] * detector.LEAD_EDGES + [0.0, 20.0]
+    assert pump.plan == [-20.0] * 4 + [0.0, 20.0]
     assert not pump.finished, "the run goes on to the window grid"
     crossing, slope = detector.zero_crossing(offsets, charges)
     assert crossing == pytest.approx(-12.0 * PS, abs=1e-16)
@@ -539,7 +539,7 @@ def test_balance_inside_the_first_offsets_reads_three_points():
 def test_balance_outside_widens_in_the_same_run():
     pump = PlannedPump(-57.4)
     offsets, charges = pump.balance()
-    assert pump.plan == [-20.0] * detector.LEAD_EDGES + [0.0, 20.0] + [-69.0] * 2 + [-45.0]
+    assert pump.plan == [-20.0] * 4 + [0.0, 20.0] + [-69.0] * 2 + [-45.0]
     assert sorted(np.round(np.array(offsets) / PS, 6)) == [-69.0, -45.0, -20.0, 0.0, 20.0]
     crossing, _ = detector.zero_crossing(offsets, charges)
     assert crossing == pytest.approx(-57.4 * PS, abs=1e-16)
@@ -557,7 +557,7 @@ def test_kick_after_a_step_adds_a_cycle_at_the_widened_offset():
     # 0.3 fC on the first cycle after each step, read on the first cycle at 0 and 20 ps
     pump = PlannedPump(-57.4, step_kicks=(0.3,))
     pump.balance()
-    widened = pump.plan[detector.LEAD_EDGES + 2:]
+    widened = pump.plan[6:]
     assert widened[:-1] == [widened[0]] * 3
     assert widened[-1] == widened[0] + 2 * detector.BALANCE_WIDEN
 
@@ -584,7 +584,7 @@ def test_pump_that_never_settles_fails():
     pump = PlannedPump(0.0, enable_kicks=kicks)
     with pytest.raises(MeasureError):
         pump.balance()
-    assert pump.plan == [-20.0] * (detector.LEAD_EDGES + detector.SETTLE_EXTRA), "a cycle run but never read"
+    assert pump.plan == [-20.0] * (4 + detector.SETTLE_EXTRA), "a cycle run but never read"
 
 
 def test_widened_offset_that_never_settles_fails():
@@ -628,7 +628,7 @@ def test_code_balance_of_a_nearby_zero():
     curve = pump.code_balance(3, balance)
     # a run of its own, settled at the first offset and one cycle at the second
     assert pump.runs == 2
-    assert pump.plan == [-12.0] * detector.LEAD_EDGES + [-32.0]
+    assert pump.plan == [-12.0] * 4 + [-32.0]
     crossing, slope = detector.zero_crossing(*curve)
     assert crossing == pytest.approx(-25.0 * PS, abs=1e-16)
     assert slope == pytest.approx(70e-6 * 3 / 9, rel=1e-9)
@@ -640,7 +640,7 @@ def test_code_balance_of_a_far_zero_settles_its_second_offset():
     balance = pump.balance()
     pump.finish()
     curve = pump.code_balance(15, balance)
-    assert pump.plan == [-12.0] * detector.LEAD_EDGES + [80.0, 80.0]
+    assert pump.plan == [-12.0] * 4 + [80.0, 80.0]
     crossing, slope = detector.zero_crossing(*curve)
     assert crossing == pytest.approx(80.0 * PS, abs=1e-16)
     assert slope == pytest.approx(70e-6 * 15 / 9, rel=1e-9)
@@ -653,8 +653,8 @@ def test_grid_point_near_the_balance_reads_once():
     read = pump.grid_point(balance, -12.0 * PS, volts=1.35)
     assert read.cycles == 2
     assert read.zero == pytest.approx(-6.0 * PS, abs=0.05 * PS)
-    # the balance ran edges 0 to 4, then the quiet cycles, then the read
-    first = detector.LEAD_EDGES + 2 + detector.MOVE_CYCLES
+    # the balance ran edges 0 to 5, then the quiet cycles, then the read
+    first = 6 + detector.MOVE_CYCLES
     assert read.before == pytest.approx(detector.FIRST_REF + PERIOD * first - 1e-9, abs=1e-15)
 
 

@@ -186,3 +186,101 @@ With the kept changes the three corners take 86 to 102 s more than before
 the grid. The cut found in the testbench, the folded lock run and bypass,
 takes 70 to 90 s a corner off a grid that would otherwise cost 165 to
 218 s, so the new points are not fully paid for.
+
+A fifth round followed the grid at pump codes 3 and 15, which took the
+testbench from 89, 82 and 114 s to 241, 243 and 299 s at tt, ss and ff in
+the CI runs of commits 0306b29 and b649da9 (10.9 to 20.1 minutes with the
+five samples). The aim was to take at least 5 of the 9.2 added minutes out
+again, with every code, window point, row, sample and check kept.
+
+The CPU time of each ngspice command was read from the process of its session
+in a run of commit b0a8042 at tt_027C_1v80 (schematic), outside signoff on
+the deck, models and start-up file of its run. It is split below.
+
+======================================  =========  ==================================
+Step                                    CPU (s)    Work
+======================================  =========  ==================================
+Pump cycles after the first part        104.5      34 live cycles
+First part of each pump run             37.0       three operating points and the
+                                                   first four edges of each run
+Moves of the window grid                12.2       nine holds of 16 quiet cycles,
+                                                   three of six
+Idle operating points                   7.5        six, 0.8 s at codes 9 and 15,
+                                                   2.0 s at code 3
+Parses of the pump deck                 7.0        start, pump and idle sessions
+Start operating point                   0.8
+Ring runs                               17.6       eight transients of 14 ns and
+                                                   the operating point
+Packet runs                             52         threshold staircase and packets
+======================================  =========  ==================================
+
+A live cycle takes about 300 time points at about 10 ms each, over 6434
+equations, so the 46 reference edges of the three pump runs (15691 points)
+hold most of the pump's 170 s. About 100 of each cycle's points follow the
+falling reference edge for 1.6 ns at steps of about 15 ps, and about 110
+follow the rising reference and feedback edges. A quiet cycle takes 10
+points.
+
+The trials are listed below. The probes ran the pump deck that the CI run of
+commit b649da9 wrote at tt_027C_1v80, with the testbench's own session and
+pump code, for the cycles named. The whole runs were made with signoff sim at
+tt_027C_1v80, one at a time beside another member's runs at a load of two to
+three, on the schematic, and their CPU times move by about 5 % with that load.
+The time points do not.
+
+==========================================  ======================================  ========
+Trial                                       Figures, CPU and time points            Kept
+==========================================  ======================================  ========
+Idle current at trim code 0 taken from      the same currents to 11 digits, every   yes
+the first point of the code's own pump      figure unchanged at tt and ff; three
+run, which starts from the same             idle points fewer (3.7 s at tt)
+operating point
+Band search aimed by interpolation          the same band and ring figures at tt    yes
+between the bands read on either side       and ff; six ring runs for eight
+                                            (18 to 13 s at tt, 21 to 16 s at ff)
+First balance offset read once the first    spe_before_ps 4.32 to 4.24 ps, code 3   no
+two cycles after enable agree, three        at trim code 0 -32.96 to -30.47 ps,
+edges in place of four (commit 79d0393)     code 3 at 0.45 V +28.25 to +24.32 ps;
+                                            pump 181 s against 164 s, 15958 points
+                                            against 15691
+No edge before enable, the first cycle      spe_before_ps 4.32 to 3.49 ps, gain     no
+of each run quiet                           81.95 to 78.71 uA, code 9 at 0.45 V
+                                            -2.08 to -3.17 ps, code 3 at 0.45 V
+                                            +28.25 to +24.76 ps; 14891 points,
+                                            pump 161 s against 164 s
+Gear integration (probe, code 9, twelve     charges up to 0.31 fC higher; 46.9 s    no
+cycles)                                     and 5084 points against 35.6 s and
+                                            3491
+Trapezoidal damping xmu=0.4 (same probe)    charges moved by up to 0.18 fC;         no
+                                            35.1 s and 3438 points
+Largest step 5 ns in place of 2 ns          charges moved by up to 0.07 fC;         no
+(probe, code 3, eight live and eight        29.0 s and 2681 points against 29.1 s
+quiet cycles)                               and 2724
+==========================================  ======================================  ========
+
+The two kept changes leave every figure as it was, bit for bit, because the
+pump runs are simulated exactly as before. They take about 8 s off a corner
+and 0.8 s off a mismatch sample, about 0.5 minutes over the eight CI runs.
+
+Reading the first offset on its second cycle saves a cycle only where the
+first cycle after enable agrees with the second. It did at code 9 at tt, but
+the moved charge at -20 ps moved the second offset of pump code 3, which is
+aimed from code 9's curve, and that code's error then moved by 2.5 ps and one
+of its far window points by 3.9 ps, while two other reads took a cycle more.
+The quiet first cycle saves about 180 points a run. It moved the charges of
+the first cycles by up to 0.06 fC and, through them, the figures of every
+code. Both moves are the size of the charge scatter of reltol 1e-4
+(0.07 fC a cycle, which is 1 ps at code 9 and about 3 ps at code 3), but they
+are larger than the 1 ps that the testbench's figures are held to, and the
+cycles they save are lost again whenever a settling check happens to need one
+more. Neither change was kept. No integration or step setting took points out
+without moving the charges, and the largest step does not limit the quiet
+cycles, whose cost lies in the filter's move.
+
+The limit of 5 minutes is not met. Every remaining live cycle is one that a
+figure's settling check reads: four edges at the start of each run, the
+balance points, the lock point, and two cycles a window point with a second
+read beyond the curve. The operating points at pump code 3 need dynamic gmin
+stepping from code 9's nodesets (2.0 s against 0.8 s). The three parses of
+the pump deck stay, because an operating point cannot be taken while a run
+is paused and the nodesets can only be read with the deck.
