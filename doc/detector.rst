@@ -94,7 +94,7 @@ bias cell. A search at vctrl = vmid finds the lowest band that reaches
 does with the filter held at vmid. The search bisects the bands, and once a
 band has been read on either side of the target it aims each split by
 interpolating between them, because the bands are nearly evenly spaced. It
-reads four bands at tt and ff where plain bisection read six, and it returns
+reads four bands at each corner where plain bisection read six, and it returns
 the band that bisection returns wherever the frequency rises with the band.
 Two runs at
 vmid - 0.1 V and vmid + 0.1 V give the gain Kvco as their difference over
@@ -284,7 +284,10 @@ time. The cells are those of main at commit b9ddb4c: the pump with the
 class-AB dummy buffer and self-cascoded mirrors, the detector whose window
 edge flops clear while en is low, and the monitor whose delay ramp is held
 from the feedback edge. The monitor readings are the packet iteration through
-olomark_tmon described in section 5, not a transistor reading.
+olomark_tmon described in section 5, not a transistor reading. The testbench
+at commit b268545 gave every figure of the two tables below but the CPU time
+again to the last printed digit, in one ``signoff sim`` run at each corner
+(section 14).
 
 ==============================  ==============  ==============  ==============
 Figure                          tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
@@ -487,7 +490,37 @@ monitor flag, and the monitor read each error at code 0 within 1.9 ps.
 14. CPU time
 ------------
 
-@CPU_TABLE@
+The CPU times below were measured with ``signoff sim signoff/olomark.toml
+detector --corner CORNER -j 1 --samples 0``, one run at a time beside another
+member's runs at a load average of two to three, on the schematic. Each is
+split as the testbench prints it (ring, packets, pump). The runs before are at
+commit b0a8042 and the runs after at commit b268545. The run before at ss ran
+beside the tt run of the samples below.
+
+==============  ================  ================  ================
+Run             tt_027C_1v80      ss_125C_1v71      ff_n40C_1v89
+==============  ================  ================  ================
+Before          235 s             229 s             296 s
+                (18, 53, 164)     (15, 50, 165)     (21, 55, 220)
+After           231 s             222 s             278 s
+                (13, 53, 164)     (12, 51, 159)     (16, 54, 208)
+==============  ================  ================  ================
+
+The pump runs are simulated exactly as before, so the figures and the time
+points of every pump run are unchanged. The cut is the two ring runs that the
+aimed band search leaves out (4.4 s at tt) and the three idle operating
+points at trim code 0 (3.7 s at tt), and the rest of each difference is the
+machine's load, which moves a run by about 5 %. A mismatch sample saves one
+idle operating point, about 0.8 s. ``--samples 2 -j 2`` at commit c50ccc2
+gave the figures of the CI run of commit b649da9 again at tt and in samples 1
+and 2, in 222, 75 and 84 CPU s (pump runs 157, 22 and 32 s), against 241, 80
+and 89 s in that CI run of eight runs side by side.
+
+The pump runs hold most of the time. A live reference cycle takes about
+300 time points and 3 CPU s, and a corner reads 46 to 54 live edges over
+its three pump runs, each needed by a figure's settling check. The failure
+note "Detector testbench took more than its CPU share" holds the split of a
+run and the trials made to cut it.
 
 15. Limits of the method
 ------------------------

@@ -187,11 +187,12 @@ the grid. The cut found in the testbench, the folded lock run and bypass,
 takes 70 to 90 s a corner off a grid that would otherwise cost 165 to
 218 s, so the new points are not fully paid for.
 
-A fifth round followed the grid at pump codes 3 and 15, which took the
-testbench from 89, 82 and 114 s to 241, 243 and 299 s at tt, ss and ff in
-the CI runs of commits 0306b29 and b649da9 (10.9 to 20.1 minutes with the
-five samples). The aim was to take at least 5 of the 9.2 added minutes out
-again, with every code, window point, row, sample and check kept.
+A fifth round followed the grid at pump codes 3 and 15. In the CI runs of
+commits 0306b29 and b649da9 the testbench took 89, 82 and 114 s and then 241,
+243 and 299 s at tt, ss and ff, and 10.9 and then 20.1 minutes with the five
+samples, each run timed from the first to the last file of its folder. The
+aim was to take at least 5 of the 9.2 added minutes out again, with every
+code, window point, row, sample and check kept.
 
 The CPU time of each ngspice command was read from the process of its session
 in a run of commit b0a8042 at tt_027C_1v80 (schematic), outside signoff on
@@ -223,21 +224,24 @@ points.
 
 The trials are listed below. The probes ran the pump deck that the CI run of
 commit b649da9 wrote at tt_027C_1v80, with the testbench's own session and
-pump code, for the cycles named. The whole runs were made with signoff sim at
-tt_027C_1v80, one at a time beside another member's runs at a load of two to
-three, on the schematic, and their CPU times move by about 5 % with that load.
-The time points do not.
+pump code, for the cycles named. The whole runs were made at tt_027C_1v80 on
+the schematic, beside another member's runs at a load of two to three, so
+their CPU times move by about 5 %. The time points do not. The first trials
+ran through signoff sim, and the quiet first cycle ran outside it on a copy
+of the testbench with that change, on the deck, models and start-up file of
+the run before.
 
 ==========================================  ======================================  ========
 Trial                                       Figures, CPU and time points            Kept
 ==========================================  ======================================  ========
 Idle current at trim code 0 taken from      the same currents to 11 digits, every   yes
-the first point of the code's own pump      figure unchanged at tt and ff; three
-run, which starts from the same             idle points fewer (3.7 s at tt)
-operating point
-Band search aimed by interpolation          the same band and ring figures at tt    yes
-between the bands read on either side       and ff; six ring runs for eight
-                                            (18 to 13 s at tt, 21 to 16 s at ff)
+the first point of the code's own pump      figure unchanged at the three corners
+run, which starts from the same             and in samples 1 and 2; three idle
+operating point                             points fewer (3.7 s at tt)
+Band search aimed by interpolation          the same band and ring figures at the   yes
+between the bands read on either side       three corners; six ring runs for
+                                            eight (18 to 13 s at tt, 15 to 12 s
+                                            at ss, 21 to 16 s at ff)
 First balance offset read once the first    spe_before_ps 4.32 to 4.24 ps, code 3   no
 two cycles after enable agree, three        at trim code 0 -32.96 to -30.47 ps,
 edges in place of four (commit 79d0393)     code 3 at 0.45 V +28.25 to +24.32 ps;
@@ -266,10 +270,11 @@ Reading the first offset on its second cycle saves a cycle only where the
 first cycle after enable agrees with the second. It did at code 9 at tt, but
 the moved charge at -20 ps moved the second offset of pump code 3, which is
 aimed from code 9's curve, and that code's error then moved by 2.5 ps and one
-of its far window points by 3.9 ps, while two other reads took a cycle more.
-The quiet first cycle saves about 180 points a run. It moved the charges of
-the first cycles by up to 0.06 fC and, through them, the figures of every
-code. Both moves are the size of the charge scatter of reltol 1e-4
+of its far window points by 3.9 ps. The run read 47 live edges against 46,
+because the lock point and code 3's second offset took three cycles more. The
+quiet first cycle saved about 180 points a run in the probe. It moved the
+charges of the first cycles by up to 0.06 fC and, through them, the figures
+of every code. Both moves are the size of the charge scatter of reltol 1e-4
 (0.07 fC a cycle, which is 1 ps at code 9 and about 3 ps at code 3), but they
 are larger than the 1 ps that the testbench's figures are held to, and the
 cycles they save are lost again whenever a settling check happens to need one
@@ -277,10 +282,11 @@ more. Neither change was kept. No integration or step setting took points out
 without moving the charges, and the largest step does not limit the quiet
 cycles, whose cost lies in the filter's move.
 
-The limit of 5 minutes is not met. Every remaining live cycle is one that a
-figure's settling check reads: four edges at the start of each run, the
-balance points, the lock point, and two cycles a window point with a second
-read beyond the curve. The operating points at pump code 3 need dynamic gmin
-stepping from code 9's nodesets (2.0 s against 0.8 s). The three parses of
-the pump deck stay, because an operating point cannot be taken while a run
-is paused and the nodesets can only be read with the deck.
+The 5 minutes are not reached. The remaining live cycles are the lead-in of
+four edges that starts each run, whose change moved the figures, and the
+cycles that the settling checks read at the balance points, the lock point
+and the window points, two a point and two more for a second read beyond the
+curve. The operating points at pump code 3 need dynamic gmin stepping from
+code 9's nodesets (2.0 s against 0.8 s). The three parses of the pump deck
+stay, because an operating point cannot be taken while a run is paused and
+the nodesets can only be read with the deck.
