@@ -94,13 +94,12 @@ bias cell. A search at vctrl = vmid finds the lowest band that reaches
 does with the filter held at vmid. The search bisects the bands, and once a
 band has been read on either side of the target it aims each split by
 interpolating between them, because the bands are nearly evenly spaced. It
-reads four bands at each corner where plain bisection read six, and it returns
-the band that bisection returns wherever the frequency rises with the band.
-Two runs at
-vmid - 0.1 V and vmid + 0.1 V give the gain Kvco as their difference over
-0.2 V, and a quadratic through the three points gives the lock voltage. Each
-run measures the last six periods and must show its two halves within 0.3 %,
-or it is repeated twice as long.
+reads four bands at each corner where plain bisection read six, and it
+returns the band that bisection returns wherever the frequency rises with the
+band. Two runs at vmid - 0.1 V and vmid + 0.1 V give the gain Kvco as their
+difference over 0.2 V, and a quadratic through the three points gives the
+lock voltage. Each run measures the last six periods and must show its two
+halves within 0.3 %, or it is repeated twice as long.
 
 Each run starts from the ring's balanced DC operating point, which includes
 the settled floor filter (about 15 MOhm and 3.4 pF), and the ring starts
@@ -518,9 +517,9 @@ and 89 s in that CI run of eight runs side by side.
 
 The pump runs hold most of the time. A live reference cycle takes about
 300 time points and 3 CPU s, and a corner reads 46 to 54 live edges over
-its three pump runs, each needed by a figure's settling check. The failure
-note "Detector testbench took more than its CPU share" holds the split of a
-run and the trials made to cut it.
+its three pump runs, in the enable lead-in of each run and in the cycles that
+the settling checks read. The failure note "Detector testbench took more than
+its CPU share" holds the split of a run and the trials made to cut it.
 
 15. Limits of the method
 ------------------------

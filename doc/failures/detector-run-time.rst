@@ -260,6 +260,9 @@ Trapezoidal damping xmu=0.4 (same probe)    charges moved by up to 0.18 fC;     
 Largest step 5 ns in place of 2 ns          charges moved by up to 0.07 fC;         no
 (probe, code 3, eight live and eight        29.0 s and 2681 points against 29.1 s
 quiet cycles)                               and 2724
+Monitor left out of the pump deck (probe,   charges moved by up to 0.11 fC;         no
+code 9, twelve cycles)                      21.9 s and 3324 points against 35.6 s
+                                            and 3491
 ==========================================  ======================================  ========
 
 The two kept changes leave every figure as it was, bit for bit, because the
@@ -281,6 +284,12 @@ cycles they save are lost again whenever a settling check happens to need one
 more. Neither change was kept. No integration or step setting took points out
 without moving the charges, and the largest step does not limit the quiet
 cycles, whose cost lies in the filter's move.
+
+The monitor, held in preset as the load on ref and fb, takes about 40 % of
+each time point, because its own equations are solved at every step. It was
+left out only to measure that share. It stays, because it loads ref and fb as
+in the top level, and because a mismatch sample draws the loop blocks after
+the monitor's devices, in the order of the monitor's own packet decks.
 
 The 5 minutes are not reached. The remaining live cycles are the lead-in of
 four edges that starts each run, whose change moved the figures, and the
