@@ -241,8 +241,8 @@ def band_search(frequency, target=TARGET_HZ, bands=BANDS):
         if aim and below and above:
             first, last = max(below), min(above)
             if seen[last] > seen[first]:
-                estimate = first + (target - seen[first]) * (last - first) / (seen[last] - seen[first])
-                middle = min(max(math.floor(estimate), low), high - 1)
+                share = (target - seen[first]) / (seen[last] - seen[first])
+                middle = min(max(math.floor(first + share * (last - first)), low), high - 1)
                 aimed = True
         value = float(frequency(middle))
         if not math.isfinite(value):
