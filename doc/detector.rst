@@ -505,6 +505,10 @@ After           231 s             222 s             278 s
                 (13, 53, 164)     (12, 51, 159)     (16, 54, 208)
 ==============  ================  ================  ================
 
+At tt the pair was run once more at a load average under one, at commits
+b0a8042 and 951ed88, and took 233 s (18, 53, 162) before and 219 s
+(13, 53, 152) after.
+
 The pump runs are simulated exactly as before, so the figures and the time
 points of every pump run are unchanged. The cut is the two ring runs that the
 aimed band search leaves out (4.4 s at tt) and the three idle operating
