@@ -546,8 +546,13 @@ hold and those cycles would not show.
 The pump runs at reltol 1e-4 with bypass, where the charge of a single cycle
 scatters by up to about 0.07 fC about its mean and the edge times at the nets
 by up to 1 ps from one run to another. Every static error near zero therefore
-carries about 1 ps of numerical scatter, and a trim code at the edge of a
-step can differ by one between runs.
+carries about 1 ps of numerical scatter at pump code 9, and a trim code at the
+edge of a step can differ by one between runs. At pump code 3, whose gain is
+a third of code 9's, the same charge is about 3 ps. Its second balance point
+is aimed from code 9's curve, so a change of code 9's first cycles moves it.
+In two such trials at tt_027C_1v80 (failure note "Detector testbench took
+more than its CPU share") code 3's error at trim code 0 moved by 1.0 and
+2.5 ps and its point at 0.45 V by 3.5 and 3.9 ps.
 
 The monitor's readings come from its measured packets, iterated through the
 reading logic. No whole 4096-cycle reading runs on transistors here.
