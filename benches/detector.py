@@ -222,6 +222,41 @@ def ring_frequency(edges, skip=RING_SKIP, periods=RING_PERIODS):
     return float(value), bool(abs(first - second) <= RING_SETTLE * value)
 
 
+def band_search(frequency, target=TARGET_HZ, bands=BANDS):
+    """Lowest band whose frequency(band) reaches target, the last band if none does.
+
+    A bisection whose split is aimed by interpolation between the nearest
+    bands read on either side, once there are both. The bands of a ring are
+    nearly evenly spaced, so an aimed split lands next to the answer. If it
+    leaves more than half of the range, the next split is plain.
+    """
+    low, high = 0, bands - 1
+    seen = {}
+    aim = True
+    while low < high:
+        middle = (low + high) // 2
+        below = [band for band in seen if band < low]
+        above = [band for band in seen if band >= high]
+        aimed = False
+        if aim and below and above:
+            first, last = max(below), min(above)
+            if seen[last] > seen[first]:
+                share = (target - seen[first]) / (seen[last] - seen[first])
+                middle = min(max(math.floor(first + share * (last - first)), low), high - 1)
+                aimed = True
+        value = float(frequency(middle))
+        if not math.isfinite(value):
+            raise MeasureError(f"band {middle} gave a frequency of {value}")
+        seen[middle] = value
+        span = high - low
+        if value >= target:
+            high = middle
+        else:
+            low = middle + 1
+        aim = not aimed or 2 * (high - low) <= span
+    return low
+
+
 def lock_voltage(voltages, frequencies, target):
     """Control voltage of the target frequency, from three points of one band."""
     voltages = np.asarray(voltages, dtype=float)
@@ -560,13 +595,7 @@ def measure_ring(env):
         vmid = float(table["v(vmid)"][0])
         runs = RingRuns(session, env.vdd)
 
-        low, high = 0, BANDS - 1
-        while low < high:
-            middle = (low + high) // 2
-            if runs.frequency(middle, vmid, precise=False) >= TARGET_HZ:
-                high = middle
-            else:
-                low = middle + 1
+        low = band_search(lambda band: runs.frequency(band, vmid, precise=False))
         candidates = [band for band in (low - 1, low) if 0 <= band < BANDS]
         measured = {band: runs.frequency(band, vmid) for band in candidates}
         band = min(candidates, key=lambda b: abs(measured[b] - TARGET_HZ))
@@ -785,6 +814,7 @@ class Pump:
         self.ran = 0
         self.plan = []
         self.icp, self.trim = ICP_CODE, 0
+        self.idle_point = None
 
     def set_code(self, code):
         self.trim = code
@@ -831,6 +861,7 @@ class Pump:
                               f"{PUMP_MAX_STEP:.4g}"])
             table = self.read_part(pause)
             if own_state(table):
+                self.idle_point = (self.icp, self.trim, float(table["i(vsense)"][0]))
                 return table
         check_operating_point(table)
 
@@ -1034,13 +1065,21 @@ class IdleCurrents:
     """Pump current into the filter with the detector off, at the lock voltage.
 
     Each is read at the operating point of a transient of its own, so a
-    paused run is kept in a session of its own.
+    paused run is kept in a session of its own. A pump run starts from that
+    operating point at its own codes, and add keeps the current of its first
+    point.
     """
 
     def __init__(self, session, vdd):
         self.session = session
         self.vdd = vdd
         self.found = {}
+
+    def add(self, point):
+        icp, trim, current = point
+        if not math.isfinite(current):
+            raise MeasureError(f"idle current {current} at pump code {icp} is not finite")
+        self.found[(icp, trim)] = current
 
     def current(self, icp, trim):
         key = (icp, trim)
@@ -1160,6 +1199,7 @@ def main(arguments):
         else:
             pump.finish()
             idle = IdleCurrents(session, env.vdd)
+        idle.add(pump.idle_point)
 
         # trim on the monitor's readings
         trims = {ICP_CODE: trim_code(trim, monitor, found, balance, idle, ICP_CODE)}
@@ -1177,6 +1217,7 @@ def main(arguments):
             for code in GRID_CODES:
                 if code != ICP_CODE:
                     curve = pump.code_balance(code, balance)
+                    idle.add(pump.idle_point)
                     trims[code] = trim_code(trim, monitor, found, curve, idle, code)
                     points += window_points(pump, code, curve, trims[code], window)
                     pump.finish()

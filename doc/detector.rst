@@ -89,12 +89,17 @@ freshly read deck, and the testbench stops if it is still false.
 
 The ring (cells/vco.spice) is loaded as in the loop, by the buffer into
 250 fF, the first divider cell and 8 fF of routing, with its bias from the
-bias cell. A binary search at vctrl = vmid finds the band nearest 1200 MHz,
-as the band search does with the filter held at vmid. Two runs at
-vmid - 0.1 V and vmid + 0.1 V give the gain Kvco as their difference over
-0.2 V, and a quadratic through the three points gives the lock voltage. Each
-run measures the last six periods and must show its two halves within 0.3 %,
-or it is repeated twice as long.
+bias cell. A search at vctrl = vmid finds the lowest band that reaches
+1200 MHz, and the nearer of it and the band below is used, as the band search
+does with the filter held at vmid. The search bisects the bands, and once a
+band has been read on either side of the target it aims each split by
+interpolating between them, because the bands are nearly evenly spaced. It
+reads four bands at each corner where plain bisection read six, and it
+returns the band that bisection returns wherever the frequency rises with the
+band. Two runs at vmid - 0.1 V and vmid + 0.1 V give the gain Kvco as their
+difference over 0.2 V, and a quadratic through the three points gives the
+lock voltage. Each run measures the last six periods and must show its two
+halves within 0.3 %, or it is repeated twice as long.
 
 Each run starts from the ring's balanced DC operating point, which includes
 the settled floor filter (about 15 MOhm and 3.4 pF), and the ring starts
@@ -132,8 +137,10 @@ The trim DAC is a set of current sources into vctrl that the pulses do not
 switch. Its idle current at each code is read at the operating point of a
 transient whose .ic holds vctrl at the lock voltage, with the detector
 disabled, in a second session of the same deck, so that the paused run goes
-on. The zero at a trim code is the zero of code 0's charge curve shifted by
-the difference of idle currents times the reference period.
+on. At trim code 0 it is the first point of the pump code's own run, which
+starts from that operating point. The zero at a trim code is the zero of code
+0's charge curve shifted by the difference of idle currents times the
+reference period.
 
 Edges not yet planned are held 2 ns early, because ngspice keeps the next
 breakpoint of an altered source and steps over a new edge that comes before
@@ -276,7 +283,10 @@ time. The cells are those of main at commit b9ddb4c: the pump with the
 class-AB dummy buffer and self-cascoded mirrors, the detector whose window
 edge flops clear while en is low, and the monitor whose delay ramp is held
 from the feedback edge. The monitor readings are the packet iteration through
-olomark_tmon described in section 5, not a transistor reading.
+olomark_tmon described in section 5, not a transistor reading. The testbench
+at commit b268545 gave every figure of the two tables below but the CPU time
+again to the last printed digit, in one ``signoff sim`` run at each corner
+(section 14).
 
 ==============================  ==============  ==============  ==============
 Figure                          tt_027C_1v80    ss_125C_1v71    ff_n40C_1v89
@@ -479,7 +489,41 @@ monitor flag, and the monitor read each error at code 0 within 1.9 ps.
 14. CPU time
 ------------
 
-@CPU_TABLE@
+The CPU times below were measured with ``signoff sim signoff/olomark.toml
+detector --corner CORNER -j 1 --samples 0``, one run at a time beside another
+member's runs at a load average of two to three, on the schematic. Each is
+split as the testbench prints it (ring, packets, pump). The runs before are at
+commit b0a8042 and the runs after at commit b268545. The run before at ss ran
+beside the tt run of the samples below.
+
+==============  ================  ================  ================
+Run             tt_027C_1v80      ss_125C_1v71      ff_n40C_1v89
+==============  ================  ================  ================
+Before          235 s             229 s             296 s
+                (18, 53, 164)     (15, 50, 165)     (21, 55, 220)
+After           231 s             222 s             278 s
+                (13, 53, 164)     (12, 51, 159)     (16, 54, 208)
+==============  ================  ================  ================
+
+At tt the pair was run once more at a load average under one, at commits
+b0a8042 and 951ed88, and took 233 s (18, 53, 162) before and 219 s
+(13, 53, 152) after.
+
+The pump runs are simulated exactly as before, so the figures and the time
+points of every pump run are unchanged. The cut is the two ring runs that the
+aimed band search leaves out (4.4 s at tt) and the three idle operating
+points at trim code 0 (3.7 s at tt), and the rest of each difference is the
+machine's load, which moves a run by about 5 %. A mismatch sample saves one
+idle operating point, about 0.8 s. ``--samples 2 -j 2`` at commit c50ccc2
+gave the figures of the CI run of commit b649da9 again at tt and in samples 1
+and 2, in 222, 75 and 84 CPU s (pump runs 157, 22 and 32 s), against 241, 80
+and 89 s in that CI run of eight runs side by side.
+
+The pump runs hold most of the time. A live reference cycle takes about
+300 time points and 3 CPU s, and a corner reads 46 to 54 live edges over
+its three pump runs, in the enable lead-in of each run and in the cycles that
+the settling checks read. The failure note "Detector testbench took more than
+its CPU share" holds the split of a run and the trials made to cut it.
 
 15. Limits of the method
 ------------------------
@@ -502,8 +546,13 @@ hold and those cycles would not show.
 The pump runs at reltol 1e-4 with bypass, where the charge of a single cycle
 scatters by up to about 0.07 fC about its mean and the edge times at the nets
 by up to 1 ps from one run to another. Every static error near zero therefore
-carries about 1 ps of numerical scatter, and a trim code at the edge of a
-step can differ by one between runs.
+carries about 1 ps of numerical scatter at pump code 9, and a trim code at the
+edge of a step can differ by one between runs. At pump code 3, whose gain is
+a third of code 9's, the same charge is about 3 ps. Its second balance point
+is aimed from code 9's curve, so a change of code 9's first cycles moves it.
+In two such trials at tt_027C_1v80 (failure note "Detector testbench took
+more than its CPU share") code 3's error at trim code 0 moved by 1.0 and
+2.5 ps and its point at 0.45 V by 3.5 and 3.9 ps.
 
 The monitor's readings come from its measured packets, iterated through the
 reading logic. No whole 4096-cycle reading runs on transistors here.

@@ -207,6 +207,58 @@ def test_ring_frequency_short_run_is_unsettled():
     assert not settled
 
 
+def bisection(frequency, target, bands=64):
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        if frequency(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+def counted(frequency):
+    calls = []
+
+    def read(band):
+        calls.append(band)
+        return frequency(band)
+    return read, calls
+
+
+def test_band_search_of_even_bands_lands_next_to_the_answer():
+    # 29.5 MHz a band from 923.3 MHz at band 31: band 41 is the first at 1200 MHz
+    read, calls = counted(lambda band: 923.3e6 + 29.5e6 * (band - 31))
+    assert detector.band_search(read, 1200e6) == 41
+    assert calls == [31, 47, 40, 41]
+
+
+def test_band_search_agrees_with_bisection_on_uneven_bands():
+    def frequency(band):
+        return 600e6 + 4e6 * band + 0.2e6 * band ** 2 + (3e6 if band % 8 == 7 else 0.0)
+    for target in np.linspace(590e6, 1900e6, 263):
+        read, calls = counted(frequency)
+        assert detector.band_search(read, target) == bisection(frequency, target)
+        assert len(calls) <= 8
+
+
+@pytest.mark.parametrize("target, band", [(100e6, 0), (5e9, 63)])
+def test_band_search_beyond_the_range_ends_at_its_edge(target, band):
+    assert detector.band_search(lambda b: 600e6 + 20e6 * b, target) == band
+
+
+def test_band_search_on_a_flat_stretch_splits_plainly():
+    def frequency(band):
+        return 1000e6 if band < 40 else 1300e6
+    assert detector.band_search(frequency, 1200e6) == 40
+
+
+def test_band_search_of_a_garbled_frequency_fails():
+    with pytest.raises(MeasureError):
+        detector.band_search(lambda band: float("nan"), 1200e6)
+
+
 def test_lock_voltage_of_a_known_band():
     # 1150, 1190, 1230 MHz at 0.76, 0.86, 0.96 V: 1200 MHz at 0.885 V
     voltage = detector.lock_voltage([0.76, 0.86, 0.96], [1150e6, 1190e6, 1230e6], 1200e6)
@@ -1027,6 +1079,33 @@ def test_false_operating_point_is_taken_again_from_a_fresh_deck(tmp_path):
     after = session.lines[session.lines.index("reset"):]
     assert "alter vicp0 = 1.89" in after and "alter vtrim6 = 1.89" in after
     assert any(line.startswith("tran") for line in after)
+
+
+def test_run_keeps_the_idle_current_of_its_own_operating_point(tmp_path):
+    session = OperatingPointSession(tmp_path)
+    pump = detector.Pump(session, 1.89, 0.84)
+    pump.set_icp(15)
+    pump.set_code(-3)
+    pump.start([0.0] * 4)
+    assert pump.idle_point == (15, -3, pytest.approx(-1e-9))
+    idle = detector.IdleCurrents(session, 1.89)
+    idle.add(pump.idle_point)
+    before = list(session.lines)
+    assert idle.current(15, -3) == pytest.approx(-1e-9)
+    assert session.lines == before, "no operating point solved again"
+
+
+def test_run_on_a_false_operating_point_keeps_no_idle_current(tmp_path):
+    pump = detector.Pump(OperatingPointSession(tmp_path, stay_false=True), 1.89, 0.84)
+    with pytest.raises(MeasureError):
+        pump.start([0.0] * 4)
+    assert pump.idle_point is None
+
+
+def test_idle_current_that_is_not_finite_fails(tmp_path):
+    idle = detector.IdleCurrents(IdleSession(tmp_path), 1.8)
+    with pytest.raises(MeasureError):
+        idle.add((9, 0, float("nan")))
 
 
 def test_operating_point_false_after_a_fresh_deck_fails(tmp_path):
