@@ -282,5 +282,8 @@ each stream run, 26 CPU s or 0.44 CPU minutes of a whole CI run. The other
 4.4 CPU minutes sit in the edges of the divider's pulse and the detector
 load, which the loop has, and in the Newton iterations of the packet and
 stream runs, whose step control the earlier rounds have tried without a
-cut that keeps the packets. This is not mended, and monitor_stream_time
-stays in signoff/pending.
+cut that keeps the packets. This is not mended. On the machine of this
+round the group of monitor and detector benches fits its ceiling of 65 CPU
+minutes (44.3 in the CI run of commit b649da9), so the monitor_stream_time
+key has left signoff/pending, and the growth since commit 0306b29 is listed
+under ci_cpu.
