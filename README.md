@@ -32,7 +32,7 @@ The top level is `cells/olomark.spice`. The logic's top is `olomark_logic` in `r
 
 ## 2. Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone of commit b649da9, with the shared lock beside it and an empty HOME, on 2026-12-22 (the CI run of the CPU time document), from the bench and corner named beside it. That run's verdict was SIGNOFF OPEN: every failing item is listed in `signoff/pending`. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. The model rows come from the behavioural loop model fitted to the schematic at each corner, with the pump's measured charge curve, and jitter is an estimate from device noise and the ring's impulse sensitivity. The loop figures name their run: settling (fitted ring and divider, every other block on transistors) or transistor (every block on transistors, ten stepped cycles). The block benches drive each block as the loop does: the feedback is the divider's pulse at N = 24, one clk2 period.
+The figures below come from one whole run of `bash .ci/run` on a clean clone of commit a607201, with the shared lock beside it and an empty HOME, on 2026-12-22 (the CI run of the CPU time document; the run of commit b649da9 before it gave the same figure in every row), from the bench and corner named beside it. That run's verdict was SIGNOFF OPEN: every failing item is listed in `signoff/pending`. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. The model rows come from the behavioural loop model fitted to the schematic at each corner, with the pump's measured charge curve, and jitter is an estimate from device noise and the ring's impulse sensitivity. The loop figures name their run: settling (fitted ring and divider, every other block on transistors) or transistor (every block on transistors, ten stepped cycles). The block benches drive each block as the loop does: the feedback is the divider's pulse at N = 24, one clk2 period.
 
 | Row (limit) | Bench, run | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | State |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The flow rows (violations and slack at slow and fast) have no figure, because th
 
 The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Verilator, Icarus Verilog, Yosys with read_slang, OpenVAF, make, g++, Python 3 with numpy and pytest, and the sign-off command `signoff`. The plots need matplotlib as well (`python3 -m pip install matplotlib`). `signoff` is the project's sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason.
 
-The main job is the loop bench at the typical corner. It fits the blocks, runs the settling run and the ten stepped cycles on transistors, and prints lock_error_ps, step_error_pct, count_errors, sign_errors, correction_error_pct and power_mw, each after the name of its run. It took 6.7 CPU minutes (403.7 s, its own count) at tt in the CI run of commit b649da9.
+The main job is the loop bench at the typical corner. It fits the blocks, runs the settling run and the ten stepped cycles on transistors, and prints lock_error_ps, step_error_pct, count_errors, sign_errors, correction_error_pct and power_mw, each after the name of its run. It took 6.8 CPU minutes (406.6 s, its own count) at tt in the CI run of commit a607201.
 
     make build loop
 
