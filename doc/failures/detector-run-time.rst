@@ -291,8 +291,9 @@ left out only to measure that share. It stays, because it loads ref and fb as
 in the top level, and because a mismatch sample draws the loop blocks after
 the monitor's devices, in the order of the monitor's own packet decks.
 
-The 5 minutes are not reached. The remaining live cycles are the lead-in of
-four edges that starts each run, whose change moved the figures, and the
+The cut is far short of the 9.2 minutes that the window grid and the three
+codes added. The remaining live cycles are the four edges that start each
+run, whose change moved the figures, and the
 cycles that the settling checks read at the balance points, the lock point
 and the window points, two a point and two more for a second read beyond the
 curve. The operating points at pump code 3 need dynamic gmin stepping from
