@@ -297,7 +297,7 @@ other simulations. CPU seconds are those of signoff sim with its children.
 These runs replace the runs on commit 4555be2. The stream bench was not run
 at the crossings.
 
-The detector bench was run once at both crossings on commit 637ad33, which
+The detector bench was run once at both crossings on the schematic, on commit 637ad33, which
 holds the detector bench's window grid and the pump of commit b9ddb4c, with
 the crossing options of section 2, two runs at a time beside one loop run.
 It gives the figures below. The monitor readings are the packet iteration

@@ -483,7 +483,23 @@ Sample  Error at code 0  Reading    Final code   After     CPU s
 ======  ===============  =========  ===========  ========  ======
 
 The row spe_after_trim_mismatch holds, with 3.06 ps at most. Sample 3 exceeds
-the 40 ps of the budget before trim. Every sample ended with cal_done and no
+the 40 ps of the budget before trim. In the CI run of commit a607201 (``bash .ci/run`` on a clean clone,
+schematic), on the pump of commit b9ddb4c, the five samples read the figures
+below, each ending with cal_done and no monitor flag.
+
+======  ===============  =========  ===========  ========
+Sample  Error at code 0  Reading    Final code   After
+======  ===============  =========  ===========  ========
+1       -10.53 ps        -13.75 ps  -3           +1.48 ps
+2       +21.04 ps        +24.75 ps  7            -4.47 ps
+3       +7.03 ps         +10.50 ps  3            -5.19 ps
+4       +7.59 ps         +7.25 ps   2            +0.21 ps
+5       +9.94 ps         +6.75 ps   2            +2.29 ps
+======  ===============  =========  ===========  ========
+
+Every sample now lies within the 40 ps of the budget before trim, and the
+row spe_after_trim_mismatch holds with 5.19 ps at most. The monitor read
+each error at code 0 within 3.7 ps. Every sample ended with cal_done and no
 monitor flag, and the monitor read each error at code 0 within 1.9 ps.
 
 14. CPU time
