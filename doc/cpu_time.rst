@@ -20,15 +20,24 @@ run on a clean clone of commit b649da9, which lacks the last cuts of the
 detector and monitor benches, took 18.7 minutes and 90.9 CPU minutes with
 the same verdict and the same figures in every row.
 
+The last whole run, on a clean clone of commit 72bea09 under the same
+conditions (which differs from a607201 in documents and one pending row),
+took 18.8 minutes and 90.3 CPU minutes (user 5300 s, system 121 s), with the
+same verdict and the same figure in every row. Its bench runs added up to
+80.6 minutes and its faults to 5.7, and its longest run was again the loop
+bench at ff_n40C_1v89 (504 s). The two runs of a607201 and 72bea09 differ by
+1.3 CPU minutes on identical work, which is the machine's spread between
+runs. The tables below come from the run of a607201.
+
 The same machine ran commit 0306b29, the state before the pump, detector,
 monitor and crossing work of this round, in 17.9 minutes and 77.3 CPU
 minutes on the same day, with the lock left out (clean clone, empty HOME,
 nothing beside it). The earlier measurement of that commit, on the machine
 of 2026-12-21, was 228.1 CPU minutes, so this machine runs the same work in
 about a third of the CPU time, and CPU figures of the two days cannot be set
-side by side. On this machine the round added 11.7 CPU minutes (15 %), where
-no growth is allowed, and that is listed in ``signoff/pending`` (key
-ci_cpu).
+side by side. On this machine the round added 11.7 to 13.0 CPU minutes (15
+to 17 %), where no growth is allowed, and that is listed in
+``signoff/pending`` (key ci_cpu).
 
 The whole CI meets its budget of 200 CPU minutes on this machine, and every
 run is within 30 minutes: the longest, the loop bench at ff_n40C_1v89, took

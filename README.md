@@ -32,7 +32,7 @@ The top level is `cells/olomark.spice`. The logic's top is `olomark_logic` in `r
 
 ## 2. Results
 
-The figures below come from one whole run of `bash .ci/run` on a clean clone of commit a607201, with the shared lock beside it and an empty HOME, on 2026-12-22 (the CI run of the CPU time document; the run of commit b649da9 before it gave the same figure in every row), from the bench and corner named beside it. That run's verdict was SIGNOFF OPEN: every failing item is listed in `signoff/pending`. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. The model rows come from the behavioural loop model fitted to the schematic at each corner, with the pump's measured charge curve, and jitter is an estimate from device noise and the ring's impulse sensitivity. The loop figures name their run: settling (fitted ring and divider, every other block on transistors) or transistor (every block on transistors, ten stepped cycles). The block benches drive each block as the loop does: the feedback is the divider's pulse at N = 24, one clk2 period.
+The figures below come from one whole run of `bash .ci/run` on a clean clone of commit a607201, with the shared lock beside it and an empty HOME, on 2026-12-22 (the CI run of the CPU time document; the runs of commit b649da9 before it and of commit 72bea09 after it gave the same figure in every row), from the bench and corner named beside it. That run's verdict was SIGNOFF OPEN: every failing item is listed in `signoff/pending`. Every figure is from the schematic with estimated wire loads. Nothing is drawn or extracted yet. The model rows come from the behavioural loop model fitted to the schematic at each corner, with the pump's measured charge curve, and jitter is an estimate from device noise and the ring's impulse sensitivity. The loop figures name their run: settling (fitted ring and divider, every other block on transistors) or transistor (every block on transistors, ten stepped cycles). The block benches drive each block as the loop does: the feedback is the divider's pulse at N = 24, one clk2 period.
 
 | Row (limit) | Bench, run | tt_027C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | State |
 |---|---|---|---|---|---|
